@@ -1,0 +1,47 @@
+DESIGN := designs/line_driver.toml
+SIZER := target/release/argyle-sizer
+CELL := output_pair
+SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
+
+NETLIST := build/netlist/line_driver/$(CELL).spice
+GDS := build/gds/$(CELL).gds
+LEF := build/lef/$(CELL).lef
+
+.PHONY: all views test check signoff pending clean
+
+all: $(NETLIST) $(GDS) $(LEF)
+
+$(SIZER): $(SOURCES)
+	cargo build --release --locked
+
+$(NETLIST): $(SIZER) $(DESIGN)
+	$(SIZER) netlist $(DESIGN) --out $(dir $@)
+
+$(GDS): $(SIZER) $(DESIGN) layout/pcells.py
+	$(SIZER) layout $(DESIGN) --out $(dir $@)
+
+$(LEF): $(SIZER) $(GDS)
+	$(SIZER) lef $(DESIGN) --gds $(dir $(GDS)) --out $(dir $@)
+
+# refresh the committed views after a change of the description or the writers
+views: all
+	cp build/netlist/line_driver/*.spice netlist/line_driver/
+	cp build/lef/*.lef lef/
+
+test:
+	cargo test --release --locked
+
+signoff: all
+	signoff run signoff/line_driver.toml
+
+# the pending list is printed even when sign-off fails
+check: test all
+	@status=0; signoff run signoff/line_driver.toml || status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+pending:
+	@echo "signoff/pending, open items:"
+	@grep -vE '^[[:space:]]*(#|$$)' signoff/pending
+
+clean:
+	rm -rf build

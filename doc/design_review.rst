@@ -1,0 +1,276 @@
+Design review
+=============
+
+The plan of the line driver and the bias neighbour was reviewed before any
+design work, by reviewers who had no part in it and were given only the
+requirements and the plan. Each row below gives a failing case that the
+review showed, its severity, the fix now adopted or the reason for none, and
+the test or run that covers it. Section, figure, table and equation numbers
+refer to the thesis "Design and Analysis of a 3.3V, Unity-Gain, CMOS Buffer
+Amplifier".
+
+The only part built so far is the output pair (the common-source devices MN
+and MP with their guard rings, netlist, layout and LEF). None of the findings
+concerns the output pair alone. Every row is therefore not yet covered, and
+its coverage names the later step whose test or run will cover it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - D1
+     - With a probe in the feedback input of one amplifier and the other loop
+       closed, the bench reads T_n / (1 + T_p). This is about 0.98 at low
+       frequency and never crosses 0 dB, and a loop with 42 degrees of margin
+       can read above 100 degrees. The fault cc_quarter_p would be caught
+       only by chance.
+     - Critical
+     - The loop under test is driven by a series AC source between vout and
+       its feedback gate. The other feedback gate is held at the DC output
+       voltage and grounded for AC (a large inductor from vout and a large
+       capacitor to vmid in the testbench). A third bench, loop_both, opens
+       the feedback line shared by both amplifiers.
+     - Not yet covered. The benches step will run loop_n, loop_p and
+       loop_both on a macromodel of two parallel loops with known margins,
+       then on the schematic at tt.
+   * - D2
+     - The load pole of 50 ohm and 15 pF lies at 212 MHz, and a dominant-pole
+       loop crossing at 150 MHz keeps at most 54.7 degrees. Both loops
+       together cross near 230 MHz with 8 to 42 degrees and 3 to 19 dB of
+       peaking.
+     - Major
+     - The sizer aims for a combined crossover near 110 MHz at tt and below
+       122 MHz at ff, with each loop alone near 60 to 70 MHz. The second pole
+       of each amplifier is placed at four times the crossover or above, or
+       is cancelled by the lead zero. The model sums both loops before the
+       worst-corner pick.
+     - Not yet covered. The circuit model and benches will compare predicted
+       and measured ugf and p2 of loop_n, loop_p and loop_both at three
+       corners, with the stretch rows pm_loop_both and peaking.
+   * - D3
+     - The lead device of EN was a PMOS with source and drain near 0.8 V and
+       gate near 2.3 V. It is off (about 1e11 ohm) and leaves CC1 floating.
+       The NMOS in EP is off in the same way.
+     - Critical
+     - MC1 in EN is an NMOS with its gate on V_BIAS1, as in section 2.4, and
+       MC2 in EP is a PMOS with its gate on V_BIAS2. The sizer requires an
+       overdrive of at least 0.4 V at every corner and crossing and takes the
+       resistance from the triode table.
+     - Not yet covered. The benches will report the operating point of MC1
+       and MC2 at each corner in the iq output, with pm_loop_n and
+       pm_loop_p.
+   * - D4
+     - The tables give R_C at VDS = 0.3 V and VSB = 0, while the lead devices
+       sit at VDS = 0 and the input pairs, current sources and lead devices
+       have their source away from the bulk. R_C comes out wrong by a factor
+       of 1.8 to 20.
+     - Major
+     - The tables add a triode sweep at VDS of plus and minus 10 mV about
+       zero (channel conductance per width) and a VSB axis of 0, 0.4 and
+       0.8 V with the well at its rail. The model refuses a lookup outside
+       the grid.
+     - Not yet covered. The gm/ID tables will be compared with a direct
+       ngspice operating point for one triode conductance and one
+       back-biased gm. The circuit model adds the R_C test of the fault
+       rc_drops_cap_term.
+   * - D5
+     - Offset moves the quiescent current by about gm A dVos / 2. The
+       current-source and mirror pairs alone hold sigma(dVos) near 1.1 mV
+       whatever the input-pair area, which gives a sigma(Iq) of at least
+       0.56 mA. The lowest of 30 samples then comes near zero current, where
+       THD is near -25 dB.
+     - Critical
+     - The mismatch budget sums every ratio pair at its own gm/ID. Current
+       sources run at low gm/ID on large area, and the DC gain of the error
+       amplifiers is held near 30 dB, the loop gain needed at 5 MHz. The
+       lowest and highest of 30 samples (2.5 sigma) must lie between the
+       least current that keeps THD below -33 dB and 4.5 mA.
+     - Not yet covered. The circuit model and benches will run iq_mc and
+       thd_mc and compare the predicted sigma with an independent 30-seed
+       ngspice run (ratio 0.6 to 1.65).
+   * - D6
+     - A 20 % wider M7 and M14 lowers the quiescent current (chapter 5,
+       figure 5.3). The fault iq_control_wide would then fail THD and never
+       spec:iq.
+     - Major
+     - The control is arranged so that the quiescent current rises with the
+       control width, and a tt sweep of Iq against that width records the
+       sense. If the drawn circuit cannot give that sense, this table will
+       say so. The fault then widens in the sense of the specification, and
+       a second fault with the opposite sense is added, each naming the row
+       it fails.
+     - Not yet covered. The benches will record the sweep, and the fault
+       iq_control_wide must fail spec:iq.
+   * - D7
+     - At ss, -40 C and 3.0 V the EN PMOS pair reaches only 1.94 V where a
+       1 V p-p swing about 1.5 V needs 2.0 V, and the EP NMOS pair cannot go
+       below about 0.98 V against 1.0 V. At ss, 85 C and 3.0 V the EP tail
+       current is 13 % low at vin = 1.0 V.
+     - Major
+     - Input pairs and tails are sized for VSG plus VDSsat of at most 0.9 V
+       at ss, -40 C and 3.0 V (wider M5, M6 and M12, as in table 3.5). The dc
+       bench runs at every crossing, and ss at -40 C is kept as a row or
+       listed as pending.
+     - Not yet covered. The benches will check spec:swing at three corners,
+       and the crossings run the dc bench at every crossing.
+   * - D8
+     - A weak-inversion beta multiplier (I = UT ln K / R) gives 9.83 uA at
+       85 C with res_bcs and 5.35 uA at -40 C with res_wcs, both outside the
+       5.6 uA to 9.4 uA window.
+     - Major
+     - The reference sums a PTAT and a CTAT current on rppd, which leaves
+       only the resistor spread of about 10 %. ref_dc and system run at all
+       four pairings of resistor corner and temperature extreme.
+     - Not yet covered. The bias neighbour will check spec:iout at three
+       corners, and the crossings run ref_dc and system at the four
+       pairings.
+   * - B1
+     - In a two-pole model with the planned figures, T_n + T_p crosses at
+       242 MHz with 42 degrees and 3.0 dB of peaking. With the amplifier
+       second pole at 300 MHz the margin falls to 11 degrees with 15 dB of
+       peaking. The old probe reads 103 degrees there, and its 135 degree
+       point (335 MHz) is 58 % away from the predicted 212 MHz, and the
+       agreement check would fail for the wrong reason. A total crossing of
+       120 MHz would give 61 degrees and 0.3 dB of peaking.
+     - Critical
+     - Shares the fix of D1 and D2. The sizer also predicts exactly the loop
+       that each bench measures (each loop alone, and both together).
+     - Not yet covered. The circuit model and benches will run the
+       agreement check on loop_n, loop_p and loop_both.
+   * - B2
+     - With the thesis sizes EN has 0.55 mV and EP 0.96 mV of offset, mostly
+       from M8, M9 and the current mismatch of M12 and M13. sigma(Iq) is
+       0.55 mA about 1.2 mA, and with 90 % probability one of 30 samples
+       falls below 0.4 mA. Reaching a 3 sigma window by area alone takes 4.3
+       times the gate area in M1 to M6 and M8 to M13, which raises C1
+       (equation 2.14) and pulls the second pole (equation 2.31) far below
+       300 MHz.
+     - Critical
+     - Shares the fix of D5. The DC gain is cut to about 30 dB at the same
+       gain-bandwidth, which lowers the sensitivity to 0.16 mA/mV and
+       sigma(Iq) to 0.18 mA.
+     - Not yet covered. The circuit model and benches will run iq_mc,
+       thd_mc and the independent Monte Carlo comparison.
+   * - B3
+     - Five faults patch the Rust source and must fail a spec row. Each copy
+       rebuilds the crate and layout and runs LVS, extraction and the bench
+       of its row at three corners. At about 5 min for each, 4 min for each
+       LVS fault and 2 min for the guard ring, the faults take about 35 min
+       and CI about 63 min, over the 60 min limit.
+     - Major
+     - The first fault that fails a spec row is timed end to end in CI, and
+       the budget is set from that figure. Each fault rebuilds only what its
+       patch touches, from a copied cargo target folder. The CI wall time on
+       a clean clone is recorded with every change that adds a fault or a
+       bench.
+     - Not yet covered. The fault list in sign-off will record the CI
+       times.
+   * - B4
+     - rppd spans 234 to 286 ohm/sq between res_bcs and res_wcs, with a TC1
+       of 170 ppm/K. A weak-inversion beta multiplier set to 7.5 uA at 27 C
+       gives 9.85 uA at 85 C with res_bcs and 5.36 uA at -40 C with res_wcs
+       (4.3 uA to 11.8 uA in strong inversion). This spread of 1.84 to 1 is
+       wider than the 1.68 to 1 of the window. The three CI corners pass only
+       because they pair hot with res_wcs and cold with res_bcs.
+     - Major
+     - Shares the fix of D8.
+     - Not yet covered. The bias neighbour and crossings will cover it as
+       for D8.
+
+Second review
+-------------
+
+A second review of the same plan and specification gave the five cases below.
+They were worked from the documents without simulation. Every case holds for
+the plan as it was written, and each fix is now a rule of the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - 1
+     - The loop benches set no DC level for vin and run at vmid, where MN
+       carries 1.2 mA (gm of 10 mS) and loop_n crosses near 65 MHz. At
+       vin = vmid - 0.5 V, inside the binding swing, MN sinks 10 mA, its gm
+       rises about 2.9 times and loop_n crosses near 158 MHz. The load pole
+       alone then takes 37 degrees, and an amplifier pole at 260 MHz leaves
+       about 22 degrees. MP is nearly off there, so this is the real loop.
+       Every binding row still passes because settling and peaking are
+       stretch rows.
+     - Critical
+     - pm_deg of loop_n and loop_p is the worst of vin at vmid and at the
+       loaded peak (vmid - 0.5 V for loop_n, vmid + 0.5 V for loop_p). The
+       sizer sizes for both points.
+     - Not yet covered. The circuit model will size at both points, and the
+       benches will run loop_n and loop_p at both levels of vin.
+   * - 2
+     - A self-biased reference has a stable state at zero current. With a
+       weak or miswired start-up device, the 1 us ramp still starts it,
+       because 3.3 V/us through 0.1 pF of parasitic capacitance injects
+       0.33 uA. The DC benches can also land on the conducting state. On the
+       tile the supply rises in about 10 ms, the same capacitance injects
+       only 33 pA, and the reference can stay at zero and leave the driver
+       without bias. No row uses a slow ramp, and the crossings do not run
+       ref_start.
+     - Critical
+     - ref_start reports the worst of a 1 us and a 10 ms supply ramp, each
+       timed from the end of the ramp and started from the zero-current
+       state. The crossings run ref_start too, slow and cold included.
+     - Not yet covered. The bias neighbour will run ref_start with both
+       ramps, and the crossings run it at every crossing.
+   * - 3
+     - Every bench instantiates line_driver, whose ports are vdd, vss, vin,
+       vout, vmid and ibias, and both feedback gates are joined to vout
+       inside the cell. loop_n needs a series source between vout and the EN
+       feedback gate while the EP gate is held in the testbench. A schematic
+       bench can edit the netlist, but sign-off simulates the extracted
+       layout, where the joined net cannot be opened, and pm_loop_n and
+       pm_loop_p are binding there. Adding the ports after layout would
+       change the layout, LEF, symbol and model.
+     - Major
+     - The driver gets two ports, fb_n and fb_p, for the two feedback gates,
+       and they are routed apart in the layout. The user joins both to vout,
+       and closed-loop benches make the same connection.
+     - Not yet covered. The whole layout and LEF will carry fb_n and fb_p as
+       separate pins, and the benches run loop_n and loop_p on the extracted
+       cell.
+   * - 4
+     - The driver benches use only the nominal 7.5 uA, while the reference
+       passes iout anywhere from 5.6 uA to 9.4 uA, and the joined blocks are
+       checked only for bandwidth and supply current. A driver with 61
+       degrees in loop_n at ff and 7.5 uA, fed 9.3 uA, gains 11 to 24 % of
+       input-pair gm. The crossover moves up, the load pole takes about 2 to
+       4 degrees more, and the margin can fall below 60 degrees while every
+       row of both blocks passes. At 5.6 uA, THD and swing are not checked.
+     - Major
+     - ibias is specified as 5.6 uA to 9.4 uA. The loop, thd, dc and iq
+       benches of the driver report the worst of both ends and nominal.
+     - Not yet covered. The benches will run loop, thd, dc and iq at
+       5.6 uA, 7.5 uA and 9.4 uA.
+   * - 5
+     - The predicted p2 is the lower of the compensated second pole and the
+       load pole, while the bench reports the frequency where the loop phase
+       has fallen 135 degrees. For a loop crossing at 65 MHz with the
+       amplifier pole at 260 MHz and the load pole at 212 MHz, the tool
+       predicts 212 MHz but the phase reaches that point near 97 MHz. The two
+       differ by more than a factor of 2 with an exact model, and the 30 %
+       agreement fails.
+     - Major
+     - The predicted p2 is taken from the complete loop response of the
+       model, lead zero included, as the frequency where its phase has
+       fallen 135 degrees. The same definition holds for both blocks.
+     - Not yet covered. The circuit model will compute p2 from the complete
+       response, and the agreement check compares it on both blocks.

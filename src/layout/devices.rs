@@ -1,0 +1,183 @@
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use anyhow::{bail, Context, Result};
+use gds21::{GdsElement, GdsLibrary, GdsStruct};
+use serde::Serialize;
+
+use super::geom::{Layer, Rect, ACTIV, CONT, GATPOLY, METAL1};
+use crate::design::{Design, Device};
+
+#[derive(Debug, Serialize)]
+pub struct DeviceRequest {
+    pub cell: String,
+    pub pcell: String,
+    pub w: String,
+    pub l: String,
+    pub ng: String,
+}
+
+/// One device as the kit's PCell drew it, in the PCell's own coordinates.
+#[derive(Debug, Clone)]
+pub struct DeviceGeometry {
+    pub cell: String,
+    pub activ: Rect,
+    /// Source and drain Metal1, left to right
+    pub strips: Vec<Rect>,
+    /// Gate poly, left to right
+    pub gates: Vec<Rect>,
+    pub contacts: Vec<Rect>,
+    pub shapes: Vec<(Layer, Rect)>,
+    pub bbox: Rect,
+}
+
+pub fn cell_name(design: &Design, device: &Device) -> String {
+    format!("{}_{}", design.output_pair.cell, device.name.to_ascii_lowercase())
+}
+
+fn um_string(value: f64) -> String {
+    let text = format!("{value:.3}");
+    format!("{}u", text.trim_end_matches('0').trim_end_matches('.'))
+}
+
+/// The PCell takes the total width of every gate, dummies included.
+pub fn requests(design: &Design) -> Vec<DeviceRequest> {
+    let pair = &design.output_pair;
+    [&pair.nmos, &pair.pmos]
+        .into_iter()
+        .map(|device| DeviceRequest {
+            cell: cell_name(design, device),
+            pcell: device.kit_device().pcell.to_string(),
+            w: um_string(device.finger_width_um() * device.gates() as f64),
+            l: um_string(device.length_um),
+            ng: device.gates().to_string(),
+        })
+        .collect()
+}
+
+pub fn kit_klayout_path() -> PathBuf {
+    let root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into());
+    Path::new(&root).join("ihp-sg13g2/libs.tech/klayout")
+}
+
+/// Draws the devices with layout/pcells.py in KLayout and returns the library it wrote.
+pub fn draw(design: &Design, script: &Path, work: &Path) -> Result<PathBuf> {
+    std::fs::create_dir_all(work)?;
+    let list = work.join("devices.json");
+    let gds = work.join("devices.gds");
+    std::fs::write(&list, serde_json::to_string_pretty(&requests(design))?)?;
+    let _ = std::fs::remove_file(&gds);
+
+    let klayout_path = kit_klayout_path();
+    if !klayout_path.is_dir() {
+        bail!("the kit's KLayout folder {} is missing", klayout_path.display());
+    }
+    let output = Command::new("klayout")
+        .arg("-zz")
+        .arg("-r")
+        .arg(script)
+        .arg("-rd")
+        .arg(format!("devices={}", list.display()))
+        .arg("-rd")
+        .arg(format!("out={}", gds.display()))
+        .env("KLAYOUT_PATH", &klayout_path)
+        .output()
+        .context("running klayout (is it on PATH?)")?;
+    if !output.status.success() || !gds.is_file() {
+        bail!(
+            "klayout failed on {}:\n{}{}",
+            script.display(),
+            String::from_utf8_lossy(&output.stdout),
+            String::from_utf8_lossy(&output.stderr)
+        );
+    }
+    Ok(gds)
+}
+
+pub fn boundary_rect(element: &GdsElement) -> Option<Result<(Layer, Rect)>> {
+    let GdsElement::GdsBoundary(b) = element else {
+        return None;
+    };
+    let layer = Layer::new(b.layer, b.datatype);
+    let xs: Vec<i64> = b.xy.iter().map(|p| p.x as i64).collect();
+    let ys: Vec<i64> = b.xy.iter().map(|p| p.y as i64).collect();
+    let rect = Rect::new(
+        *xs.iter().min()?,
+        *ys.iter().min()?,
+        *xs.iter().max()?,
+        *ys.iter().max()?,
+    );
+    // a rectangle has every vertex on its bounding box corners
+    let square = b.xy.iter().all(|p| {
+        (p.x as i64 == rect.x0 || p.x as i64 == rect.x1)
+            && (p.y as i64 == rect.y0 || p.y as i64 == rect.y1)
+    });
+    let count = b.xy.len();
+    if !square || !(count == 4 || count == 5) {
+        return Some(Err(anyhow::anyhow!(
+            "a shape on {}/{} is not a rectangle",
+            b.layer,
+            b.datatype
+        )));
+    }
+    Some(Ok((layer, rect)))
+}
+
+pub fn struct_rects(gds_struct: &GdsStruct) -> Result<Vec<(Layer, Rect)>> {
+    gds_struct.elems.iter().filter_map(boundary_rect).collect()
+}
+
+pub fn read(library: &GdsLibrary, cell: &str, gates: usize) -> Result<DeviceGeometry> {
+    let found = library
+        .structs
+        .iter()
+        .find(|s| s.name == cell)
+        .with_context(|| format!("device library has no cell {cell}"))?;
+    if found
+        .elems
+        .iter()
+        .any(|e| matches!(e, GdsElement::GdsStructRef(_) | GdsElement::GdsArrayRef(_)))
+    {
+        bail!("{cell}: the device cell must be flat");
+    }
+    let shapes = struct_rects(found).with_context(|| format!("reading {cell}"))?;
+    let on = |layer: Layer| -> Vec<Rect> {
+        let mut rects: Vec<Rect> = shapes.iter().filter(|s| s.0 == layer).map(|s| s.1).collect();
+        rects.sort_by_key(|r| (r.x0, r.y0));
+        rects
+    };
+    let activ = on(ACTIV)
+        .into_iter()
+        .max_by_key(|r| r.width() * r.height())
+        .with_context(|| format!("{cell}: no Activ"))?;
+    let gate_rects: Vec<Rect> = on(GATPOLY)
+        .into_iter()
+        .filter(|g| g.y0 < activ.y0 && g.y1 > activ.y1)
+        .collect();
+    let strips: Vec<Rect> = on(METAL1)
+        .into_iter()
+        .filter(|m| m.y0 <= activ.y0 && m.y1 >= activ.y1)
+        .collect();
+    if gate_rects.len() != gates || strips.len() != gates + 1 {
+        bail!(
+            "{cell}: expected {gates} gates and {} source or drain strips, found {} and {}",
+            gates + 1,
+            gate_rects.len(),
+            strips.len()
+        );
+    }
+    let bbox = shapes
+        .iter()
+        .map(|s| s.1)
+        .reduce(|a, b| a.union(&b))
+        .context("empty device")?;
+    Ok(DeviceGeometry {
+        cell: cell.to_string(),
+        activ,
+        strips,
+        gates: gate_rects,
+        contacts: on(CONT),
+        shapes,
+        bbox,
+    })
+}

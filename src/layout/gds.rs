@@ -1,0 +1,147 @@
+use std::path::Path;
+
+use anyhow::{bail, Context, Result};
+use gds21::{
+    GdsBoundary, GdsDateTime, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef,
+    GdsTextElem, GdsUnits,
+};
+
+use super::devices::struct_rects;
+use super::geom::{Cell, Instance, Label, Layer, Nm, Rect, Shape, Transform};
+
+fn point(x: Nm, y: Nm) -> Result<GdsPoint> {
+    Ok(GdsPoint::new(i32::try_from(x)?, i32::try_from(y)?))
+}
+
+fn boundary(layer: Layer, r: &Rect) -> Result<GdsElement> {
+    Ok(GdsElement::GdsBoundary(GdsBoundary {
+        layer: layer.number,
+        datatype: layer.datatype,
+        xy: vec![
+            point(r.x0, r.y0)?,
+            point(r.x1, r.y0)?,
+            point(r.x1, r.y1)?,
+            point(r.x0, r.y1)?,
+            point(r.x0, r.y0)?,
+        ],
+        ..Default::default()
+    }))
+}
+
+/// Writes `cell` as the top cell, with the device cells it places copied from
+/// `devices` unchanged.
+pub fn write(cell: &Cell, devices: &GdsLibrary, path: &Path) -> Result<()> {
+    let mut library = GdsLibrary::new(cell.name.clone());
+    library.units = GdsUnits::new(1e-3, 1e-9);
+    if (devices.units.db_unit() - 1e-9).abs() > 1e-15 {
+        bail!("the device library is not in 1 nm units");
+    }
+    for instance in &cell.instances {
+        if library.structs.iter().any(|s| s.name == instance.cell) {
+            continue;
+        }
+        let found = devices
+            .structs
+            .iter()
+            .find(|s| s.name == instance.cell)
+            .with_context(|| format!("device library has no cell {}", instance.cell))?;
+        library.structs.push(found.clone());
+    }
+
+    let mut top = GdsStruct::new(cell.name.clone());
+    for shape in &cell.shapes {
+        top.elems.push(boundary(shape.layer, &shape.rect)?);
+    }
+    for label in &cell.labels {
+        top.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+            string: label.text.clone(),
+            layer: label.layer.number,
+            texttype: label.layer.datatype,
+            xy: point(label.x, label.y)?,
+            ..Default::default()
+        }));
+    }
+    for instance in &cell.instances {
+        let t = instance.transform;
+        top.elems.push(GdsElement::GdsStructRef(GdsStructRef {
+            name: instance.cell.clone(),
+            xy: point(t.dx, t.dy)?,
+            strans: t.mirror.then(|| GdsStrans {
+                reflected: true,
+                ..Default::default()
+            }),
+            ..Default::default()
+        }));
+    }
+    library.structs.push(top);
+    library.set_all_dates(GdsDateTime::default());
+    if let Some(parent) = path.parent() {
+        std::fs::create_dir_all(parent)?;
+    }
+    library
+        .save(path)
+        .map_err(|e| anyhow::anyhow!("writing {}: {e:?}", path.display()))
+}
+
+/// Reads back a top cell and every shape under it, flattened, with its labels.
+pub fn read_flat(path: &Path, top: &str) -> Result<Cell> {
+    let library = GdsLibrary::open(path).map_err(|e| anyhow::anyhow!("reading {}: {e:?}", path.display()))?;
+    let mut cell = Cell {
+        name: top.to_string(),
+        ..Cell::default()
+    };
+    flatten(&library, top, Transform::identity(), &mut cell, 0)?;
+    Ok(cell)
+}
+
+fn flatten(library: &GdsLibrary, name: &str, transform: Transform, cell: &mut Cell, depth: usize) -> Result<()> {
+    if depth > 16 {
+        bail!("cell hierarchy under {name} is too deep");
+    }
+    let found = library
+        .structs
+        .iter()
+        .find(|s| s.name == name)
+        .with_context(|| format!("no cell {name}"))?;
+    for (layer, rect) in struct_rects(found)? {
+        cell.shapes.push(Shape {
+            layer,
+            rect: transform.rect(&rect),
+            tag: if depth == 0 { String::new() } else { name.to_string() },
+        });
+    }
+    for element in &found.elems {
+        match element {
+            GdsElement::GdsTextElem(text) if depth == 0 => {
+                let (x, y) = transform.point(text.xy.x as Nm, text.xy.y as Nm);
+                cell.labels.push(Label {
+                    layer: Layer::new(text.layer, text.texttype),
+                    text: text.string.clone(),
+                    x,
+                    y,
+                });
+            }
+            GdsElement::GdsStructRef(sref) => {
+                let strans = sref.strans.clone().unwrap_or_default();
+                if strans.angle.unwrap_or(0.0) != 0.0 || strans.mag.unwrap_or(1.0) != 1.0 {
+                    bail!("{}: rotated or scaled instances are not read", sref.name);
+                }
+                let inner = Transform {
+                    dx: sref.xy.x as Nm,
+                    dy: sref.xy.y as Nm,
+                    mirror: strans.reflected,
+                };
+                if depth == 0 {
+                    cell.instances.push(Instance {
+                        cell: sref.name.clone(),
+                        transform: inner,
+                    });
+                }
+                flatten(library, &sref.name, transform.then(&inner), cell, depth + 1)?;
+            }
+            GdsElement::GdsArrayRef(aref) => bail!("{}: array instances are not read", aref.name),
+            _ => {}
+        }
+    }
+    Ok(())
+}

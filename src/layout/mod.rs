@@ -1,0 +1,329 @@
+pub mod check;
+pub mod devices;
+pub mod gds;
+pub mod geom;
+pub mod pair;
+
+use std::path::{Path, PathBuf};
+
+use anyhow::{bail, Context, Result};
+use gds21::GdsLibrary;
+
+use crate::density;
+use crate::design::{Design, Device, GuardRing};
+use check::{covers, encloses, Nets};
+use devices::{cell_name, DeviceGeometry};
+use geom::*;
+use pair::{gate_is_dummy, strip_role, StripRole};
+
+pub struct Built {
+    pub gds: PathBuf,
+    pub report: Vec<String>,
+}
+
+pub struct Drawn {
+    pub library: GdsLibrary,
+    pub nmos: DeviceGeometry,
+    pub pmos: DeviceGeometry,
+}
+
+pub fn draw_devices(design: &Design, script: &Path, work: &Path) -> Result<Drawn> {
+    let path = devices::draw(design, script, work)?;
+    let library =
+        GdsLibrary::open(&path).map_err(|e| anyhow::anyhow!("reading {}: {e:?}", path.display()))?;
+    let pair = &design.output_pair;
+    let nmos = devices::read(&library, &cell_name(design, &pair.nmos), pair.nmos.gates() as usize)?;
+    let pmos = devices::read(&library, &cell_name(design, &pair.pmos), pair.pmos.gates() as usize)?;
+    Ok(Drawn { library, nmos, pmos })
+}
+
+/// Draws the output pair, writes its GDS and checks what was written.
+pub fn build(design: &Design, script: &Path, out: &Path) -> Result<Built> {
+    let drawn = draw_devices(design, script, out)?;
+    let assembled = pair::assemble(design, &drawn.nmos, &drawn.pmos)?;
+    let gds = out.join(format!("{}.gds", design.output_pair.cell));
+    let partial = out.join(format!("{}.gds.part", design.output_pair.cell));
+    gds::write(&assembled.cell, &drawn.library, &partial)?;
+    let flat = gds::read_flat(&partial, &design.output_pair.cell)?;
+    let mut report = assembled.report;
+    report.extend(check_pair(design, &flat, &drawn).with_context(|| format!("checking {}", partial.display()))?);
+    std::fs::rename(&partial, &gds)?;
+    Ok(Built { gds, report })
+}
+
+fn device_transform(flat: &Cell, cell: &str) -> Result<Transform> {
+    let found: Vec<&Instance> = flat.instances.iter().filter(|i| i.cell == cell).collect();
+    match found.as_slice() {
+        [one] => Ok(one.transform),
+        _ => bail!("expected one instance of {cell}, found {}", found.len()),
+    }
+}
+
+/// Guard rings closed on Activ and Metal1 with the right implant, dummies
+/// shorted to the rail, gates on their port and drains on vout.
+pub fn check_pair(design: &Design, flat: &Cell, drawn: &Drawn) -> Result<Vec<String>> {
+    let pair = &design.output_pair;
+    let mut nets = Nets::trace(flat)?;
+    let vout = nets.net_of_label("vout")?;
+    let mut report = Vec::new();
+    let mut problems = Vec::new();
+    for (device, geometry, rail, gate) in [
+        (&pair.nmos, &drawn.nmos, "vss", "gate_n"),
+        (&pair.pmos, &drawn.pmos, "vdd", "gate_p"),
+    ] {
+        let transform = device_transform(flat, &cell_name(design, device))?;
+        let activ = transform.rect(&geometry.activ);
+        let own = |layer: Layer| -> Vec<Rect> {
+            flat.shapes
+                .iter()
+                .filter(|s| s.tag.is_empty() && s.layer == layer)
+                .map(|s| s.rect)
+                .collect()
+        };
+        for (layer, name) in [(ACTIV, "Activ"), (METAL1, "Metal1")] {
+            if !encloses(&own(layer), &activ) {
+                problems.push(format!("{}: no closed guard ring on {name}", device.name));
+            }
+        }
+        check_ring_implant(device, &own(ACTIV), &own(PSD), &own(NWELL), &activ, &mut problems);
+
+        let rail_net = nets.net_of_label(rail)?;
+        let gate_net = nets.net_of_label(gate)?;
+        if rail_net == vout || gate_net == vout || rail_net == gate_net {
+            problems.push(format!("{}: {rail}, {gate} and vout are not three nets", device.name));
+        }
+        check_fingers(device, geometry, &transform, &mut nets, [rail_net, gate_net, vout], &mut problems);
+        report.push(format!(
+            "{}: guard ring closed, {} dummies a side shorted to {rail}",
+            device.name, device.dummies
+        ));
+    }
+    if !problems.is_empty() {
+        bail!("{}", problems.join("\n"));
+    }
+    Ok(report)
+}
+
+fn check_ring_implant(
+    device: &Device,
+    activ: &[Rect],
+    psd: &[Rect],
+    nwell: &[Rect],
+    inside: &Rect,
+    problems: &mut Vec<String>,
+) {
+    // ring pieces are the top-level Activ shapes nearest this device
+    let reach = inside.grow(pair::ring_reach());
+    let ring: Vec<&Rect> = activ.iter().filter(|r| reach.contains_rect(r)).collect();
+    for piece in ring {
+        let in_psd = covers(psd, piece);
+        let in_well = nwell.iter().any(|w| w.overlaps(piece));
+        let right = match device.guard_ring {
+            GuardRing::Ptap => in_psd && !in_well,
+            GuardRing::Ntap => covers(nwell, piece) && !psd.iter().any(|p| p.overlaps(piece)),
+        };
+        if !right {
+            problems.push(format!(
+                "{}: guard ring piece at ({}, {}) is not a {:?} tap",
+                device.name,
+                um(piece.x0),
+                um(piece.y0),
+                device.guard_ring
+            ));
+        }
+    }
+}
+
+fn check_fingers(
+    device: &Device,
+    geometry: &DeviceGeometry,
+    transform: &Transform,
+    nets: &mut Nets,
+    [rail, gate, vout]: [usize; 3],
+    problems: &mut Vec<String>,
+) {
+    let mid = |r: &Rect| {
+        let r = transform.rect(r);
+        (r.center_x(), r.center_y())
+    };
+    let mut strip_nets = Vec::new();
+    for (index, strip) in geometry.strips.iter().enumerate() {
+        let (x, y) = mid(strip);
+        let net = nets.at(METAL1, x, y);
+        let want = match strip_role(index as u32, device) {
+            StripRole::Drain => vout,
+            _ => rail,
+        };
+        if net != Some(want) {
+            problems.push(format!("{}: strip {index} is not on its net", device.name));
+        }
+        strip_nets.push(net);
+    }
+    for (index, poly) in geometry.gates.iter().enumerate() {
+        let (x, y) = mid(poly);
+        let net = nets.at(GATPOLY, x, y);
+        if gate_is_dummy(index as u32, device) {
+            let shorted = net == Some(rail)
+                && strip_nets[index] == Some(rail)
+                && strip_nets[index + 1] == Some(rail);
+            if !shorted {
+                problems.push(format!("{}: dummy gate {index} is not shorted to the rail", device.name));
+            }
+        } else if net != Some(gate) {
+            problems.push(format!("{}: gate {index} is not on the gate port", device.name));
+        }
+    }
+}
+
+/// Width of the drawn output line, checked against the current it must carry.
+pub fn output_line_width(design: &Design, flat: &Cell) -> Result<f64> {
+    let pair = &design.output_pair;
+    let mut nets = Nets::trace(flat)?;
+    let vout = nets.net_of_label("vout")?;
+    let label = flat
+        .labels
+        .iter()
+        .find(|l| l.text == "vout" && l.layer.drawing() == METAL2)
+        .context("no vout label on Metal2")?;
+    let line = flat
+        .shapes
+        .iter()
+        .filter(|s| s.layer == METAL2 && s.rect.contains(label.x, label.y))
+        .map(|s| s.rect)
+        .max_by_key(|r| r.width())
+        .context("no Metal2 under the vout label")?;
+    if nets.at(METAL2, label.x, label.y) != Some(vout) {
+        bail!("vout label is off its net");
+    }
+    let width = um(line.height().min(line.width()));
+    density::check_line(
+        &design.current_density,
+        "output line",
+        &pair.line_layers,
+        width,
+        pair.peak_current_ma * pair.current_margin,
+    )
+    .map_err(anyhow::Error::msg)?;
+    Ok(width)
+}
+
+#[cfg(test)]
+mod tests {
+    use std::sync::OnceLock;
+
+    use super::*;
+
+    struct Fixture {
+        design: Design,
+        drawn: Drawn,
+        folder: tempfile::TempDir,
+    }
+
+    fn root() -> &'static Path {
+        Path::new(env!("CARGO_MANIFEST_DIR"))
+    }
+
+    // the kit's PCells are drawn once for every test here
+    fn fixture() -> &'static Fixture {
+        static FIXTURE: OnceLock<Fixture> = OnceLock::new();
+        FIXTURE.get_or_init(|| {
+            let design = Design::load(&root().join("designs/line_driver.toml")).unwrap();
+            let folder = tempfile::tempdir().unwrap();
+            let drawn = draw_devices(&design, &root().join("layout/pcells.py"), folder.path()).unwrap();
+            Fixture { design, drawn, folder }
+        })
+    }
+
+    fn assembled() -> Cell {
+        let f = fixture();
+        pair::assemble(&f.design, &f.drawn.nmos, &f.drawn.pmos).unwrap().cell
+    }
+
+    fn flat(cell: &Cell, name: &str) -> Cell {
+        let f = fixture();
+        let path = f.folder.path().join(format!("{name}.gds"));
+        gds::write(cell, &f.drawn.library, &path).unwrap();
+        gds::read_flat(&path, &cell.name).unwrap()
+    }
+
+    fn check(cell: &Cell, name: &str) -> Result<Vec<String>> {
+        let f = fixture();
+        check_pair(&f.design, &flat(cell, name), &f.drawn)
+    }
+
+    #[test]
+    fn drawn_pair_passes() {
+        let report = check(&assembled(), "clean").unwrap();
+        assert!(report.iter().any(|l| l.contains("MN: guard ring closed")), "{report:?}");
+        assert!(report.iter().any(|l| l.contains("MP: guard ring closed")), "{report:?}");
+    }
+
+    #[test]
+    fn ring_removed_fails() {
+        let mut cell = assembled();
+        cell.shapes.retain(|s| s.tag != "MN:ring");
+        let error = check(&cell, "no_ring").unwrap_err().to_string();
+        assert!(error.contains("MN: no closed guard ring on Activ"), "{error}");
+        assert!(!error.contains("MP: no closed"), "{error}");
+    }
+
+    #[test]
+    fn one_ring_side_removed_fails() {
+        let mut cell = assembled();
+        let right = cell
+            .tagged("MP:ring")
+            .filter(|s| s.layer == METAL1)
+            .map(|s| s.rect)
+            .max_by_key(|r| r.x1)
+            .unwrap();
+        cell.shapes.retain(|s| !(s.tag == "MP:ring" && s.layer == METAL1 && s.rect == right));
+        let error = check(&cell, "open_side").unwrap_err().to_string();
+        assert!(error.contains("MP: no closed guard ring on Metal1"), "{error}");
+    }
+
+    #[test]
+    fn ring_without_implant_fails() {
+        let mut cell = assembled();
+        cell.shapes.retain(|s| !(s.tag == "MN:ring" && s.layer == PSD));
+        let error = check(&cell, "no_psd").unwrap_err().to_string();
+        assert!(error.contains("is not a Ptap tap"), "{error}");
+    }
+
+    #[test]
+    fn open_dummy_fails() {
+        let mut cell = assembled();
+        cell.shapes.retain(|s| !(s.tag == "MP:dummy_gate" && s.layer == CONT));
+        let error = check(&cell, "open_dummy").unwrap_err().to_string();
+        assert!(error.contains("MP: dummy gate 0 is not shorted"), "{error}");
+        assert!(error.contains("MP: dummy gate 61 is not shorted"), "{error}");
+    }
+
+    #[test]
+    fn gate_bar_missing_fails() {
+        let mut cell = assembled();
+        cell.shapes.retain(|s| !(s.tag == "MN:gate_bar" && s.layer == CONT));
+        let error = check(&cell, "no_gate_contacts").unwrap_err().to_string();
+        assert!(error.contains("MN: gate 1 is not on the gate port"), "{error}");
+    }
+
+    #[test]
+    fn output_line_meets_its_current() {
+        // 10 mA peak with a margin of 1.5 on Metal2 and Metal3, 2 mA/um each
+        // ("SG13G2 Process Specification", maximum current densities)
+        let by_hand = 10.0 * 1.5 / (2.0 * 2.0);
+        let width = output_line_width(&fixture().design, &flat(&assembled(), "line")).unwrap();
+        assert!((width - by_hand).abs() < 1e-9, "{width} against {by_hand}");
+    }
+
+    #[test]
+    fn output_line_just_too_narrow_fails() {
+        let mut cell = assembled();
+        for shape in cell.shapes.iter_mut() {
+            if shape.tag == "output_line" && shape.layer != VIA2 || shape.tag == "pin:vout" {
+                shape.rect.y1 -= 5;
+            }
+        }
+        let error = output_line_width(&fixture().design, &flat(&cell, "narrow")).unwrap_err().to_string();
+        assert!(error.contains("3.745 um"), "{error}");
+    }
+}

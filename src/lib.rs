@@ -1,0 +1,5 @@
+pub mod density;
+pub mod design;
+pub mod layout;
+pub mod lef;
+pub mod netlist;

@@ -1,0 +1,48 @@
+use std::path::Path;
+use std::process::Command;
+
+fn sizer(args: &[&str]) -> (bool, String) {
+    let output = Command::new(env!("CARGO_BIN_EXE_argyle-sizer"))
+        .args(args)
+        .current_dir(env!("CARGO_MANIFEST_DIR"))
+        .output()
+        .unwrap();
+    (output.status.success(), String::from_utf8_lossy(&output.stderr).into_owned())
+}
+
+fn refused_and_nothing_written(case: &str, says: &str) {
+    let folder = tempfile::tempdir().unwrap();
+    for command in ["netlist", "layout", "lef"] {
+        let out = folder.path().join(command);
+        let out_text = out.display().to_string();
+        let (ok, stderr) = sizer(&[command, &format!("tests/cases/{case}"), "--out", &out_text]);
+        assert!(!ok, "{command} accepted {case}");
+        assert!(stderr.contains(says), "{command} on {case}: {stderr}");
+        assert!(!Path::new(&out).exists(), "{command} wrote into {out_text}");
+    }
+}
+
+#[test]
+fn wrong_kit_is_refused() {
+    refused_and_nothing_written("design_nokit.toml", "kit 'nokit' is not supported");
+}
+
+#[test]
+fn garbled_description_is_refused() {
+    refused_and_nothing_written("design_garbled.toml", "design_garbled.toml");
+}
+
+#[test]
+fn missing_field_is_refused() {
+    refused_and_nothing_written("design_missing_width.toml", "missing field `width_um`");
+}
+
+#[test]
+fn unknown_key_is_refused() {
+    refused_and_nothing_written("design_unknown_key.toml", "unknown field `finger_width`");
+}
+
+#[test]
+fn missing_description_is_refused() {
+    refused_and_nothing_written("no_such_design.toml", "cannot read");
+}
