@@ -189,8 +189,10 @@ Second review
 -------------
 
 A second review of the same plan and specification gave the five cases below.
-They were worked from the documents without simulation. Every case holds for
-the plan as it was written, and each fix is now a rule of the design.
+They were worked from the documents, and the gm step of case 1 was
+simulated on the output pair's MN. Every case holds for the plan as it was
+written, and each fix is now a rule of the design. The deck in studies/ runs
+with the kit's .spiceinit beside it and PDK=ihp-sg13g2.
 
 .. list-table::
    :header-rows: 1
@@ -214,8 +216,12 @@ the plan as it was written, and each fix is now a rule of the design.
      - pm_deg of loop_n and loop_p is the worst of vin at vmid and at the
        loaded peak (vmid - 0.5 V for loop_n, vmid + 0.5 V for loop_p). The
        sizer sizes for both points.
-     - Not yet covered. The circuit model will size at both points, and the
-       benches will run loop_n and loop_p at both levels of vin.
+     - The gm step was simulated. studies/mn_gm.sp (ngspice, mos_tt, 27 C,
+       MN of the output pair alone) gives 10.9 mS at 1.2 mA with vout at
+       vmid and 32.0 mS at 10 mA with vout at vmid - 0.5 V, a factor of
+       2.94. The margin itself is not yet covered. The circuit model will
+       size at both points, and the benches will run loop_n and loop_p at
+       both levels of vin.
    * - 2
      - A self-biased reference has a stable state at zero current. With a
        weak or miswired start-up device, the 1 us ramp still starts it,

@@ -1,6 +1,5 @@
 use crate::design::{CurrentDensity, MetalLayer};
 
-/// Layout grid of the kit in um.
 pub const GRID_UM: f64 = 0.005;
 
 pub fn min_width_um(layer: MetalLayer) -> f64 {
@@ -10,8 +9,7 @@ pub fn min_width_um(layer: MetalLayer) -> f64 {
     }
 }
 
-/// Largest DC current of one line. Narrow lines have a fixed limit, wider ones a
-/// limit per width.
+// narrow lines have a fixed limit, wider ones a limit per width
 pub fn line_capacity_ma(density: &CurrentDensity, layer: MetalLayer, width_um: f64) -> f64 {
     if width_um + 1e-9 < min_width_um(layer) {
         return 0.0;
@@ -35,7 +33,6 @@ pub fn line_capacity_ma(density: &CurrentDensity, layer: MetalLayer, width_um: f
     }
 }
 
-/// Capacity of equal-width lines stacked on several layers.
 pub fn stack_capacity_ma(density: &CurrentDensity, layers: &[MetalLayer], width_um: f64) -> f64 {
     layers
         .iter()
@@ -43,7 +40,6 @@ pub fn stack_capacity_ma(density: &CurrentDensity, layers: &[MetalLayer], width_
         .sum()
 }
 
-/// Narrowest width on the grid at which the stacked lines carry `current_ma`.
 pub fn required_width_um(density: &CurrentDensity, layers: &[MetalLayer], current_ma: f64) -> f64 {
     let widest_minimum = layers
         .iter()

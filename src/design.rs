@@ -127,7 +127,7 @@ impl Device {
         self.width_um / self.fingers as f64
     }
 
-    /// Gates drawn, dummies at both ends included.
+    // dummies at both ends included
     pub fn gates(&self) -> u32 {
         self.fingers + 2 * self.dummies
     }

@@ -37,8 +37,7 @@ fn pin_kind(name: &str) -> (LefPinDirection, LefPinUse) {
     }
 }
 
-/// Abstract of a flat cell: a pin for every labelled pin shape, and every other
-/// metal shape as an obstruction.
+// every metal shape that is not a labelled pin becomes an obstruction
 pub fn abstract_of(flat: &Cell, ports: &[&str]) -> Result<LefMacro> {
     let bbox = flat.bbox().context("empty layout")?;
     if bbox.x0 != 0 || bbox.y0 != 0 {

@@ -5,7 +5,7 @@ use anyhow::{Context, Result};
 
 use crate::design::{Design, Device};
 
-/// Port order of the output pair, shared with the layout labels and the LEF.
+// port order, shared with the layout labels and the LEF
 pub const OUTPUT_PAIR_PORTS: [&str; 5] = ["vout", "gate_n", "gate_p", "vdd", "vss"];
 
 pub struct SpiceFile {
@@ -30,8 +30,8 @@ pub fn write(design: &Design, source: &str, out: &Path) -> Result<Vec<PathBuf>> 
     Ok(written)
 }
 
-/// ngspice can drop m= on a subcircuit instance, so parallel copies of our own
-/// subcircuits must be repeated instances.
+// ngspice can drop m= on a subcircuit instance, so parallel copies of our own
+// subcircuits must be repeated instances
 pub fn check_no_multipliers(files: &[SpiceFile]) -> Result<()> {
     let own: Vec<String> = files.iter().flat_map(|f| subckts(&f.text)).collect();
     for file in files {

@@ -46,3 +46,14 @@ fn unknown_key_is_refused() {
 fn missing_description_is_refused() {
     refused_and_nothing_written("no_such_design.toml", "cannot read");
 }
+
+#[test]
+fn lef_without_a_built_layout_fails() {
+    let folder = tempfile::tempdir().unwrap();
+    let gds = folder.path().join("gds").display().to_string();
+    let out = folder.path().join("lef");
+    let (ok, stderr) = sizer(&["lef", "designs/line_driver.toml", "--gds", &gds, "--out", &out.display().to_string()]);
+    assert!(!ok);
+    assert!(stderr.contains("output_pair.gds"), "{stderr}");
+    assert!(!out.exists());
+}

@@ -4,8 +4,8 @@ use anyhow::{bail, Result};
 
 use super::geom::*;
 
-/// Conductors and the cuts that join them. Diffusion is left out, because one
-/// Activ rectangle holds both the sources and the drains of a multi-finger device.
+// diffusion is left out, because one Activ rectangle holds both the sources
+// and the drains of a multi-finger device
 const CONDUCTORS: [Layer; 4] = [GATPOLY, METAL1, METAL2, METAL3];
 const CUTS: [(Layer, Layer, Layer); 3] = [
     (CONT, GATPOLY, METAL1),
@@ -35,7 +35,6 @@ impl Nets {
         }
     }
 
-    /// Traces the drawn conductors of a flat cell and names the nets by their labels.
     pub fn trace(flat: &Cell) -> Result<Nets> {
         let shapes: Vec<Shape> = flat
             .shapes
@@ -101,7 +100,6 @@ impl Nets {
         Ok(nets)
     }
 
-    /// Net root of the conductor on `layer` that holds the point.
     pub fn at(&mut self, layer: Layer, x: Nm, y: Nm) -> Option<usize> {
         let i = self
             .shapes
@@ -120,7 +118,6 @@ impl Nets {
         }
     }
 
-    /// Name of the labelled net, or None for an unlabelled one.
     pub fn name_of(&mut self, root: usize) -> Option<String> {
         let root = self.find(root);
         let names: Vec<String> = self.labels.keys().cloned().collect();
@@ -131,8 +128,8 @@ impl Nets {
     }
 }
 
-/// True when the shapes close a ring around `inner`: no path leads from inside
-/// `inner` to the outside without crossing one of them.
+// closed when no path leads from inside `inner` to the outside without
+// crossing one of the shapes
 pub fn encloses(ring: &[Rect], inner: &Rect) -> bool {
     if ring.is_empty() {
         return false;
@@ -178,7 +175,6 @@ pub fn encloses(ring: &[Rect], inner: &Rect) -> bool {
     true
 }
 
-/// True when the union of `rects` covers all of `target`.
 pub fn covers(rects: &[Rect], target: &Rect) -> bool {
     let near: Vec<&Rect> = rects.iter().filter(|r| r.overlaps(target)).collect();
     let mut xs = vec![target.x0, target.x1];

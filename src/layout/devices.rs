@@ -17,14 +17,13 @@ pub struct DeviceRequest {
     pub ng: String,
 }
 
-/// One device as the kit's PCell drew it, in the PCell's own coordinates.
+// in the PCell's own coordinates
 #[derive(Debug, Clone)]
 pub struct DeviceGeometry {
     pub cell: String,
     pub activ: Rect,
-    /// Source and drain Metal1, left to right
+    // left to right
     pub strips: Vec<Rect>,
-    /// Gate poly, left to right
     pub gates: Vec<Rect>,
     pub contacts: Vec<Rect>,
     pub shapes: Vec<(Layer, Rect)>,
@@ -40,7 +39,7 @@ fn um_string(value: f64) -> String {
     format!("{}u", text.trim_end_matches('0').trim_end_matches('.'))
 }
 
-/// The PCell takes the total width of every gate, dummies included.
+// the PCell takes the total width of every gate, dummies included
 pub fn requests(design: &Design) -> Vec<DeviceRequest> {
     let pair = &design.output_pair;
     [&pair.nmos, &pair.pmos]
@@ -60,7 +59,6 @@ pub fn kit_klayout_path() -> PathBuf {
     Path::new(&root).join("ihp-sg13g2/libs.tech/klayout")
 }
 
-/// Draws the devices with layout/pcells.py in KLayout and returns the library it wrote.
 pub fn draw(design: &Design, script: &Path, work: &Path) -> Result<PathBuf> {
     std::fs::create_dir_all(work)?;
     let list = work.join("devices.json");
@@ -180,4 +178,77 @@ pub fn read(library: &GdsLibrary, cell: &str, gates: usize) -> Result<DeviceGeom
         shapes,
         bbox,
     })
+}
+
+#[cfg(test)]
+mod tests {
+    use gds21::{GdsBoundary, GdsPoint};
+
+    use super::*;
+
+    fn boundary(layer: Layer, r: Rect) -> GdsElement {
+        let p = |x: i64, y: i64| GdsPoint::new(x as i32, y as i32);
+        GdsElement::GdsBoundary(GdsBoundary {
+            layer: layer.number,
+            datatype: layer.datatype,
+            xy: vec![p(r.x0, r.y0), p(r.x1, r.y0), p(r.x1, r.y1), p(r.x0, r.y1), p(r.x0, r.y0)],
+            ..Default::default()
+        })
+    }
+
+    // two fingers: strips at 0, 830 and 1660 nm, gates between them
+    fn two_fingers() -> GdsLibrary {
+        let mut device = GdsStruct::new("dev");
+        device.elems.push(boundary(ACTIV, Rect::new(0, 0, 1960, 10_000)));
+        for x in [70, 900, 1730] {
+            device.elems.push(boundary(METAL1, Rect::new(x, 0, x + 160, 10_000)));
+            device.elems.push(boundary(CONT, Rect::new(x, 70, x + 160, 230)));
+        }
+        for x in [340, 1170] {
+            device.elems.push(boundary(GATPOLY, Rect::new(x, -180, x + 450, 10_180)));
+        }
+        let mut library = GdsLibrary::new("devices");
+        library.structs.push(device);
+        library
+    }
+
+    #[test]
+    fn reads_strips_and_gates() {
+        let geometry = read(&two_fingers(), "dev", 2).unwrap();
+        assert_eq!(geometry.strips.len(), 3);
+        assert_eq!(geometry.gates[1].x0, 1170);
+        assert_eq!(geometry.contacts.len(), 3);
+    }
+
+    #[test]
+    fn missing_cell_fails() {
+        let error = read(&two_fingers(), "other", 2).unwrap_err().to_string();
+        assert!(error.contains("no cell other"), "{error}");
+    }
+
+    #[test]
+    fn wrong_finger_count_fails() {
+        let error = read(&two_fingers(), "dev", 4).unwrap_err().to_string();
+        assert!(error.contains("expected 4 gates"), "{error}");
+    }
+
+    #[test]
+    fn non_rectangle_fails() {
+        let mut library = two_fingers();
+        library.structs[0].elems.push(GdsElement::GdsBoundary(GdsBoundary {
+            layer: 8,
+            datatype: 0,
+            xy: GdsPoint::vec(&[(0, 0), (100, 0), (50, 80), (0, 0)]),
+            ..Default::default()
+        }));
+        assert!(read(&library, "dev", 2).is_err());
+    }
+
+    #[test]
+    fn requests_count_the_dummies() {
+        let design = Design::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("designs/line_driver.toml")).unwrap();
+        let list = requests(&design);
+        assert_eq!((list[0].w.as_str(), list[0].ng.as_str(), list[0].l.as_str()), ("220u", "22", "0.45u"));
+        assert_eq!((list[1].w.as_str(), list[1].ng.as_str(), list[1].pcell.as_str()), ("620u", "62", "pmosHV"));
+    }
 }

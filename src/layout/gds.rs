@@ -28,8 +28,7 @@ fn boundary(layer: Layer, r: &Rect) -> Result<GdsElement> {
     }))
 }
 
-/// Writes `cell` as the top cell, with the device cells it places copied from
-/// `devices` unchanged.
+// device cells are copied from the PCell library unchanged
 pub fn write(cell: &Cell, devices: &GdsLibrary, path: &Path) -> Result<()> {
     let mut library = GdsLibrary::new(cell.name.clone());
     library.units = GdsUnits::new(1e-3, 1e-9);
@@ -83,7 +82,6 @@ pub fn write(cell: &Cell, devices: &GdsLibrary, path: &Path) -> Result<()> {
         .map_err(|e| anyhow::anyhow!("writing {}: {e:?}", path.display()))
 }
 
-/// Reads back a top cell and every shape under it, flattened, with its labels.
 pub fn read_flat(path: &Path, top: &str) -> Result<Cell> {
     let library = GdsLibrary::open(path).map_err(|e| anyhow::anyhow!("reading {}: {e:?}", path.display()))?;
     let mut cell = Cell {
@@ -144,4 +142,52 @@ fn flatten(library: &GdsLibrary, name: &str, transform: Transform, cell: &mut Ce
         }
     }
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn garbled_file_fails() {
+        let folder = tempfile::tempdir().unwrap();
+        let path = folder.path().join("garbled.gds");
+        std::fs::write(&path, b"\x00\x06\x00\x02\x00\x03not a stream").unwrap();
+        assert!(read_flat(&path, "top").is_err());
+    }
+
+    #[test]
+    fn missing_top_cell_fails() {
+        let folder = tempfile::tempdir().unwrap();
+        let path = folder.path().join("empty.gds");
+        let cell = Cell {
+            name: "top".into(),
+            ..Cell::default()
+        };
+        write(&cell, &GdsLibrary::new("devices"), &path).unwrap();
+        read_flat(&path, "top").unwrap();
+        let error = read_flat(&path, "other").unwrap_err().to_string();
+        assert!(error.contains("no cell other"), "{error}");
+    }
+
+    #[test]
+    fn mirrored_instance_reads_back_mirrored() {
+        let folder = tempfile::tempdir().unwrap();
+        let path = folder.path().join("mirror.gds");
+        let mut devices = GdsLibrary::new("devices");
+        let mut device = GdsStruct::new("dev");
+        device.elems.push(boundary(Layer::new(8, 0), &Rect::new(0, 10, 20, 50)).unwrap());
+        devices.structs.push(device);
+        let cell = Cell {
+            name: "top".into(),
+            instances: vec![Instance {
+                cell: "dev".into(),
+                transform: Transform { dx: 100, dy: 1000, mirror: true },
+            }],
+            ..Cell::default()
+        };
+        write(&cell, &devices, &path).unwrap();
+        let flat = read_flat(&path, "top").unwrap();
+        assert_eq!(flat.shapes[0].rect, Rect::new(100, 950, 120, 990));
+    }
 }

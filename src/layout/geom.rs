@@ -1,4 +1,4 @@
-/// Database unit of every layout: 1 nm.
+// database unit 1 nm
 pub type Nm = i64;
 
 pub fn nm(um: f64) -> Nm {
@@ -108,7 +108,7 @@ impl Rect {
         )
     }
 
-    /// Overlap or abutment: touching shapes on one layer are one conductor.
+    // touching shapes on one layer are one conductor
     pub fn touches(&self, other: &Rect) -> bool {
         self.x0 <= other.x1 && other.x0 <= self.x1 && self.y0 <= other.y1 && other.y0 <= self.y1
     }
@@ -126,7 +126,7 @@ impl Rect {
     }
 }
 
-/// Translation with an optional mirror about the x axis, applied mirror first as GDS does.
+// mirror about the x axis first, then shift, as GDS does
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub struct Transform {
     pub dx: Nm,
@@ -150,7 +150,7 @@ impl Transform {
         Rect::new(x0, y0, x1, y1)
     }
 
-    /// This transform applied after `inner`.
+    // self after inner
     pub fn then(&self, inner: &Transform) -> Transform {
         let (dx, dy) = self.point(inner.dx, inner.dy);
         Transform {

@@ -37,7 +37,7 @@ pub fn draw_devices(design: &Design, script: &Path, work: &Path) -> Result<Drawn
     Ok(Drawn { library, nmos, pmos })
 }
 
-/// Draws the output pair, writes its GDS and checks what was written.
+// the GDS is kept only once what was written passes the pair checks
 pub fn build(design: &Design, script: &Path, out: &Path) -> Result<Built> {
     let drawn = draw_devices(design, script, out)?;
     let assembled = pair::assemble(design, &drawn.nmos, &drawn.pmos)?;
@@ -59,8 +59,6 @@ fn device_transform(flat: &Cell, cell: &str) -> Result<Transform> {
     }
 }
 
-/// Guard rings closed on Activ and Metal1 with the right implant, dummies
-/// shorted to the rail, gates on their port and drains on vout.
 pub fn check_pair(design: &Design, flat: &Cell, drawn: &Drawn) -> Result<Vec<String>> {
     let pair = &design.output_pair;
     let mut nets = Nets::trace(flat)?;
@@ -175,7 +173,6 @@ fn check_fingers(
     }
 }
 
-/// Width of the drawn output line, checked against the current it must carry.
 pub fn output_line_width(design: &Design, flat: &Cell) -> Result<f64> {
     let pair = &design.output_pair;
     let mut nets = Nets::trace(flat)?;

@@ -50,7 +50,7 @@ pub struct Pair {
 
 #[derive(Clone, Copy, PartialEq, Eq, Debug)]
 pub enum StripRole {
-    /// outer strip of a dummy, on the rail
+    // outer strip of a dummy, on the rail
     Dummy,
     Source,
     Drain,
@@ -72,6 +72,43 @@ pub fn gate_is_dummy(index: u32, device: &Device) -> bool {
     index < device.dummies || index >= device.gates() - device.dummies
 }
 
+#[derive(Clone, Copy, Debug)]
+pub struct StripCuts {
+    pub vias: usize,
+    pub contacts: usize,
+}
+
+// the busiest strip lies between two fingers
+pub fn strip_current_ma(current_ma: f64, fingers: u32) -> f64 {
+    2.0 * current_ma / fingers as f64
+}
+
+pub fn check_strips(
+    density: &CurrentDensity,
+    device: &str,
+    layers: &[MetalLayer],
+    stripe_um: f64,
+    current_ma: f64,
+    strips: &[StripCuts],
+) -> Result<String, String> {
+    let least_vias = strips.iter().map(|s| s.vias).min().ok_or(format!("{device}: no strips"))?;
+    let least_contacts = strips.iter().map(|s| s.contacts).min().unwrap_or(0);
+    let problems: Vec<String> = [
+        density::check_line(density, &format!("{device} strip"), layers, stripe_um, current_ma),
+        density::check_cuts(&format!("{device} strip vias"), least_vias, density.via_ma, current_ma),
+        density::check_cuts(&format!("{device} strip contacts"), least_contacts, density.contact_ma, current_ma),
+    ]
+    .into_iter()
+    .filter_map(|r| r.err())
+    .collect();
+    if !problems.is_empty() {
+        return Err(problems.join("; "));
+    }
+    Ok(format!(
+        "{device}: {current_ma:.3} mA a strip with margin, {least_vias} vias and {least_contacts} contacts a strip at least"
+    ))
+}
+
 fn metal_layer(layer: MetalLayer) -> Layer {
     match layer {
         MetalLayer::Metal1 => METAL1,
@@ -81,7 +118,6 @@ fn metal_layer(layer: MetalLayer) -> Layer {
     }
 }
 
-/// Evenly spread cuts of `size` along [low, high], no closer than `pitch`.
 fn spread(low: Nm, high: Nm, size: Nm, pitch: Nm) -> Vec<Nm> {
     let span = high - low - size;
     if span < 0 {
@@ -128,7 +164,7 @@ struct Half<'a> {
     metal_layers: Vec<MetalLayer>,
     line_layers: Vec<Layer>,
     line_width: Nm,
-    /// peak output current with margin
+    // peak output current with margin
     current_ma: f64,
     exit_left: Nm,
 }
@@ -163,8 +199,7 @@ impl Half<'_> {
             .into_iter()
             .take(self.line_layers.len())
             .collect();
-        let mut least_vias = usize::MAX;
-        let mut least_contacts = usize::MAX;
+        let mut cuts = Vec::new();
         for (index, strip) in g.strips.iter().enumerate() {
             let role = strip_role(index as u32, d);
             let cx = strip.center_x();
@@ -184,32 +219,13 @@ impl Half<'_> {
                 self.add(cell, layer, Rect::new(cx - STRIPE / 2, bottom, cx + STRIPE / 2, top), "stripe");
             }
             let vias = self.via_column(cell, cx, a.y0 + VIA_INSET, a.y1 - VIA_INSET, &stripe_cuts, "stripe_via");
-            least_vias = least_vias.min(vias);
             let contacts = g.contacts.iter().filter(|c| strip.contains_rect(c)).count();
-            least_contacts = least_contacts.min(contacts);
+            cuts.push(StripCuts { vias, contacts });
         }
-
-        // current of the busiest strip, between two fingers
-        let strip_current = 2.0 * self.current_ma / d.fingers as f64;
-        let density = self.density;
-        let layers: Vec<MetalLayer> = self.metal_layers.clone();
-        let mut problems = Vec::new();
-        if let Err(e) = density::check_line(density, &format!("{} strip", d.name), &layers, um(STRIPE), strip_current) {
-            problems.push(e);
-        }
-        if let Err(e) = density::check_cuts(&format!("{} strip vias", d.name), least_vias, density.via_ma, strip_current) {
-            problems.push(e);
-        }
-        if let Err(e) = density::check_cuts(&format!("{} strip contacts", d.name), least_contacts, density.contact_ma, strip_current) {
-            problems.push(e);
-        }
-        if !problems.is_empty() {
-            bail!("current density: {}", problems.join("; "));
-        }
-        report.push(format!(
-            "{}: {:.3} mA a strip with margin, {} vias and {} contacts a strip at least",
-            d.name, strip_current, least_vias, least_contacts
-        ));
+        let strip_current = strip_current_ma(self.current_ma, d.fingers);
+        let line = check_strips(self.density, &d.name, &self.metal_layers, um(STRIPE), strip_current, &cuts)
+            .map_err(|e| anyhow::anyhow!("current density: {e}"))?;
+        report.push(line);
 
         // rail bar and dummy gates
         let first = g.strips[0].center_x() - STRIP_METAL1 / 2;
@@ -318,8 +334,7 @@ fn via_array(add: &mut dyn FnMut(Rect), area: &Rect) {
     }
 }
 
-/// Lays out MN below the output line and MP mirrored above it, both centred on
-/// one axis, and moves the whole cell to the first quadrant.
+// MN below the output line, MP mirrored above it, both on one axis
 pub fn assemble(design: &Design, nmos: &DeviceGeometry, pmos: &DeviceGeometry) -> Result<Pair> {
     let pair = &design.output_pair;
     let current_ma = pair.peak_current_ma * pair.current_margin;
@@ -461,4 +476,60 @@ pub fn assemble(design: &Design, nmos: &DeviceGeometry, pmos: &DeviceGeometry) -
         line_width,
         report,
     })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::density::tests::process_spec;
+    use MetalLayer::*;
+
+    fn cuts(vias: usize, contacts: usize) -> StripCuts {
+        StripCuts { vias, contacts }
+    }
+
+    #[test]
+    fn busiest_strip_of_mn() {
+        // 10 mA x 1.5 over 20 fingers, two fingers a strip
+        assert!((strip_current_ma(15.0, 20) - 1.5).abs() < 1e-12);
+    }
+
+    #[test]
+    fn least_via_column_decides_in_either_order() {
+        let d = process_spec();
+        for strips in [[cuts(24, 29), cuts(3, 29)], [cuts(3, 29), cuts(24, 29)]] {
+            let error = check_strips(&d, "MN", &[Metal2, Metal3], 0.5, 1.5, &strips).unwrap_err();
+            assert!(error.contains("3 cuts carry 1.200 mA"), "{error}");
+        }
+    }
+
+    #[test]
+    fn least_contact_column_decides_in_either_order() {
+        let d = process_spec();
+        for strips in [[cuts(24, 29), cuts(24, 4)], [cuts(24, 4), cuts(24, 29)]] {
+            let error = check_strips(&d, "MN", &[Metal2, Metal3], 0.5, 1.5, &strips).unwrap_err();
+            assert!(error.contains("MN strip contacts: 4 cuts"), "{error}");
+        }
+    }
+
+    #[test]
+    fn strap_just_too_narrow_fails() {
+        let d = process_spec();
+        let strips = [cuts(24, 29)];
+        check_strips(&d, "MN", &[Metal2, Metal3], 0.375, 1.5, &strips).unwrap();
+        assert!(check_strips(&d, "MN", &[Metal2, Metal3], 0.37, 1.5, &strips).is_err());
+    }
+
+    #[test]
+    fn no_strips_fails() {
+        assert!(check_strips(&process_spec(), "MN", &[Metal2], 0.5, 1.0, &[]).is_err());
+    }
+
+    #[test]
+    fn via_column_of_a_ten_micron_finger() {
+        // (10 - 2 x 0.1 - 0.19) um / 0.41 um + 1 = 24.4, so 24 vias
+        let positions = spread(0, 10_000 - 2 * VIA_INSET, VIA_SIZE, VIA_PITCH);
+        assert_eq!(positions.len(), 24);
+        assert!(positions.windows(2).all(|p| p[1] - p[0] == VIA_PITCH));
+    }
 }
