@@ -309,8 +309,10 @@ impl Half<'_> {
             }
         }
 
-        // rail line over the ring's outer side, tied to the ring
-        let rail = Rect::new(outer.x0, a.y0 + BAR_TOP - self.line_width, outer.x1, a.y0 + BAR_TOP);
+        // rail line over the ring's outer side, tied to the ring; a narrow line
+        // still covers the ring so that its tie vias land
+        let rail_bottom = (a.y0 + BAR_TOP - self.line_width).min(outer.y0 - BUS_OVERLAP);
+        let rail = Rect::new(outer.x0, rail_bottom, outer.x1, a.y0 + BAR_TOP);
         for &layer in &self.line_layers {
             self.add(cell, layer, rail, "rail_line");
         }
