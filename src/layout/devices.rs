@@ -187,13 +187,7 @@ mod tests {
     use super::*;
 
     fn boundary(layer: Layer, r: Rect) -> GdsElement {
-        let p = |x: i64, y: i64| GdsPoint::new(x as i32, y as i32);
-        GdsElement::GdsBoundary(GdsBoundary {
-            layer: layer.number,
-            datatype: layer.datatype,
-            xy: vec![p(r.x0, r.y0), p(r.x1, r.y0), p(r.x1, r.y1), p(r.x0, r.y1), p(r.x0, r.y0)],
-            ..Default::default()
-        })
+        super::super::gds::boundary(layer, &r).unwrap()
     }
 
     // two fingers: strips at 0, 830 and 1660 nm, gates between them

@@ -13,7 +13,7 @@ fn point(x: Nm, y: Nm) -> Result<GdsPoint> {
     Ok(GdsPoint::new(i32::try_from(x)?, i32::try_from(y)?))
 }
 
-fn boundary(layer: Layer, r: &Rect) -> Result<GdsElement> {
+pub(crate) fn boundary(layer: Layer, r: &Rect) -> Result<GdsElement> {
     Ok(GdsElement::GdsBoundary(GdsBoundary {
         layer: layer.number,
         datatype: layer.datatype,

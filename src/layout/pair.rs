@@ -497,20 +497,17 @@ mod tests {
     }
 
     #[test]
-    fn least_via_column_decides_in_either_order() {
+    fn least_column_decides_in_either_order() {
         let d = process_spec();
-        for strips in [[cuts(24, 29), cuts(3, 29)], [cuts(3, 29), cuts(24, 29)]] {
+        let cases = [
+            ([cuts(24, 29), cuts(3, 29)], "MN strip vias: 3 cuts carry 1.200 mA"),
+            ([cuts(3, 29), cuts(24, 29)], "MN strip vias: 3 cuts carry 1.200 mA"),
+            ([cuts(24, 29), cuts(24, 4)], "MN strip contacts: 4 cuts"),
+            ([cuts(24, 4), cuts(24, 29)], "MN strip contacts: 4 cuts"),
+        ];
+        for (strips, says) in cases {
             let error = check_strips(&d, "MN", &[Metal2, Metal3], 0.5, 1.5, &strips).unwrap_err();
-            assert!(error.contains("3 cuts carry 1.200 mA"), "{error}");
-        }
-    }
-
-    #[test]
-    fn least_contact_column_decides_in_either_order() {
-        let d = process_spec();
-        for strips in [[cuts(24, 29), cuts(24, 4)], [cuts(24, 4), cuts(24, 29)]] {
-            let error = check_strips(&d, "MN", &[Metal2, Metal3], 0.5, 1.5, &strips).unwrap_err();
-            assert!(error.contains("MN strip contacts: 4 cuts"), "{error}");
+            assert!(error.contains(says), "{error}");
         }
     }
 
