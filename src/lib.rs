@@ -3,3 +3,5 @@ pub mod design;
 pub mod layout;
 pub mod lef;
 pub mod netlist;
+pub mod ngspice;
+pub mod tables;

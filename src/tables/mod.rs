@@ -1,0 +1,347 @@
+pub mod lookup;
+pub mod mismatch;
+pub mod summary;
+pub mod sweep;
+
+use std::path::{Path, PathBuf};
+
+use serde::Deserialize;
+use thiserror::Error;
+
+use crate::design::{Polarity, KIT, KIT_DEVICES};
+
+#[derive(Debug, Error)]
+pub enum TableError {
+    #[error("{path}: cannot read: {source}")]
+    Read {
+        path: String,
+        source: std::io::Error,
+    },
+    #[error("{path}: {message}")]
+    Parse { path: String, message: String },
+    #[error("{path}: {message}")]
+    Invalid { path: String, message: String },
+    #[error("{path}:{line}: {message}")]
+    Row {
+        path: String,
+        line: usize,
+        message: String,
+    },
+    #[error("{0}")]
+    OutOfGrid(String),
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Grid {
+    pub kit: String,
+    pub library: String,
+    pub corners: Vec<String>,
+    pub temperatures_c: Vec<f64>,
+    pub vsb_v: Vec<f64>,
+    pub vds_v: Vec<f64>,
+    pub vgs_max_v: f64,
+    pub vgs_step_v: f64,
+    pub triode_vds_v: f64,
+    pub finger_widths_um: Vec<f64>,
+    pub fingers: u32,
+    pub device: Vec<SweptDevice>,
+    pub mismatch: MismatchGrid,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct SweptDevice {
+    pub model: String,
+    pub lengths_um: Vec<f64>,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct MismatchGrid {
+    pub library: String,
+    pub seed: u64,
+    pub pairs: u32,
+    pub current_ua_per_square: f64,
+    pub areas_um: Vec<[f64; 2]>,
+}
+
+// the voltage columns of a table, named in each device's own sense
+pub struct Axes {
+    pub gate: &'static str,
+    pub drain: &'static str,
+    pub bulk: &'static str,
+}
+
+pub const NMOS_AXES: Axes = Axes {
+    gate: "vgs_v",
+    drain: "vds_v",
+    bulk: "vsb_v",
+};
+
+pub const PMOS_AXES: Axes = Axes {
+    gate: "vsg_v",
+    drain: "vsd_v",
+    bulk: "vbs_v",
+};
+
+pub fn axes(polarity: Polarity) -> &'static Axes {
+    match polarity {
+        Polarity::N => &NMOS_AXES,
+        Polarity::P => &PMOS_AXES,
+    }
+}
+
+// per unit width of the whole device; PMOS voltages are magnitudes
+pub const VALUE_COLUMNS: [&str; 9] = [
+    "id_ua_per_um",
+    "gm_id_per_v",
+    "gm_us_per_um",
+    "gmb_us_per_um",
+    "gds_us_per_um",
+    "cgg_ff_per_um",
+    "cgd_ff_per_um",
+    "cdb_ff_per_um",
+    "vdsat_v",
+];
+
+pub const TRIODE_COLUMN: &str = "gch_us_per_um";
+
+pub fn polarity_of(model: &str) -> Option<Polarity> {
+    KIT_DEVICES
+        .iter()
+        .find(|d| d.model == model)
+        .map(|d| d.polarity)
+}
+
+// leading columns of the saturation table, in order
+pub fn saturation_header(polarity: Polarity) -> Vec<&'static str> {
+    let axes = axes(polarity);
+    let mut columns = vec!["temp_c", "l_um", "finger_um", axes.bulk, axes.drain, axes.gate];
+    columns.extend(VALUE_COLUMNS);
+    columns
+}
+
+pub fn triode_header(polarity: Polarity) -> Vec<&'static str> {
+    let axes = axes(polarity);
+    vec!["temp_c", "l_um", "finger_um", axes.bulk, axes.gate, TRIODE_COLUMN]
+}
+
+pub fn saturation_path(root: &Path, corner: &str, model: &str) -> PathBuf {
+    root.join(corner).join(format!("{model}.tsv"))
+}
+
+pub fn triode_path(root: &Path, corner: &str, model: &str) -> PathBuf {
+    root.join(corner).join(format!("{model}_triode.tsv"))
+}
+
+pub fn mismatch_path(root: &Path) -> PathBuf {
+    root.join("mismatch.tsv")
+}
+
+pub fn kit_root() -> PathBuf {
+    let root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into());
+    Path::new(&root).join(KIT)
+}
+
+// names the kit folder by its change log and a digest of the MOS model files,
+// because the kit carries no version number of its own
+pub fn kit_stamp() -> Result<String, TableError> {
+    use sha2::{Digest, Sha256};
+
+    let root = kit_root();
+    let changelog = root.join("CHANGELOG.md");
+    let text = std::fs::read_to_string(&changelog).map_err(|source| TableError::Read {
+        path: changelog.display().to_string(),
+        source,
+    })?;
+    let release = text
+        .lines()
+        .find(|line| line.starts_with("## ["))
+        .map(|line| line.trim_start_matches("## ").trim().to_string())
+        .unwrap_or_else(|| "no release heading".into());
+    let mut digest = Sha256::new();
+    for file in [
+        "libs.tech/ngspice/models/cornerMOShv.lib",
+        "libs.tech/ngspice/models/sg13g2_moshv_mod.lib",
+        "libs.tech/ngspice/models/sg13g2_moshv_parm.lib",
+        "libs.tech/ngspice/models/sg13g2_moshv_mismatch.lib",
+        "libs.tech/ngspice/models/sg13g2_moshv_mod_mismatch.lib",
+        "libs.tech/ngspice/osdi/psp103.osdi",
+    ] {
+        let path = root.join(file);
+        let bytes = std::fs::read(&path).map_err(|source| TableError::Read {
+            path: path.display().to_string(),
+            source,
+        })?;
+        digest.update(&bytes);
+    }
+    let hex: String = digest.finalize().iter().take(8).map(|b| format!("{b:02x}")).collect();
+    Ok(format!("kit {} ({release}), MOS models sha256 {hex}", root.display()))
+}
+
+// VGS points of one sweep, from 0 to vgs_max_v
+pub fn vgs_points(grid: &Grid) -> usize {
+    (grid.vgs_max_v / grid.vgs_step_v).round() as usize + 1
+}
+
+impl Grid {
+    pub fn load(path: &Path) -> Result<Grid, TableError> {
+        let shown = path.display().to_string();
+        let text = std::fs::read_to_string(path).map_err(|source| TableError::Read {
+            path: shown.clone(),
+            source,
+        })?;
+        Grid::parse(&text, &shown)
+    }
+
+    pub fn parse(text: &str, shown: &str) -> Result<Grid, TableError> {
+        let grid: Grid = toml::from_str(text).map_err(|e| TableError::Parse {
+            path: shown.to_string(),
+            message: e.message().to_string(),
+        })?;
+        grid.validate().map_err(|message| TableError::Invalid {
+            path: shown.to_string(),
+            message,
+        })?;
+        Ok(grid)
+    }
+
+    pub fn lengths(&self, model: &str) -> Option<&[f64]> {
+        self.device
+            .iter()
+            .find(|d| d.model == model)
+            .map(|d| d.lengths_um.as_slice())
+    }
+
+    fn validate(&self) -> Result<(), String> {
+        if self.kit != KIT {
+            return Err(format!("kit '{}' is not supported, only {KIT} is", self.kit));
+        }
+        if self.corners.is_empty() {
+            return Err("corners is empty".into());
+        }
+        for corner in &self.corners {
+            if !corner.starts_with("mos_") || corner.contains(char::is_whitespace) {
+                return Err(format!("corner '{corner}' is not a section of {}", self.library));
+            }
+        }
+        ascending("temperatures_c", &self.temperatures_c, f64::NEG_INFINITY)?;
+        ascending("vsb_v", &self.vsb_v, 0.0)?;
+        ascending("vds_v", &self.vds_v, 0.0)?;
+        ascending("finger_widths_um", &self.finger_widths_um, 0.0)?;
+        if !(self.vgs_step_v > 0.0 && self.vgs_max_v > self.vgs_step_v) {
+            return Err("vgs_step_v must be positive and below vgs_max_v".into());
+        }
+        let steps = self.vgs_max_v / self.vgs_step_v;
+        if (steps - steps.round()).abs() > 1e-6 {
+            return Err("vgs_max_v must be a whole number of vgs_step_v".into());
+        }
+        if !(self.triode_vds_v > 0.0 && self.triode_vds_v < 0.1) {
+            return Err("triode_vds_v must lie between 0 and 0.1 V".into());
+        }
+        if self.fingers == 0 {
+            return Err("fingers must be at least 1".into());
+        }
+        if self.device.is_empty() {
+            return Err("no [[device]] is listed".into());
+        }
+        for device in &self.device {
+            let kit = KIT_DEVICES
+                .iter()
+                .find(|d| d.model == device.model)
+                .ok_or_else(|| format!("model '{}' is not a device of {KIT}", device.model))?;
+            ascending(&format!("{}.lengths_um", device.model), &device.lengths_um, 0.0)?;
+            if device.lengths_um[0] + 1e-9 < kit.min_length_um {
+                return Err(format!(
+                    "{}: length {} um is below the kit's {} um",
+                    device.model, device.lengths_um[0], kit.min_length_um
+                ));
+            }
+        }
+        let mismatch = &self.mismatch;
+        if mismatch.pairs < 30 {
+            return Err(format!("mismatch.pairs is {}, at least 30 are needed", mismatch.pairs));
+        }
+        if mismatch.areas_um.len() < 2 {
+            return Err("mismatch.areas_um needs at least two gate areas".into());
+        }
+        if !(mismatch.current_ua_per_square > 0.0) {
+            return Err("mismatch.current_ua_per_square must be positive".into());
+        }
+        for [width, length] in &mismatch.areas_um {
+            if !(*width > 0.0 && *length > 0.0) {
+                return Err(format!("mismatch area {width} x {length} um is not positive"));
+            }
+        }
+        Ok(())
+    }
+}
+
+fn ascending(key: &str, values: &[f64], least: f64) -> Result<(), String> {
+    if values.is_empty() {
+        return Err(format!("{key} is empty"));
+    }
+    if values.iter().any(|v| !v.is_finite() || *v < least) {
+        return Err(format!("{key} holds a value below {least} or not a number"));
+    }
+    if values.windows(2).any(|pair| pair[1] <= pair[0]) {
+        return Err(format!("{key} must be strictly ascending"));
+    }
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn grid_text() -> String {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("designs/tables.toml");
+        std::fs::read_to_string(path).unwrap()
+    }
+
+    #[test]
+    fn project_grid_loads() {
+        let grid = Grid::parse(&grid_text(), "tables.toml").unwrap();
+        assert_eq!(vgs_points(&grid), 331);
+        assert_eq!(grid.lengths("sg13_hv_pmos").unwrap()[0], 0.40);
+    }
+
+    #[test]
+    fn wrong_kit_fails() {
+        let text = grid_text().replace("kit = \"ihp-sg13g2\"", "kit = \"nokit\"");
+        let error = Grid::parse(&text, "t").unwrap_err().to_string();
+        assert!(error.contains("nokit"), "{error}");
+    }
+
+    #[test]
+    fn length_below_kit_fails() {
+        let text = grid_text().replace("[0.45, 1.0", "[0.44, 1.0");
+        let error = Grid::parse(&text, "t").unwrap_err().to_string();
+        assert!(error.contains("below the kit"), "{error}");
+    }
+
+    #[test]
+    fn unsorted_axis_fails() {
+        let text = grid_text().replace("[0.3, 0.8, 1.65]", "[0.8, 0.3, 1.65]");
+        assert!(Grid::parse(&text, "t").is_err());
+    }
+
+    #[test]
+    fn too_few_mismatch_pairs_fail() {
+        let text = grid_text().replace("pairs = 100", "pairs = 29");
+        assert!(Grid::parse(&text, "t").is_err());
+    }
+
+    #[test]
+    fn unknown_key_fails() {
+        let text = grid_text().replace("fingers = 2", "fingers = 2\nfinger = 2");
+        let error = Grid::parse(&text, "t").unwrap_err().to_string();
+        assert!(error.contains("unknown field"), "{error}");
+    }
+
+    #[test]
+    fn garbled_grid_fails() {
+        assert!(Grid::parse("corners = [\"mos_tt\"", "t").is_err());
+    }
+}
