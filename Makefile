@@ -7,9 +7,14 @@ NETLIST := build/netlist/line_driver/$(CELL).spice
 GDS := build/gds/$(CELL).gds
 LEF := build/lef/$(CELL).lef
 
-.PHONY: all views test check signoff pending clean
+GRID := designs/tables.toml
+TABLES := build/tables/built
+SUMMARY := build/doc/tables.rst
+JOBS ?= $(shell nproc)
 
-all: $(NETLIST) $(GDS) $(LEF)
+.PHONY: all tables views test test-ngspice check signoff pending clean
+
+all: $(TABLES) $(SUMMARY) $(NETLIST) $(GDS) $(LEF)
 
 $(SIZER): $(SOURCES)
 	cargo build --release --locked
@@ -23,19 +28,35 @@ $(GDS): $(SIZER) $(DESIGN) layout/pcells.py
 $(LEF): $(SIZER) $(GDS)
 	$(SIZER) lef $(DESIGN) --gds $(dir $(GDS)) --out $(dir $@)
 
+# one ngspice run a corner and one for mismatch, JOBS at once
+tables: $(TABLES)
+
+$(TABLES): $(SIZER) $(GRID)
+	$(SIZER) tables --grid $(GRID) --out $(dir $@) --jobs $(JOBS)
+	touch $@
+
+$(SUMMARY): $(SIZER) $(TABLES)
+	$(SIZER) summary --grid $(GRID) --tables $(dir $(TABLES)) --out $(dir $@)
+
 # refresh the committed views after a change of the description or the writers
 views: all
 	cp build/netlist/line_driver/*.spice netlist/line_driver/
 	cp build/lef/*.lef lef/
+	cp $(SUMMARY) doc/
+	cp build/doc/charts/*.svg doc/charts/
 
 test:
 	cargo test --release --locked
+
+# hand checks of the tables against direct ngspice runs
+test-ngspice: $(TABLES)
+	cargo test --release --locked -- --ignored
 
 signoff: all
 	signoff run signoff/line_driver.toml
 
 # the pending list is printed even when sign-off fails
-check: test all
+check: test test-ngspice all
 	@status=0; signoff run signoff/line_driver.toml || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

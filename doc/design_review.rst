@@ -9,10 +9,11 @@ the test or run that covers it. Section, figure, table and equation numbers
 refer to the thesis "Design and Analysis of a 3.3V, Unity-Gain, CMOS Buffer
 Amplifier".
 
-The only part built so far is the output pair (the common-source devices MN
-and MP with their guard rings, netlist, layout and LEF). None of the findings
-concerns the output pair alone. Every row is therefore not yet covered, and
-its coverage names the later step whose test or run will cover it.
+The output pair (the common-source devices MN and MP with their guard rings,
+netlist, layout and LEF) and the gm/ID tables of both device types are built
+so far. D4 is covered by the tables, and D3, D5, B2 and case 1 of the second
+review are covered in part. Every other row is not yet covered, and its
+coverage names the later step whose test or run will cover it.
 
 First review
 ------------
@@ -64,9 +65,10 @@ First review
        MC2 in EP is a PMOS with its gate on V_BIAS2. The sizer requires an
        overdrive of at least 0.4 V at every corner and crossing and takes the
        resistance from the triode table.
-     - Not yet covered. The benches will report the operating point of MC1
-       and MC2 at each corner in the iq output, with pm_loop_n and
-       pm_loop_p.
+     - In part. The triode table that MC1 and MC2 are sized from is built
+       and checked against a direct operating point (see D4). The benches
+       will report the operating point of MC1 and MC2 at each corner in the
+       iq output, with pm_loop_n and pm_loop_p.
    * - D4
      - The tables give R_C at VDS = 0.3 V and VSB = 0, while the lead devices
        sit at VDS = 0 and the input pairs, current sources and lead devices
@@ -77,10 +79,14 @@ First review
        zero (channel conductance per width) and a VSB axis of 0, 0.4 and
        0.8 V with the well at its rail. The model refuses a lookup outside
        the grid.
-     - Not yet covered. The gm/ID tables will be compared with a direct
-       ngspice operating point for one triode conductance and one
-       back-biased gm. The circuit model adds the R_C test of the fault
-       rc_drops_cap_term.
+     - Covered for the tables. The ignored tests of tests/tables.rs, run by
+       ``make test-ngspice``, compare one back-biased gm (sg13_hv_nmos,
+       L = 1 um, VSB = 0.8 V, 881.4 uS in the table against 881.9 uS direct)
+       and one triode conductance (sg13_hv_pmos, VBS = 0.4 V, 670.6 uS
+       against 669.6 uS) with direct ngspice operating points at mos_tt and
+       27 C. tests/lookup.rs refuses a value just past each end of the grid.
+       The R_C test of the fault rc_drops_cap_term comes with the circuit
+       model.
    * - D5
      - Offset moves the quiescent current by about gm A dVos / 2. The
        current-source and mirror pairs alone hold sigma(dVos) near 1.1 mV
@@ -93,9 +99,11 @@ First review
        amplifiers is held near 30 dB, the loop gain needed at 5 MHz. The
        lowest and highest of 30 samples (2.5 sigma) must lie between the
        least current that keeps THD below -33 dB and 4.5 mA.
-     - Not yet covered. The circuit model and benches will run iq_mc and
-       thd_mc and compare the predicted sigma with an independent 30-seed
-       ngspice run (ratio 0.6 to 1.65).
+     - In part. A_VT of each device type is fitted from mos_tt_mismatch
+       (doc/tables.rst) and checked against a run at a third gate area. The
+       circuit model and benches will run iq_mc and thd_mc and compare the
+       predicted sigma with an independent 30-seed ngspice run (ratio 0.6 to
+       1.65).
    * - D6
      - A 20 % wider M7 and M14 lowers the quiescent current (chapter 5,
        figure 5.3). The fault iq_control_wide would then fail THD and never
@@ -157,8 +165,9 @@ First review
      - Shares the fix of D5. The DC gain is cut to about 30 dB at the same
        gain-bandwidth, which lowers the sensitivity to 0.16 mA/mV and
        sigma(Iq) to 0.18 mA.
-     - Not yet covered. The circuit model and benches will run iq_mc,
-       thd_mc and the independent Monte Carlo comparison.
+     - In part. The A_VT values that the budget needs are fitted (see D5).
+       The circuit model and benches will run iq_mc, thd_mc and the
+       independent Monte Carlo comparison.
    * - B3
      - Five faults patch the Rust source and must fail a spec row. Each copy
        rebuilds the crate and layout and runs LVS, extraction and the bench
@@ -219,7 +228,9 @@ with the kit's .spiceinit beside it and PDK=ihp-sg13g2.
      - The gm step was simulated. studies/mn_gm.sp (ngspice, mos_tt, 27 C,
        MN of the output pair alone) gives 10.9 mS at 1.2 mA with vout at
        vmid and 32.0 mS at 10 mA with vout at vmid - 0.5 V, a factor of
-       2.94. The margin itself is not yet covered. The circuit model will
+       2.94. The gm/ID table gives 10.88 mS and 31.68 mS at the same points,
+       within 1 % of the study (tests/tables.rs). The margin itself is not
+       yet covered. The circuit model will
        size at both points, and the benches will run loop_n and loop_p at
        both levels of vin.
    * - 2

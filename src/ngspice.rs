@@ -47,6 +47,22 @@ pub fn run(folder: &Path, deck: &str) -> Result<String> {
     Ok(text)
 }
 
+// the release line that `ngspice -v` prints, such as "ngspice-45"
+pub fn version() -> Result<String> {
+    let output = Command::new("ngspice")
+        .arg("-v")
+        .output()
+        .context("starting ngspice -v; is ngspice on PATH?")?;
+    let text = String::from_utf8_lossy(&output.stdout);
+    release(&text).with_context(|| format!("ngspice -v printed no release: {}", text.trim()))
+}
+
+fn release(text: &str) -> Option<String> {
+    text.split_whitespace()
+        .find(|word| word.starts_with("ngspice-"))
+        .map(str::to_string)
+}
+
 fn is_error(line: &str) -> bool {
     let line = line.trim_start();
     line.starts_with("Error") || line.starts_with("ERROR") || line.contains("simulation(s) aborted")
@@ -124,6 +140,12 @@ mod tests {
         work.push(Box::new(|| Ok(1usize)));
         work.push(Box::new(|| bail!("deck failed")));
         assert!(run_parallel(2, work).is_err());
+    }
+
+    #[test]
+    fn release_is_read_from_the_banner() {
+        assert_eq!(release("******\n** ngspice-45 : Circuit level simulation program\n").unwrap(), "ngspice-45");
+        assert!(release("** Circuit level simulation program\n").is_none());
     }
 
     #[test]

@@ -68,7 +68,7 @@ pub struct TriodeBias {
     pub vsb_v: f64,
 }
 
-#[derive(Debug, Clone, Copy, PartialEq)]
+#[derive(Debug, Clone, Copy, PartialEq, Default)]
 pub struct Point {
     pub vgs_v: f64,
     pub id_ua_per_um: f64,
@@ -275,6 +275,9 @@ impl DeviceTable {
 
     // total width in um (fingers times finger width) that carries id_ua at gm_id
     pub fn width_for(&self, bias: &Bias, id_ua: f64, gm_id: f64) -> Result<f64, TableError> {
+        if !(id_ua > 0.0 && id_ua.is_finite()) {
+            return Err(self.out_of_grid(format!("a drain current of {id_ua} uA cannot be sized")));
+        }
         let point = self.at_gm_id(bias, gm_id)?;
         Ok(id_ua / point.id_ua_per_um)
     }
@@ -304,7 +307,13 @@ impl DeviceTable {
     }
 
     pub fn ron_ohm_um(&self, bias: &TriodeBias, vgs: f64) -> Result<f64, TableError> {
-        Ok(1e6 / self.triode_conductance(bias, vgs)?)
+        let conductance = self.triode_conductance(bias, vgs)?;
+        if conductance <= 0.0 {
+            return Err(self.out_of_grid(format!(
+                "the channel conductance at {vgs} V is {conductance} uS/um, so the device is off"
+            )));
+        }
+        Ok(1e6 / conductance)
     }
 
     fn gate_name(&self) -> &'static str {
@@ -571,6 +580,16 @@ fn short(value: f64) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn peak_is_found_first_last_and_inside() {
+        let curve = |values: &[f64]| -> Vec<Point> {
+            values.iter().map(|&gm_id_per_v| Point { gm_id_per_v, ..Point::default() }).collect()
+        };
+        assert_eq!(peak_index(&curve(&[30.0, 20.0, 10.0])), 0);
+        assert_eq!(peak_index(&curve(&[10.0, 20.0, 30.0])), 2);
+        assert_eq!(peak_index(&curve(&[10.0, 30.0, 20.0])), 1);
+    }
 
     use tempfile::TempDir;
 

@@ -180,6 +180,34 @@ pub fn kit_stamp() -> Result<String, TableError> {
     Ok(format!("kit {} ({release}), MOS models sha256 {hex}", root.display()))
 }
 
+// every corner's sweep, then the tables
+pub fn build(grid: &Grid, out: &Path, run: &Path, jobs: usize, comments: &[String]) -> anyhow::Result<Vec<String>> {
+    sweep::check_grid(grid)?;
+    type Job<'a> = Box<dyn FnOnce() -> anyhow::Result<Vec<String>> + Send + 'a>;
+    let mut work: Vec<Job> = Vec::new();
+    for corner in &grid.corners {
+        work.push(Box::new(move || {
+            let written = sweep::run_corner(grid, corner, run, out, comments)?;
+            Ok(written
+                .iter()
+                .map(|w| format!("wrote {} ({} rows) and {}", w.saturation.display(), w.rows, w.triode.display()))
+                .collect())
+        }));
+    }
+    work.push(Box::new(move || {
+        let spreads = mismatch::run(grid, &run.join("mismatch"))?;
+        let path = mismatch_path(out);
+        mismatch::write(&path, &spreads, comments)?;
+        let mut lines = vec![format!("wrote {}", path.display())];
+        for device in &grid.device {
+            lines.push(format!("A_VT of {} is {:.2} mV um", device.model, mismatch::fit(&spreads, &device.model)?));
+        }
+        Ok(lines)
+    }));
+    let results = crate::ngspice::run_parallel(jobs, work)?;
+    Ok(results.into_iter().flatten().collect())
+}
+
 // VGS points of one sweep, from 0 to vgs_max_v
 pub fn vgs_points(grid: &Grid) -> usize {
     (grid.vgs_max_v / grid.vgs_step_v).round() as usize + 1

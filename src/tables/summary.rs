@@ -1,1 +1,363 @@
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
 
+use anyhow::{Context, Result};
+use plotters::prelude::*;
+
+use super::lookup::{Bias, DeviceTable, Point, Tables, TriodeBias};
+use super::mismatch::{self, AreaSpread};
+use super::{mismatch_path, Grid};
+
+// the bias at which the summary and charts are read
+pub const SUMMARY_VDS_V: f64 = 0.8;
+pub const SUMMARY_FINGER_UM: f64 = 10.0;
+pub const SUMMARY_GM_ID: f64 = 10.0;
+pub const SUMMARY_TEMP_C: f64 = 27.0;
+pub const CHART_CORNER: &str = "mos_tt";
+
+fn bias(grid: &Grid, temp_c: f64, l_um: f64) -> Bias {
+    Bias {
+        temp_c,
+        l_um,
+        finger_um: SUMMARY_FINGER_UM,
+        vds_v: SUMMARY_VDS_V,
+        vsb_v: grid.vsb_v[0],
+    }
+}
+
+fn cell(text: &mut String, value: &str) {
+    let _ = write!(text, " {value:>10}");
+}
+
+// doc/tables.rst and the charts, from the built tables
+pub fn write(grid: &Grid, tables_root: &Path, grid_path: &str, out: &Path) -> Result<Vec<PathBuf>> {
+    let tables = Tables::open(tables_root)?;
+    let spreads = mismatch::read(&mismatch_path(tables_root))?;
+    let charts = out.join("charts");
+    std::fs::create_dir_all(&charts).with_context(|| format!("creating {}", charts.display()))?;
+    let mut written = Vec::new();
+    let mut text = String::new();
+
+    writeln!(text, "gm/ID tables")?;
+    writeln!(text, "============")?;
+    writeln!(text)?;
+    writeln!(
+        text,
+        "The sizer reads the devices from tables that ngspice sweeps at every corner of {}.",
+        grid.library
+    )?;
+    writeln!(
+        text,
+        "Each table holds the drain current, gm/ID, gm, gmb, gds, cgg, cgd, cdb and VDSsat per um of"
+    )?;
+    writeln!(text, "width over the grid below, and a second table holds the channel conductance at VDS near 0.")?;
+    writeln!(text, "The tables are built into build/tables by ``make tables`` and are not committed.")?;
+    writeln!(text)?;
+    writeln!(text, ".. list-table::")?;
+    writeln!(text, "   :header-rows: 1")?;
+    writeln!(text)?;
+    writeln!(text, "   * - Axis")?;
+    writeln!(text, "     - Points")?;
+    let join = |values: &[f64]| values.iter().map(|v| v.to_string()).collect::<Vec<_>>().join(", ");
+    let rows = [
+        ("Corner", grid.corners.join(", ")),
+        ("Temperature (C)", join(&grid.temperatures_c)),
+        (
+            "L (um)",
+            grid.device
+                .iter()
+                .map(|d| format!("{} for {}", join(&d.lengths_um), d.model))
+                .collect::<Vec<_>>()
+                .join("; "),
+        ),
+        ("Finger width (um)", format!("{}, {} fingers", join(&grid.finger_widths_um), grid.fingers)),
+        ("VSB (V)", join(&grid.vsb_v)),
+        ("VDS (V)", join(&grid.vds_v)),
+        ("VGS (V)", format!("0 to {} in steps of {}", grid.vgs_max_v, grid.vgs_step_v)),
+        ("Triode VDS (V)", format!("plus and minus {}", grid.triode_vds_v)),
+    ];
+    for (axis, points) in rows {
+        writeln!(text, "   * - {axis}")?;
+        writeln!(text, "     - {points}")?;
+    }
+    writeln!(text)?;
+    writeln!(
+        text,
+        "PMOS voltages are magnitudes in the device's own sense (VSG, VSD and VBS), with the bulk on its rail."
+    )?;
+    writeln!(
+        text,
+        "A lookup interpolates in VGS or gm/ID, VDS and VSB inside the grid and refuses any other temperature, length, finger width or corner."
+    )?;
+    writeln!(text)?;
+
+    writeln!(text, "Figures")?;
+    writeln!(text, "-------")?;
+    writeln!(text)?;
+    writeln!(
+        text,
+        "The figures are read at VDS = {SUMMARY_VDS_V} V, VSB = 0 and a finger width of {SUMMARY_FINGER_UM} um."
+    )?;
+    writeln!(
+        text,
+        "Peak gm/ID and the triode conductance gch (at VGS = {} V) are given at the shortest length,",
+        grid.vgs_max_v
+    )?;
+    writeln!(text, "and ID/W at gm/ID = {SUMMARY_GM_ID} /V at every length.")?;
+    writeln!(text)?;
+
+    for device in &grid.device {
+        let model = device.model.as_str();
+        let shortest = device.lengths_um[0];
+        writeln!(text, "{model}")?;
+        writeln!(text, "{}", "~".repeat(model.len()))?;
+        writeln!(text)?;
+        let mut header = String::new();
+        let mut rule = String::new();
+        let mut names: Vec<String> = vec!["corner".into(), "T (C)".into(), "peak gm/ID".into()];
+        names.extend(device.lengths_um.iter().map(|l| format!("ID/W {l}")));
+        names.push("gch".into());
+        for name in &names {
+            cell(&mut header, name);
+            cell(&mut rule, &"=".repeat(10));
+        }
+        writeln!(text, "{}", rule[1..].trim_end())?;
+        writeln!(text, "{}", header[1..].trim_end())?;
+        let mut units = String::new();
+        let mut unit_names = vec!["".to_string(), "".into(), "(/V)".into()];
+        unit_names.extend(device.lengths_um.iter().map(|_| "(uA/um)".to_string()));
+        unit_names.push("(uS/um)".into());
+        for name in &unit_names {
+            cell(&mut units, name);
+        }
+        writeln!(text, "{}", units[1..].trim_end())?;
+        writeln!(text, "{}", rule[1..].trim_end())?;
+        for corner in &grid.corners {
+            let table = tables.device(corner, model)?;
+            for temp_c in &grid.temperatures_c {
+                let mut line = String::new();
+                cell(&mut line, corner);
+                cell(&mut line, &temp_c.to_string());
+                let peak = table.peak_gm_id(&bias(grid, *temp_c, shortest))?;
+                cell(&mut line, &format!("{:.1}", peak.gm_id_per_v));
+                for l_um in &device.lengths_um {
+                    let point = table.at_gm_id(&bias(grid, *temp_c, *l_um), SUMMARY_GM_ID)?;
+                    cell(&mut line, &format!("{:.2}", point.id_ua_per_um));
+                }
+                let triode = TriodeBias {
+                    temp_c: *temp_c,
+                    l_um: shortest,
+                    finger_um: SUMMARY_FINGER_UM,
+                    vsb_v: grid.vsb_v[0],
+                };
+                cell(&mut line, &format!("{:.0}", table.triode_conductance(&triode, grid.vgs_max_v)?));
+                writeln!(text, "{}", line[1..].trim_end())?;
+            }
+        }
+        writeln!(text, "{}", rule[1..].trim_end())?;
+        writeln!(text)?;
+
+        let table = tables.device(CHART_CORNER, model)?;
+        for (name, caption) in [
+            ("gm_id", "gm/ID against ID/W"),
+            ("gm_cgg", "gm/Cgg against gm/ID"),
+        ] {
+            let file = format!("{model}_{name}.svg");
+            let path = charts.join(&file);
+            chart(&table, grid, model, device.lengths_um.as_slice(), name, &path)?;
+            writeln!(text, ".. figure:: charts/{file}")?;
+            writeln!(text)?;
+            writeln!(
+                text,
+                "   {caption} of {model} at {CHART_CORNER}, {SUMMARY_TEMP_C} C, VDS = {SUMMARY_VDS_V} V, VSB = 0, every length"
+            )?;
+            writeln!(text)?;
+            written.push(path);
+        }
+    }
+
+    writeln!(text, "Mismatch")?;
+    writeln!(text, "--------")?;
+    writeln!(text)?;
+    writeln!(
+        text,
+        "A_VT is fitted to the spread of VGS over diode-connected pairs at {} uA per square, one op at 27 C",
+        grid.mismatch.current_ua_per_square
+    )?;
+    writeln!(
+        text,
+        "with {} ({} pairs a gate area, fixed seeds). At that current the spread of VGS is taken as the spread of VT.",
+        grid.mismatch.library, grid.mismatch.pairs
+    )?;
+    writeln!(text)?;
+    mismatch_table(&mut text, &spreads, grid)?;
+
+    writeln!(text, "Build")?;
+    writeln!(text, "-----")?;
+    writeln!(text)?;
+    writeln!(
+        text,
+        "``make tables`` runs ``argyle-sizer tables --grid {grid_path}``, one ngspice run a corner and one for mismatch."
+    )?;
+    writeln!(text, "The tables of this page were swept as follows.")?;
+    writeln!(text)?;
+    for line in provenance(tables_root, grid)? {
+        writeln!(text, "* {line}")?;
+    }
+    writeln!(text)?;
+    writeln!(
+        text,
+        "This page and its charts are generated from those tables by ``argyle-sizer summary``, and ``make views`` copies them into doc/."
+    )?;
+    writeln!(text, "Sign-off holds the copies equal to a fresh build.")?;
+
+    let page = out.join("tables.rst");
+    std::fs::write(&page, text).with_context(|| format!("writing {}", page.display()))?;
+    written.insert(0, page);
+    Ok(written)
+}
+
+// the generator, kit and simulator lines of the typical table's header
+fn provenance(tables_root: &Path, grid: &Grid) -> Result<Vec<String>> {
+    let path = super::saturation_path(tables_root, CHART_CORNER, &grid.device[0].model);
+    let text = std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
+    let lines: Vec<String> = text
+        .lines()
+        .take_while(|line| line.starts_with('#'))
+        .map(|line| line.trim_start_matches('#').trim().to_string())
+        .filter(|line| line.starts_with("generated by") || line.starts_with("kit ") || line.starts_with("swept with"))
+        .collect();
+    anyhow::ensure!(lines.len() == 3, "{} lacks its generator, kit or ngspice line", path.display());
+    Ok(lines)
+}
+
+fn mismatch_table(text: &mut String, spreads: &[AreaSpread], grid: &Grid) -> Result<()> {
+    let names = ["model", "W (um)", "L (um)", "pairs", "seed", "sigma (mV)", "A_VT (mV um)"];
+    let mut rule = String::new();
+    let mut header = String::new();
+    for name in names {
+        let width = name.len().max(12);
+        let _ = write!(header, " {name:>width$}");
+        let _ = write!(rule, " {}", "=".repeat(width));
+    }
+    writeln!(text, "{}", rule[1..].trim_end())?;
+    writeln!(text, "{}", header[1..].trim_end())?;
+    writeln!(text, "{}", rule[1..].trim_end())?;
+    for spread in spreads {
+        let fields = [
+            spread.model.clone(),
+            spread.width_um.to_string(),
+            spread.length_um.to_string(),
+            spread.pairs.to_string(),
+            spread.seed.to_string(),
+            format!("{:.2}", spread.sigma_mv),
+            format!("{:.2}", spread.avt_mv_um()),
+        ];
+        let mut line = String::new();
+        for (name, field) in names.iter().zip(fields) {
+            let width = name.len().max(12);
+            let _ = write!(line, " {field:>width$}");
+        }
+        writeln!(text, "{}", line[1..].trim_end())?;
+    }
+    writeln!(text, "{}", rule[1..].trim_end())?;
+    writeln!(text)?;
+    for device in &grid.device {
+        let fitted = mismatch::fit(spreads, &device.model)?;
+        writeln!(text, "The fitted A_VT of {} is {fitted:.2} mV um.", device.model)?;
+    }
+    writeln!(text)?;
+    Ok(())
+}
+
+const COLOURS: [RGBColor; 4] = [RGBColor(31, 119, 180), RGBColor(214, 39, 40), RGBColor(44, 160, 44), RGBColor(148, 103, 189)];
+
+fn chart(table: &DeviceTable, grid: &Grid, model: &str, lengths: &[f64], name: &str, path: &Path) -> Result<()> {
+    let mut series: Vec<(f64, Vec<(f64, f64)>)> = Vec::new();
+    for l_um in lengths {
+        let curve: Vec<Point> = table.curve(&bias(grid, SUMMARY_TEMP_C, *l_um))?;
+        let points = curve
+            .iter()
+            .filter(|p| p.gm_id_per_v > 1.0 && p.id_ua_per_um > 1e-4)
+            .map(|p| match name {
+                "gm_id" => (p.id_ua_per_um, p.gm_id_per_v),
+                _ => (p.gm_id_per_v, p.gm_us_per_um / p.cgg_ff_per_um),
+            })
+            .collect();
+        series.push((*l_um, points));
+    }
+
+    let backend = SVGBackend::new(path, (560, 400));
+    let root = backend.into_drawing_area();
+    root.fill(&WHITE).map_err(plot_error)?;
+    let y_max = series
+        .iter()
+        .flat_map(|(_, points)| points.iter().map(|p| p.1))
+        .fold(0.0_f64, f64::max)
+        * 1.05;
+    let mut builder = ChartBuilder::on(&root);
+    builder.margin(12).x_label_area_size(40).y_label_area_size(56);
+    let caption = format!("{model}, {CHART_CORNER}, {SUMMARY_TEMP_C} C");
+    builder.caption(caption, ("sans-serif", 16));
+
+    if name == "gm_id" {
+        let mut context = builder
+            .build_cartesian_2d((1e-4_f64..1e3_f64).log_scale(), 0.0..y_max)
+            .map_err(plot_error)?;
+        context
+            .configure_mesh()
+            .x_desc("ID/W (uA/um)")
+            .y_desc("gm/ID (1/V)")
+            .x_label_formatter(&|x| format!("{x:.0e}"))
+            .draw()
+            .map_err(plot_error)?;
+        draw_series(&mut context, &series)?;
+    } else {
+        let mut context = builder.build_cartesian_2d(0.0..30.0_f64, 0.0..y_max).map_err(plot_error)?;
+        context
+            .configure_mesh()
+            .x_desc("gm/ID (1/V)")
+            .y_desc("gm/Cgg (rad/ns)")
+            .draw()
+            .map_err(plot_error)?;
+        draw_series(&mut context, &series)?;
+    }
+    root.present().map_err(plot_error)?;
+    drop(root);
+
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    let (first, rest) = text.split_once('\n').context("the chart is empty")?;
+    let stamped = format!("{first}\n<!-- generated by argyle-sizer summary from the gm/ID tables -->\n{rest}");
+    std::fs::write(path, stamped).with_context(|| format!("writing {}", path.display()))?;
+    Ok(())
+}
+
+fn draw_series<'a, X, Y>(
+    context: &mut ChartContext<'a, SVGBackend<'a>, Cartesian2d<X, Y>>,
+    series: &[(f64, Vec<(f64, f64)>)],
+) -> Result<()>
+where
+    X: plotters::coord::ranged1d::Ranged<ValueType = f64>,
+    Y: plotters::coord::ranged1d::Ranged<ValueType = f64>,
+{
+    for (index, (l_um, points)) in series.iter().enumerate() {
+        let colour = COLOURS[index % COLOURS.len()];
+        context
+            .draw_series(LineSeries::new(points.iter().copied(), colour.stroke_width(2)))
+            .map_err(plot_error)?
+            .label(format!("L = {l_um} um"))
+            .legend(move |(x, y)| PathElement::new(vec![(x, y), (x + 16, y)], colour.stroke_width(2)));
+    }
+    context
+        .configure_series_labels()
+        .background_style(WHITE)
+        .border_style(BLACK)
+        .position(SeriesLabelPosition::UpperRight)
+        .draw()
+        .map_err(plot_error)?;
+    Ok(())
+}
+
+fn plot_error<E: std::fmt::Display>(error: E) -> anyhow::Error {
+    anyhow::anyhow!("drawing a chart: {error}")
+}

@@ -1,0 +1,134 @@
+gm/ID tables
+============
+
+The sizer reads the devices from tables that ngspice sweeps at every corner of cornerMOShv.lib.
+Each table holds the drain current, gm/ID, gm, gmb, gds, cgg, cgd, cdb and VDSsat per um of
+width over the grid below, and a second table holds the channel conductance at VDS near 0.
+The tables are built into build/tables by ``make tables`` and are not committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Axis
+     - Points
+   * - Corner
+     - mos_tt, mos_ss, mos_ff, mos_sf, mos_fs
+   * - Temperature (C)
+     - -40, 27, 85
+   * - L (um)
+     - 0.45, 1, 2, 4 for sg13_hv_nmos; 0.4, 1, 2, 4 for sg13_hv_pmos
+   * - Finger width (um)
+     - 2, 10, 2 fingers
+   * - VSB (V)
+     - 0, 0.4, 0.8
+   * - VDS (V)
+     - 0.3, 0.8, 1.65
+   * - VGS (V)
+     - 0 to 3.3 in steps of 0.01
+   * - Triode VDS (V)
+     - plus and minus 0.01
+
+PMOS voltages are magnitudes in the device's own sense (VSG, VSD and VBS), with the bulk on its rail.
+A lookup interpolates in VGS or gm/ID, VDS and VSB inside the grid and refuses any other temperature, length, finger width or corner.
+
+Figures
+-------
+
+The figures are read at VDS = 0.8 V, VSB = 0 and a finger width of 10 um.
+Peak gm/ID and the triode conductance gch (at VGS = 3.3 V) are given at the shortest length,
+and ID/W at gm/ID = 10 /V at every length.
+
+sg13_hv_nmos
+~~~~~~~~~~~~
+
+========== ========== ========== ========== ========== ========== ========== ==========
+    corner      T (C) peak gm/ID  ID/W 0.45     ID/W 1     ID/W 2     ID/W 4        gch
+                            (/V)    (uA/um)    (uA/um)    (uA/um)    (uA/um)    (uS/um)
+========== ========== ========== ========== ========== ========== ========== ==========
+    mos_tt        -40       36.4       6.37       2.05       0.90       0.42        903
+    mos_tt         27       28.1       4.59       1.52       0.67       0.32        717
+    mos_tt         85       23.1       3.31       1.12       0.50       0.23        594
+    mos_ss        -40       36.4       5.96       1.93       0.84       0.40        853
+    mos_ss         27       28.2       4.34       1.43       0.63       0.30        675
+    mos_ss         85       23.2       3.15       1.05       0.47       0.22        558
+    mos_ff        -40       36.4       6.80       2.19       0.96       0.45        966
+    mos_ff         27       28.1       4.85       1.62       0.72       0.34        769
+    mos_ff         85       23.0       3.47       1.18       0.53       0.25        638
+    mos_sf        -40       36.4       6.17       1.99       0.87       0.41        878
+    mos_sf         27       28.1       4.46       1.47       0.65       0.31        696
+    mos_sf         85       23.2       3.23       1.09       0.48       0.23        576
+    mos_fs        -40       36.4       6.58       2.11       0.93       0.44        935
+    mos_fs         27       28.1       4.72       1.57       0.69       0.33        742
+    mos_fs         85       23.0       3.39       1.15       0.51       0.24        616
+========== ========== ========== ========== ========== ========== ========== ==========
+
+.. figure:: charts/sg13_hv_nmos_gm_id.svg
+
+   gm/ID against ID/W of sg13_hv_nmos at mos_tt, 27 C, VDS = 0.8 V, VSB = 0, every length
+
+.. figure:: charts/sg13_hv_nmos_gm_cgg.svg
+
+   gm/Cgg against gm/ID of sg13_hv_nmos at mos_tt, 27 C, VDS = 0.8 V, VSB = 0, every length
+
+sg13_hv_pmos
+~~~~~~~~~~~~
+
+========== ========== ========== ========== ========== ========== ========== ==========
+    corner      T (C) peak gm/ID   ID/W 0.4     ID/W 1     ID/W 2     ID/W 4        gch
+                            (/V)    (uA/um)    (uA/um)    (uA/um)    (uA/um)    (uS/um)
+========== ========== ========== ========== ========== ========== ========== ==========
+    mos_tt        -40       34.4       1.50       0.63       0.31       0.15        240
+    mos_tt         27       26.1       1.17       0.44       0.21       0.10        213
+    mos_tt         85       21.3       0.90       0.31       0.15       0.07        193
+    mos_ss        -40       34.2       1.42       0.60       0.29       0.14        175
+    mos_ss         27       25.9       1.10       0.41       0.20       0.09        157
+    mos_ss         85       21.2       0.85       0.29       0.14       0.07        144
+    mos_ff        -40       34.6       1.60       0.67       0.32       0.16        300
+    mos_ff         27       26.3       1.24       0.46       0.22       0.11        264
+    mos_ff         85       21.5       0.96       0.33       0.15       0.07        237
+    mos_sf        -40       34.5       1.55       0.65       0.31       0.15        272
+    mos_sf         27       26.2       1.20       0.45       0.21       0.10        240
+    mos_sf         85       21.4       0.93       0.32       0.15       0.07        216
+    mos_fs        -40       34.3       1.46       0.61       0.30       0.14        209
+    mos_fs         27       26.0       1.13       0.43       0.20       0.10        187
+    mos_fs         85       21.3       0.88       0.30       0.14       0.07        170
+========== ========== ========== ========== ========== ========== ========== ==========
+
+.. figure:: charts/sg13_hv_pmos_gm_id.svg
+
+   gm/ID against ID/W of sg13_hv_pmos at mos_tt, 27 C, VDS = 0.8 V, VSB = 0, every length
+
+.. figure:: charts/sg13_hv_pmos_gm_cgg.svg
+
+   gm/Cgg against gm/ID of sg13_hv_pmos at mos_tt, 27 C, VDS = 0.8 V, VSB = 0, every length
+
+Mismatch
+--------
+
+A_VT is fitted to the spread of VGS over diode-connected pairs at 0.1 uA per square, one op at 27 C
+with mos_tt_mismatch (100 pairs a gate area, fixed seeds). At that current the spread of VGS is taken as the spread of VT.
+
+============ ============ ============ ============ ============ ============ ============
+       model       W (um)       L (um)        pairs         seed   sigma (mV) A_VT (mV um)
+============ ============ ============ ============ ============ ============ ============
+sg13_hv_nmos            2            1          100         1001         6.24         8.82
+sg13_hv_pmos            2            1          100         1001         4.74         6.70
+sg13_hv_nmos           10            4          100         1002         1.49         9.41
+sg13_hv_pmos           10            4          100         1002         1.16         7.36
+============ ============ ============ ============ ============ ============ ============
+
+The fitted A_VT of sg13_hv_nmos is 9.12 mV um.
+The fitted A_VT of sg13_hv_pmos is 7.04 mV um.
+
+Build
+-----
+
+``make tables`` runs ``argyle-sizer tables --grid designs/tables.toml``, one ngspice run a corner and one for mismatch.
+The tables of this page were swept as follows.
+
+* generated by argyle-sizer 0.1.0 tables from designs/tables.toml
+* kit /opt/pdk/ihp-sg13g2 ([Unreleased] - 2024-10-14), MOS models sha256 18835824b921440b
+* swept with ngspice-45
+
+This page and its charts are generated from those tables by ``argyle-sizer summary``, and ``make views`` copies them into doc/.
+Sign-off holds the copies equal to a fresh build.

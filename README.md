@@ -1,11 +1,12 @@
 # argyle-sizer
 
-    make          # builds the line driver's netlist, GDS and LEF from designs/line_driver.toml
-    make check    # cargo tests, the whole build, signoff run and the pending list
+    make          # builds the gm/ID tables, their summary and the line driver's netlist, GDS and LEF
+    make tables   # sweeps the gm/ID tables in ngspice into build/tables (JOBS runs at once, default nproc)
+    make check    # cargo tests, the table build and its ngspice hand checks, the whole build, signoff run and the pending list
 
 argyle-sizer sizes a class-AB unity-gain line driver on IHP SG13G2 (50 ohm in parallel with 15 pF, 3.3 V) and writes its SPICE netlists, GDS and LEF from one typed description. The driver follows the buffer of the thesis "Design and Analysis of a 3.3V, Unity-Gain, CMOS Buffer Amplifier" (chapters 2 and 3), moved to the kit's 3.3 V devices. A self-biased rppd current reference, the bias neighbour, will be the second block built with the same tool.
 
-Only the output pair is built so far. The open parts and unmet figures stand in `signoff/pending`, which `make check` prints at the end of every run. The block is described in doc/line_driver.rst and the design review in doc/design_review.rst.
+Only the output pair and the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos are built so far. The open parts and unmet figures stand in `signoff/pending`, which `make check` prints at the end of every run. The block is described in doc/line_driver.rst, the tables in doc/tables.rst and the design review in doc/design_review.rst.
 
 ## Commands
 
@@ -14,8 +15,12 @@ Only the output pair is built so far. The open parts and unmet figures stand in 
 | `argyle-sizer netlist` | designs/line_driver.toml | build/netlist/line_driver/*.spice, one subcircuit a file |
 | `argyle-sizer layout` | the description, layout/pcells.py | build/gds/devices.gds (kit PCells) and build/gds/output_pair.gds |
 | `argyle-sizer lef` | build/gds/output_pair.gds | build/lef/output_pair.lef |
+| `argyle-sizer tables --jobs N` | designs/tables.toml, the kit's cornerMOShv.lib | build/tables/<corner>/<model>.tsv and <model>_triode.tsv, build/tables/mismatch.tsv, run folders under build/tables/run |
+| `argyle-sizer summary` | designs/tables.toml, build/tables | build/doc/tables.rst and build/doc/charts/*.svg |
 
-`make views` copies the built netlists and LEF into netlist/ and lef/, where they are committed. Sign-off holds the committed copies equal to the ones just built.
+`make views` copies the built netlists, LEF, table summary and charts into netlist/, lef/ and doc/, where they are committed. Sign-off holds the committed copies equal to the ones just built.
+
+The tables are swept by one ngspice run a corner of cornerMOShv.lib and one mismatch run at mos_tt, each with one thread in its own folder under build/tables/run, with the kit's .spiceinit beside the deck and PDK=ihp-sg13g2 set. The tables themselves (about 90 MB) are not committed. The lookup in src/tables/lookup.rs reads them and refuses a value outside the swept grid. Its unit tests read the extract in tests/cases/tables, which tests/cases/tables/cut.sh cuts from built tables. The tests that need ngspice and the built tables are marked ignored and run by `make test-ngspice`, which `make check` calls.
 
 The layout writer checks what it has written before it keeps the GDS: each guard ring must be closed on Activ and Metal1 with the right implant, every dummy finger must be shorted to its rail, and the output line and finger straps must carry the peak output current with its margin at the current densities of the "SG13G2 Process Specification" (section 2.15).
 
@@ -25,11 +30,12 @@ The layout writer checks what it has written before it keeps the GDS: each guard
 |---|---|
 | `signoff` | The project's sign-off, installed on the machine. `signoff run signoff/line_driver.toml` runs the kit's DRC and LVS, extraction, the LEF and rebuilt-view checks and the specification table. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list. |
 | KLayout | Draws every MOS from the kit's SG13_dev PCells (`klayout -zz -r layout/pcells.py`, with KLAYOUT_PATH set to the kit's klayout folder) |
-| Magic, Netgen, ngspice | Called by signoff |
+| Magic, Netgen | Called by signoff |
+| ngspice | Called by signoff. Also sweeps the gm/ID tables and runs the hand checks of tests/tables.rs |
 | Rust (cargo) | Builds argyle-sizer |
 
-The kit is read from `$PDK_ROOT/ihp-sg13g2` (PDK_ROOT defaults to /opt/pdk). The crates are clap, serde, serde_json, toml, gds21 and lef21 (3.0.0-pre.2, the version the registry serves), anyhow and thiserror. Every package named for the project is served, so none was replaced.
+The kit is read from `$PDK_ROOT/ihp-sg13g2` (PDK_ROOT defaults to /opt/pdk). The crates are clap, serde, serde_json, toml, gds21 and lef21 (3.0.0-pre.2, the version the registry serves), anyhow, thiserror, sha2 (the digest of the kit's model files in each table header) and plotters (SVG charts only), with tempfile for the tests. Every package named for the project is served, so none was replaced.
 
 ## Continuous integration
 
-`.ci/run` installs the system packages it needs, checks that ngspice, klayout, magic, netgen and signoff are on PATH, builds with the machine's Rust toolchain (RUSTUP_HOME=/root/.rustup) and a cargo home of its own, and runs `make check`. It fails when sign-off fails.
+`.ci/run` installs the system packages it needs, checks that ngspice, klayout, magic, netgen and signoff are on PATH, builds with the machine's Rust toolchain (RUSTUP_HOME=/root/.rustup) and a cargo home of its own, and runs `make check`, which rebuilds the tables from nothing on a clean clone. It fails when sign-off fails.
