@@ -50,7 +50,7 @@ test:
 
 # hand checks of the tables against direct ngspice runs
 test-ngspice: $(TABLES)
-	cargo test --release --locked -- --ignored
+	cargo test --release --locked -- --ignored --nocapture
 
 signoff: all
 	signoff run signoff/line_driver.toml
