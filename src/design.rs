@@ -1,6 +1,7 @@
 use std::fmt;
 use std::path::Path;
 
+use serde::de::DeserializeOwned;
 use serde::Deserialize;
 use thiserror::Error;
 
@@ -17,6 +18,35 @@ pub enum DesignError {
     Parse { path: String, message: String },
     #[error("{path}: {message}")]
     Invalid { path: String, message: String },
+}
+
+// reads a TOML description and checks it with its own rules
+pub fn load_toml<T: DeserializeOwned>(
+    path: &Path,
+    validate: impl Fn(&T) -> Result<(), String>,
+) -> Result<T, DesignError> {
+    let shown = path.display().to_string();
+    let text = std::fs::read_to_string(path).map_err(|source| DesignError::Read {
+        path: shown.clone(),
+        source,
+    })?;
+    parse_toml(&text, &shown, validate)
+}
+
+pub fn parse_toml<T: DeserializeOwned>(
+    text: &str,
+    shown: &str,
+    validate: impl Fn(&T) -> Result<(), String>,
+) -> Result<T, DesignError> {
+    let parsed: T = toml::from_str(text).map_err(|e| DesignError::Parse {
+        path: shown.to_string(),
+        message: e.message().to_string(),
+    })?;
+    validate(&parsed).map_err(|message| DesignError::Invalid {
+        path: shown.to_string(),
+        message,
+    })?;
+    Ok(parsed)
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -135,24 +165,11 @@ impl Device {
 
 impl Design {
     pub fn load(path: &Path) -> Result<Design, DesignError> {
-        let shown = path.display().to_string();
-        let text = std::fs::read_to_string(path).map_err(|source| DesignError::Read {
-            path: shown.clone(),
-            source,
-        })?;
-        Design::parse(&text, &shown)
+        load_toml(path, Design::validate)
     }
 
     pub fn parse(text: &str, shown: &str) -> Result<Design, DesignError> {
-        let design: Design = toml::from_str(text).map_err(|e| DesignError::Parse {
-            path: shown.to_string(),
-            message: e.message().to_string(),
-        })?;
-        design.validate().map_err(|message| DesignError::Invalid {
-            path: shown.to_string(),
-            message,
-        })?;
-        Ok(design)
+        parse_toml(text, shown, Design::validate)
     }
 
     fn validate(&self) -> Result<(), String> {

@@ -8,7 +8,7 @@ use std::path::{Path, PathBuf};
 use serde::Deserialize;
 use thiserror::Error;
 
-use crate::design::{Polarity, KIT, KIT_DEVICES};
+use crate::design::{load_toml, parse_toml, DesignError, Polarity, KIT, KIT_DEVICES};
 
 #[derive(Debug, Error)]
 pub enum TableError {
@@ -29,6 +29,8 @@ pub enum TableError {
     },
     #[error("{0}")]
     OutOfGrid(String),
+    #[error(transparent)]
+    Grid(#[from] DesignError),
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -215,24 +217,11 @@ pub fn vgs_points(grid: &Grid) -> usize {
 
 impl Grid {
     pub fn load(path: &Path) -> Result<Grid, TableError> {
-        let shown = path.display().to_string();
-        let text = std::fs::read_to_string(path).map_err(|source| TableError::Read {
-            path: shown.clone(),
-            source,
-        })?;
-        Grid::parse(&text, &shown)
+        Ok(load_toml(path, Grid::validate)?)
     }
 
     pub fn parse(text: &str, shown: &str) -> Result<Grid, TableError> {
-        let grid: Grid = toml::from_str(text).map_err(|e| TableError::Parse {
-            path: shown.to_string(),
-            message: e.message().to_string(),
-        })?;
-        grid.validate().map_err(|message| TableError::Invalid {
-            path: shown.to_string(),
-            message,
-        })?;
-        Ok(grid)
+        Ok(parse_toml(text, shown, Grid::validate)?)
     }
 
     pub fn lengths(&self, model: &str) -> Option<&[f64]> {
