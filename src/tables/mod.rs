@@ -18,8 +18,6 @@ pub enum TableError {
         source: std::io::Error,
     },
     #[error("{path}: {message}")]
-    Parse { path: String, message: String },
-    #[error("{path}: {message}")]
     Invalid { path: String, message: String },
     #[error("{path}:{line}: {message}")]
     Row {
