@@ -1,11 +1,19 @@
 use std::fmt;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use serde::de::DeserializeOwned;
 use serde::Deserialize;
 use thiserror::Error;
 
 pub const KIT: &str = "ihp-sg13g2";
+
+pub fn pdk_root() -> PathBuf {
+    PathBuf::from(std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into()))
+}
+
+pub fn kit_root() -> PathBuf {
+    pdk_root().join(KIT)
+}
 
 #[derive(Debug, Error)]
 pub enum DesignError {

@@ -1,13 +1,11 @@
-use std::path::{Path, PathBuf};
+use std::path::Path;
 use std::process::Command;
 use std::sync::atomic::{AtomicUsize, Ordering};
 use std::sync::Mutex;
 
 use anyhow::{bail, Context, Result};
 
-use crate::tables::kit_root;
-
-pub const PDK: &str = "ihp-sg13g2";
+use crate::design::{kit_root, pdk_root, KIT};
 
 // a folder of its own for one deck, with the kit's .spiceinit beside it
 pub fn prepare(folder: &Path) -> Result<()> {
@@ -21,16 +19,12 @@ pub fn prepare(folder: &Path) -> Result<()> {
 // runs `ngspice -b deck` in its folder and returns what it printed; the log
 // is kept beside the deck
 pub fn run(folder: &Path, deck: &str) -> Result<String> {
-    let pdk_root = kit_root()
-        .parent()
-        .map(Path::to_path_buf)
-        .unwrap_or_else(|| PathBuf::from("/opt/pdk"));
     let output = Command::new("ngspice")
         .arg("-b")
         .arg(deck)
         .current_dir(folder)
-        .env("PDK_ROOT", &pdk_root)
-        .env("PDK", PDK)
+        .env("PDK_ROOT", pdk_root())
+        .env("PDK", KIT)
         .env("OMP_NUM_THREADS", "1")
         .output()
         .with_context(|| format!("starting ngspice on {}/{deck}; is ngspice on PATH?", folder.display()))?;

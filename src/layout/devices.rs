@@ -55,8 +55,7 @@ pub fn requests(design: &Design) -> Vec<DeviceRequest> {
 }
 
 pub fn kit_klayout_path() -> PathBuf {
-    let root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into());
-    Path::new(&root).join("ihp-sg13g2/libs.tech/klayout")
+    crate::design::kit_root().join("libs.tech/klayout")
 }
 
 pub fn draw(design: &Design, script: &Path, work: &Path) -> Result<PathBuf> {

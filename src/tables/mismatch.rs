@@ -428,7 +428,7 @@ mod tests {
 
     // sigma of delvto in the kit's mismatch library, times sqrt(2) for a pair
     fn kit_pair_avt_mv_um(model: &str) -> f64 {
-        let path = crate::tables::kit_root().join("libs.tech/ngspice/models/sg13g2_moshv_mismatch.lib");
+        let path = crate::design::kit_root().join("libs.tech/ngspice/models/sg13g2_moshv_mismatch.lib");
         let text = std::fs::read_to_string(&path).unwrap();
         let name = format!("{}_delvto_mm", model.replace("sg13_", "sg13g2_"));
         let line = text

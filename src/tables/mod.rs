@@ -8,7 +8,7 @@ use std::path::{Path, PathBuf};
 use serde::Deserialize;
 use thiserror::Error;
 
-use crate::design::{load_toml, parse_toml, DesignError, Polarity, KIT, KIT_DEVICES};
+use crate::design::{kit_root, load_toml, parse_toml, DesignError, Polarity, KIT, KIT_DEVICES};
 
 #[derive(Debug, Error)]
 pub enum TableError {
@@ -137,11 +137,6 @@ pub fn triode_path(root: &Path, corner: &str, model: &str) -> PathBuf {
 
 pub fn mismatch_path(root: &Path) -> PathBuf {
     root.join("mismatch.tsv")
-}
-
-pub fn kit_root() -> PathBuf {
-    let root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into());
-    Path::new(&root).join(KIT)
 }
 
 // names the kit folder by its change log and a digest of the MOS model files,

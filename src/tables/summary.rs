@@ -25,8 +25,25 @@ fn bias(grid: &Grid, temp_c: f64, l_um: f64) -> Bias {
     }
 }
 
-fn cell(text: &mut String, value: &str) {
-    let _ = write!(text, " {value:>10}");
+// an RST simple table with right-aligned columns; the second and later header
+// lines leave the first column blank, which RST reads as a continuation
+fn simple_table(widths: &[usize], header: &[Vec<String>], rows: &[Vec<String>]) -> String {
+    let line = |fields: &[String]| {
+        let cells: Vec<String> = fields.iter().zip(widths).map(|(field, width)| format!("{field:>width$}")).collect();
+        cells.join(" ").trim_end().to_string()
+    };
+    let rule: Vec<String> = widths.iter().map(|width| "=".repeat(*width)).collect();
+    let rule = rule.join(" ");
+    let mut text = format!("{rule}\n");
+    for fields in header {
+        text += &format!("{}\n", line(fields));
+    }
+    text += &format!("{rule}\n");
+    for fields in rows {
+        text += &format!("{}\n", line(fields));
+    }
+    text += &format!("{rule}\n");
+    text
 }
 
 // doc/tables.rst and the charts, from the built tables
@@ -112,37 +129,21 @@ pub fn write(grid: &Grid, tables_root: &Path, grid_path: &str, out: &Path) -> Re
         writeln!(text, "{model}")?;
         writeln!(text, "{}", "~".repeat(model.len()))?;
         writeln!(text)?;
-        let mut header = String::new();
-        let mut rule = String::new();
         let mut names: Vec<String> = vec!["corner".into(), "T (C)".into(), "peak gm/ID".into()];
         names.extend(device.lengths_um.iter().map(|l| format!("ID/W {l}")));
         names.push("gch".into());
-        for name in &names {
-            cell(&mut header, name);
-            cell(&mut rule, &"=".repeat(10));
-        }
-        writeln!(text, "{}", rule[1..].trim_end())?;
-        writeln!(text, "{}", header[1..].trim_end())?;
-        let mut units = String::new();
-        let mut unit_names = vec!["".to_string(), "".into(), "(/V)".into()];
-        unit_names.extend(device.lengths_um.iter().map(|_| "(uA/um)".to_string()));
-        unit_names.push("(uS/um)".into());
-        for name in &unit_names {
-            cell(&mut units, name);
-        }
-        writeln!(text, "{}", units[1..].trim_end())?;
-        writeln!(text, "{}", rule[1..].trim_end())?;
+        let mut units = vec!["".to_string(), "".into(), "(/V)".into()];
+        units.extend(device.lengths_um.iter().map(|_| "(uA/um)".to_string()));
+        units.push("(uS/um)".into());
+        let mut rows = Vec::new();
         for corner in &grid.corners {
             let table = tables.device(corner, model)?;
             for temp_c in &grid.temperatures_c {
-                let mut line = String::new();
-                cell(&mut line, corner);
-                cell(&mut line, &temp_c.to_string());
                 let peak = table.peak_gm_id(&bias(grid, *temp_c, shortest))?;
-                cell(&mut line, &format!("{:.1}", peak.gm_id_per_v));
+                let mut row = vec![corner.clone(), temp_c.to_string(), format!("{:.1}", peak.gm_id_per_v)];
                 for l_um in &device.lengths_um {
                     let point = table.at_gm_id(&bias(grid, *temp_c, *l_um), SUMMARY_GM_ID)?;
-                    cell(&mut line, &format!("{:.2}", point.id_ua_per_um));
+                    row.push(format!("{:.2}", point.id_ua_per_um));
                 }
                 let triode = TriodeBias {
                     temp_c: *temp_c,
@@ -150,11 +151,11 @@ pub fn write(grid: &Grid, tables_root: &Path, grid_path: &str, out: &Path) -> Re
                     finger_um: SUMMARY_FINGER_UM,
                     vsb_v: grid.vsb_v[0],
                 };
-                cell(&mut line, &format!("{:.0}", table.triode_conductance(&triode, grid.vgs_max_v)?));
-                writeln!(text, "{}", line[1..].trim_end())?;
+                row.push(format!("{:.0}", table.triode_conductance(&triode, grid.vgs_max_v)?));
+                rows.push(row);
             }
         }
-        writeln!(text, "{}", rule[1..].trim_end())?;
+        write!(text, "{}", simple_table(&vec![10; names.len()], &[names, units], &rows))?;
         writeln!(text)?;
 
         let table = tables.device(CHART_CORNER, model)?;
@@ -233,34 +234,23 @@ fn provenance(tables_root: &Path, grid: &Grid) -> Result<Vec<String>> {
 
 fn mismatch_table(text: &mut String, spreads: &[AreaSpread], grid: &Grid) -> Result<()> {
     let names = ["model", "W (um)", "L (um)", "pairs", "seed", "sigma (mV)", "A_VT (mV um)"];
-    let mut rule = String::new();
-    let mut header = String::new();
-    for name in names {
-        let width = name.len().max(12);
-        let _ = write!(header, " {name:>width$}");
-        let _ = write!(rule, " {}", "=".repeat(width));
-    }
-    writeln!(text, "{}", rule[1..].trim_end())?;
-    writeln!(text, "{}", header[1..].trim_end())?;
-    writeln!(text, "{}", rule[1..].trim_end())?;
-    for spread in spreads {
-        let fields = [
-            spread.model.clone(),
-            spread.width_um.to_string(),
-            spread.length_um.to_string(),
-            spread.pairs.to_string(),
-            spread.seed.to_string(),
-            format!("{:.2}", spread.sigma_mv),
-            format!("{:.2}", spread.avt_mv_um()),
-        ];
-        let mut line = String::new();
-        for (name, field) in names.iter().zip(fields) {
-            let width = name.len().max(12);
-            let _ = write!(line, " {field:>width$}");
-        }
-        writeln!(text, "{}", line[1..].trim_end())?;
-    }
-    writeln!(text, "{}", rule[1..].trim_end())?;
+    let widths: Vec<usize> = names.iter().map(|name| name.len().max(12)).collect();
+    let rows: Vec<Vec<String>> = spreads
+        .iter()
+        .map(|spread| {
+            vec![
+                spread.model.clone(),
+                spread.width_um.to_string(),
+                spread.length_um.to_string(),
+                spread.pairs.to_string(),
+                spread.seed.to_string(),
+                format!("{:.2}", spread.sigma_mv),
+                format!("{:.2}", spread.avt_mv_um()),
+            ]
+        })
+        .collect();
+    let header = vec![names.iter().map(|name| name.to_string()).collect()];
+    write!(text, "{}", simple_table(&widths, &header, &rows))?;
     writeln!(text)?;
     for device in &grid.device {
         let fitted = mismatch::fit(spreads, &device.model)?;
