@@ -7,14 +7,16 @@ NETLIST := build/netlist/line_driver/$(CELL).spice
 GDS := build/gds/$(CELL).gds
 LEF := build/lef/$(CELL).lef
 
+SIZING := build/line_driver/sizing.json
+
 GRID := designs/tables.toml
 TABLES := build/tables/built
 SUMMARY := build/doc/tables.rst
 JOBS ?= $(shell nproc)
 
-.PHONY: all tables views test test-ngspice check signoff pending clean
+.PHONY: all tables size views test test-model test-ngspice check signoff pending clean
 
-all: $(TABLES) $(SUMMARY) $(NETLIST) $(GDS) $(LEF)
+all: $(TABLES) $(SUMMARY) $(SIZING) $(NETLIST) $(GDS) $(LEF)
 
 $(SIZER): $(SOURCES)
 	cargo build --release --locked
@@ -35,6 +37,14 @@ $(TABLES): $(SIZER) $(GRID)
 	$(SIZER) tables --grid $(GRID) --out $(dir $@) --jobs $(JOBS)
 	touch $@
 
+# exit 2 is a sizing that ran and left targets unmet: its report lists them with the
+# best figure reached, sizing.json says met false, and signoff/pending carries the rows
+size: $(SIZING)
+
+$(SIZING): $(SIZER) $(DESIGN) $(TABLES)
+	@status=0; $(SIZER) size $(DESIGN) --tables $(dir $(TABLES)) --out $(dir $@) || status=$$?; \
+	if [ $$status -ne 0 ] && [ $$status -ne 2 ]; then rm -f $@; exit $$status; fi
+
 $(SUMMARY): $(SIZER) $(TABLES)
 	$(SIZER) summary --grid $(GRID) --tables $(dir $(TABLES)) --out $(dir $@)
 
@@ -47,6 +57,10 @@ views: all
 
 test:
 	cargo test --release --locked
+
+# the circuit model's own tests, run by the sizing faults
+test-model:
+	cargo test --release --locked --lib model::
 
 # hand checks of the tables against direct ngspice runs
 test-ngspice: $(TABLES)

@@ -20,9 +20,9 @@ The tables are built into build/tables by ``make tables`` and are not committed.
    * - Finger width (um)
      - 2, 10, 2 fingers
    * - VSB (V)
-     - 0, 0.4, 0.8
+     - 0, 0.4, 0.8, 1.2, 1.6
    * - VDS (V)
-     - 0.3, 0.8, 1.65
+     - 0.3, 0.8, 1.65, 2.5, 3.3
    * - VGS (V)
      - 0 to 3.3 in steps of 0.01
    * - Triode VDS (V)

@@ -5,6 +5,8 @@ use serde::de::DeserializeOwned;
 use serde::Deserialize;
 use thiserror::Error;
 
+use crate::model::description::{self, AmplifierChoice, BiasChoice, Corner, Load, Targets};
+
 pub const KIT: &str = "ihp-sg13g2";
 
 pub fn pdk_root() -> PathBuf {
@@ -64,6 +66,12 @@ pub struct Design {
     pub kit: String,
     pub output_pair: OutputPair,
     pub current_density: CurrentDensity,
+    pub load: Load,
+    #[serde(rename = "corner")]
+    pub corners: Vec<Corner>,
+    pub bias: BiasChoice,
+    pub amplifier: AmplifierChoice,
+    pub targets: Targets,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -218,7 +226,8 @@ impl Design {
         ] {
             positive(&format!("current_density.{key}"), value)?;
         }
-        Ok(())
+        description::validate(&self.load, &self.corners, &self.bias, &self.amplifier, &self.targets)
+
     }
 }
 

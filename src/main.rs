@@ -6,7 +6,7 @@ use clap::{Parser, Subcommand};
 
 use argyle_sizer::design::Design;
 use argyle_sizer::layout::{self, gds};
-use argyle_sizer::{lef, netlist, tables};
+use argyle_sizer::{lef, model, netlist, tables};
 
 #[derive(Parser)]
 #[command(name = "argyle-sizer", version, about = "Sizes the line driver and writes its views")]
@@ -54,6 +54,15 @@ enum Command {
         #[arg(long, default_value_t = 1)]
         jobs: usize,
     },
+    /// Size every device of the driver from the description and the tables
+    Size {
+        #[arg(default_value = "designs/line_driver.toml")]
+        design: PathBuf,
+        #[arg(long, default_value = "build/tables")]
+        tables: PathBuf,
+        #[arg(long, default_value = "build/line_driver")]
+        out: PathBuf,
+    },
     /// Write doc/tables.rst and its charts from the built tables
     Summary {
         #[arg(long, default_value = "designs/tables.toml")]
@@ -65,7 +74,10 @@ enum Command {
     },
 }
 
-fn run(cli: Cli) -> Result<()> {
+// exit status of a sizing that ran but left targets unmet
+const UNMET: u8 = 2;
+
+fn run(cli: Cli) -> Result<ExitCode> {
     match cli.command {
         Command::Netlist { design, out } => {
             let parsed = Design::load(&design)?;
@@ -106,6 +118,36 @@ fn run(cli: Cli) -> Result<()> {
             }
             println!("tables built in {:.1} s with {jobs} jobs", started.elapsed().as_secs_f64());
         }
+        Command::Size { design, tables: folder, out } => {
+            let parsed = Design::load(&design)?;
+            let tables = tables::lookup::Tables::open(&folder)?;
+            let sizer = model::sizer::Sizer::new(&parsed, &tables)?;
+            let sizing = sizer.size()?;
+            let rows = model::report::device_rows(
+                &sizing.driver,
+                &sizing.evaluation.nominal_point,
+                parsed.bias.nominal_ua,
+            );
+            print!("{}", model::report::text(&sizing, &rows));
+            std::fs::create_dir_all(&out)?;
+            let path = out.join("sizing.json");
+            let file = model::report::SizingFile {
+                generator: format!("argyle-sizer {} size", env!("CARGO_PKG_VERSION")),
+                description: design.display().to_string(),
+                met: sizing.met(),
+                devices: rows,
+                sizing: &sizing,
+            };
+            std::fs::write(&path, serde_json::to_string_pretty(&file)? + "\n")?;
+            println!("wrote {}", path.display());
+            let tables_path = out.join("sizing.rst");
+            std::fs::write(&tables_path, model::report::rst(&sizing, &file.devices, &design.display().to_string()))?;
+            println!("wrote {}", tables_path.display());
+            if !sizing.met() {
+                eprintln!("argyle-sizer: the sizing leaves targets unmet, listed above with the best figure reached");
+                return Ok(ExitCode::from(UNMET));
+            }
+        }
         Command::Summary { grid, tables: folder, out } => {
             let parsed = tables::Grid::load(&grid)?;
             for path in tables::summary::write(&parsed, &folder, &grid.display().to_string(), &out)? {
@@ -113,12 +155,12 @@ fn run(cli: Cli) -> Result<()> {
             }
         }
     }
-    Ok(())
+    Ok(ExitCode::SUCCESS)
 }
 
 fn main() -> ExitCode {
     match run(Cli::parse()) {
-        Ok(()) => ExitCode::SUCCESS,
+        Ok(code) => code,
         Err(error) => {
             eprintln!("argyle-sizer: {error:#}");
             ExitCode::FAILURE

@@ -12,7 +12,7 @@ fn sizer(args: &[&str]) -> (bool, String) {
 
 fn refused_and_nothing_written(case: &str, says: &str) {
     let folder = tempfile::tempdir().unwrap();
-    for command in ["netlist", "layout", "lef"] {
+    for command in ["netlist", "layout", "lef", "size"] {
         let out = folder.path().join(command);
         let out_text = out.display().to_string();
         let (ok, stderr) = sizer(&[command, &format!("tests/cases/{case}"), "--out", &out_text]);
@@ -40,6 +40,21 @@ fn missing_field_is_refused() {
 #[test]
 fn unknown_key_is_refused() {
     refused_and_nothing_written("design_unknown_key.toml", "unknown field `finger_width`");
+}
+
+#[test]
+fn missing_target_is_refused() {
+    refused_and_nothing_written("design_missing_target.toml", "missing field `phase_margin_deg`");
+}
+
+#[test]
+fn garbled_target_is_refused() {
+    refused_and_nothing_written("design_garbled_target.toml", "design_garbled_target.toml");
+}
+
+#[test]
+fn reversed_band_is_refused() {
+    refused_and_nothing_written("design_reversed_band.toml", "targets.alone_crossover_mhz is [70, 40]");
 }
 
 #[test]

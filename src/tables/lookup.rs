@@ -40,6 +40,16 @@ impl Tables {
         })
     }
 
+    // Pelgrom coefficient of a model from the mismatch run
+    pub fn avt_mv_um(&self, model: &str) -> Result<f64, TableError> {
+        let path = super::mismatch_path(&self.root);
+        let spreads = super::mismatch::read(&path)?;
+        super::mismatch::fit(&spreads, model).map_err(|e| TableError::Invalid {
+            path: path.display().to_string(),
+            message: e.to_string(),
+        })
+    }
+
     pub fn device(&self, corner: &str, model: &str) -> Result<DeviceTable, TableError> {
         DeviceTable::load(
             model,
@@ -197,39 +207,14 @@ impl DeviceTable {
 
     // one gate sweep, blended from the four (drain, bulk) blocks around the bias
     pub fn curve(&self, bias: &Bias) -> Result<Vec<Point>, TableError> {
-        let table = &self.saturation;
-        let temp = table.exact(TEMP, bias.temp_c)?;
-        let length = table.exact(LENGTH, bias.l_um)?;
-        let finger = table.exact(FINGER, bias.finger_um)?;
-        let (bulk_low, bulk_high, bulk_weight) = table.bracket(BULK, bias.vsb_v)?;
-        let (drain_low, drain_high, drain_weight) = table.bracket(DRAIN, bias.vds_v)?;
-
-        let gates = &table.axes[SATURATION_GATE];
-        let curve = gates
-            .iter()
-            .enumerate()
-            .map(|(gate, &vgs)| {
-                let cell = |bulk, drain| table.cell(&[temp, length, finger, bulk, drain, gate]);
-                let (low_low, low_high) = (cell(bulk_low, drain_low), cell(bulk_low, drain_high));
-                let (high_low, high_high) =
-                    (cell(bulk_high, drain_low), cell(bulk_high, drain_high));
-                let values = std::array::from_fn(|k| {
-                    lerp(
-                        lerp(low_low[k], low_high[k], drain_weight),
-                        lerp(high_low[k], high_high[k], drain_weight),
-                        bulk_weight,
-                    )
-                });
-                Point::from_values(vgs, values)
-            })
-            .collect();
-        Ok(curve)
+        let blend = self.blend(bias)?;
+        Ok((0..self.vgs_v().len()).map(|gate| blend.point(gate)).collect())
     }
 
     pub fn at_vgs(&self, bias: &Bias, vgs: f64) -> Result<Point, TableError> {
-        let curve = self.curve(bias)?;
+        let blend = self.blend(bias)?;
         let (low, high, weight) = self.saturation.bracket(SATURATION_GATE, vgs)?;
-        Ok(curve[low].lerp(&curve[high], weight))
+        Ok(blend.point(low).lerp(&blend.point(high), weight))
     }
 
     pub fn peak_gm_id(&self, bias: &Bias) -> Result<Point, TableError> {
@@ -261,16 +246,31 @@ impl DeviceTable {
         })
     }
 
+    // the drain current rises with VGS, so the first crossing is found by bisection
     pub fn at_current_density(&self, bias: &Bias, id_ua_per_um: f64) -> Result<Point, TableError> {
-        let curve = self.curve(bias)?;
-        crossing(&curve, id_ua_per_um, |point| point.id_ua_per_um).ok_or_else(|| {
-            let (first, last) = (&curve[0], &curve[curve.len() - 1]);
-            self.out_of_grid(format!(
+        let blend = self.blend(bias)?;
+        let last = self.vgs_v().len() - 1;
+        let (first_point, last_point) = (blend.point(0), blend.point(last));
+        if !(id_ua_per_um >= first_point.id_ua_per_um && id_ua_per_um <= last_point.id_ua_per_um) {
+            return Err(self.out_of_grid(format!(
                 "id_ua_per_um {id_ua_per_um} uA/um is outside the curve's {} .. {} uA/um",
-                short(first.id_ua_per_um),
-                short(last.id_ua_per_um)
-            ))
-        })
+                short(first_point.id_ua_per_um),
+                short(last_point.id_ua_per_um)
+            )));
+        }
+        let (mut low, mut high) = (0, last);
+        while high - low > 1 {
+            let middle = (low + high) / 2;
+            if blend.point(middle).id_ua_per_um < id_ua_per_um {
+                low = middle;
+            } else {
+                high = middle;
+            }
+        }
+        let (below, above) = (blend.point(low), blend.point(high));
+        let span = above.id_ua_per_um - below.id_ua_per_um;
+        let weight = if span > 0.0 { (id_ua_per_um - below.id_ua_per_um) / span } else { 0.0 };
+        Ok(below.lerp(&above, weight))
     }
 
     // total width in um (fingers times finger width) that carries id_ua at gm_id
@@ -316,12 +316,74 @@ impl DeviceTable {
         Ok(1e6 / conductance)
     }
 
+    // linear-extrapolation threshold: the tangent at the steepest point of the triode
+    // conductance, taken to zero conductance
+    pub fn threshold_v(&self, bias: &TriodeBias) -> Result<f64, TableError> {
+        let gates = &self.triode.axes[TRIODE_GATE];
+        let conductance = gates
+            .iter()
+            .map(|&vgs| self.triode_conductance(bias, vgs))
+            .collect::<Result<Vec<f64>, _>>()?;
+        let mut steepest: Option<(usize, f64)> = None;
+        for i in 1..gates.len() - 1 {
+            let slope = (conductance[i + 1] - conductance[i - 1]) / (gates[i + 1] - gates[i - 1]);
+            if steepest.map_or(true, |(_, best)| slope > best) {
+                steepest = Some((i, slope));
+            }
+        }
+        match steepest {
+            Some((i, slope)) if slope > 0.0 => Ok(gates[i] - conductance[i] / slope),
+            _ => Err(self.out_of_grid("the triode conductance never rises, so no threshold".into())),
+        }
+    }
+
+    fn blend(&self, bias: &Bias) -> Result<Blend<'_>, TableError> {
+        let table = &self.saturation;
+        let temp = table.exact(TEMP, bias.temp_c)?;
+        let length = table.exact(LENGTH, bias.l_um)?;
+        let finger = table.exact(FINGER, bias.finger_um)?;
+        let (bulk_low, bulk_high, bulk_weight) = table.bracket(BULK, bias.vsb_v)?;
+        let (drain_low, drain_high, drain_weight) = table.bracket(DRAIN, bias.vds_v)?;
+        Ok(Blend {
+            table,
+            fixed: [temp, length, finger],
+            bulk: (bulk_low, bulk_high, bulk_weight),
+            drain: (drain_low, drain_high, drain_weight),
+        })
+    }
+
     fn gate_name(&self) -> &'static str {
         self.saturation.names[SATURATION_GATE]
     }
 
     fn out_of_grid(&self, message: String) -> TableError {
         TableError::OutOfGrid(format!("{}: {message}", self.saturation.label))
+    }
+}
+
+struct Blend<'a> {
+    table: &'a Table,
+    fixed: [usize; 3],
+    bulk: (usize, usize, f64),
+    drain: (usize, usize, f64),
+}
+
+impl Blend<'_> {
+    fn point(&self, gate: usize) -> Point {
+        let [temp, length, finger] = self.fixed;
+        let (bulk_low, bulk_high, bulk_weight) = self.bulk;
+        let (drain_low, drain_high, drain_weight) = self.drain;
+        let cell = |bulk, drain| self.table.cell(&[temp, length, finger, bulk, drain, gate]);
+        let (low_low, low_high) = (cell(bulk_low, drain_low), cell(bulk_low, drain_high));
+        let (high_low, high_high) = (cell(bulk_high, drain_low), cell(bulk_high, drain_high));
+        let values = std::array::from_fn(|k| {
+            lerp(
+                lerp(low_low[k], low_high[k], drain_weight),
+                lerp(high_low[k], high_high[k], drain_weight),
+                bulk_weight,
+            )
+        });
+        Point::from_values(self.table.axes[SATURATION_GATE][gate], values)
     }
 }
 
@@ -520,10 +582,11 @@ impl Table {
     // the two neighbouring points and the weight of the upper one; a swept
     // value returns the same point twice so that its row comes back unchanged
     fn bracket(&self, axis: usize, value: f64) -> Result<(usize, usize, f64), TableError> {
-        if let Ok(index) = self.exact(axis, value) {
-            return Ok((index, index, 0.0));
-        }
         let swept = &self.axes[axis];
+        let high = swept.partition_point(|&v| v < value - MATCH);
+        if high < swept.len() && (swept[high] - value).abs() <= MATCH {
+            return Ok((high, high, 0.0));
+        }
         let (first, last) = (swept[0], swept[swept.len() - 1]);
         if !(value > first && value < last) {
             return Err(self.out_of_grid(format!(
@@ -531,7 +594,6 @@ impl Table {
                 self.names[axis]
             )));
         }
-        let high = swept.partition_point(|&v| v < value);
         let low = high - 1;
         Ok((low, high, (value - swept[low]) / (swept[high] - swept[low])))
     }

@@ -333,7 +333,8 @@ mod tests {
 
     #[test]
     fn unsorted_axis_fails() {
-        let text = grid_text().replace("[0.3, 0.8, 1.65]", "[0.8, 0.3, 1.65]");
+        let text = grid_text().replace("[0.3, 0.8, 1.65, 2.5, 3.3]", "[0.8, 0.3, 1.65, 2.5, 3.3]");
+        assert_ne!(text, grid_text());
         assert!(Grid::parse(&text, "t").is_err());
     }
 

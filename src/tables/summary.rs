@@ -27,7 +27,7 @@ fn bias(grid: &Grid, temp_c: f64, l_um: f64) -> Bias {
 
 // an RST simple table with right-aligned columns; the second and later header
 // lines leave the first column blank, which RST reads as a continuation
-fn simple_table(widths: &[usize], header: &[Vec<String>], rows: &[Vec<String>]) -> String {
+pub fn simple_table(widths: &[usize], header: &[Vec<String>], rows: &[Vec<String>]) -> String {
     let line = |fields: &[String]| {
         let cells: Vec<String> = fields.iter().zip(widths).map(|(field, width)| format!("{field:>width$}")).collect();
         cells.join(" ").trim_end().to_string()

@@ -331,7 +331,14 @@ mod tests {
         let text = deck(&grid, "mos_ss").unwrap();
         assert!(text.contains(".lib cornerMOShv.lib mos_ss\n"));
         let sweeps = text.lines().filter(|line| line.starts_with("dc vgs_n 0 3.3 0.01")).count();
-        assert_eq!(sweeps, 4 * 2 * 3 * 3 * (3 + 2));
+        // lengths, finger widths, temperatures and VSB, each with every VDS and two triode points
+        let expected = grid.device[0].lengths_um.len()
+            * grid.finger_widths_um.len()
+            * grid.temperatures_c.len()
+            * grid.vsb_v.len()
+            * (grid.vds_v.len() + 2);
+        assert_eq!(expected, 4 * 2 * 3 * 5 * (5 + 2));
+        assert_eq!(sweeps, expected);
         assert_eq!(text.lines().filter(|line| *line == "reset").count(), 8);
         assert!(text.contains("alterparam length_p=0.4u"));
         assert!(text.contains("alterparam width_n=20u"));

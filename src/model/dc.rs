@@ -1,0 +1,314 @@
+use serde::Serialize;
+
+use crate::design::Polarity;
+use crate::model::circuit::{current_a, diode_vgs, vgs_for, Amplifier, CornerTables, Driver, Mos};
+use crate::model::description::Corner;
+use crate::model::ModelError;
+
+// lowest drain voltage of the tables; a device below it is out of the grid
+const VDS_FLOOR: f64 = 0.3;
+
+#[derive(Debug, Clone, Copy, Serialize)]
+pub struct BiasPoint {
+    pub source_vgs_en: f64,
+    pub source_vgs_ep: f64,
+    pub v_bias1: f64,
+    pub v_bias2: f64,
+    pub branch_a: f64,
+}
+
+// voltages are measured from the rail of the amplifier's mirror (vss for EN, vdd for EP)
+#[derive(Debug, Clone, Copy, Serialize)]
+pub struct AmplifierPoint {
+    pub vin_rel: f64,
+    pub vout_rel: f64,
+    pub vmid_rel: f64,
+    pub tail_rel: f64,
+    pub n1_rel: f64,
+    pub out_rel: f64,
+    pub cascode_rel: f64,
+    pub tail_a: f64,
+    pub fed_a: f64,
+    pub other_a: f64,
+    pub source_a: f64,
+    pub mirror_a: f64,
+    pub resistor_a: f64,
+    pub source_vgs: f64,
+    pub lead_gate_rel: f64,
+    pub output_a: f64,
+    pub pinned: bool,
+}
+
+#[derive(Debug, Clone, Copy, Serialize)]
+pub struct DcPoint {
+    pub vin: f64,
+    pub vout: f64,
+    pub epsilon_v: f64,
+    pub en: AmplifierPoint,
+    pub ep: AmplifierPoint,
+    pub bias: BiasPoint,
+    pub mn_a: f64,
+    pub mp_a: f64,
+    pub supply_a: f64,
+}
+
+pub struct Setting<'a> {
+    pub corner: &'a Corner,
+    pub tables: &'a CornerTables,
+    pub ibias_a: f64,
+    pub vin: f64,
+    pub load_ohm: f64,
+    pub resistor_en_ohm: f64,
+    pub resistor_ep_ohm: f64,
+    // input offsets added to each amplifier, for the mismatch spread
+    pub offset_en_v: f64,
+    pub offset_ep_v: f64,
+}
+
+impl Setting<'_> {
+    fn vdd(&self) -> f64 {
+        self.corner.vdd_v
+    }
+
+    fn temp(&self) -> f64 {
+        self.corner.temp_c
+    }
+
+    fn rel(&self, side: Side, absolute: f64) -> f64 {
+        match side {
+            Side::En => absolute,
+            Side::Ep => self.vdd() - absolute,
+        }
+    }
+
+    fn absolute(&self, side: Side, relative: f64) -> f64 {
+        self.rel(side, relative)
+    }
+
+    // an NMOS bulk is the substrate; a PMOS sits in a well tied to its source
+    fn vsb(&self, side: Side, device: &Mos, source_rel: f64) -> f64 {
+        match device.polarity() {
+            Polarity::N => self.absolute(side, source_rel).max(0.0),
+            Polarity::P => 0.0,
+        }
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Side {
+    En,
+    Ep,
+}
+
+impl Side {
+    // +1 where the output (in its own measure) rises with vout - vin
+    fn sense(self) -> f64 {
+        match self {
+            Side::En => 1.0,
+            Side::Ep => -1.0,
+        }
+    }
+}
+
+pub fn bias_network(driver: &Driver, setting: &Setting) -> Result<BiasPoint, ModelError> {
+    let (tables, temp, vdd) = (setting.tables, setting.temp(), setting.vdd());
+    let bias = &driver.bias;
+    let vmid = vdd / 2.0;
+
+    let vgs_b2 = diode_vgs(tables, &bias.nmos_diode, temp, setting.ibias_a, 0.0)?;
+
+    // MB3 holds the drain of MB2 near the drain of M12
+    let mut sink_drain = vmid - vgs_b2;
+    let mut branch = 0.0;
+    for _ in 0..4 {
+        branch = current_a(tables, &bias.nmos_sink, temp, vgs_b2, sink_drain.max(VDS_FLOOR), 0.0)?;
+        let cascode_vgs = vgs_for(tables, &bias.cascode, temp, branch, 0.8, sink_drain.max(0.0))?;
+        sink_drain = vmid - cascode_vgs;
+    }
+    let vsg_b1 = diode_vgs(tables, &bias.pmos_diode, temp, branch, 0.0)?;
+    Ok(BiasPoint {
+        source_vgs_en: vsg_b1,
+        source_vgs_ep: vgs_b2,
+        v_bias1: vdd - vsg_b1,
+        v_bias2: vgs_b2,
+        branch_a: branch,
+    })
+}
+
+fn amplifier(
+    amplifier: &Amplifier,
+    side: Side,
+    setting: &Setting,
+    bias: &BiasPoint,
+    vout: f64,
+    output: &Mos,
+) -> Result<AmplifierPoint, ModelError> {
+    let (tables, temp, vdd) = (setting.tables, setting.temp(), setting.vdd());
+    let vin_rel = setting.rel(side, setting.vin);
+    let vout_rel = setting.rel(side, vout);
+    let vmid_rel = vdd / 2.0;
+    let (source_vgs, lead_gate_rel, resistor_ohm, offset) = match side {
+        Side::En => (bias.source_vgs_en, bias.v_bias1, setting.resistor_en_ohm, setting.offset_en_v),
+        Side::Ep => (bias.source_vgs_ep, vdd - bias.v_bias2, setting.resistor_ep_ohm, setting.offset_ep_v),
+    };
+    let difference = vout - setting.vin - offset;
+
+    // input pair and tail
+    let mut tail_rel = vin_rel + 0.8;
+    let (mut tail_a, mut fed_a, mut other_a) = (0.0, 0.0, 0.0);
+    for _ in 0..5 {
+        tail_a = current_a(tables, &amplifier.tail, temp, source_vgs, (vdd - tail_rel).max(VDS_FLOOR), 0.0)?;
+        let half = tail_a / 2.0;
+        let other_vsb = setting.vsb(side, &amplifier.input_other, tail_rel);
+        let vgs_half = vgs_for(tables, &amplifier.input_other, temp, half, tail_rel.max(VDS_FLOOR), other_vsb)?;
+        let point = crate::model::circuit::point(
+            tables,
+            &amplifier.input_other,
+            temp,
+            vgs_half,
+            tail_rel.max(VDS_FLOOR),
+            other_vsb,
+        )?;
+        let gm = point.gm_us_per_um * amplifier.input_other.width_um() * 1e-6;
+        fed_a = (half - side.sense() * gm * difference / 2.0).clamp(0.05 * tail_a, 0.95 * tail_a);
+        other_a = tail_a - fed_a;
+        tail_rel = vin_rel + vgs_for(tables, &amplifier.input_other, temp, other_a, tail_rel.max(VDS_FLOOR), other_vsb)?;
+    }
+
+    // diode, mirror, resistor and cascoded source at one output voltage
+    let settle = |out_rel: f64| -> Result<(f64, f64, f64, f64, f64, f64), ModelError> {
+        let mut n1_rel = out_rel;
+        for _ in 0..4 {
+            let diode_a = (fed_a + (out_rel - n1_rel) / resistor_ohm).max(1e-9);
+            n1_rel = diode_vgs(tables, &amplifier.diode, temp, diode_a, 0.0)?;
+        }
+        let resistor_a = (out_rel - n1_rel) / resistor_ohm;
+        let mirror_a = current_a(tables, &amplifier.mirror, temp, n1_rel, out_rel, 0.0)?;
+        let mut cascode_rel = vmid_rel + 0.8;
+        let mut source_a = 0.0;
+        for _ in 0..4 {
+            source_a = current_a(tables, &amplifier.source, temp, source_vgs, (vdd - cascode_rel).max(VDS_FLOOR), 0.0)?;
+            let vsb = setting.vsb(side, &amplifier.control, cascode_rel);
+            let vds = (cascode_rel - out_rel).max(VDS_FLOOR);
+            cascode_rel = vmid_rel + vgs_for(tables, &amplifier.control, temp, source_a, vds, vsb)?;
+        }
+        let balance = source_a - mirror_a - resistor_a;
+        Ok((balance, n1_rel, resistor_a, mirror_a, source_a, cascode_rel))
+    };
+
+    // bisection on the output, which the source pulls up and the mirror pulls down
+    let ceiling = settle(VDS_FLOOR)?.5 - VDS_FLOOR;
+    let (mut low, mut high) = (VDS_FLOOR, ceiling);
+    let (at_low, at_high) = (settle(low)?.0, settle(high)?.0);
+    // an output with no balance is pinned at the edge of the tables' grid
+    let pinned = !(at_low > 0.0 && at_high < 0.0);
+    if at_low <= 0.0 {
+        high = low;
+    } else if at_high >= 0.0 {
+        low = high;
+    } else {
+        for _ in 0..48 {
+            let middle = 0.5 * (low + high);
+            if settle(middle)?.0 > 0.0 {
+                low = middle;
+            } else {
+                high = middle;
+            }
+        }
+    }
+    let out_rel = 0.5 * (low + high);
+    let (_, n1_rel, resistor_a, mirror_a, source_a, cascode_rel) = settle(out_rel)?;
+    let output_vds = match side {
+        Side::En => vout,
+        Side::Ep => vdd - vout,
+    };
+    let output_a = current_a(tables, output, temp, out_rel, output_vds.max(VDS_FLOOR), 0.0)?;
+    Ok(AmplifierPoint {
+        vin_rel,
+        vout_rel,
+        vmid_rel,
+        tail_rel,
+        n1_rel,
+        out_rel,
+        cascode_rel,
+        tail_a,
+        fed_a,
+        other_a,
+        source_a,
+        mirror_a,
+        resistor_a,
+        source_vgs,
+        lead_gate_rel,
+        output_a,
+        pinned,
+    })
+}
+
+// the output offset settles where MP, MN and the load agree on the current
+pub fn solve(driver: &Driver, setting: &Setting) -> Result<DcPoint, ModelError> {
+    let bias = bias_network(driver, setting)?;
+    let vmid = setting.vdd() / 2.0;
+    let at = |epsilon: f64| -> Result<(f64, AmplifierPoint, AmplifierPoint), ModelError> {
+        let vout = setting.vin + epsilon;
+        let en = amplifier(&driver.en, Side::En, setting, &bias, vout, &driver.mn)?;
+        let ep = amplifier(&driver.ep, Side::Ep, setting, &bias, vout, &driver.mp)?;
+        let excess = ep.output_a - en.output_a - (vout - vmid) / setting.load_ohm;
+        Ok((excess, en, ep))
+    };
+
+    // bracket by doubling steps away from zero, then bisect
+    let start = at(0.0)?.0;
+    let direction = if start > 0.0 { 1.0 } else { -1.0 };
+    let (mut low, mut high) = (0.0, 0.0);
+    let mut step = 0.5e-3;
+    let mut found = start == 0.0;
+    while !found && step <= 0.256 {
+        let trial = direction * step;
+        let value = at(trial)?.0;
+        if value * start <= 0.0 {
+            (low, high) = if direction > 0.0 { (trial / 2.0, trial) } else { (trial, trial / 2.0) };
+            if step == 0.5e-3 {
+                (low, high) = if direction > 0.0 { (0.0, trial) } else { (trial, 0.0) };
+            }
+            found = true;
+        }
+        step *= 2.0;
+    }
+    if !found {
+        return Err(ModelError::Solve(format!(
+            "at vin {:.3} V the output currents never balance within 0.256 V of offset",
+            setting.vin
+        )));
+    }
+    for _ in 0..40 {
+        let middle = 0.5 * (low + high);
+        if at(middle)?.0 > 0.0 {
+            low = middle;
+        } else {
+            high = middle;
+        }
+    }
+    let epsilon = 0.5 * (low + high);
+    let (_, en, ep) = at(epsilon)?;
+    let supply = ep.output_a + en.tail_a + en.source_a + ep.tail_a + ep.source_a + bias.branch_a;
+    Ok(DcPoint {
+        vin: setting.vin,
+        vout: setting.vin + epsilon,
+        epsilon_v: epsilon,
+        en,
+        ep,
+        bias,
+        mn_a: en.output_a,
+        mp_a: ep.output_a,
+        supply_a: supply,
+    })
+}
+
+// one amplifier alone with its output device, at a given vout
+pub fn single(driver: &Driver, setting: &Setting, side: Side, vout: f64) -> Result<AmplifierPoint, ModelError> {
+    let bias = bias_network(driver, setting)?;
+    match side {
+        Side::En => amplifier(&driver.en, side, setting, &bias, vout, &driver.mn),
+        Side::Ep => amplifier(&driver.ep, side, setting, &bias, vout, &driver.mp),
+    }
+}

@@ -1,0 +1,269 @@
+use serde::Serialize;
+
+use crate::design::Polarity;
+use crate::model::circuit::{cmim_farads, small_signal, triode, Amplifier, CornerTables, Driver, Mos, SmallSignal};
+use crate::model::dc::{AmplifierPoint, DcPoint, Side};
+use crate::model::description::Corner;
+use crate::model::network::{log_frequencies, loop_figures, LoopFigures, Network, Node, GROUND};
+use crate::model::thesis::{self, AmplifierPoles, Elements};
+use crate::model::ModelError;
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize)]
+#[serde(rename_all = "lowercase")]
+pub enum Loop {
+    N,
+    P,
+    Both,
+}
+
+impl Loop {
+    pub fn label(self) -> &'static str {
+        match self {
+            Loop::N => "loop_n",
+            Loop::P => "loop_p",
+            Loop::Both => "loop_both",
+        }
+    }
+}
+
+// small-signal values of every device of one amplifier at its operating point
+#[derive(Debug, Clone, Copy, Serialize)]
+pub struct AmplifierSignals {
+    pub input_other: SmallSignal,
+    pub input_fed: SmallSignal,
+    pub diode: SmallSignal,
+    pub mirror: SmallSignal,
+    pub tail: SmallSignal,
+    pub source: SmallSignal,
+    pub control: SmallSignal,
+    pub output: SmallSignal,
+    pub lead_ohm: f64,
+    pub lead_overdrive_v: f64,
+    pub lead_gate_f: f64,
+    pub resistor_ohm: f64,
+    pub capacitor_f: f64,
+}
+
+fn vsb(side: Side, device: &Mos, vdd: f64, source_rel: f64) -> f64 {
+    match (device.polarity(), side) {
+        (Polarity::P, _) => 0.0,
+        (Polarity::N, Side::En) => source_rel.max(0.0),
+        (Polarity::N, Side::Ep) => (vdd - source_rel).max(0.0),
+    }
+}
+
+pub fn signals(
+    amplifier: &Amplifier,
+    side: Side,
+    point: &AmplifierPoint,
+    output: &Mos,
+    resistor_ohm: f64,
+    corner: &Corner,
+    tables: &CornerTables,
+) -> Result<AmplifierSignals, ModelError> {
+    let (temp, vdd) = (corner.temp_c, corner.vdd_v);
+    let p = point;
+    let floor = |v: f64| v.max(0.3);
+    let vsb_tail = vsb(side, &amplifier.input_other, vdd, p.tail_rel);
+    // the output drain sits at vout, which is vout_rel from the output device's rail
+    let output_vds = p.vout_rel;
+    let lead_vgs = p.lead_gate_rel - p.n1_rel;
+    let lead_vsb = vsb(side, &amplifier.lead, vdd, p.n1_rel);
+    let (lead_ohm, lead_overdrive_v) = triode(tables, &amplifier.lead, temp, lead_vgs, lead_vsb)?;
+    let lead_gate = small_signal(tables, &amplifier.lead, temp, lead_vgs.min(vdd), 0.3, lead_vsb)?;
+    let capacitor_f = cmim_farads(amplifier.capacitor.side_um, corner.capacitor);
+    Ok(AmplifierSignals {
+        input_other: small_signal(tables, &amplifier.input_other, temp, p.tail_rel - p.vin_rel, floor(p.tail_rel), vsb_tail)?,
+        input_fed: small_signal(
+            tables,
+            &amplifier.input_fed,
+            temp,
+            p.tail_rel - p.vout_rel,
+            floor(p.tail_rel - p.n1_rel),
+            vsb_tail,
+        )?,
+        diode: small_signal(tables, &amplifier.diode, temp, p.n1_rel, p.n1_rel, 0.0)?,
+        mirror: small_signal(tables, &amplifier.mirror, temp, p.n1_rel, floor(p.out_rel), 0.0)?,
+        tail: small_signal(tables, &amplifier.tail, temp, p.source_vgs, floor(vdd - p.tail_rel), 0.0)?,
+        source: small_signal(tables, &amplifier.source, temp, p.source_vgs, floor(vdd - p.cascode_rel), 0.0)?,
+        control: small_signal(
+            tables,
+            &amplifier.control,
+            temp,
+            p.cascode_rel - p.vmid_rel,
+            floor(p.cascode_rel - p.out_rel),
+            vsb(side, &amplifier.control, vdd, p.cascode_rel),
+        )?,
+        output: small_signal(tables, output, temp, p.out_rel, floor(output_vds), 0.0)?,
+        lead_ohm,
+        lead_overdrive_v,
+        lead_gate_f: lead_gate.cgs + lead_gate.cgd,
+        resistor_ohm,
+        capacitor_f,
+    })
+}
+
+// a PMOS in its own well has its bulk on its source; an NMOS bulk is the substrate
+fn bulk(device: &Mos, source: Node) -> Node {
+    match device.polarity() {
+        Polarity::P => source,
+        Polarity::N => GROUND,
+    }
+}
+
+fn stamp(net: &mut Network, amplifier: &Amplifier, s: &AmplifierSignals, feedback: Node, out: Node, tag: &str) {
+    let tail = net.node(&format!("{tag}_tail"));
+    let n1 = net.node(&format!("{tag}_n1"));
+    let lead = net.node(&format!("{tag}_lead"));
+    let cascode = net.node(&format!("{tag}_cascode"));
+    let gate = net.node(&format!("{tag}_out"));
+
+    // input pair; vin is held at AC ground
+    let other_bulk = bulk(&amplifier.input_other, tail);
+    let a = &s.input_other;
+    net.mos(GROUND, GROUND, tail, other_bulk, a.gm, a.gmb, a.gds);
+    net.capacitance(GROUND, tail, a.cgs);
+    net.capacitance(tail, GROUND, a.cdb);
+    let b = &s.input_fed;
+    let fed_bulk = bulk(&amplifier.input_fed, tail);
+    net.mos(n1, feedback, tail, fed_bulk, b.gm, b.gmb, b.gds);
+    net.capacitance(feedback, tail, b.cgs);
+    net.capacitance(feedback, n1, b.cgd);
+    net.capacitance(n1, fed_bulk, b.cdb);
+    if fed_bulk == GROUND {
+        // source junction taken equal to the drain junction
+        net.capacitance(tail, GROUND, b.cdb);
+    }
+    let t = &s.tail;
+    net.conductance(tail, GROUND, t.gds);
+    net.capacitance(tail, GROUND, t.cdb + t.cgd);
+
+    // mirror
+    let d = &s.diode;
+    net.mos(n1, n1, GROUND, GROUND, d.gm, 0.0, d.gds);
+    net.capacitance(n1, GROUND, d.cgs + d.cdb);
+    let m = &s.mirror;
+    net.mos(gate, n1, GROUND, GROUND, m.gm, 0.0, m.gds);
+    net.capacitance(n1, GROUND, m.cgs);
+    net.capacitance(n1, gate, m.cgd);
+    net.capacitance(gate, GROUND, m.cdb);
+
+    // cascoded source
+    let so = &s.source;
+    net.conductance(cascode, GROUND, so.gds);
+    net.capacitance(cascode, GROUND, so.cdb + so.cgd);
+    let c = &s.control;
+    let control_bulk = bulk(&amplifier.control, cascode);
+    net.mos(gate, GROUND, cascode, control_bulk, c.gm, c.gmb, c.gds);
+    net.capacitance(GROUND, cascode, c.cgs);
+    net.capacitance(GROUND, gate, c.cgd);
+    net.capacitance(gate, control_bulk, c.cdb);
+    if control_bulk == GROUND {
+        net.capacitance(cascode, GROUND, c.cdb);
+    }
+
+    // gain resistor and lead compensation
+    net.conductance(gate, n1, 1.0 / s.resistor_ohm);
+    net.conductance(n1, lead, 1.0 / s.lead_ohm);
+    net.capacitance(n1, GROUND, s.lead_gate_f / 2.0);
+    net.capacitance(lead, GROUND, s.lead_gate_f / 2.0);
+    net.capacitance(lead, gate, s.capacitor_f);
+
+    // output device
+    let o = &s.output;
+    net.mos(out, gate, GROUND, GROUND, o.gm, 0.0, o.gds);
+    net.capacitance(gate, GROUND, o.cgs);
+    net.capacitance(gate, out, o.cgd);
+    net.capacitance(out, GROUND, o.cdb);
+}
+
+pub struct Load {
+    pub ohm: f64,
+    pub farad: f64,
+}
+
+// the injected feedback gate is driven at 1 V, so the loop gain is -v(vout)
+pub fn response(
+    driver: &Driver,
+    en: &AmplifierSignals,
+    ep: &AmplifierSignals,
+    load: &Load,
+    which: Loop,
+    freqs: &[f64],
+) -> Result<Vec<crate::model::network::Complex>, ModelError> {
+    let mut net = Network::new();
+    let out = net.node("vout");
+    let feedback = net.node("fb");
+    net.drive(feedback);
+    let (fb_n, fb_p) = match which {
+        Loop::N => (feedback, GROUND),
+        Loop::P => (GROUND, feedback),
+        Loop::Both => (feedback, feedback),
+    };
+    stamp(&mut net, &driver.en, en, fb_n, out, "en");
+    stamp(&mut net, &driver.ep, ep, fb_p, out, "ep");
+    net.conductance(out, GROUND, 1.0 / load.ohm);
+    net.capacitance(out, GROUND, load.farad);
+    freqs
+        .iter()
+        .map(|&f| Ok(-net.solve(f)?.at(out)))
+        .collect()
+}
+
+pub fn sweep() -> Vec<f64> {
+    log_frequencies(1e3, 2e10, 40)
+}
+
+pub fn figures(
+    driver: &Driver,
+    en: &AmplifierSignals,
+    ep: &AmplifierSignals,
+    load: &Load,
+    which: Loop,
+) -> Result<LoopFigures, ModelError> {
+    let freqs = sweep();
+    let gain = response(driver, en, ep, load, which, &freqs)?;
+    loop_figures(&freqs, &gain).map_err(|e| ModelError::Solve(format!("{}: {e}", which.label())))
+}
+
+// DC gain of one amplifier: the fed device's half current, mirrored twice into R2
+pub fn dc_gain_db(s: &AmplifierSignals) -> f64 {
+    let r2 = 1.0 / (s.mirror.gds + s.control.gds + 3.0 / s.resistor_ohm);
+    20.0 * (s.input_fed.gm * s.mirror.gm * r2 / (2.0 * s.diode.gm)).log10()
+}
+
+// the elements of figures 2.10 and 2.11 read from the operating point
+pub fn thesis_poles(s: &AmplifierSignals, load: &Load) -> AmplifierPoles {
+    // R2 of eq 2.17, with the gain resistor, which a 1:2 mirror shows three times stronger at the output
+    let r2 = 1.0 / (s.mirror.gds + s.control.gds + 3.0 / s.resistor_ohm);
+    let c1 = s.input_fed.cdb + s.diode.cgs + s.mirror.cgs + s.diode.cdb;
+    let c2 = s.mirror.cdb + s.control.cdb + s.control.cgd;
+    thesis::poles(&Elements {
+        gm3: s.diode.gm,
+        c1,
+        cgd4: s.mirror.cgd,
+        gm4: s.mirror.gm,
+        r2,
+        c2,
+        cgsn: s.output.cgs,
+        cgdn: s.output.cgd,
+        gmn: s.output.gm,
+        rl: load.ohm,
+        cl: load.farad,
+        cc: s.capacitor_f,
+        rc: s.lead_ohm,
+    })
+}
+
+pub fn point_signals(
+    driver: &Driver,
+    dc: &DcPoint,
+    corner: &Corner,
+    tables: &CornerTables,
+    resistors: (f64, f64),
+) -> Result<(AmplifierSignals, AmplifierSignals), ModelError> {
+    Ok((
+        signals(&driver.en, Side::En, &dc.en, &driver.mn, resistors.0, corner, tables)?,
+        signals(&driver.ep, Side::Ep, &dc.ep, &driver.mp, resistors.1, corner, tables)?,
+    ))
+}

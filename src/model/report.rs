@@ -1,0 +1,336 @@
+use std::fmt::Write;
+
+use serde::Serialize;
+
+use crate::model::circuit::{Driver, Mos};
+use crate::model::dc::DcPoint;
+use crate::model::loops::Loop;
+use crate::model::sizer::{Point, Sizing};
+use crate::model::worst::Sense;
+
+#[derive(Debug, Clone, Serialize)]
+pub struct DeviceRow {
+    pub name: String,
+    pub model: String,
+    pub w_um: f64,
+    pub l_um: f64,
+    pub fingers: u32,
+    pub current_ua: f64,
+}
+
+// drain currents at tt, nominal ibias, vin at vmid
+pub fn device_rows(driver: &Driver, point: &DcPoint, ibias_ua: f64) -> Vec<DeviceRow> {
+    let row = |device: &Mos, current_a: f64| DeviceRow {
+        name: device.name.clone(),
+        model: device.model.clone(),
+        w_um: device.width_um(),
+        l_um: device.l_um,
+        fingers: device.fingers,
+        current_ua: current_a * 1e6,
+    };
+    let mut rows = Vec::new();
+    for (amplifier, p) in [(&driver.en, &point.en), (&driver.ep, &point.ep)] {
+        rows.push(row(&amplifier.input_other, p.other_a));
+        rows.push(row(&amplifier.input_fed, p.fed_a));
+        rows.push(row(&amplifier.diode, p.fed_a + p.resistor_a));
+        rows.push(row(&amplifier.mirror, p.mirror_a));
+        rows.push(row(&amplifier.tail, p.tail_a));
+        rows.push(row(&amplifier.source, p.source_a));
+        rows.push(row(&amplifier.control, p.source_a));
+        rows.push(row(&amplifier.lead, 0.0));
+    }
+    rows.push(row(&driver.mn, point.mn_a));
+    rows.push(row(&driver.mp, point.mp_a));
+    let bias = &driver.bias;
+    rows.push(row(&bias.nmos_diode, ibias_ua * 1e-6));
+    rows.push(row(&bias.nmos_sink, point.bias.branch_a));
+    rows.push(row(&bias.cascode, point.bias.branch_a));
+    rows.push(row(&bias.pmos_diode, point.bias.branch_a));
+    rows
+}
+
+#[derive(Serialize)]
+pub struct SizingFile<'a> {
+    pub generator: String,
+    pub description: String,
+    pub met: bool,
+    pub devices: Vec<DeviceRow>,
+    pub sizing: &'a Sizing,
+}
+
+fn mark(worst_at: &str, label: &str) -> &'static str {
+    if worst_at == label {
+        " <- worst"
+    } else {
+        ""
+    }
+}
+
+pub fn text(sizing: &Sizing, rows: &[DeviceRow]) -> String {
+    let mut out = String::new();
+    let evaluation = &sizing.evaluation;
+    let driver = &sizing.driver;
+
+    writeln!(out, "devices at tt, nominal ibias").unwrap();
+    writeln!(out, "  {:<5} {:<13} {:>9} {:>6} {:>7} {:>10}", "name", "model", "W um", "L um", "fingers", "ID uA").unwrap();
+    for row in rows {
+        writeln!(
+            out,
+            "  {:<5} {:<13} {:>9.1} {:>6.2} {:>7} {:>10.2}",
+            row.name, row.model, row.w_um, row.l_um, row.fingers, row.current_ua
+        )
+        .unwrap();
+    }
+    for amplifier in [&driver.en, &driver.ep] {
+        writeln!(
+            out,
+            "  {} {:.3} pF ({:.2} um square), {} {:.1} kohm rppd ({} x {} um)",
+            amplifier.capacitor.name,
+            amplifier.capacitor.typical_f() * 1e12,
+            amplifier.capacitor.side_um,
+            amplifier.gain_resistor.name,
+            amplifier.gain_resistor.typical_ohm() * 1e-3,
+            amplifier.gain_resistor.width_um,
+            amplifier.gain_resistor.length_um
+        )
+        .unwrap();
+    }
+
+    writeln!(out, "\npoles at vin = vmid (thesis equations, MHz) and the lead resistor").unwrap();
+    writeln!(
+        out,
+        "  {:<8} {:>5} {:<3} {:>7} {:>8} {:>8} {:>8} {:>8} {:>8} {:>7} {:>7} {:>6}",
+        "corner", "ibias", "amp", "p1 2.30", "p2 2.31", "p2 2.24", "out 2.28", "out 2.29", "zero", "R_C", "R 2.34", "gain"
+    )
+    .unwrap();
+    for p in evaluation.points.iter().filter(|p| p.point == Point::Rest) {
+        for (name, poles, gain) in [("EN", &p.en_poles, p.en_gain_db), ("EP", &p.ep_poles, p.ep_gain_db)] {
+            writeln!(
+                out,
+                "  {:<8} {:>5.1} {:<3} {:>7.2} {:>8.1} {:>8.1} {:>8.1} {:>8.1} {:>8.1} {:>7.0} {:>7.0} {:>6.1}",
+                p.corner,
+                p.ibias_ua,
+                name,
+                poles.compensated_p1_hz * 1e-6,
+                poles.compensated_p2_hz * 1e-6,
+                poles.p2_hz * 1e-6,
+                poles.output_p1_hz * 1e-6,
+                poles.output_p2_hz * 1e-6,
+                poles.zero_hz * 1e-6,
+                poles.rc_ohm,
+                poles.rc_234_ohm,
+                gain
+            )
+            .unwrap();
+        }
+    }
+
+    let figure = |name: &str| evaluation.figures.iter().find(|f| f.name == name).map(|f| f.at.clone()).unwrap_or_default();
+    writeln!(out, "\nloops (modelled response; p2 at 135 degrees of lag)").unwrap();
+    writeln!(out, "  {:<8} {:>5} {:<7} {:<9} {:>8} {:>7} {:>8}", "corner", "ibias", "point", "loop", "ugf MHz", "pm deg", "p2 MHz").unwrap();
+    for p in &evaluation.points {
+        for l in &p.loops {
+            let label = format!("{} {} uA {}", p.corner, p.ibias_ua, p.point.label());
+            let name = match l.which {
+                Loop::N => "pm_loop_n",
+                Loop::P => "pm_loop_p",
+                Loop::Both => "pm_loop_both",
+            };
+            writeln!(
+                out,
+                "  {:<8} {:>5.1} {:<7} {:<9} {:>8.1} {:>7.1} {:>8.1}{}",
+                p.corner,
+                p.ibias_ua,
+                p.point.label(),
+                l.which.label(),
+                l.ugf_mhz,
+                l.pm_deg,
+                l.p2_mhz,
+                mark(&figure(name), &label)
+            )
+            .unwrap();
+        }
+    }
+
+    writeln!(out, "\nquiescent current at vin = vmid, and its spread").unwrap();
+    writeln!(
+        out,
+        "  {:<8} {:>5} {:>8} {:>9} {:>9} {:>10} {:>9} {:>9}",
+        "corner", "ibias", "MP mA", "iq mA", "sigma mV", "mA per mV", "low mA", "high mA"
+    )
+    .unwrap();
+    for s in &evaluation.spreads {
+        let rest = evaluation
+            .points
+            .iter()
+            .find(|p| p.corner == s.corner && p.ibias_ua == s.ibias_ua && p.point == Point::Rest)
+            .expect("every spread has its rest point");
+        let label = format!("{} {} uA", s.corner, s.ibias_ua);
+        writeln!(
+            out,
+            "  {:<8} {:>5.1} {:>8.3} {:>9.3} {:>9.3} {:>10.3} {:>9.3} {:>9.3}{}{}",
+            s.corner,
+            s.ibias_ua,
+            rest.mp_ma,
+            rest.supply_ma,
+            s.sigma_offset_mv,
+            s.slope_ma_per_mv,
+            s.output_low_ma,
+            s.supply_high_ma,
+            mark(&figure("output_low_ma"), &label),
+            mark(&figure("iq_high_ma"), &label)
+        )
+        .unwrap();
+    }
+    writeln!(out, "\noffset shares at tt, nominal ibias").unwrap();
+    writeln!(out, "  {:<4} {:<9} {:>12} {:>9} {:>13} {:>7}", "amp", "pair", "sigma VT mV", "to input", "sigma in mV", "share").unwrap();
+    for pair in &evaluation.budget.pairs {
+        writeln!(
+            out,
+            "  {:<4} {:<9} {:>12.3} {:>9.3} {:>13.3} {:>6.1}%",
+            pair.amplifier, pair.pair, pair.sigma_vt_mv, pair.gain_to_input, pair.sigma_input_mv, pair.share_pct
+        )
+        .unwrap();
+    }
+    writeln!(
+        out,
+        "  sigma of the offset difference {:.3} mV (EN {:.3}, EP {:.3})\n  M7 and M14 a quarter wider move the output quiescent current by {:+.4} mA",
+        evaluation.budget.sigma_difference_mv, evaluation.budget.sigma_en_mv, evaluation.budget.sigma_ep_mv, evaluation.control_quarter_wider_ma
+    )
+    .unwrap();
+
+    writeln!(out, "\ntargets (worst over corners and bias points)").unwrap();
+    for f in &evaluation.figures {
+        let relation = match f.sense {
+            Sense::Least => ">=",
+            Sense::Greatest => "<=",
+        };
+        writeln!(
+            out,
+            "  {:<28} {:>9.3} {relation} {:<8} at {:<28} {}",
+            f.name,
+            f.worst,
+            f.limit,
+            f.at,
+            if f.met { "met" } else { "UNMET" }
+        )
+        .unwrap();
+    }
+    for line in &sizing.log {
+        writeln!(out, "  {line}").unwrap();
+    }
+    out
+}
+
+fn loop_of<'a>(p: &'a crate::model::sizer::PointResult, which: Loop) -> Option<&'a crate::model::sizer::LoopResult> {
+    p.loops.iter().find(|l| l.which == which)
+}
+
+// the tables of doc/line_driver.rst: device sizes and the predicted figures at each corner
+pub fn rst(sizing: &Sizing, rows: &[DeviceRow], description: &str) -> String {
+    use crate::tables::summary::simple_table;
+    let evaluation = &sizing.evaluation;
+    let mut out = String::new();
+    let cell = |text: String| text;
+    writeln!(out, ".. written by argyle-sizer size from {description}").unwrap();
+    writeln!(out).unwrap();
+
+    let header = vec![["Device", "Model", "W um", "L um", "Fingers", "ID uA"].map(String::from).to_vec()];
+    let body: Vec<Vec<String>> = rows
+        .iter()
+        .map(|r| {
+            vec![
+                r.name.clone(),
+                r.model.clone(),
+                format!("{:.1}", r.w_um),
+                format!("{:.2}", r.l_um),
+                r.fingers.to_string(),
+                format!("{:.1}", r.current_ua),
+            ]
+        })
+        .collect();
+    out += &simple_table(&[7, 13, 8, 6, 8, 8], &header, &body);
+    writeln!(out).unwrap();
+
+    let header = vec![["Part", "Value", "Drawn as"].map(String::from).to_vec()];
+    let mut body = Vec::new();
+    for amplifier in [&sizing.driver.en, &sizing.driver.ep] {
+        body.push(vec![
+            amplifier.capacitor.name.clone(),
+            format!("{:.3} pF", amplifier.capacitor.typical_f() * 1e12),
+            format!("cap_cmim, {:.2} um square", amplifier.capacitor.side_um),
+        ]);
+        body.push(vec![
+            amplifier.gain_resistor.name.clone(),
+            format!("{:.1} kohm", amplifier.gain_resistor.typical_ohm() * 1e-3),
+            format!("rppd, {:.1} x {:.2} um", amplifier.gain_resistor.width_um, amplifier.gain_resistor.length_um),
+        ]);
+    }
+    out += &simple_table(&[5, 11, 28], &header, &body);
+    writeln!(out).unwrap();
+
+    // figures at vin = vmid
+    let header = vec![
+        ["Corner", "ibias", "loop_n", "", "loop_p", "", "loop_both", "", "", "MP", "iq"].map(String::from).to_vec(),
+        ["", "uA", "MHz", "deg", "MHz", "deg", "MHz", "deg", "p2 MHz", "mA", "mA"].map(String::from).to_vec(),
+    ];
+    let mut body = Vec::new();
+    for p in evaluation.points.iter().filter(|p| p.point == Point::Rest && !p.loops.is_empty()) {
+        let mut row = vec![cell(p.corner.clone()), format!("{:.1}", p.ibias_ua)];
+        for which in [Loop::N, Loop::P, Loop::Both] {
+            let l = loop_of(p, which).expect("rest points hold every loop");
+            row.push(format!("{:.1}", l.ugf_mhz));
+            row.push(format!("{:.1}", l.pm_deg));
+            if which == Loop::Both {
+                row.push(format!("{:.1}", l.p2_mhz));
+            }
+        }
+        row.push(format!("{:.3}", p.mp_ma));
+        row.push(format!("{:.3}", p.supply_ma));
+        body.push(row);
+    }
+    out += &simple_table(&[7, 5, 6, 5, 6, 5, 9, 5, 6, 5, 5], &header, &body);
+    writeln!(out).unwrap();
+
+    // figures at the loaded peak of each loop
+    let header = vec![
+        ["Corner", "ibias", "loop_n at vmid - peak", "", "", "loop_p at vmid + peak", "", ""].map(String::from).to_vec(),
+        ["", "uA", "ugf MHz", "pm deg", "p2 MHz", "ugf MHz", "pm deg", "p2 MHz"].map(String::from).to_vec(),
+    ];
+    let mut body = Vec::new();
+    for rest in evaluation.points.iter().filter(|p| p.point == Point::Rest && !p.loops.is_empty()) {
+        let find = |point: Point, which: Loop| {
+            evaluation
+                .points
+                .iter()
+                .find(|p| p.corner == rest.corner && p.ibias_ua == rest.ibias_ua && p.point == point)
+                .and_then(|p| loop_of(p, which))
+        };
+        let mut row = vec![rest.corner.clone(), format!("{:.1}", rest.ibias_ua)];
+        for (point, which) in [(Point::PeakN, Loop::N), (Point::PeakP, Loop::P)] {
+            let l = find(point, which).expect("every spec corner holds its peaks");
+            row.extend([format!("{:.1}", l.ugf_mhz), format!("{:.1}", l.pm_deg), format!("{:.1}", l.p2_mhz)]);
+        }
+        body.push(row);
+    }
+    out += &simple_table(&[7, 5, 21, 6, 6, 21, 6, 6], &header, &body);
+    writeln!(out).unwrap();
+
+    // targets
+    let header = vec![["Target", "Worst", "Limit", "At", "Met"].map(String::from).to_vec()];
+    let body: Vec<Vec<String>> = evaluation
+        .figures
+        .iter()
+        .map(|f| {
+            vec![
+                f.name.clone(),
+                format!("{:.3}", f.worst),
+                format!("{}{}", if f.sense == Sense::Least { ">= " } else { "<= " }, f.limit),
+                f.at.clone(),
+                if f.met { "yes".into() } else { "no".into() },
+            ]
+        })
+        .collect();
+    out += &simple_table(&[26, 8, 8, 32, 3], &header, &body);
+    out
+}

@@ -1,0 +1,825 @@
+use serde::Serialize;
+
+use crate::design::Design;
+use crate::model::budget::{self, Budget, Coefficients};
+use crate::model::circuit::{
+    cmim_side_for, triode, Amplifier, BiasNetwork, Capacitor, CornerTables, Driver, Mos, Resistor,
+    AMPLIFIER_FINGER_UM, NMOS, OUTPUT_FINGER_UM, PMOS,
+};
+use crate::model::dc::{self, DcPoint, Setting, Side};
+use crate::model::description::{Corner, Role};
+use crate::model::loops::{self, AmplifierSignals, Load, Loop};
+use crate::model::network::LoopFigures;
+use crate::model::thesis::{self, AmplifierPoles};
+use crate::model::worst::{worst, Sense};
+use crate::model::ModelError;
+use crate::tables::lookup::{Bias, Tables};
+
+const LEAD_SCALES: [f64; 5] = [0.5, 0.7, 1.0, 1.3, 1.7];
+const NOMINAL_CORNER: &str = "tt";
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize)]
+#[serde(rename_all = "snake_case")]
+pub enum Point {
+    Rest,
+    PeakN,
+    PeakP,
+}
+
+impl Point {
+    pub fn label(self) -> &'static str {
+        match self {
+            Point::Rest => "rest",
+            Point::PeakN => "peak_n",
+            Point::PeakP => "peak_p",
+        }
+    }
+
+    fn loops(self) -> &'static [Loop] {
+        match self {
+            Point::Rest => &[Loop::N, Loop::P, Loop::Both],
+            Point::PeakN => &[Loop::N, Loop::Both],
+            Point::PeakP => &[Loop::P, Loop::Both],
+        }
+    }
+}
+
+#[derive(Debug, Clone, Serialize)]
+pub struct LoopResult {
+    #[serde(rename = "loop")]
+    pub which: Loop,
+    pub ugf_mhz: f64,
+    pub pm_deg: f64,
+    pub p2_mhz: f64,
+    pub dc_gain_db: f64,
+}
+
+#[derive(Debug, Clone, Serialize)]
+pub struct PointResult {
+    pub corner: String,
+    pub ibias_ua: f64,
+    pub point: Point,
+    pub vin_v: f64,
+    pub vout_v: f64,
+    pub mn_ma: f64,
+    pub mp_ma: f64,
+    pub supply_ma: f64,
+    pub loops: Vec<LoopResult>,
+    pub en_poles: AmplifierPoles,
+    pub ep_poles: AmplifierPoles,
+    pub en_gain_db: f64,
+    pub ep_gain_db: f64,
+    pub en_lead_overdrive_v: f64,
+    pub ep_lead_overdrive_v: f64,
+    pub en_headroom_v: f64,
+    pub ep_headroom_v: f64,
+}
+
+#[derive(Debug, Clone, Serialize)]
+pub struct Spread {
+    pub corner: String,
+    pub ibias_ua: f64,
+    pub sigma_offset_mv: f64,
+    pub slope_ma_per_mv: f64,
+    pub output_low_ma: f64,
+    pub supply_high_ma: f64,
+}
+
+#[derive(Debug, Clone, Serialize)]
+pub struct Figure {
+    pub name: String,
+    pub sense: Sense,
+    pub limit: f64,
+    pub worst: f64,
+    pub at: String,
+    pub met: bool,
+}
+
+#[derive(Debug, Clone, Serialize)]
+pub struct Evaluation {
+    pub points: Vec<PointResult>,
+    pub spreads: Vec<Spread>,
+    pub budget: Budget,
+    pub control_quarter_wider_ma: f64,
+    pub figures: Vec<Figure>,
+    pub nominal_point: DcPoint,
+}
+
+impl Evaluation {
+    pub fn met(&self) -> bool {
+        self.figures.iter().all(|f| f.met)
+    }
+
+    pub fn figure(&self, name: &str) -> &Figure {
+        self.figures.iter().find(|f| f.name == name).expect("every figure is evaluated")
+    }
+}
+
+struct CornerResult {
+    points: Vec<PointResult>,
+    spread: Spread,
+    nominal: Option<(Budget, DcPoint)>,
+}
+
+pub struct Sizer<'a> {
+    pub design: &'a Design,
+    corners: Vec<(Corner, CornerTables)>,
+    avt: Coefficients,
+}
+
+fn fingers(width_um: f64, finger_um: f64) -> u32 {
+    (width_um / finger_um).round().max(1.0) as u32
+}
+
+fn rounded_up(value: u32, multiple: u32) -> u32 {
+    value.div_ceil(multiple).max(1) * multiple
+}
+
+// smallest integers whose ratio is the given one
+fn ratio_fingers(ratio: f64) -> (u32, u32) {
+    for denominator in 1..=12u32 {
+        let numerator = (ratio * denominator as f64).round();
+        if numerator >= 1.0 && (numerator / denominator as f64 - ratio).abs() <= 0.01 * ratio {
+            return (numerator as u32, denominator);
+        }
+    }
+    ((ratio * 12.0).round().max(1.0) as u32, 12)
+}
+
+impl<'a> Sizer<'a> {
+    pub fn new(design: &'a Design, tables: &Tables) -> Result<Sizer<'a>, ModelError> {
+        let corners = design
+            .corners
+            .iter()
+            .map(|corner| Ok((corner.clone(), CornerTables::open(tables, &corner.mos)?)))
+            .collect::<Result<Vec<_>, ModelError>>()?;
+        if !corners.iter().any(|(c, _)| c.name == NOMINAL_CORNER) {
+            return Err(ModelError::Design(format!("the description has no corner named {NOMINAL_CORNER}")));
+        }
+        let avt = Coefficients {
+            nmos_mv_um: tables.avt_mv_um(NMOS)?,
+            pmos_mv_um: tables.avt_mv_um(PMOS)?,
+        };
+        Ok(Sizer { design, corners, avt })
+    }
+
+    fn nominal(&self) -> &(Corner, CornerTables) {
+        self.corners.iter().find(|(c, _)| c.name == NOMINAL_CORNER).expect("checked in new")
+    }
+
+    fn load(&self) -> Load {
+        Load {
+            ohm: self.design.load.resistance_ohm,
+            farad: self.design.load.capacitance_pf * 1e-12,
+        }
+    }
+
+    fn setting<'b>(&self, driver: &Driver, corner: &'b Corner, tables: &'b CornerTables, ibias_ua: f64, vin: f64) -> Setting<'b> {
+        Setting {
+            corner,
+            tables,
+            ibias_a: ibias_ua * 1e-6,
+            vin,
+            load_ohm: self.design.load.resistance_ohm,
+            resistor_en_ohm: driver.en.gain_resistor.ohms(corner),
+            resistor_ep_ohm: driver.ep.gain_resistor.ohms(corner),
+            offset_en_v: 0.0,
+            offset_ep_v: 0.0,
+        }
+    }
+
+    // first sizes from the description's inversion levels at tt
+    pub fn initial(&self) -> Result<Driver, ModelError> {
+        let (corner, tables) = self.nominal();
+        let (design, amp) = (self.design, &self.design.amplifier);
+        let temp = corner.temp_c;
+        let n = design.bias.n;
+        let ep_tail_ua = design.bias.nominal_ua * n as f64;
+        let en_tail_ua = ep_tail_ua * design.bias.en_tail_ratio;
+        let (sink_fingers, diode_fingers) = ratio_fingers(design.bias.en_tail_ratio);
+
+        let sized = |model: &str, l_um: f64, current_ua: f64, gm_id: f64| -> Result<u32, ModelError> {
+            let table = if model == NMOS { &tables.nmos } else { &tables.pmos };
+            let bias = Bias { temp_c: temp, l_um, finger_um: AMPLIFIER_FINGER_UM, vds_v: 0.8, vsb_v: 0.0 };
+            Ok(fingers(table.width_for(&bias, current_ua, gm_id)?, AMPLIFIER_FINGER_UM))
+        };
+        let device = |name: &str, model: &str, l_um: f64, count: u32| Mos::new(name, model, l_um, AMPLIFIER_FINGER_UM, count);
+
+        // EP tail is n times MB1, EN tail n times MB4 (eq 2.37 and 2.39)
+        let ep_tail = rounded_up(sized(NMOS, amp.source_length_um, ep_tail_ua, amp.source_gm_id)?, n * diode_fingers);
+        let en_tail = rounded_up(sized(PMOS, amp.source_length_um, en_tail_ua, amp.source_gm_id)?, n);
+        let mb1 = ep_tail / n;
+        let mb2 = (thesis::mb2_width(mb1 as f64, en_tail_ua, ep_tail_ua)).round().max(1.0) as u32;
+        let bias = BiasNetwork {
+            nmos_diode: device("MB1", NMOS, amp.source_length_um, mb1),
+            nmos_sink: device("MB2", NMOS, amp.source_length_um, mb2.max(sink_fingers * mb1 / diode_fingers)),
+            cascode: device("MB3", NMOS, amp.bias_cascode_length_um, mb2.max(1)),
+            pmos_diode: device("MB4", PMOS, amp.source_length_um, en_tail / n),
+        };
+
+        let highest = design.bias.ibias_ua.iter().cloned().fold(f64::MIN, f64::max) / design.bias.nominal_ua;
+        let en_input = sized(PMOS, amp.input_length_um, en_tail_ua / 2.0, amp.input_gm_id)?
+            .max(self.headroom_fingers(PMOS, amp.input_length_um, en_tail_ua * highest, en_tail)?);
+        let ep_input = sized(NMOS, amp.input_length_um, ep_tail_ua / 2.0, amp.input_gm_id)?
+            .max(self.headroom_fingers(NMOS, amp.input_length_um, ep_tail_ua * highest, ep_tail)?);
+        let en_control = sized(PMOS, amp.cascode_length_um, en_tail_ua, amp.cascode_gm_id)?;
+        let ep_control = sized(NMOS, amp.cascode_length_um, ep_tail_ua, amp.cascode_gm_id)?;
+
+        let amplifier = |name: &str, names: [&str; 7], lead: &str, cap: &str, resistor: &str, input: (&str, u32), mirror: &str, tail: (&str, u32), control: u32| Amplifier {
+            name: name.into(),
+            input_other: device(names[0], input.0, amp.input_length_um, input.1),
+            input_fed: device(names[1], input.0, amp.input_length_um, input.1),
+            diode: device(names[2], mirror, amp.mirror_length_um, 8),
+            mirror: device(names[3], mirror, amp.mirror_length_um, 16),
+            tail: device(names[4], tail.0, amp.source_length_um, tail.1),
+            source: device(names[5], tail.0, amp.source_length_um, tail.1),
+            control: device(names[6], input.0, amp.cascode_length_um, control),
+            lead: device(lead, mirror, amp.compensation_length_um, 4),
+            capacitor: Capacitor { name: cap.into(), side_um: 20.0 },
+            gain_resistor: Resistor::for_ohms(resistor, 50e3, amp.gain_resistor_width_um),
+        };
+        let output = |d: &crate::design::Device| {
+            Mos::new(&d.name, &d.model, d.length_um, OUTPUT_FINGER_UM, fingers(d.width_um, OUTPUT_FINGER_UM))
+        };
+        Ok(Driver {
+            en: amplifier("EN", ["M1", "M2", "M3", "M4", "M5", "M6", "M7"], "MC1", "CC1", "RA1", (PMOS, en_input), NMOS, (PMOS, en_tail), en_control),
+            ep: amplifier("EP", ["M8", "M9", "M10", "M11", "M12", "M13", "M14"], "MC2", "CC2", "RA2", (NMOS, ep_input), PMOS, (NMOS, ep_tail), ep_control),
+            mn: output(&design.output_pair.nmos),
+            mp: output(&design.output_pair.pmos),
+            bias,
+        })
+    }
+
+    // input pair fingers for VGS plus the tail's VDSsat within the headroom at the headroom corner
+    fn headroom_fingers(&self, model: &str, l_um: f64, tail_ua: f64, tail_fingers: u32) -> Result<u32, ModelError> {
+        let Some((corner, tables)) = self.corners.iter().find(|(c, _)| c.role == Role::Headroom) else {
+            return Ok(1);
+        };
+        let source_l = self.design.amplifier.source_length_um;
+        let tail = Mos::new("tail", model, source_l, AMPLIFIER_FINGER_UM, tail_fingers);
+        let pair = Mos::new("pair", model, l_um, AMPLIFIER_FINGER_UM, 1);
+        let temp = corner.temp_c;
+        let tail_vgs = crate::model::circuit::vgs_for(tables, &tail, temp, tail_ua * 1e-6, 0.3, 0.0)?;
+        let vdsat = crate::model::circuit::point(tables, &tail, temp, tail_vgs, 0.3, 0.0)?.vdsat_v;
+        let vsb = if model == NMOS { vdsat } else { 0.0 };
+        // a little below the limit, to leave room for the finger rounding
+        let vgs = self.design.targets.headroom_v - vdsat - 0.005;
+        let density = crate::model::circuit::point(tables, &pair, temp, vgs, 1.0, vsb)?.id_ua_per_um;
+        Ok(fingers(tail_ua / 2.0 / density, AMPLIFIER_FINGER_UM))
+    }
+
+    fn dc(&self, driver: &Driver, corner: &Corner, tables: &CornerTables, ibias_ua: f64, vin: f64, offset_en: f64) -> Result<DcPoint, ModelError> {
+        let mut setting = self.setting(driver, corner, tables, ibias_ua, vin);
+        setting.offset_en_v = offset_en;
+        dc::solve(driver, &setting)
+    }
+
+    fn signals(&self, driver: &Driver, corner: &Corner, tables: &CornerTables, point: &DcPoint) -> Result<(AmplifierSignals, AmplifierSignals), ModelError> {
+        loops::point_signals(
+            driver,
+            point,
+            corner,
+            tables,
+            (driver.en.gain_resistor.ohms(corner), driver.ep.gain_resistor.ohms(corner)),
+        )
+    }
+
+    // output current that one amplifier sets alone at zero input difference
+    fn wanted_output(&self, driver: &Driver, side: Side) -> Result<f64, ModelError> {
+        let (corner, tables) = self.nominal();
+        let vmid = corner.vdd_v / 2.0;
+        let setting = self.setting(driver, corner, tables, self.design.bias.nominal_ua, vmid);
+        let point = dc::single(driver, &setting, side, vmid)?;
+        Ok(point.output_a)
+    }
+
+    // mirror widths that set each output device to the target current at tt
+    fn trim_mirrors(&self, driver: &mut Driver) -> Result<(), ModelError> {
+        let target = self.design.targets.output_current_ma * 1e-3;
+        for side in [Side::En, Side::Ep] {
+            let mut best: Option<(u32, f64)> = None;
+            let (mut low, mut high) = (1u32, 4000u32);
+            // a wider mirror lowers its diode voltage and so the output current
+            while high - low > 1 {
+                let middle = (low + high) / 2;
+                set_mirror(driver, side, middle);
+                let current = self.wanted_output(driver, side)?;
+                if best.map_or(true, |(_, b)| (current - target).abs() < (b - target).abs()) {
+                    best = Some((middle, current));
+                }
+                if current > target {
+                    low = middle;
+                } else {
+                    high = middle;
+                }
+            }
+            for candidate in [low, high] {
+                set_mirror(driver, side, candidate);
+                let current = self.wanted_output(driver, side)?;
+                if best.map_or(true, |(_, b)| (current - target).abs() < (b - target).abs()) {
+                    best = Some((candidate, current));
+                }
+            }
+            set_mirror(driver, side, best.expect("searched").0);
+        }
+        Ok(())
+    }
+
+    // gain resistors for the description's DC gain at tt
+    fn set_gain_resistors(&self, driver: &mut Driver) -> Result<(), ModelError> {
+        let (corner, tables) = self.nominal();
+        let target = 10f64.powf(self.design.amplifier.gain_db / 20.0);
+        let width = self.design.amplifier.gain_resistor_width_um;
+        for _ in 0..3 {
+            let point = self.dc(driver, corner, tables, self.design.bias.nominal_ua, corner.vdd_v / 2.0, 0.0)?;
+            let (en, ep) = self.signals(driver, corner, tables, &point)?;
+            for (signals, amplifier) in [(&en, &mut driver.en), (&ep, &mut driver.ep)] {
+                let own = signals.mirror.gds + signals.control.gds;
+                let needed = signals.input_fed.gm * signals.mirror.gm / (2.0 * signals.diode.gm * target);
+                let conductance = (needed - own) / 3.0;
+                if conductance <= 0.0 {
+                    return Err(ModelError::Design(format!(
+                        "{}: the gain is below {:.1} dB without a gain resistor",
+                        amplifier.name, self.design.amplifier.gain_db
+                    )));
+                }
+                amplifier.gain_resistor = Resistor::for_ohms(&amplifier.gain_resistor.name, 1.0 / conductance, width);
+            }
+        }
+        Ok(())
+    }
+
+    // compensation of one amplifier for a loop-alone crossover at tt rest
+    fn set_compensation(&self, driver: &mut Driver, side: Side, target_hz: f64, lead_scale: f64) -> Result<(), ModelError> {
+        let (corner, tables) = self.nominal();
+        let point = self.dc(driver, corner, tables, self.design.bias.nominal_ua, corner.vdd_v / 2.0, 0.0)?;
+        let load = self.load();
+        let which = if side == Side::En { Loop::N } else { Loop::P };
+        // dominant-pole estimate: gm_in / C_C times gm of the output device into the load
+        let (en, ep) = self.signals(driver, corner, tables, &point)?;
+        let s = if side == Side::En { en } else { ep };
+        let load_pole_hz = 1.0 / (2.0 * std::f64::consts::PI * load.ohm * load.farad);
+        let estimate = s.input_fed.gm * s.output.gm * load.ohm
+            / (2.0 * std::f64::consts::PI * target_hz * (1.0 + (target_hz / load_pole_hz).powi(2)).sqrt());
+        let (mut low, mut high) = (estimate / 4.0, estimate * 4.0);
+        for _ in 0..24 {
+            let middle = (low * high).sqrt();
+            self.place_capacitor(driver, side, middle, lead_scale, corner, tables, &point)?;
+            let (en, ep) = self.signals(driver, corner, tables, &point)?;
+            let ugf = loops::figures(driver, &en, &ep, &load, which)?.ugf_hz;
+            if ugf > target_hz {
+                low = middle;
+            } else {
+                high = middle;
+            }
+        }
+        self.place_capacitor(driver, side, (low * high).sqrt(), lead_scale, corner, tables, &point)
+    }
+
+    // C_C as a square cap_cmim, and R_C as the lead device that puts the zero on the load pole
+    // or at eq 2.34, whichever resistance is larger
+    fn place_capacitor(&self, driver: &mut Driver, side: Side, farads: f64, lead_scale: f64, corner: &Corner, tables: &CornerTables, point: &DcPoint) -> Result<(), ModelError> {
+        let amplifier = if side == Side::En { &mut driver.en } else { &mut driver.ep };
+        amplifier.capacitor.side_um = cmim_side_for(farads).max(crate::model::circuit::CMIM_MIN_SIDE_UM);
+        let capacitance = amplifier.capacitor.typical_f();
+        let snapshot = amplifier.clone();
+        let (en, ep) = self.signals(driver, corner, tables, point)?;
+        let signals = if side == Side::En { en } else { ep };
+        let poles = loops::thesis_poles(&signals, &self.load());
+        let load = self.load();
+        let load_pole = 1.0 / (load.ohm * load.farad);
+        // the zero on the compensated second pole (eq 2.31), never below eq 2.34
+        let second = 2.0 * std::f64::consts::PI * poles.compensated_p2_hz;
+        let wanted = lead_scale * poles.rc_234_ohm.max(thesis::lead_resistor_for_zero(signals.mirror.gm, capacitance, second));
+        let _ = load_pole;
+        let amplifier = if side == Side::En { &mut driver.en } else { &mut driver.ep };
+        let (vgs, vsb) = lead_bias(&snapshot, side, point, corner);
+        let (one_finger_ohm, _) = triode(tables, &Mos { fingers: 1, ..snapshot.lead.clone() }, corner.temp_c, vgs, vsb)?;
+        amplifier.lead.fingers = ((one_finger_ohm / wanted).round().max(1.0)) as u32;
+        Ok(())
+    }
+
+    pub fn evaluate(&self, driver: &Driver) -> Result<Evaluation, ModelError> {
+        let jobs: Vec<(&Corner, &CornerTables, f64)> = self
+            .corners
+            .iter()
+            .flat_map(|(corner, tables)| self.design.bias.ibias_ua.iter().map(move |&ibias| (corner, tables, ibias)))
+            .collect();
+        let threads = std::thread::available_parallelism().map_or(1, |n| n.get()).min(jobs.len()).max(1);
+        let mut results: Vec<Option<Result<CornerResult, ModelError>>> = (0..jobs.len()).map(|_| None).collect();
+        std::thread::scope(|scope| {
+            let chunks: Vec<_> = results.chunks_mut(jobs.len().div_ceil(threads)).enumerate().collect();
+            let size = jobs.len().div_ceil(threads);
+            for (chunk_index, chunk) in chunks {
+                let jobs = &jobs;
+                scope.spawn(move || {
+                    for (offset, slot) in chunk.iter_mut().enumerate() {
+                        let (corner, tables, ibias) = jobs[chunk_index * size + offset];
+                        *slot = Some(self.evaluate_one(driver, corner, tables, ibias));
+                    }
+                });
+            }
+        });
+
+        let mut points = Vec::new();
+        let mut spreads = Vec::new();
+        let mut nominal = None;
+        for result in results {
+            let result = result.expect("every job ran")?;
+            points.extend(result.points);
+            spreads.push(result.spread);
+            if result.nominal.is_some() {
+                nominal = result.nominal;
+            }
+        }
+        let (budget, nominal_point) = nominal.ok_or_else(|| ModelError::Design("the nominal ibias was not evaluated".into()))?;
+        let control_sense = self.control_sense(driver)?;
+        let figures = self.figures(&points, &spreads)?;
+        Ok(Evaluation {
+            points,
+            spreads,
+            budget,
+            control_quarter_wider_ma: control_sense,
+            figures,
+            nominal_point,
+        })
+    }
+
+    fn evaluate_one(&self, driver: &Driver, corner: &Corner, tables: &CornerTables, ibias: f64) -> Result<CornerResult, ModelError> {
+        let design = self.design;
+        let targets = &design.targets;
+        let load = self.load();
+        let vmid = corner.vdd_v / 2.0;
+        let mut points = Vec::new();
+        let rest = self.dc(driver, corner, tables, ibias, vmid, 0.0)?;
+        let (en, ep) = self.signals(driver, corner, tables, &rest)?;
+        let budget = budget::budget((&driver.en, &en), (&driver.ep, &ep), &self.avt);
+
+        // Monte Carlo runs at tt, where the lowest and highest of the samples lie sample_sigma
+        // away; elsewhere the spread is the corner's own, without mismatch
+        let sigma = if corner.name == NOMINAL_CORNER { budget.sigma_difference_mv * 1e-3 } else { 0.0 };
+        let (low, high, slope) = if sigma > 0.0 {
+            let step = targets.sample_sigma * sigma;
+            let up = self.dc(driver, corner, tables, ibias, vmid, step)?;
+            let down = self.dc(driver, corner, tables, ibias, vmid, -step)?;
+            let slope = (up.mp_a - down.mp_a).abs() * 1e3 / (2.0 * step * 1e3);
+            if up.mp_a < down.mp_a { (up, down, slope) } else { (down, up, slope) }
+        } else {
+            (rest, rest, 0.0)
+        };
+        let spread = Spread {
+            corner: corner.name.clone(),
+            ibias_ua: ibias,
+            sigma_offset_mv: sigma * 1e3,
+            slope_ma_per_mv: slope,
+            output_low_ma: low.mp_a.min(low.mn_a) * 1e3,
+            supply_high_ma: high.supply_a * 1e3,
+        };
+        let nominal = (corner.name == NOMINAL_CORNER && ibias == design.bias.nominal_ua).then(|| (budget, rest));
+
+        let chosen: &[Point] = match corner.role {
+            Role::Spec => &[Point::Rest, Point::PeakN, Point::PeakP],
+            Role::Headroom => &[Point::Rest],
+        };
+        for &which in chosen {
+            let vin = match which {
+                Point::Rest => vmid,
+                Point::PeakN => vmid - targets.loaded_peak_v,
+                Point::PeakP => vmid + targets.loaded_peak_v,
+            };
+            let dc = if which == Point::Rest { rest } else { self.dc(driver, corner, tables, ibias, vin, 0.0)? };
+            let (en, ep) = self.signals(driver, corner, tables, &dc)?;
+            let mut results = Vec::new();
+            if corner.role == Role::Spec {
+                for &loop_kind in which.loops() {
+                    let f: LoopFigures = loops::figures(driver, &en, &ep, &load, loop_kind)?;
+                    results.push(LoopResult {
+                        which: loop_kind,
+                        ugf_mhz: f.ugf_hz * 1e-6,
+                        pm_deg: f.pm_deg,
+                        p2_mhz: f.p2_hz * 1e-6,
+                        dc_gain_db: f.dc_gain_db,
+                    });
+                }
+            }
+            points.push(PointResult {
+                corner: corner.name.clone(),
+                ibias_ua: ibias,
+                point: which,
+                vin_v: vin,
+                vout_v: dc.vout,
+                mn_ma: dc.mn_a * 1e3,
+                mp_ma: dc.mp_a * 1e3,
+                supply_ma: dc.supply_a * 1e3,
+                loops: results,
+                en_poles: loops::thesis_poles(&en, &load),
+                ep_poles: loops::thesis_poles(&ep, &load),
+                en_gain_db: loops::dc_gain_db(&en),
+                ep_gain_db: loops::dc_gain_db(&ep),
+                en_lead_overdrive_v: en.lead_overdrive_v,
+                ep_lead_overdrive_v: ep.lead_overdrive_v,
+                en_headroom_v: self.headroom(&driver.en, &en, corner, tables)?,
+                ep_headroom_v: self.headroom(&driver.ep, &ep, corner, tables)?,
+            });
+        }
+        Ok(CornerResult { points, spread, nominal })
+    }
+
+    // VGS of the input pair plus VDSsat of its tail at the edge of the input range, where the
+    // tail sits at its saturation voltage and an NMOS pair has that much back bias
+    fn headroom(&self, amplifier: &Amplifier, s: &AmplifierSignals, corner: &Corner, tables: &CornerTables) -> Result<f64, ModelError> {
+        let vdsat = s.tail.vdsat_v;
+        let vsb = if amplifier.input_fed.polarity() == crate::design::Polarity::N { vdsat } else { 0.0 };
+        let vgs = crate::model::circuit::vgs_for(tables, &amplifier.input_fed, corner.temp_c, s.input_fed.id_a, 1.0, vsb)?;
+        Ok(vgs + vdsat)
+    }
+
+    // change of the output quiescent current at tt when M7 and M14 are a quarter wider, in mA
+    fn control_sense(&self, driver: &Driver) -> Result<f64, ModelError> {
+        let (corner, tables) = self.nominal();
+        let vmid = corner.vdd_v / 2.0;
+        let before = self.dc(driver, corner, tables, self.design.bias.nominal_ua, vmid, 0.0)?;
+        let mut wider = driver.clone();
+        wider.en.control.fingers = (wider.en.control.fingers as f64 * 1.25).round() as u32;
+        wider.ep.control.fingers = (wider.ep.control.fingers as f64 * 1.25).round() as u32;
+        let after = self.dc(&wider, corner, tables, self.design.bias.nominal_ua, vmid, 0.0)?;
+        Ok((after.mp_a - before.mp_a) * 1e3)
+    }
+
+    fn figures(&self, points: &[PointResult], spreads: &[Spread]) -> Result<Vec<Figure>, ModelError> {
+        let targets = &self.design.targets;
+        let label = |p: &PointResult| format!("{} {} uA {}", p.corner, p.ibias_ua, p.point.label());
+        let collect = |which: Loop, rest_only: bool, value: &dyn Fn(&LoopResult) -> f64| -> Vec<(String, f64)> {
+            points
+                .iter()
+                .filter(|p| !rest_only || p.point == Point::Rest)
+                .flat_map(|p| p.loops.iter().filter(|l| l.which == which).map(move |l| (label(p), value(l))))
+                .collect()
+        };
+        let band_margin = |band: [f64; 2]| move |l: &LoopResult| (l.ugf_mhz - band[0]).min(band[1] - l.ugf_mhz);
+
+        // bands hold at tt and the nominal ibias; the combined crossover stays below the band's top everywhere
+        let nominal = |p: &PointResult| p.corner == NOMINAL_CORNER && p.ibias_ua == self.design.bias.nominal_ua && p.point == Point::Rest;
+        let at_nominal = |which: &[Loop], band: [f64; 2]| -> Vec<(String, f64)> {
+            points
+                .iter()
+                .filter(|p| nominal(p))
+                .flat_map(|p| p.loops.iter().filter(|l| which.contains(&l.which)).map(move |l| (format!("{} {}", label(p), l.which.label()), band_margin(band)(l))))
+                .collect()
+        };
+        let entries: Vec<(&str, Sense, f64, Vec<(String, f64)>)> = vec![
+            ("pm_loop_n", Sense::Least, targets.phase_margin_deg, collect(Loop::N, false, &|l| l.pm_deg)),
+            ("pm_loop_p", Sense::Least, targets.phase_margin_deg, collect(Loop::P, false, &|l| l.pm_deg)),
+            ("pm_loop_both", Sense::Least, targets.phase_margin_deg, collect(Loop::Both, false, &|l| l.pm_deg)),
+            ("alone_crossover_margin_mhz", Sense::Least, 0.0, at_nominal(&[Loop::N, Loop::P], targets.alone_crossover_mhz)),
+            ("both_crossover_margin_mhz", Sense::Least, 0.0, at_nominal(&[Loop::Both], targets.both_crossover_mhz)),
+            ("both_crossover_mhz", Sense::Greatest, targets.both_crossover_mhz[1], collect(Loop::Both, true, &|l| l.ugf_mhz)),
+            (
+                "iq_high_ma",
+                Sense::Greatest,
+                targets.iq_max_ma,
+                spreads.iter().filter(|s| self.role(&s.corner) == Role::Spec).map(|s| (format!("{} {} uA", s.corner, s.ibias_ua), s.supply_high_ma)).collect(),
+            ),
+            (
+                "output_low_ma",
+                Sense::Least,
+                targets.output_current_min_ma,
+                spreads.iter().filter(|s| self.role(&s.corner) == Role::Spec).map(|s| (format!("{} {} uA", s.corner, s.ibias_ua), s.output_low_ma)).collect(),
+            ),
+            (
+                "headroom_v",
+                Sense::Greatest,
+                targets.headroom_v,
+                points
+                    .iter()
+                    .filter(|p| self.role(&p.corner) == Role::Headroom)
+                    .flat_map(|p| [(format!("{} EN", label(p)), p.en_headroom_v), (format!("{} EP", label(p)), p.ep_headroom_v)])
+                    .collect(),
+            ),
+            (
+                "lead_overdrive_v",
+                Sense::Least,
+                targets.compensation_overdrive_v,
+                points
+                    .iter()
+                    .filter(|p| self.role(&p.corner) == Role::Spec)
+                    .flat_map(|p| [(format!("{} MC1", label(p)), p.en_lead_overdrive_v), (format!("{} MC2", label(p)), p.ep_lead_overdrive_v)])
+                    .collect(),
+            ),
+        ];
+        entries
+            .into_iter()
+            .map(|(name, sense, limit, values)| {
+                let (at, value) = worst(&values, sense).map_err(|e| ModelError::Solve(format!("{name}: {e}")))?.clone();
+                let met = match sense {
+                    Sense::Least => value >= limit,
+                    Sense::Greatest => value <= limit,
+                };
+                Ok(Figure { name: name.into(), sense, limit, worst: value, at, met })
+            })
+            .collect()
+    }
+
+    fn role(&self, name: &str) -> Role {
+        self.corners.iter().find(|(c, _)| c.name == name).map(|(c, _)| c.role).unwrap_or(Role::Spec)
+    }
+
+    pub fn size(&self) -> Result<Sizing, ModelError> {
+        let band = self.design.targets.alone_crossover_mhz;
+        let mut driver = self.initial()?;
+        let mut log = Vec::new();
+
+        // the input headroom sets the pairs before any loop is shaped
+        for _ in 0..12 {
+            let worst = self.worst_headroom(&driver)?;
+            if worst <= self.design.targets.headroom_v {
+                break;
+            }
+            log.push(format!("input headroom {worst:.3} V, pairs widened by a tenth"));
+            for amplifier in [&mut driver.en, &mut driver.ep] {
+                widen(&mut amplifier.input_other, 1.1);
+                widen(&mut amplifier.input_fed, 1.1);
+            }
+        }
+
+        let mut best: Option<(Driver, Evaluation, f64, f64)> = None;
+        for _ in 0..4 {
+            self.trim_mirrors(&mut driver)?;
+            self.set_gain_resistors(&mut driver)?;
+            self.trim_mirrors(&mut driver)?;
+
+            // crossover targets across the band, and lead resistors from eq 2.34 upwards
+            for step in 0..5 {
+                let target = band[0] * (band[1] / band[0]).powf(step as f64 / 4.0);
+                for lead_scale in LEAD_SCALES {
+                    let mut trial = driver.clone();
+                    self.set_compensation(&mut trial, Side::En, target * 1e6, lead_scale)?;
+                    self.set_compensation(&mut trial, Side::Ep, target * 1e6, lead_scale)?;
+                    let evaluation = self.evaluate(&trial)?;
+                    let unmet: Vec<String> = evaluation
+                        .figures
+                        .iter()
+                        .filter(|f| !f.met)
+                        .map(|f| format!("{} {:.2} at {}", f.name, f.worst, f.at))
+                        .collect();
+                    log.push(format!(
+                        "crossover {target:.1} MHz, lead {lead_scale:.1}: {}",
+                        if unmet.is_empty() { "every target met".to_string() } else { unmet.join(", ") }
+                    ));
+                    if best.as_ref().map_or(true, |(_, held, _, _)| better(&evaluation, held)) {
+                        best = Some((trial, evaluation, target, lead_scale));
+                    }
+                }
+            }
+            let (_, held, _, _) = best.as_ref().expect("at least one trial ran");
+            if held.met() || !self.mismatch_sets_window(held) {
+                break;
+            }
+            if !lengthen_largest_share(&mut driver, &held.budget, self.design.bias.n) {
+                break;
+            }
+            log.push("the mismatch spread sets the current window, so the largest share is lengthened".into());
+        }
+        let (driver, evaluation, target, lead_scale) = best.expect("at least one trial ran");
+        Ok(Sizing { driver, evaluation, log, alone_target_mhz: target, lead_scale })
+    }
+
+    fn worst_headroom(&self, driver: &Driver) -> Result<f64, ModelError> {
+        let highest = self.design.bias.ibias_ua.iter().cloned().fold(f64::MIN, f64::max);
+        let mut worst = f64::MIN;
+        for (corner, tables) in self.corners.iter().filter(|(c, _)| c.role == Role::Headroom) {
+            let point = self.dc(driver, corner, tables, highest, corner.vdd_v / 2.0, 0.0)?;
+            let (en, ep) = self.signals(driver, corner, tables, &point)?;
+            worst = worst.max(self.headroom(&driver.en, &en, corner, tables)?);
+            worst = worst.max(self.headroom(&driver.ep, &ep, corner, tables)?);
+        }
+        Ok(worst)
+    }
+
+    // an unmet current window that the mismatch spread, not the corner spread, breaks
+    fn mismatch_sets_window(&self, evaluation: &Evaluation) -> bool {
+        let targets = &self.design.targets;
+        evaluation.spreads.iter().any(|s| {
+            let swing = s.slope_ma_per_mv * targets.sample_sigma * s.sigma_offset_mv;
+            let low_short = targets.output_current_min_ma - s.output_low_ma;
+            let high_over = s.supply_high_ma - targets.iq_max_ma;
+            (low_short > 0.0 && swing > low_short) || (high_over > 0.0 && swing > high_over)
+        })
+    }
+
+    // one pass at a given loop-alone crossover at tt and a lead resistor scale over eq 2.34
+    pub fn size_at(&self, target_mhz: f64, lead_scale: f64) -> Result<Sizing, ModelError> {
+        let mut driver = self.initial()?;
+        self.trim_mirrors(&mut driver)?;
+        self.set_gain_resistors(&mut driver)?;
+        self.trim_mirrors(&mut driver)?;
+        self.set_compensation(&mut driver, Side::En, target_mhz * 1e6, lead_scale)?;
+        self.set_compensation(&mut driver, Side::Ep, target_mhz * 1e6, lead_scale)?;
+        let evaluation = self.evaluate(&driver)?;
+        Ok(Sizing { driver, evaluation, log: vec![], alone_target_mhz: target_mhz, lead_scale })
+    }
+
+}
+
+// fewer unmet targets, then the larger least phase margin
+fn better(candidate: &Evaluation, held: &Evaluation) -> bool {
+    let misses = |e: &Evaluation| e.figures.iter().filter(|f| !f.met).count();
+    let margin = |e: &Evaluation| {
+        e.figures
+            .iter()
+            .filter(|f| f.name.starts_with("pm_"))
+            .map(|f| f.worst - f.limit)
+            .fold(f64::INFINITY, f64::min)
+    };
+    (misses(candidate), -margin(candidate)) < (misses(held), -margin(held))
+}
+
+fn lead_bias(amplifier: &Amplifier, side: Side, point: &DcPoint, corner: &Corner) -> (f64, f64) {
+    let p = if side == Side::En { &point.en } else { &point.ep };
+    let vgs = p.lead_gate_rel - p.n1_rel;
+    let vsb = match (amplifier.lead.polarity(), side) {
+        (crate::design::Polarity::P, _) => 0.0,
+        (_, Side::En) => p.n1_rel,
+        (_, Side::Ep) => corner.vdd_v - p.n1_rel,
+    };
+    (vgs, vsb)
+}
+
+fn set_mirror(driver: &mut Driver, side: Side, diode_fingers: u32) {
+    let amplifier = if side == Side::En { &mut driver.en } else { &mut driver.ep };
+    amplifier.diode.fingers = diode_fingers;
+    amplifier.mirror.fingers = 2 * diode_fingers;
+}
+
+fn widen(device: &mut Mos, factor: f64) {
+    device.fingers = ((device.fingers as f64 * factor).round() as u32).max(device.fingers + 1);
+}
+
+// MB1 = M12 / n (eq 2.37), MB4 = M5 / n (eq 2.39), MB2 = MB1 I5 / I12 (eq 2.38)
+fn sync_bias(driver: &mut Driver, n: u32) {
+    let ratio = driver.bias.nmos_sink.fingers as f64 / driver.bias.nmos_diode.fingers.max(1) as f64;
+    let bias = &mut driver.bias;
+    bias.nmos_diode.l_um = driver.ep.tail.l_um;
+    bias.nmos_diode.fingers = (driver.ep.tail.fingers / n).max(1);
+    bias.nmos_sink.l_um = driver.ep.tail.l_um;
+    bias.nmos_sink.fingers = ((bias.nmos_diode.fingers as f64 * ratio).round() as u32).max(1);
+    bias.pmos_diode.l_um = driver.en.tail.l_um;
+    bias.pmos_diode.fingers = (driver.en.tail.fingers / n).max(1);
+}
+
+// next longer length, at the same W/L, for the pair with the largest share of the offset
+fn lengthen_largest_share(driver: &mut Driver, budget: &Budget, n: u32) -> bool {
+    let mut shares: Vec<_> = budget.pairs.iter().collect();
+    shares.sort_by(|a, b| b.share_pct.total_cmp(&a.share_pct));
+    for share in shares {
+        let names: Vec<&str> = share.pair.split(':').collect();
+        let mut changed = false;
+        for amplifier in [&mut driver.en, &mut driver.ep] {
+            let devices: Vec<&mut Mos> = vec![
+                &mut amplifier.input_other,
+                &mut amplifier.input_fed,
+                &mut amplifier.diode,
+                &mut amplifier.mirror,
+                &mut amplifier.tail,
+                &mut amplifier.source,
+            ];
+            let mut group: Vec<&mut Mos> = devices.into_iter().filter(|d| names.contains(&d.name.as_str())).collect();
+            if group.len() == 2 && group.iter().all(|d| d.l_um < 4.0) {
+                for device in group.iter_mut() {
+                    let longer = if device.l_um < 1.0 { 1.0 } else { device.l_um * 2.0 };
+                    device.fingers = (device.fingers as f64 * longer / device.l_um).round() as u32;
+                    device.l_um = longer;
+                }
+                changed = true;
+            }
+        }
+        if changed {
+            for amplifier in [&mut driver.en, &mut driver.ep] {
+                amplifier.tail.fingers = rounded_up(amplifier.tail.fingers, n);
+                amplifier.source.fingers = amplifier.tail.fingers;
+            }
+            sync_bias(driver, n);
+            return true;
+        }
+    }
+    false
+}
+
+#[derive(Debug, Clone, Serialize)]
+pub struct Sizing {
+    pub driver: Driver,
+    pub evaluation: Evaluation,
+    pub log: Vec<String>,
+    pub alone_target_mhz: f64,
+    pub lead_scale: f64,
+}
+
+impl Sizing {
+    pub fn met(&self) -> bool {
+        self.evaluation.met()
+    }
+}
+
+pub fn nominal_corner() -> &'static str {
+    NOMINAL_CORNER
+}
