@@ -10,10 +10,14 @@ refer to the thesis "Design and Analysis of a 3.3V, Unity-Gain, CMOS Buffer
 Amplifier".
 
 The output pair (the common-source devices MN and MP with their guard rings,
-netlist, layout and LEF) and the gm/ID tables of both device types are built
-so far. D4 is covered by the tables, and D3, D5, B2 and case 1 of the second
-review are covered in part. Every other row is not yet covered, and its
-coverage names the later step whose test or run will cover it.
+netlist, layout and LEF), the gm/ID tables of both device types and the
+circuit model with its sizer are built so far. D4 is covered by the tables.
+D2, D3, D5, D7, B1, B2 and cases 1 and 5 of the second review are covered in
+the model, whose predictions are estimates until the benches measure them.
+Every other row is not yet covered, and its coverage names the later step
+whose test or run will cover it. Model figures below come from
+``argyle-sizer size`` on designs/line_driver.toml, as recorded in
+doc/line_driver.rst.
 
 First review
 ------------
@@ -53,9 +57,15 @@ First review
        of each amplifier is placed at four times the crossover or above, or
        is cancelled by the lead zero. The model sums both loops before the
        worst-corner pick.
-     - Not yet covered. The circuit model and benches will compare predicted
-       and measured ugf and p2 of loop_n, loop_p and loop_both at three
-       corners, with the stretch rows pm_loop_both and peaking.
+     - In part. The model solves both amplifiers, the output pair and the
+       load as one small-signal network and reads ugf, phase margin and p2
+       of loop_n, loop_p and loop_both at every corner, ibias and level of
+       vin. tests/model.rs sizes the description at tt and lands each
+       crossover in its band (loop_n 53.3 MHz, loop_p 53.6 MHz, both
+       113.9 MHz at a target of 52.9 MHz). The sizing misses the top of the
+       combined band at ff (151.8 MHz at 9.4 uA against 122 MHz). The loop
+       benches will measure the same loops at three corners, and the
+       agreement check will compare them.
    * - D3
      - The lead device of EN was a PMOS with source and drain near 0.8 V and
        gate near 2.3 V. It is off (about 1e11 ohm) and leaves CC1 floating.
@@ -65,10 +75,15 @@ First review
        MC2 in EP is a PMOS with its gate on V_BIAS2. The sizer requires an
        overdrive of at least 0.4 V at every corner and crossing and takes the
        resistance from the triode table.
-     - In part. The triode table that MC1 and MC2 are sized from is built
-       and checked against a direct operating point (see D4). The benches
-       will report the operating point of MC1 and MC2 at each corner in the
-       iq output, with pm_loop_n and pm_loop_p.
+     - In part. MC1 and MC2 are sized from the triode table at the gate
+       voltage that V_BIAS1 and V_BIAS2 give them. Their overdrive is read
+       against the linear-extrapolation threshold of the triode table at
+       their own back bias. It is at least 0.50 V (MC1, ss, 9.4 uA) at the
+       three corners, but 0.24 V at ss, -40 C and 3.0 V, a crossing. The
+       same tie moves R_C from 585 ohm at ff to 2986 ohm at ss, which moves
+       the lead zero from the right half plane to 55 MHz and costs the phase
+       margin at both corners (see case 1). The iq bench will print the
+       operating point of MC1 and MC2 at each corner.
    * - D4
      - The tables give R_C at VDS = 0.3 V and VSB = 0, while the lead devices
        sit at VDS = 0 and the input pairs, current sources and lead devices
@@ -76,17 +91,21 @@ First review
        of 1.8 to 20.
      - Major
      - The tables add a triode sweep at VDS of plus and minus 10 mV about
-       zero (channel conductance per width) and a VSB axis of 0, 0.4 and
-       0.8 V with the well at its rail. The model refuses a lookup outside
-       the grid.
+       zero (channel conductance per width) and a VSB axis with the well at
+       its rail. The model refuses a lookup outside the grid. The axes were
+       widened with the circuit model to VSB of 0 V to 1.6 V in 0.4 V steps
+       and VDS of 0.3 V to 3.3 V, because the EP input pair sits at up to
+       1.5 V of back bias at the loaded peak and the output devices see up
+       to 2.3 V.
      - Covered for the tables. The ignored tests of tests/tables.rs, run by
        ``make test-ngspice``, compare one back-biased gm (sg13_hv_nmos,
        L = 1 um, VSB = 0.8 V, 881.4 uS in the table against 881.9 uS direct)
        and one triode conductance (sg13_hv_pmos, VBS = 0.4 V, 670.6 uS
        against 669.6 uS) with direct ngspice operating points at mos_tt and
        27 C. tests/lookup.rs refuses a value just past each end of the grid.
-       The R_C test of the fault rc_drops_cap_term comes with the circuit
-       model.
+       The R_C test of the model compares equation 2.34 with a hand
+       calculation, and the fault rc_drops_cap_term makes it fail in
+       ``signoff run``.
    * - D5
      - Offset moves the quiescent current by about gm A dVos / 2. The
        current-source and mirror pairs alone hold sigma(dVos) near 1.1 mV
@@ -99,11 +118,15 @@ First review
        amplifiers is held near 30 dB, the loop gain needed at 5 MHz. The
        lowest and highest of 30 samples (2.5 sigma) must lie between the
        least current that keeps THD below -33 dB and 4.5 mA.
-     - In part. A_VT of each device type is fitted from mos_tt_mismatch
-       (doc/tables.rst) and checked against a run at a third gate area. The
-       circuit model and benches will run iq_mc and thd_mc and compare the
-       predicted sigma with an independent 30-seed ngspice run (ratio 0.6 to
-       1.65).
+     - In part. The budget sums M1:M2, M3:M4, M5:M6 and M7 of EN and the
+       same pairs of EP, each referred to the input through its own gm, with
+       A_VT fitted from mos_tt_mismatch. At tt and 7.5 uA sigma of the offset
+       difference is 1.26 mV, 79 % of it from M3:M4, and the current moves by
+       0.195 mA/mV. The lowest and highest of 30 samples at tt are 0.58 mA in
+       MP (5.6 uA) and 3.71 mA of supply (9.4 uA), inside 0.4 mA and 4.5 mA.
+       The gain resistors hold the DC gain of both amplifiers at 30.0 dB at
+       tt. iq_mc, thd_mc and the independent 30-seed comparison come with
+       the benches.
    * - D6
      - A 20 % wider M7 and M14 lowers the quiescent current (chapter 5,
        figure 5.3). The fault iq_control_wide would then fail THD and never
@@ -127,7 +150,10 @@ First review
        at ss, -40 C and 3.0 V (wider M5, M6 and M12, as in table 3.5). The dc
        bench runs at every crossing, and ss at -40 C is kept as a row or
        listed as pending.
-     - Not yet covered. The benches will check spec:swing at three corners,
+     - In part. The sizer widens the input pairs until VGS plus the tail's
+       VDSsat is at most 0.9 V at ss, -40 C and 3.0 V with ibias at 9.4 uA,
+       at the edge of the input range. The model gives 0.892 V for EN and
+       0.884 V for EP. The benches will check spec:swing at three corners,
        and the crossings run the dc bench at every crossing.
    * - D8
      - A weak-inversion beta multiplier (I = UT ln K / R) gives 9.83 uA at
@@ -151,7 +177,10 @@ First review
      - Critical
      - Shares the fix of D1 and D2. The sizer also predicts exactly the loop
        that each bench measures (each loop alone, and both together).
-     - Not yet covered. The circuit model and benches will run the
+     - In part. The model predicts the loop that each bench measures: each
+       loop alone with the other amplifier's feedback gate at AC ground, and
+       both loops through one shared feedback node. At tt and 7.5 uA both
+       loops cross at 82.6 MHz with 57.3 degrees. The benches will run the
        agreement check on loop_n, loop_p and loop_both.
    * - B2
      - With the thesis sizes EN has 0.55 mV and EP 0.96 mV of offset, mostly
@@ -165,9 +194,11 @@ First review
      - Shares the fix of D5. The DC gain is cut to about 30 dB at the same
        gain-bandwidth, which lowers the sensitivity to 0.16 mA/mV and
        sigma(Iq) to 0.18 mA.
-     - In part. The A_VT values that the budget needs are fitted (see D5).
-       The circuit model and benches will run iq_mc, thd_mc and the
-       independent Monte Carlo comparison.
+     - In part. A gain resistor of rppd from each amplifier output to its
+       mirror node, which carries no current at balance, cuts the DC gain to
+       30 dB. The predicted slope of 0.195 mA/mV at tt is close to the
+       0.16 mA/mV of the fix (see D5 for the window). The benches will run
+       iq_mc, thd_mc and the independent Monte Carlo comparison.
    * - B3
      - Five faults patch the Rust source and must fail a spec row. Each copy
        rebuilds the crate and layout and runs LVS, extraction and the bench
@@ -229,10 +260,13 @@ with the kit's .spiceinit beside it and PDK=ihp-sg13g2.
        MN of the output pair alone) gives 10.9 mS at 1.2 mA with vout at
        vmid and 32.0 mS at 10 mA with vout at vmid - 0.5 V, a factor of
        2.94. The gm/ID table gives 10.88 mS and 31.68 mS at the same points,
-       within 1 % of the study (tests/tables.rs). The margin itself is not
-       yet covered. The circuit model will
-       size at both points, and the benches will run loop_n and loop_p at
-       both levels of vin.
+       within 1 % of the study (tests/tables.rs). The model predicts loop_n
+       and loop_p at both levels of vin, and the sizer judges the margin at
+       both. The loaded peak sets the worst margin of the sizing: loop_n
+       falls from 75.8 degrees at vmid to 36.7 degrees at vmid - 0.5 V at tt
+       and 7.5 uA, and to 6.7 degrees at ff and 5.6 uA, so pm_loop_n and
+       pm_loop_p are predicted to fail. The benches will run loop_n and
+       loop_p at both levels of vin.
    * - 2
      - A self-biased reference has a stable state at zero current. With a
        weak or miswired start-up device, the 1 us ramp still starts it,
@@ -289,5 +323,7 @@ with the kit's .spiceinit beside it and PDK=ihp-sg13g2.
      - The predicted p2 is taken from the complete loop response of the
        model, lead zero included, as the frequency where its phase has
        fallen 135 degrees. The same definition holds for both blocks.
-     - Not yet covered. The circuit model will compute p2 from the complete
-       response, and the agreement check compares it on both blocks.
+     - In part. The model reads p2 from its complete loop response, lead
+       zero and load pole included, at 135 degrees of lag. Its test on a
+       dominant pole with poles at 212 MHz and 260 MHz reads 96.9 MHz, as by
+       hand. The agreement check will compare it on both blocks.

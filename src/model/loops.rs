@@ -182,7 +182,8 @@ pub struct Load {
     pub farad: f64,
 }
 
-// the injected feedback gate is driven at 1 V, so the loop gain is -v(vout)
+// a unit series source from vout to the feedback line, as in the loop benches,
+// so the loop gain is -v(vout) / v(fb)
 pub fn response(
     driver: &Driver,
     en: &AmplifierSignals,
@@ -194,7 +195,7 @@ pub fn response(
     let mut net = Network::new();
     let out = net.node("vout");
     let feedback = net.node("fb");
-    net.drive(feedback);
+    net.inject(out, feedback);
     let (fb_n, fb_p) = match which {
         Loop::N => (feedback, GROUND),
         Loop::P => (GROUND, feedback),
@@ -206,7 +207,10 @@ pub fn response(
     net.capacitance(out, GROUND, load.farad);
     freqs
         .iter()
-        .map(|&f| Ok(-net.solve(f)?.at(out)))
+        .map(|&f| {
+            let solution = net.solve(f)?;
+            Ok(-(solution.at(out) / solution.at(feedback)))
+        })
         .collect()
 }
 

@@ -213,7 +213,8 @@ impl Element {
 pub struct Network {
     names: Vec<String>,
     elements: Vec<Element>,
-    driven: Vec<Node>,
+    // unit sources: v(to) = v(from) + 1, with the source's current inside the pair
+    sources: Vec<(Node, Node)>,
 }
 
 impl Default for Network {
@@ -227,7 +228,7 @@ impl Network {
         Network {
             names: vec!["0".to_string()],
             elements: Vec::new(),
-            driven: Vec::new(),
+            sources: Vec::new(),
         }
     }
 
@@ -282,8 +283,14 @@ impl Network {
 
     /// Holds `node` at the unit test voltage.
     pub fn drive(&mut self, node: Node) {
-        if !self.driven.contains(&node) {
-            self.driven.push(node);
+        self.inject(GROUND, node);
+    }
+
+    /// A unit voltage source in series from `from` to `to`, so that
+    /// v(to) = v(from) + 1; the loads on `to` draw their current from `from`.
+    pub fn inject(&mut self, from: Node, to: Node) {
+        if !self.sources.contains(&(from, to)) {
+            self.sources.push((from, to));
         }
     }
 
@@ -294,21 +301,21 @@ impl Network {
 
         // checks
         let count = self.names.len();
-        let driven = match self.driven.as_slice() {
+        let (base, driven) = match self.sources.as_slice() {
             [] => return Err(NetworkError::NoDrive),
-            [node] => *node,
+            [source] => *source,
             [first, second, ..] => {
                 return Err(NetworkError::ManyDrives(
-                    self.label(*first),
-                    self.label(*second),
+                    self.label(first.1),
+                    self.label(second.1),
                 ))
             }
         };
-        if driven == GROUND {
+        if driven == GROUND || driven == base {
             return Err(NetworkError::DrivenGround);
         }
-        if driven.0 >= count {
-            return Err(NetworkError::UnknownNode(driven.0));
+        if let Some(node) = [base, driven].iter().find(|node| node.0 >= count) {
+            return Err(NetworkError::UnknownNode(node.0));
         }
         for element in &self.elements {
             if let Some(node) = element.nodes().iter().find(|node| node.0 >= count) {
@@ -337,11 +344,17 @@ impl Network {
         let size = unknowns.len();
         let mut matrix = vec![vec![Complex::ZERO; size]; size];
         let mut rhs = vec![Complex::ZERO; size];
+        // the driven node's KCL joins the base node's, and its voltage is the base's plus 1
         let mut stamp = |row: Node, column: Node, admittance: Complex| {
+            let row = if row == driven { base } else { row };
             let Some(row) = slot[row.0] else { return };
-            if column == driven {
+            let column = if column == driven {
                 rhs[row] -= admittance;
-            } else if let Some(column) = slot[column.0] {
+                base
+            } else {
+                column
+            };
+            if let Some(column) = slot[column.0] {
                 matrix[row][column] += admittance;
             }
         };
@@ -383,10 +396,10 @@ impl Network {
         })?;
 
         let mut voltages = vec![Complex::ZERO; count];
-        voltages[driven.0] = Complex::ONE;
         for (position, &index) in unknowns.iter().enumerate() {
             voltages[index] = values[position];
         }
+        voltages[driven.0] = voltages[base.0] + Complex::ONE;
         Ok(Solution { voltages })
     }
 
@@ -836,6 +849,24 @@ mod tests {
             loop_figures(&freqs, &gains),
             Err(NetworkError::NoPhaseFall { .. })
         ));
+    }
+
+    // a series source between out and fb: the load on fb hangs on out, so
+    // -v(out) / v(fb) = (gm + 1/Rf) * RL = (1 mS + 0.1 mS) * 10 kohm = 11
+    #[test]
+    fn series_injection_carries_the_load_of_its_node() {
+        let mut net = Network::new();
+        let out = net.node("out");
+        let fb = net.node("fb");
+        net.inject(out, fb);
+        net.vccs(out, GROUND, fb, GROUND, 1e-3);
+        net.conductance(out, GROUND, 1e-4);
+        net.conductance(fb, GROUND, 1e-4);
+        let solution = net.solve(0.0).unwrap();
+        let (v_out, v_fb) = (solution.at(out), solution.at(fb));
+        assert!(((v_fb - v_out) - Complex::ONE).norm() < 1e-12);
+        let ratio = -(v_out / v_fb);
+        assert!((ratio.re - 11.0).abs() < 1e-9 && ratio.im.abs() < 1e-9, "{ratio:?}");
     }
 
     #[test]
