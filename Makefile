@@ -54,6 +54,7 @@ views: all
 	cp build/lef/*.lef lef/
 	cp $(SUMMARY) doc/
 	cp build/doc/charts/*.svg doc/charts/
+	cp build/line_driver/sizing.rst doc/
 
 test:
 	cargo test --release --locked

@@ -61,9 +61,9 @@ First review
        load as one small-signal network and reads ugf, phase margin and p2
        of loop_n, loop_p and loop_both at every corner, ibias and level of
        vin. tests/model.rs sizes the description at tt and lands each
-       crossover in its band (loop_n 53.3 MHz, loop_p 53.6 MHz, both
-       113.9 MHz at a target of 52.9 MHz). The sizing misses the top of the
-       combined band at ff (151.8 MHz at 9.4 uA against 122 MHz). The loop
+       crossover in its band (loop_n 53.3 MHz, loop_p 52.9 MHz, both
+       103.1 MHz at a target of 52.9 MHz). The sizing misses the top of the
+       combined band at ff (152.9 MHz at 9.4 uA against 122 MHz). The loop
        benches will measure the same loops at three corners, and the
        agreement check will compare them.
    * - D3
@@ -78,11 +78,11 @@ First review
      - In part. MC1 and MC2 are sized from the triode table at the gate
        voltage that V_BIAS1 and V_BIAS2 give them. Their overdrive is read
        against the linear-extrapolation threshold of the triode table at
-       their own back bias. It is at least 0.50 V (MC1, ss, 9.4 uA) at the
+       their own back bias. It is at least 0.49 V (MC1, ss, 9.4 uA) at the
        three corners, but 0.24 V at ss, -40 C and 3.0 V, a crossing. The
        same tie moves R_C from 585 ohm at ff to 2986 ohm at ss, which moves
-       the lead zero from the right half plane to 55 MHz and costs the phase
-       margin at both corners (see case 1). The iq bench will print the
+       the lead zero of EN from the right half plane at ff to 68 MHz at ss,
+       and costs the phase margin at both corners (see case 1). The iq bench will print the
        operating point of MC1 and MC2 at each corner.
    * - D4
      - The tables give R_C at VDS = 0.3 V and VSB = 0, while the lead devices
@@ -180,7 +180,7 @@ First review
      - In part. The model predicts the loop that each bench measures: each
        loop alone with the other amplifier's feedback gate at AC ground, and
        both loops through one shared feedback node. At tt and 7.5 uA both
-       loops cross at 82.6 MHz with 57.3 degrees. The benches will run the
+       loops cross at 86.2 MHz with 51.3 degrees. The benches will run the
        agreement check on loop_n, loop_p and loop_both.
    * - B2
      - With the thesis sizes EN has 0.55 mV and EP 0.96 mV of offset, mostly
@@ -263,8 +263,8 @@ with the kit's .spiceinit beside it and PDK=ihp-sg13g2.
        within 1 % of the study (tests/tables.rs). The model predicts loop_n
        and loop_p at both levels of vin, and the sizer judges the margin at
        both. The loaded peak sets the worst margin of the sizing: loop_n
-       falls from 75.8 degrees at vmid to 36.7 degrees at vmid - 0.5 V at tt
-       and 7.5 uA, and to 6.7 degrees at ff and 5.6 uA, so pm_loop_n and
+       falls from 70.5 degrees at vmid to 26.6 degrees at vmid - 0.5 V at tt
+       and 7.5 uA, and to -4.4 degrees at ff and 5.6 uA, so pm_loop_n and
        pm_loop_p are predicted to fail. The benches will run loop_n and
        loop_p at both levels of vin.
    * - 2

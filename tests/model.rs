@@ -7,7 +7,11 @@ use argyle_sizer::model::sizer::{Point, Sizer};
 use argyle_sizer::tables::lookup::Tables;
 
 fn fixture() -> Tables {
-    Tables::open(Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/tables"))).unwrap()
+    Tables::open(Path::new(concat!(
+        env!("CARGO_MANIFEST_DIR"),
+        "/tests/cases/tables"
+    )))
+    .unwrap()
 }
 
 #[test]
@@ -17,23 +21,33 @@ fn device_off_the_grid_is_refused() {
     assert!(small_signal(&tables, &swept, 27.0, 0.8, 0.8, 0.0).is_ok());
 
     let unswept = Mos::new("M3", NMOS, 0.7, 10.0, 4);
-    let error = small_signal(&tables, &unswept, 27.0, 0.8, 0.8, 0.0).unwrap_err().to_string();
+    let error = small_signal(&tables, &unswept, 27.0, 0.8, 0.8, 0.0)
+        .unwrap_err()
+        .to_string();
     assert!(error.contains("l_um 0.7 is not swept"), "{error}");
 
-    let too_far = small_signal(&tables, &swept, 27.0, 0.8, 2.5, 0.0).unwrap_err().to_string();
+    let too_far = small_signal(&tables, &swept, 27.0, 0.8, 2.5, 0.0)
+        .unwrap_err()
+        .to_string();
     assert!(too_far.contains("outside the swept"), "{too_far}");
 }
 
 #[test]
 fn missing_corner_table_is_refused() {
-    let error = CornerTables::open(&fixture(), "mos_ss").err().unwrap().to_string();
+    let error = CornerTables::open(&fixture(), "mos_ss")
+        .err()
+        .unwrap()
+        .to_string();
     assert!(error.contains("mos_ss"), "{error}");
 }
 
 #[test]
 fn missing_mismatch_table_is_refused() {
     // the fixture holds mos_tt only, so the description keeps its tt corner alone
-    let path = Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/design_base.toml"));
+    let path = Path::new(concat!(
+        env!("CARGO_MANIFEST_DIR"),
+        "/tests/cases/design_base.toml"
+    ));
     let text = std::fs::read_to_string(path).unwrap();
     let start = text.find("[[corner]]\nname = \"ss\"").unwrap();
     let end = text.find("[bias]").unwrap();
@@ -58,14 +72,25 @@ fn sizing_at_tt_lands_in_the_bands() {
         .evaluation
         .points
         .iter()
-        .find(|p| p.corner == "tt" && p.ibias_ua == design.bias.nominal_ua && p.point == Point::Rest)
+        .find(|p| {
+            p.corner == "tt" && p.ibias_ua == design.bias.nominal_ua && p.point == Point::Rest
+        })
         .unwrap();
     for result in &rest.loops {
         let (low, high) = match result.which {
             Loop::N | Loop::P => (band[0], band[1]),
             Loop::Both => (both[0], both[1]),
         };
-        println!("{} at tt: crossover {:.1} MHz, band {low} .. {high} MHz", result.which.label(), result.ugf_mhz);
-        assert!(result.ugf_mhz >= low && result.ugf_mhz <= high, "{} at {:.1} MHz", result.which.label(), result.ugf_mhz);
+        println!(
+            "{} at tt: crossover {:.1} MHz, band {low} .. {high} MHz",
+            result.which.label(),
+            result.ugf_mhz
+        );
+        assert!(
+            result.ugf_mhz >= low && result.ugf_mhz <= high,
+            "{} at {:.1} MHz",
+            result.which.label(),
+            result.ugf_mhz
+        );
     }
 }

@@ -42,7 +42,11 @@ impl Coefficients {
 }
 
 // every ratio pair of one amplifier, referred to its input through the fed device's gm
-fn amplifier_pairs(amplifier: &Amplifier, s: &AmplifierSignals, avt: &Coefficients) -> Vec<PairShare> {
+fn amplifier_pairs(
+    amplifier: &Amplifier,
+    s: &AmplifierSignals,
+    avt: &Coefficients,
+) -> Vec<PairShare> {
     let gm_in = s.input_fed.gm;
     let entry = |pair: String, a: &Mos, b: &Mos, gain: f64| {
         let sigma = pair_sigma_mv(avt.of(a), a.area_um2(), b.area_um2());
@@ -57,11 +61,31 @@ fn amplifier_pairs(amplifier: &Amplifier, s: &AmplifierSignals, avt: &Coefficien
     };
     let names = |a: &Mos, b: &Mos| format!("{}:{}", a.name, b.name);
     vec![
-        entry(names(&amplifier.input_other, &amplifier.input_fed), &amplifier.input_other, &amplifier.input_fed, 1.0),
-        entry(names(&amplifier.diode, &amplifier.mirror), &amplifier.diode, &amplifier.mirror, s.mirror.gm / gm_in),
-        entry(names(&amplifier.tail, &amplifier.source), &amplifier.tail, &amplifier.source, s.source.gm / gm_in),
+        entry(
+            names(&amplifier.input_other, &amplifier.input_fed),
+            &amplifier.input_other,
+            &amplifier.input_fed,
+            1.0,
+        ),
+        entry(
+            names(&amplifier.diode, &amplifier.mirror),
+            &amplifier.diode,
+            &amplifier.mirror,
+            s.mirror.gm / gm_in,
+        ),
+        entry(
+            names(&amplifier.tail, &amplifier.source),
+            &amplifier.tail,
+            &amplifier.source,
+            s.source.gm / gm_in,
+        ),
         // the cascode's VT moves the source's drain, which its output conductance turns into current
-        entry(amplifier.control.name.clone(), &amplifier.control, &amplifier.input_other, s.source.gds / gm_in),
+        entry(
+            amplifier.control.name.clone(),
+            &amplifier.control,
+            &amplifier.input_other,
+            s.source.gds / gm_in,
+        ),
     ]
 }
 
@@ -72,7 +96,12 @@ pub fn budget(
 ) -> Budget {
     let mut pairs = amplifier_pairs(en.0, en.1, avt);
     let ep_pairs = amplifier_pairs(ep.0, ep.1, avt);
-    let root = |list: &[PairShare]| list.iter().map(|p| p.sigma_input_mv.powi(2)).sum::<f64>().sqrt();
+    let root = |list: &[PairShare]| {
+        list.iter()
+            .map(|p| p.sigma_input_mv.powi(2))
+            .sum::<f64>()
+            .sqrt()
+    };
     let (sigma_en, sigma_ep) = (root(&pairs), root(&ep_pairs));
     pairs.extend(ep_pairs);
     let total = sigma_en.powi(2) + sigma_ep.powi(2);

@@ -46,7 +46,13 @@ pub struct Mos {
 
 impl Mos {
     pub fn new(name: &str, model: &str, l_um: f64, finger_um: f64, fingers: u32) -> Mos {
-        Mos { name: name.into(), model: model.into(), l_um, finger_um, fingers: fingers.max(1) }
+        Mos {
+            name: name.into(),
+            model: model.into(),
+            l_um,
+            finger_um,
+            fingers: fingers.max(1),
+        }
     }
 
     pub fn width_um(&self) -> f64 {
@@ -85,7 +91,11 @@ pub fn cmim_farads(side_um: f64, corner: Passive) -> f64 {
 
 // square side that gives the capacitance at the typical corner
 pub fn cmim_side_for(farads: f64) -> f64 {
-    let (a, b, c) = (CMIM_AREA_FF_PER_UM2, 4.0 * CMIM_PERIMETER_FF_PER_UM, -farads * 1e15);
+    let (a, b, c) = (
+        CMIM_AREA_FF_PER_UM2,
+        4.0 * CMIM_PERIMETER_FF_PER_UM,
+        -farads * 1e15,
+    );
     let side = (-b + (b * b - 4.0 * a * c).sqrt()) / (2.0 * a);
     (side * 200.0).round() / 200.0
 }
@@ -99,7 +109,8 @@ pub struct Resistor {
 
 impl Resistor {
     pub fn ohms(&self, corner: &Corner) -> f64 {
-        let sheet = rppd_sheet_ohm(corner.resistor) * (1.0 + RPPD_TC1_PER_K * (corner.temp_c - 27.0));
+        let sheet =
+            rppd_sheet_ohm(corner.resistor) * (1.0 + RPPD_TC1_PER_K * (corner.temp_c - 27.0));
         sheet * self.length_um / self.width_um + 2.0 * RPPD_HEAD_OHM_UM / self.width_um
     }
 
@@ -111,7 +122,11 @@ impl Resistor {
     pub fn for_ohms(name: &str, ohms: f64, width_um: f64) -> Resistor {
         let sheet = rppd_sheet_ohm(Passive::Typ);
         let length = ((ohms - 2.0 * RPPD_HEAD_OHM_UM / width_um) * width_um / sheet).max(width_um);
-        Resistor { name: name.into(), width_um, length_um: (length * 200.0).round() / 200.0 }
+        Resistor {
+            name: name.into(),
+            width_um,
+            length_um: (length * 200.0).round() / 200.0,
+        }
     }
 }
 
@@ -173,7 +188,12 @@ impl Driver {
         let mut all: Vec<&Mos> = self.en.devices().into_iter().collect();
         all.extend(self.ep.devices());
         all.extend([&self.mn, &self.mp]);
-        all.extend([&self.bias.nmos_diode, &self.bias.nmos_sink, &self.bias.cascode, &self.bias.pmos_diode]);
+        all.extend([
+            &self.bias.nmos_diode,
+            &self.bias.nmos_sink,
+            &self.bias.cascode,
+            &self.bias.pmos_diode,
+        ]);
         all
     }
 }
@@ -201,7 +221,10 @@ pub struct CornerTables {
 
 impl CornerTables {
     pub fn open(tables: &Tables, mos: &str) -> Result<CornerTables, ModelError> {
-        Ok(CornerTables { nmos: tables.device(mos, NMOS)?, pmos: tables.device(mos, PMOS)? })
+        Ok(CornerTables {
+            nmos: tables.device(mos, NMOS)?,
+            pmos: tables.device(mos, PMOS)?,
+        })
     }
 
     pub fn of(&self, device: &Mos) -> &DeviceTable {
@@ -214,25 +237,63 @@ impl CornerTables {
 
 // magnitudes of VGS, VDS and VSB; a PMOS sits in a well at its source, so VSB is 0
 pub fn bias_of(device: &Mos, temp_c: f64, vds: f64, vsb: f64) -> Bias {
-    Bias { temp_c, l_um: device.l_um, finger_um: device.finger_um, vds_v: vds, vsb_v: vsb }
+    Bias {
+        temp_c,
+        l_um: device.l_um,
+        finger_um: device.finger_um,
+        vds_v: vds,
+        vsb_v: vsb,
+    }
 }
 
-pub fn point(tables: &CornerTables, device: &Mos, temp_c: f64, vgs: f64, vds: f64, vsb: f64) -> Result<Point, ModelError> {
-    Ok(tables.of(device).at_vgs(&bias_of(device, temp_c, vds, vsb), vgs)?)
+pub fn point(
+    tables: &CornerTables,
+    device: &Mos,
+    temp_c: f64,
+    vgs: f64,
+    vds: f64,
+    vsb: f64,
+) -> Result<Point, ModelError> {
+    Ok(tables
+        .of(device)
+        .at_vgs(&bias_of(device, temp_c, vds, vsb), vgs)?)
 }
 
-pub fn current_a(tables: &CornerTables, device: &Mos, temp_c: f64, vgs: f64, vds: f64, vsb: f64) -> Result<f64, ModelError> {
+pub fn current_a(
+    tables: &CornerTables,
+    device: &Mos,
+    temp_c: f64,
+    vgs: f64,
+    vds: f64,
+    vsb: f64,
+) -> Result<f64, ModelError> {
     Ok(point(tables, device, temp_c, vgs, vds, vsb)?.id_ua_per_um * device.width_um() * 1e-6)
 }
 
 // gate voltage that carries a current at a drain voltage
-pub fn vgs_for(tables: &CornerTables, device: &Mos, temp_c: f64, current_a: f64, vds: f64, vsb: f64) -> Result<f64, ModelError> {
+pub fn vgs_for(
+    tables: &CornerTables,
+    device: &Mos,
+    temp_c: f64,
+    current_a: f64,
+    vds: f64,
+    vsb: f64,
+) -> Result<f64, ModelError> {
     let density = current_a * 1e6 / device.width_um();
-    Ok(tables.of(device).at_current_density(&bias_of(device, temp_c, vds, vsb), density)?.vgs_v)
+    Ok(tables
+        .of(device)
+        .at_current_density(&bias_of(device, temp_c, vds, vsb), density)?
+        .vgs_v)
 }
 
 // gate voltage of a diode-connected device, where VDS equals VGS
-pub fn diode_vgs(tables: &CornerTables, device: &Mos, temp_c: f64, current_a: f64, vsb: f64) -> Result<f64, ModelError> {
+pub fn diode_vgs(
+    tables: &CornerTables,
+    device: &Mos,
+    temp_c: f64,
+    current_a: f64,
+    vsb: f64,
+) -> Result<f64, ModelError> {
     let mut vgs = 0.9;
     for _ in 0..6 {
         vgs = vgs_for(tables, device, temp_c, current_a, vgs, vsb)?;
@@ -240,7 +301,14 @@ pub fn diode_vgs(tables: &CornerTables, device: &Mos, temp_c: f64, current_a: f6
     Ok(vgs)
 }
 
-pub fn small_signal(tables: &CornerTables, device: &Mos, temp_c: f64, vgs: f64, vds: f64, vsb: f64) -> Result<SmallSignal, ModelError> {
+pub fn small_signal(
+    tables: &CornerTables,
+    device: &Mos,
+    temp_c: f64,
+    vgs: f64,
+    vds: f64,
+    vsb: f64,
+) -> Result<SmallSignal, ModelError> {
     let p = point(tables, device, temp_c, vgs, vds, vsb)?;
     let width = device.width_um();
     Ok(SmallSignal {
@@ -259,8 +327,19 @@ pub fn small_signal(tables: &CornerTables, device: &Mos, temp_c: f64, vgs: f64, 
 }
 
 // triode channel resistance and overdrive over the linear-extrapolation threshold
-pub fn triode(tables: &CornerTables, device: &Mos, temp_c: f64, vgs: f64, vsb: f64) -> Result<(f64, f64), ModelError> {
-    let bias = TriodeBias { temp_c, l_um: device.l_um, finger_um: device.finger_um, vsb_v: vsb };
+pub fn triode(
+    tables: &CornerTables,
+    device: &Mos,
+    temp_c: f64,
+    vgs: f64,
+    vsb: f64,
+) -> Result<(f64, f64), ModelError> {
+    let bias = TriodeBias {
+        temp_c,
+        l_um: device.l_um,
+        finger_um: device.finger_um,
+        vsb_v: vsb,
+    };
     let table = tables.of(device);
     let ohms = table.ron_ohm_um(&bias, vgs)? / device.width_um();
     let overdrive = vgs - table.threshold_v(&bias)?;
@@ -283,7 +362,11 @@ mod tests {
     #[test]
     fn rppd_by_hand() {
         // 100 squares at 260 ohm plus two heads of 35 ohm um over 1 um
-        let resistor = Resistor { name: "RA1".into(), width_um: 1.0, length_um: 100.0 };
+        let resistor = Resistor {
+            name: "RA1".into(),
+            width_um: 1.0,
+            length_um: 100.0,
+        };
         assert!((resistor.typical_ohm() - 26_070.0).abs() < 1e-6);
         let back = Resistor::for_ohms("RA1", 26_070.0, 1.0);
         assert!((back.length_um - 100.0).abs() < 0.01);

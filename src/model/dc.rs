@@ -121,8 +121,22 @@ pub fn bias_network(driver: &Driver, setting: &Setting) -> Result<BiasPoint, Mod
     let mut sink_drain = vmid - vgs_b2;
     let mut branch = 0.0;
     for _ in 0..4 {
-        branch = current_a(tables, &bias.nmos_sink, temp, vgs_b2, sink_drain.max(VDS_FLOOR), 0.0)?;
-        let cascode_vgs = vgs_for(tables, &bias.cascode, temp, branch, 0.8, sink_drain.max(0.0))?;
+        branch = current_a(
+            tables,
+            &bias.nmos_sink,
+            temp,
+            vgs_b2,
+            sink_drain.max(VDS_FLOOR),
+            0.0,
+        )?;
+        let cascode_vgs = vgs_for(
+            tables,
+            &bias.cascode,
+            temp,
+            branch,
+            0.8,
+            sink_drain.max(0.0),
+        )?;
         sink_drain = vmid - cascode_vgs;
     }
     let vsg_b1 = diode_vgs(tables, &bias.pmos_diode, temp, branch, 0.0)?;
@@ -148,8 +162,18 @@ fn amplifier(
     let vout_rel = setting.rel(side, vout);
     let vmid_rel = vdd / 2.0;
     let (source_vgs, lead_gate_rel, resistor_ohm, offset) = match side {
-        Side::En => (bias.source_vgs_en, bias.v_bias1, setting.resistor_en_ohm, setting.offset_en_v),
-        Side::Ep => (bias.source_vgs_ep, vdd - bias.v_bias2, setting.resistor_ep_ohm, setting.offset_ep_v),
+        Side::En => (
+            bias.source_vgs_en,
+            bias.v_bias1,
+            setting.resistor_en_ohm,
+            setting.offset_en_v,
+        ),
+        Side::Ep => (
+            bias.source_vgs_ep,
+            vdd - bias.v_bias2,
+            setting.resistor_ep_ohm,
+            setting.offset_ep_v,
+        ),
     };
     let difference = vout - setting.vin - offset;
 
@@ -157,10 +181,24 @@ fn amplifier(
     let mut tail_rel = vin_rel + 0.8;
     let (mut tail_a, mut fed_a, mut other_a) = (0.0, 0.0, 0.0);
     for _ in 0..5 {
-        tail_a = current_a(tables, &amplifier.tail, temp, source_vgs, (vdd - tail_rel).max(VDS_FLOOR), 0.0)?;
+        tail_a = current_a(
+            tables,
+            &amplifier.tail,
+            temp,
+            source_vgs,
+            (vdd - tail_rel).max(VDS_FLOOR),
+            0.0,
+        )?;
         let half = tail_a / 2.0;
         let other_vsb = setting.vsb(side, &amplifier.input_other, tail_rel);
-        let vgs_half = vgs_for(tables, &amplifier.input_other, temp, half, tail_rel.max(VDS_FLOOR), other_vsb)?;
+        let vgs_half = vgs_for(
+            tables,
+            &amplifier.input_other,
+            temp,
+            half,
+            tail_rel.max(VDS_FLOOR),
+            other_vsb,
+        )?;
         let point = crate::model::circuit::point(
             tables,
             &amplifier.input_other,
@@ -172,7 +210,15 @@ fn amplifier(
         let gm = point.gm_us_per_um * amplifier.input_other.width_um() * 1e-6;
         fed_a = (half - side.sense() * gm * difference / 2.0).clamp(0.05 * tail_a, 0.95 * tail_a);
         other_a = tail_a - fed_a;
-        tail_rel = vin_rel + vgs_for(tables, &amplifier.input_other, temp, other_a, tail_rel.max(VDS_FLOOR), other_vsb)?;
+        tail_rel = vin_rel
+            + vgs_for(
+                tables,
+                &amplifier.input_other,
+                temp,
+                other_a,
+                tail_rel.max(VDS_FLOOR),
+                other_vsb,
+            )?;
     }
 
     // diode, mirror, resistor and cascoded source at one output voltage
@@ -187,7 +233,14 @@ fn amplifier(
         let mut cascode_rel = vmid_rel + 0.8;
         let mut source_a = 0.0;
         for _ in 0..4 {
-            source_a = current_a(tables, &amplifier.source, temp, source_vgs, (vdd - cascode_rel).max(VDS_FLOOR), 0.0)?;
+            source_a = current_a(
+                tables,
+                &amplifier.source,
+                temp,
+                source_vgs,
+                (vdd - cascode_rel).max(VDS_FLOOR),
+                0.0,
+            )?;
             let vsb = setting.vsb(side, &amplifier.control, cascode_rel);
             let vds = (cascode_rel - out_rel).max(VDS_FLOOR);
             cascode_rel = vmid_rel + vgs_for(tables, &amplifier.control, temp, source_a, vds, vsb)?;
@@ -222,7 +275,14 @@ fn amplifier(
         Side::En => vout,
         Side::Ep => vdd - vout,
     };
-    let output_a = current_a(tables, output, temp, out_rel, output_vds.max(VDS_FLOOR), 0.0)?;
+    let output_a = current_a(
+        tables,
+        output,
+        temp,
+        out_rel,
+        output_vds.max(VDS_FLOOR),
+        0.0,
+    )?;
     Ok(AmplifierPoint {
         vin_rel,
         vout_rel,
@@ -266,9 +326,17 @@ pub fn solve(driver: &Driver, setting: &Setting) -> Result<DcPoint, ModelError> 
         let trial = direction * step;
         let value = at(trial)?.0;
         if value * start <= 0.0 {
-            (low, high) = if direction > 0.0 { (trial / 2.0, trial) } else { (trial, trial / 2.0) };
+            (low, high) = if direction > 0.0 {
+                (trial / 2.0, trial)
+            } else {
+                (trial, trial / 2.0)
+            };
             if step == 0.5e-3 {
-                (low, high) = if direction > 0.0 { (0.0, trial) } else { (trial, 0.0) };
+                (low, high) = if direction > 0.0 {
+                    (0.0, trial)
+                } else {
+                    (trial, 0.0)
+                };
             }
             found = true;
         }
@@ -305,7 +373,12 @@ pub fn solve(driver: &Driver, setting: &Setting) -> Result<DcPoint, ModelError> 
 }
 
 // one amplifier alone with its output device, at a given vout
-pub fn single(driver: &Driver, setting: &Setting, side: Side, vout: f64) -> Result<AmplifierPoint, ModelError> {
+pub fn single(
+    driver: &Driver,
+    setting: &Setting,
+    side: Side,
+    vout: f64,
+) -> Result<AmplifierPoint, ModelError> {
     let bias = bias_network(driver, setting)?;
     match side {
         Side::En => amplifier(&driver.en, side, setting, &bias, vout, &driver.mn),

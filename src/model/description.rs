@@ -90,7 +90,10 @@ fn band(name: &str, band: [f64; 2]) -> Result<(), String> {
     positive(name, band[0])?;
     positive(name, band[1])?;
     if band[0] >= band[1] {
-        return Err(format!("{name} is [{}, {}], its low end must lie below its high end", band[0], band[1]));
+        return Err(format!(
+            "{name} is [{}, {}], its low end must lie below its high end",
+            band[0], band[1]
+        ));
     }
     Ok(())
 }
@@ -111,7 +114,10 @@ pub fn validate(
     for corner in corners {
         positive(&format!("corner {} vdd_v", corner.name), corner.vdd_v)?;
         if !(-40.0..=125.0).contains(&corner.temp_c) {
-            return Err(format!("corner {} temp_c is {}, outside -40 to 125 C", corner.name, corner.temp_c));
+            return Err(format!(
+                "corner {} temp_c is {}, outside -40 to 125 C",
+                corner.name, corner.temp_c
+            ));
         }
         if corners.iter().filter(|c| c.name == corner.name).count() > 1 {
             return Err(format!("corner {} is given twice", corner.name));
@@ -126,7 +132,10 @@ pub fn validate(
     }
     positive("bias.nominal_ua", bias.nominal_ua)?;
     if !bias.ibias_ua.contains(&bias.nominal_ua) {
-        return Err(format!("bias.nominal_ua {} is not one of bias.ibias_ua", bias.nominal_ua));
+        return Err(format!(
+            "bias.nominal_ua {} is not one of bias.ibias_ua",
+            bias.nominal_ua
+        ));
     }
     if bias.n == 0 {
         return Err("bias.n is 0".into());
@@ -138,19 +147,30 @@ pub fn validate(
         ("amplifier.mirror_length_um", amplifier.mirror_length_um),
         ("amplifier.source_length_um", amplifier.source_length_um),
         ("amplifier.cascode_length_um", amplifier.cascode_length_um),
-        ("amplifier.bias_cascode_length_um", amplifier.bias_cascode_length_um),
+        (
+            "amplifier.bias_cascode_length_um",
+            amplifier.bias_cascode_length_um,
+        ),
     ] {
         positive(name, length)?;
         if length < AMPLIFIER_MIN_LENGTH_UM {
-            return Err(format!("{name} is {length} um, the amplifiers need at least {AMPLIFIER_MIN_LENGTH_UM} um"));
+            return Err(format!(
+                "{name} is {length} um, the amplifiers need at least {AMPLIFIER_MIN_LENGTH_UM} um"
+            ));
         }
     }
-    positive("amplifier.compensation_length_um", amplifier.compensation_length_um)?;
+    positive(
+        "amplifier.compensation_length_um",
+        amplifier.compensation_length_um,
+    )?;
     positive("amplifier.input_gm_id", amplifier.input_gm_id)?;
     positive("amplifier.source_gm_id", amplifier.source_gm_id)?;
     positive("amplifier.cascode_gm_id", amplifier.cascode_gm_id)?;
     positive("amplifier.gain_db", amplifier.gain_db)?;
-    positive("amplifier.gain_resistor_width_um", amplifier.gain_resistor_width_um)?;
+    positive(
+        "amplifier.gain_resistor_width_um",
+        amplifier.gain_resistor_width_um,
+    )?;
 
     band("targets.alone_crossover_mhz", targets.alone_crossover_mhz)?;
     band("targets.both_crossover_mhz", targets.both_crossover_mhz)?;
@@ -158,12 +178,21 @@ pub fn validate(
     positive("targets.loaded_peak_v", targets.loaded_peak_v)?;
     positive("targets.output_current_ma", targets.output_current_ma)?;
     positive("targets.iq_max_ma", targets.iq_max_ma)?;
-    positive("targets.output_current_min_ma", targets.output_current_min_ma)?;
+    positive(
+        "targets.output_current_min_ma",
+        targets.output_current_min_ma,
+    )?;
     if targets.samples < 2 {
-        return Err(format!("targets.samples is {}, at least 2 are needed", targets.samples));
+        return Err(format!(
+            "targets.samples is {}, at least 2 are needed",
+            targets.samples
+        ));
     }
     positive("targets.sample_sigma", targets.sample_sigma)?;
     positive("targets.headroom_v", targets.headroom_v)?;
-    positive("targets.compensation_overdrive_v", targets.compensation_overdrive_v)?;
+    positive(
+        "targets.compensation_overdrive_v",
+        targets.compensation_overdrive_v,
+    )?;
     Ok(())
 }

@@ -1,7 +1,9 @@
 use serde::Serialize;
 
 use crate::design::Polarity;
-use crate::model::circuit::{cmim_farads, small_signal, triode, Amplifier, CornerTables, Driver, Mos, SmallSignal};
+use crate::model::circuit::{
+    cmim_farads, small_signal, triode, Amplifier, CornerTables, Driver, Mos, SmallSignal,
+};
 use crate::model::dc::{AmplifierPoint, DcPoint, Side};
 use crate::model::description::Corner;
 use crate::model::network::{log_frequencies, loop_figures, LoopFigures, Network, Node, GROUND};
@@ -70,10 +72,24 @@ pub fn signals(
     let lead_vgs = p.lead_gate_rel - p.n1_rel;
     let lead_vsb = vsb(side, &amplifier.lead, vdd, p.n1_rel);
     let (lead_ohm, lead_overdrive_v) = triode(tables, &amplifier.lead, temp, lead_vgs, lead_vsb)?;
-    let lead_gate = small_signal(tables, &amplifier.lead, temp, lead_vgs.min(vdd), 0.3, lead_vsb)?;
+    let lead_gate = small_signal(
+        tables,
+        &amplifier.lead,
+        temp,
+        lead_vgs.min(vdd),
+        0.3,
+        lead_vsb,
+    )?;
     let capacitor_f = cmim_farads(amplifier.capacitor.side_um, corner.capacitor);
     Ok(AmplifierSignals {
-        input_other: small_signal(tables, &amplifier.input_other, temp, p.tail_rel - p.vin_rel, floor(p.tail_rel), vsb_tail)?,
+        input_other: small_signal(
+            tables,
+            &amplifier.input_other,
+            temp,
+            p.tail_rel - p.vin_rel,
+            floor(p.tail_rel),
+            vsb_tail,
+        )?,
         input_fed: small_signal(
             tables,
             &amplifier.input_fed,
@@ -83,9 +99,30 @@ pub fn signals(
             vsb_tail,
         )?,
         diode: small_signal(tables, &amplifier.diode, temp, p.n1_rel, p.n1_rel, 0.0)?,
-        mirror: small_signal(tables, &amplifier.mirror, temp, p.n1_rel, floor(p.out_rel), 0.0)?,
-        tail: small_signal(tables, &amplifier.tail, temp, p.source_vgs, floor(vdd - p.tail_rel), 0.0)?,
-        source: small_signal(tables, &amplifier.source, temp, p.source_vgs, floor(vdd - p.cascode_rel), 0.0)?,
+        mirror: small_signal(
+            tables,
+            &amplifier.mirror,
+            temp,
+            p.n1_rel,
+            floor(p.out_rel),
+            0.0,
+        )?,
+        tail: small_signal(
+            tables,
+            &amplifier.tail,
+            temp,
+            p.source_vgs,
+            floor(vdd - p.tail_rel),
+            0.0,
+        )?,
+        source: small_signal(
+            tables,
+            &amplifier.source,
+            temp,
+            p.source_vgs,
+            floor(vdd - p.cascode_rel),
+            0.0,
+        )?,
         control: small_signal(
             tables,
             &amplifier.control,
@@ -111,7 +148,14 @@ fn bulk(device: &Mos, source: Node) -> Node {
     }
 }
 
-fn stamp(net: &mut Network, amplifier: &Amplifier, s: &AmplifierSignals, feedback: Node, out: Node, tag: &str) {
+fn stamp(
+    net: &mut Network,
+    amplifier: &Amplifier,
+    s: &AmplifierSignals,
+    feedback: Node,
+    out: Node,
+    tag: &str,
+) {
     let tail = net.node(&format!("{tag}_tail"));
     let n1 = net.node(&format!("{tag}_n1"));
     let lead = net.node(&format!("{tag}_lead"));
@@ -267,7 +311,23 @@ pub fn point_signals(
     resistors: (f64, f64),
 ) -> Result<(AmplifierSignals, AmplifierSignals), ModelError> {
     Ok((
-        signals(&driver.en, Side::En, &dc.en, &driver.mn, resistors.0, corner, tables)?,
-        signals(&driver.ep, Side::Ep, &dc.ep, &driver.mp, resistors.1, corner, tables)?,
+        signals(
+            &driver.en,
+            Side::En,
+            &dc.en,
+            &driver.mn,
+            resistors.0,
+            corner,
+            tables,
+        )?,
+        signals(
+            &driver.ep,
+            Side::Ep,
+            &dc.ep,
+            &driver.mp,
+            resistors.1,
+            corner,
+            tables,
+        )?,
     ))
 }

@@ -866,7 +866,10 @@ mod tests {
         let (v_out, v_fb) = (solution.at(out), solution.at(fb));
         assert!(((v_fb - v_out) - Complex::ONE).norm() < 1e-12);
         let ratio = -(v_out / v_fb);
-        assert!((ratio.re - 11.0).abs() < 1e-9 && ratio.im.abs() < 1e-9, "{ratio:?}");
+        assert!(
+            (ratio.re - 11.0).abs() < 1e-9 && ratio.im.abs() < 1e-9,
+            "{ratio:?}"
+        );
     }
 
     #[test]

@@ -72,7 +72,12 @@ pub fn text(sizing: &Sizing, rows: &[DeviceRow]) -> String {
     let driver = &sizing.driver;
 
     writeln!(out, "devices at tt, nominal ibias").unwrap();
-    writeln!(out, "  {:<5} {:<13} {:>9} {:>6} {:>7} {:>10}", "name", "model", "W um", "L um", "fingers", "ID uA").unwrap();
+    writeln!(
+        out,
+        "  {:<5} {:<13} {:>9} {:>6} {:>7} {:>10}",
+        "name", "model", "W um", "L um", "fingers", "ID uA"
+    )
+    .unwrap();
     for row in rows {
         writeln!(
             out,
@@ -96,15 +101,33 @@ pub fn text(sizing: &Sizing, rows: &[DeviceRow]) -> String {
         .unwrap();
     }
 
-    writeln!(out, "\npoles at vin = vmid (thesis equations, MHz) and the lead resistor").unwrap();
+    writeln!(
+        out,
+        "\npoles at vin = vmid (thesis equations, MHz) and the lead resistor"
+    )
+    .unwrap();
     writeln!(
         out,
         "  {:<8} {:>5} {:<3} {:>7} {:>8} {:>8} {:>8} {:>8} {:>8} {:>7} {:>7} {:>6}",
-        "corner", "ibias", "amp", "p1 2.30", "p2 2.31", "p2 2.24", "out 2.28", "out 2.29", "zero", "R_C", "R 2.34", "gain"
+        "corner",
+        "ibias",
+        "amp",
+        "p1 2.30",
+        "p2 2.31",
+        "p2 2.24",
+        "out 2.28",
+        "out 2.29",
+        "zero",
+        "R_C",
+        "R 2.34",
+        "gain"
     )
     .unwrap();
     for p in evaluation.points.iter().filter(|p| p.point == Point::Rest) {
-        for (name, poles, gain) in [("EN", &p.en_poles, p.en_gain_db), ("EP", &p.ep_poles, p.ep_gain_db)] {
+        for (name, poles, gain) in [
+            ("EN", &p.en_poles, p.en_gain_db),
+            ("EP", &p.ep_poles, p.ep_gain_db),
+        ] {
             writeln!(
                 out,
                 "  {:<8} {:>5.1} {:<3} {:>7.2} {:>8.1} {:>8.1} {:>8.1} {:>8.1} {:>8.1} {:>7.0} {:>7.0} {:>6.1}",
@@ -125,9 +148,21 @@ pub fn text(sizing: &Sizing, rows: &[DeviceRow]) -> String {
         }
     }
 
-    let figure = |name: &str| evaluation.figures.iter().find(|f| f.name == name).map(|f| f.at.clone()).unwrap_or_default();
+    let figure = |name: &str| {
+        evaluation
+            .figures
+            .iter()
+            .find(|f| f.name == name)
+            .map(|f| f.at.clone())
+            .unwrap_or_default()
+    };
     writeln!(out, "\nloops (modelled response; p2 at 135 degrees of lag)").unwrap();
-    writeln!(out, "  {:<8} {:>5} {:<7} {:<9} {:>8} {:>7} {:>8}", "corner", "ibias", "point", "loop", "ugf MHz", "pm deg", "p2 MHz").unwrap();
+    writeln!(
+        out,
+        "  {:<8} {:>5} {:<7} {:<9} {:>8} {:>7} {:>8}",
+        "corner", "ibias", "point", "loop", "ugf MHz", "pm deg", "p2 MHz"
+    )
+    .unwrap();
     for p in &evaluation.points {
         for l in &p.loops {
             let label = format!("{} {} uA {}", p.corner, p.ibias_ua, p.point.label());
@@ -183,12 +218,22 @@ pub fn text(sizing: &Sizing, rows: &[DeviceRow]) -> String {
         .unwrap();
     }
     writeln!(out, "\noffset shares at tt, nominal ibias").unwrap();
-    writeln!(out, "  {:<4} {:<9} {:>12} {:>9} {:>13} {:>7}", "amp", "pair", "sigma VT mV", "to input", "sigma in mV", "share").unwrap();
+    writeln!(
+        out,
+        "  {:<4} {:<9} {:>12} {:>9} {:>13} {:>7}",
+        "amp", "pair", "sigma VT mV", "to input", "sigma in mV", "share"
+    )
+    .unwrap();
     for pair in &evaluation.budget.pairs {
         writeln!(
             out,
             "  {:<4} {:<9} {:>12.3} {:>9.3} {:>13.3} {:>6.1}%",
-            pair.amplifier, pair.pair, pair.sigma_vt_mv, pair.gain_to_input, pair.sigma_input_mv, pair.share_pct
+            pair.amplifier,
+            pair.pair,
+            pair.sigma_vt_mv,
+            pair.gain_to_input,
+            pair.sigma_input_mv,
+            pair.share_pct
         )
         .unwrap();
     }
@@ -222,7 +267,10 @@ pub fn text(sizing: &Sizing, rows: &[DeviceRow]) -> String {
     out
 }
 
-fn loop_of<'a>(p: &'a crate::model::sizer::PointResult, which: Loop) -> Option<&'a crate::model::sizer::LoopResult> {
+fn loop_of<'a>(
+    p: &'a crate::model::sizer::PointResult,
+    which: Loop,
+) -> Option<&'a crate::model::sizer::LoopResult> {
     p.loops.iter().find(|l| l.which == which)
 }
 
@@ -235,7 +283,9 @@ pub fn rst(sizing: &Sizing, rows: &[DeviceRow], description: &str) -> String {
     writeln!(out, ".. written by argyle-sizer size from {description}").unwrap();
     writeln!(out).unwrap();
 
-    let header = vec![["Device", "Model", "W um", "L um", "Fingers", "ID uA"].map(String::from).to_vec()];
+    let header = vec![["Device", "Model", "W um", "L um", "Fingers", "ID uA"]
+        .map(String::from)
+        .to_vec()];
     let body: Vec<Vec<String>> = rows
         .iter()
         .map(|r| {
@@ -263,7 +313,10 @@ pub fn rst(sizing: &Sizing, rows: &[DeviceRow], description: &str) -> String {
         body.push(vec![
             amplifier.gain_resistor.name.clone(),
             format!("{:.1} kohm", amplifier.gain_resistor.typical_ohm() * 1e-3),
-            format!("rppd, {:.1} x {:.2} um", amplifier.gain_resistor.width_um, amplifier.gain_resistor.length_um),
+            format!(
+                "rppd, {:.1} x {:.2} um",
+                amplifier.gain_resistor.width_um, amplifier.gain_resistor.length_um
+            ),
         ]);
     }
     out += &simple_table(&[5, 11, 28], &header, &body);
@@ -271,11 +324,33 @@ pub fn rst(sizing: &Sizing, rows: &[DeviceRow], description: &str) -> String {
 
     // figures at vin = vmid
     let header = vec![
-        ["Corner", "ibias", "loop_n", "", "loop_p", "", "loop_both", "", "", "MP", "iq"].map(String::from).to_vec(),
-        ["", "uA", "MHz", "deg", "MHz", "deg", "MHz", "deg", "p2 MHz", "mA", "mA"].map(String::from).to_vec(),
+        [
+            "Corner",
+            "ibias",
+            "loop_n",
+            "",
+            "loop_p",
+            "",
+            "loop_both",
+            "",
+            "",
+            "MP",
+            "iq",
+        ]
+        .map(String::from)
+        .to_vec(),
+        [
+            "", "uA", "MHz", "deg", "MHz", "deg", "MHz", "deg", "p2 MHz", "mA", "mA",
+        ]
+        .map(String::from)
+        .to_vec(),
     ];
     let mut body = Vec::new();
-    for p in evaluation.points.iter().filter(|p| p.point == Point::Rest && !p.loops.is_empty()) {
+    for p in evaluation
+        .points
+        .iter()
+        .filter(|p| p.point == Point::Rest && !p.loops.is_empty())
+    {
         let mut row = vec![cell(p.corner.clone()), format!("{:.1}", p.ibias_ua)];
         for which in [Loop::N, Loop::P, Loop::Both] {
             let l = loop_of(p, which).expect("rest points hold every loop");
@@ -294,22 +369,47 @@ pub fn rst(sizing: &Sizing, rows: &[DeviceRow], description: &str) -> String {
 
     // figures at the loaded peak of each loop
     let header = vec![
-        ["Corner", "ibias", "loop_n at vmid - peak", "", "", "loop_p at vmid + peak", "", ""].map(String::from).to_vec(),
-        ["", "uA", "ugf MHz", "pm deg", "p2 MHz", "ugf MHz", "pm deg", "p2 MHz"].map(String::from).to_vec(),
+        [
+            "Corner",
+            "ibias",
+            "loop_n at vmid - peak",
+            "",
+            "",
+            "loop_p at vmid + peak",
+            "",
+            "",
+        ]
+        .map(String::from)
+        .to_vec(),
+        [
+            "", "uA", "ugf MHz", "pm deg", "p2 MHz", "ugf MHz", "pm deg", "p2 MHz",
+        ]
+        .map(String::from)
+        .to_vec(),
     ];
     let mut body = Vec::new();
-    for rest in evaluation.points.iter().filter(|p| p.point == Point::Rest && !p.loops.is_empty()) {
+    for rest in evaluation
+        .points
+        .iter()
+        .filter(|p| p.point == Point::Rest && !p.loops.is_empty())
+    {
         let find = |point: Point, which: Loop| {
             evaluation
                 .points
                 .iter()
-                .find(|p| p.corner == rest.corner && p.ibias_ua == rest.ibias_ua && p.point == point)
+                .find(|p| {
+                    p.corner == rest.corner && p.ibias_ua == rest.ibias_ua && p.point == point
+                })
                 .and_then(|p| loop_of(p, which))
         };
         let mut row = vec![rest.corner.clone(), format!("{:.1}", rest.ibias_ua)];
         for (point, which) in [(Point::PeakN, Loop::N), (Point::PeakP, Loop::P)] {
             let l = find(point, which).expect("every spec corner holds its peaks");
-            row.extend([format!("{:.1}", l.ugf_mhz), format!("{:.1}", l.pm_deg), format!("{:.1}", l.p2_mhz)]);
+            row.extend([
+                format!("{:.1}", l.ugf_mhz),
+                format!("{:.1}", l.pm_deg),
+                format!("{:.1}", l.p2_mhz),
+            ]);
         }
         body.push(row);
     }
@@ -317,7 +417,9 @@ pub fn rst(sizing: &Sizing, rows: &[DeviceRow], description: &str) -> String {
     writeln!(out).unwrap();
 
     // targets
-    let header = vec![["Target", "Worst", "Limit", "At", "Met"].map(String::from).to_vec()];
+    let header = vec![["Target", "Worst", "Limit", "At", "Met"]
+        .map(String::from)
+        .to_vec()];
     let body: Vec<Vec<String>> = evaluation
         .figures
         .iter()
@@ -325,7 +427,15 @@ pub fn rst(sizing: &Sizing, rows: &[DeviceRow], description: &str) -> String {
             vec![
                 f.name.clone(),
                 format!("{:.3}", f.worst),
-                format!("{}{}", if f.sense == Sense::Least { ">= " } else { "<= " }, f.limit),
+                format!(
+                    "{}{}",
+                    if f.sense == Sense::Least {
+                        ">= "
+                    } else {
+                        "<= "
+                    },
+                    f.limit
+                ),
                 f.at.clone(),
                 if f.met { "yes".into() } else { "no".into() },
             ]

@@ -111,7 +111,10 @@ impl Evaluation {
     }
 
     pub fn figure(&self, name: &str) -> &Figure {
-        self.figures.iter().find(|f| f.name == name).expect("every figure is evaluated")
+        self.figures
+            .iter()
+            .find(|f| f.name == name)
+            .expect("every figure is evaluated")
     }
 }
 
@@ -154,17 +157,26 @@ impl<'a> Sizer<'a> {
             .map(|corner| Ok((corner.clone(), CornerTables::open(tables, &corner.mos)?)))
             .collect::<Result<Vec<_>, ModelError>>()?;
         if !corners.iter().any(|(c, _)| c.name == NOMINAL_CORNER) {
-            return Err(ModelError::Design(format!("the description has no corner named {NOMINAL_CORNER}")));
+            return Err(ModelError::Design(format!(
+                "the description has no corner named {NOMINAL_CORNER}"
+            )));
         }
         let avt = Coefficients {
             nmos_mv_um: tables.avt_mv_um(NMOS)?,
             pmos_mv_um: tables.avt_mv_um(PMOS)?,
         };
-        Ok(Sizer { design, corners, avt })
+        Ok(Sizer {
+            design,
+            corners,
+            avt,
+        })
     }
 
     fn nominal(&self) -> &(Corner, CornerTables) {
-        self.corners.iter().find(|(c, _)| c.name == NOMINAL_CORNER).expect("checked in new")
+        self.corners
+            .iter()
+            .find(|(c, _)| c.name == NOMINAL_CORNER)
+            .expect("checked in new")
     }
 
     fn load(&self) -> Load {
@@ -174,7 +186,14 @@ impl<'a> Sizer<'a> {
         }
     }
 
-    fn setting<'b>(&self, driver: &Driver, corner: &'b Corner, tables: &'b CornerTables, ibias_ua: f64, vin: f64) -> Setting<'b> {
+    fn setting<'b>(
+        &self,
+        driver: &Driver,
+        corner: &'b Corner,
+        tables: &'b CornerTables,
+        ibias_ua: f64,
+        vin: f64,
+    ) -> Setting<'b> {
         Setting {
             corner,
             tables,
@@ -198,34 +217,79 @@ impl<'a> Sizer<'a> {
         let en_tail_ua = ep_tail_ua * design.bias.en_tail_ratio;
         let (sink_fingers, diode_fingers) = ratio_fingers(design.bias.en_tail_ratio);
 
-        let sized = |model: &str, l_um: f64, current_ua: f64, gm_id: f64| -> Result<u32, ModelError> {
-            let table = if model == NMOS { &tables.nmos } else { &tables.pmos };
-            let bias = Bias { temp_c: temp, l_um, finger_um: AMPLIFIER_FINGER_UM, vds_v: 0.8, vsb_v: 0.0 };
-            Ok(fingers(table.width_for(&bias, current_ua, gm_id)?, AMPLIFIER_FINGER_UM))
+        let sized =
+            |model: &str, l_um: f64, current_ua: f64, gm_id: f64| -> Result<u32, ModelError> {
+                let table = if model == NMOS {
+                    &tables.nmos
+                } else {
+                    &tables.pmos
+                };
+                let bias = Bias {
+                    temp_c: temp,
+                    l_um,
+                    finger_um: AMPLIFIER_FINGER_UM,
+                    vds_v: 0.8,
+                    vsb_v: 0.0,
+                };
+                Ok(fingers(
+                    table.width_for(&bias, current_ua, gm_id)?,
+                    AMPLIFIER_FINGER_UM,
+                ))
+            };
+        let device = |name: &str, model: &str, l_um: f64, count: u32| {
+            Mos::new(name, model, l_um, AMPLIFIER_FINGER_UM, count)
         };
-        let device = |name: &str, model: &str, l_um: f64, count: u32| Mos::new(name, model, l_um, AMPLIFIER_FINGER_UM, count);
 
         // EP tail is n times MB1, EN tail n times MB4 (eq 2.37 and 2.39)
-        let ep_tail = rounded_up(sized(NMOS, amp.source_length_um, ep_tail_ua, amp.source_gm_id)?, n * diode_fingers);
-        let en_tail = rounded_up(sized(PMOS, amp.source_length_um, en_tail_ua, amp.source_gm_id)?, n);
+        let ep_tail = rounded_up(
+            sized(NMOS, amp.source_length_um, ep_tail_ua, amp.source_gm_id)?,
+            n * diode_fingers,
+        );
+        let en_tail = rounded_up(
+            sized(PMOS, amp.source_length_um, en_tail_ua, amp.source_gm_id)?,
+            n,
+        );
         let mb1 = ep_tail / n;
-        let mb2 = (thesis::mb2_width(mb1 as f64, en_tail_ua, ep_tail_ua)).round().max(1.0) as u32;
+        let mb2 = (thesis::mb2_width(mb1 as f64, en_tail_ua, ep_tail_ua))
+            .round()
+            .max(1.0) as u32;
         let bias = BiasNetwork {
             nmos_diode: device("MB1", NMOS, amp.source_length_um, mb1),
-            nmos_sink: device("MB2", NMOS, amp.source_length_um, mb2.max(sink_fingers * mb1 / diode_fingers)),
+            nmos_sink: device(
+                "MB2",
+                NMOS,
+                amp.source_length_um,
+                mb2.max(sink_fingers * mb1 / diode_fingers),
+            ),
             cascode: device("MB3", NMOS, amp.bias_cascode_length_um, mb2.max(1)),
             pmos_diode: device("MB4", PMOS, amp.source_length_um, en_tail / n),
         };
 
-        let highest = design.bias.ibias_ua.iter().cloned().fold(f64::MIN, f64::max) / design.bias.nominal_ua;
-        let en_input = sized(PMOS, amp.input_length_um, en_tail_ua / 2.0, amp.input_gm_id)?
-            .max(self.headroom_fingers(PMOS, amp.input_length_um, en_tail_ua * highest, en_tail)?);
-        let ep_input = sized(NMOS, amp.input_length_um, ep_tail_ua / 2.0, amp.input_gm_id)?
-            .max(self.headroom_fingers(NMOS, amp.input_length_um, ep_tail_ua * highest, ep_tail)?);
+        let highest = design
+            .bias
+            .ibias_ua
+            .iter()
+            .cloned()
+            .fold(f64::MIN, f64::max)
+            / design.bias.nominal_ua;
+        let en_input = sized(PMOS, amp.input_length_um, en_tail_ua / 2.0, amp.input_gm_id)?.max(
+            self.headroom_fingers(PMOS, amp.input_length_um, en_tail_ua * highest, en_tail)?,
+        );
+        let ep_input = sized(NMOS, amp.input_length_um, ep_tail_ua / 2.0, amp.input_gm_id)?.max(
+            self.headroom_fingers(NMOS, amp.input_length_um, ep_tail_ua * highest, ep_tail)?,
+        );
         let en_control = sized(PMOS, amp.cascode_length_um, en_tail_ua, amp.cascode_gm_id)?;
         let ep_control = sized(NMOS, amp.cascode_length_um, ep_tail_ua, amp.cascode_gm_id)?;
 
-        let amplifier = |name: &str, names: [&str; 7], lead: &str, cap: &str, resistor: &str, input: (&str, u32), mirror: &str, tail: (&str, u32), control: u32| Amplifier {
+        let amplifier = |name: &str,
+                         names: [&str; 7],
+                         lead: &str,
+                         cap: &str,
+                         resistor: &str,
+                         input: (&str, u32),
+                         mirror: &str,
+                         tail: (&str, u32),
+                         control: u32| Amplifier {
             name: name.into(),
             input_other: device(names[0], input.0, amp.input_length_um, input.1),
             input_fed: device(names[1], input.0, amp.input_length_um, input.1),
@@ -235,15 +299,44 @@ impl<'a> Sizer<'a> {
             source: device(names[5], tail.0, amp.source_length_um, tail.1),
             control: device(names[6], input.0, amp.cascode_length_um, control),
             lead: device(lead, mirror, amp.compensation_length_um, 4),
-            capacitor: Capacitor { name: cap.into(), side_um: 20.0 },
+            capacitor: Capacitor {
+                name: cap.into(),
+                side_um: 20.0,
+            },
             gain_resistor: Resistor::for_ohms(resistor, 50e3, amp.gain_resistor_width_um),
         };
         let output = |d: &crate::design::Device| {
-            Mos::new(&d.name, &d.model, d.length_um, OUTPUT_FINGER_UM, fingers(d.width_um, OUTPUT_FINGER_UM))
+            Mos::new(
+                &d.name,
+                &d.model,
+                d.length_um,
+                OUTPUT_FINGER_UM,
+                fingers(d.width_um, OUTPUT_FINGER_UM),
+            )
         };
         Ok(Driver {
-            en: amplifier("EN", ["M1", "M2", "M3", "M4", "M5", "M6", "M7"], "MC1", "CC1", "RA1", (PMOS, en_input), NMOS, (PMOS, en_tail), en_control),
-            ep: amplifier("EP", ["M8", "M9", "M10", "M11", "M12", "M13", "M14"], "MC2", "CC2", "RA2", (NMOS, ep_input), PMOS, (NMOS, ep_tail), ep_control),
+            en: amplifier(
+                "EN",
+                ["M1", "M2", "M3", "M4", "M5", "M6", "M7"],
+                "MC1",
+                "CC1",
+                "RA1",
+                (PMOS, en_input),
+                NMOS,
+                (PMOS, en_tail),
+                en_control,
+            ),
+            ep: amplifier(
+                "EP",
+                ["M8", "M9", "M10", "M11", "M12", "M13", "M14"],
+                "MC2",
+                "CC2",
+                "RA2",
+                (NMOS, ep_input),
+                PMOS,
+                (NMOS, ep_tail),
+                ep_control,
+            ),
             mn: output(&design.output_pair.nmos),
             mp: output(&design.output_pair.pmos),
             bias,
@@ -251,36 +344,62 @@ impl<'a> Sizer<'a> {
     }
 
     // input pair fingers for VGS plus the tail's VDSsat within the headroom at the headroom corner
-    fn headroom_fingers(&self, model: &str, l_um: f64, tail_ua: f64, tail_fingers: u32) -> Result<u32, ModelError> {
-        let Some((corner, tables)) = self.corners.iter().find(|(c, _)| c.role == Role::Headroom) else {
+    fn headroom_fingers(
+        &self,
+        model: &str,
+        l_um: f64,
+        tail_ua: f64,
+        tail_fingers: u32,
+    ) -> Result<u32, ModelError> {
+        let Some((corner, tables)) = self.corners.iter().find(|(c, _)| c.role == Role::Headroom)
+        else {
             return Ok(1);
         };
         let source_l = self.design.amplifier.source_length_um;
         let tail = Mos::new("tail", model, source_l, AMPLIFIER_FINGER_UM, tail_fingers);
         let pair = Mos::new("pair", model, l_um, AMPLIFIER_FINGER_UM, 1);
         let temp = corner.temp_c;
-        let tail_vgs = crate::model::circuit::vgs_for(tables, &tail, temp, tail_ua * 1e-6, 0.3, 0.0)?;
+        let tail_vgs =
+            crate::model::circuit::vgs_for(tables, &tail, temp, tail_ua * 1e-6, 0.3, 0.0)?;
         let vdsat = crate::model::circuit::point(tables, &tail, temp, tail_vgs, 0.3, 0.0)?.vdsat_v;
         let vsb = if model == NMOS { vdsat } else { 0.0 };
         // a little below the limit, to leave room for the finger rounding
         let vgs = self.design.targets.headroom_v - vdsat - 0.005;
-        let density = crate::model::circuit::point(tables, &pair, temp, vgs, 1.0, vsb)?.id_ua_per_um;
+        let density =
+            crate::model::circuit::point(tables, &pair, temp, vgs, 1.0, vsb)?.id_ua_per_um;
         Ok(fingers(tail_ua / 2.0 / density, AMPLIFIER_FINGER_UM))
     }
 
-    fn dc(&self, driver: &Driver, corner: &Corner, tables: &CornerTables, ibias_ua: f64, vin: f64, offset_en: f64) -> Result<DcPoint, ModelError> {
+    fn dc(
+        &self,
+        driver: &Driver,
+        corner: &Corner,
+        tables: &CornerTables,
+        ibias_ua: f64,
+        vin: f64,
+        offset_en: f64,
+    ) -> Result<DcPoint, ModelError> {
         let mut setting = self.setting(driver, corner, tables, ibias_ua, vin);
         setting.offset_en_v = offset_en;
         dc::solve(driver, &setting)
     }
 
-    fn signals(&self, driver: &Driver, corner: &Corner, tables: &CornerTables, point: &DcPoint) -> Result<(AmplifierSignals, AmplifierSignals), ModelError> {
+    fn signals(
+        &self,
+        driver: &Driver,
+        corner: &Corner,
+        tables: &CornerTables,
+        point: &DcPoint,
+    ) -> Result<(AmplifierSignals, AmplifierSignals), ModelError> {
         loops::point_signals(
             driver,
             point,
             corner,
             tables,
-            (driver.en.gain_resistor.ohms(corner), driver.ep.gain_resistor.ohms(corner)),
+            (
+                driver.en.gain_resistor.ohms(corner),
+                driver.ep.gain_resistor.ohms(corner),
+            ),
         )
     }
 
@@ -331,11 +450,19 @@ impl<'a> Sizer<'a> {
         let target = 10f64.powf(self.design.amplifier.gain_db / 20.0);
         let width = self.design.amplifier.gain_resistor_width_um;
         for _ in 0..3 {
-            let point = self.dc(driver, corner, tables, self.design.bias.nominal_ua, corner.vdd_v / 2.0, 0.0)?;
+            let point = self.dc(
+                driver,
+                corner,
+                tables,
+                self.design.bias.nominal_ua,
+                corner.vdd_v / 2.0,
+                0.0,
+            )?;
             let (en, ep) = self.signals(driver, corner, tables, &point)?;
             for (signals, amplifier) in [(&en, &mut driver.en), (&ep, &mut driver.ep)] {
                 let own = signals.mirror.gds + signals.control.gds;
-                let needed = signals.input_fed.gm * signals.mirror.gm / (2.0 * signals.diode.gm * target);
+                let needed =
+                    signals.input_fed.gm * signals.mirror.gm / (2.0 * signals.diode.gm * target);
                 let conductance = (needed - own) / 3.0;
                 if conductance <= 0.0 {
                     return Err(ModelError::Design(format!(
@@ -343,16 +470,30 @@ impl<'a> Sizer<'a> {
                         amplifier.name, self.design.amplifier.gain_db
                     )));
                 }
-                amplifier.gain_resistor = Resistor::for_ohms(&amplifier.gain_resistor.name, 1.0 / conductance, width);
+                amplifier.gain_resistor =
+                    Resistor::for_ohms(&amplifier.gain_resistor.name, 1.0 / conductance, width);
             }
         }
         Ok(())
     }
 
     // compensation of one amplifier for a loop-alone crossover at tt rest
-    fn set_compensation(&self, driver: &mut Driver, side: Side, target_hz: f64, lead_scale: f64) -> Result<(), ModelError> {
+    fn set_compensation(
+        &self,
+        driver: &mut Driver,
+        side: Side,
+        target_hz: f64,
+        lead_scale: f64,
+    ) -> Result<(), ModelError> {
         let (corner, tables) = self.nominal();
-        let point = self.dc(driver, corner, tables, self.design.bias.nominal_ua, corner.vdd_v / 2.0, 0.0)?;
+        let point = self.dc(
+            driver,
+            corner,
+            tables,
+            self.design.bias.nominal_ua,
+            corner.vdd_v / 2.0,
+            0.0,
+        )?;
         let load = self.load();
         let which = if side == Side::En { Loop::N } else { Loop::P };
         // dominant-pole estimate: gm_in / C_C times gm of the output device into the load
@@ -360,7 +501,10 @@ impl<'a> Sizer<'a> {
         let s = if side == Side::En { en } else { ep };
         let load_pole_hz = 1.0 / (2.0 * std::f64::consts::PI * load.ohm * load.farad);
         let estimate = s.input_fed.gm * s.output.gm * load.ohm
-            / (2.0 * std::f64::consts::PI * target_hz * (1.0 + (target_hz / load_pole_hz).powi(2)).sqrt());
+            / (2.0
+                * std::f64::consts::PI
+                * target_hz
+                * (1.0 + (target_hz / load_pole_hz).powi(2)).sqrt());
         let (mut low, mut high) = (estimate / 4.0, estimate * 4.0);
         for _ in 0..24 {
             let middle = (low * high).sqrt();
@@ -373,14 +517,36 @@ impl<'a> Sizer<'a> {
                 high = middle;
             }
         }
-        self.place_capacitor(driver, side, (low * high).sqrt(), lead_scale, corner, tables, &point)
+        self.place_capacitor(
+            driver,
+            side,
+            (low * high).sqrt(),
+            lead_scale,
+            corner,
+            tables,
+            &point,
+        )
     }
 
     // C_C as a square cap_cmim, and R_C as the lead device that puts the zero on the load pole
     // or at eq 2.34, whichever resistance is larger
-    fn place_capacitor(&self, driver: &mut Driver, side: Side, farads: f64, lead_scale: f64, corner: &Corner, tables: &CornerTables, point: &DcPoint) -> Result<(), ModelError> {
-        let amplifier = if side == Side::En { &mut driver.en } else { &mut driver.ep };
-        amplifier.capacitor.side_um = cmim_side_for(farads).max(crate::model::circuit::CMIM_MIN_SIDE_UM);
+    fn place_capacitor(
+        &self,
+        driver: &mut Driver,
+        side: Side,
+        farads: f64,
+        lead_scale: f64,
+        corner: &Corner,
+        tables: &CornerTables,
+        point: &DcPoint,
+    ) -> Result<(), ModelError> {
+        let amplifier = if side == Side::En {
+            &mut driver.en
+        } else {
+            &mut driver.ep
+        };
+        amplifier.capacitor.side_um =
+            cmim_side_for(farads).max(crate::model::circuit::CMIM_MIN_SIDE_UM);
         let capacitance = amplifier.capacitor.typical_f();
         let snapshot = amplifier.clone();
         let (en, ep) = self.signals(driver, corner, tables, point)?;
@@ -390,11 +556,29 @@ impl<'a> Sizer<'a> {
         let load_pole = 1.0 / (load.ohm * load.farad);
         // the zero on the compensated second pole (eq 2.31), never below eq 2.34
         let second = 2.0 * std::f64::consts::PI * poles.compensated_p2_hz;
-        let wanted = lead_scale * poles.rc_234_ohm.max(thesis::lead_resistor_for_zero(signals.mirror.gm, capacitance, second));
+        let wanted = lead_scale
+            * poles.rc_234_ohm.max(thesis::lead_resistor_for_zero(
+                signals.mirror.gm,
+                capacitance,
+                second,
+            ));
         let _ = load_pole;
-        let amplifier = if side == Side::En { &mut driver.en } else { &mut driver.ep };
+        let amplifier = if side == Side::En {
+            &mut driver.en
+        } else {
+            &mut driver.ep
+        };
         let (vgs, vsb) = lead_bias(&snapshot, side, point, corner);
-        let (one_finger_ohm, _) = triode(tables, &Mos { fingers: 1, ..snapshot.lead.clone() }, corner.temp_c, vgs, vsb)?;
+        let (one_finger_ohm, _) = triode(
+            tables,
+            &Mos {
+                fingers: 1,
+                ..snapshot.lead.clone()
+            },
+            corner.temp_c,
+            vgs,
+            vsb,
+        )?;
         amplifier.lead.fingers = ((one_finger_ohm / wanted).round().max(1.0)) as u32;
         Ok(())
     }
@@ -403,12 +587,25 @@ impl<'a> Sizer<'a> {
         let jobs: Vec<(&Corner, &CornerTables, f64)> = self
             .corners
             .iter()
-            .flat_map(|(corner, tables)| self.design.bias.ibias_ua.iter().map(move |&ibias| (corner, tables, ibias)))
+            .flat_map(|(corner, tables)| {
+                self.design
+                    .bias
+                    .ibias_ua
+                    .iter()
+                    .map(move |&ibias| (corner, tables, ibias))
+            })
             .collect();
-        let threads = std::thread::available_parallelism().map_or(1, |n| n.get()).min(jobs.len()).max(1);
-        let mut results: Vec<Option<Result<CornerResult, ModelError>>> = (0..jobs.len()).map(|_| None).collect();
+        let threads = std::thread::available_parallelism()
+            .map_or(1, |n| n.get())
+            .min(jobs.len())
+            .max(1);
+        let mut results: Vec<Option<Result<CornerResult, ModelError>>> =
+            (0..jobs.len()).map(|_| None).collect();
         std::thread::scope(|scope| {
-            let chunks: Vec<_> = results.chunks_mut(jobs.len().div_ceil(threads)).enumerate().collect();
+            let chunks: Vec<_> = results
+                .chunks_mut(jobs.len().div_ceil(threads))
+                .enumerate()
+                .collect();
             let size = jobs.len().div_ceil(threads);
             for (chunk_index, chunk) in chunks {
                 let jobs = &jobs;
@@ -432,7 +629,8 @@ impl<'a> Sizer<'a> {
                 nominal = result.nominal;
             }
         }
-        let (budget, nominal_point) = nominal.ok_or_else(|| ModelError::Design("the nominal ibias was not evaluated".into()))?;
+        let (budget, nominal_point) = nominal
+            .ok_or_else(|| ModelError::Design("the nominal ibias was not evaluated".into()))?;
         let control_sense = self.control_sense(driver)?;
         let figures = self.figures(&points, &spreads)?;
         Ok(Evaluation {
@@ -445,7 +643,13 @@ impl<'a> Sizer<'a> {
         })
     }
 
-    fn evaluate_one(&self, driver: &Driver, corner: &Corner, tables: &CornerTables, ibias: f64) -> Result<CornerResult, ModelError> {
+    fn evaluate_one(
+        &self,
+        driver: &Driver,
+        corner: &Corner,
+        tables: &CornerTables,
+        ibias: f64,
+    ) -> Result<CornerResult, ModelError> {
         let design = self.design;
         let targets = &design.targets;
         let load = self.load();
@@ -457,13 +661,21 @@ impl<'a> Sizer<'a> {
 
         // Monte Carlo runs at tt, where the lowest and highest of the samples lie sample_sigma
         // away; elsewhere the spread is the corner's own, without mismatch
-        let sigma = if corner.name == NOMINAL_CORNER { budget.sigma_difference_mv * 1e-3 } else { 0.0 };
+        let sigma = if corner.name == NOMINAL_CORNER {
+            budget.sigma_difference_mv * 1e-3
+        } else {
+            0.0
+        };
         let (low, high, slope) = if sigma > 0.0 {
             let step = targets.sample_sigma * sigma;
             let up = self.dc(driver, corner, tables, ibias, vmid, step)?;
             let down = self.dc(driver, corner, tables, ibias, vmid, -step)?;
             let slope = (up.mp_a - down.mp_a).abs() * 1e3 / (2.0 * step * 1e3);
-            if up.mp_a < down.mp_a { (up, down, slope) } else { (down, up, slope) }
+            if up.mp_a < down.mp_a {
+                (up, down, slope)
+            } else {
+                (down, up, slope)
+            }
         } else {
             (rest, rest, 0.0)
         };
@@ -475,7 +687,8 @@ impl<'a> Sizer<'a> {
             output_low_ma: low.mp_a.min(low.mn_a) * 1e3,
             supply_high_ma: high.supply_a * 1e3,
         };
-        let nominal = (corner.name == NOMINAL_CORNER && ibias == design.bias.nominal_ua).then(|| (budget, rest));
+        let nominal = (corner.name == NOMINAL_CORNER && ibias == design.bias.nominal_ua)
+            .then(|| (budget, rest));
 
         let chosen: &[Point] = match corner.role {
             Role::Spec => &[Point::Rest, Point::PeakN, Point::PeakP],
@@ -487,7 +700,11 @@ impl<'a> Sizer<'a> {
                 Point::PeakN => vmid - targets.loaded_peak_v,
                 Point::PeakP => vmid + targets.loaded_peak_v,
             };
-            let dc = if which == Point::Rest { rest } else { self.dc(driver, corner, tables, ibias, vin, 0.0)? };
+            let dc = if which == Point::Rest {
+                rest
+            } else {
+                self.dc(driver, corner, tables, ibias, vin, 0.0)?
+            };
             let (en, ep) = self.signals(driver, corner, tables, &dc)?;
             let mut results = Vec::new();
             if corner.role == Role::Spec {
@@ -522,15 +739,36 @@ impl<'a> Sizer<'a> {
                 ep_headroom_v: self.headroom(&driver.ep, &ep, corner, tables)?,
             });
         }
-        Ok(CornerResult { points, spread, nominal })
+        Ok(CornerResult {
+            points,
+            spread,
+            nominal,
+        })
     }
 
     // VGS of the input pair plus VDSsat of its tail at the edge of the input range, where the
     // tail sits at its saturation voltage and an NMOS pair has that much back bias
-    fn headroom(&self, amplifier: &Amplifier, s: &AmplifierSignals, corner: &Corner, tables: &CornerTables) -> Result<f64, ModelError> {
+    fn headroom(
+        &self,
+        amplifier: &Amplifier,
+        s: &AmplifierSignals,
+        corner: &Corner,
+        tables: &CornerTables,
+    ) -> Result<f64, ModelError> {
         let vdsat = s.tail.vdsat_v;
-        let vsb = if amplifier.input_fed.polarity() == crate::design::Polarity::N { vdsat } else { 0.0 };
-        let vgs = crate::model::circuit::vgs_for(tables, &amplifier.input_fed, corner.temp_c, s.input_fed.id_a, 1.0, vsb)?;
+        let vsb = if amplifier.input_fed.polarity() == crate::design::Polarity::N {
+            vdsat
+        } else {
+            0.0
+        };
+        let vgs = crate::model::circuit::vgs_for(
+            tables,
+            &amplifier.input_fed,
+            corner.temp_c,
+            s.input_fed.id_a,
+            1.0,
+            vsb,
+        )?;
         Ok(vgs + vdsat)
     }
 
@@ -538,53 +776,132 @@ impl<'a> Sizer<'a> {
     fn control_sense(&self, driver: &Driver) -> Result<f64, ModelError> {
         let (corner, tables) = self.nominal();
         let vmid = corner.vdd_v / 2.0;
-        let before = self.dc(driver, corner, tables, self.design.bias.nominal_ua, vmid, 0.0)?;
+        let before = self.dc(
+            driver,
+            corner,
+            tables,
+            self.design.bias.nominal_ua,
+            vmid,
+            0.0,
+        )?;
         let mut wider = driver.clone();
         wider.en.control.fingers = (wider.en.control.fingers as f64 * 1.25).round() as u32;
         wider.ep.control.fingers = (wider.ep.control.fingers as f64 * 1.25).round() as u32;
-        let after = self.dc(&wider, corner, tables, self.design.bias.nominal_ua, vmid, 0.0)?;
+        let after = self.dc(
+            &wider,
+            corner,
+            tables,
+            self.design.bias.nominal_ua,
+            vmid,
+            0.0,
+        )?;
         Ok((after.mp_a - before.mp_a) * 1e3)
     }
 
-    fn figures(&self, points: &[PointResult], spreads: &[Spread]) -> Result<Vec<Figure>, ModelError> {
+    fn figures(
+        &self,
+        points: &[PointResult],
+        spreads: &[Spread],
+    ) -> Result<Vec<Figure>, ModelError> {
         let targets = &self.design.targets;
         let label = |p: &PointResult| format!("{} {} uA {}", p.corner, p.ibias_ua, p.point.label());
-        let collect = |which: Loop, rest_only: bool, value: &dyn Fn(&LoopResult) -> f64| -> Vec<(String, f64)> {
+        let collect = |which: Loop,
+                       rest_only: bool,
+                       value: &dyn Fn(&LoopResult) -> f64|
+         -> Vec<(String, f64)> {
             points
                 .iter()
                 .filter(|p| !rest_only || p.point == Point::Rest)
-                .flat_map(|p| p.loops.iter().filter(|l| l.which == which).map(move |l| (label(p), value(l))))
+                .flat_map(|p| {
+                    p.loops
+                        .iter()
+                        .filter(|l| l.which == which)
+                        .map(move |l| (label(p), value(l)))
+                })
                 .collect()
         };
-        let band_margin = |band: [f64; 2]| move |l: &LoopResult| (l.ugf_mhz - band[0]).min(band[1] - l.ugf_mhz);
+        let band_margin =
+            |band: [f64; 2]| move |l: &LoopResult| (l.ugf_mhz - band[0]).min(band[1] - l.ugf_mhz);
 
         // bands hold at tt and the nominal ibias; the combined crossover stays below the band's top everywhere
-        let nominal = |p: &PointResult| p.corner == NOMINAL_CORNER && p.ibias_ua == self.design.bias.nominal_ua && p.point == Point::Rest;
+        let nominal = |p: &PointResult| {
+            p.corner == NOMINAL_CORNER
+                && p.ibias_ua == self.design.bias.nominal_ua
+                && p.point == Point::Rest
+        };
         let at_nominal = |which: &[Loop], band: [f64; 2]| -> Vec<(String, f64)> {
             points
                 .iter()
                 .filter(|p| nominal(p))
-                .flat_map(|p| p.loops.iter().filter(|l| which.contains(&l.which)).map(move |l| (format!("{} {}", label(p), l.which.label()), band_margin(band)(l))))
+                .flat_map(|p| {
+                    p.loops
+                        .iter()
+                        .filter(|l| which.contains(&l.which))
+                        .map(move |l| {
+                            (
+                                format!("{} {}", label(p), l.which.label()),
+                                band_margin(band)(l),
+                            )
+                        })
+                })
                 .collect()
         };
         let entries: Vec<(&str, Sense, f64, Vec<(String, f64)>)> = vec![
-            ("pm_loop_n", Sense::Least, targets.phase_margin_deg, collect(Loop::N, false, &|l| l.pm_deg)),
-            ("pm_loop_p", Sense::Least, targets.phase_margin_deg, collect(Loop::P, false, &|l| l.pm_deg)),
-            ("pm_loop_both", Sense::Least, targets.phase_margin_deg, collect(Loop::Both, false, &|l| l.pm_deg)),
-            ("alone_crossover_margin_mhz", Sense::Least, 0.0, at_nominal(&[Loop::N, Loop::P], targets.alone_crossover_mhz)),
-            ("both_crossover_margin_mhz", Sense::Least, 0.0, at_nominal(&[Loop::Both], targets.both_crossover_mhz)),
-            ("both_crossover_mhz", Sense::Greatest, targets.both_crossover_mhz[1], collect(Loop::Both, true, &|l| l.ugf_mhz)),
+            (
+                "pm_loop_n",
+                Sense::Least,
+                targets.phase_margin_deg,
+                collect(Loop::N, false, &|l| l.pm_deg),
+            ),
+            (
+                "pm_loop_p",
+                Sense::Least,
+                targets.phase_margin_deg,
+                collect(Loop::P, false, &|l| l.pm_deg),
+            ),
+            (
+                "pm_loop_both",
+                Sense::Least,
+                targets.phase_margin_deg,
+                collect(Loop::Both, false, &|l| l.pm_deg),
+            ),
+            (
+                "alone_crossover_margin_mhz",
+                Sense::Least,
+                0.0,
+                at_nominal(&[Loop::N, Loop::P], targets.alone_crossover_mhz),
+            ),
+            (
+                "both_crossover_margin_mhz",
+                Sense::Least,
+                0.0,
+                at_nominal(&[Loop::Both], targets.both_crossover_mhz),
+            ),
+            (
+                "both_crossover_mhz",
+                Sense::Greatest,
+                targets.both_crossover_mhz[1],
+                collect(Loop::Both, true, &|l| l.ugf_mhz),
+            ),
             (
                 "iq_high_ma",
                 Sense::Greatest,
                 targets.iq_max_ma,
-                spreads.iter().filter(|s| self.role(&s.corner) == Role::Spec).map(|s| (format!("{} {} uA", s.corner, s.ibias_ua), s.supply_high_ma)).collect(),
+                spreads
+                    .iter()
+                    .filter(|s| self.role(&s.corner) == Role::Spec)
+                    .map(|s| (format!("{} {} uA", s.corner, s.ibias_ua), s.supply_high_ma))
+                    .collect(),
             ),
             (
                 "output_low_ma",
                 Sense::Least,
                 targets.output_current_min_ma,
-                spreads.iter().filter(|s| self.role(&s.corner) == Role::Spec).map(|s| (format!("{} {} uA", s.corner, s.ibias_ua), s.output_low_ma)).collect(),
+                spreads
+                    .iter()
+                    .filter(|s| self.role(&s.corner) == Role::Spec)
+                    .map(|s| (format!("{} {} uA", s.corner, s.ibias_ua), s.output_low_ma))
+                    .collect(),
             ),
             (
                 "headroom_v",
@@ -593,7 +910,12 @@ impl<'a> Sizer<'a> {
                 points
                     .iter()
                     .filter(|p| self.role(&p.corner) == Role::Headroom)
-                    .flat_map(|p| [(format!("{} EN", label(p)), p.en_headroom_v), (format!("{} EP", label(p)), p.ep_headroom_v)])
+                    .flat_map(|p| {
+                        [
+                            (format!("{} EN", label(p)), p.en_headroom_v),
+                            (format!("{} EP", label(p)), p.ep_headroom_v),
+                        ]
+                    })
                     .collect(),
             ),
             (
@@ -603,25 +925,43 @@ impl<'a> Sizer<'a> {
                 points
                     .iter()
                     .filter(|p| self.role(&p.corner) == Role::Spec)
-                    .flat_map(|p| [(format!("{} MC1", label(p)), p.en_lead_overdrive_v), (format!("{} MC2", label(p)), p.ep_lead_overdrive_v)])
+                    .flat_map(|p| {
+                        [
+                            (format!("{} MC1", label(p)), p.en_lead_overdrive_v),
+                            (format!("{} MC2", label(p)), p.ep_lead_overdrive_v),
+                        ]
+                    })
                     .collect(),
             ),
         ];
         entries
             .into_iter()
             .map(|(name, sense, limit, values)| {
-                let (at, value) = worst(&values, sense).map_err(|e| ModelError::Solve(format!("{name}: {e}")))?.clone();
+                let (at, value) = worst(&values, sense)
+                    .map_err(|e| ModelError::Solve(format!("{name}: {e}")))?
+                    .clone();
                 let met = match sense {
                     Sense::Least => value >= limit,
                     Sense::Greatest => value <= limit,
                 };
-                Ok(Figure { name: name.into(), sense, limit, worst: value, at, met })
+                Ok(Figure {
+                    name: name.into(),
+                    sense,
+                    limit,
+                    worst: value,
+                    at,
+                    met,
+                })
             })
             .collect()
     }
 
     fn role(&self, name: &str) -> Role {
-        self.corners.iter().find(|(c, _)| c.name == name).map(|(c, _)| c.role).unwrap_or(Role::Spec)
+        self.corners
+            .iter()
+            .find(|(c, _)| c.name == name)
+            .map(|(c, _)| c.role)
+            .unwrap_or(Role::Spec)
     }
 
     pub fn size(&self) -> Result<Sizing, ModelError> {
@@ -635,7 +975,9 @@ impl<'a> Sizer<'a> {
             if worst <= self.design.targets.headroom_v {
                 break;
             }
-            log.push(format!("input headroom {worst:.3} V, pairs widened by a tenth"));
+            log.push(format!(
+                "input headroom {worst:.3} V, pairs widened by a tenth"
+            ));
             for amplifier in [&mut driver.en, &mut driver.ep] {
                 widen(&mut amplifier.input_other, 1.1);
                 widen(&mut amplifier.input_fed, 1.1);
@@ -664,9 +1006,16 @@ impl<'a> Sizer<'a> {
                         .collect();
                     log.push(format!(
                         "crossover {target:.1} MHz, lead {lead_scale:.1}: {}",
-                        if unmet.is_empty() { "every target met".to_string() } else { unmet.join(", ") }
+                        if unmet.is_empty() {
+                            "every target met".to_string()
+                        } else {
+                            unmet.join(", ")
+                        }
                     ));
-                    if best.as_ref().map_or(true, |(_, held, _, _)| better(&evaluation, held)) {
+                    if best
+                        .as_ref()
+                        .map_or(true, |(_, held, _, _)| better(&evaluation, held))
+                    {
                         best = Some((trial, evaluation, target, lead_scale));
                     }
                 }
@@ -678,16 +1027,35 @@ impl<'a> Sizer<'a> {
             if !lengthen_largest_share(&mut driver, &held.budget, self.design.bias.n) {
                 break;
             }
-            log.push("the mismatch spread sets the current window, so the largest share is lengthened".into());
+            log.push(
+                "the mismatch spread sets the current window, so the largest share is lengthened"
+                    .into(),
+            );
         }
         let (driver, evaluation, target, lead_scale) = best.expect("at least one trial ran");
-        Ok(Sizing { driver, evaluation, log, alone_target_mhz: target, lead_scale })
+        Ok(Sizing {
+            driver,
+            evaluation,
+            log,
+            alone_target_mhz: target,
+            lead_scale,
+        })
     }
 
     fn worst_headroom(&self, driver: &Driver) -> Result<f64, ModelError> {
-        let highest = self.design.bias.ibias_ua.iter().cloned().fold(f64::MIN, f64::max);
+        let highest = self
+            .design
+            .bias
+            .ibias_ua
+            .iter()
+            .cloned()
+            .fold(f64::MIN, f64::max);
         let mut worst = f64::MIN;
-        for (corner, tables) in self.corners.iter().filter(|(c, _)| c.role == Role::Headroom) {
+        for (corner, tables) in self
+            .corners
+            .iter()
+            .filter(|(c, _)| c.role == Role::Headroom)
+        {
             let point = self.dc(driver, corner, tables, highest, corner.vdd_v / 2.0, 0.0)?;
             let (en, ep) = self.signals(driver, corner, tables, &point)?;
             worst = worst.max(self.headroom(&driver.en, &en, corner, tables)?);
@@ -716,9 +1084,14 @@ impl<'a> Sizer<'a> {
         self.set_compensation(&mut driver, Side::En, target_mhz * 1e6, lead_scale)?;
         self.set_compensation(&mut driver, Side::Ep, target_mhz * 1e6, lead_scale)?;
         let evaluation = self.evaluate(&driver)?;
-        Ok(Sizing { driver, evaluation, log: vec![], alone_target_mhz: target_mhz, lead_scale })
+        Ok(Sizing {
+            driver,
+            evaluation,
+            log: vec![],
+            alone_target_mhz: target_mhz,
+            lead_scale,
+        })
     }
-
 }
 
 // fewer unmet targets, then the larger least phase margin
@@ -735,7 +1108,11 @@ fn better(candidate: &Evaluation, held: &Evaluation) -> bool {
 }
 
 fn lead_bias(amplifier: &Amplifier, side: Side, point: &DcPoint, corner: &Corner) -> (f64, f64) {
-    let p = if side == Side::En { &point.en } else { &point.ep };
+    let p = if side == Side::En {
+        &point.en
+    } else {
+        &point.ep
+    };
     let vgs = p.lead_gate_rel - p.n1_rel;
     let vsb = match (amplifier.lead.polarity(), side) {
         (crate::design::Polarity::P, _) => 0.0,
@@ -746,7 +1123,11 @@ fn lead_bias(amplifier: &Amplifier, side: Side, point: &DcPoint, corner: &Corner
 }
 
 fn set_mirror(driver: &mut Driver, side: Side, diode_fingers: u32) {
-    let amplifier = if side == Side::En { &mut driver.en } else { &mut driver.ep };
+    let amplifier = if side == Side::En {
+        &mut driver.en
+    } else {
+        &mut driver.ep
+    };
     amplifier.diode.fingers = diode_fingers;
     amplifier.mirror.fingers = 2 * diode_fingers;
 }
@@ -783,10 +1164,17 @@ fn lengthen_largest_share(driver: &mut Driver, budget: &Budget, n: u32) -> bool 
                 &mut amplifier.tail,
                 &mut amplifier.source,
             ];
-            let mut group: Vec<&mut Mos> = devices.into_iter().filter(|d| names.contains(&d.name.as_str())).collect();
+            let mut group: Vec<&mut Mos> = devices
+                .into_iter()
+                .filter(|d| names.contains(&d.name.as_str()))
+                .collect();
             if group.len() == 2 && group.iter().all(|d| d.l_um < 4.0) {
                 for device in group.iter_mut() {
-                    let longer = if device.l_um < 1.0 { 1.0 } else { device.l_um * 2.0 };
+                    let longer = if device.l_um < 1.0 {
+                        1.0
+                    } else {
+                        device.l_um * 2.0
+                    };
                     device.fingers = (device.fingers as f64 * longer / device.l_um).round() as u32;
                     device.l_um = longer;
                 }

@@ -36,7 +36,8 @@ pub fn output_first_pole(c3: f64, r2: f64, cl: f64, rl: f64, cgdn: f64, gmn: f64
 
 // eq 2.29
 pub fn output_second_pole(c3: f64, r2: f64, cl: f64, rl: f64, cgdn: f64, gmn: f64) -> f64 {
-    (c3 * r2 + cl * rl + cgdn * (gmn * r2 * rl + r2 + rl)) / ((c3 * cl + cgdn * (c3 + cl)) * r2 * rl)
+    (c3 * r2 + cl * rl + cgdn * (gmn * r2 * rl + r2 + rl))
+        / ((c3 * cl + cgdn * (c3 + cl)) * r2 * rl)
 }
 
 // eq 2.33: positive in the left half plane, where R_C is above 1/gm
@@ -148,7 +149,11 @@ mod tests {
     #[test]
     fn lead_resistor_by_hand() {
         // (1 / 2 mS) * (1 + (0.6 pF + 0.4 pF) / 1 pF) = 500 ohm * 2 = 1000 ohm
-        assert!(near(lead_resistor(2e-3, 0.6e-12, 0.4e-12, 1e-12), 1000.0, 0.01));
+        assert!(near(
+            lead_resistor(2e-3, 0.6e-12, 0.4e-12, 1e-12),
+            1000.0,
+            0.01
+        ));
     }
 
     #[test]
@@ -204,6 +209,10 @@ mod tests {
         let dc = net.solve(0.0).unwrap().at(two).norm();
         let corner = hz(first_pole(r1, c1, cf, gm, r2, c2));
         let at_corner = net.solve(corner).unwrap().at(two).norm();
-        assert!(near(at_corner / dc, std::f64::consts::FRAC_1_SQRT_2, 0.02), "{}", at_corner / dc);
+        assert!(
+            near(at_corner / dc, std::f64::consts::FRAC_1_SQRT_2, 0.02),
+            "{}",
+            at_corner / dc
+        );
     }
 }

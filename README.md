@@ -1,12 +1,13 @@
 # argyle-sizer
 
-    make          # builds the gm/ID tables, their summary and the line driver's netlist, GDS and LEF
+    make          # builds the gm/ID tables, their summary, the sizing and the line driver's netlist, GDS and LEF
     make tables   # sweeps the gm/ID tables in ngspice into build/tables (JOBS runs at once, default nproc)
+    make size     # sizes the driver from its description and the tables into build/line_driver
     make check    # cargo tests, the table build and its ngspice hand checks, the whole build, signoff run and the pending list
 
 argyle-sizer sizes a class-AB unity-gain line driver on IHP SG13G2 (50 ohm in parallel with 15 pF, 3.3 V) and writes its SPICE netlists, GDS and LEF from one typed description. The driver follows the buffer of the thesis "Design and Analysis of a 3.3V, Unity-Gain, CMOS Buffer Amplifier" (chapters 2 and 3), moved to the kit's 3.3 V devices. A self-biased rppd current reference, the bias neighbour, will be the second block built with the same tool.
 
-Only the output pair and the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos are built so far. The open parts and unmet figures stand in `signoff/pending`, which `make check` prints at the end of every run. The block is described in doc/line_driver.rst, the tables in doc/tables.rst and the design review in doc/design_review.rst.
+The output pair, the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos and the circuit model with its sizer are built so far. The open parts and unmet figures stand in `signoff/pending`, which `make check` prints at the end of every run. The block is described in doc/line_driver.rst, the tables in doc/tables.rst and the design review in doc/design_review.rst.
 
 ## Commands
 
@@ -17,10 +18,13 @@ Only the output pair and the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos are b
 | `argyle-sizer lef` | build/gds/output_pair.gds | build/lef/output_pair.lef |
 | `argyle-sizer tables --jobs N` | designs/tables.toml, the kit's cornerMOShv.lib | build/tables/<corner>/<model>.tsv and <model>_triode.tsv, build/tables/mismatch.tsv, run folders under build/tables/run |
 | `argyle-sizer summary` | designs/tables.toml, build/tables | build/doc/tables.rst and build/doc/charts/*.svg |
+| `argyle-sizer size` | designs/line_driver.toml, build/tables | build/line_driver/sizing.json (every device, C_C, R_C, bias widths and the predicted figures at each corner and bias point), build/line_driver/sizing.rst, and a report on standard output |
+
+`argyle-sizer size` exits with 0 when every target of the description is met, 2 when the sizing ran but left targets unmet (the report and sizing.json list them with the best figure reached), and 1 on an error. `make` accepts 2, because the unmet figures stand on the pending list. The circuit model is in src/model: the DC operating point from the tables, the loop response by nodal analysis, the equations of the thesis, the worst-corner pick and the mismatch budget. `make test-model` runs its tests, and the faults worst_corner_swap and rc_drops_cap_term of sign-off run them on a patched copy.
 
 `make views` copies the built netlists, LEF, table summary and charts into netlist/, lef/ and doc/, where they are committed. Sign-off holds the committed copies equal to the ones just built.
 
-The tables are swept by one ngspice run a corner of cornerMOShv.lib and one mismatch run at mos_tt, each with one thread in its own folder under build/tables/run, with the kit's .spiceinit beside the deck and PDK=ihp-sg13g2 set. The tables themselves (about 90 MB) are not committed. The lookup in src/tables/lookup.rs reads them and refuses a value outside the swept grid. Its unit tests read the extract in tests/cases/tables, which tests/cases/tables/cut.sh cuts from built tables. The tests that need ngspice and the built tables are marked ignored and run by `make test-ngspice`, which `make check` calls.
+The tables are swept by one ngspice run a corner of cornerMOShv.lib and one mismatch run at mos_tt, each with one thread in its own folder under build/tables/run, with the kit's .spiceinit beside the deck and PDK=ihp-sg13g2 set. The tables themselves (about 240 MB) are not committed. The lookup in src/tables/lookup.rs reads them and refuses a value outside the swept grid. Its unit tests read the extract in tests/cases/tables, which tests/cases/tables/cut.sh cuts from built tables. The tests that need ngspice and the built tables are marked ignored and run by `make test-ngspice`, which `make check` calls.
 
 The layout writer checks what it has written before it keeps the GDS: each guard ring must be closed on Activ and Metal1 with the right implant, every dummy finger must be shorted to its rail, and the output line and finger straps must carry the peak output current with its margin at the current densities of the "SG13G2 Process Specification" (section 2.15).
 
