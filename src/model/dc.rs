@@ -260,14 +260,7 @@ fn amplifier(
     } else if at_high >= 0.0 {
         low = high;
     } else {
-        for _ in 0..48 {
-            let middle = 0.5 * (low + high);
-            if settle(middle)?.0 > 0.0 {
-                low = middle;
-            } else {
-                high = middle;
-            }
-        }
+        (low, high) = bisect(low, high, 48, |v| Ok(settle(v)?.0))?;
     }
     let out_rel = 0.5 * (low + high);
     let (_, n1_rel, resistor_a, mirror_a, source_a, cascode_rel) = settle(out_rel)?;
@@ -302,6 +295,24 @@ fn amplifier(
         output_a,
         pinned,
     })
+}
+
+// narrows a bracket of a falling function, positive at its low end
+fn bisect(
+    mut low: f64,
+    mut high: f64,
+    steps: usize,
+    value: impl Fn(f64) -> Result<f64, ModelError>,
+) -> Result<(f64, f64), ModelError> {
+    for _ in 0..steps {
+        let middle = 0.5 * (low + high);
+        if value(middle)? > 0.0 {
+            low = middle;
+        } else {
+            high = middle;
+        }
+    }
+    Ok((low, high))
 }
 
 // the output offset settles where MP, MN and the load agree on the current
@@ -348,14 +359,7 @@ pub fn solve(driver: &Driver, setting: &Setting) -> Result<DcPoint, ModelError> 
             setting.vin
         )));
     }
-    for _ in 0..40 {
-        let middle = 0.5 * (low + high);
-        if at(middle)?.0 > 0.0 {
-            low = middle;
-        } else {
-            high = middle;
-        }
-    }
+    let (low, high) = bisect(low, high, 40, |v| Ok(at(v)?.0))?;
     let epsilon = 0.5 * (low + high);
     let (_, en, ep) = at(epsilon)?;
     let supply = ep.output_a + en.tail_a + en.source_a + ep.tail_a + ep.source_a + bias.branch_a;

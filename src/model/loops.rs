@@ -162,49 +162,22 @@ fn stamp(
     let cascode = net.node(&format!("{tag}_cascode"));
     let gate = net.node(&format!("{tag}_out"));
 
-    // input pair; vin is held at AC ground
     let other_bulk = bulk(&amplifier.input_other, tail);
-    let a = &s.input_other;
-    net.mos(GROUND, GROUND, tail, other_bulk, a.gm, a.gmb, a.gds);
-    net.capacitance(GROUND, tail, a.cgs);
-    net.capacitance(tail, GROUND, a.cdb);
-    let b = &s.input_fed;
     let fed_bulk = bulk(&amplifier.input_fed, tail);
-    net.mos(n1, feedback, tail, fed_bulk, b.gm, b.gmb, b.gds);
-    net.capacitance(feedback, tail, b.cgs);
-    net.capacitance(feedback, n1, b.cgd);
-    net.capacitance(n1, fed_bulk, b.cdb);
-    if fed_bulk == GROUND {
-        // source junction taken equal to the drain junction
-        net.capacitance(tail, GROUND, b.cdb);
-    }
-    let t = &s.tail;
-    net.conductance(tail, GROUND, t.gds);
-    net.capacitance(tail, GROUND, t.cdb + t.cgd);
+    let control_bulk = bulk(&amplifier.control, cascode);
+
+    // input pair, with vin held at AC ground, and its tail
+    device(net, &s.input_other, GROUND, GROUND, tail, other_bulk);
+    device(net, &s.input_fed, n1, feedback, tail, fed_bulk);
+    device(net, &s.tail, tail, GROUND, GROUND, GROUND);
 
     // mirror
-    let d = &s.diode;
-    net.mos(n1, n1, GROUND, GROUND, d.gm, 0.0, d.gds);
-    net.capacitance(n1, GROUND, d.cgs + d.cdb);
-    let m = &s.mirror;
-    net.mos(gate, n1, GROUND, GROUND, m.gm, 0.0, m.gds);
-    net.capacitance(n1, GROUND, m.cgs);
-    net.capacitance(n1, gate, m.cgd);
-    net.capacitance(gate, GROUND, m.cdb);
+    device(net, &s.diode, n1, n1, GROUND, GROUND);
+    device(net, &s.mirror, gate, n1, GROUND, GROUND);
 
     // cascoded source
-    let so = &s.source;
-    net.conductance(cascode, GROUND, so.gds);
-    net.capacitance(cascode, GROUND, so.cdb + so.cgd);
-    let c = &s.control;
-    let control_bulk = bulk(&amplifier.control, cascode);
-    net.mos(gate, GROUND, cascode, control_bulk, c.gm, c.gmb, c.gds);
-    net.capacitance(GROUND, cascode, c.cgs);
-    net.capacitance(GROUND, gate, c.cgd);
-    net.capacitance(gate, control_bulk, c.cdb);
-    if control_bulk == GROUND {
-        net.capacitance(cascode, GROUND, c.cdb);
-    }
+    device(net, &s.source, cascode, GROUND, GROUND, GROUND);
+    device(net, &s.control, gate, GROUND, cascode, control_bulk);
 
     // gain resistor and lead compensation
     net.conductance(gate, n1, 1.0 / s.resistor_ohm);
@@ -213,12 +186,18 @@ fn stamp(
     net.capacitance(lead, GROUND, s.lead_gate_f / 2.0);
     net.capacitance(lead, gate, s.capacitor_f);
 
-    // output device
-    let o = &s.output;
-    net.mos(out, gate, GROUND, GROUND, o.gm, 0.0, o.gds);
-    net.capacitance(gate, GROUND, o.cgs);
-    net.capacitance(gate, out, o.cgd);
-    net.capacitance(out, GROUND, o.cdb);
+    device(net, &s.output, out, gate, GROUND, GROUND);
+}
+
+// one MOS with its capacitances; a source off its bulk gets a junction equal to the drain's
+fn device(net: &mut Network, s: &SmallSignal, drain: Node, gate: Node, source: Node, bulk: Node) {
+    net.mos(drain, gate, source, bulk, s.gm, s.gmb, s.gds);
+    net.capacitance(gate, source, s.cgs);
+    net.capacitance(gate, drain, s.cgd);
+    net.capacitance(drain, bulk, s.cdb);
+    if bulk != source {
+        net.capacitance(source, bulk, s.cdb);
+    }
 }
 
 pub struct Load {

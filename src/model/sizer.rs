@@ -444,20 +444,19 @@ impl<'a> Sizer<'a> {
         Ok(())
     }
 
+    // tt, nominal ibias, vin at vmid
+    fn nominal_rest(&self, driver: &Driver) -> Result<DcPoint, ModelError> {
+        let (corner, tables) = self.nominal();
+        self.dc(driver, corner, tables, self.design.bias.nominal_ua, corner.vdd_v / 2.0, 0.0)
+    }
+
     // gain resistors for the description's DC gain at tt
     fn set_gain_resistors(&self, driver: &mut Driver) -> Result<(), ModelError> {
         let (corner, tables) = self.nominal();
         let target = 10f64.powf(self.design.amplifier.gain_db / 20.0);
         let width = self.design.amplifier.gain_resistor_width_um;
         for _ in 0..3 {
-            let point = self.dc(
-                driver,
-                corner,
-                tables,
-                self.design.bias.nominal_ua,
-                corner.vdd_v / 2.0,
-                0.0,
-            )?;
+            let point = self.nominal_rest(driver)?;
             let (en, ep) = self.signals(driver, corner, tables, &point)?;
             for (signals, amplifier) in [(&en, &mut driver.en), (&ep, &mut driver.ep)] {
                 let own = signals.mirror.gds + signals.control.gds;
@@ -486,14 +485,7 @@ impl<'a> Sizer<'a> {
         lead_scale: f64,
     ) -> Result<(), ModelError> {
         let (corner, tables) = self.nominal();
-        let point = self.dc(
-            driver,
-            corner,
-            tables,
-            self.design.bias.nominal_ua,
-            corner.vdd_v / 2.0,
-            0.0,
-        )?;
+        let point = self.nominal_rest(driver)?;
         let load = self.load();
         let which = if side == Side::En { Loop::N } else { Loop::P };
         // dominant-pole estimate: gm_in / C_C times gm of the output device into the load
@@ -774,27 +766,11 @@ impl<'a> Sizer<'a> {
 
     // change of the output quiescent current at tt when M7 and M14 are a quarter wider, in mA
     fn control_sense(&self, driver: &Driver) -> Result<f64, ModelError> {
-        let (corner, tables) = self.nominal();
-        let vmid = corner.vdd_v / 2.0;
-        let before = self.dc(
-            driver,
-            corner,
-            tables,
-            self.design.bias.nominal_ua,
-            vmid,
-            0.0,
-        )?;
+        let before = self.nominal_rest(driver)?;
         let mut wider = driver.clone();
         wider.en.control.fingers = (wider.en.control.fingers as f64 * 1.25).round() as u32;
         wider.ep.control.fingers = (wider.ep.control.fingers as f64 * 1.25).round() as u32;
-        let after = self.dc(
-            &wider,
-            corner,
-            tables,
-            self.design.bias.nominal_ua,
-            vmid,
-            0.0,
-        )?;
+        let after = self.nominal_rest(&wider)?;
         Ok((after.mp_a - before.mp_a) * 1e3)
     }
 
@@ -846,6 +822,29 @@ impl<'a> Sizer<'a> {
                 })
                 .collect()
         };
+        let spread_entries = |value: &dyn Fn(&Spread) -> f64| -> Vec<(String, f64)> {
+            spreads
+                .iter()
+                .filter(|s| self.role(&s.corner) == Role::Spec)
+                .map(|s| (format!("{} {} uA", s.corner, s.ibias_ua), value(s)))
+                .collect()
+        };
+        let both_amplifiers = |role: Role,
+                               tags: [&str; 2],
+                               value: &dyn Fn(&PointResult) -> (f64, f64)|
+         -> Vec<(String, f64)> {
+            points
+                .iter()
+                .filter(|p| self.role(&p.corner) == role)
+                .flat_map(|p| {
+                    let (en, ep) = value(p);
+                    [
+                        (format!("{} {}", label(p), tags[0]), en),
+                        (format!("{} {}", label(p), tags[1]), ep),
+                    ]
+                })
+                .collect()
+        };
         let entries: Vec<(&str, Sense, f64, Vec<(String, f64)>)> = vec![
             (
                 "pm_loop_n",
@@ -887,51 +886,29 @@ impl<'a> Sizer<'a> {
                 "iq_high_ma",
                 Sense::Greatest,
                 targets.iq_max_ma,
-                spreads
-                    .iter()
-                    .filter(|s| self.role(&s.corner) == Role::Spec)
-                    .map(|s| (format!("{} {} uA", s.corner, s.ibias_ua), s.supply_high_ma))
-                    .collect(),
+                spread_entries(&|s| s.supply_high_ma),
             ),
             (
                 "output_low_ma",
                 Sense::Least,
                 targets.output_current_min_ma,
-                spreads
-                    .iter()
-                    .filter(|s| self.role(&s.corner) == Role::Spec)
-                    .map(|s| (format!("{} {} uA", s.corner, s.ibias_ua), s.output_low_ma))
-                    .collect(),
+                spread_entries(&|s| s.output_low_ma),
             ),
             (
                 "headroom_v",
                 Sense::Greatest,
                 targets.headroom_v,
-                points
-                    .iter()
-                    .filter(|p| self.role(&p.corner) == Role::Headroom)
-                    .flat_map(|p| {
-                        [
-                            (format!("{} EN", label(p)), p.en_headroom_v),
-                            (format!("{} EP", label(p)), p.ep_headroom_v),
-                        ]
-                    })
-                    .collect(),
+                both_amplifiers(Role::Headroom, ["EN", "EP"], &|p| {
+                    (p.en_headroom_v, p.ep_headroom_v)
+                }),
             ),
             (
                 "lead_overdrive_v",
                 Sense::Least,
                 targets.compensation_overdrive_v,
-                points
-                    .iter()
-                    .filter(|p| self.role(&p.corner) == Role::Spec)
-                    .flat_map(|p| {
-                        [
-                            (format!("{} MC1", label(p)), p.en_lead_overdrive_v),
-                            (format!("{} MC2", label(p)), p.ep_lead_overdrive_v),
-                        ]
-                    })
-                    .collect(),
+                both_amplifiers(Role::Spec, ["MC1", "MC2"], &|p| {
+                    (p.en_lead_overdrive_v, p.ep_lead_overdrive_v)
+                }),
             ),
         ];
         entries
