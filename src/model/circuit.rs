@@ -10,12 +10,12 @@ pub const PMOS: &str = "sg13_hv_pmos";
 pub const AMPLIFIER_FINGER_UM: f64 = 2.0;
 pub const OUTPUT_FINGER_UM: f64 = 10.0;
 
-// cap_cmim of the kit: area and perimeter terms, scaled by the capacitor corner
+// cap_cmim in the kit's ngspice models: area and perimeter terms, the area scaled by the capacitor corner
 pub const CMIM_AREA_FF_PER_UM2: f64 = 1.5;
 pub const CMIM_PERIMETER_FF_PER_UM: f64 = 0.04;
 pub const CMIM_MIN_SIDE_UM: f64 = 7.0;
 
-// rppd of the kit: sheet resistance at each resistor corner, head resistance per end
+// rppd in the kit's ngspice models: sheet resistance at each resistor corner, head resistance per end
 pub const RPPD_HEAD_OHM_UM: f64 = 35.0;
 pub const RPPD_TC1_PER_K: f64 = 170e-6;
 

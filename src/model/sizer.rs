@@ -213,7 +213,7 @@ impl<'a> Sizer<'a> {
         let (design, amp) = (self.design, &self.design.amplifier);
         let temp = corner.temp_c;
         let n = design.bias.n;
-        let ep_tail_ua = design.bias.nominal_ua * n as f64;
+        let ep_tail_ua = thesis::m12_current(design.bias.nominal_ua, n as f64);
         let en_tail_ua = ep_tail_ua * design.bias.en_tail_ratio;
         let (sink_fingers, diode_fingers) = ratio_fingers(design.bias.en_tail_ratio);
 

@@ -55,6 +55,11 @@ pub fn lead_resistor_for_zero(gm: f64, cc: f64, pole: f64) -> f64 {
     1.0 / gm + 1.0 / (pole * cc)
 }
 
+// eq 2.36, solved for the current of M12
+pub fn m12_current(i_in: f64, n: f64) -> f64 {
+    i_in * n
+}
+
 // eq 2.37
 pub fn mb1_width(w_m12: f64, n: f64) -> f64 {
     w_m12 / n
@@ -184,7 +189,8 @@ mod tests {
 
     #[test]
     fn bias_widths_by_hand() {
-        // N = 50 with the thesis sizes: M12 200 um, M5 2400 um, 200 uA in M5 and 375 uA in M12
+        // N = 50 with the thesis sizes: 7.5 uA in, M12 200 um, M5 2400 um, 200 uA in M5 and 375 uA in M12
+        assert!(near(m12_current(7.5, 50.0), 375.0, 1e-9));
         assert!(near(mb1_width(200.0, 50.0), 4.0, 1e-9));
         assert!(near(mb2_width(4.0, 200.0, 375.0), 2.1333, 1e-4));
         assert!(near(mb4_width(2400.0, 50.0), 48.0, 1e-9));
