@@ -152,7 +152,8 @@ the devices in parentheses.
        (V_BIAS2).
    * - M7 (M14)
      - Cascode of M6 with its gate on ``vmid``, so that M6 sees about the
-       drain voltage of M5. A wider M7 raises the quiescent current.
+       drain voltage of M5. M7 sits in an NWell tied to its source. A wider
+       M7 raises the quiescent current.
    * - RA1 (RA2)
      - Gain resistor of rppd from the amplifier output to the gate of M4.
        Both ends sit at the diode voltage when the amplifier is balanced,
@@ -210,13 +211,14 @@ operating point. R2 of equation 2.17 there includes the gain resistor, which
 a 1:2 mirror shows at three times its conductance at the output.
 
 The model leaves out the gate-bulk overlap (cgg of the tables is 0.8 % low),
-the capacitance of the NWells of the EN input pair and of MC2, and the parasitics of
-the rppd resistors. The source junction of an NMOS whose source is off the
+the capacitance of the NWells of the EN input pair, M7 and MC2, and the
+parasitics of the rppd resistors. The source junction of an NMOS whose source is off the
 rail is taken equal to its drain junction.
 
 The tables below were written by ``argyle-sizer size designs/line_driver.toml``
-on the tree of revision 0cc9f9e. Currents are at tt with ibias at 7.5 uA and
-vin at ``vmid``.
+at revision 0cc9f9e, and sign-off holds doc/sizing.rst equal to a fresh
+sizing in every run. Currents are at tt with ibias at 7.5 uA and vin at
+``vmid``.
 
 .. include:: sizing.rst
 
