@@ -246,16 +246,17 @@ pub fn text(sizing: &Sizing, rows: &[DeviceRow]) -> String {
 
     writeln!(out, "\ntargets (worst over corners and bias points)").unwrap();
     for f in &evaluation.figures {
-        let relation = match f.sense {
-            Sense::Least => ">=",
-            Sense::Greatest => "<=",
+        let (relation, margin) = match f.sense {
+            Sense::Least => (">=", f.worst - f.limit),
+            Sense::Greatest => ("<=", f.limit - f.worst),
         };
         writeln!(
             out,
-            "  {:<28} {:>9.3} {relation} {:<8} at {:<28} {}",
+            "  {:<28} {:>9.3} {relation} {:<8} margin {:>+9.3} at {:<28} {}",
             f.name,
             f.worst,
             f.limit,
+            margin,
             f.at,
             if f.met { "met" } else { "UNMET" }
         )
