@@ -224,7 +224,8 @@ sizing in every run. Currents are at tt with ibias at 7.5 uA and vin at
 
 The sizing meets its crossover bands at tt, the input headroom (0.892 V for
 EN and 0.884 V for EP), the overdrive of MC1 and MC2 at the three corners
-(at least 0.49 V) and the current window. It misses four targets:
+(at least 0.49 V) and the current window, and no amplifier output leaves the
+grid of the tables at any point. It misses four targets:
 
 .. list-table::
    :header-rows: 1

@@ -79,4 +79,5 @@ alone_crossover_margin_mhz    5.436     >= 0            tt 7.5 uA rest loop_p ye
              output_low_ma    0.577   >= 0.4                        tt 5.6 uA yes
                 headroom_v    0.892   <= 0.9           ss_cold 9.4 uA rest EN yes
           lead_overdrive_v    0.492   >= 0.4             ss 9.4 uA peak_p MC1 yes
+            pinned_outputs    0.000     <= 0              ss_cold 9.4 uA rest yes
 ========================== ======== ======== ================================ ===

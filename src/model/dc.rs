@@ -81,16 +81,17 @@ impl Setting<'_> {
         }
     }
 
-    fn absolute(&self, side: Side, relative: f64) -> f64 {
-        self.rel(side, relative)
-    }
-
-    // an NMOS bulk is the substrate; a PMOS sits in a well tied to its source
     fn vsb(&self, side: Side, device: &Mos, source_rel: f64) -> f64 {
-        match device.polarity() {
-            Polarity::N => self.absolute(side, source_rel).max(0.0),
-            Polarity::P => 0.0,
-        }
+        source_bulk_v(side, device, self.vdd(), source_rel)
+    }
+}
+
+// an NMOS bulk is the substrate; a PMOS sits in a well tied to its source
+pub fn source_bulk_v(side: Side, device: &Mos, vdd: f64, source_rel: f64) -> f64 {
+    match (device.polarity(), side) {
+        (Polarity::P, _) => 0.0,
+        (Polarity::N, Side::En) => source_rel.max(0.0),
+        (Polarity::N, Side::Ep) => (vdd - source_rel).max(0.0),
     }
 }
 

@@ -4,7 +4,7 @@ use crate::design::Polarity;
 use crate::model::circuit::{
     cmim_farads, small_signal, triode, Amplifier, CornerTables, Driver, Mos, SmallSignal,
 };
-use crate::model::dc::{AmplifierPoint, DcPoint, Side};
+use crate::model::dc::{source_bulk_v, AmplifierPoint, DcPoint, Side};
 use crate::model::description::Corner;
 use crate::model::network::{log_frequencies, loop_figures, LoopFigures, Network, Node, GROUND};
 use crate::model::thesis::{self, AmplifierPoles, Elements};
@@ -46,14 +46,6 @@ pub struct AmplifierSignals {
     pub capacitor_f: f64,
 }
 
-fn vsb(side: Side, device: &Mos, vdd: f64, source_rel: f64) -> f64 {
-    match (device.polarity(), side) {
-        (Polarity::P, _) => 0.0,
-        (Polarity::N, Side::En) => source_rel.max(0.0),
-        (Polarity::N, Side::Ep) => (vdd - source_rel).max(0.0),
-    }
-}
-
 pub fn signals(
     amplifier: &Amplifier,
     side: Side,
@@ -66,11 +58,11 @@ pub fn signals(
     let (temp, vdd) = (corner.temp_c, corner.vdd_v);
     let p = point;
     let floor = |v: f64| v.max(0.3);
-    let vsb_tail = vsb(side, &amplifier.input_other, vdd, p.tail_rel);
+    let vsb_tail = source_bulk_v(side, &amplifier.input_other, vdd, p.tail_rel);
     // the output drain sits at vout, which is vout_rel from the output device's rail
     let output_vds = p.vout_rel;
     let lead_vgs = p.lead_gate_rel - p.n1_rel;
-    let lead_vsb = vsb(side, &amplifier.lead, vdd, p.n1_rel);
+    let lead_vsb = source_bulk_v(side, &amplifier.lead, vdd, p.n1_rel);
     let (lead_ohm, lead_overdrive_v) = triode(tables, &amplifier.lead, temp, lead_vgs, lead_vsb)?;
     let lead_gate = small_signal(
         tables,
@@ -129,7 +121,7 @@ pub fn signals(
             temp,
             p.cascode_rel - p.vmid_rel,
             floor(p.cascode_rel - p.out_rel),
-            vsb(side, &amplifier.control, vdd, p.cascode_rel),
+            source_bulk_v(side, &amplifier.control, vdd, p.cascode_rel),
         )?,
         output: small_signal(tables, output, temp, p.out_rel, floor(output_vds), 0.0)?,
         lead_ohm,

@@ -3,7 +3,7 @@ use serde::Serialize;
 use crate::design::Design;
 use crate::model::budget::{self, Budget, Coefficients};
 use crate::model::circuit::{
-    cmim_side_for, triode, Amplifier, BiasNetwork, Capacitor, CornerTables, Driver, Mos, Resistor,
+    cmim_side_for, Amplifier, BiasNetwork, Capacitor, CornerTables, Driver, Mos, Resistor,
     AMPLIFIER_FINGER_UM, NMOS, OUTPUT_FINGER_UM, PMOS,
 };
 use crate::model::dc::{self, DcPoint, Setting, Side};
@@ -73,6 +73,8 @@ pub struct PointResult {
     pub ep_lead_overdrive_v: f64,
     pub en_headroom_v: f64,
     pub ep_headroom_v: f64,
+    // amplifiers whose output found no balance inside the tables' grid
+    pub pinned_outputs: u32,
 }
 
 #[derive(Debug, Clone, Serialize)]
@@ -447,7 +449,14 @@ impl<'a> Sizer<'a> {
     // tt, nominal ibias, vin at vmid
     fn nominal_rest(&self, driver: &Driver) -> Result<DcPoint, ModelError> {
         let (corner, tables) = self.nominal();
-        self.dc(driver, corner, tables, self.design.bias.nominal_ua, corner.vdd_v / 2.0, 0.0)
+        self.dc(
+            driver,
+            corner,
+            tables,
+            self.design.bias.nominal_ua,
+            corner.vdd_v / 2.0,
+            0.0,
+        )
     }
 
     // gain resistors for the description's DC gain at tt
@@ -520,8 +529,9 @@ impl<'a> Sizer<'a> {
         )
     }
 
-    // C_C as a square cap_cmim, and R_C as the lead device that puts the zero on the load pole
-    // or at eq 2.34, whichever resistance is larger
+    // C_C as a square cap_cmim, and R_C as the fingers of the lead device that put the zero on
+    // the compensated second pole (eq 2.31) times lead_scale, never below eq 2.34
+    #[allow(clippy::too_many_arguments)]
     fn place_capacitor(
         &self,
         driver: &mut Driver,
@@ -540,13 +550,9 @@ impl<'a> Sizer<'a> {
         amplifier.capacitor.side_um =
             cmim_side_for(farads).max(crate::model::circuit::CMIM_MIN_SIDE_UM);
         let capacitance = amplifier.capacitor.typical_f();
-        let snapshot = amplifier.clone();
         let (en, ep) = self.signals(driver, corner, tables, point)?;
         let signals = if side == Side::En { en } else { ep };
         let poles = loops::thesis_poles(&signals, &self.load());
-        let load = self.load();
-        let load_pole = 1.0 / (load.ohm * load.farad);
-        // the zero on the compensated second pole (eq 2.31), never below eq 2.34
         let second = 2.0 * std::f64::consts::PI * poles.compensated_p2_hz;
         let wanted = lead_scale
             * poles.rc_234_ohm.max(thesis::lead_resistor_for_zero(
@@ -554,23 +560,14 @@ impl<'a> Sizer<'a> {
                 capacitance,
                 second,
             ));
-        let _ = load_pole;
+
+        // the fingers of the triode device are in parallel
         let amplifier = if side == Side::En {
             &mut driver.en
         } else {
             &mut driver.ep
         };
-        let (vgs, vsb) = lead_bias(&snapshot, side, point, corner);
-        let (one_finger_ohm, _) = triode(
-            tables,
-            &Mos {
-                fingers: 1,
-                ..snapshot.lead.clone()
-            },
-            corner.temp_c,
-            vgs,
-            vsb,
-        )?;
+        let one_finger_ohm = signals.lead_ohm * amplifier.lead.fingers as f64;
         amplifier.lead.fingers = ((one_finger_ohm / wanted).round().max(1.0)) as u32;
         Ok(())
     }
@@ -729,6 +726,7 @@ impl<'a> Sizer<'a> {
                 ep_lead_overdrive_v: ep.lead_overdrive_v,
                 en_headroom_v: self.headroom(&driver.en, &en, corner, tables)?,
                 ep_headroom_v: self.headroom(&driver.ep, &ep, corner, tables)?,
+                pinned_outputs: dc.en.pinned as u32 + dc.ep.pinned as u32,
             });
         }
         Ok(CornerResult {
@@ -910,6 +908,16 @@ impl<'a> Sizer<'a> {
                     (p.en_lead_overdrive_v, p.ep_lead_overdrive_v)
                 }),
             ),
+            // an output pinned at the edge of the grid has no valid operating point
+            (
+                "pinned_outputs",
+                Sense::Greatest,
+                0.0,
+                points
+                    .iter()
+                    .map(|p| (label(p), p.pinned_outputs as f64))
+                    .collect(),
+            ),
         ];
         entries
             .into_iter()
@@ -1082,21 +1090,6 @@ fn better(candidate: &Evaluation, held: &Evaluation) -> bool {
             .fold(f64::INFINITY, f64::min)
     };
     (misses(candidate), -margin(candidate)) < (misses(held), -margin(held))
-}
-
-fn lead_bias(amplifier: &Amplifier, side: Side, point: &DcPoint, corner: &Corner) -> (f64, f64) {
-    let p = if side == Side::En {
-        &point.en
-    } else {
-        &point.ep
-    };
-    let vgs = p.lead_gate_rel - p.n1_rel;
-    let vsb = match (amplifier.lead.polarity(), side) {
-        (crate::design::Polarity::P, _) => 0.0,
-        (_, Side::En) => p.n1_rel,
-        (_, Side::Ep) => corner.vdd_v - p.n1_rel,
-    };
-    (vgs, vsb)
 }
 
 fn set_mirror(driver: &mut Driver, side: Side, diode_fingers: u32) {
