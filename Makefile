@@ -3,7 +3,7 @@ SIZER := target/release/argyle-sizer
 CELL := output_pair
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
 
-NETLIST := build/netlist/line_driver/$(CELL).spice
+NETLIST := build/netlist/line_driver/line_driver.spice
 GDS := build/gds/$(CELL).gds
 LEF := build/lef/$(CELL).lef
 
@@ -21,8 +21,9 @@ all: $(TABLES) $(SUMMARY) $(SIZING) $(NETLIST) $(GDS) $(LEF)
 $(SIZER): $(SOURCES)
 	cargo build --release --locked
 
-$(NETLIST): $(SIZER) $(DESIGN)
-	$(SIZER) netlist $(DESIGN) --out $(dir $@)
+# every subcircuit of the driver, from the description and the sizing
+$(NETLIST): $(SIZER) $(DESIGN) $(SIZING)
+	$(SIZER) netlist $(DESIGN) --sizing $(SIZING) --out $(dir $@)
 
 $(GDS): $(SIZER) $(DESIGN) layout/pcells.py
 	$(SIZER) layout $(DESIGN) --out $(dir $@)

@@ -17,10 +17,12 @@ struct Cli {
 
 #[derive(Subcommand)]
 enum Command {
-    /// Write one SPICE file a subcircuit
+    /// Write one SPICE file a subcircuit from the description and the sizing
     Netlist {
         #[arg(default_value = "designs/line_driver.toml")]
         design: PathBuf,
+        #[arg(long, default_value = "build/line_driver/sizing.json")]
+        sizing: PathBuf,
         #[arg(long, default_value = "build/netlist/line_driver")]
         out: PathBuf,
     },
@@ -79,9 +81,11 @@ const UNMET: u8 = 2;
 
 fn run(cli: Cli) -> Result<ExitCode> {
     match cli.command {
-        Command::Netlist { design, out } => {
+        Command::Netlist { design, sizing, out } => {
             let parsed = Design::load(&design)?;
-            for path in netlist::write(&parsed, &design.display().to_string(), &out)? {
+            let driver = netlist::read_sizing(&sizing)?;
+            let source = format!("{} and {}", design.display(), sizing.display());
+            for path in netlist::write(&parsed, &driver, &source, &out)? {
                 println!("wrote {}", path.display());
             }
         }

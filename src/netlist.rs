@@ -1,24 +1,50 @@
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
-use anyhow::{Context, Result};
+use anyhow::{bail, Context, Result};
 
 use crate::design::{Design, Device};
+use crate::model::circuit::{Amplifier, Capacitor, Driver, Mos, Resistor};
 
 // port order, shared with the layout labels and the LEF
 pub const OUTPUT_PAIR_PORTS: [&str; 5] = ["vout", "gate_n", "gate_p", "vdd", "vss"];
+pub const LINE_DRIVER_PORTS: [&str; 8] = ["vdd", "vss", "vin", "vout", "fb_n", "fb_p", "vmid", "ibias"];
+pub const LINE_DRIVER: &str = "line_driver";
 
 pub struct SpiceFile {
     pub name: String,
     pub text: String,
 }
 
-pub fn files(design: &Design, source: &str) -> Vec<SpiceFile> {
-    vec![output_pair(design, source)]
+// the sized driver that `argyle-sizer size` wrote
+pub fn read_sizing(path: &Path) -> Result<Driver> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    let value: serde_json::Value =
+        serde_json::from_str(&text).with_context(|| format!("{} is not JSON", path.display()))?;
+    let Some(driver) = value.get("sizing").and_then(|s| s.get("driver")) else {
+        bail!("{} has no sizing.driver", path.display());
+    };
+    serde_json::from_value(driver.clone())
+        .with_context(|| format!("{}: sizing.driver is not a sized driver", path.display()))
 }
 
-pub fn write(design: &Design, source: &str, out: &Path) -> Result<Vec<PathBuf>> {
-    let files = files(design, source);
+// the subcircuits in the order that line_driver.spice includes them, then the top cell
+pub fn files(design: &Design, driver: &Driver, source: &str) -> Result<Vec<SpiceFile>> {
+    same_output_pair(design, driver)?;
+    let mut all = vec![
+        error_amplifier(&driver.en, Half::N, source),
+        error_amplifier(&driver.ep, Half::P, source),
+        iq_control(driver, source),
+        bias_network(driver, source),
+        output_pair(design, source),
+    ];
+    let top = line_driver(&all, &design.output_pair.cell, source);
+    all.push(top);
+    Ok(all)
+}
+
+pub fn write(design: &Design, driver: &Driver, source: &str, out: &Path) -> Result<Vec<PathBuf>> {
+    let files = files(design, driver, source)?;
     check_no_multipliers(&files)?;
     std::fs::create_dir_all(out).with_context(|| format!("creating {}", out.display()))?;
     let mut written = Vec::new();
@@ -28,6 +54,32 @@ pub fn write(design: &Design, source: &str, out: &Path) -> Result<Vec<PathBuf>> 
         written.push(path);
     }
     Ok(written)
+}
+
+// the layout draws the output pair from the description, so the sizing must hold the same devices
+fn same_output_pair(design: &Design, driver: &Driver) -> Result<()> {
+    let pair = &design.output_pair;
+    for (drawn, sized) in [(&pair.nmos, &driver.mn), (&pair.pmos, &driver.mp)] {
+        let same = drawn.model == sized.model
+            && (drawn.length_um - sized.l_um).abs() < 1e-9
+            && (drawn.width_um - sized.width_um()).abs() < 1e-9
+            && drawn.fingers == sized.fingers;
+        if !same {
+            bail!(
+                "{} in the sizing is {} W {} um L {} um in {} fingers, the description draws {} W {} um L {} um in {} fingers",
+                sized.name,
+                sized.model,
+                sized.width_um(),
+                sized.l_um,
+                sized.fingers,
+                drawn.model,
+                drawn.width_um,
+                drawn.length_um,
+                drawn.fingers
+            );
+        }
+    }
+    Ok(())
 }
 
 // ngspice can drop m= on a subcircuit instance, so parallel copies of our own
@@ -84,6 +136,115 @@ fn mos_line(device: &Device, drain: &str, gate: &str, source: &str, bulk: &str) 
     )
 }
 
+// drain, gate, source, bulk
+fn sized_line(device: &Mos, nets: [&str; 4]) -> String {
+    let [drain, gate, source, bulk] = nets;
+    format!(
+        "X{} {drain} {gate} {source} {bulk} {} w={} l={} ng={}\n",
+        device.name,
+        device.model,
+        um(device.width_um()),
+        um(device.l_um),
+        device.fingers
+    )
+}
+
+// top plate first, as the kit's LVS reads a MIM
+fn capacitor_line(capacitor: &Capacitor, top: &str, bottom: &str) -> String {
+    let side = um(capacitor.side_um);
+    format!("X{} {top} {bottom} cap_cmim w={side} l={side}\n", capacitor.name)
+}
+
+fn resistor_line(resistor: &Resistor, a: &str, b: &str, body: &str) -> String {
+    format!(
+        "X{} {a} {b} {body} rppd w={} l={}\n",
+        resistor.name,
+        um(resistor.width_um),
+        um(resistor.length_um)
+    )
+}
+
+#[derive(Clone, Copy)]
+enum Half {
+    N,
+    P,
+}
+
+pub const ERROR_AMPLIFIER_PORTS: [&str; 7] = ["vdd", "vss", "vin", "fb", "out", "cascode", "vbias"];
+
+fn error_amplifier_cell(half: Half) -> &'static str {
+    match half {
+        Half::N => "error_amp_n",
+        Half::P => "error_amp_p",
+    }
+}
+
+// EN has a PMOS input pair in an NWell tied to its tail and an NMOS mirror; EP is its complement with
+// the input pair on the substrate. The input on vin drains to the far rail, the one on fb feeds the
+// diode. The second-stage source ends at the port cascode, where iq_control continues it to out.
+// The gain resistor runs from out to the diode node, and the lead device with C_C sits across the
+// mirror device from its gate to out, its bulk on the diode node where it is a PMOS.
+fn error_amplifier(amplifier: &Amplifier, half: Half, source: &str) -> SpiceFile {
+    let cell = error_amplifier_cell(half);
+    let mut text = title(cell, source);
+    writeln!(text, ".subckt {cell} {}", ERROR_AMPLIFIER_PORTS.join(" ")).unwrap();
+    let (near, far, pair_bulk, lead_bulk) = match half {
+        Half::N => ("vss", "vdd", "tail", "vss"),
+        Half::P => ("vdd", "vss", "vss", "n1"),
+    };
+    text += &sized_line(&amplifier.input_other, [near, "vin", "tail", pair_bulk]);
+    text += &sized_line(&amplifier.input_fed, ["n1", "fb", "tail", pair_bulk]);
+    text += &sized_line(&amplifier.diode, ["n1", "n1", near, near]);
+    text += &sized_line(&amplifier.mirror, ["out", "n1", near, near]);
+    text += &sized_line(&amplifier.tail, ["tail", "vbias", far, far]);
+    text += &sized_line(&amplifier.source, ["cascode", "vbias", far, far]);
+    text += &resistor_line(&amplifier.gain_resistor, "out", "n1", "vss");
+    text += &sized_line(&amplifier.lead, ["lead", "vbias", "n1", lead_bulk]);
+    text += &capacitor_line(&amplifier.capacitor, "lead", "out");
+    writeln!(text, ".ends {cell}").unwrap();
+    SpiceFile {
+        name: cell.into(),
+        text,
+    }
+}
+
+pub const IQ_CONTROL_PORTS: [&str; 6] = ["vmid", "cascode_n", "out_n", "cascode_p", "out_p", "vss"];
+
+// M7 and M14 carry each second-stage current to its amplifier output with the gate on vmid;
+// M7 sits in an NWell tied to its source
+fn iq_control(driver: &Driver, source: &str) -> SpiceFile {
+    let cell = "iq_control";
+    let mut text = title(cell, source);
+    writeln!(text, ".subckt {cell} {}", IQ_CONTROL_PORTS.join(" ")).unwrap();
+    text += &sized_line(&driver.en.control, ["out_n", "vmid", "cascode_n", "cascode_n"]);
+    text += &sized_line(&driver.ep.control, ["out_p", "vmid", "cascode_p", "vss"]);
+    writeln!(text, ".ends {cell}").unwrap();
+    SpiceFile {
+        name: cell.into(),
+        text,
+    }
+}
+
+pub const BIAS_NETWORK_PORTS: [&str; 5] = ["vdd", "vss", "ibias", "vmid", "vbias1"];
+
+// ibias enters the diode MB1, whose gate is V_BIAS2; MB2 with the cascode MB3 on vmid feeds the
+// PMOS diode MB4, whose gate is V_BIAS1
+fn bias_network(driver: &Driver, source: &str) -> SpiceFile {
+    let cell = "bias_network";
+    let bias = &driver.bias;
+    let mut text = title(cell, source);
+    writeln!(text, ".subckt {cell} {}", BIAS_NETWORK_PORTS.join(" ")).unwrap();
+    text += &sized_line(&bias.nmos_diode, ["ibias", "ibias", "vss", "vss"]);
+    text += &sized_line(&bias.nmos_sink, ["sink", "ibias", "vss", "vss"]);
+    text += &sized_line(&bias.cascode, ["vbias1", "vmid", "sink", "vss"]);
+    text += &sized_line(&bias.pmos_diode, ["vbias1", "vbias1", "vdd", "vdd"]);
+    writeln!(text, ".ends {cell}").unwrap();
+    SpiceFile {
+        name: cell.into(),
+        text,
+    }
+}
+
 fn output_pair(design: &Design, source: &str) -> SpiceFile {
     let pair = &design.output_pair;
     let mut text = title(&pair.cell, source);
@@ -97,25 +258,59 @@ fn output_pair(design: &Design, source: &str) -> SpiceFile {
     }
 }
 
+// V_BIAS2 is the ibias port itself, the gate of MB1
+fn line_driver(parts: &[SpiceFile], output_pair: &str, source: &str) -> SpiceFile {
+    let mut text = title(LINE_DRIVER, source);
+    for part in parts {
+        writeln!(text, ".include {}.spice", part.name).unwrap();
+    }
+    writeln!(text, ".subckt {LINE_DRIVER} {}", LINE_DRIVER_PORTS.join(" ")).unwrap();
+    text += "Xbias vdd vss ibias vmid vbias1 bias_network\n";
+    text += "Xen vdd vss vin fb_n gate_n cascode_n vbias1 error_amp_n\n";
+    text += "Xep vdd vss vin fb_p gate_p cascode_p ibias error_amp_p\n";
+    text += "Xiq vmid cascode_n gate_n cascode_p gate_p vss iq_control\n";
+    writeln!(text, "Xout vout gate_n gate_p vdd vss {output_pair}").unwrap();
+    writeln!(text, ".ends {LINE_DRIVER}").unwrap();
+    SpiceFile {
+        name: LINE_DRIVER.into(),
+        text,
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
 
+    fn root() -> &'static Path {
+        Path::new(env!("CARGO_MANIFEST_DIR"))
+    }
+
     fn design() -> Design {
-        Design::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("designs/line_driver.toml"))
-            .unwrap()
+        Design::load(&root().join("designs/line_driver.toml")).unwrap()
+    }
+
+    fn driver() -> Driver {
+        read_sizing(&root().join("tests/cases/sizing_driver.json")).unwrap()
+    }
+
+    fn all(source: &str) -> Vec<SpiceFile> {
+        files(&design(), &driver(), source).unwrap()
+    }
+
+    fn named<'a>(files: &'a [SpiceFile], name: &str) -> &'a str {
+        &files.iter().find(|f| f.name == name).unwrap().text
     }
 
     #[test]
     fn one_subcircuit_a_file_named_after_it() {
-        for file in files(&design(), "designs/line_driver.toml") {
+        for file in all("designs/line_driver.toml") {
             assert_eq!(subckts(&file.text), vec![file.name.clone()]);
         }
     }
 
     #[test]
     fn title_line_names_the_generator() {
-        for file in files(&design(), "designs/line_driver.toml") {
+        for file in all("designs/line_driver.toml") {
             let first = file.text.lines().next().unwrap();
             assert!(first.starts_with("* "), "{first}");
             assert!(first.contains("generated by argyle-sizer from designs/line_driver.toml"));
@@ -123,42 +318,148 @@ mod tests {
     }
 
     #[test]
+    fn top_cell_includes_every_part_before_it_and_has_the_ports() {
+        let files = all("d");
+        let top = named(&files, LINE_DRIVER);
+        let includes: Vec<&str> = top
+            .lines()
+            .filter_map(|l| l.strip_prefix(".include "))
+            .collect();
+        assert_eq!(
+            includes,
+            [
+                "error_amp_n.spice",
+                "error_amp_p.spice",
+                "iq_control.spice",
+                "bias_network.spice",
+                "output_pair.spice"
+            ]
+        );
+        assert!(top.contains(".subckt line_driver vdd vss vin vout fb_n fb_p vmid ibias\n"));
+    }
+
+    // every instance of an own subcircuit has as many nets as that subcircuit has ports
+    #[test]
+    fn instances_match_their_subcircuits() {
+        let files = all("d");
+        let ports: Vec<(String, usize)> = files
+            .iter()
+            .flat_map(|f| f.text.lines())
+            .filter(|l| l.starts_with(".subckt"))
+            .map(|l| {
+                let words: Vec<&str> = l.split_whitespace().collect();
+                (words[1].to_string(), words.len() - 2)
+            })
+            .collect();
+        let top = named(&files, LINE_DRIVER);
+        let mut seen = 0;
+        for line in top.lines().filter(|l| l.starts_with('X')) {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            let cell = words.last().unwrap();
+            let (_, count) = ports.iter().find(|(n, _)| n == cell).unwrap();
+            assert_eq!(words.len() - 2, *count, "{line}");
+            seen += 1;
+        }
+        assert_eq!(seen, 5);
+    }
+
+    #[test]
+    fn error_amplifier_of_mn_is_a_pmos_pair_on_an_nmos_mirror() {
+        let files = all("d");
+        let text = named(&files, "error_amp_n");
+        assert!(text.contains("XM1 vss vin tail tail sg13_hv_pmos w=2020u l=1u ng=1010\n"), "{text}");
+        assert!(text.contains("XM2 n1 fb tail tail sg13_hv_pmos"));
+        assert!(text.contains("XM3 n1 n1 vss vss sg13_hv_nmos w=42u l=1u ng=21\n"));
+        assert!(text.contains("XM4 out n1 vss vss sg13_hv_nmos w=84u"));
+        assert!(text.contains("XM5 tail vbias vdd vdd sg13_hv_pmos w=1500u l=2u ng=750\n"));
+        assert!(text.contains("XM6 cascode vbias vdd vdd sg13_hv_pmos"));
+        assert!(text.contains("XRA1 out n1 vss rppd w=1u l=323.52u\n"));
+        assert!(text.contains("XMC1 lead vbias n1 vss sg13_hv_nmos w=6u l=1u ng=3\n"));
+        assert!(text.contains("XCC1 lead out cap_cmim w=24.34u l=24.34u\n"));
+    }
+
+    #[test]
+    fn error_amplifier_of_mp_is_the_complement() {
+        let files = all("d");
+        let text = named(&files, "error_amp_p");
+        assert!(text.contains("XM8 vdd vin tail vss sg13_hv_nmos"), "{text}");
+        assert!(text.contains("XM9 n1 fb tail vss sg13_hv_nmos"));
+        assert!(text.contains("XM10 n1 n1 vdd vdd sg13_hv_pmos"));
+        assert!(text.contains("XM11 out n1 vdd vdd sg13_hv_pmos"));
+        assert!(text.contains("XM12 tail vbias vss vss sg13_hv_nmos"));
+        assert!(text.contains("XM13 cascode vbias vss vss sg13_hv_nmos"));
+        assert!(text.contains("XMC2 lead vbias n1 n1 sg13_hv_pmos"));
+        assert!(text.contains("XCC2 lead out cap_cmim"));
+    }
+
+    #[test]
+    fn control_and_bias_devices() {
+        let files = all("d");
+        let control = named(&files, "iq_control");
+        assert!(control.contains("XM7 out_n vmid cascode_n cascode_n sg13_hv_pmos"), "{control}");
+        assert!(control.contains("XM14 out_p vmid cascode_p vss sg13_hv_nmos"));
+        let bias = named(&files, "bias_network");
+        assert!(bias.contains("XMB1 ibias ibias vss vss sg13_hv_nmos w=20u l=2u ng=10\n"), "{bias}");
+        assert!(bias.contains("XMB3 vbias1 vmid sink vss sg13_hv_nmos"));
+        assert!(bias.contains("XMB4 vbias1 vbias1 vdd vdd sg13_hv_pmos"));
+    }
+
+    #[test]
+    fn a_sizing_with_another_output_pair_is_refused() {
+        let mut sized = driver();
+        sized.mn.fingers += 1;
+        let error = files(&design(), &sized, "d").err().unwrap().to_string();
+        assert!(error.contains("MN in the sizing"), "{error}");
+    }
+
+    #[test]
+    fn garbled_or_missing_sizing_is_refused() {
+        let garbled = read_sizing(&root().join("tests/cases/sizing_garbled.json"));
+        assert!(garbled.unwrap_err().to_string().contains("not a sized driver"));
+        let missing = read_sizing(&root().join("tests/cases/no_such_sizing.json"));
+        assert!(missing.unwrap_err().to_string().contains("reading"));
+        let design_file = read_sizing(&root().join("designs/line_driver.toml"));
+        assert!(design_file.unwrap_err().to_string().contains("not JSON"));
+    }
+
+    #[test]
     fn no_multiplier_on_own_subcircuits() {
-        check_no_multipliers(&files(&design(), "d")).unwrap();
+        check_no_multipliers(&all("d")).unwrap();
     }
 
     #[test]
     fn multiplier_on_own_subcircuit_fails() {
-        let mut all = files(&design(), "d");
-        all.push(SpiceFile {
+        let mut files = all("d");
+        files.push(SpiceFile {
             name: "driver".into(),
             text: ".subckt driver a b\nXpair a b b b b output_pair m=2\n.ends driver\n".into(),
         });
-        let error = check_no_multipliers(&all).unwrap_err().to_string();
+        let error = check_no_multipliers(&files).unwrap_err().to_string();
         assert!(error.contains("m= on own subcircuit output_pair"), "{error}");
     }
 
     #[test]
     fn multiplier_on_kit_device_is_left_alone() {
-        let all = vec![SpiceFile {
+        let files = vec![SpiceFile {
             name: "bank".into(),
             text: ".subckt bank a b\nXc a b cap_cmim w=10u l=10u m=4\n.ends bank\n".into(),
         }];
-        check_no_multipliers(&all).unwrap();
+        check_no_multipliers(&files).unwrap();
     }
 
     #[test]
     fn instance_without_subcircuit_fails() {
-        let all = vec![SpiceFile {
+        let files = vec![SpiceFile {
             name: "broken".into(),
             text: ".subckt broken a\nXonly\n.ends broken\n".into(),
         }];
-        assert!(check_no_multipliers(&all).is_err());
+        assert!(check_no_multipliers(&files).is_err());
     }
 
     #[test]
     fn output_pair_devices() {
-        let text = &files(&design(), "d")[0].text;
+        let files = all("d");
+        let text = named(&files, "output_pair");
         assert!(text.contains("XMN vout gate_n vss vss sg13_hv_nmos w=200u l=0.45u ng=20\n"));
         assert!(text.contains("XMP vout gate_p vdd vdd sg13_hv_pmos w=600u l=0.4u ng=60\n"));
     }

@@ -1,4 +1,4 @@
-use serde::Serialize;
+use serde::{Deserialize, Serialize};
 
 use crate::design::Polarity;
 use crate::model::description::{Corner, Passive};
@@ -35,7 +35,7 @@ pub fn cmim_scale(corner: Passive) -> f64 {
     }
 }
 
-#[derive(Debug, Clone, Serialize)]
+#[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct Mos {
     pub name: String,
     pub model: String,
@@ -72,7 +72,7 @@ impl Mos {
     }
 }
 
-#[derive(Debug, Clone, Serialize)]
+#[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct Capacitor {
     pub name: String,
     pub side_um: f64,
@@ -100,7 +100,7 @@ pub fn cmim_side_for(farads: f64) -> f64 {
     (side * 200.0).round() / 200.0
 }
 
-#[derive(Debug, Clone, Serialize)]
+#[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct Resistor {
     pub name: String,
     pub width_um: f64,
@@ -131,7 +131,7 @@ impl Resistor {
 }
 
 // one error amplifier; EN has a PMOS input, EP is its complement
-#[derive(Debug, Clone, Serialize)]
+#[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct Amplifier {
     pub name: String,
     pub input_other: Mos,
@@ -166,7 +166,7 @@ impl Amplifier {
     }
 }
 
-#[derive(Debug, Clone, Serialize)]
+#[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct BiasNetwork {
     pub nmos_diode: Mos,
     pub nmos_sink: Mos,
@@ -174,7 +174,7 @@ pub struct BiasNetwork {
     pub pmos_diode: Mos,
 }
 
-#[derive(Debug, Clone, Serialize)]
+#[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct Driver {
     pub en: Amplifier,
     pub ep: Amplifier,

@@ -1,0 +1,37 @@
+* dc: DC transfer of line_driver over the rails into the load, swing_vpp at each ibias
+* swing_vpp is twice the largest excursion a about vmid for which every swept point with vin in
+* [vmid - a, vmid + a] has an output error below 50 mV. The sweep runs in 1 mV steps, so a is the
+* farthest swept point nearer to vmid than the nearest failing point. The worst of the three
+* ibias points is printed as swing_vpp, and each point as swing_point_vpp.
+.param ibias_ua=7.5
+Vdd vdd 0 {vdd}
+Vmid vmid 0 {vdd/2}
+Vin vin 0 {vdd/2}
+Vib vib 0 {vdd}
+Iib vib ibias {ibias_ua*1u}
+Xdut vdd 0 vin vout vout vout vmid ibias line_driver
+Rload vout vmid {rload}
+
+.control
+set points = ( )
+foreach ib 5.6 7.5 9.4
+  alterparam ibias_ua = $ib
+  reset
+  op
+  let top = v(vdd)
+  dc vin 0 $&top 1m
+  let distance = abs(v(vin) - v(vmid))
+  let failing = abs(v(vout) - v(vin)) ge 0.05
+  * a passing point counts as 10 V away, beyond any sweep over the rails
+  let nearest = vecmin(failing * distance + (1 - failing) * 10)
+  let inside = distance lt nearest
+  let swing_point_vpp = 2 * vecmax(inside * distance)
+  echo "point: ibias $ib uA"
+  print swing_point_vpp
+  set points = ( $points $&swing_point_vpp )
+end
+compose all_points values $points
+let swing_vpp = vecmin(all_points)
+print swing_vpp
+.endc
+.end

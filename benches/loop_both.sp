@@ -1,0 +1,36 @@
+* loop_both: loop gain of both error amplifiers closed through the shared feedback line
+* fb_n and fb_p are joined at fb, and a series AC source from vout to fb injects the signal, so
+* T = -v(vout)/v(fb) is the sum of both loops. pm_deg and ugf_mhz are printed for vin at vmid and
+* at each loaded peak (vmid - 0.5 V and vmid + 0.5 V), at each ibias.
+.param ibias_ua=7.5 shift=0
+Vdd vdd 0 {vdd}
+Vmid vmid 0 {vdd/2}
+Vin vin 0 {vdd/2 + shift}
+Vib vib 0 {vdd}
+Iib vib ibias {ibias_ua*1u}
+Xdut vdd 0 vin vout fb fb vmid ibias line_driver
+Vprobe fb vout dc 0 ac 1
+Rload vout vmid {rload}
+Cload vout vmid {cload}
+
+.control
+foreach shift 0 -0.5 0.5
+  foreach ib 5.6 7.5 9.4
+    alterparam shift = $shift
+    alterparam ibias_ua = $ib
+    reset
+    ac dec 100 1k 10g
+    let loop = -v(vout) / v(fb)
+    let loop_db = db(loop)
+    let loop_deg = 180 / pi * cph(loop)
+    let start_deg = loop_deg[0]
+    meas ac ugf when loop_db = 0 fall = 1
+    meas ac ugf_deg find loop_deg at = ugf
+    let pm_deg = 180 + ugf_deg - start_deg
+    let ugf_mhz = ugf / 1e6
+    echo "point: ibias $ib uA, vin at vmid + $shift V"
+    print pm_deg ugf_mhz
+  end
+end
+.endc
+.end

@@ -1,0 +1,44 @@
+* loop_p: loop gain of the error amplifier EP through MP
+* A series AC source from vout to fb_p injects the signal; the gate draws no current, so
+* T = -v(vout)/v(fb_p) is the loop gain. fb_n is held at the DC output by a large inductor from
+* vout and grounded for AC by a large capacitor to vmid, which opens the loop through MN.
+* pm_deg, ugf_mhz and p2_mhz are printed for vin at vmid and at the loaded peak vmid + 0.5 V, at
+* each ibias; every printed pm_deg is judged. p2 is where the phase has fallen 135 degrees from
+* its value at the first point of the sweep.
+.param ibias_ua=7.5 shift=0
+Vdd vdd 0 {vdd}
+Vmid vmid 0 {vdd/2}
+Vin vin 0 {vdd/2 + shift}
+Vib vib 0 {vdd}
+Iib vib ibias {ibias_ua*1u}
+Xdut vdd 0 vin vout fb_n fb_p vmid ibias line_driver
+Vprobe fb_p vout dc 0 ac 1
+Lhold vout fb_n 1k
+Chold fb_n vmid 1
+Rload vout vmid {rload}
+Cload vout vmid {cload}
+
+.control
+foreach shift 0 0.5
+  foreach ib 5.6 7.5 9.4
+    alterparam shift = $shift
+    alterparam ibias_ua = $ib
+    reset
+    ac dec 100 1k 10g
+    let loop = -v(vout) / v(fb_p)
+    let loop_db = db(loop)
+    let loop_deg = 180 / pi * cph(loop)
+    let start_deg = loop_deg[0]
+    let p2_deg = start_deg - 135
+    meas ac ugf when loop_db = 0 fall = 1
+    meas ac ugf_deg find loop_deg at = ugf
+    meas ac p2 when loop_deg = p2_deg fall = 1
+    let pm_deg = 180 + ugf_deg - start_deg
+    let ugf_mhz = ugf / 1e6
+    let p2_mhz = p2 / 1e6
+    echo "point: ibias $ib uA, vin at vmid + $shift V"
+    print pm_deg ugf_mhz p2_mhz
+  end
+end
+.endc
+.end
