@@ -1,0 +1,370 @@
+// Bench decks run on behavioural stand-ins for line_driver, whose figures
+// follow by hand.
+
+use std::f64::consts::PI;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use std::sync::atomic::{AtomicUsize, Ordering};
+
+use argyle_sizer::ngspice;
+
+const VDD_V: f64 = 3.3;
+const IBIAS_UA: [f64; 3] = [5.6, 7.5, 9.4];
+const MODELS: &str = ".lib cornerMOShv.lib mos_tt";
+
+// loops of the loop stand-in
+const GAIN_N: f64 = 60.0;
+const GAIN_P: f64 = 24.0;
+const LOOP_R_OHM: f64 = 1e3;
+const LOOP_C1_F: f64 = 100e-12;
+const LOOP_C2_F: f64 = 1e-12;
+
+// The sweep has 100 points a decade (2.3 % apart) and meas interpolates between
+// them, which leaves well under 0.1 % in frequency. The decks take phase from
+// their 1 kHz point, 0.04 degrees above that of the poles alone, which moves p2
+// up by 0.12 %. Both fit the tolerances below, which still catch a factor of 2
+// and the other loop (ugf 37 MHz against 84 MHz).
+const FREQUENCY_TOLERANCE: f64 = 0.005;
+const PHASE_TOLERANCE_DEG: f64 = 0.2;
+
+// the dc sweep's step gives swing_vpp on a 2 mV grid
+const SWING_TOLERANCE_V: f64 = 0.5e-3;
+
+// below the smallest ibias, so a deck that counts ibias in i(vdd) is caught
+const CURRENT_TOLERANCE_MA: f64 = 1e-3;
+const OVERDRIVE_TOLERANCE_V: f64 = 1e-3;
+
+fn root() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).to_path_buf()
+}
+
+fn run_folder(name: &str) -> PathBuf {
+    static COUNT: AtomicUsize = AtomicUsize::new(0);
+    let count = COUNT.fetch_add(1, Ordering::SeqCst);
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR"))
+        .join(format!("benches-{}-{count}-{name}", std::process::id()));
+    if folder.exists() {
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+    folder
+}
+
+// title line, the sign-off parameters, the stand-in, then the rest of the deck
+fn wrap(deck: &str, standin: &str, extra: &[&str]) -> String {
+    let (title, rest) = deck.split_once('\n').expect("a deck has more than a title");
+    let standin = root().join("tests/cases").join(standin);
+    let mut text = format!(
+        "{title}\n.param vdd={VDD_V} rload=50 cload=15p\n.include {}\n",
+        standin.display()
+    );
+    for line in extra {
+        text.push_str(line);
+        text.push('\n');
+    }
+    text.push_str(rest);
+    text
+}
+
+fn bench(name: &str) -> String {
+    std::fs::read_to_string(root().join("benches").join(name)).unwrap()
+}
+
+// the folder is kept with its log when ngspice fails
+fn simulate(name: &str, deck: &str) -> String {
+    let folder = run_folder(name);
+    ngspice::prepare(&folder).unwrap();
+    std::fs::write(folder.join("deck.sp"), deck).unwrap();
+    let printed =
+        ngspice::run(&folder, "deck.sp").unwrap_or_else(|error| panic!("{name}: {error:#}"));
+    std::fs::remove_dir_all(&folder).unwrap();
+    printed
+}
+
+// every `name = number` line of one figure, in order
+fn figures(printed: &str, name: &str) -> Result<Vec<f64>, String> {
+    let mut values = Vec::new();
+    for line in printed.lines() {
+        let Some((key, value)) = line.split_once('=') else {
+            continue;
+        };
+        if key.trim() != name {
+            continue;
+        }
+        let first = value.split_whitespace().next().unwrap_or("");
+        let number = first
+            .parse::<f64>()
+            .map_err(|_| format!("{name} = '{}' is not a number", value.trim()))?;
+        values.push(number);
+    }
+    Ok(values)
+}
+
+fn single(printed: &str, name: &str) -> f64 {
+    match figures(printed, name) {
+        Ok(values) if values.len() == 1 => values[0],
+        other => panic!("{name}: expected one value, read {other:?}"),
+    }
+}
+
+// one line for each figure that is missing, unparsable or off its hand value
+fn compare(printed: &str, name: &str, hand: &[f64], tolerance: f64) -> Vec<String> {
+    let measured = match figures(printed, name) {
+        Ok(values) => values,
+        Err(problem) => return vec![problem],
+    };
+    println!("{name}: measured {measured:?}, hand {hand:?}, tolerance {tolerance:.3e}");
+    if measured.len() != hand.len() {
+        return vec![format!(
+            "{name}: {} values printed, {} expected",
+            measured.len(),
+            hand.len()
+        )];
+    }
+    measured
+        .iter()
+        .zip(hand)
+        .enumerate()
+        .filter(|(_, (value, expected))| (*value - *expected).abs() > tolerance)
+        .map(|(index, (value, expected))| format!("{name}[{index}] = {value}, hand {expected}"))
+        .collect()
+}
+
+fn assert_clean(problems: Vec<String>) {
+    assert!(
+        problems.is_empty(),
+        "figures off their hand values:\n{}",
+        problems.join("\n")
+    );
+}
+
+fn least(values: &[f64]) -> f64 {
+    values.iter().copied().fold(f64::INFINITY, f64::min)
+}
+
+fn greatest(values: &[f64]) -> f64 {
+    values.iter().copied().fold(f64::NEG_INFINITY, f64::max)
+}
+
+// loop benches
+
+struct Loop {
+    ugf_mhz: f64,
+    pm_deg: f64,
+    p2_mhz: f64,
+}
+
+fn pole_hz(resistance: f64, capacitance: f64) -> f64 {
+    1.0 / (2.0 * PI * resistance * capacitance)
+}
+
+fn two_pole_loop(gain: f64) -> Loop {
+    let f1 = pole_hz(LOOP_R_OHM, LOOP_C1_F);
+    let f2 = pole_hz(LOOP_R_OHM, LOOP_C2_F);
+
+    // gain^2 = (1 + f^2/f1^2)(1 + f^2/f2^2), a quadratic in f^2
+    let a = 1.0 / (f1 * f1 * f2 * f2);
+    let b = 1.0 / (f1 * f1) + 1.0 / (f2 * f2);
+    let c = 1.0 - gain * gain;
+    let ugf = ((-b + (b * b - 4.0 * a * c).sqrt()) / (2.0 * a)).sqrt();
+    let pm_deg = 180.0 - ((ugf / f1).atan() + (ugf / f2).atan()).to_degrees();
+
+    // 135 degrees: f^2 - f (f1 + f2) - f1 f2 = 0
+    let p2 = ((f1 + f2) + ((f1 + f2).powi(2) + 4.0 * f1 * f2).sqrt()) / 2.0;
+
+    Loop {
+        ugf_mhz: ugf / 1e6,
+        pm_deg,
+        p2_mhz: p2 / 1e6,
+    }
+}
+
+fn loop_problems(printed: &str, hand: &Loop, points: usize, with_p2: bool) -> Vec<String> {
+    let mut problems = compare(
+        printed,
+        "pm_deg",
+        &vec![hand.pm_deg; points],
+        PHASE_TOLERANCE_DEG,
+    );
+    problems.extend(compare(
+        printed,
+        "ugf_mhz",
+        &vec![hand.ugf_mhz; points],
+        hand.ugf_mhz * FREQUENCY_TOLERANCE,
+    ));
+    if with_p2 {
+        problems.extend(compare(
+            printed,
+            "p2_mhz",
+            &vec![hand.p2_mhz; points],
+            hand.p2_mhz * FREQUENCY_TOLERANCE,
+        ));
+    }
+    problems
+}
+
+#[test]
+fn loop_n_reads_the_loop_through_mn() {
+    let printed = simulate(
+        "loop_n",
+        &wrap(&bench("loop_n.sp"), "standin_loops.spice", &[]),
+    );
+    assert_clean(loop_problems(&printed, &two_pole_loop(GAIN_N), 6, true));
+}
+
+#[test]
+fn loop_p_reads_the_loop_through_mp() {
+    let printed = simulate(
+        "loop_p",
+        &wrap(&bench("loop_p.sp"), "standin_loops.spice", &[]),
+    );
+    assert_clean(loop_problems(&printed, &two_pole_loop(GAIN_P), 6, true));
+}
+
+#[test]
+fn loop_both_reads_the_sum_of_the_loops() {
+    let printed = simulate(
+        "loop_both",
+        &wrap(&bench("loop_both.sp"), "standin_loops.spice", &[]),
+    );
+    assert_clean(loop_problems(
+        &printed,
+        &two_pole_loop(GAIN_N + GAIN_P),
+        9,
+        false,
+    ));
+}
+
+#[test]
+fn probe_with_the_other_loop_closed_is_caught() {
+    let copy = run_folder("probe_closes_other_loop");
+    std::fs::create_dir_all(copy.join("benches")).unwrap();
+    std::fs::copy(
+        root().join("benches/loop_n.sp"),
+        copy.join("benches/loop_n.sp"),
+    )
+    .unwrap();
+    let status = Command::new("patch")
+        .args(["-p1", "--fuzz=0", "--quiet", "-i"])
+        .arg(root().join("tests/cases/probe_closes_other_loop.patch"))
+        .current_dir(&copy)
+        .status()
+        .expect("starting patch; is it on PATH?");
+    assert!(
+        status.success(),
+        "the planted bug does not apply to benches/loop_n.sp"
+    );
+    let deck = std::fs::read_to_string(copy.join("benches/loop_n.sp")).unwrap();
+    std::fs::remove_dir_all(&copy).unwrap();
+
+    let printed = simulate("loop_n_patched", &wrap(&deck, "standin_loops.spice", &[]));
+    let problems = loop_problems(&printed, &two_pole_loop(GAIN_N), 6, true);
+    assert!(
+        !problems.is_empty(),
+        "loop_n with fb_p on vout still matches the loop through MN"
+    );
+}
+
+// dc bench
+
+// The nearest failing point is the first whole millivolt at least 50 mV past
+// the clip, and the swing stops one step short of it. The clips of the
+// stand-ins lie between whole millivolts to keep an error of exactly 50 mV off
+// the sweep.
+fn swing_vpp(clip_v: f64) -> f64 {
+    let nearest_mv = ((clip_v + 0.05) * 1e3).ceil();
+    2.0 * (nearest_mv - 1.0) * 1e-3
+}
+
+fn check_dc(standin: &str, clip_v: fn(f64) -> f64) {
+    let printed = simulate(standin, &wrap(&bench("dc.sp"), standin, &[]));
+    let points: Vec<f64> = IBIAS_UA
+        .iter()
+        .map(|ibias| swing_vpp(clip_v(ibias * 1e-6)))
+        .collect();
+    let mut problems = compare(&printed, "swing_point_vpp", &points, SWING_TOLERANCE_V);
+    problems.extend(compare(
+        &printed,
+        "swing_vpp",
+        &[least(&points)],
+        SWING_TOLERANCE_V,
+    ));
+    assert_clean(problems);
+}
+
+#[test]
+fn dc_swing_growing_with_ibias() {
+    // clip 0.3 V + 13 kohm * ibias above vmid, 0.7 V below it
+    check_dc("standin_dc_growing.spice", |ibias| 0.3 + 13e3 * ibias);
+}
+
+#[test]
+fn dc_swing_shrinking_with_ibias() {
+    // clip 0.55 V - 13 kohm * ibias below vmid, 0.7 V above it
+    check_dc("standin_dc_shrinking.spice", |ibias| 0.55 - 13e3 * ibias);
+}
+
+// iq bench
+
+const DEVICE_PROBE: &str = "\
+* kit devices of the iq stand-in
+Vdd vdd 0 {vdd}
+Vmid vmid 0 {vdd/2}
+Vin vin 0 {vdd/2}
+Vib vib 0 {vdd}
+Iib vib ibias 7.5u
+Xdut vdd 0 vin vout vout vout vmid ibias line_driver
+
+.control
+op
+let mc1_vgs_v = @n.xdut.xen.xmc1.nsg13_hv_nmos[vgs]
+let mc1_vth_v = @n.xdut.xen.xmc1.nsg13_hv_nmos[vth]
+let mc2_vgs_v = @n.xdut.xep.xmc2.nsg13_hv_pmos[vgs]
+let mc2_vth_v = @n.xdut.xep.xmc2.nsg13_hv_pmos[vth]
+let mn_drain_ma = i(v.xdut.xout.vdrain_n) * 1e3
+let mp_drain_ma = i(v.xdut.xout.vdrain_p) * 1e3
+print mc1_vgs_v mc1_vth_v mc2_vgs_v mc2_vth_v mn_drain_ma mp_drain_ma
+.endc
+.end
+";
+
+// quiescent current in mA: vdd across the resistor, plus gain times ibias
+fn check_iq(standin: &str, resistance: f64, gain: f64) {
+    let printed = simulate(standin, &wrap(&bench("iq.sp"), standin, &[MODELS]));
+    let probe = simulate("device_probe", &wrap(DEVICE_PROBE, standin, &[MODELS]));
+
+    let points: Vec<f64> = IBIAS_UA
+        .iter()
+        .map(|ibias| (VDD_V / resistance + gain * ibias * 1e-6) * 1e3)
+        .collect();
+    let mut problems = compare(&printed, "iq_point_ma", &points, CURRENT_TOLERANCE_MA);
+    problems.extend(compare(
+        &printed,
+        "iq_ma",
+        &[greatest(&points)],
+        CURRENT_TOLERANCE_MA,
+    ));
+
+    // the devices do not see ibias, so every point has the same hand value
+    let mc1 = single(&probe, "mc1_vgs_v") - single(&probe, "mc1_vth_v");
+    let mc2 = single(&probe, "mc2_vgs_v") - single(&probe, "mc2_vth_v");
+    let devices = [
+        ("mc1_overdrive_v", mc1, OVERDRIVE_TOLERANCE_V),
+        ("mc2_overdrive_v", mc2, OVERDRIVE_TOLERANCE_V),
+        ("mn_ma", single(&probe, "mn_drain_ma"), CURRENT_TOLERANCE_MA),
+        ("mp_ma", single(&probe, "mp_drain_ma"), CURRENT_TOLERANCE_MA),
+    ];
+    for (name, hand, tolerance) in devices {
+        problems.extend(compare(&printed, name, &[hand; 3], tolerance));
+    }
+    assert_clean(problems);
+}
+
+#[test]
+fn iq_growing_with_ibias() {
+    check_iq("standin_iq_growing.spice", 3.3e3, 40.0);
+}
+
+#[test]
+fn iq_shrinking_with_ibias() {
+    check_iq("standin_iq_shrinking.spice", 2.2e3, -40.0);
+}
