@@ -24,7 +24,9 @@ foreach ib 5.6 7.5 9.4
   let failing = abs(v(vout) - v(vin)) ge 0.05
   * a passing point counts as 10 V away, beyond any sweep over the rails
   let nearest = vecmin(failing * distance + (1 - failing) * 10)
-  let inside = distance lt nearest
+  * half a step of margin, because the swept values carry rounding and a point's mirror
+  * about vmid can come out a few fV nearer than the failing point itself
+  let inside = distance lt (nearest - 0.5m)
   let swing_point_vpp = 2 * vecmax(inside * distance)
   echo "point: ibias $ib uA"
   print swing_point_vpp

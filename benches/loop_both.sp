@@ -27,6 +27,11 @@ foreach shift 0 -0.5 0.5
     meas ac ugf when loop_db = 0 fall = 1
     meas ac ugf_deg find loop_deg at = ugf
     let pm_deg = 180 + ugf_deg - start_deg
+    * a loop that starts near 180 degrees is positive feedback, whatever its margin reads
+    if abs(start_deg) gt 45
+      echo "the loop gain starts at $&start_deg degrees, so the loop is not negative feedback"
+      let pm_deg = -180
+    end
     let ugf_mhz = ugf / 1e6
     echo "point: ibias $ib uA, vin at vmid + $shift V"
     print pm_deg ugf_mhz

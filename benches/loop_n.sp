@@ -34,6 +34,11 @@ foreach shift 0 -0.5
     meas ac ugf_deg find loop_deg at = ugf
     meas ac p2 when loop_deg = p2_deg fall = 1
     let pm_deg = 180 + ugf_deg - start_deg
+    * a loop that starts near 180 degrees is positive feedback, whatever its margin reads
+    if abs(start_deg) gt 45
+      echo "the loop gain starts at $&start_deg degrees, so the loop is not negative feedback"
+      let pm_deg = -180
+    end
     let ugf_mhz = ugf / 1e6
     let p2_mhz = p2 / 1e6
     echo "point: ibias $ib uA, vin at vmid + $shift V"

@@ -180,8 +180,9 @@ fn error_amplifier_cell(half: Half) -> &'static str {
 }
 
 // EN has a PMOS input pair in an NWell tied to its tail and an NMOS mirror; EP is its complement with
-// the input pair on the substrate. The input on vin drains to the far rail, the one on fb feeds the
-// diode. The second-stage source ends at the port cascode, where iq_control continues it to out.
+// the input pair on the substrate. The input on fb feeds the mirror's diode, and the one on vin an
+// equal diode of its own, because a drain on the rail would give the pair a systematic offset of
+// a few mV, which the loop gain turns into milliamperes of quiescent current. The second-stage source ends at the port cascode, where iq_control continues it to out.
 // The gain resistor runs from out to the diode node, and the lead device with C_C sits across the
 // mirror device from its gate to out, its bulk on the diode node where it is a PMOS.
 fn error_amplifier(amplifier: &Amplifier, half: Half, source: &str) -> SpiceFile {
@@ -192,9 +193,10 @@ fn error_amplifier(amplifier: &Amplifier, half: Half, source: &str) -> SpiceFile
         Half::N => ("vss", "vdd", "tail", "vss"),
         Half::P => ("vdd", "vss", "vss", "n1"),
     };
-    text += &sized_line(&amplifier.input_other, [near, "vin", "tail", pair_bulk]);
+    text += &sized_line(&amplifier.input_other, ["n2", "vin", "tail", pair_bulk]);
     text += &sized_line(&amplifier.input_fed, ["n1", "fb", "tail", pair_bulk]);
     text += &sized_line(&amplifier.diode, ["n1", "n1", near, near]);
+    text += &sized_line(&amplifier.balance(), ["n2", "n2", near, near]);
     text += &sized_line(&amplifier.mirror, ["out", "n1", near, near]);
     text += &sized_line(&amplifier.tail, ["tail", "vbias", far, far]);
     text += &sized_line(&amplifier.source, ["cascode", "vbias", far, far]);
@@ -367,7 +369,8 @@ mod tests {
     fn error_amplifier_of_mn_is_a_pmos_pair_on_an_nmos_mirror() {
         let files = all("d");
         let text = named(&files, "error_amp_n");
-        assert!(text.contains("XM1 vss vin tail tail sg13_hv_pmos w=2020u l=1u ng=1010\n"), "{text}");
+        assert!(text.contains("XM1 n2 vin tail tail sg13_hv_pmos w=2020u l=1u ng=1010\n"), "{text}");
+        assert!(text.contains("XM3B n2 n2 vss vss sg13_hv_nmos w=42u l=1u ng=21\n"));
         assert!(text.contains("XM2 n1 fb tail tail sg13_hv_pmos"));
         assert!(text.contains("XM3 n1 n1 vss vss sg13_hv_nmos w=42u l=1u ng=21\n"));
         assert!(text.contains("XM4 out n1 vss vss sg13_hv_nmos w=84u"));
@@ -382,7 +385,8 @@ mod tests {
     fn error_amplifier_of_mp_is_the_complement() {
         let files = all("d");
         let text = named(&files, "error_amp_p");
-        assert!(text.contains("XM8 vdd vin tail vss sg13_hv_nmos"), "{text}");
+        assert!(text.contains("XM8 n2 vin tail vss sg13_hv_nmos"), "{text}");
+        assert!(text.contains("XM10B n2 n2 vdd vdd sg13_hv_pmos"));
         assert!(text.contains("XM9 n1 fb tail vss sg13_hv_nmos"));
         assert!(text.contains("XM10 n1 n1 vdd vdd sg13_hv_pmos"));
         assert!(text.contains("XM11 out n1 vdd vdd sg13_hv_pmos"));

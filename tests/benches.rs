@@ -368,3 +368,15 @@ fn iq_growing_with_ibias() {
 fn iq_shrinking_with_ibias() {
     check_iq("standin_iq_shrinking.spice", 2.2e3, -40.0);
 }
+
+// a loop of the wrong sign has the same margin relative to its start, so the decks refuse it
+#[test]
+fn positive_feedback_reads_as_no_margin() {
+    for (deck, points) in [("loop_n.sp", 6), ("loop_p.sp", 6), ("loop_both.sp", 9)] {
+        let printed = simulate(
+            deck,
+            &wrap(&bench(deck), "standin_loops_inverted.spice", &[]),
+        );
+        assert_clean(compare(&printed, "pm_deg", &vec![-180.0; points], 0.0));
+    }
+}

@@ -152,6 +152,15 @@ impl Amplifier {
         self.input_fed.polarity()
     }
 
+    // the diode under the input device on vin, equal to the mirror's diode so that both halves
+    // of the pair see one drain voltage
+    pub fn balance(&self) -> Mos {
+        Mos {
+            name: format!("{}B", self.diode.name),
+            ..self.diode.clone()
+        }
+    }
+
     pub fn devices(&self) -> [&Mos; 8] {
         [
             &self.input_other,

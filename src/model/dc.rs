@@ -192,20 +192,16 @@ fn amplifier(
         )?;
         let half = tail_a / 2.0;
         let other_vsb = setting.vsb(side, &amplifier.input_other, tail_rel);
-        let vgs_half = vgs_for(
-            tables,
-            &amplifier.input_other,
-            temp,
-            half,
-            tail_rel.max(VDS_FLOOR),
-            other_vsb,
-        )?;
+
+        // both halves of the pair drain into equal diodes, so they share one VDS
+        let pair_vds = (tail_rel - diode_vgs(tables, &amplifier.diode, temp, half, 0.0)?).max(VDS_FLOOR);
+        let vgs_half = vgs_for(tables, &amplifier.input_other, temp, half, pair_vds, other_vsb)?;
         let point = crate::model::circuit::point(
             tables,
             &amplifier.input_other,
             temp,
             vgs_half,
-            tail_rel.max(VDS_FLOOR),
+            pair_vds,
             other_vsb,
         )?;
         let gm = point.gm_us_per_um * amplifier.input_other.width_um() * 1e-6;
@@ -217,7 +213,7 @@ fn amplifier(
                 &amplifier.input_other,
                 temp,
                 other_a,
-                tail_rel.max(VDS_FLOOR),
+                pair_vds,
                 other_vsb,
             )?;
     }

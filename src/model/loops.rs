@@ -79,7 +79,7 @@ pub fn signals(
             &amplifier.input_other,
             temp,
             p.tail_rel - p.vin_rel,
-            floor(p.tail_rel),
+            floor(p.tail_rel - p.n1_rel),
             vsb_tail,
         )?,
         input_fed: small_signal(
@@ -153,13 +153,15 @@ fn stamp(
     let lead = net.node(&format!("{tag}_lead"));
     let cascode = net.node(&format!("{tag}_cascode"));
     let gate = net.node(&format!("{tag}_out"));
+    let balance = net.node(&format!("{tag}_balance"));
 
     let other_bulk = bulk(&amplifier.input_other, tail);
     let fed_bulk = bulk(&amplifier.input_fed, tail);
     let control_bulk = bulk(&amplifier.control, cascode);
 
     // input pair, with vin held at AC ground, and its tail
-    device(net, &s.input_other, GROUND, GROUND, tail, other_bulk);
+    device(net, &s.input_other, balance, GROUND, tail, other_bulk);
+    device(net, &s.diode, balance, balance, GROUND, GROUND);
     device(net, &s.input_fed, n1, feedback, tail, fed_bulk);
     device(net, &s.tail, tail, GROUND, GROUND, GROUND);
 

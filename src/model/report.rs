@@ -33,6 +33,7 @@ pub fn device_rows(driver: &Driver, point: &DcPoint, ibias_ua: f64) -> Vec<Devic
         rows.push(row(&amplifier.input_other, p.other_a));
         rows.push(row(&amplifier.input_fed, p.fed_a));
         rows.push(row(&amplifier.diode, p.fed_a + p.resistor_a));
+        rows.push(row(&amplifier.balance(), p.other_a));
         rows.push(row(&amplifier.mirror, p.mirror_a));
         rows.push(row(&amplifier.tail, p.tail_a));
         rows.push(row(&amplifier.source, p.source_a));

@@ -980,9 +980,21 @@ impl<'a> Sizer<'a> {
                 let target = band[0] * (band[1] / band[0]).powf(step as f64 / 4.0);
                 for lead_scale in LEAD_SCALES {
                     let mut trial = driver.clone();
-                    self.set_compensation(&mut trial, Side::En, target * 1e6, lead_scale)?;
-                    self.set_compensation(&mut trial, Side::Ep, target * 1e6, lead_scale)?;
-                    let evaluation = self.evaluate(&trial)?;
+
+                    // a trial that the model cannot compensate or evaluate is left out, with its reason
+                    let evaluation = match self
+                        .set_compensation(&mut trial, Side::En, target * 1e6, lead_scale)
+                        .and_then(|_| self.set_compensation(&mut trial, Side::Ep, target * 1e6, lead_scale))
+                        .and_then(|_| self.evaluate(&trial))
+                    {
+                        Ok(evaluation) => evaluation,
+                        Err(error) => {
+                            log.push(format!(
+                                "crossover {target:.1} MHz, lead {lead_scale:.1}: not evaluated, {error}"
+                            ));
+                            continue;
+                        }
+                    };
                     let unmet: Vec<String> = evaluation
                         .figures
                         .iter()
@@ -1005,7 +1017,14 @@ impl<'a> Sizer<'a> {
                     }
                 }
             }
-            let (_, held, _, _) = best.as_ref().expect("at least one trial ran");
+            let Some((_, held, _, _)) = best.as_ref() else {
+                return Err(ModelError::Solve(format!(
+                    "no trial of the crossover band {:.1} to {:.1} MHz could be evaluated: {}",
+                    band[0],
+                    band[1],
+                    log.last().map_or("", String::as_str)
+                )));
+            };
             if held.met() || !self.mismatch_sets_window(held) {
                 break;
             }
