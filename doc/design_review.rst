@@ -10,14 +10,16 @@ refer to the thesis "Design and Analysis of a 3.3V, Unity-Gain, CMOS Buffer
 Amplifier".
 
 The output pair (the common-source devices MN and MP with their guard rings,
-netlist, layout and LEF), the gm/ID tables of both device types and the
-circuit model with its sizer are built so far. D4 is covered by the tables.
-D2, D3, D5, D7, B1, B2 and cases 1 and 5 of the second review are covered in
-the model, whose predictions are estimates until the benches measure them.
-Every other row is not yet covered, and its coverage names the later step
-whose test or run will cover it. Model figures below come from
-``argyle-sizer size`` on designs/line_driver.toml, as recorded in
-doc/line_driver.rst.
+netlist, layout and LEF), the gm/ID tables of both device types, the circuit
+model with its sizer, the netlist of the whole driver and its iq, dc and loop
+testbenches are built so far. D4 is covered by the tables. D1, D3, D5, D7,
+B1, B2 and cases 1, 3 and 4 of the second review are covered by the
+testbenches on the schematic, and D2 and case 5 by the model. Every other row
+is not yet covered, and its coverage names the later step whose test or run
+will cover it. Model figures below come from ``argyle-sizer size`` on
+designs/line_driver.toml and measured figures from ``signoff run
+signoff/line_driver.toml`` on the schematic, both at revision 1fa7eb4, as
+recorded in doc/line_driver.rst.
 
 First review
 ------------
@@ -43,9 +45,14 @@ First review
        voltage and grounded for AC (a large inductor from vout and a large
        capacitor to vmid in the testbench). A third bench, loop_both, opens
        the feedback line shared by both amplifiers.
-     - Not yet covered. The benches step will run loop_n, loop_p and
-       loop_both on a macromodel of two parallel loops with known margins,
-       then on the schematic at tt.
+     - Covered on the schematic. loop_n, loop_p and loop_both hold the other
+       feedback port with 1 kH and 1 F. tests/benches.rs runs them on a
+       stand-in of two parallel two-pole loops (gains 60 and 24, poles at
+       1.59 MHz and 159 MHz), and each reads its own loop within 0.5 % and
+       0.2 degrees of the hand values (84.36 MHz and 63.16 degrees for
+       loop_n). A copy of loop_n with ``fb_p`` joined to ``vout`` reads
+       T_n / (1 + T_p), 93.4 MHz and 81.0 degrees, and fails the same
+       comparison. Sign-off runs all three at tt, ss and ff.
    * - D2
      - The load pole of 50 ohm and 15 pF lies at 212 MHz, and a dominant-pole
        loop crossing at 150 MHz keeps at most 54.7 degrees. Both loops
@@ -61,11 +68,12 @@ First review
        load as one small-signal network and reads ugf, phase margin and p2
        of loop_n, loop_p and loop_both at every corner, ibias and level of
        vin. tests/model.rs sizes the description at tt and lands each
-       crossover in its band (loop_n 53.3 MHz, loop_p 52.9 MHz, both
-       103.1 MHz at a target of 52.9 MHz). The sizing misses the top of the
-       combined band at ff (152.9 MHz at 9.4 uA against 122 MHz). The loop
-       benches will measure the same loops at three corners, and the
-       agreement check will compare them.
+       crossover in its band (loop_n 53.3 MHz, loop_p 53.6 MHz, both
+       103.8 MHz at a target of 52.9 MHz). The sizing misses the top of the
+       combined band at ff (153.4 MHz at 9.4 uA against 122 MHz). The loop
+       testbenches measure the same loops at three corners on the schematic
+       (see B1 and case 1), and the agreement check will compare them at
+       every point.
    * - D3
      - The lead device of EN was a PMOS with source and drain near 0.8 V and
        gate near 2.3 V. It is off (about 1e11 ohm) and leaves CC1 floating.
@@ -82,8 +90,11 @@ First review
        three corners, but 0.24 V at ss, -40 C and 3.0 V, a crossing. The
        same tie moves R_C from 585 ohm at ff to 2986 ohm at ss, which moves
        the lead zero of EN from the right half plane at ff to 68 MHz at ss,
-       and costs the phase margin at both corners (see case 1). The iq bench will print the
-       operating point of MC1 and MC2 at each corner.
+       and costs the phase margin at both corners (see case 1). The iq
+       testbench prints vgs less vth of MC1 and MC2 at every corner and
+       ibias. On the schematic MC1 has at least 0.53 V and MC2 at least
+       0.71 V (ss, 9.4 uA), so neither is off. The crossings are still to
+       run.
    * - D4
      - The tables give R_C at VDS = 0.3 V and VSB = 0, while the lead devices
        sit at VDS = 0 and the input pairs, current sources and lead devices
@@ -121,12 +132,13 @@ First review
      - In part. The budget sums M1:M2, M3:M4, M5:M6 and M7 of EN and the
        same pairs of EP, each referred to the input through its own gm, with
        A_VT fitted from mos_tt_mismatch. At tt and 7.5 uA sigma of the offset
-       difference is 1.26 mV, 79 % of it from M3:M4, and the current moves by
-       0.195 mA/mV. The lowest and highest of 30 samples at tt are 0.58 mA in
-       MP (5.6 uA) and 3.71 mA of supply (9.4 uA), inside 0.4 mA and 4.5 mA.
+       difference is 1.23 mV, 81 % of it from M3:M4, and the current moves by
+       0.179 mA/mV. The lowest and highest of 30 samples at tt are 0.60 mA in
+       MP (5.6 uA) and 3.61 mA of supply (9.4 uA), inside 0.4 mA and 4.5 mA.
        The gain resistors hold the DC gain of both amplifiers at 30.0 dB at
-       tt. iq_mc, thd_mc and the independent 30-seed comparison come with
-       the benches.
+       tt. On the schematic iq_mc is met, with 3.41 mA the greatest of 30
+       samples and a sigma of 0.30 mA (0.27 mA predicted at 9.4 uA).
+       thd_mc and the independent 30-seed comparison are still to come.
    * - D6
      - A 20 % wider M7 and M14 lowers the quiescent current (chapter 5,
        figure 5.3). The fault iq_control_wide would then fail THD and never
@@ -152,9 +164,10 @@ First review
        listed as pending.
      - In part. The sizer widens the input pairs until VGS plus the tail's
        VDSsat is at most 0.9 V at ss, -40 C and 3.0 V with ibias at 9.4 uA,
-       at the edge of the input range. The model gives 0.892 V for EN and
-       0.884 V for EP. The benches will check spec:swing at three corners,
-       and the crossings run the dc bench at every crossing.
+       at the edge of the input range. The model gives at most 0.893 V. On the
+       schematic spec:swing is met at three corners, least 1.716 V p-p at ss
+       and 9.4 uA. The crossings, ss at -40 C among them, are still to
+       run.
    * - D8
      - A weak-inversion beta multiplier (I = UT ln K / R) gives 9.83 uA at
        85 C with res_bcs and 5.35 uA at -40 C with res_wcs, both outside the
@@ -180,8 +193,10 @@ First review
      - In part. The model predicts the loop that each bench measures: each
        loop alone with the other amplifier's feedback gate at AC ground, and
        both loops through one shared feedback node. At tt and 7.5 uA both
-       loops cross at 86.2 MHz with 51.3 degrees. The benches will run the
-       agreement check on loop_n, loop_p and loop_both.
+       loops cross at 86.6 MHz with 51.6 degrees in the model and at
+       105.2 MHz with 39.0 degrees on the schematic, and pm_loop_both misses
+       60 degrees at every corner (-50.4 degrees at ff, 9.4 uA, loaded peak).
+       The agreement check is still to be written.
    * - B2
      - With the thesis sizes EN has 0.55 mV and EP 0.96 mV of offset, mostly
        from M8, M9 and the current mismatch of M12 and M13. sigma(Iq) is
@@ -263,10 +278,13 @@ with the kit's .spiceinit beside it and PDK=ihp-sg13g2.
        within 1 % of the study (tests/tables.rs). The model predicts loop_n
        and loop_p at both levels of vin, and the sizer judges the margin at
        both. The loaded peak sets the worst margin of the sizing: loop_n
-       falls from 70.5 degrees at vmid to 26.6 degrees at vmid - 0.5 V at tt
-       and 7.5 uA, and to -4.4 degrees at ff and 5.6 uA, so pm_loop_n and
-       pm_loop_p are predicted to fail. The benches will run loop_n and
-       loop_p at both levels of vin.
+       falls from 69.4 degrees at vmid to 26.3 degrees at vmid - 0.5 V at tt
+       and 7.5 uA, and to -4.3 degrees at ff and 5.6 uA. On the schematic
+       loop_n and loop_p run at both levels of vin and three corners. loop_n
+       falls from 60.0 degrees at 58.8 MHz to -7.2 degrees at 157.3 MHz at
+       tt and 7.5 uA, and to -46.9 degrees at ff and 9.4 uA, so pm_loop_n
+       and pm_loop_p are missed and stand in the pending list. The study in
+       doc/line_driver.rst shows why lowering the crossover costs bw_3db.
    * - 2
      - A self-biased reference has a stable state at zero current. With a
        weak or miswired start-up device, the 1 us ramp still starts it,
@@ -295,9 +313,10 @@ with the kit's .spiceinit beside it and PDK=ihp-sg13g2.
      - The driver gets two ports, fb_n and fb_p, for the two feedback gates,
        and they are routed apart in the layout. The user joins both to vout,
        and closed-loop benches make the same connection.
-     - Not yet covered. The whole layout and LEF will carry fb_n and fb_p as
-       separate pins, and the benches run loop_n and loop_p on the extracted
-       cell.
+     - In part. The netlist of line_driver has ``fb_n`` and ``fb_p`` as ports,
+       and loop_n and loop_p open the loops through them on the schematic.
+       The whole layout and LEF will carry them as separate pins, and the
+       benches will run on the extracted cell.
    * - 4
      - The driver benches use only the nominal 7.5 uA, while the reference
        passes iout anywhere from 5.6 uA to 9.4 uA, and the joined blocks are
@@ -309,8 +328,13 @@ with the kit's .spiceinit beside it and PDK=ihp-sg13g2.
      - Major
      - ibias is specified as 5.6 uA to 9.4 uA. The loop, thd, dc and iq
        benches of the driver report the worst of both ends and nominal.
-     - Not yet covered. The benches will run loop, thd, dc and iq at
-       5.6 uA, 7.5 uA and 9.4 uA.
+     - In part. iq, dc, loop_n, loop_p and loop_both step ibias through
+       5.6 uA, 7.5 uA and 9.4 uA at every corner. The loops print every
+       point, and iq and dc the worst of the three, with each point under
+       its own name. The tests of tests/benches.rs check the greatest and
+       least pick in both orders. At ff and rest, loop_n crosses at
+       75.8 MHz with 5.6 uA and 125.3 MHz with 9.4 uA. thd is still to
+       come.
    * - 5
      - The predicted p2 is the lower of the compensated second pole and the
        load pole, while the bench reports the frequency where the loop phase

@@ -13,8 +13,10 @@ scaled by N = 50 biases both amplifiers.
 
 The output pair is built and signed off as a cell. The amplifiers,
 compensation and bias network are sized by the circuit model (see below),
-whose figures are predictions until the benches measure them. Their netlist,
-layout and benches are listed as open in the pending list of sign-off.
+and the whole driver is written as a netlist from that sizing. Sign-off runs
+the iq, dc and loop testbenches on this schematic at tt, ss and ff. The
+layout of the whole driver, and with it the extracted runs, are still open in
+the pending list of sign-off.
 
 Ports
 -----
@@ -142,9 +144,12 @@ the devices in parentheses.
    * - Devices
      - As modelled
    * - M1, M2 (M8, M9)
-     - Input pair, M1 on ``vin`` with its drain on the rail, M2 on ``fb_n``
-       into the mirror diode. The PMOS pair of EN sits in an NWell tied to
-       its tail. The NMOS pair of EP has its bulk on vss.
+     - Input pair, M1 on ``vin`` and M2 on ``fb_n`` into the mirror diode.
+       The PMOS pair of EN sits in an NWell tied to its tail. The NMOS pair
+       of EP has its bulk on vss.
+   * - M3B (M10B)
+     - Diode equal to M3 under M1, so that both halves of the pair see the
+       same drain voltage.
    * - M3, M4 (M10, M11)
      - Mirror of ratio 1:2. M4 is the second stage and drives MN.
    * - M5, M6 (M12, M13)
@@ -216,16 +221,16 @@ parasitics of the rppd resistors. The source junction of an NMOS whose source is
 rail is taken equal to its drain junction.
 
 The tables below were written by ``argyle-sizer size designs/line_driver.toml``
-at revision 0cc9f9e, and sign-off holds doc/sizing.rst equal to a fresh
+at revision 1fa7eb4, and sign-off holds doc/sizing.rst equal to a fresh
 sizing in every run. Currents are at tt with ibias at 7.5 uA and vin at
 ``vmid``.
 
 .. include:: sizing.rst
 
-The sizing meets its crossover bands at tt, the input headroom (0.892 V for
-EN and 0.884 V for EP), the overdrive of MC1 and MC2 at the three corners
-(at least 0.49 V) and the current window, and no amplifier output leaves the
-grid of the tables at any point. It misses four targets:
+The sizing meets its crossover bands at tt, the input headroom (at most
+0.893 V, EN at ss, -40 C, 3.0 V and 9.4 uA), the overdrive of MC1 and MC2 at
+the three corners (at least 0.49 V) and the current window, and no amplifier
+output leaves the grid of the tables at any point. It misses four targets:
 
 .. list-table::
    :header-rows: 1
@@ -235,7 +240,7 @@ grid of the tables at any point. It misses four targets:
      - Best reached
      - Cause
    * - Phase margin of loop_n, loop_p and both, at least 60 degrees
-     - -4.4, 20.3 and -5.8 degrees
+     - -4.3, 20.5 and -6.3 degrees
      - At the loaded peak the gm of the conducting output device rises
        about 2.9 times, and at ff the crossover rises further with the gm
        of the input pairs, which run in weak inversion for the headroom.
@@ -244,14 +249,14 @@ grid of the tables at any point. It misses four targets:
        right half plane or above 1 GHz at ff and between 68 MHz and 105 MHz
        at ss, so it cancels the second pole of the amplifier only near tt.
    * - Both loops below 122 MHz at ff
-     - 152.9 MHz
+     - 153.4 MHz
      - The same spread of gm and R_C over the corners.
 
 The offset shares at tt and 7.5 uA are below. Sigma of the offset
-difference is 1.26 mV, and the quiescent current moves by 0.195 mA/mV, so
-the lowest and highest of 30 samples at tt lie at 0.58 mA in MP (5.6 uA) and
-3.71 mA of supply (9.4 uA). M7 and M14 a quarter wider raise the output
-quiescent current by 0.047 mA at tt.
+difference is 1.23 mV, and the quiescent current moves by 0.179 mA/mV, so
+the lowest and highest of 30 samples at tt lie at 0.60 mA in MP (5.6 uA) and
+3.61 mA of supply (9.4 uA). M7 and M14 a quarter wider raise the output
+quiescent current by 0.044 mA at tt.
 
 .. list-table::
    :header-rows: 1
@@ -268,19 +273,19 @@ quiescent current by 0.047 mA at tt.
      - 0.157
      - 1.000
      - 0.157
-     - 1.5 %
+     - 1.6 %
    * - EN
      - M3:M4
      - 1.219
-     - 0.920
-     - 1.121
-     - 79.0 %
+     - 0.909
+     - 1.108
+     - 80.7 %
    * - EN
      - M5:M6
      - 0.129
-     - 1.256
-     - 0.161
-     - 1.6 %
+     - 1.242
+     - 0.160
+     - 1.7 %
    * - EN
      - M7
      - 0.344
@@ -292,36 +297,246 @@ quiescent current by 0.047 mA at tt.
      - 0.310
      - 1.000
      - 0.310
-     - 6.0 %
+     - 6.3 %
    * - EP
      - M10:M11
-     - 0.423
-     - 0.806
-     - 0.341
-     - 7.3 %
+     - 0.404
+     - 0.749
+     - 0.302
+     - 6.0 %
    * - EP
      - M12:M13
      - 0.204
-     - 1.306
-     - 0.266
-     - 4.5 %
+     - 1.167
+     - 0.238
+     - 3.7 %
    * - EP
      - M14
      - 0.611
-     - 0.010
+     - 0.009
      - 0.006
      - 0.0 %
 
-Testbench rules
----------------
+Netlist
+-------
 
-These rules bind the testbenches that are not written yet.
+``argyle-sizer netlist`` writes the driver from the description and
+build/line_driver/sizing.json into build/netlist/line_driver/, one
+subcircuit a file, and ``make views`` copies the files to
+netlist/line_driver/, where sign-off holds them equal to a fresh build.
+Parallel devices are the fingers (``ng``) of one kit device. Dummies that the
+layout will draw are not in the schematic.
 
-* ``loop_n`` and ``loop_p`` report the worst phase margin of vin at ``vmid``
-  and at the loaded peak (vmid - 0.5 V for loop_n, vmid + 0.5 V for loop_p),
-  where the conducting output device carries about 10 mA.
-* The loop, thd, dc and iq testbenches report the worst result of ibias at
-  5.6 uA, 7.5 uA and 9.4 uA.
-* The predicted second pole is read from the model's complete loop response,
-  lead zero included, at the frequency where its phase has fallen 135
-  degrees. The measured p2 has the same definition.
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 48
+
+   * - Subcircuit
+     - Ports
+     - Contents
+   * - error_amp_n
+     - vdd vss vin fb out cascode vbias
+     - M1 to M6 with M3B, RA1, MC1 and CC1. The second-stage source M6 ends
+       at ``cascode``.
+   * - error_amp_p
+     - vdd vss vin fb out cascode vbias
+     - M8 to M13 with M10B, RA2, MC2 and CC2
+   * - iq_control
+     - vmid cascode_n out_n cascode_p out_p vss
+     - M7 and M14, from each second-stage source to its amplifier output,
+       gates on ``vmid``
+   * - bias_network
+     - vdd vss ibias vmid vbias1
+     - MB1 to MB4. V_BIAS2 is the ``ibias`` node itself.
+   * - output_pair
+     - vout gate_n gate_p vdd vss
+     - MN and MP
+   * - line_driver
+     - vdd vss vin vout fb_n fb_p vmid ibias
+     - Includes the five files above and joins them
+
+The first netlist had M1 and M8 draining straight to the far rail. Their
+drains then sat 0.8 V to 0.9 V away from those of M2 and M9, and channel-length
+modulation gave each pair a systematic offset of a few mV. The loop turned
+that into 3.5 mA in each output device at tt and 7.5 uA, against the 1.2 mA
+that the model predicted, and 6.04 mA of supply at 9.4 uA. With M3B and M10B
+under M1 and M8, both halves of each pair see one drain voltage. The model
+gives both halves that same voltage, and the loop model stamps the added
+diodes. MN then carries 1.25 mA at tt and 7.5 uA against 1.20 mA predicted.
+
+Testbenches
+-----------
+
+The testbenches are plain ngspice decks under benches/. Each instantiates
+``line_driver``, takes vdd from ``{vdd}`` and the load from ``{rload}`` and
+``{cload}`` returned to ``vmid``, and feeds ``ibias`` from a supply of its
+own, so the supply current of the driver holds none of it. Sign-off supplies
+the models, the corner and the temperature. Every deck steps ibias through
+5.6, 7.5 and 9.4 uA with ``alterparam`` and ``reset``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 44 42
+
+   * - Testbench
+     - Method
+     - Figures
+   * - iq
+     - Operating point with vin at ``vmid`` and the load connected
+     - iq_point_ma at each ibias and iq_ma, the greatest, printed once so
+       that each Monte Carlo sample has one value. The overdrive (vgs less
+       vth) of MC1 and MC2 and the drain currents of MN and MP.
+   * - dc
+     - DC sweep of vin from 0 to vdd in 1 mV steps into 50 ohm
+     - swing_point_vpp at each ibias and swing_vpp, the least. The swing is
+       twice the farthest swept point from ``vmid`` that lies nearer than
+       the nearest point with 50 mV or more of error, less half a step for
+       the rounding of the swept values.
+   * - loop_n, loop_p
+     - AC source in series from ``vout`` to the feedback port of the loop
+       under test. The other feedback port is held at the DC output by
+       1 kH from ``vout`` and grounded for AC by 1 F to ``vmid``. The loop
+       gain is -v(vout) / v(fb). vin at ``vmid`` and at the loaded peak
+       (vmid - 0.5 V for loop_n, vmid + 0.5 V for loop_p).
+     - pm_deg, ugf_mhz and p2_mhz at each of the six points. p2 is where the
+       phase has fallen 135 degrees from its value at 1 kHz. A loop whose
+       phase at 1 kHz lies more than 45 degrees from zero is positive
+       feedback, and the deck prints -180 degrees for it.
+   * - loop_both
+     - As loop_n, with one source in the line that feeds both ports, at
+       ``vmid`` and at both loaded peaks
+     - pm_deg and ugf_mhz at each of the nine points
+
+tests/benches.rs runs every deck on behavioural stand-ins whose figures
+follow by hand, and compares each printed figure. The loop stand-in has two
+loops of two poles each (1.59 MHz and 159 MHz) with DC gains of 60 and 24 and
+an ideal output. loop_n must read the first loop (84.36 MHz, 63.16 degrees,
+p2 at 162.3 MHz), loop_p the second (37.16 MHz, 79.31 degrees) and loop_both
+their sum (109.98 MHz, 56.19 degrees), within 0.5 % and 0.2 degrees. A copy
+of loop_n patched to join ``fb_p`` to ``vout`` reads T_n / (1 + T_p)
+(93.4 MHz, 81.0 degrees) and must fail the same comparison. The same stand-in
+with its output inverted must read -180 degrees in every loop deck. The dc
+stand-ins clip at a distance from ``vmid`` that grows or shrinks with ibias,
+and the iq stand-ins draw a current from vdd that grows or shrinks with
+ibias, so that the least and the greatest pick are checked in both orders.
+The iq stand-ins also hold MC1, MC2, MN and MP as kit devices on supplies of
+their own, whose overdrive and drain current are compared with a second deck.
+
+Measured on the schematic
+-------------------------
+
+The figures below come from ``signoff run signoff/line_driver.toml`` on the
+netlist of revision 1fa7eb4. Each is the worst over ibias of 5.6, 7.5 and
+9.4 uA and, for the loops, over both levels of vin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 14 22
+
+   * - Row
+     - tt
+     - ss
+     - ff
+     - Limit
+     - Result
+   * - iq (mA)
+     - 2.888
+     - 2.532
+     - 3.349
+     - below 5
+     - met
+   * - swing (V p-p)
+     - 2.048
+     - 1.716
+     - 2.360
+     - at least 1.0
+     - met
+   * - pm_loop_n (degrees)
+     - -14.4
+     - -45.9
+     - -46.9
+     - at least 60
+     - missed
+   * - pm_loop_p (degrees)
+     - 9.8
+     - 4.6
+     - 2.7
+     - at least 60
+     - missed
+   * - pm_loop_both (degrees)
+     - -14.7
+     - -47.8
+     - -50.4
+     - at least 60 (stretch)
+     - missed
+
+iq_mc is met: the greatest of 30 samples at tt is 3.41 mA and sigma is
+0.30 mA, against 0.27 mA that the model's budget predicts at 9.4 uA. The
+overdrive of MC1 is at least 0.53 V and that of MC2 at least 0.71 V (ss,
+9.4 uA), so both lead devices conduct at every corner.
+
+The crossovers measured at vin = ``vmid`` and 7.5 uA are set beside the
+model's below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - loop_n model
+     - loop_n measured
+     - loop_p model
+     - loop_p measured
+     - both model
+     - both measured
+   * - tt
+     - 46.4 MHz
+     - 58.8 MHz
+     - 46.0 MHz
+     - 48.4 MHz
+     - 86.6 MHz
+     - 105.2 MHz
+   * - ss
+     - 27.6 MHz
+     - 35.2 MHz
+     - 26.2 MHz
+     - 31.0 MHz
+     - 61.7 MHz
+     - 88.2 MHz
+   * - ff
+     - 81.8 MHz
+     - 101.8 MHz
+     - 68.8 MHz
+     - 78.3 MHz
+     - 125.8 MHz
+     - 154.4 MHz
+
+At the loaded peak the model is further off: loop_n crosses at 157.3 MHz
+with -7.2 degrees at tt and 7.5 uA against 111.4 MHz and 26.3 degrees
+predicted. The comparison at every point belongs to the agreement check,
+which is still open.
+
+Both phase-margin rows miss at the loaded peak, where the conducting output
+device carries 10 mA and its gm is about three times that at rest. The loop
+crossover of a loop alone rises with it, from 58.8 MHz to 157.3 MHz for
+loop_n at tt and 7.5 uA, and passes the load pole at 212 MHz at ff. The
+crossover also follows ibias through the weak-inversion input pairs (75.8 to
+125.3 MHz at ff, at rest). A second sizing was made by ``argyle-sizer size`` at
+the same revision on a copy of the description with alone_crossover_mhz set
+to 15 to 30 MHz and both_crossover_mhz to 30 to 122 MHz, and run through the
+same sign-off. It raised the worst margins to
+-0.9 degrees for loop_n (ss, 9.4 uA, loaded peak) and 45.7 degrees for
+loop_p (ff, 5.6 uA, loaded peak), but both loops together then crossed at only
+27 to 55 MHz at tt, at rest, which leaves a closed-loop bandwidth far below
+the 100 MHz of bw_3db. The committed sizing keeps the planned band.
+
+The two rows pull against each other. The load pole alone leaves 60 degrees
+only for a crossover below about 120 MHz (90 - atan(120/212) = 60.5 degrees),
+and the loaded peak raises a crossover about three times (20.4 MHz to
+62.1 MHz for loop_n at tt and 7.5 uA in the second sizing). Each loop alone
+must therefore cross below about 40 MHz at rest at ff and 9.4 uA. The
+crossover at rest spreads about 6 to 1 over the corners and ibias (loop_n
+from 21.4 MHz at ss and 5.6 uA to 125.3 MHz at ff and 9.4 uA), so it would
+lie near 7 MHz at ss and 5.6 uA, and both loops together near 15 MHz, far
+from a closed-loop bandwidth of 100 MHz. The second sizing shows it, with
+loop_n at 7.2 MHz and both loops together at 15.3 MHz at ss and 5.6 uA.

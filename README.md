@@ -7,13 +7,13 @@
 
 argyle-sizer sizes a class-AB unity-gain line driver on IHP SG13G2 (50 ohm in parallel with 15 pF, 3.3 V) and writes its SPICE netlists, GDS and LEF from one typed description. The driver follows the buffer of the thesis "Design and Analysis of a 3.3V, Unity-Gain, CMOS Buffer Amplifier" (chapters 2 and 3), moved to the kit's 3.3 V devices. A self-biased rppd current reference, the bias neighbour, will be the second block built with the same tool.
 
-The output pair, the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos and the circuit model with its sizer are built so far. The open parts and unmet figures stand in `signoff/pending`, which `make check` prints at the end of every run. The block is described in doc/line_driver.rst, the tables in doc/tables.rst and the design review in doc/design_review.rst.
+The output pair, the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, the circuit model with its sizer, the netlist of the whole driver and its iq, dc and loop testbenches are built so far. The driver is simulated on its schematic until its layout exists. The open parts and unmet figures stand in `signoff/pending`, which `make check` prints at the end of every run. The block is described in doc/line_driver.rst, the tables in doc/tables.rst and the design review in doc/design_review.rst.
 
 ## Commands
 
 | Command | Reads | Writes |
 |---|---|---|
-| `argyle-sizer netlist` | designs/line_driver.toml | build/netlist/line_driver/*.spice, one subcircuit a file |
+| `argyle-sizer netlist` | designs/line_driver.toml, build/line_driver/sizing.json | build/netlist/line_driver/*.spice, one subcircuit a file, and line_driver.spice, which includes them |
 | `argyle-sizer layout` | the description, layout/pcells.py | build/gds/devices.gds (kit PCells) and build/gds/output_pair.gds |
 | `argyle-sizer lef` | build/gds/output_pair.gds | build/lef/output_pair.lef |
 | `argyle-sizer tables --jobs N` | designs/tables.toml, the kit's cornerMOShv.lib | build/tables/<corner>/<model>.tsv and <model>_triode.tsv, build/tables/mismatch.tsv, run folders under build/tables/run |
@@ -24,7 +24,14 @@ The output pair, the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos and the circu
 
 `make views` copies the built netlists, LEF, table summary and charts into netlist/, lef/ and doc/, where they are committed. Sign-off holds the committed copies equal to the ones just built.
 
-The tables are swept by one ngspice run a corner of cornerMOShv.lib and one mismatch run at mos_tt, each with one thread in its own folder under build/tables/run, with the kit's .spiceinit beside the deck and PDK=ihp-sg13g2 set. The tables themselves (about 240 MB) are not committed. The lookup in src/tables/lookup.rs reads them and refuses a value outside the swept grid. Its unit tests read the extract in tests/cases/tables, which tests/cases/tables/cut.sh cuts from built tables. The tests that need ngspice and the built tables are marked ignored and run by `make test-ngspice`, which `make check` calls. The bench decks in benches/ are run by tests/benches.rs on behavioural stand-ins for line_driver (tests/cases/standin_*.spice), whose figures follow by hand. They need ngspice and the kit but no tables, so a plain `cargo test` runs them.
+The tables are swept by one ngspice run a corner of cornerMOShv.lib and one mismatch run at mos_tt, each with one thread in its own folder under build/tables/run, with the kit's .spiceinit beside the deck and PDK=ihp-sg13g2 set. The tables themselves (about 240 MB) are not committed. The lookup in src/tables/lookup.rs reads them and refuses a value outside the swept grid. Its unit tests read the extract in tests/cases/tables, which tests/cases/tables/cut.sh cuts from built tables. The tests that need ngspice and the built tables are marked ignored and run by `make test-ngspice`, which `make check` calls. The testbenches in benches/ are plain ngspice decks that instantiate `line_driver` and take vdd, rload and cload from sign-off, which runs them at tt, ss and ff (`signoff sim signoff/line_driver.toml loop_n --corner ff` runs one while designing). tests/benches.rs runs each deck on behavioural stand-ins for line_driver (tests/cases/standin_*.spice), whose figures follow by hand. They need ngspice and the kit but no tables, so a plain `cargo test` runs them.
+
+| Testbench | Analysis | Figures |
+|---|---|---|
+| iq | operating point at ibias of 5.6, 7.5 and 9.4 uA | iq_ma (the greatest of the three), iq_point_ma, mc1_overdrive_v, mc2_overdrive_v, mn_ma, mp_ma |
+| dc | DC sweep of vin over the rails into 50 ohm, at each ibias | swing_vpp (the least), swing_point_vpp |
+| loop_n, loop_p | AC loop gain of one amplifier with the other held, at vmid and at the loaded peak, at each ibias | pm_deg, ugf_mhz, p2_mhz at every point |
+| loop_both | AC loop gain through the shared feedback line, at vmid and both loaded peaks, at each ibias | pm_deg, ugf_mhz at every point |
 
 The layout writer checks what it has written before it keeps the GDS: each guard ring must be closed on Activ and Metal1 with the right implant, every dummy finger must be shorted to its rail, and the output line and finger straps must carry the peak output current with its margin at the current densities of the "SG13G2 Process Specification" (section 2.15).
 
