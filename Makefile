@@ -8,13 +8,14 @@ GDS := build/gds/$(CELL).gds
 LEF := build/lef/$(CELL).lef
 
 SIZING := build/line_driver/sizing.json
+VALUES := build/signoff/line_driver/spec/values.csv
 
 GRID := designs/tables.toml
 TABLES := build/tables/built
 SUMMARY := build/doc/tables.rst
 JOBS ?= $(shell nproc)
 
-.PHONY: all tables size views test test-model test-ngspice check signoff pending clean
+.PHONY: all tables size views test test-model test-ngspice check signoff agree pending clean
 
 all: $(TABLES) $(SUMMARY) $(SIZING) $(NETLIST) $(GDS) $(LEF)
 
@@ -70,6 +71,12 @@ test-ngspice: $(TABLES)
 
 signoff: all
 	signoff run signoff/line_driver.toml
+
+# the model's loop figures against the last sign-off run; exit 2 is a table with misses,
+# which stay on signoff/pending, so only an error (exit 1) fails make
+agree: $(SIZER)
+	@status=0; $(SIZER) agree --values $(VALUES) --sizing $(SIZING) || status=$$?; \
+	if [ $$status -ne 0 ] && [ $$status -ne 2 ]; then exit $$status; fi
 
 # the pending list is printed even when sign-off fails
 check: test test-ngspice all

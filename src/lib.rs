@@ -1,3 +1,4 @@
+pub mod agree;
 pub mod density;
 pub mod design;
 pub mod layout;

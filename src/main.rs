@@ -6,7 +6,7 @@ use clap::{Parser, Subcommand};
 
 use argyle_sizer::design::Design;
 use argyle_sizer::layout::{self, gds};
-use argyle_sizer::{lef, model, netlist, tables};
+use argyle_sizer::{agree, lef, model, netlist, tables};
 
 #[derive(Parser)]
 #[command(name = "argyle-sizer", version, about = "Sizes the line driver and writes its views")]
@@ -74,10 +74,20 @@ enum Command {
         #[arg(long, default_value = "build/doc")]
         out: PathBuf,
     },
+    /// Set the model's loop crossovers and second poles beside those measured by sign-off
+    Agree {
+        #[arg(long, default_value = "build/signoff/line_driver/spec/values.csv")]
+        values: PathBuf,
+        #[arg(long, default_value = "build/line_driver/sizing.json")]
+        sizing: PathBuf,
+    },
 }
 
 // exit status of a sizing that ran but left targets unmet
 const UNMET: u8 = 2;
+
+// exit status of an agreement table that was made and holds misses
+const MISSES: u8 = 2;
 
 fn run(cli: Cli) -> Result<ExitCode> {
     match cli.command {
@@ -156,6 +166,19 @@ fn run(cli: Cli) -> Result<ExitCode> {
             let parsed = tables::Grid::load(&grid)?;
             for path in tables::summary::write(&parsed, &folder, &grid.display().to_string(), &out)? {
                 println!("wrote {}", path.display());
+            }
+        }
+        Command::Agree { values, sizing } => {
+            let table = agree::compare(&values, &sizing)?;
+            print!("{}", table.text());
+            if table.misses() > 0 {
+                eprintln!(
+                    "argyle-sizer: {} of {} pairs are more than {:.0} % apart",
+                    table.misses(),
+                    table.pairs.len(),
+                    agree::TOLERANCE * 100.0
+                );
+                return Ok(ExitCode::from(MISSES));
             }
         }
     }

@@ -1,0 +1,591 @@
+use std::fmt::Write;
+use std::path::Path;
+
+use anyhow::{bail, Context, Result};
+use serde::Deserialize;
+
+pub const TOLERANCE: f64 = 0.30;
+
+// the ibias loop of every loop deck, innermost
+const IBIAS_UA: [f64; 3] = [5.6, 7.5, 9.4];
+
+// corners the sizer evaluates that sign-off does not simulate
+const UNMEASURED_CORNERS: [&str; 1] = ["ss_cold"];
+
+const COLUMNS: [&str; 5] = ["row", "where", "value", "unit", "netlist"];
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Deserialize)]
+#[serde(rename_all = "snake_case")]
+pub enum Point {
+    Rest,
+    PeakN,
+    PeakP,
+}
+
+impl Point {
+    pub fn label(self) -> &'static str {
+        match self {
+            Point::Rest => "rest",
+            Point::PeakN => "peak_n",
+            Point::PeakP => "peak_p",
+        }
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Deserialize)]
+#[serde(rename_all = "lowercase")]
+pub enum Loop {
+    N,
+    P,
+    Both,
+}
+
+impl Loop {
+    pub fn label(self) -> &'static str {
+        match self {
+            Loop::N => "n",
+            Loop::P => "p",
+            Loop::Both => "both",
+        }
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Figure {
+    Ugf,
+    P2,
+}
+
+impl Figure {
+    pub fn label(self) -> &'static str {
+        match self {
+            Figure::Ugf => "ugf",
+            Figure::P2 => "p2",
+        }
+    }
+}
+
+// one row of the limits and the points its deck steps through, outer loop first
+struct Row {
+    name: &'static str,
+    which: Loop,
+    figure: Figure,
+    points: &'static [Point],
+}
+
+const N_POINTS: &[Point] = &[Point::Rest, Point::PeakN];
+const P_POINTS: &[Point] = &[Point::Rest, Point::PeakP];
+const BOTH_POINTS: &[Point] = &[Point::Rest, Point::PeakN, Point::PeakP];
+
+// loop_both has no p2 row in the limits, so values.csv never carries its p2
+const ROWS: [Row; 5] = [
+    Row {
+        name: "ugf_loop_n",
+        which: Loop::N,
+        figure: Figure::Ugf,
+        points: N_POINTS,
+    },
+    Row {
+        name: "p2_loop_n",
+        which: Loop::N,
+        figure: Figure::P2,
+        points: N_POINTS,
+    },
+    Row {
+        name: "ugf_loop_p",
+        which: Loop::P,
+        figure: Figure::Ugf,
+        points: P_POINTS,
+    },
+    Row {
+        name: "p2_loop_p",
+        which: Loop::P,
+        figure: Figure::P2,
+        points: P_POINTS,
+    },
+    Row {
+        name: "ugf_loop_both",
+        which: Loop::Both,
+        figure: Figure::Ugf,
+        points: BOTH_POINTS,
+    },
+];
+
+#[derive(Debug, Clone)]
+pub struct Pair {
+    pub netlist: String,
+    pub corner: String,
+    pub ibias_ua: f64,
+    pub point: Point,
+    pub which: Loop,
+    pub figure: Figure,
+    pub predicted_mhz: f64,
+    pub measured_mhz: f64,
+}
+
+impl Pair {
+    pub fn ratio(&self) -> f64 {
+        self.predicted_mhz / self.measured_mhz
+    }
+
+    pub fn miss(&self) -> bool {
+        (self.ratio() - 1.0).abs() > TOLERANCE
+    }
+}
+
+#[derive(Debug)]
+pub struct Table {
+    pub pairs: Vec<Pair>,
+}
+
+impl Table {
+    pub fn misses(&self) -> usize {
+        self.pairs.iter().filter(|p| p.miss()).count()
+    }
+
+    pub fn text(&self) -> String {
+        let mut out = String::new();
+        writeln!(
+            out,
+            "{:<10} {:<7} {:>8} {:<7} {:<5} {:<6} {:>13} {:>12} {:>7}",
+            "netlist",
+            "corner",
+            "ibias uA",
+            "point",
+            "loop",
+            "figure",
+            "predicted MHz",
+            "measured MHz",
+            "ratio"
+        )
+        .unwrap();
+        for pair in &self.pairs {
+            writeln!(
+                out,
+                "{:<10} {:<7} {:>8.1} {:<7} {:<5} {:<6} {:>13.2} {:>12.2} {:>7.3}{}",
+                pair.netlist,
+                pair.corner,
+                pair.ibias_ua,
+                pair.point.label(),
+                pair.which.label(),
+                pair.figure.label(),
+                pair.predicted_mhz,
+                pair.measured_mhz,
+                pair.ratio(),
+                if pair.miss() { "  miss" } else { "" }
+            )
+            .unwrap();
+        }
+
+        let ratios = self.pairs.iter().map(Pair::ratio);
+        let least = ratios.clone().fold(f64::INFINITY, f64::min);
+        let greatest = ratios.fold(f64::NEG_INFINITY, f64::max);
+        writeln!(
+            out,
+            "{} pairs, {} misses (more than {:.0} % apart), ratio {:.3} to {:.3}",
+            self.pairs.len(),
+            self.misses(),
+            TOLERANCE * 100.0,
+            least,
+            greatest
+        )
+        .unwrap();
+        writeln!(
+            out,
+            "loop both is compared on its ugf only, because the limits have no p2 row for it"
+        )
+        .unwrap();
+        out
+    }
+}
+
+// sizing.json
+
+#[derive(Deserialize)]
+struct PredictedPoint {
+    corner: String,
+    ibias_ua: f64,
+    point: Point,
+    loops: Vec<PredictedLoop>,
+}
+
+#[derive(Deserialize)]
+struct PredictedLoop {
+    #[serde(rename = "loop")]
+    which: Loop,
+    ugf_mhz: f64,
+    p2_mhz: f64,
+}
+
+struct Prediction {
+    corner: String,
+    ibias_ua: f64,
+    point: Point,
+    which: Loop,
+    ugf_mhz: f64,
+    p2_mhz: f64,
+    // netlists whose measurements were paired with it
+    paired: Vec<String>,
+}
+
+fn ibias_index(ibias_ua: f64) -> Option<usize> {
+    IBIAS_UA
+        .iter()
+        .position(|&value| (value - ibias_ua).abs() < 1e-6)
+}
+
+fn read_predictions(path: &Path) -> Result<Vec<Prediction>> {
+    let text =
+        std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    let value: serde_json::Value =
+        serde_json::from_str(&text).with_context(|| format!("{} is not JSON", path.display()))?;
+    let Some(points) = value.pointer("/sizing/evaluation/points") else {
+        bail!("{} has no sizing.evaluation.points", path.display());
+    };
+    let points: Vec<PredictedPoint> =
+        serde_json::from_value(points.clone()).with_context(|| {
+            format!(
+                "{}: sizing.evaluation.points cannot be read",
+                path.display()
+            )
+        })?;
+
+    let mut predictions: Vec<Prediction> = Vec::new();
+    for point in points {
+        if UNMEASURED_CORNERS.contains(&point.corner.as_str()) {
+            continue;
+        }
+        let at = format!(
+            "{} {} uA {}",
+            point.corner,
+            point.ibias_ua,
+            point.point.label()
+        );
+        if ibias_index(point.ibias_ua).is_none() {
+            bail!(
+                "{}: ibias {} uA at {} is not one of the decks' {IBIAS_UA:?}",
+                path.display(),
+                point.ibias_ua,
+                point.corner
+            );
+        }
+        for found in point.loops {
+            for (figure, value) in [("ugf_mhz", found.ugf_mhz), ("p2_mhz", found.p2_mhz)] {
+                if !(value.is_finite() && value > 0.0) {
+                    bail!(
+                        "{}: loop {} at {at} has {figure} = {value}, not a positive frequency",
+                        path.display(),
+                        found.which.label()
+                    );
+                }
+            }
+            let twice = predictions.iter().any(|p| {
+                p.corner == point.corner
+                    && p.ibias_ua == point.ibias_ua
+                    && p.point == point.point
+                    && p.which == found.which
+            });
+            if twice {
+                bail!(
+                    "{}: loop {} at {at} is given twice",
+                    path.display(),
+                    found.which.label()
+                );
+            }
+            predictions.push(Prediction {
+                corner: point.corner.clone(),
+                ibias_ua: point.ibias_ua,
+                point: point.point,
+                which: found.which,
+                ugf_mhz: found.ugf_mhz,
+                p2_mhz: found.p2_mhz,
+                paired: Vec::new(),
+            });
+        }
+    }
+    if predictions.is_empty() {
+        bail!("{} predicts no loop at a measured corner", path.display());
+    }
+    Ok(predictions)
+}
+
+// values.csv
+
+struct Measured {
+    line: usize,
+    row: String,
+    corner: String,
+    condition: String,
+    value: String,
+    unit: String,
+    netlist: String,
+}
+
+// fields quoted as in RFC 4180, which sign-off writes for a where that holds a comma
+fn split_fields(line: &str) -> Option<Vec<String>> {
+    let mut fields = Vec::new();
+    let mut field = String::new();
+    let mut chars = line.chars().peekable();
+    let mut quoted = false;
+    while let Some(c) = chars.next() {
+        match (quoted, c) {
+            (true, '"') if chars.peek() == Some(&'"') => {
+                chars.next();
+                field.push('"');
+            }
+            (true, '"') => quoted = false,
+            (true, _) => field.push(c),
+            (false, '"') if field.is_empty() => quoted = true,
+            (false, ',') => fields.push(std::mem::take(&mut field)),
+            (false, _) => field.push(c),
+        }
+    }
+    if quoted {
+        return None;
+    }
+    fields.push(field);
+    Some(fields.into_iter().map(|f| f.trim().to_string()).collect())
+}
+
+fn read_measured(path: &Path) -> Result<Vec<Measured>> {
+    let text =
+        std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    let mut lines = text
+        .lines()
+        .enumerate()
+        .filter(|(_, line)| !line.trim().is_empty());
+    let Some((_, header)) = lines.next() else {
+        bail!("{} is empty", path.display());
+    };
+    let header = split_fields(header)
+        .with_context(|| format!("{}: the header has an open quote", path.display()))?;
+    let mut index = [0; COLUMNS.len()];
+    for (slot, column) in index.iter_mut().zip(COLUMNS) {
+        *slot = header
+            .iter()
+            .position(|name| name == column)
+            .with_context(|| format!("{} has no column {column}", path.display()))?;
+    }
+    let [row, condition, value, unit, netlist] = index;
+
+    let mut measured = Vec::new();
+    for (number, line) in lines {
+        let fields = split_fields(line).with_context(|| {
+            format!(
+                "{} line {}: a quote is not closed",
+                path.display(),
+                number + 1
+            )
+        })?;
+        if fields.len() != header.len() {
+            bail!(
+                "{} line {}: {} fields, the header has {}",
+                path.display(),
+                number + 1,
+                fields.len(),
+                header.len()
+            );
+        }
+        if !ROWS.iter().any(|r| r.name == fields[row]) {
+            continue;
+        }
+        let Some(corner) = fields[condition].split_whitespace().next() else {
+            bail!(
+                "{} line {}: no corner in the where column",
+                path.display(),
+                number + 1
+            );
+        };
+        if fields[netlist].is_empty() {
+            bail!("{} line {}: the netlist column is empty", path.display(), number + 1);
+        }
+        measured.push(Measured {
+            line: number + 1,
+            row: fields[row].clone(),
+            corner: corner.to_string(),
+            condition: fields[condition].clone(),
+            value: fields[value].clone(),
+            unit: fields[unit].clone(),
+            netlist: fields[netlist].clone(),
+        });
+    }
+    Ok(measured)
+}
+
+fn frequency_mhz(path: &Path, measured: &Measured) -> Result<f64> {
+    let place = format!("{} line {}", path.display(), measured.line);
+    if measured.unit != "MHz" {
+        bail!(
+            "{place}: {} is in '{}', not MHz",
+            measured.row,
+            measured.unit
+        );
+    }
+    let value: f64 = measured
+        .value
+        .parse()
+        .ok()
+        .filter(|v: &f64| v.is_finite())
+        .with_context(|| {
+            format!(
+                "{place}: {} = '{}' is not a number",
+                measured.row, measured.value
+            )
+        })?;
+    if value <= 0.0 {
+        bail!(
+            "{place}: {} = {value} MHz is not a positive frequency",
+            measured.row
+        );
+    }
+    Ok(value)
+}
+
+fn first_seen<'a>(items: impl Iterator<Item = &'a str>) -> Vec<String> {
+    let mut seen: Vec<String> = Vec::new();
+    for item in items {
+        if !seen.iter().any(|s| s == item) {
+            seen.push(item.to_string());
+        }
+    }
+    seen
+}
+
+// pairing
+
+pub fn compare(values: &Path, sizing: &Path) -> Result<Table> {
+    let measured = read_measured(values)?;
+    let mut predictions = read_predictions(sizing)?;
+    let corners = first_seen(predictions.iter().map(|p| p.corner.as_str()));
+    let netlists = first_seen(measured.iter().map(|m| m.netlist.as_str()));
+    if netlists.is_empty() {
+        bail!(
+            "{} has no loop rows (ugf_loop_n, p2_loop_n, ugf_loop_p, p2_loop_p, ugf_loop_both)",
+            values.display()
+        );
+    }
+    if let Some(stray) = measured.iter().find(|m| !corners.contains(&m.corner)) {
+        bail!(
+            "{} line {}: corner {} is not in {}",
+            values.display(),
+            stray.line,
+            stray.corner,
+            sizing.display()
+        );
+    }
+
+    let mut pairs = Vec::new();
+    for netlist in &netlists {
+        for row in &ROWS {
+            let of_row: Vec<&Measured> = measured
+                .iter()
+                .filter(|m| &m.netlist == netlist && m.row == row.name)
+                .collect();
+            if of_row.is_empty() {
+                bail!(
+                    "{} has no {} row on the {netlist} netlist",
+                    values.display(),
+                    row.name
+                );
+            }
+            for corner in &corners {
+                let group: Vec<&Measured> = of_row
+                    .iter()
+                    .copied()
+                    .filter(|m| &m.corner == corner)
+                    .collect();
+                let expected = row.points.len() * IBIAS_UA.len();
+                if group.is_empty() {
+                    bail!(
+                        "{}: {} on the {netlist} netlist has no corner {corner}",
+                        values.display(),
+                        row.name
+                    );
+                }
+                if let Some(other) = group.iter().find(|m| m.condition != group[0].condition) {
+                    bail!(
+                        "{} line {}: {} at '{}' after '{}', so its values cannot be told apart",
+                        values.display(),
+                        other.line,
+                        row.name,
+                        other.condition,
+                        group[0].condition
+                    );
+                }
+                if group.len() != expected {
+                    bail!(
+                        "{}: {} values of {} at {corner} on the {netlist} netlist, the deck prints {expected}",
+                        values.display(),
+                        group.len(),
+                        row.name
+                    );
+                }
+
+                // the deck steps the point in its outer loop and ibias in its inner loop
+                for (index, entry) in group.iter().enumerate() {
+                    let measured_mhz = frequency_mhz(values, entry)?;
+                    let point = row.points[index / IBIAS_UA.len()];
+                    let ibias_ua = IBIAS_UA[index % IBIAS_UA.len()];
+                    let Some(prediction) = predictions.iter_mut().find(|p| {
+                        &p.corner == corner
+                            && ibias_index(p.ibias_ua) == ibias_index(ibias_ua)
+                            && p.point == point
+                            && p.which == row.which
+                    }) else {
+                        bail!(
+                            "{} line {}: {} at {corner}, {ibias_ua} uA, {} has no prediction in {}",
+                            values.display(),
+                            entry.line,
+                            row.name,
+                            point.label(),
+                            sizing.display()
+                        );
+                    };
+                    if !prediction.paired.contains(netlist) {
+                        prediction.paired.push(netlist.clone());
+                    }
+                    pairs.push(Pair {
+                        netlist: netlist.clone(),
+                        corner: corner.clone(),
+                        ibias_ua,
+                        point,
+                        which: row.which,
+                        figure: row.figure,
+                        predicted_mhz: match row.figure {
+                            Figure::Ugf => prediction.ugf_mhz,
+                            Figure::P2 => prediction.p2_mhz,
+                        },
+                        measured_mhz,
+                    });
+                }
+            }
+        }
+    }
+
+    for netlist in &netlists {
+        if let Some(unpaired) = predictions.iter().find(|p| !p.paired.contains(netlist)) {
+            bail!(
+                "{}: loop {} at {}, {} uA, {} is measured by no deck on the {netlist} netlist",
+                sizing.display(),
+                unpaired.which.label(),
+                unpaired.corner,
+                unpaired.ibias_ua,
+                unpaired.point.label()
+            );
+        }
+    }
+
+    let netlist_order = |name: &str| netlists.iter().position(|n| n == name);
+    let corner_order = |name: &str| corners.iter().position(|c| c == name);
+    pairs.sort_by_key(|p| {
+        (
+            netlist_order(&p.netlist),
+            corner_order(&p.corner),
+            ibias_index(p.ibias_ua),
+            p.point,
+            p.which,
+            p.figure,
+        )
+    });
+    Ok(Table { pairs })
+}

@@ -4,6 +4,7 @@
     make tables   # sweeps the gm/ID tables in ngspice into build/tables (JOBS runs at once, default nproc)
     make size     # sizes the driver from its description and the tables into build/line_driver
     make check    # cargo tests, the table build and its ngspice hand checks, the whole build, signoff run and the pending list
+    make agree    # the model's loop crossovers and second poles against the last sign-off run
 
 argyle-sizer sizes a class-AB unity-gain line driver on IHP SG13G2 (50 ohm in parallel with 15 pF, 3.3 V) and writes its SPICE netlists, GDS and LEF from one typed description. The driver follows the buffer of the thesis "Design and Analysis of a 3.3V, Unity-Gain, CMOS Buffer Amplifier" (chapters 2 and 3), moved to the kit's 3.3 V devices. A self-biased rppd current reference, the bias neighbour, will be the second block built with the same tool.
 
@@ -19,8 +20,11 @@ The output pair, the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, the circuit 
 | `argyle-sizer tables --jobs N` | designs/tables.toml, the kit's cornerMOShv.lib | build/tables/<corner>/<model>.tsv and <model>_triode.tsv, build/tables/mismatch.tsv, run folders under build/tables/run |
 | `argyle-sizer summary` | designs/tables.toml, build/tables | build/doc/tables.rst and build/doc/charts/*.svg |
 | `argyle-sizer size` | designs/line_driver.toml, build/tables | build/line_driver/sizing.json (every device, C_C, R_C, bias widths and the predicted figures at each corner and bias point), build/line_driver/sizing.rst, and a report on standard output |
+| `argyle-sizer agree` | build/signoff/line_driver/spec/values.csv, build/line_driver/sizing.json | a table on standard output |
 
 `argyle-sizer size` exits with 0 when every target of the description is met, 2 when the sizing ran but left targets unmet (the report and sizing.json list them with the best figure reached), and 1 on an error. `make` accepts 2, because the unmet figures stand on the pending list. The circuit model is in src/model: the DC operating point from the tables, the loop response by nodal analysis, the equations of the thesis, the worst-corner pick and the mismatch budget. `make test-model` runs its tests, and the faults worst_corner_swap and rc_drops_cap_term of sign-off run them on a patched copy.
+
+`argyle-sizer agree` pairs the predicted crossover (ugf) and second pole (p2, where the loop phase has fallen 135 degrees from its low-frequency value) of each loop with the figures that sign-off measured at the same corner, ibias and input point. values.csv labels a value only by its row, corner and netlist, so the values are taken in the order that the loop decks print them, with the input point in the outer loop (vmid, then the loaded peak) and ibias of 5.6, 7.5 and 9.4 uA in the inner loop. A change of that order in a deck must be made in src/agree.rs as well. A pair is a miss when the ratio of predicted to measured differs from 1 by more than 0.30. The schematic and extracted netlists are paired each on their own. loop_both is compared on its ugf only, because the limits carry no p2 row for it, and the ss_cold corner of the sizer has no measurement. The command exits with 0 when every pair agrees, 2 when the table holds misses, and 1 when the table cannot be made (a missing file, row or column, a value that is not a positive number, a count that does not fit the deck, or a corner or point that only one file has). `make agree` accepts 2, because the agreement row stays on the pending list while misses stand.
 
 `make views` copies the built netlists, LEF, table summary and charts into netlist/, lef/ and doc/, where they are committed. Sign-off holds the committed copies equal to the ones just built.
 
