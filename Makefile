@@ -79,8 +79,10 @@ agree: $(SIZER)
 	if [ $$status -ne 0 ] && [ $$status -ne 2 ]; then exit $$status; fi
 
 # the pending list is printed even when sign-off fails
+# the agreement table is printed after sign-off, and fails the check only when it cannot be made
 check: test test-ngspice all
 	@status=0; signoff run signoff/line_driver.toml || status=$$?; \
+	$(MAKE) --no-print-directory agree || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 pending:
