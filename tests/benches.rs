@@ -1,7 +1,7 @@
 // Bench decks run on behavioural stand-ins for line_driver, whose figures
 // follow by hand.
 
-use std::f64::consts::PI;
+use std::f64::consts::{FRAC_1_SQRT_2, PI};
 use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::sync::atomic::{AtomicUsize, Ordering};
@@ -9,6 +9,8 @@ use std::sync::atomic::{AtomicUsize, Ordering};
 use argyle_sizer::ngspice;
 
 const VDD_V: f64 = 3.3;
+const RLOAD_OHM: f64 = 50.0;
+const CLOAD_F: f64 = 15e-12;
 const IBIAS_UA: [f64; 3] = [5.6, 7.5, 9.4];
 const MODELS: &str = ".lib cornerMOShv.lib mos_tt";
 
@@ -26,6 +28,17 @@ const LOOP_C2_F: f64 = 1e-12;
 // and the other loop (ugf 37 MHz against 84 MHz).
 const FREQUENCY_TOLERANCE: f64 = 0.005;
 const PHASE_TOLERANCE_DEG: f64 = 0.2;
+
+// first pole of the closed-loop stand-in
+const POLE_R_OHM: f64 = 1e3;
+
+// meas interpolates f3db linearly between points 2.3 % apart, and peak_db is the
+// greatest swept point, never more than 1.15 % from the true peak. On the
+// stand-ins that leaves under 1e-4 in frequency and 1e-3 dB in peaking. The
+// tolerances still catch a factor of 2 in frequency, a half-power edge in place
+// of 3 dB on the flat stand-in (0.2 % higher) and a peak of the wrong sign.
+const AC_FREQUENCY_TOLERANCE: f64 = 1e-3;
+const PEAK_TOLERANCE_DB: f64 = 0.01;
 
 // the dc sweep's step gives swing_vpp on a 2 mV grid
 const SWING_TOLERANCE_V: f64 = 0.5e-3;
@@ -54,7 +67,7 @@ fn wrap(deck: &str, standin: &str, extra: &[&str]) -> String {
     let (title, rest) = deck.split_once('\n').expect("a deck has more than a title");
     let standin = root().join("tests/cases").join(standin);
     let mut text = format!(
-        "{title}\n.param vdd={VDD_V} rload=50 cload=15p\n.include {}\n",
+        "{title}\n.param vdd={VDD_V} rload={RLOAD_OHM} cload={CLOAD_F}\n.include {}\n",
         standin.display()
     );
     for line in extra {
@@ -70,14 +83,17 @@ fn bench(name: &str) -> String {
 }
 
 // the folder is kept with its log when ngspice fails
-fn simulate(name: &str, deck: &str) -> String {
+fn attempt(name: &str, deck: &str) -> Result<String, String> {
     let folder = run_folder(name);
     ngspice::prepare(&folder).unwrap();
     std::fs::write(folder.join("deck.sp"), deck).unwrap();
-    let printed =
-        ngspice::run(&folder, "deck.sp").unwrap_or_else(|error| panic!("{name}: {error:#}"));
+    let printed = ngspice::run(&folder, "deck.sp").map_err(|error| format!("{name}: {error:#}"))?;
     std::fs::remove_dir_all(&folder).unwrap();
-    printed
+    Ok(printed)
+}
+
+fn simulate(name: &str, deck: &str) -> String {
+    attempt(name, deck).unwrap_or_else(|error| panic!("{error}"))
 }
 
 // every `name = number` line of one figure, in order
@@ -378,5 +394,112 @@ fn positive_feedback_reads_as_no_margin() {
             &wrap(&bench(deck), "standin_loops_inverted.spice", &[]),
         );
         assert_clean(compare(&printed, "pm_deg", &vec![-180.0; points], 0.0));
+    }
+}
+
+// ac bench
+
+struct ClosedLoop {
+    gain_per_ua: f64,
+    pole_c_f: f64,
+    rout_ohm: f64,
+}
+
+impl ClosedLoop {
+    fn params(&self) -> String {
+        format!(
+            ".param gain_per_ua={} pole_c={} rout={}",
+            self.gain_per_ua, self.pole_c_f, self.rout_ohm
+        )
+    }
+
+    // f3db in MHz and peaking in dB of T / (1 + T), T = gain / ((1 + s/w1)(1 + s/w2))
+    fn response(&self, ibias_ua: f64) -> (f64, f64) {
+        let divider = RLOAD_OHM / (self.rout_ohm + RLOAD_OHM);
+        let gain = self.gain_per_ua * ibias_ua * divider;
+        let f1 = pole_hz(POLE_R_OHM, self.pole_c_f);
+        let f2 = pole_hz(self.rout_ohm * divider, CLOAD_F);
+        let natural = (f1 * f2 * (1.0 + gain)).sqrt();
+        let zeta = (f1 + f2) / (2.0 * natural);
+
+        // |H|^2 = 1 / ((1 - x^2)^2 + (2 zeta x)^2) with x = f / fn, set to exactly
+        // -3 dB (10^-0.3) rather than half power, as the deck measures it
+        let b = 1.0 - 2.0 * zeta * zeta;
+        let x_squared = b + (b * b + 10f64.powf(0.3) - 1.0).sqrt();
+        let f3db = natural * x_squared.sqrt();
+
+        let peak_db = if zeta < FRAC_1_SQRT_2 {
+            -20.0 * (2.0 * zeta * (1.0 - zeta * zeta).sqrt()).log10()
+        } else {
+            0.0
+        };
+        (f3db / 1e6, peak_db)
+    }
+}
+
+fn run_ac(name: &str, standin: &ClosedLoop) -> Result<String, String> {
+    let params = standin.params();
+    let deck = wrap(&bench("ac.sp"), "standin_closed_loop.spice", &[&params]);
+    attempt(name, &deck)
+}
+
+// the deck reads from 100 kHz, where the stand-ins lie about 1e-5 dB from DC
+fn check_ac(name: &str, standin: &ClosedLoop, peak_tolerance_db: f64) {
+    let printed = run_ac(name, standin).unwrap_or_else(|error| panic!("{error}"));
+    let (f3db, peak): (Vec<f64>, Vec<f64>) = IBIAS_UA
+        .iter()
+        .map(|ibias| standin.response(*ibias))
+        .unzip();
+    let mut problems = compare(
+        &printed,
+        "f3db_mhz",
+        &f3db,
+        least(&f3db) * AC_FREQUENCY_TOLERANCE,
+    );
+    problems.extend(compare(&printed, "peak_db", &peak, peak_tolerance_db));
+    assert_clean(problems);
+}
+
+#[test]
+fn ac_reads_a_peaking_loop() {
+    // 1.28, 2.17 and 2.94 dB of peaking
+    let standin = ClosedLoop {
+        gain_per_ua: 20.0,
+        pole_c_f: 15e-12,
+        rout_ohm: 150.0,
+    };
+    assert!(IBIAS_UA
+        .iter()
+        .all(|ibias| standin.response(*ibias).1 > 1.0));
+    check_ac("ac_peaking", &standin, PEAK_TOLERANCE_DB);
+}
+
+#[test]
+fn ac_reads_a_flat_loop() {
+    // damping 1.17 to 0.94, so the 100 kHz point is the greatest and peak_db is
+    // that point less itself, exactly 0
+    let standin = ClosedLoop {
+        gain_per_ua: 3.0,
+        pole_c_f: 15e-12,
+        rout_ohm: 150.0,
+    };
+    check_ac("ac_flat", &standin, 0.0);
+}
+
+#[test]
+fn ac_fails_on_a_gain_that_never_falls_3db() {
+    // both poles past 10 GHz
+    let standin = ClosedLoop {
+        gain_per_ua: 3.0,
+        pole_c_f: 10e-15,
+        rout_ohm: 1.0,
+    };
+    assert!(least(&IBIAS_UA.map(|ibias| standin.response(ibias).0)) > 10e3);
+    match run_ac("ac_wide_band", &standin) {
+        Ok(printed) => panic!("ac printed figures for a gain within 3 dB up to 10 GHz:\n{printed}"),
+        Err(error) => assert!(
+            error.contains("measure") && error.contains("f3db"),
+            "ac failed, but not on the meas of f3db: {error}"
+        ),
     }
 }
