@@ -14,7 +14,7 @@ scaled by N = 50 biases both amplifiers.
 The output pair is built and signed off as a cell. The amplifiers,
 compensation and bias network are sized by the circuit model (see below),
 and the whole driver is written as a netlist from that sizing. Sign-off runs
-the iq, dc and loop testbenches on this schematic at tt, ss and ff. The
+the iq, dc, loop and ac testbenches on this schematic at tt, ss and ff. The
 layout of the whole driver, and with it the extracted runs, are still open in
 the pending list of sign-off.
 
@@ -406,6 +406,14 @@ the models, the corner and the temperature. Every deck steps ibias through
      - As loop_n, with one source in the line that feeds both ports, at
        ``vmid`` and at both loaded peaks
      - pm_deg and ugf_mhz at each of the nine points
+   * - ac
+     - AC sweep from 100 kHz to 10 GHz, 100 points a decade, with ``fb_n``
+       and ``fb_p`` joined to ``vout`` and the signal on vin at ``vmid``.
+       The gain is v(vout) / v(vin).
+     - f3db_mhz and peak_db at each ibias. f3db is the first frequency at
+       which the gain is 3 dB below its value at 100 kHz, and peak_db is the
+       greatest gain above that value, 0 when there is none. A gain that
+       does not fall 3 dB within the sweep fails the run.
 
 tests/benches.rs runs every deck on behavioural stand-ins whose figures
 follow by hand, and compares each printed figure. The loop stand-in has two
@@ -421,6 +429,19 @@ and the iq stand-ins draw a current from vdd that grows or shrinks with
 ibias, so that the least and the greatest pick are checked in both orders.
 The iq stand-ins also hold MC1, MC2, MN and MP as kit devices on supplies of
 their own, whose overdrive and drain current are compared with a second deck.
+
+The ac stand-in closes one loop of two poles through both feedback ports,
+three parts of its error through ``fb_n`` and one through ``fb_p``. Its DC
+loop gain is proportional to ibias, its first pole lies on 1 kohm, and its
+second pole is its own output resistance in parallel with the 50 ohm load,
+with the 15 pF of the deck. The closed loop is then second order, and f3db
+and the peaking follow from the natural frequency and damping at exactly
+3 dB down. With a first pole at 10.6 MHz and 150 ohm of output resistance
+(load pole 283 MHz), a gain of 20 per uA gives 375.9, 456.8 and 526.0 MHz
+with 1.28, 2.17 and 2.94 dB of peaking, and a gain of 3 per uA gives 64.09,
+85.61 and 108.3 MHz with none. The figures must agree within 0.1 % and
+0.01 dB, and peak_db must read exactly 0 for the flat case. With both poles
+moved past 10 GHz the deck must fail on the meas of f3db.
 
 Measured on the schematic
 -------------------------
@@ -469,6 +490,54 @@ netlist of revision 1fa7eb4. Each is the worst over ibias of 5.6, 7.5 and
      - -50.4
      - at least 60 (stretch)
      - missed
+   * - bw_3db (MHz)
+     - 148.0
+     - 118.4
+     - 188.2
+     - at least 100
+     - met
+   * - bw_10p (MHz)
+     - 160.7
+     - 123.6
+     - 206.3
+     - at least 100 (stretch)
+     - met
+   * - peaking (dB)
+     - 10.10
+     - 12.51
+     - 46.56
+     - at most 1 (stretch)
+     - missed
+
+The closed-loop figures at each ibias with 15 pF are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - 5.6 uA
+     - 7.5 uA
+     - 9.4 uA
+   * - tt
+     - 148.0 MHz, 2.26 dB
+     - 204.0 MHz, 5.30 dB
+     - 250.8 MHz, 10.10 dB
+   * - ss
+     - 118.4 MHz, 0.00 dB
+     - 200.7 MHz, 3.06 dB
+     - 243.4 MHz, 12.51 dB
+   * - ff
+     - 188.2 MHz, 17.00 dB
+     - 231.2 MHz, 46.56 dB
+     - 269.6 MHz, 20.39 dB
+
+The peaking follows the margin of both loops together at rest, which
+loop_both reads as 49.7, 39.0 and 26.1 degrees at tt and 11.1, 0.4 and
+-8.1 degrees at ff. At ff and 9.4 uA the closed loop is therefore not
+stable, and the ac figures there describe no real response. An AC sweep
+cannot tell such a loop from a stable one with peaking, so bw_3db must be
+read together with the loop margins.
 
 iq_mc is met: the greatest of 30 samples at tt is 3.41 mA and sigma is
 0.30 mA, against 0.27 mA that the model's budget predicts at 9.4 uA. The
