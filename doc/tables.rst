@@ -16,7 +16,7 @@ The tables are built into build/tables by ``make tables`` and are not committed.
    * - Temperature (C)
      - -40, 27, 85
    * - L (um)
-     - 0.45, 1, 2, 4 for sg13_hv_nmos; 0.4, 1, 2, 4 for sg13_hv_pmos
+     - 0.45, 0.5, 0.7, 1, 2, 4 for sg13_hv_nmos; 0.4, 0.5, 0.7, 1, 2, 4 for sg13_hv_pmos
    * - Finger width (um)
      - 2, 10, 2 fingers
    * - VSB (V)
@@ -41,26 +41,26 @@ and ID/W at gm/ID = 10 /V at every length.
 sg13_hv_nmos
 ~~~~~~~~~~~~
 
-========== ========== ========== ========== ========== ========== ========== ==========
-    corner      T (C) peak gm/ID  ID/W 0.45     ID/W 1     ID/W 2     ID/W 4        gch
-                            (/V)    (uA/um)    (uA/um)    (uA/um)    (uA/um)    (uS/um)
-========== ========== ========== ========== ========== ========== ========== ==========
-    mos_tt        -40       36.4       6.37       2.05       0.90       0.42        903
-    mos_tt         27       28.1       4.59       1.52       0.67       0.32        717
-    mos_tt         85       23.1       3.31       1.12       0.50       0.23        594
-    mos_ss        -40       36.4       5.96       1.93       0.84       0.40        853
-    mos_ss         27       28.2       4.34       1.43       0.63       0.30        675
-    mos_ss         85       23.2       3.15       1.05       0.47       0.22        558
-    mos_ff        -40       36.4       6.80       2.19       0.96       0.45        966
-    mos_ff         27       28.1       4.85       1.62       0.72       0.34        769
-    mos_ff         85       23.0       3.47       1.18       0.53       0.25        638
-    mos_sf        -40       36.4       6.17       1.99       0.87       0.41        878
-    mos_sf         27       28.1       4.46       1.47       0.65       0.31        696
-    mos_sf         85       23.2       3.23       1.09       0.48       0.23        576
-    mos_fs        -40       36.4       6.58       2.11       0.93       0.44        935
-    mos_fs         27       28.1       4.72       1.57       0.69       0.33        742
-    mos_fs         85       23.0       3.39       1.15       0.51       0.24        616
-========== ========== ========== ========== ========== ========== ========== ==========
+========== ========== ========== ========== ========== ========== ========== ========== ========== ==========
+    corner      T (C) peak gm/ID  ID/W 0.45   ID/W 0.5   ID/W 0.7     ID/W 1     ID/W 2     ID/W 4        gch
+                            (/V)    (uA/um)    (uA/um)    (uA/um)    (uA/um)    (uA/um)    (uA/um)    (uS/um)
+========== ========== ========== ========== ========== ========== ========== ========== ========== ==========
+    mos_tt        -40       36.4       6.37       5.40       3.32       2.05       0.90       0.42        903
+    mos_tt         27       28.1       4.59       3.90       2.42       1.52       0.67       0.32        717
+    mos_tt         85       23.1       3.31       2.82       1.77       1.12       0.50       0.23        594
+    mos_ss        -40       36.4       5.96       5.06       3.11       1.93       0.84       0.40        853
+    mos_ss         27       28.2       4.34       3.68       2.29       1.43       0.63       0.30        675
+    mos_ss         85       23.2       3.15       2.68       1.68       1.05       0.47       0.22        558
+    mos_ff        -40       36.4       6.80       5.75       3.53       2.19       0.96       0.45        966
+    mos_ff         27       28.1       4.85       4.12       2.57       1.62       0.72       0.34        769
+    mos_ff         85       23.0       3.47       2.97       1.88       1.18       0.53       0.25        638
+    mos_sf        -40       36.4       6.17       5.23       3.21       1.99       0.87       0.41        878
+    mos_sf         27       28.1       4.46       3.79       2.36       1.47       0.65       0.31        696
+    mos_sf         85       23.2       3.23       2.75       1.72       1.09       0.48       0.23        576
+    mos_fs        -40       36.4       6.58       5.57       3.42       2.11       0.93       0.44        935
+    mos_fs         27       28.1       4.72       4.01       2.50       1.57       0.69       0.33        742
+    mos_fs         85       23.0       3.39       2.90       1.83       1.15       0.51       0.24        616
+========== ========== ========== ========== ========== ========== ========== ========== ========== ==========
 
 .. figure:: charts/sg13_hv_nmos_gm_id.svg
 
@@ -73,26 +73,26 @@ sg13_hv_nmos
 sg13_hv_pmos
 ~~~~~~~~~~~~
 
-========== ========== ========== ========== ========== ========== ========== ==========
-    corner      T (C) peak gm/ID   ID/W 0.4     ID/W 1     ID/W 2     ID/W 4        gch
-                            (/V)    (uA/um)    (uA/um)    (uA/um)    (uA/um)    (uS/um)
-========== ========== ========== ========== ========== ========== ========== ==========
-    mos_tt        -40       34.4       1.50       0.63       0.31       0.15        240
-    mos_tt         27       26.1       1.17       0.44       0.21       0.10        213
-    mos_tt         85       21.3       0.90       0.31       0.15       0.07        193
-    mos_ss        -40       34.2       1.42       0.60       0.29       0.14        175
-    mos_ss         27       25.9       1.10       0.41       0.20       0.09        157
-    mos_ss         85       21.2       0.85       0.29       0.14       0.07        144
-    mos_ff        -40       34.6       1.60       0.67       0.32       0.16        300
-    mos_ff         27       26.3       1.24       0.46       0.22       0.11        264
-    mos_ff         85       21.5       0.96       0.33       0.15       0.07        237
-    mos_sf        -40       34.5       1.55       0.65       0.31       0.15        272
-    mos_sf         27       26.2       1.20       0.45       0.21       0.10        240
-    mos_sf         85       21.4       0.93       0.32       0.15       0.07        216
-    mos_fs        -40       34.3       1.46       0.61       0.30       0.14        209
-    mos_fs         27       26.0       1.13       0.43       0.20       0.10        187
-    mos_fs         85       21.3       0.88       0.30       0.14       0.07        170
-========== ========== ========== ========== ========== ========== ========== ==========
+========== ========== ========== ========== ========== ========== ========== ========== ========== ==========
+    corner      T (C) peak gm/ID   ID/W 0.4   ID/W 0.5   ID/W 0.7     ID/W 1     ID/W 2     ID/W 4        gch
+                            (/V)    (uA/um)    (uA/um)    (uA/um)    (uA/um)    (uA/um)    (uA/um)    (uS/um)
+========== ========== ========== ========== ========== ========== ========== ========== ========== ==========
+    mos_tt        -40       34.4       1.50       1.22       0.90       0.63       0.31       0.15        240
+    mos_tt         27       26.1       1.17       0.91       0.64       0.44       0.21       0.10        213
+    mos_tt         85       21.3       0.90       0.68       0.47       0.31       0.15       0.07        193
+    mos_ss        -40       34.2       1.42       1.15       0.85       0.60       0.29       0.14        175
+    mos_ss         27       25.9       1.10       0.86       0.61       0.41       0.20       0.09        157
+    mos_ss         85       21.2       0.85       0.65       0.44       0.29       0.14       0.07        144
+    mos_ff        -40       34.6       1.60       1.29       0.95       0.67       0.32       0.16        300
+    mos_ff         27       26.3       1.24       0.96       0.68       0.46       0.22       0.11        264
+    mos_ff         85       21.5       0.96       0.72       0.49       0.33       0.15       0.07        237
+    mos_sf        -40       34.5       1.55       1.25       0.92       0.65       0.31       0.15        272
+    mos_sf         27       26.2       1.20       0.94       0.66       0.45       0.21       0.10        240
+    mos_sf         85       21.4       0.93       0.70       0.48       0.32       0.15       0.07        216
+    mos_fs        -40       34.3       1.46       1.18       0.87       0.61       0.30       0.14        209
+    mos_fs         27       26.0       1.13       0.88       0.62       0.43       0.20       0.10        187
+    mos_fs         85       21.3       0.88       0.66       0.45       0.30       0.14       0.07        170
+========== ========== ========== ========== ========== ========== ========== ========== ========== ==========
 
 .. figure:: charts/sg13_hv_pmos_gm_id.svg
 

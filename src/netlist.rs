@@ -170,7 +170,8 @@ enum Half {
     P,
 }
 
-pub const ERROR_AMPLIFIER_PORTS: [&str; 7] = ["vdd", "vss", "vin", "fb", "out", "cascode", "vbias"];
+pub const ERROR_AMPLIFIER_PORTS: [&str; 8] =
+    ["vdd", "vss", "vin", "fb", "out", "cascode", "vbias", "vout"];
 
 fn error_amplifier_cell(half: Half) -> &'static str {
     match half {
@@ -179,30 +180,34 @@ fn error_amplifier_cell(half: Half) -> &'static str {
     }
 }
 
-// EN has a PMOS input pair in an NWell tied to its tail and an NMOS mirror; EP is its complement with
-// the input pair on the substrate. The input on fb feeds the mirror's diode, and the one on vin an
-// equal diode of its own, because a drain on the rail would give the pair a systematic offset of
-// a few mV, which the loop gain turns into milliamperes of quiescent current. The second-stage source ends at the port cascode, where iq_control continues it to out.
-// The gain resistor runs from out to the diode node, and the lead device with C_C sits across the
-// mirror device from its gate to out, its bulk on the diode node where it is a PMOS.
+// EN has a PMOS input pair, each device in an NWell tied to its own source, and an NMOS mirror; EP
+// is its complement with the input pair on the substrate. The tail is split in two halves with the
+// degeneration resistor between the sources of the pair. The input on fb feeds the mirror's diode,
+// and the one on vin an equal diode of its own, because a drain on the rail would give the pair a
+// systematic offset of a few mV, which the loop gain turns into milliamperes of quiescent current.
+// The second-stage source ends at the port cascode, where iq_control continues it to out. The gain
+// resistor runs from out to the diode node. The lead device and C_C run from out to vout, across
+// the output device, with the lead device's gate on the far rail.
 fn error_amplifier(amplifier: &Amplifier, half: Half, source: &str) -> SpiceFile {
     let cell = error_amplifier_cell(half);
     let mut text = title(cell, source);
     writeln!(text, ".subckt {cell} {}", ERROR_AMPLIFIER_PORTS.join(" ")).unwrap();
-    let (near, far, pair_bulk, lead_bulk) = match half {
-        Half::N => ("vss", "vdd", "tail", "vss"),
-        Half::P => ("vdd", "vss", "vss", "n1"),
+    let (near, far, other_bulk, fed_bulk, lead_bulk) = match half {
+        Half::N => ("vss", "vdd", "tail_a", "tail_b", "vss"),
+        Half::P => ("vdd", "vss", "vss", "vss", "out"),
     };
-    text += &sized_line(&amplifier.input_other, ["n2", "vin", "tail", pair_bulk]);
-    text += &sized_line(&amplifier.input_fed, ["n1", "fb", "tail", pair_bulk]);
+    text += &sized_line(&amplifier.input_other, ["n2", "vin", "tail_a", other_bulk]);
+    text += &sized_line(&amplifier.input_fed, ["n1", "fb", "tail_b", fed_bulk]);
     text += &sized_line(&amplifier.diode, ["n1", "n1", near, near]);
     text += &sized_line(&amplifier.balance(), ["n2", "n2", near, near]);
     text += &sized_line(&amplifier.mirror, ["out", "n1", near, near]);
-    text += &sized_line(&amplifier.tail, ["tail", "vbias", far, far]);
+    text += &sized_line(&amplifier.tail_half("A"), ["tail_a", "vbias", far, far]);
+    text += &sized_line(&amplifier.tail_half("B"), ["tail_b", "vbias", far, far]);
+    text += &resistor_line(&amplifier.degeneration, "tail_a", "tail_b", "vss");
     text += &sized_line(&amplifier.source, ["cascode", "vbias", far, far]);
     text += &resistor_line(&amplifier.gain_resistor, "out", "n1", "vss");
-    text += &sized_line(&amplifier.lead, ["lead", "vbias", "n1", lead_bulk]);
-    text += &capacitor_line(&amplifier.capacitor, "lead", "out");
+    text += &sized_line(&amplifier.lead, ["lead", far, "out", lead_bulk]);
+    text += &capacitor_line(&amplifier.capacitor, "lead", "vout");
     writeln!(text, ".ends {cell}").unwrap();
     SpiceFile {
         name: cell.into(),
@@ -268,8 +273,8 @@ fn line_driver(parts: &[SpiceFile], output_pair: &str, source: &str) -> SpiceFil
     }
     writeln!(text, ".subckt {LINE_DRIVER} {}", LINE_DRIVER_PORTS.join(" ")).unwrap();
     text += "Xbias vdd vss ibias vmid vbias1 bias_network\n";
-    text += "Xen vdd vss vin fb_n gate_n cascode_n vbias1 error_amp_n\n";
-    text += "Xep vdd vss vin fb_p gate_p cascode_p ibias error_amp_p\n";
+    text += "Xen vdd vss vin fb_n gate_n cascode_n vbias1 vout error_amp_n\n";
+    text += "Xep vdd vss vin fb_p gate_p cascode_p ibias vout error_amp_p\n";
     text += "Xiq vmid cascode_n gate_n cascode_p gate_p vss iq_control\n";
     writeln!(text, "Xout vout gate_n gate_p vdd vss {output_pair}").unwrap();
     writeln!(text, ".ends {LINE_DRIVER}").unwrap();
@@ -369,31 +374,37 @@ mod tests {
     fn error_amplifier_of_mn_is_a_pmos_pair_on_an_nmos_mirror() {
         let files = all("d");
         let text = named(&files, "error_amp_n");
-        assert!(text.contains("XM1 n2 vin tail tail sg13_hv_pmos w=2020u l=1u ng=1010\n"), "{text}");
+        // each half of the pair in a well of its own, on its half of the split tail
+        assert!(text.contains("XM1 n2 vin tail_a tail_a sg13_hv_pmos w=568u l=0.5u ng=284\n"), "{text}");
+        assert!(text.contains("XM2 n1 fb tail_b tail_b sg13_hv_pmos"));
         assert!(text.contains("XM3B n2 n2 vss vss sg13_hv_nmos w=42u l=1u ng=21\n"));
-        assert!(text.contains("XM2 n1 fb tail tail sg13_hv_pmos"));
         assert!(text.contains("XM3 n1 n1 vss vss sg13_hv_nmos w=42u l=1u ng=21\n"));
         assert!(text.contains("XM4 out n1 vss vss sg13_hv_nmos w=84u"));
-        assert!(text.contains("XM5 tail vbias vdd vdd sg13_hv_pmos w=1500u l=2u ng=750\n"));
+        assert!(text.contains("XM5A tail_a vbias vdd vdd sg13_hv_pmos w=750u l=2u ng=375\n"));
+        assert!(text.contains("XM5B tail_b vbias vdd vdd sg13_hv_pmos w=750u l=2u ng=375\n"));
+        assert!(text.contains("XRD1 tail_a tail_b vss rppd w=1u l=3.46u\n"));
         assert!(text.contains("XM6 cascode vbias vdd vdd sg13_hv_pmos"));
-        assert!(text.contains("XRA1 out n1 vss rppd w=1u l=323.52u\n"));
-        assert!(text.contains("XMC1 lead vbias n1 vss sg13_hv_nmos w=6u l=1u ng=3\n"));
-        assert!(text.contains("XCC1 lead out cap_cmim w=24.34u l=24.34u\n"));
+        assert!(text.contains("XRA1 out n1 vss rppd w=1u l=323.915u\n"));
+        assert!(text.contains("XMC1 lead vdd out vss sg13_hv_nmos w=4u l=1u ng=2\n"));
+        assert!(text.contains("XCC1 lead vout cap_cmim w=25.35u l=25.35u\n"));
     }
 
     #[test]
     fn error_amplifier_of_mp_is_the_complement() {
         let files = all("d");
         let text = named(&files, "error_amp_p");
-        assert!(text.contains("XM8 n2 vin tail vss sg13_hv_nmos"), "{text}");
+        assert!(text.contains("XM8 n2 vin tail_a vss sg13_hv_nmos"), "{text}");
         assert!(text.contains("XM10B n2 n2 vdd vdd sg13_hv_pmos"));
-        assert!(text.contains("XM9 n1 fb tail vss sg13_hv_nmos"));
+        assert!(text.contains("XM9 n1 fb tail_b vss sg13_hv_nmos"));
         assert!(text.contains("XM10 n1 n1 vdd vdd sg13_hv_pmos"));
         assert!(text.contains("XM11 out n1 vdd vdd sg13_hv_pmos"));
-        assert!(text.contains("XM12 tail vbias vss vss sg13_hv_nmos"));
+        assert!(text.contains("XM12A tail_a vbias vss vss sg13_hv_nmos"));
+        assert!(text.contains("XM12B tail_b vbias vss vss sg13_hv_nmos"));
+        assert!(text.contains("XRD2 tail_a tail_b vss rppd"));
         assert!(text.contains("XM13 cascode vbias vss vss sg13_hv_nmos"));
-        assert!(text.contains("XMC2 lead vbias n1 n1 sg13_hv_pmos"));
-        assert!(text.contains("XCC2 lead out cap_cmim"));
+        // a PMOS lead device in a well tied to the amplifier output, its gate on vss
+        assert!(text.contains("XMC2 lead vss out out sg13_hv_pmos"));
+        assert!(text.contains("XCC2 lead vout cap_cmim"));
     }
 
     #[test]

@@ -41,13 +41,14 @@ impl Coefficients {
     }
 }
 
-// every ratio pair of one amplifier, referred to its input through the fed device's gm
+// every ratio pair of one amplifier, referred to its input through the degenerated gm of the fed
+// device
 fn amplifier_pairs(
     amplifier: &Amplifier,
     s: &AmplifierSignals,
     avt: &Coefficients,
 ) -> Vec<PairShare> {
-    let gm_in = s.input_fed.gm;
+    let gm_in = s.gm_in();
     let entry = |pair: String, a: &Mos, b: &Mos, gain: f64| {
         let sigma = pair_sigma_mv(avt.of(a), a.area_um2(), b.area_um2());
         PairShare {
@@ -78,6 +79,14 @@ fn amplifier_pairs(
             &amplifier.tail,
             &amplifier.source,
             s.source.gm / gm_in,
+        ),
+        // a tail half that carries more pushes its surplus through R_D, which offsets the input
+        // by delta I R_D / 2
+        entry(
+            names(&amplifier.tail_half("A"), &amplifier.tail_half("B")),
+            &amplifier.tail_half("A"),
+            &amplifier.tail_half("B"),
+            s.tail.gm / 2.0 * s.degeneration_ohm / 2.0,
         ),
         // the cascode's VT moves the source's drain, which its output conductance turns into current
         entry(

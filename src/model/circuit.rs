@@ -144,6 +144,7 @@ pub struct Amplifier {
     pub lead: Mos,
     pub capacitor: Capacitor,
     pub gain_resistor: Resistor,
+    pub degeneration: Resistor,
 }
 
 impl Amplifier {
@@ -158,6 +159,15 @@ impl Amplifier {
         Mos {
             name: format!("{}B", self.diode.name),
             ..self.diode.clone()
+        }
+    }
+
+    // one half of the split tail, A under the input on vin and B under the fed input
+    pub fn tail_half(&self, letter: &str) -> Mos {
+        Mos {
+            name: format!("{}{letter}", self.tail.name),
+            fingers: (self.tail.fingers / 2).max(1),
+            ..self.tail.clone()
         }
     }
 
@@ -221,6 +231,22 @@ pub struct SmallSignal {
     pub cgd: f64,
     pub cdb: f64,
     pub vdsat_v: f64,
+}
+
+impl SmallSignal {
+    // a device of `factor` times the width at the same bias
+    pub fn scaled(&self, factor: f64) -> SmallSignal {
+        SmallSignal {
+            id_a: self.id_a * factor,
+            gm: self.gm * factor,
+            gmb: self.gmb * factor,
+            gds: self.gds * factor,
+            cgs: self.cgs * factor,
+            cgd: self.cgd * factor,
+            cdb: self.cdb * factor,
+            ..*self
+        }
+    }
 }
 
 pub struct CornerTables {

@@ -60,6 +60,8 @@ pub struct Setting<'a> {
     pub load_ohm: f64,
     pub resistor_en_ohm: f64,
     pub resistor_ep_ohm: f64,
+    pub degeneration_en_ohm: f64,
+    pub degeneration_ep_ohm: f64,
     // input offsets added to each amplifier, for the mismatch spread
     pub offset_en_v: f64,
     pub offset_ep_v: f64,
@@ -162,17 +164,19 @@ fn amplifier(
     let vin_rel = setting.rel(side, setting.vin);
     let vout_rel = setting.rel(side, vout);
     let vmid_rel = vdd / 2.0;
-    let (source_vgs, lead_gate_rel, resistor_ohm, offset) = match side {
+    // the lead devices have their gates on the far rail: MC1 on vdd, MC2 on vss
+    let lead_gate_rel = vdd;
+    let (source_vgs, resistor_ohm, degeneration_ohm, offset) = match side {
         Side::En => (
             bias.source_vgs_en,
-            bias.v_bias1,
             setting.resistor_en_ohm,
+            setting.degeneration_en_ohm,
             setting.offset_en_v,
         ),
         Side::Ep => (
             bias.source_vgs_ep,
-            vdd - bias.v_bias2,
             setting.resistor_ep_ohm,
+            setting.degeneration_ep_ohm,
             setting.offset_ep_v,
         ),
     };
@@ -205,6 +209,7 @@ fn amplifier(
             other_vsb,
         )?;
         let gm = point.gm_us_per_um * amplifier.input_other.width_um() * 1e-6;
+        let gm = gm / (1.0 + gm * degeneration_ohm / 2.0);
         fed_a = (half - side.sense() * gm * difference / 2.0).clamp(0.05 * tail_a, 0.95 * tail_a);
         other_a = tail_a - fed_a;
         tail_rel = vin_rel

@@ -48,6 +48,7 @@ pub struct BiasChoice {
 pub struct AmplifierChoice {
     pub input_length_um: f64,
     pub mirror_length_um: f64,
+    pub ep_mirror_length_um: f64,
     pub source_length_um: f64,
     pub cascode_length_um: f64,
     pub compensation_length_um: f64,
@@ -57,6 +58,7 @@ pub struct AmplifierChoice {
     pub cascode_gm_id: f64,
     pub gain_db: f64,
     pub gain_resistor_width_um: f64,
+    pub degeneration: f64,
 }
 
 #[derive(Debug, Clone, Deserialize, Serialize)]
@@ -75,8 +77,11 @@ pub struct Targets {
     pub compensation_overdrive_v: f64,
 }
 
-// the amplifier lengths must stay at 1 um or more for matching
+// current sources and cascodes stay at 1 um or more for output resistance and matching; the
+// input pairs and mirrors may go down to the kit's shortest 3.3 V NMOS, because their
+// capacitance sets the amplifiers' second poles
 pub const AMPLIFIER_MIN_LENGTH_UM: f64 = 1.0;
+pub const SIGNAL_MIN_LENGTH_UM: f64 = 0.45;
 
 fn positive(name: &str, value: f64) -> Result<(), String> {
     if value > 0.0 && value.is_finite() {
@@ -142,21 +147,41 @@ pub fn validate(
     }
     positive("bias.en_tail_ratio", bias.en_tail_ratio)?;
 
-    for (name, length) in [
-        ("amplifier.input_length_um", amplifier.input_length_um),
-        ("amplifier.mirror_length_um", amplifier.mirror_length_um),
-        ("amplifier.source_length_um", amplifier.source_length_um),
-        ("amplifier.cascode_length_um", amplifier.cascode_length_um),
+    for (name, length, least) in [
+        (
+            "amplifier.input_length_um",
+            amplifier.input_length_um,
+            SIGNAL_MIN_LENGTH_UM,
+        ),
+        (
+            "amplifier.mirror_length_um",
+            amplifier.mirror_length_um,
+            SIGNAL_MIN_LENGTH_UM,
+        ),
+        (
+            "amplifier.ep_mirror_length_um",
+            amplifier.ep_mirror_length_um,
+            SIGNAL_MIN_LENGTH_UM,
+        ),
+        (
+            "amplifier.source_length_um",
+            amplifier.source_length_um,
+            AMPLIFIER_MIN_LENGTH_UM,
+        ),
+        (
+            "amplifier.cascode_length_um",
+            amplifier.cascode_length_um,
+            AMPLIFIER_MIN_LENGTH_UM,
+        ),
         (
             "amplifier.bias_cascode_length_um",
             amplifier.bias_cascode_length_um,
+            AMPLIFIER_MIN_LENGTH_UM,
         ),
     ] {
         positive(name, length)?;
-        if length < AMPLIFIER_MIN_LENGTH_UM {
-            return Err(format!(
-                "{name} is {length} um, the amplifiers need at least {AMPLIFIER_MIN_LENGTH_UM} um"
-            ));
+        if length < least {
+            return Err(format!("{name} is {length} um, it must be at least {least} um"));
         }
     }
     positive(
@@ -167,6 +192,7 @@ pub fn validate(
     positive("amplifier.source_gm_id", amplifier.source_gm_id)?;
     positive("amplifier.cascode_gm_id", amplifier.cascode_gm_id)?;
     positive("amplifier.gain_db", amplifier.gain_db)?;
+    positive("amplifier.degeneration", amplifier.degeneration)?;
     positive(
         "amplifier.gain_resistor_width_um",
         amplifier.gain_resistor_width_um,

@@ -44,6 +44,15 @@ pub struct AmplifierSignals {
     pub lead_gate_f: f64,
     pub resistor_ohm: f64,
     pub capacitor_f: f64,
+    pub degeneration_ohm: f64,
+}
+
+impl AmplifierSignals {
+    // transconductance of the fed input with its half of the degeneration resistor
+    pub fn gm_in(&self) -> f64 {
+        let gm = self.input_fed.gm;
+        gm / (1.0 + gm * self.degeneration_ohm / 2.0)
+    }
 }
 
 pub fn signals(
@@ -61,8 +70,9 @@ pub fn signals(
     let vsb_tail = source_bulk_v(side, &amplifier.input_other, vdd, p.tail_rel);
     // the output drain sits at vout, which is vout_rel from the output device's rail
     let output_vds = p.vout_rel;
-    let lead_vgs = p.lead_gate_rel - p.n1_rel;
-    let lead_vsb = source_bulk_v(side, &amplifier.lead, vdd, p.n1_rel);
+    // the lead device runs from the amplifier output to C_C, with no DC current
+    let lead_vgs = p.lead_gate_rel - p.out_rel;
+    let lead_vsb = source_bulk_v(side, &amplifier.lead, vdd, p.out_rel);
     let (lead_ohm, lead_overdrive_v) = triode(tables, &amplifier.lead, temp, lead_vgs, lead_vsb)?;
     let lead_gate = small_signal(
         tables,
@@ -129,6 +139,7 @@ pub fn signals(
         lead_gate_f: lead_gate.cgs + lead_gate.cgd,
         resistor_ohm,
         capacitor_f,
+        degeneration_ohm: amplifier.degeneration.ohms(corner),
     })
 }
 
@@ -148,22 +159,26 @@ fn stamp(
     out: Node,
     tag: &str,
 ) {
-    let tail = net.node(&format!("{tag}_tail"));
+    let tail_a = net.node(&format!("{tag}_tail_a"));
+    let tail_b = net.node(&format!("{tag}_tail_b"));
     let n1 = net.node(&format!("{tag}_n1"));
     let lead = net.node(&format!("{tag}_lead"));
     let cascode = net.node(&format!("{tag}_cascode"));
     let gate = net.node(&format!("{tag}_out"));
     let balance = net.node(&format!("{tag}_balance"));
 
-    let other_bulk = bulk(&amplifier.input_other, tail);
-    let fed_bulk = bulk(&amplifier.input_fed, tail);
+    let other_bulk = bulk(&amplifier.input_other, tail_a);
+    let fed_bulk = bulk(&amplifier.input_fed, tail_b);
     let control_bulk = bulk(&amplifier.control, cascode);
 
-    // input pair, with vin held at AC ground, and its tail
-    device(net, &s.input_other, balance, GROUND, tail, other_bulk);
+    // input pair on a split tail, with vin held at AC ground
+    let half = s.tail.scaled(0.5);
+    device(net, &s.input_other, balance, GROUND, tail_a, other_bulk);
     device(net, &s.diode, balance, balance, GROUND, GROUND);
-    device(net, &s.input_fed, n1, feedback, tail, fed_bulk);
-    device(net, &s.tail, tail, GROUND, GROUND, GROUND);
+    device(net, &s.input_fed, n1, feedback, tail_b, fed_bulk);
+    device(net, &half, tail_a, GROUND, GROUND, GROUND);
+    device(net, &half, tail_b, GROUND, GROUND, GROUND);
+    net.conductance(tail_a, tail_b, 1.0 / s.degeneration_ohm);
 
     // mirror
     device(net, &s.diode, n1, n1, GROUND, GROUND);
@@ -173,12 +188,12 @@ fn stamp(
     device(net, &s.source, cascode, GROUND, GROUND, GROUND);
     device(net, &s.control, gate, GROUND, cascode, control_bulk);
 
-    // gain resistor and lead compensation
+    // gain resistor, and lead compensation from the amplifier output to vout
     net.conductance(gate, n1, 1.0 / s.resistor_ohm);
-    net.conductance(n1, lead, 1.0 / s.lead_ohm);
-    net.capacitance(n1, GROUND, s.lead_gate_f / 2.0);
+    net.conductance(gate, lead, 1.0 / s.lead_ohm);
+    net.capacitance(gate, GROUND, s.lead_gate_f / 2.0);
     net.capacitance(lead, GROUND, s.lead_gate_f / 2.0);
-    net.capacitance(lead, gate, s.capacitor_f);
+    net.capacitance(lead, out, s.capacitor_f);
 
     device(net, &s.output, out, gate, GROUND, GROUND);
 }
@@ -250,7 +265,7 @@ pub fn figures(
 // DC gain of one amplifier: the fed device's half current, mirrored twice into R2
 pub fn dc_gain_db(s: &AmplifierSignals) -> f64 {
     let r2 = 1.0 / (s.mirror.gds + s.control.gds + 3.0 / s.resistor_ohm);
-    20.0 * (s.input_fed.gm * s.mirror.gm * r2 / (2.0 * s.diode.gm)).log10()
+    20.0 * (s.gm_in() * s.mirror.gm * r2 / (2.0 * s.diode.gm)).log10()
 }
 
 // the elements of figures 2.10 and 2.11 read from the operating point

@@ -204,6 +204,8 @@ impl<'a> Sizer<'a> {
             load_ohm: self.design.load.resistance_ohm,
             resistor_en_ohm: driver.en.gain_resistor.ohms(corner),
             resistor_ep_ohm: driver.ep.gain_resistor.ohms(corner),
+            degeneration_en_ohm: driver.en.degeneration.ohms(corner),
+            degeneration_ep_ohm: driver.ep.degeneration.ohms(corner),
             offset_en_v: 0.0,
             offset_ep_v: 0.0,
         }
@@ -285,27 +287,26 @@ impl<'a> Sizer<'a> {
 
         let amplifier = |name: &str,
                          names: [&str; 7],
-                         lead: &str,
-                         cap: &str,
-                         resistor: &str,
+                         passives: [&str; 4],
                          input: (&str, u32),
-                         mirror: &str,
+                         mirror: (&str, f64),
                          tail: (&str, u32),
                          control: u32| Amplifier {
             name: name.into(),
             input_other: device(names[0], input.0, amp.input_length_um, input.1),
             input_fed: device(names[1], input.0, amp.input_length_um, input.1),
-            diode: device(names[2], mirror, amp.mirror_length_um, 8),
-            mirror: device(names[3], mirror, amp.mirror_length_um, 16),
+            diode: device(names[2], mirror.0, mirror.1, 8),
+            mirror: device(names[3], mirror.0, mirror.1, 16),
             tail: device(names[4], tail.0, amp.source_length_um, tail.1),
             source: device(names[5], tail.0, amp.source_length_um, tail.1),
             control: device(names[6], input.0, amp.cascode_length_um, control),
-            lead: device(lead, mirror, amp.compensation_length_um, 4),
+            lead: device(passives[0], mirror.0, amp.compensation_length_um, 4),
             capacitor: Capacitor {
-                name: cap.into(),
+                name: passives[1].into(),
                 side_um: 20.0,
             },
-            gain_resistor: Resistor::for_ohms(resistor, 50e3, amp.gain_resistor_width_um),
+            gain_resistor: Resistor::for_ohms(passives[2], 50e3, amp.gain_resistor_width_um),
+            degeneration: Resistor::for_ohms(passives[3], 1e3, amp.gain_resistor_width_um),
         };
         let output = |d: &crate::design::Device| {
             Mos::new(
@@ -320,22 +321,18 @@ impl<'a> Sizer<'a> {
             en: amplifier(
                 "EN",
                 ["M1", "M2", "M3", "M4", "M5", "M6", "M7"],
-                "MC1",
-                "CC1",
-                "RA1",
+                ["MC1", "CC1", "RA1", "RD1"],
                 (PMOS, en_input),
-                NMOS,
+                (NMOS, amp.mirror_length_um),
                 (PMOS, en_tail),
                 en_control,
             ),
             ep: amplifier(
                 "EP",
                 ["M8", "M9", "M10", "M11", "M12", "M13", "M14"],
-                "MC2",
-                "CC2",
-                "RA2",
+                ["MC2", "CC2", "RA2", "RD2"],
                 (NMOS, ep_input),
-                PMOS,
+                (PMOS, amp.ep_mirror_length_um),
                 (NMOS, ep_tail),
                 ep_control,
             ),
@@ -459,6 +456,23 @@ impl<'a> Sizer<'a> {
         )
     }
 
+    // degeneration resistors for gm R_D / 2 of the description at tt
+    fn set_degeneration(&self, driver: &mut Driver) -> Result<(), ModelError> {
+        let (corner, tables) = self.nominal();
+        let factor = self.design.amplifier.degeneration;
+        let width = self.design.amplifier.gain_resistor_width_um;
+        for _ in 0..3 {
+            let point = self.nominal_rest(driver)?;
+            let (en, ep) = self.signals(driver, corner, tables, &point)?;
+            for (signals, amplifier) in [(&en, &mut driver.en), (&ep, &mut driver.ep)] {
+                let ohms = 2.0 * factor / signals.input_fed.gm;
+                amplifier.degeneration =
+                    Resistor::for_ohms(&amplifier.degeneration.name, ohms, width);
+            }
+        }
+        Ok(())
+    }
+
     // gain resistors for the description's DC gain at tt
     fn set_gain_resistors(&self, driver: &mut Driver) -> Result<(), ModelError> {
         let (corner, tables) = self.nominal();
@@ -470,7 +484,7 @@ impl<'a> Sizer<'a> {
             for (signals, amplifier) in [(&en, &mut driver.en), (&ep, &mut driver.ep)] {
                 let own = signals.mirror.gds + signals.control.gds;
                 let needed =
-                    signals.input_fed.gm * signals.mirror.gm / (2.0 * signals.diode.gm * target);
+                    signals.gm_in() * signals.mirror.gm / (2.0 * signals.diode.gm * target);
                 let conductance = (needed - own) / 3.0;
                 if conductance <= 0.0 {
                     return Err(ModelError::Design(format!(
@@ -497,16 +511,11 @@ impl<'a> Sizer<'a> {
         let point = self.nominal_rest(driver)?;
         let load = self.load();
         let which = if side == Side::En { Loop::N } else { Loop::P };
-        // dominant-pole estimate: gm_in / C_C times gm of the output device into the load
+        // C_C across the output device: the crossover lies near gm_in / C_C
         let (en, ep) = self.signals(driver, corner, tables, &point)?;
         let s = if side == Side::En { en } else { ep };
-        let load_pole_hz = 1.0 / (2.0 * std::f64::consts::PI * load.ohm * load.farad);
-        let estimate = s.input_fed.gm * s.output.gm * load.ohm
-            / (2.0
-                * std::f64::consts::PI
-                * target_hz
-                * (1.0 + (target_hz / load_pole_hz).powi(2)).sqrt());
-        let (mut low, mut high) = (estimate / 4.0, estimate * 4.0);
+        let estimate = s.gm_in() / (2.0 * std::f64::consts::PI * target_hz);
+        let (mut low, mut high) = (estimate / 30.0, estimate * 4.0);
         for _ in 0..24 {
             let middle = (low * high).sqrt();
             self.place_capacitor(driver, side, middle, lead_scale, corner, tables, &point)?;
@@ -529,8 +538,8 @@ impl<'a> Sizer<'a> {
         )
     }
 
-    // C_C as a square cap_cmim, and R_C as the fingers of the lead device that put the zero on
-    // the compensated second pole (eq 2.31) times lead_scale, never below eq 2.34
+    // C_C as a square cap_cmim, and R_C as the fingers of the lead device: eq 2.34 for the output
+    // stage with its load, times lead_scale
     #[allow(clippy::too_many_arguments)]
     fn place_capacitor(
         &self,
@@ -549,17 +558,10 @@ impl<'a> Sizer<'a> {
         };
         amplifier.capacitor.side_um =
             cmim_side_for(farads).max(crate::model::circuit::CMIM_MIN_SIDE_UM);
-        let capacitance = amplifier.capacitor.typical_f();
         let (en, ep) = self.signals(driver, corner, tables, point)?;
         let signals = if side == Side::En { en } else { ep };
         let poles = loops::thesis_poles(&signals, &self.load());
-        let second = 2.0 * std::f64::consts::PI * poles.compensated_p2_hz;
-        let wanted = lead_scale
-            * poles.rc_234_ohm.max(thesis::lead_resistor_for_zero(
-                signals.mirror.gm,
-                capacitance,
-                second,
-            ));
+        let wanted = lead_scale * poles.rc_234_ohm;
 
         // the fingers of the triode device are in parallel
         let amplifier = if side == Side::En {
@@ -972,6 +974,7 @@ impl<'a> Sizer<'a> {
         let mut best: Option<(Driver, Evaluation, f64, f64)> = None;
         for _ in 0..4 {
             self.trim_mirrors(&mut driver)?;
+            self.set_degeneration(&mut driver)?;
             self.set_gain_resistors(&mut driver)?;
             self.trim_mirrors(&mut driver)?;
 
@@ -1083,6 +1086,7 @@ impl<'a> Sizer<'a> {
     pub fn size_at(&self, target_mhz: f64, lead_scale: f64) -> Result<Sizing, ModelError> {
         let mut driver = self.initial()?;
         self.trim_mirrors(&mut driver)?;
+        self.set_degeneration(&mut driver)?;
         self.set_gain_resistors(&mut driver)?;
         self.trim_mirrors(&mut driver)?;
         self.set_compensation(&mut driver, Side::En, target_mhz * 1e6, lead_scale)?;

@@ -117,10 +117,13 @@ pub struct Elements {
     pub rc: f64,
 }
 
+// C_C and R_C sit across the output device, so the compensated poles of eq 2.30 and 2.31 are
+// those of the output stage, with the load conductance beside gm of the output device
 pub fn poles(e: &Elements) -> AmplifierPoles {
     let r1 = r1(e.gm3);
     let c3 = e.c2 + e.cgsn;
-    let compensated_cf = e.cgd4 + e.cc;
+    let compensated_cf = e.cgdn + e.cc;
+    let gm_out = e.gmn + 1.0 / e.rl;
     AmplifierPoles {
         r1_ohm: r1,
         c1_f: e.c1,
@@ -131,15 +134,21 @@ pub fn poles(e: &Elements) -> AmplifierPoles {
         c3_f: c3,
         p1_hz: hz(first_pole(r1, e.c1, e.cgd4, e.gm4, e.r2, e.c2)),
         p2_hz: hz(second_pole(r1, e.c1, e.cgd4, e.gm4, e.r2, e.c2)),
-        compensated_p1_hz: hz(compensated_first_pole(compensated_cf, e.gm4, r1, e.r2)),
-        compensated_p2_hz: hz(compensated_second_pole(e.gm4, compensated_cf, e.c1, c3)),
+        compensated_p1_hz: hz(compensated_first_pole(compensated_cf, e.gmn, e.r2, e.rl)),
+        compensated_p2_hz: hz(compensated_second_pole(gm_out, compensated_cf, c3, e.cl)),
         output_p1_hz: hz(output_first_pole(c3, e.r2, e.cl, e.rl, e.cgdn, e.gmn)),
         output_p2_hz: hz(output_second_pole(c3, e.r2, e.cl, e.rl, e.cgdn, e.gmn)),
-        zero_hz: hz(lead_zero(e.cc, e.gm4, e.rc)),
-        rc_234_ohm: lead_resistor(e.gm4, e.c1, c3, e.cc),
+        zero_hz: hz(lead_zero(e.cc, e.gmn, e.rc)),
+        rc_234_ohm: loaded_lead_resistor(e.gmn, gm_out, c3, e.cl, e.cc),
         rc_ohm: e.rc,
         cc_f: e.cc,
     }
+}
+
+// eq 2.34 for an output node that the load also holds: the zero, 1 / (C_C (R_C - 1/gm)), falls on
+// the compensated second pole with gm_out = gm + 1/R_L in place of gm
+pub fn loaded_lead_resistor(gm: f64, gm_out: f64, c1: f64, c2: f64, cc: f64) -> f64 {
+    lead_resistor(gm_out, c1, c2, cc) + 1.0 / gm - 1.0 / gm_out
 }
 
 #[cfg(test)]
@@ -158,6 +167,19 @@ mod tests {
             lead_resistor(2e-3, 0.6e-12, 0.4e-12, 1e-12),
             1000.0,
             0.01
+        ));
+    }
+
+    #[test]
+    fn loaded_lead_resistor_by_hand() {
+        // gm 10 mS with 20 mS of load: 100 ohm + (0.4 pF + 15 pF) / (30 mS * 0.4 pF) = 1383.3 ohm
+        let rc = loaded_lead_resistor(10e-3, 30e-3, 0.4e-12, 15e-12, 0.4e-12);
+        assert!(near(rc, 1383.33, 0.001), "{rc}");
+        // with no load it is eq 2.34
+        assert!(near(
+            loaded_lead_resistor(2e-3, 2e-3, 0.6e-12, 0.4e-12, 1e-12),
+            1000.0,
+            1e-9
         ));
     }
 

@@ -326,7 +326,7 @@ mod tests {
 
     #[test]
     fn length_below_kit_fails() {
-        let text = grid_text().replace("[0.45, 1.0", "[0.44, 1.0");
+        let text = grid_text().replace("[0.45, 0.5", "[0.44, 0.5");
         let error = Grid::parse(&text, "t").unwrap_err().to_string();
         assert!(error.contains("below the kit"), "{error}");
     }

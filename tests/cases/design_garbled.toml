@@ -78,6 +78,7 @@ en_tail_ratio = 0.5
 [amplifier]
 input_length_um = 1.0
 mirror_length_um = 1.0
+ep_mirror_length_um = 1.0
 source_length_um = 2.0
 cascode_length_um = 1.0
 compensation_length_um = 1.0
@@ -87,6 +88,7 @@ source_gm_id = 12.0
 cascode_gm_id = 8.0
 gain_db = 30.0
 gain_resistor_width_um = 1.0
+degeneration = 0.8
 
 # crossover bands hold at vin = vmid; phase margins at vmid and at the loaded peak
 [targets]
