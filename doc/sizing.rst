@@ -34,8 +34,10 @@
 ===== =========== ============================
   CC1    0.968 pF    cap_cmim, 25.35 um square
   RA1   84.3 kohm        rppd, 1.0 x 323.92 um
+  RD1     970 ohm          rppd, 1.0 x 3.46 um
   CC2    1.617 pF    cap_cmim, 32.77 um square
   RA2   30.1 kohm        rppd, 1.0 x 115.55 um
+  RD2     383 ohm          rppd, 1.0 x 1.21 um
 ===== =========== ============================
 
 ======= ===== ====== ===== ====== ===== ========= ===== ====== ===== =====

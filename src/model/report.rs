@@ -90,14 +90,18 @@ pub fn text(sizing: &Sizing, rows: &[DeviceRow]) -> String {
     for amplifier in [&driver.en, &driver.ep] {
         writeln!(
             out,
-            "  {} {:.3} pF ({:.2} um square), {} {:.1} kohm rppd ({} x {} um)",
+            "  {} {:.3} pF ({:.2} um square), {} {:.1} kohm rppd ({} x {} um), {} {:.0} ohm rppd ({} x {} um)",
             amplifier.capacitor.name,
             amplifier.capacitor.typical_f() * 1e12,
             amplifier.capacitor.side_um,
             amplifier.gain_resistor.name,
             amplifier.gain_resistor.typical_ohm() * 1e-3,
             amplifier.gain_resistor.width_um,
-            amplifier.gain_resistor.length_um
+            amplifier.gain_resistor.length_um,
+            amplifier.degeneration.name,
+            amplifier.degeneration.typical_ohm(),
+            amplifier.degeneration.width_um,
+            amplifier.degeneration.length_um
         )
         .unwrap();
     }
@@ -312,14 +316,18 @@ pub fn rst(sizing: &Sizing, rows: &[DeviceRow], description: &str) -> String {
             format!("{:.3} pF", amplifier.capacitor.typical_f() * 1e12),
             format!("cap_cmim, {:.2} um square", amplifier.capacitor.side_um),
         ]);
-        body.push(vec![
-            amplifier.gain_resistor.name.clone(),
-            format!("{:.1} kohm", amplifier.gain_resistor.typical_ohm() * 1e-3),
-            format!(
-                "rppd, {:.1} x {:.2} um",
-                amplifier.gain_resistor.width_um, amplifier.gain_resistor.length_um
-            ),
-        ]);
+        for resistor in [&amplifier.gain_resistor, &amplifier.degeneration] {
+            let value = resistor.typical_ohm();
+            body.push(vec![
+                resistor.name.clone(),
+                if value >= 1e3 {
+                    format!("{:.1} kohm", value * 1e-3)
+                } else {
+                    format!("{value:.0} ohm")
+                },
+                format!("rppd, {:.1} x {:.2} um", resistor.width_um, resistor.length_um),
+            ]);
+        }
     }
     out += &simple_table(&[5, 11, 28], &header, &body);
     writeln!(out).unwrap();
