@@ -11,15 +11,17 @@ Amplifier".
 
 The output pair (the common-source devices MN and MP with their guard rings,
 netlist, layout and LEF), the gm/ID tables of both device types, the circuit
-model with its sizer, the netlist of the whole driver and its iq, dc and loop
-testbenches are built so far. D4 is covered by the tables. D1, D3, D5, D7,
-B1, B2 and cases 1, 3 and 4 of the second review are covered by the
-testbenches on the schematic, and D2 and case 5 by the model. Every other row
-is not yet covered, and its coverage names the later step whose test or run
-will cover it. Model figures below come from ``argyle-sizer size`` on
-designs/line_driver.toml and measured figures from ``signoff run
-signoff/line_driver.toml`` on the schematic, both at revision 1fa7eb4, as
-recorded in doc/line_driver.rst.
+model with its sizer, the netlist of the whole driver, its iq, dc, loop and
+ac testbenches and the agreement table are built so far. D4 is covered by
+the tables. D1, D2, D3, D5, D7, B1, B2 and cases 1, 3, 4 and 5 of the second
+review are covered by the testbenches on the schematic, in part where the
+row says so. Every other row is not yet covered, and its coverage names the
+later step whose test or run will cover it. Model figures below come from
+``argyle-sizer size`` on designs/line_driver.toml and measured figures from
+``signoff run signoff/line_driver.toml`` on the schematic, both at revision
+de62f78, as recorded in doc/line_driver.rst. The design changes after the
+first netlist are listed in the last table, which comes from the benches of
+that step and has not had an independent review.
 
 First review
 ------------
@@ -67,13 +69,14 @@ First review
      - In part. The model solves both amplifiers, the output pair and the
        load as one small-signal network and reads ugf, phase margin and p2
        of loop_n, loop_p and loop_both at every corner, ibias and level of
-       vin. tests/model.rs sizes the description at tt and lands each
-       crossover in its band (loop_n 53.3 MHz, loop_p 53.6 MHz, both
-       103.8 MHz at a target of 52.9 MHz). The sizing misses the top of the
-       combined band at ff (153.4 MHz at 9.4 uA against 122 MHz). The loop
-       testbenches measure the same loops at three corners on the schematic
-       (see B1 and case 1), and the agreement check will compare them at
-       every point.
+       vin. On the schematic the ac testbench and the loop testbenches run
+       at tt, ss and ff together. With C_C across each output device (see
+       the last table) both loops at rest cross at 37 to 149 MHz with at
+       least 60.2 degrees (ss, 9.4 uA, loaded peak) and the closed loop
+       peaks by less than 0.01 dB. The bandwidth is 40.6 MHz at ss and
+       5.6 uA, 65.5 MHz at tt and 116.8 MHz at ff, so bw_3db is missed at tt
+       and ss and stands in the pending list. The band targets of the sizer
+       are now 25 to 70 MHz alone and 50 to 122 MHz for both loops.
    * - D3
      - The lead device of EN was a PMOS with source and drain near 0.8 V and
        gate near 2.3 V. It is off (about 1e11 ohm) and leaves CC1 floating.
@@ -83,18 +86,14 @@ First review
        MC2 in EP is a PMOS with its gate on V_BIAS2. The sizer requires an
        overdrive of at least 0.4 V at every corner and crossing and takes the
        resistance from the triode table.
-     - In part. MC1 and MC2 are sized from the triode table at the gate
-       voltage that V_BIAS1 and V_BIAS2 give them. Their overdrive is read
-       against the linear-extrapolation threshold of the triode table at
-       their own back bias. It is at least 0.49 V (MC1, ss, 9.4 uA) at the
-       three corners, but 0.24 V at ss, -40 C and 3.0 V, a crossing. The
-       same tie moves R_C from 585 ohm at ff to 2986 ohm at ss, which moves
-       the lead zero of EN from the right half plane at ff to 68 MHz at ss,
-       and costs the phase margin at both corners (see case 1). The iq
-       testbench prints vgs less vth of MC1 and MC2 at every corner and
-       ibias. On the schematic MC1 has at least 0.53 V and MC2 at least
-       0.71 V (ss, 9.4 uA), so neither is off. The crossings are still to
-       run.
+     - In part. MC1 and MC2 now run from each amplifier output to C_C,
+       across the output device, with MC1's gate on vdd and MC2's on vss.
+       The sizer reads their resistance from the triode table at that gate
+       voltage and their own back bias, and their overdrive is at least
+       0.71 V in the model (MC1, ss, 9.4 uA, loaded peak). The iq testbench
+       prints vgs less vth of MC1 and MC2 at every corner and ibias. On the
+       schematic MC1 has at least 1.28 V and MC2 at least 1.49 V (ss). The
+       crossings are still to run.
    * - D4
      - The tables give R_C at VDS = 0.3 V and VSB = 0, while the lead devices
        sit at VDS = 0 and the input pairs, current sources and lead devices
@@ -133,12 +132,15 @@ First review
        same pairs of EP, each referred to the input through its own gm, with
        A_VT fitted from mos_tt_mismatch. At tt and 7.5 uA sigma of the offset
        difference is 1.23 mV, 81 % of it from M3:M4, and the current moves by
-       0.179 mA/mV. The lowest and highest of 30 samples at tt are 0.60 mA in
-       MP (5.6 uA) and 3.61 mA of supply (9.4 uA), inside 0.4 mA and 4.5 mA.
-       The gain resistors hold the DC gain of both amplifiers at 30.0 dB at
-       tt. On the schematic iq_mc is met, with 3.41 mA the greatest of 30
-       samples and a sigma of 0.30 mA (0.27 mA predicted at 9.4 uA).
-       thd_mc and the independent 30-seed comparison are still to come.
+       0.085 mA/mV. The degeneration of the input pairs (see the last table)
+       refers the mirror mismatch to the input through the degenerated gm,
+       so sigma of the offset difference is now 2.67 mV, 70 % of it from
+       M3:M4, and the gain resistors hold the DC gain at 24 dB to keep the
+       window. The lowest and highest of 30 samples at tt are 0.57 mA in MP
+       (5.6 uA) and 3.69 mA of supply (9.4 uA), inside 0.4 mA and 4.5 mA. On
+       the schematic iq_mc is met, with 4.17 mA the greatest of 30 samples
+       and a sigma of 0.54 mA. thd_mc and the independent 30-seed comparison
+       are still to come.
    * - D6
      - A 20 % wider M7 and M14 lowers the quiescent current (chapter 5,
        figure 5.3). The fault iq_control_wide would then fail THD and never
@@ -164,9 +166,9 @@ First review
        listed as pending.
      - In part. The sizer widens the input pairs until VGS plus the tail's
        VDSsat is at most 0.9 V at ss, -40 C and 3.0 V with ibias at 9.4 uA,
-       at the edge of the input range. The model gives at most 0.893 V. On the
-       schematic spec:swing is met at three corners, least 1.716 V p-p at ss
-       and 9.4 uA. The crossings, ss at -40 C among them, are still to
+       at the edge of the input range. The model gives at most 0.893 V with
+       the pairs at 0.5 um. On the schematic spec:swing is met at three
+       corners, least 1.558 V p-p at ss and 5.6 uA. The crossings, ss at -40 C among them, are still to
        run.
    * - D8
      - A weak-inversion beta multiplier (I = UT ln K / R) gives 9.83 uA at
@@ -190,13 +192,14 @@ First review
      - Critical
      - Shares the fix of D1 and D2. The sizer also predicts exactly the loop
        that each bench measures (each loop alone, and both together).
-     - In part. The model predicts the loop that each bench measures: each
-       loop alone with the other amplifier's feedback gate at AC ground, and
-       both loops through one shared feedback node. At tt and 7.5 uA both
-       loops cross at 86.6 MHz with 51.6 degrees in the model and at
-       105.2 MHz with 39.0 degrees on the schematic, and pm_loop_both misses
-       60 degrees at every corner (-50.4 degrees at ff, 9.4 uA, loaded peak).
-       The agreement check is still to be written.
+     - Covered on the schematic. The model predicts the loop that each
+       bench measures: each loop alone with the other amplifier's feedback
+       gate at AC ground, and both loops through one shared feedback node.
+       At tt and 7.5 uA both loops cross at 65.1 MHz in the model and at
+       67.3 MHz on the schematic. pm_loop_both is at least 60.2 degrees
+       (ss, 9.4 uA, loaded peak), and the agreement table of
+       doc/line_driver.rst compares every crossover of loop_both with the
+       model (no pair more than 30 % apart).
    * - B2
      - With the thesis sizes EN has 0.55 mV and EP 0.96 mV of offset, mostly
        from M8, M9 and the current mismatch of M12 and M13. sigma(Iq) is
@@ -210,9 +213,9 @@ First review
        gain-bandwidth, which lowers the sensitivity to 0.16 mA/mV and
        sigma(Iq) to 0.18 mA.
      - In part. A gain resistor of rppd from each amplifier output to its
-       mirror node, which carries no current at balance, cuts the DC gain to
-       30 dB. The predicted slope of 0.195 mA/mV at tt is close to the
-       0.16 mA/mV of the fix (see D5 for the window). The benches will run
+       mirror node, which carries no current at balance, cuts the DC gain,
+       now to 24 dB. The predicted slope is 0.085 mA/mV at tt (see D5 for
+       the window). The benches will run
        iq_mc, thd_mc and the independent Monte Carlo comparison.
    * - B3
      - Five faults patch the Rust source and must fail a spec row. Each copy
@@ -279,12 +282,13 @@ with the kit's .spiceinit beside it and PDK=ihp-sg13g2.
        and loop_p at both levels of vin, and the sizer judges the margin at
        both. The loaded peak sets the worst margin of the sizing: loop_n
        falls from 69.4 degrees at vmid to 26.3 degrees at vmid - 0.5 V at tt
-       and 7.5 uA, and to -4.3 degrees at ff and 5.6 uA. On the schematic
-       loop_n and loop_p run at both levels of vin and three corners. loop_n
-       falls from 60.0 degrees at 58.8 MHz to -7.2 degrees at 157.3 MHz at
-       tt and 7.5 uA, and to -46.9 degrees at ff and 9.4 uA, so pm_loop_n
-       and pm_loop_p are missed and stand in the pending list. The study in
-       doc/line_driver.rst shows why lowering the crossover costs bw_3db.
+       and 7.5 uA in the first sizing. On the first netlist loop_n fell
+       from 60.0 degrees at 58.8 MHz to -7.2 degrees at 157.3 MHz at tt and
+       7.5 uA, and to -46.9 degrees at ff and 9.4 uA. With the changes of the
+       last table pm_loop_n and pm_loop_p are met on the schematic at both
+       levels of vin and three corners, least 62.0 degrees (loop_n, ss,
+       9.4 uA, vmid - 0.5 V) and 76.5 degrees (loop_p, ff). bw_3db pays for
+       it (see D2).
    * - 2
      - A self-biased reference has a stable state at zero current. With a
        weak or miswired start-up device, the 1 us ramp still starts it,
@@ -350,4 +354,74 @@ with the kit's .spiceinit beside it and PDK=ihp-sg13g2.
      - In part. The model reads p2 from its complete loop response, lead
        zero and load pole included, at 135 degrees of lag. Its test on a
        dominant pole with poles at 212 MHz and 260 MHz reads 96.9 MHz, as by
-       hand. The agreement check will compare it on both blocks.
+       hand. ``argyle-sizer agree`` compares predicted and measured crossover
+       and p2 at every corner, ibias and point. On the schematic of the
+       driver 99 pairs agree within 30 % (predicted over measured 0.785 to
+       1.055), against 11 misses on the first netlist. Its tests hold pairs
+       just inside and just past 30 % in both directions and refuse a
+       missing or garbled values file. The extracted driver and the bias
+       neighbour are not compared yet.
+
+Changes after the first netlist
+-------------------------------
+
+The benches of the first netlist showed the failing cases below. The fixes
+change the architecture of the amplifiers, and the rows come from the
+benches and the compensation study of doc/line_driver.rst, not from an
+independent review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - C1
+     - With C_C and MC1 across M4 (figure 2.13), the loop gain holds gm of
+       the output device in full. At the loaded peak it triples, and loop_n
+       read -46.9 degrees and loop_p 2.7 degrees at ff and 9.4 uA. Both
+       loops at rest read -8.1 degrees there and the closed loop peaked by
+       46.6 dB.
+     - Critical
+     - C_C and the triode MOS run from each amplifier output to vout,
+       across the output device, with the gates of MC1 and MC2 on the far
+       rails. R_C is equation 2.34 for the output stage with gm plus 1/R_L.
+     - Covered on the schematic. pm_loop_n and pm_loop_p are met at three
+       corners (least 62.0 and 76.5 degrees). The faults cc_quarter_n and
+       cc_quarter_p draw a quarter of C_C and fail them with 16.1 and
+       34.9 degrees (ff).
+   * - C2
+     - Pairs of 2 mm at 1 um put 0.62 pF of drain on n1 and several pF on
+       the tail, which held the second pole of EN near 130 MHz. In the
+       compensation study, pairs at 1 um with the fixes of C1 and C3 keep
+       16.4 and 25.2 degrees.
+     - Major
+     - The input pairs and the EP mirror are 0.5 um long, below the 1 um
+       of the plan, with the input headroom of D7 unchanged. The tables are
+       swept at 0.5 um and 0.7 um as well. The mismatch that this adds is
+       carried by the budget of D5.
+     - Covered on the schematic, and in the budget of D5 (iq_mc met with
+       4.17 mA, sigma 0.54 mA).
+   * - C3
+     - gm of the weak-inversion pairs follows ibias (1.68 to 1) and
+       1/T (about 1.5 to 1 between 85 C and -40 C), and the crossover with
+       it.
+     - Major
+     - Each tail is split in two halves with an rppd between the sources
+       of the pair, for gm RD / 2 = 0.8 at tt. The mismatch of the halves
+       enters the budget as delta I RD / 2.
+     - In part. The bandwidth still spreads 40.6 MHz to 167.3 MHz over
+       ss at 5.6 uA and ff at 9.4 uA, and bw_3db is missed (see D2).
+   * - C4
+     - The ac testbench reads a finite bandwidth for a closed loop that is
+       not stable (269.6 MHz at ff and 9.4 uA on the first netlist).
+     - Minor
+     - None in the testbench, because an AC sweep cannot tell an unstable
+       loop from a peaking one. bw_3db is read together with the loop
+       margins.
+     - The loop testbenches judge the margins at every point of the ac
+       testbench.
+

@@ -7,9 +7,11 @@ common-source pair, MN (sg13_hv_nmos) and MP (sg13_hv_pmos), with both drains
 on ``vout``. Each output device is driven by its own two-stage error
 amplifier, EN for MN and EP for MP, as in figures 2.7 and 2.14 of the thesis
 "Design and Analysis of a 3.3V, Unity-Gain, CMOS Buffer Amplifier". Lead
-compensation places a cap_cmim in series with a triode MOS across the second
-stage of each amplifier, and a mirror network fed by one input current and
-scaled by N = 50 biases both amplifiers.
+compensation places a cap_cmim in series with a triode MOS across each output
+device, and a mirror network fed by one input current and scaled by N = 50
+biases both amplifiers. The input pair of each amplifier sits on a split
+tail with an rppd between its sources, which holds the loop crossover
+steadier over ibias and the corners.
 
 The output pair is built and signed off as a cell. The amplifiers,
 compensation and bias network are sized by the circuit model (see below),
@@ -144,9 +146,9 @@ the devices in parentheses.
    * - Devices
      - As modelled
    * - M1, M2 (M8, M9)
-     - Input pair, M1 on ``vin`` and M2 on ``fb_n`` into the mirror diode.
-       The PMOS pair of EN sits in an NWell tied to its tail. The NMOS pair
-       of EP has its bulk on vss.
+     - Input pair at L = 0.5 um, M1 on ``vin`` and M2 on ``fb_n`` into the
+       mirror diode. Each PMOS of EN sits in an NWell tied to its own
+       source. The NMOS pair of EP has its bulk on vss.
    * - M3B (M10B)
      - Diode equal to M3 under M1, so that both halves of the pair see the
        same drain voltage.
@@ -154,7 +156,12 @@ the devices in parentheses.
      - Mirror of ratio 1:2. M4 is the second stage and drives MN.
    * - M5, M6 (M12, M13)
      - Tail and second-stage source, equal in fingers, gates on V_BIAS1
-       (V_BIAS2).
+       (V_BIAS2). The tail is drawn as two halves, M5A under M1 and M5B
+       under M2.
+   * - RD1 (RD2)
+     - Degeneration resistor of rppd between the sources of the pair. It
+       carries no current when the pair is balanced, and it divides the gm
+       of the pair by 1 + gm RD / 2.
    * - M7 (M14)
      - Cascode of M6 with its gate on ``vmid``, so that M6 sees about the
        drain voltage of M5. M7 sits in an NWell tied to its source. A wider
@@ -162,11 +169,12 @@ the devices in parentheses.
    * - RA1 (RA2)
      - Gain resistor of rppd from the amplifier output to the gate of M4.
        Both ends sit at the diode voltage when the amplifier is balanced,
-       so it carries no current there. It sets the DC gain to 30 dB.
+       so it carries no current there. It sets the DC gain to 24 dB.
    * - MC1, CC1 (MC2, CC2)
-     - Lead compensation from the gate of M4 to the output. MC1 is an NMOS
-       with its gate on V_BIAS1, MC2 a PMOS with its gate on V_BIAS2 in an
-       NWell tied to its source. CC1 and CC2 are square cap_cmim.
+     - Lead compensation from the amplifier output (the gate of MN or MP)
+       to ``vout``. MC1 is an NMOS with its gate on vdd, MC2 a PMOS with its
+       gate on vss in an NWell tied to the amplifier output. CC1 and CC2 are
+       square cap_cmim.
    * - MB1 to MB4
      - MB1 is the NMOS diode that ``ibias`` feeds (V_BIAS2), MB2 its mirror,
        MB3 an NMOS cascode with its gate on ``vmid``, and MB4 the PMOS diode
@@ -177,21 +185,31 @@ diode, so MN runs as a mirror of M3 and MP as a mirror of M10. The quiescent
 current therefore follows ``ibias``, and the offset between the amplifiers
 moves it by about gm A dVos / 2.
 
+C_C across the output device holds the crossover of each loop near
+gm_in / C_C, where gm_in is the degenerated gm of the pair, and the gm of the
+output device then moves the second pole of the output stage rather than
+the crossover. The degeneration narrows the spread of gm_in over ibias and
+the corners. Both were adopted after the first netlist, whose lead
+compensation sat across M4, lost its phase margin at the loaded peak (see
+the compensation study below).
+
 The sizer works in this order:
 
 1. The tails are sized at the description's gm/ID at tt and rounded so that
    M12 is N times MB1 and M5 is N times MB4 (equations 2.37 and 2.39), with
    MB2 from equation 2.38.
-2. The input pairs are widened until VGS plus the VDSsat of the tail is at
-   most 0.9 V at ss, -40 C and 3.0 V with ibias at 9.4 uA.
+2. The input pairs are sized at the description's gm/ID and widened until
+   VGS plus the VDSsat of the tail is at most 0.9 V at ss, -40 C and 3.0 V
+   with ibias at 9.4 uA.
 3. The mirror diodes are sized so that each amplifier alone, at zero input
-   difference, sets its output device to 1.2 mA at tt. The gain resistors
-   are then set for 30 dB at tt.
+   difference, sets its output device to 1.2 mA at tt. RD1 and RD2 are set
+   for gm RD / 2 = 0.8 at tt, and the gain resistors then for 24 dB at tt.
 4. C_C of each amplifier is found by bisection for a loop crossover at a
    target within the description's band at tt. R_C comes from the fingers
-   of MC1 and MC2, chosen so that the lead zero falls on the compensated
-   second pole (equation 2.31) times a scale, and never below equation
-   2.34.
+   of MC1 and MC2. It is equation 2.34 for the output stage, with gm of the
+   output device plus 1/R_L in place of gm, so that the lead zero falls on
+   the compensated second pole of an output node that the load also holds,
+   times a scale.
 5. Every figure is computed at every corner, ibias and level of vin, and
    the worst of each is kept. Five crossover targets across the band and
    five lead scales are tried, and the sizing with the fewest unmet targets
@@ -206,14 +224,18 @@ The loop response is a nodal solution of the small-signal network of both
 amplifiers, the output pair and the load. Every device is stamped with gm,
 gmb and gds, with cgg less cgd between gate and source, cgd and cdb at its
 operating point. MC1 and MC2 enter as their triode resistance with half of
-their gate capacitance on each side. A unit series source from ``vout`` to
+their gate capacitance on each side. Each tail half carries half the small
+signal of the whole tail, and RD1 and RD2 join the two halves. A unit series source from ``vout`` to
 the feedback line injects the loop signal, as in the loop benches, and the
 loop gain is -v(vout) / v(fb). The held feedback gate is at AC ground. The
 unity-gain frequency, the phase margin and p2, where the phase has fallen
 135 degrees, are read from that response. The poles of equations 2.23,
 2.24, 2.28 to 2.31 and the zero of 2.33 are printed beside it from the same
 operating point. R2 of equation 2.17 there includes the gain resistor, which
-a 1:2 mirror shows at three times its conductance at the output.
+a 1:2 mirror shows at three times its conductance at the output. Because C_C
+spans the output device, the compensated poles of equations 2.30 and 2.31
+are those of the output stage, with R2 as the input resistance and gm of the
+output device plus 1/R_L as its transconductance.
 
 The model leaves out the gate-bulk overlap (cgg of the tables is 0.8 % low),
 the capacitance of the NWells of the EN input pair, M7 and MC2, and the
@@ -221,42 +243,27 @@ parasitics of the rppd resistors. The source junction of an NMOS whose source is
 rail is taken equal to its drain junction.
 
 The tables below were written by ``argyle-sizer size designs/line_driver.toml``
-at revision 1fa7eb4, and sign-off holds doc/sizing.rst equal to a fresh
+at revision 329aedd, and sign-off holds doc/sizing.rst equal to a fresh
 sizing in every run. Currents are at tt with ibias at 7.5 uA and vin at
 ``vmid``.
 
 .. include:: sizing.rst
 
-The sizing meets its crossover bands at tt, the input headroom (at most
-0.893 V, EN at ss, -40 C, 3.0 V and 9.4 uA), the overdrive of MC1 and MC2 at
-the three corners (at least 0.49 V) and the current window, and no amplifier
-output leaves the grid of the tables at any point. It misses four targets:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 22 14 64
-
-   * - Target
-     - Best reached
-     - Cause
-   * - Phase margin of loop_n, loop_p and both, at least 60 degrees
-     - -4.3, 20.5 and -6.3 degrees
-     - At the loaded peak the gm of the conducting output device rises
-       about 2.9 times, and at ff the crossover rises further with the gm
-       of the input pairs, which run in weak inversion for the headroom.
-       MC1 and MC2 follow vdd through V_BIAS1 and V_BIAS2, so R_C runs from
-       585 ohm at ff to 2986 ohm at ss. The lead zero of EN then lies in the
-       right half plane or above 1 GHz at ff and between 68 MHz and 105 MHz
-       at ss, so it cancels the second pole of the amplifier only near tt.
-   * - Both loops below 122 MHz at ff
-     - 153.4 MHz
-     - The same spread of gm and R_C over the corners.
+The sizing meets every target of the description in the model. The least
+phase margins are 68.2 degrees for loop_n (ff, 5.6 uA, loaded peak) and
+76.8 degrees for loop_p (ff, 7.5 uA, loaded peak), the input headroom is at
+most 0.893 V (EN at ss, -40 C, 3.0 V and 9.4 uA), and the overdrive of MC1
+and MC2 is at least 0.71 V. The crossover bands were moved down to 25 to
+70 MHz for a loop alone and 50 to 122 MHz for both loops, because the loaded
+peak now sets the compensation (see the compensation study).
 
 The offset shares at tt and 7.5 uA are below. Sigma of the offset
-difference is 1.23 mV, and the quiescent current moves by 0.179 mA/mV, so
-the lowest and highest of 30 samples at tt lie at 0.60 mA in MP (5.6 uA) and
-3.61 mA of supply (9.4 uA). M7 and M14 a quarter wider raise the output
-quiescent current by 0.044 mA at tt.
+difference is 2.67 mV, and the quiescent current moves by 0.085 mA/mV, so
+the lowest and highest of 30 samples at tt lie at 0.57 mA in MP (5.6 uA) and
+3.69 mA of supply (9.4 uA). The degeneration raises the share of the mirrors,
+whose current error is now referred to the input through the degenerated
+gm. M7 and M14 a quarter wider raise the output quiescent current by
+0.037 mA at tt.
 
 .. list-table::
    :header-rows: 1
@@ -270,52 +277,68 @@ quiescent current by 0.044 mA at tt.
      - Share
    * - EN
      - M1:M2
-     - 0.157
+     - 0.418
      - 1.000
-     - 0.157
-     - 1.6 %
+     - 0.418
+     - 2.5 %
    * - EN
      - M3:M4
      - 1.219
-     - 0.909
-     - 1.108
-     - 80.7 %
+     - 1.835
+     - 2.236
+     - 70.4 %
    * - EN
      - M5:M6
      - 0.129
-     - 1.242
-     - 0.160
-     - 1.7 %
+     - 2.506
+     - 0.322
+     - 1.5 %
+   * - EN
+     - M5A:M5B
+     - 0.182
+     - 0.557
+     - 0.101
+     - 0.1 %
    * - EN
      - M7
-     - 0.344
+     - 0.440
+     - 0.002
      - 0.001
-     - 0.000
      - 0.0 %
    * - EP
      - M8:M9
-     - 0.310
+     - 0.680
      - 1.000
-     - 0.310
-     - 6.3 %
+     - 0.680
+     - 6.5 %
    * - EP
      - M10:M11
-     - 0.404
-     - 0.749
-     - 0.302
-     - 6.0 %
+     - 0.919
+     - 1.178
+     - 1.083
+     - 16.5 %
    * - EP
      - M12:M13
      - 0.204
-     - 1.167
-     - 0.238
-     - 3.7 %
+     - 1.990
+     - 0.406
+     - 2.3 %
+   * - EP
+     - M12A:M12B
+     - 0.288
+     - 0.449
+     - 0.130
+     - 0.2 %
    * - EP
      - M14
-     - 0.611
-     - 0.009
-     - 0.006
+     - 0.746
+     - 0.015
+     - 0.012
      - 0.0 %
+
+A tail half that carries more than the other pushes the difference through
+RD, which offsets the input by delta I RD / 2, so the pairs M5A:M5B and
+M12A:M12B are referred to the input through gm of one half times RD / 2.
 
 Netlist
 -------
@@ -335,12 +358,14 @@ layout will draw are not in the schematic.
      - Ports
      - Contents
    * - error_amp_n
-     - vdd vss vin fb out cascode vbias
-     - M1 to M6 with M3B, RA1, MC1 and CC1. The second-stage source M6 ends
-       at ``cascode``.
+     - vdd vss vin fb out cascode vbias vout
+     - M1 to M6 with M3B, the tail halves M5A and M5B, RD1, RA1, MC1 and
+       CC1. The second-stage source M6 ends at ``cascode``, and CC1 ends at
+       ``vout``.
    * - error_amp_p
-     - vdd vss vin fb out cascode vbias
-     - M8 to M13 with M10B, RA2, MC2 and CC2
+     - vdd vss vin fb out cascode vbias vout
+     - M8 to M13 with M10B, the tail halves M12A and M12B, RD2, RA2, MC2
+       and CC2
    * - iq_control
      - vmid cascode_n out_n cascode_p out_p vss
      - M7 and M14, from each second-stage source to its amplifier output,
@@ -387,7 +412,9 @@ the models, the corner and the temperature. Every deck steps ibias through
        that each Monte Carlo sample has one value. The overdrive (vgs less
        vth) of MC1 and MC2 and the drain currents of MN and MP.
    * - dc
-     - DC sweep of vin from 0 to vdd in 1 mV steps into 50 ohm
+     - DC sweep of vin in 1 mV steps into 50 ohm, from ``vmid`` down to 0
+       and then from ``vmid`` up to vdd, so that each sweep starts from the
+       operating point
      - swing_point_vpp at each ibias and swing_vpp, the least. The swing is
        twice the farthest swept point from ``vmid`` that lies nearer than
        the nearest point with 50 mV or more of error, less half a step for
@@ -447,8 +474,8 @@ Measured on the schematic
 -------------------------
 
 The figures below come from ``signoff run signoff/line_driver.toml`` on the
-netlist of revision 1fa7eb4. Each is the worst over ibias of 5.6, 7.5 and
-9.4 uA and, for the loops, over both levels of vin.
+netlist and testbenches of revision de62f78. Each is the worst over ibias of
+5.6, 7.5 and 9.4 uA and, for the loops, over both levels of vin.
 
 .. list-table::
    :header-rows: 1
@@ -461,55 +488,69 @@ netlist of revision 1fa7eb4. Each is the worst over ibias of 5.6, 7.5 and
      - Limit
      - Result
    * - iq (mA)
-     - 2.888
-     - 2.532
-     - 3.349
+     - 2.907
+     - 2.660
+     - 3.214
      - below 5
      - met
    * - swing (V p-p)
-     - 2.048
-     - 1.716
-     - 2.360
+     - 1.926
+     - 1.558
+     - 2.310
      - at least 1.0
      - met
    * - pm_loop_n (degrees)
-     - -14.4
-     - -45.9
-     - -46.9
+     - 81.0
+     - 62.0
+     - 67.2
      - at least 60
-     - missed
+     - met
    * - pm_loop_p (degrees)
-     - 9.8
-     - 4.6
-     - 2.7
+     - 85.4
+     - 84.4
+     - 76.5
      - at least 60
+     - met
+   * - bw_3db (MHz)
+     - 65.5
+     - 40.6
+     - 116.8
+     - at least 100
      - missed
    * - pm_loop_both (degrees)
-     - -14.7
-     - -47.8
-     - -50.4
+     - 79.6
+     - 60.2
+     - 65.4
      - at least 60 (stretch)
-     - missed
-   * - bw_3db (MHz)
-     - 148.0
-     - 118.4
-     - 188.2
-     - at least 100
      - met
    * - bw_10p (MHz)
-     - 160.7
-     - 123.6
-     - 206.3
+     - 61.5
+     - 39.1
+     - 107.1
      - at least 100 (stretch)
-     - met
-   * - peaking (dB)
-     - 10.10
-     - 12.51
-     - 46.56
-     - at most 1 (stretch)
      - missed
+   * - peaking (dB)
+     - 0.003
+     - 0.002
+     - 0.005
+     - at most 1 (stretch)
+     - met
+   * - swing_wide (V p-p)
+     - 1.926
+     - 1.558
+     - 2.310
+     - at least 1.5 (stretch)
+     - met
 
-The closed-loop figures at each ibias with 15 pF are listed below.
+iq_mc is met: the greatest of 30 samples at tt is 4.17 mA and sigma is
+0.54 mA. The degeneration and the lower gain of 24 dB together raise sigma
+from the 0.30 mA of the first netlist, because the mirror mismatch now
+reaches the input through the degenerated gm. The overdrive of MC1 is at
+least 1.28 V and that of MC2 at least 1.49 V (ss), since both gates sit on a
+rail.
+
+The closed-loop bandwidth at each ibias with 15 pF is below. Peaking stays
+below 0.01 dB everywhere.
 
 .. list-table::
    :header-rows: 1
@@ -520,92 +561,380 @@ The closed-loop figures at each ibias with 15 pF are listed below.
      - 7.5 uA
      - 9.4 uA
    * - tt
-     - 148.0 MHz, 2.26 dB
-     - 204.0 MHz, 5.30 dB
-     - 250.8 MHz, 10.10 dB
+     - 65.5 MHz
+     - 80.9 MHz
+     - 94.3 MHz
    * - ss
-     - 118.4 MHz, 0.00 dB
-     - 200.7 MHz, 3.06 dB
-     - 243.4 MHz, 12.51 dB
+     - 40.6 MHz
+     - 50.3 MHz
+     - 58.8 MHz
    * - ff
-     - 188.2 MHz, 17.00 dB
-     - 231.2 MHz, 46.56 dB
-     - 269.6 MHz, 20.39 dB
+     - 116.8 MHz
+     - 143.6 MHz
+     - 167.3 MHz
 
-The peaking follows the margin of both loops together at rest, which
-loop_both reads as 49.7, 39.0 and 26.1 degrees at tt and 11.1, 0.4 and
--8.1 degrees at ff. At ff and 9.4 uA the closed loop is therefore not
-stable, and the ac figures there describe no real response. An AC sweep
-cannot tell such a loop from a stable one with peaking, so bw_3db must be
-read together with the loop margins.
+bw_3db misses at tt and ss. The compensation is set by the loaded peak,
+where each loop alone crosses about three times higher than at rest (loop_n
+31.0 MHz at rest and 83.6 MHz at vmid - 0.5 V, tt and 7.5 uA). The least
+margin, 62.0 degrees for loop_n at ss, 9.4 uA and vmid - 0.5 V, leaves no
+room for a higher crossover at rest, and the crossover at rest still
+spreads about three to one between ss at 5.6 uA and ff at 9.4 uA. The dc
+testbench at ff reaches the first point of each sweep only through
+ngspice's transient fallback, which sign-off reports as a note. The
+operating point at ``vmid`` converges directly there, and the swing figures
+at ff agree with it.
 
-iq_mc is met: the greatest of 30 samples at tt is 3.41 mA and sigma is
-0.30 mA, against 0.27 mA that the model's budget predicts at 9.4 uA. The
-overdrive of MC1 is at least 0.53 V and that of MC2 at least 0.71 V (ss,
-9.4 uA), so both lead devices conduct at every corner.
+Agreement with the model
+------------------------
 
-The crossovers measured at vin = ``vmid`` and 7.5 uA are set beside the
-model's below.
+``argyle-sizer agree`` sets the crossover and p2 predicted in
+build/line_driver/sizing.json beside the values that sign-off measured
+(spec/values.csv), for each corner, ibias and point, and marks a pair more
+than 30 % apart as a miss. loop_both is compared on its crossover only,
+because the limits carry no p2 row for it. ``make check`` prints the table
+after sign-off. Made by ``make agree`` after the run above, on the
+schematic, the table holds 99 pairs with no miss, and predicted over
+measured lies between 0.785 and 1.055. The model reads the crossover at the
+loaded peak 10 % to 21 % low. The pairs at 7.5 uA are below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 14 14 14 14 14
+   :widths: 10 12 10 10 18 18 12
 
    * - Corner
-     - loop_n model
-     - loop_n measured
-     - loop_p model
-     - loop_p measured
-     - both model
-     - both measured
+     - Point
+     - Loop
+     - Figure
+     - Predicted (MHz)
+     - Measured (MHz)
+     - Ratio
    * - tt
-     - 46.4 MHz
-     - 58.8 MHz
-     - 46.0 MHz
-     - 48.4 MHz
-     - 86.6 MHz
-     - 105.2 MHz
+     - rest
+     - n
+     - ugf
+     - 30.28
+     - 31.01
+     - 0.977
+   * - tt
+     - rest
+     - n
+     - p2
+     - 180.75
+     - 177.55
+     - 1.018
+   * - tt
+     - rest
+     - p
+     - ugf
+     - 32.34
+     - 33.28
+     - 0.972
+   * - tt
+     - rest
+     - p
+     - p2
+     - 236.50
+     - 259.88
+     - 0.910
+   * - tt
+     - rest
+     - both
+     - ugf
+     - 65.10
+     - 67.34
+     - 0.967
+   * - tt
+     - peak_n
+     - n
+     - ugf
+     - 74.93
+     - 83.62
+     - 0.896
+   * - tt
+     - peak_n
+     - n
+     - p2
+     - 187.74
+     - 194.85
+     - 0.964
+   * - tt
+     - peak_n
+     - both
+     - ugf
+     - 76.32
+     - 84.57
+     - 0.902
+   * - tt
+     - peak_p
+     - p
+     - ugf
+     - 97.27
+     - 112.95
+     - 0.861
+   * - tt
+     - peak_p
+     - p
+     - p2
+     - 244.48
+     - 267.39
+     - 0.914
+   * - tt
+     - peak_p
+     - both
+     - ugf
+     - 95.94
+     - 110.29
+     - 0.870
    * - ss
-     - 27.6 MHz
-     - 35.2 MHz
-     - 26.2 MHz
-     - 31.0 MHz
-     - 61.7 MHz
-     - 88.2 MHz
+     - rest
+     - n
+     - ugf
+     - 20.71
+     - 21.48
+     - 0.964
+   * - ss
+     - rest
+     - n
+     - p2
+     - 172.64
+     - 171.97
+     - 1.004
+   * - ss
+     - rest
+     - p
+     - ugf
+     - 22.15
+     - 23.83
+     - 0.930
+   * - ss
+     - rest
+     - p
+     - p2
+     - 217.87
+     - 239.46
+     - 0.910
+   * - ss
+     - rest
+     - both
+     - ugf
+     - 46.50
+     - 49.94
+     - 0.931
+   * - ss
+     - peak_n
+     - n
+     - ugf
+     - 96.89
+     - 119.40
+     - 0.811
+   * - ss
+     - peak_n
+     - n
+     - p2
+     - 161.02
+     - 166.71
+     - 0.966
+   * - ss
+     - peak_n
+     - both
+     - ugf
+     - 96.55
+     - 117.84
+     - 0.819
+   * - ss
+     - peak_p
+     - p
+     - ugf
+     - 88.84
+     - 113.17
+     - 0.785
+   * - ss
+     - peak_p
+     - p
+     - p2
+     - 214.55
+     - 233.93
+     - 0.917
+   * - ss
+     - peak_p
+     - both
+     - ugf
+     - 86.73
+     - 109.28
+     - 0.794
    * - ff
-     - 81.8 MHz
-     - 101.8 MHz
-     - 68.8 MHz
-     - 78.3 MHz
-     - 125.8 MHz
-     - 154.4 MHz
+     - rest
+     - n
+     - ugf
+     - 45.42
+     - 45.68
+     - 0.994
+   * - ff
+     - rest
+     - n
+     - p2
+     - 174.05
+     - 165.81
+     - 1.050
+   * - ff
+     - rest
+     - p
+     - ugf
+     - 45.69
+     - 47.86
+     - 0.955
+   * - ff
+     - rest
+     - p
+     - p2
+     - 246.26
+     - 268.95
+     - 0.916
+   * - ff
+     - rest
+     - both
+     - ugf
+     - 91.35
+     - 94.01
+     - 0.972
+   * - ff
+     - peak_n
+     - n
+     - ugf
+     - 91.98
+     - 99.43
+     - 0.925
+   * - ff
+     - peak_n
+     - n
+     - p2
+     - 182.40
+     - 186.38
+     - 0.979
+   * - ff
+     - peak_n
+     - both
+     - ugf
+     - 96.26
+     - 102.50
+     - 0.939
+   * - ff
+     - peak_p
+     - p
+     - ugf
+     - 115.96
+     - 134.59
+     - 0.862
+   * - ff
+     - peak_p
+     - p
+     - p2
+     - 261.68
+     - 289.81
+     - 0.903
+   * - ff
+     - peak_p
+     - both
+     - ugf
+     - 115.16
+     - 132.21
+     - 0.871
 
-At the loaded peak the model is further off: loop_n crosses at 157.3 MHz
-with -7.2 degrees at tt and 7.5 uA against 111.4 MHz and 26.3 degrees
-predicted. The comparison at every point belongs to the agreement check,
-which is still open.
+The first netlist, with C_C across M4, gave 11 misses in the same 99 pairs,
+all crossovers predicted too low at the loaded peak (0.565 at worst, ss,
+7.5 uA). The extracted netlist is not compared yet.
 
-Both phase-margin rows miss at the loaded peak, where the conducting output
-device carries 10 mA and its gm is about three times that at rest. The loop
-crossover of a loop alone rises with it, from 58.8 MHz to 157.3 MHz for
-loop_n at tt and 7.5 uA, and passes the load pole at 212 MHz at ff. The
-crossover also follows ibias through the weak-inversion input pairs (75.8 to
-125.3 MHz at ff, at rest). A second sizing was made by ``argyle-sizer size`` at
-the same revision on a copy of the description with alone_crossover_mhz set
-to 15 to 30 MHz and both_crossover_mhz to 30 to 122 MHz, and run through the
-same sign-off. It raised the worst margins to
--0.9 degrees for loop_n (ss, 9.4 uA, loaded peak) and 45.7 degrees for
-loop_p (ff, 5.6 uA, loaded peak), but both loops together then crossed at only
-27 to 55 MHz at tt, at rest, which leaves a closed-loop bandwidth far below
-the 100 MHz of bw_3db. The committed sizing keeps the planned band.
+Compensation study
+------------------
 
-The two rows pull against each other. The load pole alone leaves 60 degrees
-only for a crossover below about 120 MHz (90 - atan(120/212) = 60.5 degrees),
-and the loaded peak raises a crossover about three times (20.4 MHz to
-62.1 MHz for loop_n at tt and 7.5 uA in the second sizing). Each loop alone
-must therefore cross below about 40 MHz at rest at ff and 9.4 uA. The
-crossover at rest spreads about 6 to 1 over the corners and ibias (loop_n
-from 21.4 MHz at ss and 5.6 uA to 125.3 MHz at ff and 9.4 uA), so it would
-lie near 7 MHz at ss and 5.6 uA, and both loops together near 15 MHz, far
-from a closed-loop bandwidth of 100 MHz. The second sizing shows it, with
-loop_n at 7.2 MHz and both loops together at 15.3 MHz at ss and 5.6 uA.
+The first netlist (revision 971ec45) had C_C and MC1 across M4, input pairs
+of 1 um and no degeneration. It met bw_3db with 118 MHz, but its loops alone
+lost their margin at the loaded peak (-46.9 degrees for loop_n and
+2.7 degrees for loop_p at ff and 9.4 uA), both loops at rest had 0.4 and
+-8.1 degrees at ff, and the closed loop peaked by 46.6 dB there. With C_C across M4 the loop
+gain holds gm of the output device in full, which triples at the loaded
+peak, and the n1 node of each amplifier carried the drain of a 2 mm input
+pair. gm of M3 over the capacitance of n1 at the tt operating point
+(0.84 mS and about 1 pF) puts that pole near 130 MHz.
+
+``python3 studies/compensation.py`` edits the netlist of revision 971ec45
+into the variants below and runs loop_n, loop_p, ac and dc on each at tt,
+ss and ff. The edits are made on the netlist text and use ideal resistors
+for R_C, so the variants are studies, not sized cells. Phase margins are
+the least over every point, bandwidth the least over ibias (at ss in every
+row), and the closed-loop peaking the greatest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 38 9 9 10 10 10
+
+   * - Variant
+     - Change
+     - loop_n (deg)
+     - loop_p (deg)
+     - f3db (MHz)
+     - Peak (dB)
+     - Swing (V p-p)
+   * - sized
+     - Sizing of revision 971ec45: pairs at 1 um, C_C across M4
+     - -46.9
+     - 2.7
+     - 118.4
+     - 46.6
+     - 1.716
+   * - short
+     - Pairs at 0.5 um and a quarter of the W/L, mirrors at the shortest length, C_C as sized
+     - 53.7
+     - 57.8
+     - 21.8
+     - 0.0
+     - 1.200
+   * - across_output
+     - As short, with 2 pF from each amplifier output straight to vout
+     - 74.5
+     - 54.3
+     - 35.7
+     - 0.0
+     - 1.200
+   * - degenerated
+     - As short, 0.45 pF to vout, split tails with 1.5 kohm (EN) and 750 ohm (EP)
+     - 66.2
+     - 60.0
+     - 55.5
+     - 0.0
+     - 0.516
+   * - lead
+     - As degenerated with 0.35 pF and 1.5 kohm in series with C_C
+     - 70.5
+     - 62.7
+     - 57.5
+     - 0.0
+     - 0.516
+   * - long_pairs
+     - As lead with pairs at 1 um, 1 kohm and 500 ohm, gain resistors doubled
+     - 16.4
+     - 25.2
+     - 99.5
+     - 7.4
+     - 1.364
+   * - faster
+     - As lead with mirrors at 0.7 um (EN) and 0.5 um (EP), 1 kohm and 500 ohm, gain resistors doubled
+     - 60.7
+     - 47.6
+     - 108.2
+     - 0.0
+     - 1.392
+
+Three changes carry the margin. Small, short input pairs and mirrors raise
+the poles of the n1 and tail nodes. C_C across the output device keeps the
+crossover near gm_in / C_C, so the gm of the output device moves the output
+pole up at the loaded peak instead of the crossover. The degeneration
+narrows the spread of gm_in, and R_C in series with C_C adds a lead zero.
+Short pairs lose DC gain, and with mirrors at the shortest length the swing
+falls to 0.52 V p-p, so the sized design keeps the EN mirror at 1 um and
+sets the gain resistors for 24 dB. Pairs at 1 um lose the margin again
+(long_pairs). The variant faster reaches 108 MHz at ss, but loop_p then
+keeps only 47.6 degrees. No variant meets bw_3db and both phase-margin rows
+together, so the sizer's description chooses the phase margin, a binding
+row whose miss makes the driver ring, and bw_3db stays on the pending list
+with its best figure of 40.6 MHz (ss, 5.6 uA).

@@ -8,7 +8,7 @@
 
 argyle-sizer sizes a class-AB unity-gain line driver on IHP SG13G2 (50 ohm in parallel with 15 pF, 3.3 V) and writes its SPICE netlists, GDS and LEF from one typed description. The driver follows the buffer of the thesis "Design and Analysis of a 3.3V, Unity-Gain, CMOS Buffer Amplifier" (chapters 2 and 3), moved to the kit's 3.3 V devices. A self-biased rppd current reference, the bias neighbour, will be the second block built with the same tool.
 
-The output pair, the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, the circuit model with its sizer, the netlist of the whole driver and its iq, dc, loop and ac testbenches are built so far. The driver is simulated on its schematic until its layout exists. The open parts and unmet figures stand in `signoff/pending`, which `make check` prints at the end of every run. The block is described in doc/line_driver.rst, the tables in doc/tables.rst and the design review in doc/design_review.rst.
+The output pair, the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, the circuit model with its sizer, the netlist of the whole driver, its iq, dc, loop and ac testbenches and the agreement table are built so far. The driver is simulated on its schematic until its layout exists. The open parts and unmet figures stand in `signoff/pending`, which `make check` prints at the end of every run. The block is described in doc/line_driver.rst, the tables in doc/tables.rst and the design review in doc/design_review.rst.
 
 ## Commands
 
@@ -26,6 +26,8 @@ The output pair, the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, the circuit 
 
 `argyle-sizer agree` pairs the predicted crossover (ugf) and second pole (p2, where the loop phase has fallen 135 degrees from its low-frequency value) of each loop with the figures that sign-off measured at the same corner, ibias and input point. values.csv labels a value only by its row, corner and netlist, so the values are taken in the order that the loop decks print them, with the input point in the outer loop (vmid, then the loaded peak) and ibias of 5.6, 7.5 and 9.4 uA in the inner loop. A change of that order in a deck must be made in src/agree.rs as well. A pair is a miss when the ratio of predicted to measured differs from 1 by more than 0.30. The schematic and extracted netlists are paired each on their own. loop_both is compared on its ugf only, because the limits carry no p2 row for it, and the ss_cold corner of the sizer has no measurement. The command exits with 0 when every pair agrees, 2 when the table holds misses, and 1 when the table cannot be made (a missing file, row or column, a value that is not a positive number, a count that does not fit the deck, or a corner or point that only one file has). `make agree` accepts 2, because the agreement row stays on the pending list while misses stand.
 
+`python3 studies/compensation.py` edits the netlist of revision 971ec45, the last with C_C across M4, into the variants of the compensation study in doc/line_driver.rst and runs loop_n, loop_p, ac and dc on each at tt, ss and ff, one thread an ngspice run, in build/studies/compensation. It reads the base netlist with `git show`, so it runs from a clone with that revision.
+
 `make views` copies the built netlists, LEF, table summary and charts into netlist/, lef/ and doc/, where they are committed. Sign-off holds the committed copies equal to the ones just built.
 
 The tables are swept by one ngspice run a corner of cornerMOShv.lib and one mismatch run at mos_tt, each with one thread in its own folder under build/tables/run, with the kit's .spiceinit beside the deck and PDK=ihp-sg13g2 set. The tables themselves (about 240 MB) are not committed. The lookup in src/tables/lookup.rs reads them and refuses a value outside the swept grid. Its unit tests read the extract in tests/cases/tables, which tests/cases/tables/cut.sh cuts from built tables. The tests that need ngspice and the built tables are marked ignored and run by `make test-ngspice`, which `make check` calls. The testbenches in benches/ are plain ngspice decks that instantiate `line_driver` and take vdd, rload and cload from sign-off, which runs them at tt, ss and ff (`signoff sim signoff/line_driver.toml loop_n --corner ff` runs one while designing). tests/benches.rs runs each deck on behavioural stand-ins for line_driver (tests/cases/standin_*.spice), whose figures follow by hand. They need ngspice and the kit but no tables, so a plain `cargo test` runs them.
@@ -33,9 +35,10 @@ The tables are swept by one ngspice run a corner of cornerMOShv.lib and one mism
 | Testbench | Analysis | Figures |
 |---|---|---|
 | iq | operating point at ibias of 5.6, 7.5 and 9.4 uA | iq_ma (the greatest of the three), iq_point_ma, mc1_overdrive_v, mc2_overdrive_v, mn_ma, mp_ma |
-| dc | DC sweep of vin over the rails into 50 ohm, at each ibias | swing_vpp (the least), swing_point_vpp |
+| dc | DC sweep of vin from vmid to each rail into 50 ohm, at each ibias | swing_vpp (the least), swing_point_vpp |
 | loop_n, loop_p | AC loop gain of one amplifier with the other held, at vmid and at the loaded peak, at each ibias | pm_deg, ugf_mhz, p2_mhz at every point |
 | loop_both | AC loop gain through the shared feedback line, at vmid and both loaded peaks, at each ibias | pm_deg, ugf_mhz at every point |
+| ac | AC gain of the closed loop with fb_n and fb_p on vout, at each ibias | f3db_mhz, peak_db at every point |
 
 The layout writer checks what it has written before it keeps the GDS: each guard ring must be closed on Activ and Metal1 with the right implant, every dummy finger must be shorted to its rail, and the output line and finger straps must carry the peak output current with its margin at the current densities of the "SG13G2 Process Specification" (section 2.15).
 
@@ -53,4 +56,4 @@ The kit is read from `$PDK_ROOT/ihp-sg13g2` (PDK_ROOT defaults to /opt/pdk). The
 
 ## Continuous integration
 
-`.ci/run` installs the system packages it needs, checks that ngspice, klayout, magic, netgen and signoff are on PATH, builds with the machine's Rust toolchain (RUSTUP_HOME=/root/.rustup) and a cargo home of its own, and runs `make check`, which rebuilds the tables from nothing on a clean clone. It fails when sign-off fails.
+`.ci/run` installs the system packages it needs, checks that ngspice, klayout, magic, netgen and signoff are on PATH, builds with the machine's Rust toolchain (RUSTUP_HOME=/root/.rustup) and a cargo home of its own, and runs `make check`, which rebuilds the tables from nothing on a clean clone. It fails when sign-off fails, and prints the agreement table and the pending list after it.
