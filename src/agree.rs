@@ -4,6 +4,9 @@ use std::path::Path;
 use anyhow::{bail, Context, Result};
 use serde::Deserialize;
 
+use crate::model::loops::Loop;
+use crate::model::sizer::Point;
+
 pub const TOLERANCE: f64 = 0.30;
 
 // the ibias loop of every loop deck, innermost
@@ -13,42 +16,6 @@ const IBIAS_UA: [f64; 3] = [5.6, 7.5, 9.4];
 const UNMEASURED_CORNERS: [&str; 1] = ["ss_cold"];
 
 const COLUMNS: [&str; 5] = ["row", "where", "value", "unit", "netlist"];
-
-#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Deserialize)]
-#[serde(rename_all = "snake_case")]
-pub enum Point {
-    Rest,
-    PeakN,
-    PeakP,
-}
-
-impl Point {
-    pub fn label(self) -> &'static str {
-        match self {
-            Point::Rest => "rest",
-            Point::PeakN => "peak_n",
-            Point::PeakP => "peak_p",
-        }
-    }
-}
-
-#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Deserialize)]
-#[serde(rename_all = "lowercase")]
-pub enum Loop {
-    N,
-    P,
-    Both,
-}
-
-impl Loop {
-    pub fn label(self) -> &'static str {
-        match self {
-            Loop::N => "n",
-            Loop::P => "p",
-            Loop::Both => "both",
-        }
-    }
-}
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
 pub enum Figure {
@@ -167,7 +134,7 @@ impl Table {
                 pair.corner,
                 pair.ibias_ua,
                 pair.point.label(),
-                pair.which.label(),
+                pair.which.short(),
                 pair.figure.label(),
                 pair.predicted_mhz,
                 pair.measured_mhz,
@@ -275,7 +242,7 @@ fn read_predictions(path: &Path) -> Result<Vec<Prediction>> {
                     bail!(
                         "{}: loop {} at {at} has {figure} = {value}, not a positive frequency",
                         path.display(),
-                        found.which.label()
+                        found.which.short()
                     );
                 }
             }
@@ -289,7 +256,7 @@ fn read_predictions(path: &Path) -> Result<Vec<Prediction>> {
                 bail!(
                     "{}: loop {} at {at} is given twice",
                     path.display(),
-                    found.which.label()
+                    found.which.short()
                 );
             }
             predictions.push(Prediction {
@@ -567,7 +534,7 @@ pub fn compare(values: &Path, sizing: &Path) -> Result<Table> {
             bail!(
                 "{}: loop {} at {}, {} uA, {} is measured by no deck on the {netlist} netlist",
                 sizing.display(),
-                unpaired.which.label(),
+                unpaired.which.short(),
                 unpaired.corner,
                 unpaired.ibias_ua,
                 unpaired.point.label()

@@ -1,4 +1,4 @@
-use serde::Serialize;
+use serde::{Deserialize, Serialize};
 
 use crate::design::Polarity;
 use crate::model::circuit::{
@@ -10,7 +10,7 @@ use crate::model::network::{log_frequencies, loop_figures, LoopFigures, Network,
 use crate::model::thesis::{self, AmplifierPoles, Elements};
 use crate::model::ModelError;
 
-#[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize)]
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Serialize, Deserialize)]
 #[serde(rename_all = "lowercase")]
 pub enum Loop {
     N,
@@ -24,6 +24,14 @@ impl Loop {
             Loop::N => "loop_n",
             Loop::P => "loop_p",
             Loop::Both => "loop_both",
+        }
+    }
+
+    pub fn short(self) -> &'static str {
+        match self {
+            Loop::N => "n",
+            Loop::P => "p",
+            Loop::Both => "both",
         }
     }
 }

@@ -1,4 +1,4 @@
-use serde::Serialize;
+use serde::{Deserialize, Serialize};
 
 use crate::design::Design;
 use crate::model::budget::{self, Budget, Coefficients};
@@ -18,7 +18,7 @@ use crate::tables::lookup::{Bias, Tables};
 const LEAD_SCALES: [f64; 5] = [0.5, 0.7, 1.0, 1.3, 1.7];
 const NOMINAL_CORNER: &str = "tt";
 
-#[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize)]
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Serialize, Deserialize)]
 #[serde(rename_all = "snake_case")]
 pub enum Point {
     Rest,
