@@ -418,9 +418,44 @@ fn first_seen<'a>(items: impl Iterator<Item = &'a str>) -> Vec<String> {
     seen
 }
 
+// the foreach lines of each loop deck, in the order that the pairing assumes
+const DECK_ORDER: [(&str, &str); 3] = [
+    ("loop_n.sp", "foreach shift 0 -0.5"),
+    ("loop_p.sp", "foreach shift 0 0.5"),
+    ("loop_both.sp", "foreach shift 0 -0.5 0.5"),
+];
+
+// values.csv labels no point, so a deck whose loops were reordered would pair silently wrong
+pub fn check_deck_order(benches: &Path) -> Result<()> {
+    let ibias = format!(
+        "foreach ib {}",
+        IBIAS_UA.map(|i| i.to_string()).join(" ")
+    );
+    for (deck, shifts) in DECK_ORDER {
+        let path = benches.join(deck);
+        let text = std::fs::read_to_string(&path)
+            .with_context(|| format!("reading {}", path.display()))?;
+        let loops: Vec<&str> = text
+            .lines()
+            .map(str::trim)
+            .filter(|line| line.starts_with("foreach "))
+            .collect();
+        if loops != [shifts, ibias.as_str()] {
+            bail!(
+                "{} prints its points in the order {:?}, and the values are paired in the order {:?}",
+                path.display(),
+                loops,
+                [shifts, ibias.as_str()]
+            );
+        }
+    }
+    Ok(())
+}
+
 // pairing
 
-pub fn compare(values: &Path, sizing: &Path) -> Result<Table> {
+pub fn compare(values: &Path, sizing: &Path, benches: &Path) -> Result<Table> {
+    check_deck_order(benches)?;
     let measured = read_measured(values)?;
     let mut predictions = read_predictions(sizing)?;
     let corners = first_seen(predictions.iter().map(|p| p.corner.as_str()));

@@ -80,6 +80,8 @@ enum Command {
         values: PathBuf,
         #[arg(long, default_value = "build/line_driver/sizing.json")]
         sizing: PathBuf,
+        #[arg(long, default_value = "benches")]
+        benches: PathBuf,
     },
 }
 
@@ -168,8 +170,12 @@ fn run(cli: Cli) -> Result<ExitCode> {
                 println!("wrote {}", path.display());
             }
         }
-        Command::Agree { values, sizing } => {
-            let table = agree::compare(&values, &sizing)?;
+        Command::Agree {
+            values,
+            sizing,
+            benches,
+        } => {
+            let table = agree::compare(&values, &sizing, &benches)?;
             print!("{}", table.text());
             if table.misses() > 0 {
                 eprintln!(

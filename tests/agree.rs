@@ -132,3 +132,30 @@ fn tables_that_cannot_be_made_are_refused() {
         assert!(run.stdout.is_empty(), "{says}: {}", run.stdout);
     }
 }
+
+// a loop deck whose points come in another order than the pairing assumes
+#[test]
+fn a_reordered_deck_is_refused() {
+    let folder = tempfile::tempdir().unwrap();
+    let root = env!("CARGO_MANIFEST_DIR");
+    for deck in ["loop_n.sp", "loop_p.sp", "loop_both.sp"] {
+        let text = std::fs::read_to_string(format!("{root}/benches/{deck}")).unwrap();
+        let text = if deck == "loop_p.sp" {
+            text.replace("foreach shift 0 0.5", "foreach shift 0.5 0")
+        } else {
+            text
+        };
+        std::fs::write(folder.path().join(deck), text).unwrap();
+    }
+    let output = Command::new(env!("CARGO_BIN_EXE_argyle-sizer"))
+        .args(["agree", "--values", VALUES, "--sizing", SIZING, "--benches"])
+        .arg(folder.path())
+        .current_dir(root)
+        .output()
+        .unwrap();
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert_eq!(output.status.code(), Some(1), "{stderr}");
+    assert!(stderr.contains("loop_p.sp prints its points in the order"), "{stderr}");
+    assert!(output.stdout.is_empty());
+}
+

@@ -24,7 +24,7 @@ The output pair, the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, the circuit 
 
 `argyle-sizer size` exits with 0 when every target of the description is met, 2 when the sizing ran but left targets unmet (the report and sizing.json list them with the best figure reached), and 1 on an error. `make` accepts 2, because the unmet figures stand on the pending list. The circuit model is in src/model: the DC operating point from the tables, the loop response by nodal analysis, the equations of the thesis, the worst-corner pick and the mismatch budget. `make test-model` runs its tests, and the faults worst_corner_swap and rc_drops_cap_term of sign-off run them on a patched copy.
 
-`argyle-sizer agree` pairs the predicted crossover (ugf) and second pole (p2, where the loop phase has fallen 135 degrees from its low-frequency value) of each loop with the figures that sign-off measured at the same corner, ibias and input point. values.csv labels a value only by its row, corner and netlist, so the values are taken in the order that the loop decks print them, with the input point in the outer loop (vmid, then the loaded peak) and ibias of 5.6, 7.5 and 9.4 uA in the inner loop. A change of that order in a deck must be made in src/agree.rs as well. A pair is a miss when the ratio of predicted to measured differs from 1 by more than 0.30. The schematic and extracted netlists are paired each on their own. loop_both is compared on its ugf only, because the limits carry no p2 row for it, and the ss_cold corner of the sizer has no measurement. The command exits with 0 when every pair agrees, 2 when the table holds misses, and 1 when the table cannot be made (a missing file, row or column, a value that is not a positive number, a count that does not fit the deck, or a corner or point that only one file has). `make agree` accepts 2, because the agreement row stays on the pending list while misses stand.
+`argyle-sizer agree` pairs the predicted crossover (ugf) and second pole (p2, where the loop phase has fallen 135 degrees from its low-frequency value) of each loop with the figures that sign-off measured at the same corner, ibias and input point. values.csv labels a value only by its row, corner and netlist, so the values are taken in the order that the loop decks print them, with the input point in the outer loop (vmid, then the loaded peak) and ibias of 5.6, 7.5 and 9.4 uA in the inner loop. agree reads the `foreach` lines of the three loop decks in benches/ (`--benches`) and refuses to pair when they differ from that order. A pair is a miss when the ratio of predicted to measured differs from 1 by more than 0.30. The schematic and extracted netlists are paired each on their own. loop_both is compared on its ugf only, because the limits carry no p2 row for it, and the ss_cold corner of the sizer has no measurement. The command exits with 0 when every pair agrees, 2 when the table holds misses, and 1 when the table cannot be made (a missing file, row or column, a value that is not a positive number, a count that does not fit the deck, a deck whose loops run in another order, or a corner or point that only one file has). `make agree` accepts 2, because the agreement row stays on the pending list while misses stand.
 
 `python3 studies/compensation.py` edits the netlist of revision 971ec45, the last with C_C across M4, into the variants of the compensation study in doc/line_driver.rst and runs loop_n, loop_p, ac and dc on each at tt, ss and ff, one thread an ngspice run, in build/studies/compensation. It reads the base netlist with `git show`, so it runs from a clone with that revision.
 
