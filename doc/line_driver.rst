@@ -938,3 +938,12 @@ keeps only 47.6 degrees. No variant meets bw_3db and both phase-margin rows
 together, so the sizer's description chooses the phase margin, a binding
 row whose miss makes the driver ring, and bw_3db stays on the pending list
 with its best figure of 40.6 MHz (ss, 5.6 uA).
+
+A further sizing was run through sign-off in this step and not kept. With
+the EN tail at 0.75 of the EP tail (en_tail_ratio) and the alone band from
+35 MHz, it reached 46.8 MHz at ss and 5.6 uA with 63.0 degrees for loop_n.
+Its loop_n crossed 1.7 MHz below the band at tt, so the sizing left a target
+of its own unmet, and a second pass of the C_C bisection that moved the
+crossover onto the band cost loop_n 9 degrees on the schematic (53.7 degrees
+at ss, 9.4 uA, loaded peak). The committed description keeps the EN tail at
+half the EP tail.
