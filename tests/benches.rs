@@ -503,3 +503,104 @@ fn ac_fails_on_a_gain_that_never_falls_3db() {
         ),
     }
 }
+
+// thd bench
+
+const THD_VPP: f64 = 1.0;
+const THD_PARAMS: &str = ".param fin=5meg vpp=1.0";
+const THD_A3: f64 = 0.1;
+
+// the coherent FFT of a memoryless cubic leaves well under 0.01 dB; 0.05 dB still
+// catches a harmonic taken from a wrong bin or a fundamental off by a factor of 2
+const THD_TOLERANCE_DB: f64 = 0.05;
+
+// x + a2 x^2 + a3 x^3 driven by A sin: the 2nd is a2 A^2 / 2, the 3rd a3 A^3 / 4 and the
+// fundamental A + 3 a3 A^3 / 4
+fn cubic_thd_db(a2: f64) -> f64 {
+    let amplitude = THD_VPP / 2.0;
+    let second = a2 * amplitude.powi(2) / 2.0;
+    let third = THD_A3 * amplitude.powi(3) / 4.0;
+    let fundamental = amplitude + 3.0 * THD_A3 * amplitude.powi(3) / 4.0;
+    20.0 * ((second * second + third * third).sqrt() / fundamental).log10()
+}
+
+fn check_thd(standin: &str, a2: fn(f64) -> f64) {
+    let printed = simulate(standin, &wrap(&bench("thd.sp"), standin, &[THD_PARAMS]));
+    let points: Vec<f64> = IBIAS_UA.iter().map(|ibias| cubic_thd_db(a2(*ibias))).collect();
+    let mut problems = compare(&printed, "thd_point_db", &points, THD_TOLERANCE_DB);
+    problems.extend(compare(
+        &printed,
+        "thd_db",
+        &[greatest(&points)],
+        THD_TOLERANCE_DB,
+    ));
+    assert_clean(problems);
+}
+
+#[test]
+fn thd_with_distortion_growing_with_ibias() {
+    check_thd("standin_thd_growing.spice", |ibias| 0.08 * ibias / 7.5);
+}
+
+#[test]
+fn thd_with_distortion_shrinking_with_ibias() {
+    check_thd("standin_thd_shrinking.spice", |ibias| 0.08 * 7.5 / ibias);
+}
+
+// ngspice's fourier on the same waveform, over its last period, at 7.5 uA
+#[test]
+fn thd_agrees_with_fourier() {
+    let standin = root().join("tests/cases/standin_thd_growing.spice");
+    let deck = format!(
+        "* fourier of the thd stand-in\n\
+         .param vdd={VDD_V} rload={RLOAD_OHM} cload={CLOAD_F} ibias_ua=7.5\n\
+         {THD_PARAMS}\n\
+         .include {}\n\
+         Vdd vdd 0 {{vdd}}\n\
+         Vmid vmid 0 {{vdd/2}}\n\
+         Vin vin 0 dc {{vdd/2}} sin({{vdd/2}} {{vpp/2}} {{fin}})\n\
+         Vib vib 0 {{vdd}}\n\
+         Iib vib ibias {{ibias_ua*1u}}\n\
+         Xdut vdd 0 vin vout vout vout vmid ibias line_driver\n\
+         Rload vout vmid {{rload}}\n\
+         Cload vout vmid {{cload}}\n\
+         .control\n\
+         tran 0.78125n 999.21875n 200n 0.78125n\n\
+         fourier 5meg v(vout)\n\
+         .endc\n\
+         .end\n",
+        standin.display()
+    );
+    let printed = simulate("thd_fourier", &deck);
+    let percent: f64 = printed
+        .lines()
+        .find_map(|line| line.split_once("THD:"))
+        .and_then(|(_, rest)| rest.split_whitespace().next())
+        .and_then(|value| value.parse().ok())
+        .unwrap_or_else(|| panic!("no THD line from fourier in\n{printed}"));
+    let fourier_db = 20.0 * (percent / 100.0).log10();
+
+    let bench_printed = simulate(
+        "thd_beside_fourier",
+        &wrap(&bench("thd.sp"), "standin_thd_growing.spice", &[THD_PARAMS]),
+    );
+    let measured = figures(&bench_printed, "thd_point_db").unwrap();
+    println!("fourier {fourier_db:.4} dB, thd bench {measured:?}, hand {:.4}", cubic_thd_db(0.08));
+    assert!(
+        (measured[1] - fourier_db).abs() <= THD_TOLERANCE_DB,
+        "thd bench {} dB against fourier {fourier_db} dB",
+        measured[1]
+    );
+}
+
+#[test]
+fn thd_refuses_an_output_without_fundamental() {
+    let result = attempt(
+        "thd_flat",
+        &wrap(&bench("thd.sp"), "standin_thd_flat.spice", &[THD_PARAMS]),
+    );
+    match result {
+        Err(_) => {}
+        Ok(printed) => panic!("a flat output must fail the deck, it printed\n{printed}"),
+    }
+}
