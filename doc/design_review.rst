@@ -139,8 +139,9 @@ First review
        window. The lowest and highest of 30 samples at tt are 0.57 mA in MP
        (5.6 uA) and 3.69 mA of supply (9.4 uA), inside 0.4 mA and 4.5 mA. On
        the schematic iq_mc is met, with 4.17 mA the greatest of 30 samples
-       and a sigma of 0.54 mA. thd_mc and the independent 30-seed comparison
-       are still to come.
+       and a sigma of 0.54 mA. thd_mc is met too, worst -31.53 dB in the
+       same 30 samples, and THD at the three corners is at worst -33.07 dB
+       (ss, 5.6 uA). The independent 30-seed comparison is still to come.
    * - D6
      - A 20 % wider M7 and M14 lowers the quiescent current (chapter 5,
        figure 5.3). The fault iq_control_wide would then fail THD and never
@@ -215,8 +216,8 @@ First review
      - In part. A gain resistor of rppd from each amplifier output to its
        mirror node, which carries no current at balance, cuts the DC gain,
        now to 24 dB. The predicted slope is 0.085 mA/mV at tt (see D5 for
-       the window). The benches will run
-       iq_mc, thd_mc and the independent Monte Carlo comparison.
+       the window). iq_mc and thd_mc run on the schematic (see D5). The
+       independent Monte Carlo comparison is still to come.
    * - B3
      - Five faults patch the Rust source and must fail a spec row. Each copy
        rebuilds the crate and layout and runs LVS, extraction and the bench

@@ -441,6 +441,14 @@ the models, the corner and the temperature. Every deck steps ibias through
        which the gain is 3 dB below its value at 100 kHz, and peak_db is the
        greatest gain above that value, 0 when there is none. A gain that
        does not fall 3 dB within the sweep fails the run.
+   * - thd
+     - Transient of a 1 V p-p sine at 5 MHz about ``vmid`` (vpp and fin
+       from sign-off). The first period settles, and the next four are
+       linearized onto 1024 points for an FFT with a rectangular window, so
+       that harmonic k falls on bin 4k.
+     - thd_point_db at each ibias and thd_db, the worst, printed once. It is
+       20 log10 of the root sum of the 2nd to 9th harmonic over the
+       fundamental. An output without a fundamental fails the run.
 
 tests/benches.rs runs every deck on behavioural stand-ins whose figures
 follow by hand, and compares each printed figure. The loop stand-in has two
@@ -469,6 +477,16 @@ with 1.28, 2.17 and 2.94 dB of peaking, and a gain of 3 per uA gives 64.09,
 85.61 and 108.3 MHz with none. The figures must agree within 0.1 % and
 0.01 dB, and peak_db must read exactly 0 for the flat case. With both poles
 moved past 10 GHz the deck must fail on the meas of f3db.
+
+The thd stand-ins have the transfer x + a2 x^2 + a3 x^3 about ``vmid``,
+with a3 = 0.1 / V^2 and a2 = 0.08 / V at 7.5 uA, growing with ibias in one
+and shrinking in the other. Driven by 0.5 V of amplitude, the 2nd harmonic
+is a2 / 8, the 3rd 3.125 mV and the fundamental 509.4 mV, which gives
+-35.98, -33.74 and -31.92 dB for the growing case. Every point and the worst
+must agree within 0.05 dB, and both cases read within 0.005 dB. ngspice's
+``fourier`` on the same stand-in reads -33.732 dB at 7.5 uA against
+-33.733 dB from the deck. A stand-in whose output stays at ``vmid`` must
+fail the deck.
 
 Measured on the schematic
 -------------------------
@@ -511,6 +529,12 @@ netlist and testbenches of revision de62f78. Each is the worst over ibias of
      - 76.5
      - at least 60
      - met
+   * - thd (dB)
+     - -35.84
+     - -33.07
+     - -39.41
+     - below -30
+     - met
    * - bw_3db (MHz)
      - 65.5
      - 40.6
@@ -545,7 +569,10 @@ netlist and testbenches of revision de62f78. Each is the worst over ibias of
 iq_mc is met: the greatest of 30 samples at tt is 4.17 mA and sigma is
 0.54 mA. The degeneration and the lower gain of 24 dB together raise sigma
 from the 0.30 mA of the first netlist, because the mirror mismatch now
-reaches the input through the degenerated gm. The overdrive of MC1 is at
+reaches the input through the degenerated gm. thd_mc is met as well: the
+worst of the same 30 samples is -31.53 dB (sample 12), 1.5 dB inside the
+limit. The thd figures come from a later run of sign-off on the same
+netlist, with the thd testbench of revision 8b7e68f. The overdrive of MC1 is at
 least 1.28 V and that of MC2 at least 1.49 V (ss), since both gates sit on a
 rail.
 
