@@ -604,3 +604,68 @@ fn thd_refuses_an_output_without_fundamental() {
         Ok(printed) => panic!("a flat output must fail the deck, it printed\n{printed}"),
     }
 }
+
+// step bench
+
+const STEP_PARAMS: &str = ".param vstep=1.0";
+const STEP_EDGE_NS: f64 = 1.0;
+
+// 0.05 ns time steps, interpolated by meas, leave a few ps; 0.02 ns still tells 3 ns from 5 ns
+// poles and a measurement started at the wrong end of the edge (0.5 ns)
+const SETTLE_TOLERANCE_NS: f64 = 0.02;
+
+// one pole tau behind a ramp of T: after the ramp the error is (tau / T)(e^(T / tau) - 1) e^(-t / tau)
+// of the step, so it falls to 5 % at tau ln(20 (tau / T)(e^(T / tau) - 1)), counted from the 50 %
+// point of the input at T / 2
+fn settle_ns(tau_ns: f64) -> f64 {
+    let lag = tau_ns / STEP_EDGE_NS * ((STEP_EDGE_NS / tau_ns).exp() - 1.0);
+    tau_ns * (20.0 * lag).ln() - STEP_EDGE_NS / 2.0
+}
+
+fn check_step(standin: &str, taus: fn(f64) -> (f64, f64)) {
+    let printed = simulate(standin, &wrap(&bench("step.sp"), standin, &[STEP_PARAMS]));
+    let (rises, falls): (Vec<f64>, Vec<f64>) = IBIAS_UA
+        .iter()
+        .map(|ibias| {
+            let (rise, fall) = taus(*ibias);
+            (settle_ns(rise), settle_ns(fall))
+        })
+        .unzip();
+    let points: Vec<f64> = rises.iter().zip(&falls).map(|(r, f)| r.max(*f)).collect();
+    let mut problems = compare(&printed, "rise_ns", &rises, SETTLE_TOLERANCE_NS);
+    problems.extend(compare(&printed, "fall_ns", &falls, SETTLE_TOLERANCE_NS));
+    problems.extend(compare(
+        &printed,
+        "settle_point_ns",
+        &points,
+        SETTLE_TOLERANCE_NS,
+    ));
+    problems.extend(compare(
+        &printed,
+        "settle_ns",
+        &[greatest(&points)],
+        SETTLE_TOLERANCE_NS,
+    ));
+    assert_clean(problems);
+}
+
+#[test]
+fn step_with_a_slow_rise_growing_with_ibias() {
+    check_step("standin_step_rise.spice", |ibias| (5.0 * ibias / 7.5, 3.0));
+}
+
+#[test]
+fn step_with_a_slow_fall_shrinking_with_ibias() {
+    check_step("standin_step_fall.spice", |ibias| (3.0, 5.0 * 7.5 / ibias));
+}
+
+#[test]
+fn step_refuses_an_output_that_never_moves() {
+    match attempt(
+        "step_flat",
+        &wrap(&bench("step.sp"), "standin_thd_flat.spice", &[STEP_PARAMS]),
+    ) {
+        Err(_) => {}
+        Ok(printed) => panic!("a flat output must fail the deck, it printed\n{printed}"),
+    }
+}
