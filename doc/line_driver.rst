@@ -449,6 +449,13 @@ the models, the corner and the temperature. Every deck steps ibias through
      - thd_point_db at each ibias and thd_db, the worst, printed once. It is
        20 log10 of the root sum of the 2nd to 9th harmonic over the
        fundamental. An output without a fundamental fails the run.
+   * - step
+     - Transient of a 1 V step (vstep from sign-off) from vmid - 0.5 V to
+       vmid + 0.5 V at 100 ns and back at 400 ns, with 1 ns edges
+     - rise_ns, fall_ns and settle_point_ns, the worse edge, at each ibias,
+       and settle_ns, the worst, printed once. Each runs from the 50 % point
+       of the input edge to the last time that the output lies 5 % of the
+       step (50 mV) from its value 5 ns before the next edge.
 
 tests/benches.rs runs every deck on behavioural stand-ins whose figures
 follow by hand, and compares each printed figure. The loop stand-in has two
@@ -487,6 +494,17 @@ must agree within 0.05 dB, and both cases read within 0.005 dB. ngspice's
 ``fourier`` on the same stand-in reads -33.732 dB at 7.5 uA against
 -33.733 dB from the deck. A stand-in whose output stays at ``vmid`` must
 fail the deck.
+
+The step stand-ins are one pole of 1 pF charged through a conductance that
+depends on the direction of the output, so that rising and falling edges
+settle differently: 5 ns times ibias / 7.5 uA rising against 3 ns falling in
+one, 3 ns rising against 5 ns times 7.5 uA / ibias falling in the other.
+After a 1 ns ramp the error of a pole tau is (tau / T)(e^(T / tau) - 1)
+e^(-t / tau) of the step, so it reaches 5 % at tau ln(20 (tau / T)
+(e^(T / tau) - 1)), less T / 2 from the 50 % point of the input. That gives
+11.195, 14.987 and 18.780 ns rising and 9.001 ns falling for the first
+stand-in. Every edge, point and worst must agree within 0.02 ns, and all
+read within 0.001 ns. An output that never moves must fail the deck.
 
 Measured on the schematic
 -------------------------
@@ -559,6 +577,12 @@ netlist and testbenches of revision de62f78. Each is the worst over ibias of
      - 0.005
      - at most 1 (stretch)
      - met
+   * - settle_5pct (ns)
+     - 13.46
+     - 16.09
+     - 12.97
+     - within 29.8 (stretch)
+     - met
    * - swing_wide (V p-p)
      - 1.926
      - 1.558
@@ -571,8 +595,9 @@ iq_mc is met: the greatest of 30 samples at tt is 4.17 mA and sigma is
 from the 0.30 mA of the first netlist, because the mirror mismatch now
 reaches the input through the degenerated gm. thd_mc is met as well: the
 worst of the same 30 samples is -31.53 dB (sample 12), 1.5 dB inside the
-limit. The thd figures come from a later run of sign-off on the same
-netlist, with the thd testbench of revision 8b7e68f. The overdrive of MC1 is at
+limit. The thd and settle_5pct figures come from later runs of sign-off on
+the same netlist, with the thd testbench of revision 8b7e68f and the step
+testbench of revision c6ca92a. The overdrive of MC1 is at
 least 1.28 V and that of MC2 at least 1.49 V (ss), since both gates sit on a
 rail.
 

@@ -8,7 +8,7 @@
 
 argyle-sizer sizes a class-AB unity-gain line driver on IHP SG13G2 (50 ohm in parallel with 15 pF, 3.3 V) and writes its SPICE netlists, GDS and LEF from one typed description. The driver follows the buffer of the thesis "Design and Analysis of a 3.3V, Unity-Gain, CMOS Buffer Amplifier" (chapters 2 and 3), moved to the kit's 3.3 V devices. A self-biased rppd current reference, the bias neighbour, will be the second block built with the same tool.
 
-The output pair, the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, the circuit model with its sizer, the netlist of the whole driver, its iq, dc, loop, ac and thd testbenches and the agreement table are built so far. The driver is simulated on its schematic until its layout exists. The open parts and unmet figures stand in `signoff/pending`, which `make check` prints at the end of every run. The block is described in doc/line_driver.rst, the tables in doc/tables.rst and the design review in doc/design_review.rst.
+The output pair, the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, the circuit model with its sizer, the netlist of the whole driver, its iq, dc, loop, ac, thd and step testbenches and the agreement table are built so far. The driver is simulated on its schematic until its layout exists. The open parts and unmet figures stand in `signoff/pending`, which `make check` prints at the end of every run. The block is described in doc/line_driver.rst, the tables in doc/tables.rst and the design review in doc/design_review.rst.
 
 ## Commands
 
@@ -40,6 +40,7 @@ The tables are swept by one ngspice run a corner of cornerMOShv.lib and one mism
 | loop_both | AC loop gain through the shared feedback line, at vmid and both loaded peaks, at each ibias | pm_deg, ugf_mhz at every point |
 | ac | AC gain of the closed loop with fb_n and fb_p on vout, at each ibias | f3db_mhz, peak_db at every point |
 | thd | transient of a vpp sine at fin, four periods after one to settle, 1024 linearized points and an FFT with a rectangular window, at each ibias | thd_db (the worst of the three), thd_point_db |
+| step | transient of rising and falling vstep steps with 1 ns edges about vmid, at each ibias | settle_ns (the worst of the three), settle_point_ns, rise_ns, fall_ns |
 
 The layout writer checks what it has written before it keeps the GDS: each guard ring must be closed on Activ and Metal1 with the right implant, every dummy finger must be shorted to its rail, and the output line and finger straps must carry the peak output current with its margin at the current densities of the "SG13G2 Process Specification" (section 2.15).
 
