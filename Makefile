@@ -79,6 +79,12 @@ agree: $(SIZER)
 	if [ $$status -ne 0 ] && [ $$status -ne 2 ]; then exit $$status; fi
 
 # the pending list is printed even when sign-off fails
+# 300 mismatch samples of iq and thd at tt through sign-off, and 30 seeds of iq outside it
+mc: all
+	signoff sim signoff/line_driver.toml iq thd --schematic --corner tt --samples 300 --out build/mc
+	python3 studies/mc_iq.py --jobs $(JOBS) --seeds 30 > build/mc/independent.txt
+	python3 studies/mc_report.py --values build/mc/spec/values.csv --independent "$$(cat build/mc/independent.txt)" --out doc/monte_carlo.rst
+
 # the agreement table is printed after sign-off, and fails the check only when it cannot be made
 check: test test-ngspice all
 	@status=0; signoff run signoff/line_driver.toml || status=$$?; \

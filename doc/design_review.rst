@@ -141,7 +141,12 @@ First review
        the schematic iq_mc is met, with 4.17 mA the greatest of 30 samples
        and a sigma of 0.54 mA. thd_mc is met too, worst -31.53 dB in the
        same 30 samples, and THD at the three corners is at worst -33.07 dB
-       (ss, 5.6 uA). The independent 30-seed comparison is still to come.
+       (ss, 5.6 uA). In 300 samples of ``make mc`` iq reaches 4.72 mA and
+       THD -30.96 dB at worst, and sigma of iq is 0.540 mA. 30 independent
+       seeds with the kit's mismatch models give 0.642 mA, 1.19 times that,
+       inside 0.6 to 1.65. The budget predicts 0.28 mA, about half, which is
+       a miss of the model whose cause is not found yet (pending
+       project:model:mismatch).
    * - D6
      - A 20 % wider M7 and M14 lowers the quiescent current (chapter 5,
        figure 5.3). The fault iq_control_wide would then fail THD and never
@@ -153,8 +158,15 @@ First review
        say so. The fault then widens in the sense of the specification, and
        a second fault with the opposite sense is added, each naming the row
        it fails.
-     - Not yet covered. The benches will record the sweep, and the fault
-       iq_control_wide must fail spec:iq.
+     - In part. The tt sweep of studies/iq_control.py (doc/line_driver.rst,
+       "Quiescent-current control") shows the sense of the plan: the
+       quiescent current rises with the width of M7 and M14, from 2.252 mA
+       at half to 2.477 mA at twice the sized width (7.5 uA). It rises only
+       weakly, because MN runs as a mirror of M3, and 16 times the width
+       gives 3.29 mA at 9.4 uA. The fault iq_control_wide, which draws 16
+       times the fingers, therefore leaves spec:iq met and stands in the
+       pending list. No second fault is needed, since the sense is the one
+       the plan asks for.
    * - D7
      - At ss, -40 C and 3.0 V the EN PMOS pair reaches only 1.94 V where a
        1 V p-p swing about 1.5 V needs 2.0 V, and the EP NMOS pair cannot go
@@ -216,8 +228,8 @@ First review
      - In part. A gain resistor of rppd from each amplifier output to its
        mirror node, which carries no current at balance, cuts the DC gain,
        now to 24 dB. The predicted slope is 0.085 mA/mV at tt (see D5 for
-       the window). iq_mc and thd_mc run on the schematic (see D5). The
-       independent Monte Carlo comparison is still to come.
+       the window). iq_mc and thd_mc run on the schematic, and ``make mc``
+       compares the spread with an independent run (see D5).
    * - B3
      - Five faults patch the Rust source and must fail a spec row. Each copy
        rebuilds the crate and layout and runs LVS, extraction and the bench

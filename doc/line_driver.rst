@@ -999,3 +999,85 @@ of its own unmet, and a second pass of the C_C bisection that moved the
 crossover onto the band cost loop_n 9 degrees on the schematic (53.7 degrees
 at ss, 9.4 uA, loaded peak). The committed description keeps the EN tail at
 half the EP tail.
+
+Quiescent-current control
+-------------------------
+
+``python3 studies/iq_control.py`` scales the fingers of M7 and M14 in the
+built netlist and runs the iq testbench at tt. The quiescent current rises
+with the control width, in the sense that the plan asks for, but weakly. At
+rest each amplifier output sits near the voltage of its mirror diode, so MN
+runs as a mirror of M3 and MP of M10, and M7 and M14 move the output only
+through the output conductance of M4 and M11.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Width (times sized)
+     - iq at 5.6 uA (mA)
+     - iq at 7.5 uA (mA)
+     - iq at 9.4 uA (mA)
+     - MN at 7.5 uA (mA)
+   * - 0.5
+     - 1.758
+     - 2.252
+     - 2.719
+     - 1.126
+   * - 0.7
+     - 1.800
+     - 2.321
+     - 2.819
+     - 1.188
+   * - 1
+     - 1.838
+     - 2.382
+     - 2.907
+     - 1.242
+   * - 1.4
+     - 1.869
+     - 2.432
+     - 2.980
+     - 1.288
+   * - 2
+     - 1.897
+     - 2.477
+     - 3.044
+     - 1.329
+   * - 16
+     - 2.006
+     - 2.649
+     - 3.287
+     - 1.485
+
+No width of M7 and M14 brings the quiescent current to 5 mA (3.34 mA at
+32 times and 9.4 uA in the same study), so the fault iq_control_wide, which
+draws them at 16 times their fingers, does not fail spec:iq. It stays on the
+pending list with these figures.
+
+Monte Carlo
+-----------
+
+``make mc`` runs 300 mismatch samples of the iq and thd testbenches at tt
+through ``signoff sim``, then 30 seeds of the iq testbench with the kit's
+mismatch models (mos_tt_mismatch) outside sign-off, from seed 2001
+(studies/mc_iq.py), and writes the report below with studies/mc_report.py.
+It took 113 s on 8 cores.
+
+.. include:: monte_carlo.rst
+
+Both rows hold in 300 samples, iq_mc with 4.72 mA at worst and thd_mc with
+-30.96 dB, so both margins are thin. The sigma of the quiescent current
+from the 30 independent seeds (0.642 mA) lies at 1.19 times that of the 300
+samples of sign-off (0.540 mA) and 1.18 times that of the 30 samples that
+``signoff run`` draws (0.542 mA), inside the 0.6 to 1.65 that two
+30-sample estimates of one spread allow. The budget of the sizer predicts
+0.28 mA at tt and 9.4 uA (2.77 mV of offset difference at 0.0996 mA/mV),
+about half of both. That is a miss of the model. The budget sums the ratio
+pairs of the offset table under "Circuit model and sizing", and a share that
+it leaves out is the likely cause.
+The balance diodes M3B and M10B are one candidate, since their mismatch
+against M3 and M10 moves the drain of M1 against M2 on pairs of 0.5 um.
+That candidate has not been checked, and project:model:mismatch stays on
+the pending list.
+

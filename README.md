@@ -5,6 +5,7 @@
     make size     # sizes the driver from its description and the tables into build/line_driver
     make check    # cargo tests, the table build and its ngspice hand checks, the whole build, signoff run and the pending list
     make agree    # the model's loop crossovers and second poles against the last sign-off run
+    make mc       # 300 mismatch samples of iq and thd through signoff sim, 30 independent seeds of iq, and doc/monte_carlo.rst
 
 argyle-sizer sizes a class-AB unity-gain line driver on IHP SG13G2 (50 ohm in parallel with 15 pF, 3.3 V) and writes its SPICE netlists, GDS and LEF from one typed description. The driver follows the buffer of the thesis "Design and Analysis of a 3.3V, Unity-Gain, CMOS Buffer Amplifier" (chapters 2 and 3), moved to the kit's 3.3 V devices. A self-biased rppd current reference, the bias neighbour, will be the second block built with the same tool.
 
@@ -27,6 +28,8 @@ The output pair, the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, the circuit 
 `argyle-sizer agree` pairs the predicted crossover (ugf) and second pole (p2, where the loop phase has fallen 135 degrees from its low-frequency value) of each loop with the figures that sign-off measured at the same corner, ibias and input point. values.csv labels a value only by its row, corner and netlist, so the values are taken in the order that the loop decks print them, with the input point in the outer loop (vmid, then the loaded peak) and ibias of 5.6, 7.5 and 9.4 uA in the inner loop. agree reads the `foreach` lines of the three loop decks in benches/ (`--benches`) and refuses to pair when they differ from that order. A pair is a miss when the ratio of predicted to measured differs from 1 by more than 0.30. The schematic and extracted netlists are paired each on their own. loop_both is compared on its ugf only, because the limits carry no p2 row for it, and the ss_cold corner of the sizer has no measurement. The command exits with 0 when every pair agrees, 2 when the table holds misses, and 1 when the table cannot be made (a missing file, row or column, a value that is not a positive number, a count that does not fit the deck, a deck whose loops run in another order, or a corner or point that only one file has). `make agree` accepts 2, because the agreement row stays on the pending list while misses stand.
 
 `python3 studies/compensation.py` edits the netlist of revision 971ec45, the last with C_C across M4, into the variants of the compensation study in doc/line_driver.rst and runs loop_n, loop_p, ac and dc on each at tt, ss and ff, one thread an ngspice run, in build/studies/compensation. It reads the base netlist with `git show`, so it runs from a clone with that revision.
+
+`python3 studies/iq_control.py` scales M7 and M14 in the built netlist and runs the iq testbench at tt, for the sweep of the quiescent current against the control width. `python3 studies/mc_iq.py` runs the iq testbench with the kit's mismatch models over 30 seeds of its own, outside sign-off, and `make mc` puts its result beside 300 samples of sign-off in doc/monte_carlo.rst.
 
 `make views` copies the built netlists, LEF, table summary and charts into netlist/, lef/ and doc/, where they are committed. Sign-off holds the committed copies equal to the ones just built.
 
