@@ -2,16 +2,9 @@
 
 import argparse
 import concurrent.futures
-import os
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
-SPICEINIT = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+from tt_iq import ROOT, run_iq
 CONTROL = ("XM7", "XM14")
 
 
@@ -37,24 +30,10 @@ def netlist(source, factor, folder):
 
 def run(job):
     factor, folder, netlist_folder = job
-    body = (ROOT / "benches/iq.sp").read_text().split("\n", 1)[1]
-    deck = "\n".join([
-        "* iq at tt with the control devices scaled",
-        f".lib {MODELS}/cornerMOShv.lib mos_tt",
-        f".lib {MODELS}/cornerRES.lib res_typ",
-        f".lib {MODELS}/cornerCAP.lib cap_typ",
-        ".temp 27",
-        ".param vdd=3.3 rload=50 cload=15p",
-        f".include {netlist_folder / 'line_driver.spice'}",
-        body,
-    ])
-    (folder / "run.sp").write_text(deck)
-    shutil.copy(SPICEINIT, folder)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                            text=True, env=dict(os.environ, PDK="ihp-sg13g2"), timeout=600)
-    points = [float(v) for v in re.findall(r"^iq_point_ma\s*=\s*(\S+)", result.stdout, re.M)]
-    mn = [float(v) for v in re.findall(r"^mn_ma\s*=\s*(\S+)", result.stdout, re.M)]
-    if result.returncode != 0 or len(points) != 3 or len(mn) != 3:
+    figures = run_iq(folder, netlist_folder, f"iq at tt with M7 and M14 at {factor:g} times")
+    points = (figures or {}).get("iq_point_ma", [])
+    mn = (figures or {}).get("mn_ma", [])
+    if len(points) != 3 or len(mn) != 3:
         raise SystemExit(f"iq_control: the run at {factor} did not run whole, see {folder}")
     return factor, points, mn
 
