@@ -25,17 +25,17 @@ def main():
     lines = [
         ".. written by studies/mc_report.py from the values of make mc",
         "",
-        "======== ======== ======= ======= ======= ======= ====",
-        "     Row  Samples    Mean   Sigma   Least Greatest Unit",
-        "======== ======== ======= ======= ======= ======= ====",
+        "======== ======== ======== ======== ======== ======== ====",
+        "     Row  Samples     Mean    Sigma    Least Greatest Unit",
+        "======== ======== ======== ======== ======== ======== ====",
     ]
     for row, figure, unit in ROWS:
         values = [float(r["value"]) for r in rows if r["row"] == row]
         if len(values) < 2:
             sys.exit(f"mc_report: {args.values} holds {len(values)} values of {row}")
-        lines.append(f"{row:>8s} {len(values):8d} {statistics.mean(values):7.3f} "
-                     f"{statistics.stdev(values):7.3f} {min(values):7.3f} {max(values):7.3f} {unit:>4s}")
-    lines.append("======== ======== ======= ======= ======= ======= ====")
+        lines.append(f"{row:>8s} {len(values):8d} {statistics.mean(values):8.3f} "
+                     f"{statistics.stdev(values):8.3f} {min(values):8.3f} {max(values):8.3f} {unit:>4s}")
+    lines.append("======== ======== ======== ======== ======== ======== ====")
     lines.append("")
     lines.append(f"Independent run of studies/mc_iq.py: {args.independent.strip()}")
     lines.append("")
