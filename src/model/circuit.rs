@@ -130,6 +130,11 @@ impl Resistor {
     }
 }
 
+// gm of one half of an input pair with its half of the degeneration resistor
+pub fn degenerated_gm(gm: f64, degeneration_ohm: f64) -> f64 {
+    gm / (1.0 + gm * degeneration_ohm / 2.0)
+}
+
 // one error amplifier; EN has a PMOS input, EP is its complement
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct Amplifier {

@@ -1,7 +1,9 @@
 use serde::Serialize;
 
 use crate::design::Polarity;
-use crate::model::circuit::{current_a, diode_vgs, vgs_for, Amplifier, CornerTables, Driver, Mos};
+use crate::model::circuit::{
+    current_a, degenerated_gm, diode_vgs, vgs_for, Amplifier, CornerTables, Driver, Mos,
+};
 use crate::model::description::Corner;
 use crate::model::ModelError;
 
@@ -209,7 +211,7 @@ fn amplifier(
             other_vsb,
         )?;
         let gm = point.gm_us_per_um * amplifier.input_other.width_um() * 1e-6;
-        let gm = gm / (1.0 + gm * degeneration_ohm / 2.0);
+        let gm = degenerated_gm(gm, degeneration_ohm);
         fed_a = (half - side.sense() * gm * difference / 2.0).clamp(0.05 * tail_a, 0.95 * tail_a);
         other_a = tail_a - fed_a;
         tail_rel = vin_rel

@@ -2,7 +2,7 @@ use serde::{Deserialize, Serialize};
 
 use crate::design::Polarity;
 use crate::model::circuit::{
-    cmim_farads, small_signal, triode, Amplifier, CornerTables, Driver, Mos, SmallSignal,
+    cmim_farads, degenerated_gm, small_signal, triode, Amplifier, CornerTables, Driver, Mos, SmallSignal,
 };
 use crate::model::dc::{source_bulk_v, AmplifierPoint, DcPoint, Side};
 use crate::model::description::Corner;
@@ -58,8 +58,7 @@ pub struct AmplifierSignals {
 impl AmplifierSignals {
     // transconductance of the fed input with its half of the degeneration resistor
     pub fn gm_in(&self) -> f64 {
-        let gm = self.input_fed.gm;
-        gm / (1.0 + gm * self.degeneration_ohm / 2.0)
+        degenerated_gm(self.input_fed.gm, self.degeneration_ohm)
     }
 }
 

@@ -50,11 +50,6 @@ pub fn lead_resistor(gm: f64, c1: f64, c2: f64, cc: f64) -> f64 {
     (1.0 / gm) * (1.0 + (c1 + c2) / cc)
 }
 
-// resistor that puts the lead zero on a given pole
-pub fn lead_resistor_for_zero(gm: f64, cc: f64, pole: f64) -> f64 {
-    1.0 / gm + 1.0 / (pole * cc)
-}
-
 // eq 2.36, solved for the current of M12
 pub fn m12_current(i_in: f64, n: f64) -> f64 {
     i_in * n
