@@ -15,7 +15,7 @@ TABLES := build/tables/built
 SUMMARY := build/doc/tables.rst
 JOBS ?= $(shell nproc)
 
-.PHONY: all tables size views test test-model test-ngspice check signoff agree pending clean
+.PHONY: all tables size views test test-model test-ngspice test-studies check signoff agree pending clean
 
 all: $(TABLES) $(SUMMARY) $(SIZING) $(NETLIST) $(GDS) $(LEF)
 
@@ -65,6 +65,10 @@ test:
 test-model:
 	cargo test --release --locked --lib model::
 
+# the study scripts on hand cases and fake ngspice printouts, without a simulator
+test-studies:
+	python3 -m unittest discover -s studies -p 'test_*.py'
+
 # hand checks of the tables against direct ngspice runs
 test-ngspice: $(TABLES)
 	cargo test --release --locked -- --ignored --nocapture
@@ -86,7 +90,7 @@ mc: all
 	python3 studies/mc_report.py --values build/mc/spec/values.csv --independent "$$(cat build/mc/independent.txt)" --out doc/monte_carlo.rst
 
 # the agreement table is printed after sign-off, and fails the check only when it cannot be made
-check: test test-ngspice all
+check: test test-studies test-ngspice all
 	@status=0; signoff run signoff/line_driver.toml || status=$$?; \
 	$(MAKE) --no-print-directory agree || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status

@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
 
 import argparse
-import concurrent.futures
 import os
 import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
+
+from tt_iq import RunFailed, read_figures, run_each, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -70,6 +71,8 @@ class Netlist:
 
     def add(self, file, cell, lines):
         marker = f".ends {cell}\n"
+        if marker not in self.files[file]:
+            raise SystemExit(f"compensation: no {marker.strip()} in {file}")
         self.files[file] = self.files[file].replace(marker, "".join(x + "\n" for x in lines) + marker)
 
     def write(self, folder):
@@ -192,7 +195,7 @@ def deck(bench, corner, netlist_folder):
         f".lib {MODELS}/cornerCAP.lib {cap}",
         f".temp {temp}",
         f".param vdd={vdd} rload=50 cload=15p",
-        f".include {netlist_folder / 'line_driver.spice'}",
+        f".include {netlist_folder.resolve() / 'line_driver.spice'}",
         body,
     ])
 
@@ -202,17 +205,17 @@ def run(job):
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(SPICEINIT, folder)
     (folder / "run.sp").write_text(deck(bench, corner, netlist_folder))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                            text=True, env=dict(os.environ, PDK="ihp-sg13g2"), timeout=900)
-    printed = result.stdout
-    points = re.findall(r"point: ibias (\S+) uA(?:, vin at vmid \+ (\S+) V)?", printed)
-    figures = {}
-    for name in ("pm_deg", "ugf_mhz", "f3db_mhz", "peak_db", "swing_point_vpp"):
-        figures[name] = [float(v) for v in re.findall(rf"^{name}\s*=\s*(\S+)", printed, re.M)]
+    label = f"compensation: {variant} {bench} {corner}"
+    try:
+        printed, code = run_ngspice(folder, timeout=900)
+        figures = read_figures(printed, code, folder)
+    except RunFailed as error:
+        raise SystemExit(f"{label}: {error}") from None
+    points = re.findall(r"^point: ibias (\S+) uA(?:, vin at vmid \+ (\S+) V)?$", printed, re.M)
     wanted = {"ac": ("f3db_mhz", "peak_db"), "dc": ("swing_point_vpp", "swing_point_vpp")}.get(
         bench, ("pm_deg", "ugf_mhz"))
-    if result.returncode != 0 or not points or any(len(figures[n]) != len(points) for n in wanted):
-        raise SystemExit(f"compensation: {variant} {bench} {corner} did not run whole, see {folder}")
+    if not points or any(len(figures.get(n, [])) != len(points) for n in wanted):
+        raise SystemExit(f"{label} did not run whole, see {folder}")
     rows = []
     for index, (ibias, shift) in enumerate(points):
         rows.append((bench, corner, float(ibias), float(shift or 0.0),
@@ -240,9 +243,8 @@ def main():
                 jobs.append((variant, bench, corner, folder / "netlist", folder / f"{bench}_{corner}"))
 
     results = {variant: [] for variant in args.variants}
-    with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-        for variant, rows in pool.map(run, jobs):
-            results[variant].extend(rows)
+    for variant, rows in run_each(run, jobs, args.jobs):
+        results[variant].extend(rows)
 
     print(f"{'variant':44s} {'pm_loop_n':>26s} {'pm_loop_p':>26s} {'f3db least':>22s} "
           f"{'peak greatest':>14s} {'ugf rest':>14s} {'ugf peak':>14s} {'swing least':>12s}")

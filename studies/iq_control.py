@@ -1,16 +1,19 @@
 #!/usr/bin/env python3
 
 import argparse
-import concurrent.futures
+import sys
 from pathlib import Path
 
-from tt_iq import ROOT, run_iq
+from tt_iq import IQ_POINTS, ROOT, RunFailed, run_each, run_iq
+
 CONTROL = ("XM7", "XM14")
+COUNTS = {"iq_point_ma": IQ_POINTS, "mn_ma": IQ_POINTS}
 
 
 # M7 and M14 at a multiple of their sized fingers, the rest of the netlist as built
 def netlist(source, factor, folder):
     folder.mkdir(parents=True, exist_ok=True)
+    edited = []
     for path in source.glob("*.spice"):
         text = path.read_text()
         if path.name == "iq_control.spice":
@@ -23,19 +26,23 @@ def netlist(source, factor, folder):
                     finger_um = float(params["w"].rstrip("u")) / int(params["ng"])
                     params.update(w=f"{finger_um * fingers:g}u", ng=str(fingers))
                     line = " ".join(fields[:6] + [f"{k}={v}" for k, v in params.items()])
+                    edited.append(fields[0])
                 lines.append(line)
             text = "\n".join(lines) + "\n"
         (folder / path.name).write_text(text)
+    if sorted(edited) != sorted(CONTROL):
+        raise SystemExit(f"iq_control: {source}/iq_control.spice holds {', '.join(edited) or 'none'} "
+                         f"of {', '.join(CONTROL)}")
 
 
 def run(job):
     factor, folder, netlist_folder = job
-    figures = run_iq(folder, netlist_folder, f"iq at tt with M7 and M14 at {factor:g} times")
-    points = (figures or {}).get("iq_point_ma", [])
-    mn = (figures or {}).get("mn_ma", [])
-    if len(points) != 3 or len(mn) != 3:
-        raise SystemExit(f"iq_control: the run at {factor} did not run whole, see {folder}")
-    return factor, points, mn
+    try:
+        figures = run_iq(folder, netlist_folder, f"iq at tt with M7 and M14 at {factor:g} times",
+                         counts=COUNTS)
+    except RunFailed as error:
+        raise RunFailed(f"M7 and M14 at {factor:g} times: {error}") from None
+    return factor, figures["iq_point_ma"], figures["mn_ma"]
 
 
 def main():
@@ -51,8 +58,10 @@ def main():
         folder = Path(args.out) / f"x{factor:g}"
         netlist(Path(args.netlist), factor, folder / "netlist")
         jobs.append((factor, folder, folder / "netlist"))
-    with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-        results = list(pool.map(run, jobs))
+    try:
+        results = run_each(run, jobs, args.jobs)
+    except RunFailed as error:
+        sys.exit(f"iq_control: {error}")
 
     print(f"{'width':>6s} {'iq 5.6 uA':>10s} {'iq 7.5 uA':>10s} {'iq 9.4 uA':>10s} {'MN 7.5 uA':>10s}")
     for factor, points, mn in results:

@@ -2,44 +2,127 @@
 
 import argparse
 import csv
+import math
+import re
 import statistics
 import subprocess
 import sys
 from pathlib import Path
 
+from mc_iq import read_summary
+
 # rows of the Monte Carlo report, each read from sign-off's values.csv
 ROWS = (("iq_mc", "iq_ma", "mA"), ("thd_mc", "thd_db", "dB"))
+COLUMNS = ("row", "where", "value", "unit", "netlist")
 
 
-def main():
+class ReportError(Exception):
+    pass
+
+
+# the values of each report row at one corner on one netlist; the corner is the first word
+# of the where column, as in "tt cload=15p rload=50"
+def read_values(path, corner, netlist):
+    try:
+        with open(path, newline="") as handle:
+            return select(csv.reader(handle, strict=True), path, corner, netlist)
+    except OSError as error:
+        raise ReportError(f"cannot read {path}: {error.strerror}") from None
+    except csv.Error as error:
+        raise ReportError(f"{path} is not a readable csv: {error}") from None
+
+
+def select(reader, path, corner, netlist):
+    header = [name.strip() for name in next(reader, [])]
+    if not header:
+        raise ReportError(f"{path} is empty")
+    for column in COLUMNS:
+        if column not in header:
+            raise ReportError(f"{path} has no column {column}")
+
+    units = {row: unit for row, _, unit in ROWS}
+    values = {row: [] for row in units}
+    for fields in reader:
+        place = f"{path} line {reader.line_num}"
+        if not any(field.strip() for field in fields):
+            continue
+        if len(fields) != len(header):
+            raise ReportError(f"{place}: {len(fields)} fields, the header has {len(header)}")
+        record = {name: field.strip() for name, field in zip(header, fields)}
+        row = record["row"]
+        if row not in values:
+            continue
+
+        words = re.split(r"[\s,]+", record["where"])
+        if not words[0]:
+            raise ReportError(f"{place}: no corner in the where column")
+        if not record["netlist"]:
+            raise ReportError(f"{place}: the netlist column is empty")
+        if words[0] != corner or record["netlist"] != netlist:
+            continue
+
+        if record["unit"] != units[row]:
+            raise ReportError(f"{place}: {row} is in '{record['unit']}', not {units[row]}")
+        try:
+            value = float(record["value"])
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise ReportError(f"{place}: {row} = '{record['value']}' is not a finite number")
+        values[row].append(value)
+
+    for row, found in values.items():
+        if len(found) < 2:
+            raise ReportError(f"a sample sigma needs two values of {row} at {corner} on the "
+                              f"{netlist} netlist, and {path} holds {len(found)}")
+    return values
+
+
+def table(values):
+    lines = [
+        "======== ======== ======== ======== ======== ======== ====",
+        "     Row  Samples     Mean    Sigma    Least Greatest Unit",
+        "======== ======== ======== ======== ======== ======== ====",
+    ]
+    for row, _, unit in ROWS:
+        found = values[row]
+        lines.append(f"{row:>8s} {len(found):8d} {statistics.mean(found):8.3f} "
+                     f"{statistics.stdev(found):8.3f} {min(found):8.3f} {max(found):8.3f} {unit:>4s}")
+    lines.append("======== ======== ======== ======== ======== ======== ====")
+    return lines
+
+
+def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--values", required=True)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--netlist", default="schematic")
     parser.add_argument("--independent", required=True, help="the line that mc_iq.py printed")
     parser.add_argument("--out", required=True)
-    args = parser.parse_args()
+    args = parser.parse_args(argv)
 
-    with open(args.values, newline="") as handle:
-        rows = list(csv.DictReader(handle))
+    try:
+        values = read_values(args.values, args.corner, args.netlist)
+    except ReportError as error:
+        sys.exit(f"mc_report: {error}")
+    try:
+        read_summary(args.independent)
+    except ValueError as error:
+        sys.exit(f"mc_report: --independent: {error}")
+
     revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
                               text=True).stdout.strip() or "unknown"
     lines = [
         ".. written by studies/mc_report.py from the values of make mc",
         "",
-        "======== ======== ======== ======== ======== ======== ====",
-        "     Row  Samples     Mean    Sigma    Least Greatest Unit",
-        "======== ======== ======== ======== ======== ======== ====",
+        f"Mismatch samples at {args.corner} on the {args.netlist} netlist:",
+        "",
+        *table(values),
+        "",
+        f"Independent run of studies/mc_iq.py: {args.independent.strip()}",
+        "",
+        f"Made at revision {revision}.",
     ]
-    for row, figure, unit in ROWS:
-        values = [float(r["value"]) for r in rows if r["row"] == row]
-        if len(values) < 2:
-            sys.exit(f"mc_report: {args.values} holds {len(values)} values of {row}")
-        lines.append(f"{row:>8s} {len(values):8d} {statistics.mean(values):8.3f} "
-                     f"{statistics.stdev(values):8.3f} {min(values):8.3f} {max(values):8.3f} {unit:>4s}")
-    lines.append("======== ======== ======== ======== ======== ======== ====")
-    lines.append("")
-    lines.append(f"Independent run of studies/mc_iq.py: {args.independent.strip()}")
-    lines.append("")
-    lines.append(f"Made at revision {revision}.")
     Path(args.out).write_text("\n".join(lines) + "\n")
     print(f"wrote {args.out}")
 

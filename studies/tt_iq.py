@@ -1,3 +1,5 @@
+import concurrent.futures
+import math
 import os
 import re
 import shutil
@@ -9,10 +11,47 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
 SPICEINIT = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 
+# iq_point_ma at ibias 5.6, 7.5 and 9.4 uA, and iq_ma once
+IQ_POINTS = 3
+
+
+class RunFailed(Exception):
+    pass
+
+
+def is_error(line):
+    line = line.lstrip()
+    return line.startswith("Error") or line.startswith("ERROR") or "simulation(s) aborted" in line
+
+
+# ngspice exits 0 after a failed op, so its printout is searched for errors as well
+def read_figures(printed, code, folder, counts=None):
+    error = next((line.strip() for line in printed.splitlines() if is_error(line)), None)
+    if code != 0:
+        raise RunFailed(f"ngspice in {folder} exited with {code}" + (f": {error}" if error else ""))
+    if error:
+        raise RunFailed(f"ngspice in {folder}: {error}")
+
+    figures = {}
+    for name, text in re.findall(r"^(\w+)[ \t]*=[ \t]*(\S*)", printed, re.M):
+        try:
+            value = float(text)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise RunFailed(f"ngspice in {folder} printed {name} = {text}, not a finite number")
+        figures.setdefault(name, []).append(value)
+
+    for name, count in (counts or {}).items():
+        found = len(figures.get(name, []))
+        if found != count:
+            raise RunFailed(f"ngspice in {folder} printed {found} values of {name}, not {count}")
+    return figures
+
 
 # the iq testbench at tt, 3.3 V and 27 C on a given netlist, in a folder of its own; returns
-# every printed figure by name, or None when ngspice fails
-def run_iq(folder, netlist, title, mos="mos_tt", extra=()):
+# every printed figure by name, and counts gives the number of values that a name must have
+def run_iq(folder, netlist, title, mos="mos_tt", extra=(), counts=None, timeout=600):
     folder.mkdir(parents=True, exist_ok=True)
     body = (ROOT / "benches/iq.sp").read_text().split("\n", 1)[1]
     deck = "\n".join([
@@ -23,16 +62,41 @@ def run_iq(folder, netlist, title, mos="mos_tt", extra=()):
         *extra,
         ".temp 27",
         ".param vdd=3.3 rload=50 cload=15p",
-        f".include {netlist / 'line_driver.spice'}",
+        f".include {netlist.resolve() / 'line_driver.spice'}",
         body,
     ])
     (folder / "run.sp").write_text(deck)
     shutil.copy(SPICEINIT, folder)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                            text=True, env=dict(os.environ, PDK="ihp-sg13g2"), timeout=600)
-    if result.returncode != 0:
-        return None
-    figures = {}
-    for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", result.stdout, re.M):
-        figures.setdefault(name, []).append(float(value))
-    return figures
+    printed, code = run_ngspice(folder, timeout)
+    return read_figures(printed, code, folder, counts)
+
+
+# ngspice -b run.sp in its folder; returns what it printed and its exit code, and keeps the
+# printout as run.log
+def run_ngspice(folder, timeout=600):
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
+                                text=True, env=environment, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise RunFailed(f"ngspice in {folder} did not finish within {timeout} s") from None
+    except OSError as error:
+        raise RunFailed(f"ngspice in {folder} did not start: {error}") from None
+    printed = result.stdout + "\n" + result.stderr
+    (folder / "run.log").write_text(printed)
+    return printed, result.returncode
+
+
+# work on every item, at most jobs at once; after a failure the items not yet started are
+# dropped, and the failure of the earliest item that ran is raised
+def run_each(work, items, jobs):
+    with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
+        futures = [pool.submit(work, item) for item in items]
+        concurrent.futures.wait(futures, return_when=concurrent.futures.FIRST_EXCEPTION)
+        for future in futures:
+            future.cancel()
+        concurrent.futures.wait(futures)
+        for future in futures:
+            if not future.cancelled() and future.exception() is not None:
+                future.result()
+        return [future.result() for future in futures]

@@ -1,0 +1,130 @@
+import contextlib
+import io
+import tempfile
+import unittest
+from pathlib import Path
+
+import mc_report
+
+HEADER = "row,where,value,unit,netlist\n"
+INDEPENDENT = "iq_ma over 30 seeds from 2001: mean 3.0259, sigma 0.6424, least 2.2503, greatest 4.4988"
+
+# the hand case: the sample sigma of 2, 4, 4, 4, 5, 5, 7, 9 is sqrt(32/7) = 2.138
+IQ = (2, 4, 4, 4, 5, 5, 7, 9)
+THD = (-36, -34)
+IQ_LINE = "   iq_mc        8    5.000    2.138    2.000    9.000   mA"
+THD_LINE = "  thd_mc        2  -35.000    1.414  -36.000  -34.000   dB"
+
+
+def lines(row, values, unit, corner="tt", netlist="schematic"):
+    return "".join(f'{row},"{corner} cload=15p rload=50, sample {number}",{value},{unit},{netlist}\n'
+                   for number, value in enumerate(values, 1))
+
+
+def values_csv(iq=IQ, thd=THD):
+    return (HEADER + "iq,tt cload=15p rload=50,2.8883,mA,schematic\n"
+            + lines("iq_mc", iq, "mA") + lines("thd_mc", thd, "dB"))
+
+
+class Report(unittest.TestCase):
+    def setUp(self):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        self.folder = Path(folder.name)
+        self.out = self.folder / "monte_carlo.rst"
+
+    def report(self, text, *options, independent=INDEPENDENT):
+        values = self.folder / "values.csv"
+        values.write_text(text)
+        with contextlib.redirect_stdout(io.StringIO()):
+            mc_report.main(["--values", str(values), "--independent", independent,
+                            "--out", str(self.out), *options])
+        return self.out.read_text().splitlines()
+
+    def refused(self, text, says, *options, independent=INDEPENDENT):
+        with self.assertRaises(SystemExit) as caught:
+            self.report(text, *options, independent=independent)
+        self.assertIsInstance(caught.exception.code, str)
+        self.assertTrue(caught.exception.code.startswith("mc_report: "), caught.exception.code)
+        self.assertIn(says, caught.exception.code)
+        self.assertFalse(self.out.exists())
+
+    def test_sigma_by_hand(self):
+        report = self.report(values_csv())
+        self.assertIn(IQ_LINE, report)
+        self.assertIn(THD_LINE, report)
+        self.assertIn(f"Independent run of studies/mc_iq.py: {INDEPENDENT}", report)
+
+    def test_values_in_either_order(self):
+        report = self.report(values_csv(iq=IQ[::-1], thd=THD[::-1]))
+        self.assertIn(IQ_LINE, report)
+        self.assertIn(THD_LINE, report)
+
+    def test_two_values_are_enough(self):
+        report = self.report(values_csv(iq=(2, 4)))
+        self.assertIn("   iq_mc        2    3.000    1.414    2.000    4.000   mA", report)
+
+    def test_other_corners_and_netlists_are_left_out(self):
+        text = (values_csv() + lines("iq_mc", (0.5, 50), "mA", corner="ff")
+                + lines("iq_mc", (0.5, 50), "mA", netlist="extracted")
+                + lines("thd_mc", (-90, 0), "dB", corner="ss")
+                + "iq_mc,tt,nan,mA,extracted\n")
+        report = self.report(text)
+        self.assertIn(IQ_LINE, report)
+        self.assertIn(THD_LINE, report)
+
+    def test_corner_and_netlist_arguments(self):
+        text = (HEADER + lines("iq_mc", IQ, "mA", corner="ff", netlist="extracted")
+                + lines("thd_mc", THD, "dB", corner="ff", netlist="extracted")
+                + lines("iq_mc", (0.5, 50), "mA"))
+        report = self.report(text, "--corner", "ff", "--netlist", "extracted")
+        self.assertIn(IQ_LINE, report)
+        self.assertIn("Mismatch samples at ff on the extracted netlist:", report)
+        self.out.unlink()
+        self.refused(text, "needs two values of thd_mc at tt on the schematic netlist")
+
+    def test_values_that_are_not_finite(self):
+        for value in ("nan", "NaN", "inf", "-inf", "", "4.O", "4,5"):
+            with self.subTest(value=value):
+                text = values_csv().replace(",7,mA,", f",{value},mA,")
+                if value == "4,5":
+                    self.refused(text, "6 fields, the header has 5")
+                else:
+                    self.refused(text, f"iq_mc = '{value}' is not a finite number")
+
+    def test_one_value(self):
+        self.refused(values_csv(iq=(4,)), "needs two values of iq_mc at tt on the schematic netlist, "
+                     f"and {self.folder / 'values.csv'} holds 1")
+        self.refused(values_csv(thd=(-35,)), "needs two values of thd_mc")
+
+    def test_garbled_csv(self):
+        text = values_csv()
+        cases = {
+            "no header": (text.replace(HEADER, ""), "has no column row"),
+            "no netlist column": (text.replace(",netlist\n", ",kind\n", 1), "has no column netlist"),
+            "a short line": (text + "iq_mc,tt,4,mA\n", "4 fields, the header has 5"),
+            "an open quote": (text + 'iq_mc,"tt cload=15p,4,mA,schematic\n', "is not a readable csv"),
+            "no corner": (text + "iq_mc,,4,mA,schematic\n", "no corner in the where column"),
+            "no netlist": (text + "iq_mc,tt,4,mA,\n", "the netlist column is empty"),
+            "another unit": (text.replace(",7,mA,", ",7,uA,"), "iq_mc is in 'uA', not mA"),
+            "empty": ("", "is empty"),
+        }
+        for case, (edited, says) in cases.items():
+            with self.subTest(case=case):
+                self.refused(edited, says)
+
+    def test_missing_file(self):
+        with self.assertRaises(SystemExit) as caught:
+            mc_report.main(["--values", str(self.folder / "none.csv"), "--independent", INDEPENDENT,
+                            "--out", str(self.out)])
+        self.assertIn("cannot read", caught.exception.code)
+
+    def test_garbled_independent_line(self):
+        for line in ("", "iq_ma over 30 seeds from 2001: mean 3.0259, sigma 0.6424",
+                     INDEPENDENT.replace("0.6424", "nan"), "mc_iq: seed 2002: ngspice failed"):
+            with self.subTest(line=line):
+                self.refused(values_csv(), "--independent", independent=line)
+
+
+if __name__ == "__main__":
+    unittest.main()

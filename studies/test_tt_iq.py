@@ -1,0 +1,200 @@
+import os
+import re
+import stat
+import tempfile
+import time
+import unittest
+from pathlib import Path
+from unittest import mock
+
+import tt_iq
+from tt_iq import RunFailed, read_figures, run_each, run_iq
+
+# what ngspice-45 printed for benches/iq.sp at tt, trimmed
+PRINTOUT = """
+Note: No compatibility mode selected!
+
+Circuit: * iq at tt
+
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+No. of Data Rows : 1
+point: ibias 5.6 uA
+iq_point_ma = 1.837813e+00
+mc1_overdrive_v = 1.700778e+00
+mc2_overdrive_v = 1.830093e+00
+mn_ma = 9.776380e-01
+mp_ma = 9.877469e-01
+Reset re-loads circuit * iq at tt
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+ Reference value :  0.00000e+00
+No. of Data Rows : 1
+point: ibias 7.5 uA
+iq_point_ma = 2.381942e+00
+mc1_overdrive_v = 1.670021e+00
+mc2_overdrive_v = 1.802695e+00
+mn_ma = 1.242290e+00
+mp_ma = 1.247645e+00
+Reset re-loads circuit * iq at tt
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+No. of Data Rows : 1
+point: ibias 9.4 uA
+iq_point_ma = 2.907181e+00
+mc1_overdrive_v = 1.644782e+00
+mc2_overdrive_v = 1.780123e+00
+mn_ma = 1.488662e+00
+mp_ma = 1.489649e+00
+iq_ma = 2.907180e+00
+Note: Simulation executed from .control section
+
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+"""
+
+COUNTS = {"iq_point_ma": 3, "iq_ma": 1}
+
+
+# the printout with its last point cut off, as after a failed op at 9.4 uA
+def two_points():
+    return PRINTOUT.partition("point: ibias 9.4 uA")[0] + "iq_ma = 2.381942e+00\n"
+
+
+# an ngspice on PATH that prints the file named after its working folder, from printouts
+class FakeNgspice:
+    SCRIPT = """#!/bin/sh
+if [ -n "$FAKE_SLEEP" ]; then exec sleep "$FAKE_SLEEP"; fi
+cat "$FAKE_PRINTOUTS/$(basename "$PWD")" || exit 1
+exit "${FAKE_CODE:-0}"
+"""
+
+    def __init__(self, test, **environment):
+        folder = tempfile.TemporaryDirectory()
+        test.addCleanup(folder.cleanup)
+        self.root = Path(folder.name)
+        self.printouts = self.root / "printouts"
+        self.printouts.mkdir()
+        program = self.root / "bin/ngspice"
+        program.parent.mkdir()
+        program.write_text(self.SCRIPT)
+        program.chmod(program.stat().st_mode | stat.S_IXUSR)
+        spiceinit = self.root / "spiceinit"
+        spiceinit.write_text("")
+
+        path = f"{program.parent}{os.pathsep}{os.environ.get('PATH', '')}"
+        patches = [
+            mock.patch.dict(os.environ, dict(environment, PATH=path, FAKE_PRINTOUTS=str(self.printouts))),
+            mock.patch.object(tt_iq, "SPICEINIT", spiceinit),
+        ]
+        for patch in patches:
+            patch.start()
+            test.addCleanup(patch.stop)
+
+    def prints(self, run, text):
+        (self.printouts / run).write_text(text)
+
+
+class ReadFigures(unittest.TestCase):
+    def test_whole_run(self):
+        figures = read_figures(PRINTOUT, 0, "seed_1", COUNTS)
+        self.assertEqual(figures["iq_point_ma"], [1.837813, 2.381942, 2.907181])
+        self.assertEqual(figures["iq_ma"], [2.90718])
+        self.assertEqual(figures["mn_ma"], [0.977638, 1.24229, 1.488662])
+
+    def test_warning_is_no_error(self):
+        read_figures(PRINTOUT + "Warning: vds out of range\n", 0, "seed_1", COUNTS)
+
+    def test_error_lines(self):
+        for line in ("Error: no such vector i(vdd)", "   Error on line 12", "ERROR: singular matrix",
+                     "doAnalyses: iteration limit reached\nrun simulation(s) aborted"):
+            with self.subTest(line=line):
+                text = PRINTOUT.replace("point: ibias 9.4 uA", line + "\npoint: ibias 9.4 uA")
+                said = re.escape(f"seed_1: {line.splitlines()[-1].strip()}")
+                with self.assertRaisesRegex(RunFailed, said):
+                    read_figures(text, 0, "seed_1", COUNTS)
+
+    def test_exit_code(self):
+        with self.assertRaisesRegex(RunFailed, "seed_1 exited with 1"):
+            read_figures(PRINTOUT, 1, "seed_1", COUNTS)
+
+    def test_two_points(self):
+        with self.assertRaisesRegex(RunFailed, "2 values of iq_point_ma, not 3"):
+            read_figures(two_points(), 0, "seed_1", COUNTS)
+
+    def test_four_points(self):
+        text = PRINTOUT.replace("iq_ma =", "iq_point_ma = 2.9\niq_ma =")
+        with self.assertRaisesRegex(RunFailed, "4 values of iq_point_ma, not 3"):
+            read_figures(text, 0, "seed_1", COUNTS)
+
+    def test_no_iq_ma(self):
+        text = PRINTOUT.replace("iq_ma = 2.907180e+00\n", "")
+        with self.assertRaisesRegex(RunFailed, "0 values of iq_ma, not 1"):
+            read_figures(text, 0, "seed_1", COUNTS)
+
+    def test_values_that_are_not_finite(self):
+        for value in ("nan", "-nan", "inf", "2.9O7", ""):
+            with self.subTest(value=value):
+                text = PRINTOUT.replace("iq_point_ma = 2.381942e+00", f"iq_point_ma = {value}")
+                with self.assertRaisesRegex(RunFailed, re.escape(f"iq_point_ma = {value}, not a finite")):
+                    read_figures(text, 0, "seed_1", COUNTS)
+
+
+class RunIq(unittest.TestCase):
+    def run_iq(self, **options):
+        return run_iq(self.out / "seed_1", Path("netlist"), "iq at tt", counts=COUNTS, **options)
+
+    def setUp(self):
+        self.fake = FakeNgspice(self)
+        self.out = self.fake.root / "out"
+
+    def test_whole_run(self):
+        self.fake.prints("seed_1", PRINTOUT)
+        self.assertEqual(self.run_iq()["iq_ma"], [2.90718])
+        self.assertIn("iq_ma = 2.907180e+00", (self.out / "seed_1/run.log").read_text())
+        include = f".include {Path('netlist/line_driver.spice').resolve()}\n"
+        self.assertIn(include, (self.out / "seed_1/run.sp").read_text())
+
+    def test_error_line(self):
+        self.fake.prints("seed_1", PRINTOUT + "Error: no such vector i(vdd)\n")
+        said = re.escape(f"{self.out / 'seed_1'}: Error: no such vector i(vdd)")
+        with self.assertRaisesRegex(RunFailed, said):
+            self.run_iq()
+
+    def test_exit_code(self):
+        self.fake.prints("seed_1", PRINTOUT)
+        with mock.patch.dict(os.environ, FAKE_CODE="3"):
+            with self.assertRaisesRegex(RunFailed, "exited with 3"):
+                self.run_iq()
+
+    def test_time_out(self):
+        started = time.monotonic()
+        with mock.patch.dict(os.environ, FAKE_SLEEP="5"):
+            said = re.escape(f"{self.out / 'seed_1'} did not finish within 0.2 s")
+            with self.assertRaisesRegex(RunFailed, said):
+                self.run_iq(timeout=0.2)
+        self.assertLess(time.monotonic() - started, 2)
+
+
+class RunEach(unittest.TestCase):
+    def test_results_in_item_order(self):
+        def work(item):
+            time.sleep(0.01 * (3 - item))
+            return item * 10
+        self.assertEqual(run_each(work, [0, 1, 2], 2), [0, 10, 20])
+
+    def test_failure_is_raised(self):
+        def work(item):
+            if item == 1:
+                raise RunFailed("item 1")
+            return item
+        with self.assertRaisesRegex(RunFailed, "item 1"):
+            run_each(work, [0, 1, 2], 2)
+
+    def test_earliest_failure_is_raised(self):
+        def work(item):
+            time.sleep(0.05 * (1 - item))
+            raise RunFailed(f"item {item}")
+        with self.assertRaisesRegex(RunFailed, "item 0"):
+            run_each(work, [0, 1], 2)
+
+
+if __name__ == "__main__":
+    unittest.main()
