@@ -109,7 +109,7 @@ pub struct Evaluation {
 
 impl Evaluation {
     pub fn met(&self) -> bool {
-        self.figures.iter().all(|f| f.met)
+        all_met(&self.figures)
     }
 
     pub fn figure(&self, name: &str) -> &Figure {
@@ -269,13 +269,7 @@ impl<'a> Sizer<'a> {
             pmos_diode: device("MB4", PMOS, amp.source_length_um, en_tail / n),
         };
 
-        let highest = design
-            .bias
-            .ibias_ua
-            .iter()
-            .cloned()
-            .fold(f64::MIN, f64::max)
-            / design.bias.nominal_ua;
+        let highest = self.highest_ibias()? / design.bias.nominal_ua;
         let en_input = sized(PMOS, amp.input_length_um, en_tail_ua / 2.0, amp.input_gm_id)?.max(
             self.headroom_fingers(PMOS, amp.input_length_um, en_tail_ua * highest, en_tail)?,
         );
@@ -486,6 +480,12 @@ impl<'a> Sizer<'a> {
                 let needed =
                     signals.gm_in() * signals.mirror.gm / (2.0 * signals.diode.gm * target);
                 let conductance = (needed - own) / 3.0;
+                if !conductance.is_finite() {
+                    return Err(ModelError::Solve(format!(
+                        "{}: the gain resistor conductance is {conductance}",
+                        amplifier.name
+                    )));
+                }
                 if conductance <= 0.0 {
                     return Err(ModelError::Design(format!(
                         "{}: the gain is below {:.1} dB without a gain resistor",
@@ -657,6 +657,13 @@ impl<'a> Sizer<'a> {
         } else {
             0.0
         };
+        // a NaN sigma would drop the mismatch spread and leave the tt window at its rest point
+        if !sigma.is_finite() {
+            return Err(ModelError::Solve(format!(
+                "{} {ibias} uA: the sigma of the offset difference is {sigma}",
+                corner.name
+            )));
+        }
         let (low, high, slope) = if sigma > 0.0 {
             let step = targets.sample_sigma * sigma;
             let up = self.dc(driver, corner, tables, ibias, vmid, step)?;
@@ -675,7 +682,7 @@ impl<'a> Sizer<'a> {
             ibias_ua: ibias,
             sigma_offset_mv: sigma * 1e3,
             slope_ma_per_mv: slope,
-            output_low_ma: low.mp_a.min(low.mn_a) * 1e3,
+            output_low_ma: least(low.mp_a, low.mn_a) * 1e3,
             supply_high_ma: high.supply_a * 1e3,
         };
         let nominal = (corner.name == NOMINAL_CORNER && ibias == design.bias.nominal_ua)
@@ -796,8 +803,6 @@ impl<'a> Sizer<'a> {
                 })
                 .collect()
         };
-        let band_margin =
-            |band: [f64; 2]| move |l: &LoopResult| (l.ugf_mhz - band[0]).min(band[1] - l.ugf_mhz);
 
         // bands hold at tt and the nominal ibias; the combined crossover stays below the band's top everywhere
         let nominal = |p: &PointResult| {
@@ -816,7 +821,7 @@ impl<'a> Sizer<'a> {
                         .map(move |l| {
                             (
                                 format!("{} {}", label(p), l.which.label()),
-                                band_margin(band)(l),
+                                band_margin(l.ugf_mhz, band),
                             )
                         })
                 })
@@ -923,23 +928,7 @@ impl<'a> Sizer<'a> {
         ];
         entries
             .into_iter()
-            .map(|(name, sense, limit, values)| {
-                let (at, value) = worst(&values, sense)
-                    .map_err(|e| ModelError::Solve(format!("{name}: {e}")))?
-                    .clone();
-                let met = match sense {
-                    Sense::Least => value >= limit,
-                    Sense::Greatest => value <= limit,
-                };
-                Ok(Figure {
-                    name: name.into(),
-                    sense,
-                    limit,
-                    worst: value,
-                    at,
-                    met,
-                })
-            })
+            .map(|(name, sense, limit, values)| figure(name, sense, limit, &values))
             .collect()
     }
 
@@ -958,12 +947,13 @@ impl<'a> Sizer<'a> {
 
         // the input headroom sets the pairs before any loop is shaped
         for _ in 0..12 {
-            let worst = self.worst_headroom(&driver)?;
-            if worst <= self.design.targets.headroom_v {
+            let headroom = self.headroom_figure(&driver)?;
+            if headroom.met {
                 break;
             }
             log.push(format!(
-                "input headroom {worst:.3} V, pairs widened by a tenth"
+                "input headroom {:.3} V at {}, pairs widened by a tenth",
+                headroom.worst, headroom.at
             ));
             for amplifier in [&mut driver.en, &mut driver.ep] {
                 widen(&mut amplifier.input_other, 1.1);
@@ -1012,10 +1002,9 @@ impl<'a> Sizer<'a> {
                             unmet.join(", ")
                         }
                     ));
-                    if best
-                        .as_ref()
-                        .map_or(true, |(_, held, _, _)| better(&evaluation, held))
-                    {
+                    if best.as_ref().map_or(true, |(_, held, _, _)| {
+                        better(&evaluation.figures, &held.figures)
+                    }) {
                         best = Some((trial, evaluation, target, lead_scale));
                     }
                 }
@@ -1049,15 +1038,23 @@ impl<'a> Sizer<'a> {
         })
     }
 
-    fn worst_headroom(&self, driver: &Driver) -> Result<f64, ModelError> {
-        let highest = self
+    fn highest_ibias(&self) -> Result<f64, ModelError> {
+        let currents: Vec<(String, f64)> = self
             .design
             .bias
             .ibias_ua
             .iter()
-            .cloned()
-            .fold(f64::MIN, f64::max);
-        let mut worst = f64::MIN;
+            .map(|&ibias| (format!("{ibias} uA"), ibias))
+            .collect();
+        let (_, highest) = worst(&currents, Sense::Greatest)
+            .map_err(|e| ModelError::Design(format!("bias.ibias_ua: {e}")))?;
+        Ok(*highest)
+    }
+
+    // input headroom at the highest ibias of the headroom corners, judged as in the evaluation
+    fn headroom_figure(&self, driver: &Driver) -> Result<Figure, ModelError> {
+        let highest = self.highest_ibias()?;
+        let mut entries = Vec::new();
         for (corner, tables) in self
             .corners
             .iter()
@@ -1065,10 +1062,21 @@ impl<'a> Sizer<'a> {
         {
             let point = self.dc(driver, corner, tables, highest, corner.vdd_v / 2.0, 0.0)?;
             let (en, ep) = self.signals(driver, corner, tables, &point)?;
-            worst = worst.max(self.headroom(&driver.en, &en, corner, tables)?);
-            worst = worst.max(self.headroom(&driver.ep, &ep, corner, tables)?);
+            entries.push((
+                format!("{} EN", corner.name),
+                self.headroom(&driver.en, &en, corner, tables)?,
+            ));
+            entries.push((
+                format!("{} EP", corner.name),
+                self.headroom(&driver.ep, &ep, corner, tables)?,
+            ));
         }
-        Ok(worst)
+        figure(
+            "headroom_v",
+            Sense::Greatest,
+            self.design.targets.headroom_v,
+            &entries,
+        )
     }
 
     // an unmet current window that the mismatch spread, not the corner spread, breaks
@@ -1102,15 +1110,56 @@ impl<'a> Sizer<'a> {
     }
 }
 
+// worst entry of a figure against its limit, and an error for a NaN or an empty figure
+fn figure(
+    name: &str,
+    sense: Sense,
+    limit: f64,
+    entries: &[(String, f64)],
+) -> Result<Figure, ModelError> {
+    let (at, value) = worst(entries, sense)
+        .map_err(|e| ModelError::Solve(format!("{name}: {e}")))?
+        .clone();
+    Ok(Figure {
+        name: name.into(),
+        sense,
+        limit,
+        worst: value,
+        at,
+        met: sense.meets(value, limit),
+    })
+}
+
+fn all_met(figures: &[Figure]) -> bool {
+    !figures.is_empty() && figures.iter().all(|f| f.met)
+}
+
+// the lesser of two values, NaN when either is
+fn least(a: f64, b: f64) -> f64 {
+    if a.is_nan() || b.is_nan() {
+        f64::NAN
+    } else {
+        a.min(b)
+    }
+}
+
+// distance inside a band, negative outside it
+fn band_margin(value: f64, band: [f64; 2]) -> f64 {
+    least(value - band[0], band[1] - value)
+}
+
 // fewer unmet targets, then the larger least phase margin
-fn better(candidate: &Evaluation, held: &Evaluation) -> bool {
-    let misses = |e: &Evaluation| e.figures.iter().filter(|f| !f.met).count();
-    let margin = |e: &Evaluation| {
-        e.figures
+fn better(candidate: &[Figure], held: &[Figure]) -> bool {
+    let misses = |figures: &[Figure]| figures.iter().filter(|f| !f.met).count();
+
+    // a phase margin that cannot be read ranks below every one that can
+    let margin = |figures: &[Figure]| {
+        let margins: Vec<(&str, f64)> = figures
             .iter()
             .filter(|f| f.name.starts_with("pm_"))
-            .map(|f| f.worst - f.limit)
-            .fold(f64::INFINITY, f64::min)
+            .map(|f| (f.name.as_str(), f.worst - f.limit))
+            .collect();
+        worst(&margins, Sense::Least).map_or(f64::NEG_INFINITY, |(_, m)| *m)
     };
     (misses(candidate), -margin(candidate)) < (misses(held), -margin(held))
 }
@@ -1203,4 +1252,142 @@ impl Sizing {
 
 pub fn nominal_corner() -> &'static str {
     NOMINAL_CORNER
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn entries(values: &[(&str, f64)]) -> Vec<(String, f64)> {
+        values.iter().map(|&(at, v)| (at.to_string(), v)).collect()
+    }
+
+    fn reached(name: &str, sense: Sense, limit: f64, value: f64) -> Figure {
+        Figure {
+            name: name.into(),
+            sense,
+            limit,
+            worst: value,
+            at: "tt".into(),
+            met: sense.meets(value, limit),
+        }
+    }
+
+    #[test]
+    fn phase_margin_just_past_its_minimum() {
+        for pair in [[("tt", 61.0), ("ss", 60.0)], [("ss", 60.0), ("tt", 61.0)]] {
+            let pm = figure("pm_loop_n", Sense::Least, 60.0, &entries(&pair)).unwrap();
+            assert_eq!((pm.at.as_str(), pm.worst, pm.met), ("ss", 60.0, true));
+        }
+        for pair in [[("tt", 61.0), ("ss", 59.99)], [("ss", 59.99), ("tt", 61.0)]] {
+            let pm = figure("pm_loop_n", Sense::Least, 60.0, &entries(&pair)).unwrap();
+            assert_eq!((pm.at.as_str(), pm.met), ("ss", false));
+        }
+    }
+
+    #[test]
+    fn quiescent_current_just_past_its_maximum() {
+        for pair in [[("tt", 4.2), ("ff", 4.5)], [("ff", 4.5), ("tt", 4.2)]] {
+            let iq = figure("iq_high_ma", Sense::Greatest, 4.5, &entries(&pair)).unwrap();
+            assert_eq!((iq.at.as_str(), iq.worst, iq.met), ("ff", 4.5, true));
+        }
+        for pair in [[("tt", 4.2), ("ff", 4.51)], [("ff", 4.51), ("tt", 4.2)]] {
+            let iq = figure("iq_high_ma", Sense::Greatest, 4.5, &entries(&pair)).unwrap();
+            assert_eq!((iq.at.as_str(), iq.met), ("ff", false));
+        }
+    }
+
+    #[test]
+    fn nan_or_missing_figure_fails_the_evaluation() {
+        assert!(figure("pm_loop_p", Sense::Least, 60.0, &[]).is_err());
+        let nan = entries(&[("ss", f64::NAN)]);
+        assert!(figure("pm_loop_p", Sense::Least, 60.0, &nan).is_err());
+    }
+
+    // a NaN on either side of a finite headroom must not be folded away
+    #[test]
+    fn nan_headroom_fails_in_both_orders() {
+        for pair in [
+            [("ss_cold EN", 0.85), ("ss_cold EP", f64::NAN)],
+            [("ss_cold EN", f64::NAN), ("ss_cold EP", 0.85)],
+        ] {
+            let error = figure("headroom_v", Sense::Greatest, 0.9, &entries(&pair)).unwrap_err();
+            assert!(error.to_string().contains("headroom_v"), "{error}");
+        }
+        for pair in [
+            [("ss_cold EN", 0.85), ("ss_cold EP", 0.91)],
+            [("ss_cold EP", 0.91), ("ss_cold EN", 0.85)],
+        ] {
+            let headroom = figure("headroom_v", Sense::Greatest, 0.9, &entries(&pair)).unwrap();
+            assert_eq!((headroom.at.as_str(), headroom.met), ("ss_cold EP", false));
+        }
+    }
+
+    #[test]
+    fn least_keeps_a_nan() {
+        assert_eq!(least(1.0, 2.0), 1.0);
+        assert_eq!(least(2.0, 1.0), 1.0);
+        assert!(least(f64::NAN, 1.0).is_nan());
+        assert!(least(1.0, f64::NAN).is_nan());
+    }
+
+    #[test]
+    fn band_margin_just_past_each_edge() {
+        let band = [2.0, 8.0];
+        let inside = |value: f64| Sense::Least.meets(band_margin(value, band), 0.0);
+        assert!(inside(2.0));
+        assert!(!inside(1.99));
+        assert!(inside(8.0));
+        assert!(!inside(8.01));
+        assert!(!inside(f64::NAN));
+        assert!(band_margin(5.0, [f64::NAN, 8.0]).is_nan());
+        assert!(band_margin(5.0, [2.0, f64::NAN]).is_nan());
+    }
+
+    #[test]
+    fn no_figures_is_not_met() {
+        assert!(!all_met(&[]));
+        let met = reached("pm_loop_n", Sense::Least, 60.0, 60.0);
+        let unmet = reached("iq_high_ma", Sense::Greatest, 4.5, 4.51);
+        assert!(all_met(&[met.clone()]));
+        assert!(!all_met(&[met.clone(), unmet.clone()]));
+        assert!(!all_met(&[unmet, met]));
+    }
+
+    #[test]
+    fn fewer_misses_rank_first() {
+        let clean = [
+            reached("pm_loop_n", Sense::Least, 60.0, 61.0),
+            reached("iq_high_ma", Sense::Greatest, 4.5, 4.4),
+        ];
+        let missing = [
+            reached("pm_loop_n", Sense::Least, 60.0, 75.0),
+            reached("iq_high_ma", Sense::Greatest, 4.5, 4.51),
+        ];
+        assert!(better(&clean, &missing));
+        assert!(!better(&missing, &clean));
+    }
+
+    #[test]
+    fn larger_least_margin_ranks_first() {
+        let wide = [
+            reached("pm_loop_n", Sense::Least, 60.0, 70.0),
+            reached("pm_loop_p", Sense::Least, 60.0, 66.0),
+        ];
+        let narrow = [
+            reached("pm_loop_n", Sense::Least, 60.0, 80.0),
+            reached("pm_loop_p", Sense::Least, 60.0, 62.0),
+        ];
+        assert!(better(&wide, &narrow));
+        assert!(!better(&narrow, &wide));
+        assert!(!better(&wide, &wide));
+    }
+
+    #[test]
+    fn nan_margin_ranks_last() {
+        let read = [reached("pm_loop_n", Sense::Least, 60.0, 59.0)];
+        let unread = [reached("pm_loop_n", Sense::Least, 60.0, f64::NAN)];
+        assert!(better(&read, &unread));
+        assert!(!better(&unread, &read));
+    }
 }

@@ -19,6 +19,16 @@ pub fn worst<T>(entries: &[(T, f64)], sense: Sense) -> Result<&(T, f64), String>
     pick.ok_or_else(|| "the figure has no entries".to_string())
 }
 
+impl Sense {
+    // every comparison with NaN is false, so a NaN value or limit is never met
+    pub fn meets(self, value: f64, limit: f64) -> bool {
+        match self {
+            Sense::Least => value >= limit,
+            Sense::Greatest => value <= limit,
+        }
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -44,5 +54,25 @@ mod tests {
         let empty: [(&str, f64); 0] = [];
         assert!(worst(&empty, Sense::Least).is_err());
         assert!(worst(&[("tt", 1.0), ("ss", f64::NAN)], Sense::Greatest).is_err());
+    }
+
+    #[test]
+    fn least_meets_down_to_its_limit() {
+        assert!(Sense::Least.meets(60.0, 60.0));
+        assert!(!Sense::Least.meets(59.99, 60.0));
+    }
+
+    #[test]
+    fn greatest_meets_up_to_its_limit() {
+        assert!(Sense::Greatest.meets(4.5, 4.5));
+        assert!(!Sense::Greatest.meets(4.51, 4.5));
+    }
+
+    #[test]
+    fn nan_meets_no_limit() {
+        for sense in [Sense::Least, Sense::Greatest] {
+            assert!(!sense.meets(f64::NAN, 60.0));
+            assert!(!sense.meets(60.0, f64::NAN));
+        }
     }
 }
