@@ -1,7 +1,8 @@
 * loop_both: loop gain of both error amplifiers closed through the shared feedback line
 * fb_n and fb_p are joined at fb, and a series AC source from vout to fb injects the signal, so
 * T = -v(vout)/v(fb) is the sum of both loops. pm_deg and ugf_mhz are printed for vin at vmid and
-* at each loaded peak (vmid - 0.5 V and vmid + 0.5 V), at each ibias.
+* at each loaded peak (vmid - 0.5 V and vmid + 0.5 V), at each ibias. pm_deg is 180 degrees plus
+* the unwrapped phase of T at the crossover.
 .param ibias_ua=7.5 shift=0
 Vdd vdd 0 {vdd}
 Vmid vmid 0 {vdd/2}
@@ -19,14 +20,17 @@ foreach shift 0 -0.5 0.5
     alterparam shift = $shift
     alterparam ibias_ua = $ib
     reset
-    ac dec 100 1k 10g
+    * the first point stands for the low-frequency phase, and at 1 Hz a first pole down to
+    * 1 kHz leaves it within 0.06 degrees of the phase at DC
+    ac dec 100 1 10g
     let loop = -v(vout) / v(fb)
     let loop_db = db(loop)
+    * cph, so a phase past -180 degrees is not wrapped and the margin reads negative
     let loop_deg = 180 / pi * cph(loop)
     let start_deg = loop_deg[0]
     meas ac ugf when loop_db = 0 fall = 1
     meas ac ugf_deg find loop_deg at = ugf
-    let pm_deg = 180 + ugf_deg - start_deg
+    let pm_deg = 180 + ugf_deg
     * a loop that starts near 180 degrees is positive feedback, whatever its margin reads
     if abs(start_deg) gt 45
       echo "the loop gain starts at $&start_deg degrees, so the loop is not negative feedback"

@@ -3,8 +3,9 @@
 * T = -v(vout)/v(fb_p) is the loop gain. fb_n is held at the DC output by a large inductor from
 * vout and grounded for AC by a large capacitor to vmid, which opens the loop through MN.
 * pm_deg, ugf_mhz and p2_mhz are printed for vin at vmid and at the loaded peak vmid + 0.5 V, at
-* each ibias; every printed pm_deg is judged. p2 is where the phase has fallen 135 degrees from
-* its value at the first point of the sweep.
+* each ibias; every printed pm_deg is judged. pm_deg is 180 degrees plus the unwrapped phase of
+* T at the crossover, and p2 is where that phase has fallen 135 degrees from its low-frequency
+* value, read at the first point of the sweep.
 .param ibias_ua=7.5 shift=0
 Vdd vdd 0 {vdd}
 Vmid vmid 0 {vdd/2}
@@ -13,8 +14,10 @@ Vib vib 0 {vdd}
 Iib vib ibias {ibias_ua*1u}
 Xdut vdd 0 vin vout fb_n fb_p vmid ibias line_driver
 Vprobe fb_p vout dc 0 ac 1
-Lhold vout fb_n 1k
-Chold fb_n vmid 1
+* the inductor loads vout with an admittance of 1 / (2 pi f L), and 1 MH keeps it from moving
+* the phase of T at 1 Hz by more than 0.001 degrees
+Lhold vout fb_n 1meg
+Chold fb_n vmid 1k
 Rload vout vmid {rload}
 Cload vout vmid {cload}
 
@@ -24,16 +27,19 @@ foreach shift 0 0.5
     alterparam shift = $shift
     alterparam ibias_ua = $ib
     reset
-    ac dec 100 1k 10g
+    * the first point stands for the low-frequency phase, and at 1 Hz a first pole down to
+    * 1 kHz leaves it within 0.06 degrees of the phase at DC
+    ac dec 100 1 10g
     let loop = -v(vout) / v(fb_p)
     let loop_db = db(loop)
+    * cph, so a phase past -180 degrees is not wrapped and the margin reads negative
     let loop_deg = 180 / pi * cph(loop)
     let start_deg = loop_deg[0]
     let p2_deg = start_deg - 135
     meas ac ugf when loop_db = 0 fall = 1
     meas ac ugf_deg find loop_deg at = ugf
     meas ac p2 when loop_deg = p2_deg fall = 1
-    let pm_deg = 180 + ugf_deg - start_deg
+    let pm_deg = 180 + ugf_deg
     * a loop that starts near 180 degrees is positive feedback, whatever its margin reads
     if abs(start_deg) gt 45
       echo "the loop gain starts at $&start_deg degrees, so the loop is not negative feedback"

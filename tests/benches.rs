@@ -21,11 +21,17 @@ const LOOP_R_OHM: f64 = 1e3;
 const LOOP_C1_F: f64 = 100e-12;
 const LOOP_C2_F: f64 = 1e-12;
 
+// loops of the low-pole and three-pole stand-ins
+const HIGH_GAIN_N: f64 = 1000.0;
+const HIGH_GAIN_P: f64 = 400.0;
+const LATE_POLE_C_F: f64 = 10e-12;
+
 // The sweep has 100 points a decade (2.3 % apart) and meas interpolates between
-// them, which leaves well under 0.1 % in frequency. The decks take phase from
-// their 1 kHz point, 0.04 degrees above that of the poles alone, which moves p2
-// up by 0.12 %. Both fit the tolerances below, which still catch a factor of 2
-// and the other loop (ugf 37 MHz against 84 MHz).
+// them, which leaves well under 0.1 % in frequency. The decks take the fall to
+// p2 from their 1 Hz point, which on the low-pole stand-in lies 0.036 degrees
+// below the phase at DC and moves p2 up by 0.13 %. Both fit the tolerances
+// below, which still catch a factor of 2 and the other loop (ugf 37 MHz against
+// 84 MHz).
 const FREQUENCY_TOLERANCE: f64 = 0.005;
 const PHASE_TOLERANCE_DEG: f64 = 0.2;
 
@@ -173,10 +179,7 @@ fn pole_hz(resistance: f64, capacitance: f64) -> f64 {
     1.0 / (2.0 * PI * resistance * capacitance)
 }
 
-fn two_pole_loop(gain: f64) -> Loop {
-    let f1 = pole_hz(LOOP_R_OHM, LOOP_C1_F);
-    let f2 = pole_hz(LOOP_R_OHM, LOOP_C2_F);
-
+fn two_pole_loop(gain: f64, f1: f64, f2: f64) -> Loop {
     // gain^2 = (1 + f^2/f1^2)(1 + f^2/f2^2), a quadratic in f^2
     let a = 1.0 / (f1 * f1 * f2 * f2);
     let b = 1.0 / (f1 * f1) + 1.0 / (f2 * f2);
@@ -192,6 +195,41 @@ fn two_pole_loop(gain: f64) -> Loop {
         pm_deg,
         p2_mhz: p2 / 1e6,
     }
+}
+
+// a falling function of frequency, bisected on a log scale down to its zero
+fn falling_zero(function: impl Fn(f64) -> f64, mut low: f64, mut high: f64) -> f64 {
+    assert!(function(low) > 0.0 && function(high) < 0.0);
+    for _ in 0..200 {
+        let middle = (low * high).sqrt();
+        if function(middle) > 0.0 {
+            low = middle;
+        } else {
+            high = middle;
+        }
+    }
+    (low * high).sqrt()
+}
+
+// a pole at f1 and a double pole at f2
+fn three_pole_loop(gain: f64, f1: f64, f2: f64) -> Loop {
+    let magnitude = |f: f64| gain / ((1.0 + (f / f1).powi(2)).sqrt() * (1.0 + (f / f2).powi(2)));
+    let lag_deg = |f: f64| ((f / f1).atan() + 2.0 * (f / f2).atan()).to_degrees();
+    let ugf = falling_zero(|f| magnitude(f) - 1.0, f1, 1e3 * f2);
+    let p2 = falling_zero(|f| 135.0 - lag_deg(f), f1, 1e3 * f2);
+    Loop {
+        ugf_mhz: ugf / 1e6,
+        pm_deg: 180.0 - lag_deg(ugf),
+        p2_mhz: p2 / 1e6,
+    }
+}
+
+fn standin_loop(gain: f64) -> Loop {
+    two_pole_loop(
+        gain,
+        pole_hz(LOOP_R_OHM, LOOP_C1_F),
+        pole_hz(LOOP_R_OHM, LOOP_C2_F),
+    )
 }
 
 fn loop_problems(printed: &str, hand: &Loop, points: usize, with_p2: bool) -> Vec<String> {
@@ -224,7 +262,7 @@ fn loop_n_reads_the_loop_through_mn() {
         "loop_n",
         &wrap(&bench("loop_n.sp"), "standin_loops.spice", &[]),
     );
-    assert_clean(loop_problems(&printed, &two_pole_loop(GAIN_N), 6, true));
+    assert_clean(loop_problems(&printed, &standin_loop(GAIN_N), 6, true));
 }
 
 #[test]
@@ -233,7 +271,7 @@ fn loop_p_reads_the_loop_through_mp() {
         "loop_p",
         &wrap(&bench("loop_p.sp"), "standin_loops.spice", &[]),
     );
-    assert_clean(loop_problems(&printed, &two_pole_loop(GAIN_P), 6, true));
+    assert_clean(loop_problems(&printed, &standin_loop(GAIN_P), 6, true));
 }
 
 #[test]
@@ -244,39 +282,146 @@ fn loop_both_reads_the_sum_of_the_loops() {
     );
     assert_clean(loop_problems(
         &printed,
-        &two_pole_loop(GAIN_N + GAIN_P),
+        &standin_loop(GAIN_N + GAIN_P),
         9,
         false,
     ));
 }
 
+// each deck on one stand-in whose loops share their poles, so that loop_both
+// sees the same shape with the gains added
+fn check_loop_decks(standin: &str, extra: &[&str], hand: impl Fn(f64) -> Loop, with_p2: bool) {
+    let mut problems = Vec::new();
+    for (deck, gain, points, deck_p2) in [
+        ("loop_n.sp", HIGH_GAIN_N, 6, with_p2),
+        ("loop_p.sp", HIGH_GAIN_P, 6, with_p2),
+        ("loop_both.sp", HIGH_GAIN_N + HIGH_GAIN_P, 9, false),
+    ] {
+        let printed = simulate(deck, &wrap(&bench(deck), standin, extra));
+        problems.extend(
+            loop_problems(&printed, &hand(gain), points, deck_p2)
+                .into_iter()
+                .map(|problem| format!("{deck}: {problem}")),
+        );
+    }
+    assert_clean(problems);
+}
+
+fn low_pole_loop(pole_c_f: f64) -> impl Fn(f64) -> Loop {
+    move |gain| {
+        two_pole_loop(
+            gain,
+            pole_hz(LOOP_R_OHM, pole_c_f),
+            pole_hz(LOOP_R_OHM, LOOP_C1_F),
+        )
+    }
+}
+
+fn three_pole_standin_loop(gain: f64) -> Loop {
+    three_pole_loop(
+        gain,
+        pole_hz(LOOP_R_OHM, LOOP_C1_F),
+        pole_hz(LOOP_R_OHM, LATE_POLE_C_F),
+    )
+}
+
+// Poles at 1.59 kHz and 1.59 MHz. Gain 1000 crosses at 1.251 MHz, where the
+// phase is -(89.93 + 38.17) = -128.10 degrees, so the margin is 51.90 degrees.
+// Gain 400 gives 0.596 MHz and 69.62 degrees, gain 1400 gives 1.581 MHz and
+// 45.25 degrees, and p2 is 1.595 MHz in each loop. Read against the phase at
+// 1 kHz (-32.18 degrees), gain 1000 would show 84.08 degrees.
 #[test]
-fn probe_with_the_other_loop_closed_is_caught() {
-    let copy = run_folder("probe_closes_other_loop");
+fn loops_with_a_first_pole_at_1_6_khz() {
+    let hand = low_pole_loop(100e-9);
+    assert!((hand(HIGH_GAIN_N).pm_deg - 51.90).abs() < 0.01);
+    check_loop_decks(
+        "standin_loops_low_pole.spice",
+        &[".param low_pole_c=100n"],
+        hand,
+        true,
+    );
+}
+
+// Poles at 15.9 Hz and 1.59 MHz, so the phase has already moved 3.60 degrees at
+// the first point, and a margin taken relative to it reads 3.60 degrees high.
+// Gain 1000 crosses at 15.91 kHz, where the phase is -(89.94 + 0.57) = -90.52
+// degrees, so the margin is 89.48 degrees. Gain 400 gives 89.91 degrees and gain
+// 1400 gives 89.24 degrees. p2 is not judged, as the first point does not hold
+// the low-frequency phase.
+#[test]
+fn margin_of_a_loop_still_turning_at_the_first_point() {
+    let hand = low_pole_loop(10e-6);
+    assert!((hand(HIGH_GAIN_N).pm_deg - 89.48).abs() < 0.01);
+    check_loop_decks(
+        "standin_loops_low_pole.spice",
+        &[".param low_pole_c=10u"],
+        hand,
+        false,
+    );
+}
+
+// Poles at 1.59 MHz and twice at 15.9 MHz. Gain 1000 crosses at 72.72 MHz,
+// where the phase is -(88.75 + 2 * 77.66) = -244.06 degrees, so the margin is
+// -64.06 degrees. Gain 400 gives 52.87 MHz and -54.77 degrees, gain 1400 gives
+// 81.61 MHz and -66.81 degrees, and p2 is 8.412 MHz in each loop
+// (79.29 + 2 * 27.86 = 135 degrees).
+#[test]
+fn loops_past_180_degrees() {
+    assert!((three_pole_standin_loop(HIGH_GAIN_N).pm_deg + 64.06).abs() < 0.01);
+    check_loop_decks(
+        "standin_loops_three_poles.spice",
+        &[],
+        three_pole_standin_loop,
+        true,
+    );
+}
+
+// a copy of one deck with a planted bug applied
+fn patched_bench(deck: &str, patch: &str) -> String {
+    let copy = run_folder(patch.trim_end_matches(".patch"));
     std::fs::create_dir_all(copy.join("benches")).unwrap();
     std::fs::copy(
-        root().join("benches/loop_n.sp"),
-        copy.join("benches/loop_n.sp"),
+        root().join("benches").join(deck),
+        copy.join("benches").join(deck),
     )
     .unwrap();
     let status = Command::new("patch")
         .args(["-p1", "--fuzz=0", "--quiet", "-i"])
-        .arg(root().join("tests/cases/probe_closes_other_loop.patch"))
+        .arg(root().join("tests/cases").join(patch))
         .current_dir(&copy)
         .status()
         .expect("starting patch; is it on PATH?");
     assert!(
         status.success(),
-        "the planted bug does not apply to benches/loop_n.sp"
+        "the planted bug {patch} does not apply to benches/{deck}"
     );
-    let deck = std::fs::read_to_string(copy.join("benches/loop_n.sp")).unwrap();
+    let text = std::fs::read_to_string(copy.join("benches").join(deck)).unwrap();
     std::fs::remove_dir_all(&copy).unwrap();
+    text
+}
 
+#[test]
+fn probe_with_the_other_loop_closed_is_caught() {
+    let deck = patched_bench("loop_n.sp", "probe_closes_other_loop.patch");
     let printed = simulate("loop_n_patched", &wrap(&deck, "standin_loops.spice", &[]));
-    let problems = loop_problems(&printed, &two_pole_loop(GAIN_N), 6, true);
+    let problems = loop_problems(&printed, &standin_loop(GAIN_N), 6, true);
     assert!(
         !problems.is_empty(),
         "loop_n with fb_p on vout still matches the loop through MN"
+    );
+}
+
+#[test]
+fn phase_wrapped_at_180_degrees_is_caught() {
+    let deck = patched_bench("loop_n.sp", "phase_wraps_at_180.patch");
+    let printed = simulate(
+        "loop_n_wrapped",
+        &wrap(&deck, "standin_loops_three_poles.spice", &[]),
+    );
+    let problems = loop_problems(&printed, &three_pole_standin_loop(HIGH_GAIN_N), 6, true);
+    assert!(
+        !problems.is_empty(),
+        "loop_n with ph in place of cph still reads a margin past -180 degrees"
     );
 }
 
@@ -385,7 +530,7 @@ fn iq_shrinking_with_ibias() {
     check_iq("standin_iq_shrinking.spice", 2.2e3, -40.0);
 }
 
-// a loop of the wrong sign has the same margin relative to its start, so the decks refuse it
+// a loop of the wrong sign starts near 180 degrees, so the decks refuse it
 #[test]
 fn positive_feedback_reads_as_no_margin() {
     for (deck, points) in [("loop_n.sp", 6), ("loop_p.sp", 6), ("loop_both.sp", 9)] {

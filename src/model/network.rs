@@ -794,6 +794,72 @@ mod tests {
         assert!((figures.pm_deg - 65.6).abs() < 1.0);
     }
 
+    // a falling function of frequency, bisected on a log scale over the sweep
+    fn falling_zero(function: impl Fn(f64) -> f64) -> f64 {
+        let (mut low, mut high) = (1.0, 1e11);
+        assert!(function(low) > 0.0 && function(high) < 0.0);
+        for _ in 0..200 {
+            let middle = f64::sqrt(low * high);
+            if function(middle) > 0.0 {
+                low = middle;
+            } else {
+                high = middle;
+            }
+        }
+        low
+    }
+
+    // ugf, margin and p2 from the poles themselves, with p2 taken 135 deg below
+    // the phase at 1 Hz, the first point of `sweep`
+    fn hand_figures(poles_hz: &[f64], gain: f64) -> (f64, f64, f64) {
+        let lag_deg = |freq: f64| {
+            poles_hz
+                .iter()
+                .map(|pole| (freq / pole).atan().to_degrees())
+                .sum::<f64>()
+        };
+        let ugf_hz = falling_zero(|freq| poles(freq, gain, poles_hz).norm() - 1.0);
+        let p2_hz = falling_zero(|freq| lag_deg(1.0) + P2_FALL_DEG - lag_deg(freq));
+        (ugf_hz, 180.0 - lag_deg(ugf_hz), p2_hz)
+    }
+
+    fn assert_hand(poles_hz: &[f64], gain: f64) -> LoopFigures {
+        let (freqs, gains) = sweep(poles_hz, gain);
+        let figures = loop_figures(&freqs, &gains).unwrap();
+        let (ugf_hz, pm_deg, p2_hz) = hand_figures(poles_hz, gain);
+        assert!(
+            (figures.ugf_hz / ugf_hz - 1.0).abs() < 1e-4,
+            "{figures:?}, ugf {ugf_hz}"
+        );
+        assert!(
+            (figures.pm_deg - pm_deg).abs() < 0.01,
+            "{figures:?}, margin {pm_deg}"
+        );
+        assert!(
+            (figures.p2_hz / p2_hz - 1.0).abs() < 1e-4,
+            "{figures:?}, p2 {p2_hz}"
+        );
+        figures
+    }
+
+    // 1.59 kHz and 1.59 MHz: the loop crosses at 1.250 MHz, where the phase is
+    // -(89.93 + 38.17) = -128.10 deg, so the margin is 51.90 deg, not the 84.08
+    // deg that a reading relative to 1 kHz (-32.18 deg) would give
+    #[test]
+    fn margin_of_a_low_first_pole() {
+        let figures = assert_hand(&[1.59e3, 1.59e6], 1000.0);
+        assert!((figures.pm_deg - 51.90).abs() < 0.01);
+    }
+
+    // 1.59 MHz and twice 15.9 MHz: the loop crosses at 72.65 MHz, where the
+    // phase is -(88.75 + 2 * 77.66) = -244.06 deg, so the margin is -64.06 deg,
+    // and p2 is 8.403 MHz (79.29 + 2 * 27.86 = 135 deg)
+    #[test]
+    fn margin_past_180_degrees_is_negative() {
+        let figures = assert_hand(&[1.59e6, 15.9e6, 15.9e6], 1000.0);
+        assert!((figures.pm_deg + 64.06).abs() < 0.01);
+    }
+
     #[test]
     fn refused_sweeps() {
         let (freqs, gains) = sweep(&[1e5, 200e6], 1000.0);
