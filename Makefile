@@ -87,7 +87,7 @@ agree: $(SIZER)
 mc: all
 	signoff sim signoff/line_driver.toml iq thd --schematic --corner tt --samples 300 --out build/mc
 	python3 studies/mc_iq.py --jobs $(JOBS) --seeds 30 > build/mc/independent.txt
-	python3 studies/mc_report.py --values build/mc/spec/values.csv --independent "$$(cat build/mc/independent.txt)" --out doc/monte_carlo.rst
+	python3 studies/mc_report.py --values build/mc/spec/values.csv --independent "$$(cat build/mc/independent.txt)" --sizing $(SIZING) --out doc/monte_carlo.rst
 
 # the agreement table is printed after sign-off, and fails the check only when it cannot be made
 check: test test-studies test-ngspice all

@@ -79,9 +79,26 @@
 alone_crossover_margin_mhz    5.283     >= 0            tt 7.5 uA rest loop_n yes
  both_crossover_margin_mhz   15.096     >= 0         tt 7.5 uA rest loop_both yes
         both_crossover_mhz  106.039   <= 122                   ff 9.4 uA rest yes
-                iq_high_ma    3.688   <= 4.5                        tt 9.4 uA yes
-             output_low_ma    0.571   >= 0.4                        tt 5.6 uA yes
+                iq_high_ma    4.391   <= 4.5                        tt 9.4 uA yes
+             output_low_ma    0.391   >= 0.4                        tt 5.6 uA  no
                 headroom_v    0.893   <= 0.9           ss_cold 9.4 uA rest EN yes
           lead_overdrive_v    0.708   >= 0.4             ss 9.4 uA peak_n MC1 yes
             pinned_outputs    0.000     <= 0              ss_cold 9.4 uA rest yes
 ========================== ======== ======== ================================ ===
+
+========= ========= ====== ====== ======== ======== =======
+Amplifier      Pair  VT mV   L mV To input Input mV   Share
+========= ========= ====== ====== ======== ======== =======
+       EN     M1:M2  0.418  1.063    1.000    1.142   7.0 %
+       EN     M3:M4  1.219  0.530    1.835    2.439  31.8 %
+       EN     M5:M6  0.129  0.187    2.506    0.569   1.7 %
+       EN   M5A:M5B  0.182  0.211    0.557    0.155   0.1 %
+       EN        M7  0.440  0.545    0.002    0.001   0.0 %
+       EP     M8:M9  0.680  1.630    1.000    1.766  16.7 %
+       EP   M10:M11  0.919  2.176    1.178    2.783  41.4 %
+       EP   M12:M13  0.204  0.132    1.990    0.484   1.2 %
+       EP M12A:M12B  0.288  0.152    0.449    0.146   0.1 %
+       EP       M14  0.746  0.516    0.015    0.014   0.0 %
+========= ========= ====== ====== ======== ======== =======
+
+The offset shares above are sigma at tt and the nominal ibias. VT and L are the gate-referred offsets of each pair from the fitted A_VT and from the kit's per-instance draw of the channel length, and Input is their root sum of squares referred to the amplifier input. The spread of the quiescent current is widest at tt and 9.4 uA, with a sigma of 0.464 mA (4.597 mV of offset difference at 0.1009 mA per mV). This is the budget's prediction, and the Monte Carlo report holds it against sampled runs.

@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import json
 import math
 import re
 import statistics
@@ -14,6 +15,7 @@ from mc_iq import read_summary
 # rows of the Monte Carlo report, each read from sign-off's values.csv
 ROWS = (("iq_mc", "iq_ma", "mA"), ("thd_mc", "thd_db", "dB"))
 COLUMNS = ("row", "where", "value", "unit", "netlist")
+BUDGET_TOLERANCE = 0.30
 
 
 class ReportError(Exception):
@@ -78,6 +80,43 @@ def select(reader, path, corner, netlist):
     return values
 
 
+# the widest spread of the quiescent current that the sizer's budget predicts at one corner
+def budget_sigma(path, corner):
+    try:
+        with open(path) as handle:
+            spreads = json.load(handle)["sizing"]["evaluation"]["spreads"]
+    except OSError as error:
+        raise ReportError(f"cannot read {path}: {error.strerror}") from None
+    except (ValueError, KeyError, TypeError) as error:
+        raise ReportError(f"{path} holds no sizing.evaluation.spreads: {error}") from None
+    widest = None
+    for spread in spreads:
+        try:
+            if spread["corner"] != corner:
+                continue
+            sigma = float(spread["slope_ma_per_mv"]) * float(spread["sigma_offset_mv"])
+            ibias = float(spread["ibias_ua"])
+        except (KeyError, TypeError, ValueError) as error:
+            raise ReportError(f"{path}: a spread lacks a figure: {error}") from None
+        if not (math.isfinite(sigma) and sigma > 0):
+            raise ReportError(f"{path}: the spread at {corner}, {ibias:g} uA has a sigma of {sigma}")
+        if widest is None or sigma > widest[0]:
+            widest = (sigma, ibias)
+    if widest is None:
+        raise ReportError(f"{path} has no spread at {corner}")
+    return widest
+
+
+# the budget's sigma of iq beside the sampled one, and whether it lies within 30 % of it
+def budget_line(budget, values):
+    sigma, ibias = budget
+    sampled = statistics.stdev(values["iq_mc"])
+    ratio = sigma / sampled
+    verdict = "within" if abs(ratio - 1.0) <= BUDGET_TOLERANCE else "outside"
+    return (f"Mismatch budget of argyle-sizer size: sigma of iq {sigma:.3f} mA at {ibias:g} uA, "
+            f"{ratio:.2f} of the sampled {sampled:.3f} mA, {verdict} 30 %.")
+
+
 def table(values):
     lines = [
         "======== ======== ======== ======== ======== ======== ====",
@@ -98,11 +137,13 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--netlist", default="schematic")
     parser.add_argument("--independent", required=True, help="the line that mc_iq.py printed")
+    parser.add_argument("--sizing", required=True, help="sizing.json of argyle-sizer size")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
 
     try:
         values = read_values(args.values, args.corner, args.netlist)
+        budget = budget_sigma(args.sizing, args.corner)
     except ReportError as error:
         sys.exit(f"mc_report: {error}")
     try:
@@ -120,6 +161,8 @@ def main(argv=None):
         *table(values),
         "",
         f"Independent run of studies/mc_iq.py: {args.independent.strip()}",
+        "",
+        budget_line(budget, values),
         "",
         f"Made at revision {revision}.",
     ]

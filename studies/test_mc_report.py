@@ -1,5 +1,6 @@
 import contextlib
 import io
+import json
 import tempfile
 import unittest
 from pathlib import Path
@@ -21,6 +22,19 @@ def lines(row, values, unit, corner="tt", netlist="schematic"):
                    for number, value in enumerate(values, 1))
 
 
+# 0.05 mA per mV over 20 mV at tt and 9.4 uA is 1 mA, half the hand sigma of IQ; the ff spread is
+# wider and must be left out
+SPREADS = [
+    {"corner": "tt", "ibias_ua": 5.6, "sigma_offset_mv": 10.0, "slope_ma_per_mv": 0.05},
+    {"corner": "tt", "ibias_ua": 9.4, "sigma_offset_mv": 20.0, "slope_ma_per_mv": 0.05},
+    {"corner": "ff", "ibias_ua": 9.4, "sigma_offset_mv": 90.0, "slope_ma_per_mv": 0.05},
+]
+
+
+def sizing_json(spreads=SPREADS):
+    return json.dumps({"sizing": {"evaluation": {"spreads": spreads}}})
+
+
 def values_csv(iq=IQ, thd=THD):
     return (HEADER + "iq,tt cload=15p rload=50,2.8883,mA,schematic\n"
             + lines("iq_mc", iq, "mA") + lines("thd_mc", thd, "dB"))
@@ -33,21 +47,55 @@ class Report(unittest.TestCase):
         self.folder = Path(folder.name)
         self.out = self.folder / "monte_carlo.rst"
 
-    def report(self, text, *options, independent=INDEPENDENT):
+    def report(self, text, *options, independent=INDEPENDENT, sizing=None):
         values = self.folder / "values.csv"
         values.write_text(text)
+        spreads = self.folder / "sizing.json"
+        spreads.write_text(sizing_json() if sizing is None else sizing)
         with contextlib.redirect_stdout(io.StringIO()):
             mc_report.main(["--values", str(values), "--independent", independent,
-                            "--out", str(self.out), *options])
+                            "--sizing", str(spreads), "--out", str(self.out), *options])
         return self.out.read_text().splitlines()
 
-    def refused(self, text, says, *options, independent=INDEPENDENT):
+    def refused(self, text, says, *options, independent=INDEPENDENT, sizing=None):
         with self.assertRaises(SystemExit) as caught:
-            self.report(text, *options, independent=independent)
+            self.report(text, *options, independent=independent, sizing=sizing)
         self.assertIsInstance(caught.exception.code, str)
         self.assertTrue(caught.exception.code.startswith("mc_report: "), caught.exception.code)
         self.assertIn(says, caught.exception.code)
         self.assertFalse(self.out.exists())
+
+    def test_budget_beside_the_samples(self):
+        line = ("Mismatch budget of argyle-sizer size: sigma of iq 1.000 mA at 9.4 uA, 0.47 of the "
+                "sampled 2.138 mA, outside 30 %.")
+        self.assertIn(line, self.report(values_csv()))
+        reversed_spreads = sizing_json(list(reversed(SPREADS)))
+        self.assertIn(line, self.report(values_csv(), sizing=reversed_spreads))
+
+    def test_budget_just_inside_and_outside(self):
+        # 2.138 mA sampled: 0.70 of it is 1.4967 mA and 1.30 is 2.7795 mA
+        for sigma_mv, verdict in ((29.94, "within"), (29.92, "outside"), (55.58, "within"),
+                                  (55.60, "outside")):
+            spreads = [{"corner": "tt", "ibias_ua": 9.4, "sigma_offset_mv": sigma_mv,
+                        "slope_ma_per_mv": 0.05}]
+            with self.subTest(sigma_mv=sigma_mv):
+                found = [line for line in self.report(values_csv(), sizing=sizing_json(spreads))
+                         if line.startswith("Mismatch budget")]
+                self.assertEqual(len(found), 1)
+                self.assertTrue(found[0].endswith(f"{verdict} 30 %."), found[0])
+
+    def test_garbled_sizing(self):
+        cases = {
+            "not json": ("{", "holds no sizing"),
+            "no spreads": (json.dumps({"sizing": {}}), "holds no sizing"),
+            "no tt": (sizing_json(SPREADS[2:]), "no spread at tt"),
+            "a nan": (sizing_json([dict(SPREADS[0], sigma_offset_mv="nan")]), "sigma of nan"),
+            "a zero": (sizing_json([dict(SPREADS[0], slope_ma_per_mv=0)]), "sigma of 0"),
+            "a missing figure": (sizing_json([{"corner": "tt", "ibias_ua": 9.4}]), "lacks a figure"),
+        }
+        for case, (text, says) in cases.items():
+            with self.subTest(case=case):
+                self.refused(values_csv(), says, sizing=text)
 
     def test_sigma_by_hand(self):
         report = self.report(values_csv())
@@ -114,10 +162,16 @@ class Report(unittest.TestCase):
                 self.refused(edited, says)
 
     def test_missing_file(self):
-        with self.assertRaises(SystemExit) as caught:
-            mc_report.main(["--values", str(self.folder / "none.csv"), "--independent", INDEPENDENT,
-                            "--out", str(self.out)])
-        self.assertIn("cannot read", caught.exception.code)
+        spreads = self.folder / "sizing.json"
+        spreads.write_text(sizing_json())
+        values = self.folder / "values.csv"
+        values.write_text(values_csv())
+        for csv_path, json_path in ((self.folder / "none.csv", spreads), (values, self.folder / "none.json")):
+            with self.subTest(csv=csv_path.name, json=json_path.name):
+                with self.assertRaises(SystemExit) as caught:
+                    mc_report.main(["--values", str(csv_path), "--independent", INDEPENDENT,
+                                    "--sizing", str(json_path), "--out", str(self.out)])
+                self.assertIn("cannot read", caught.exception.code)
 
     def test_garbled_independent_line(self):
         for line in ("", "iq_ma over 30 seeds from 2001: mean 3.0259, sigma 0.6424",

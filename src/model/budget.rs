@@ -1,8 +1,10 @@
 use serde::Serialize;
 
 use crate::design::Polarity;
-use crate::model::circuit::{Amplifier, Mos};
+use crate::model::circuit::{Amplifier, Mos, SmallSignal};
 use crate::model::loops::AmplifierSignals;
+use crate::tables::length::LengthTable;
+use crate::tables::TableError;
 
 // Pelgrom spread of delta VT between two devices of unequal area
 pub fn pair_sigma_mv(avt_mv_um: f64, area_a_um2: f64, area_b_um2: f64) -> f64 {
@@ -14,6 +16,7 @@ pub struct PairShare {
     pub amplifier: String,
     pub pair: String,
     pub sigma_vt_mv: f64,
+    pub sigma_length_mv: f64,
     pub gain_to_input: f64,
     pub sigma_input_mv: f64,
     pub share_pct: f64,
@@ -30,6 +33,7 @@ pub struct Budget {
 pub struct Coefficients {
     pub nmos_mv_um: f64,
     pub pmos_mv_um: f64,
+    pub length: LengthTable,
 }
 
 impl Coefficients {
@@ -39,72 +43,97 @@ impl Coefficients {
             Polarity::P => self.pmos_mv_um,
         }
     }
+
+    // the kit draws L once for each instance, whatever its area, so a device drawn as several
+    // instances averages its draws
+    fn length_mv(&self, side: Side) -> Result<f64, TableError> {
+        let (device, signal, instances) = side;
+        let density = signal.id_a.abs() * 1e6 * device.l_um / device.width_um();
+        let one = self.length.instance_sigma_mv(&device.model, device.l_um, density, signal.vsb_v)?;
+        Ok(one / (instances as f64).sqrt())
+    }
 }
+
+// a device, its operating point and the number of instances it is drawn as
+type Side<'a> = (&'a Mos, &'a SmallSignal, u32);
 
 // every ratio pair of one amplifier, referred to its input through the degenerated gm of the fed
 // device
 fn amplifier_pairs(
     amplifier: &Amplifier,
     s: &AmplifierSignals,
-    avt: &Coefficients,
-) -> Vec<PairShare> {
+    coefficients: &Coefficients,
+) -> Result<Vec<PairShare>, TableError> {
     let gm_in = s.gm_in();
-    let entry = |pair: String, a: &Mos, b: &Mos, gain: f64| {
-        let sigma = pair_sigma_mv(avt.of(a), a.area_um2(), b.area_um2());
-        PairShare {
+    let entry = |pair: String, a: Side, b: Option<Side>, vt_mv: f64, gain: f64| -> Result<PairShare, TableError> {
+        let mut length_squared = coefficients.length_mv(a)?.powi(2);
+        if let Some(b) = b {
+            length_squared += coefficients.length_mv(b)?.powi(2);
+        }
+        let sigma_length_mv = length_squared.sqrt();
+        Ok(PairShare {
             amplifier: amplifier.name.clone(),
             pair,
-            sigma_vt_mv: sigma,
+            sigma_vt_mv: vt_mv,
+            sigma_length_mv,
             gain_to_input: gain,
-            sigma_input_mv: sigma * gain,
+            sigma_input_mv: vt_mv.hypot(sigma_length_mv) * gain,
             share_pct: 0.0,
-        }
+        })
     };
+    let vt = |a: &Mos, b: &Mos| pair_sigma_mv(coefficients.of(a), a.area_um2(), b.area_um2());
     let names = |a: &Mos, b: &Mos| format!("{}:{}", a.name, b.name);
-    vec![
+    let (half_a, half_b) = (amplifier.tail_half("A"), amplifier.tail_half("B"));
+    Ok(vec![
         entry(
             names(&amplifier.input_other, &amplifier.input_fed),
-            &amplifier.input_other,
-            &amplifier.input_fed,
+            (&amplifier.input_other, &s.input_other, 1),
+            Some((&amplifier.input_fed, &s.input_fed, 1)),
+            vt(&amplifier.input_other, &amplifier.input_fed),
             1.0,
-        ),
+        )?,
         entry(
             names(&amplifier.diode, &amplifier.mirror),
-            &amplifier.diode,
-            &amplifier.mirror,
+            (&amplifier.diode, &s.diode, 1),
+            Some((&amplifier.mirror, &s.mirror, 1)),
+            vt(&amplifier.diode, &amplifier.mirror),
             s.mirror.gm / gm_in,
-        ),
+        )?,
+        // the tail is drawn as two instances, one under each input
         entry(
             names(&amplifier.tail, &amplifier.source),
-            &amplifier.tail,
-            &amplifier.source,
+            (&amplifier.tail, &s.tail, 2),
+            Some((&amplifier.source, &s.source, 1)),
+            vt(&amplifier.tail, &amplifier.source),
             s.source.gm / gm_in,
-        ),
+        )?,
         // a tail half that carries more pushes its surplus through R_D, which offsets the input
         // by delta I R_D / 2
         entry(
-            names(&amplifier.tail_half("A"), &amplifier.tail_half("B")),
-            &amplifier.tail_half("A"),
-            &amplifier.tail_half("B"),
+            names(&half_a, &half_b),
+            (&half_a, &s.tail, 2),
+            Some((&half_b, &s.tail, 2)),
+            vt(&half_a, &half_b),
             s.tail.gm / 2.0 * s.degeneration_ohm / 2.0,
-        ),
+        )?,
         // the cascode's VT moves the source's drain, which its output conductance turns into current
         entry(
             amplifier.control.name.clone(),
-            &amplifier.control,
-            &amplifier.input_other,
+            (&amplifier.control, &s.control, 1),
+            None,
+            vt(&amplifier.control, &amplifier.input_other),
             s.source.gds / gm_in,
-        ),
-    ]
+        )?,
+    ])
 }
 
 pub fn budget(
     en: (&Amplifier, &AmplifierSignals),
     ep: (&Amplifier, &AmplifierSignals),
-    avt: &Coefficients,
-) -> Budget {
-    let mut pairs = amplifier_pairs(en.0, en.1, avt);
-    let ep_pairs = amplifier_pairs(ep.0, ep.1, avt);
+    coefficients: &Coefficients,
+) -> Result<Budget, TableError> {
+    let mut pairs = amplifier_pairs(en.0, en.1, coefficients)?;
+    let ep_pairs = amplifier_pairs(ep.0, ep.1, coefficients)?;
     let root = |list: &[PairShare]| {
         list.iter()
             .map(|p| p.sigma_input_mv.powi(2))
@@ -117,17 +146,82 @@ pub fn budget(
     for pair in &mut pairs {
         pair.share_pct = 100.0 * pair.sigma_input_mv.powi(2) / total;
     }
-    Budget {
+    Ok(Budget {
         pairs,
         sigma_en_mv: sigma_en,
         sigma_ep_mv: sigma_ep,
         sigma_difference_mv: total.sqrt(),
-    }
+    })
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::model::circuit::{NMOS, PMOS};
+    use crate::tables::length::LengthSpread;
+
+    fn coefficients() -> Coefficients {
+        // NMOS pairs at L = 2 um: 0.2 and 0.4 mV at 0.1 and 1 uA per square with VSB 0, twice
+        // that with VSB 0.8 V
+        let spread = |vsb_v: f64, current: f64, sigma_mv: f64| LengthSpread {
+            model: NMOS.into(),
+            length_um: 2.0,
+            vsb_v,
+            current_ua_per_square: current,
+            pairs: 60,
+            seed: 1101,
+            sigma_mv,
+        };
+        Coefficients {
+            nmos_mv_um: 9.0,
+            pmos_mv_um: 7.0,
+            length: LengthTable::new(vec![
+                spread(0.0, 0.1, 0.2),
+                spread(0.0, 1.0, 0.4),
+                spread(0.8, 0.1, 0.4),
+                spread(0.8, 1.0, 0.8),
+            ]),
+        }
+    }
+
+    fn operating(id_a: f64, vsb_v: f64) -> SmallSignal {
+        SmallSignal {
+            id_a,
+            vsb_v,
+            ..SmallSignal::default()
+        }
+    }
+
+    #[test]
+    fn length_share_by_hand() {
+        let coefficients = coefficients();
+
+        // 500 fingers of 2 um at L = 2 um are 500 squares, so 50 uA is 0.1 uA per square: a pair
+        // of 0.2 mV is 0.1414 mV an instance, and 0.1 mV for two instances
+        let device = Mos::new("M12", NMOS, 2.0, 2.0, 500);
+        let one = coefficients.length_mv((&device, &operating(50e-6, 0.0), 1)).unwrap();
+        assert!((one - 0.2 / 2f64.sqrt()).abs() < 1e-12, "{one}");
+        let two = coefficients.length_mv((&device, &operating(50e-6, 0.0), 2)).unwrap();
+        assert!((two - 0.1).abs() < 1e-12, "{two}");
+
+        // a PMOS current reads as its magnitude; 500 uA is 1 uA per square, and VSB 0.4 V lies
+        // halfway between 0.4 and 0.8 mV
+        let back = coefficients.length_mv((&device, &operating(-500e-6, 0.4), 1)).unwrap();
+        assert!((back - 0.6 / 2f64.sqrt()).abs() < 1e-12, "{back}");
+    }
+
+    #[test]
+    fn length_share_off_the_run_fails() {
+        let coefficients = coefficients();
+        let device = Mos::new("M12", NMOS, 2.0, 2.0, 500);
+        assert!(coefficients.length_mv((&device, &operating(49e-6, 0.0), 1)).is_err());
+        assert!(coefficients.length_mv((&device, &operating(50e-6, 0.9), 1)).is_err());
+        assert!(coefficients.length_mv((&device, &operating(f64::NAN, 0.0), 1)).is_err());
+        let other = Mos::new("M5", PMOS, 2.0, 2.0, 500);
+        assert!(coefficients.length_mv((&other, &operating(50e-6, 0.0), 1)).is_err());
+        let shorter = Mos::new("M8", NMOS, 0.5, 2.0, 500);
+        assert!(coefficients.length_mv((&shorter, &operating(50e-6, 0.0), 1)).is_err());
+    }
 
     #[test]
     fn pair_offset_by_hand() {

@@ -7,6 +7,7 @@ use crate::model::dc::DcPoint;
 use crate::model::loops::Loop;
 use crate::model::sizer::{Point, Sizing};
 use crate::model::worst::Sense;
+use crate::tables::summary::simple_table;
 
 #[derive(Debug, Clone, Serialize)]
 pub struct DeviceRow {
@@ -225,17 +226,18 @@ pub fn text(sizing: &Sizing, rows: &[DeviceRow]) -> String {
     writeln!(out, "\noffset shares at tt, nominal ibias").unwrap();
     writeln!(
         out,
-        "  {:<4} {:<9} {:>12} {:>9} {:>13} {:>7}",
-        "amp", "pair", "sigma VT mV", "to input", "sigma in mV", "share"
+        "  {:<4} {:<9} {:>12} {:>11} {:>9} {:>13} {:>7}",
+        "amp", "pair", "sigma VT mV", "sigma L mV", "to input", "sigma in mV", "share"
     )
     .unwrap();
     for pair in &evaluation.budget.pairs {
         writeln!(
             out,
-            "  {:<4} {:<9} {:>12.3} {:>9.3} {:>13.3} {:>6.1}%",
+            "  {:<4} {:<9} {:>12.3} {:>11.3} {:>9.3} {:>13.3} {:>6.1}%",
             pair.amplifier,
             pair.pair,
             pair.sigma_vt_mv,
+            pair.sigma_length_mv,
             pair.gain_to_input,
             pair.sigma_input_mv,
             pair.share_pct
@@ -282,7 +284,6 @@ fn loop_of<'a>(
 
 // the tables of doc/line_driver.rst: device sizes and the predicted figures at each corner
 pub fn rst(sizing: &Sizing, rows: &[DeviceRow], description: &str) -> String {
-    use crate::tables::summary::simple_table;
     let evaluation = &sizing.evaluation;
     let mut out = String::new();
     let cell = |text: String| text;
@@ -452,5 +453,52 @@ pub fn rst(sizing: &Sizing, rows: &[DeviceRow], description: &str) -> String {
         })
         .collect();
     out += &simple_table(&[26, 8, 8, 32, 3], &header, &body);
+    writeln!(out).unwrap();
+    out += &budget_rst(sizing);
+    out
+}
+
+// the offset shares and the spread of the quiescent current that the current window is set from
+fn budget_rst(sizing: &Sizing) -> String {
+    let evaluation = &sizing.evaluation;
+    let mut out = String::new();
+    let header = vec![["Amplifier", "Pair", "VT mV", "L mV", "To input", "Input mV", "Share"]
+        .map(String::from)
+        .to_vec()];
+    let body: Vec<Vec<String>> = evaluation
+        .budget
+        .pairs
+        .iter()
+        .map(|pair| {
+            vec![
+                pair.amplifier.clone(),
+                pair.pair.clone(),
+                format!("{:.3}", pair.sigma_vt_mv),
+                format!("{:.3}", pair.sigma_length_mv),
+                format!("{:.3}", pair.gain_to_input),
+                format!("{:.3}", pair.sigma_input_mv),
+                format!("{:.1} %", pair.share_pct),
+            ]
+        })
+        .collect();
+    out += &simple_table(&[9, 9, 6, 6, 8, 8, 7], &header, &body);
+    writeln!(out).unwrap();
+    let widest = evaluation
+        .spreads
+        .iter()
+        .filter(|s| s.sigma_offset_mv > 0.0)
+        .max_by(|a, b| (a.slope_ma_per_mv * a.sigma_offset_mv).total_cmp(&(b.slope_ma_per_mv * b.sigma_offset_mv)));
+    if let Some(s) = widest {
+        writeln!(
+            out,
+            "The offset shares above are sigma at tt and the nominal ibias. VT and L are the gate-referred offsets of each pair from the fitted A_VT and from the kit's per-instance draw of the channel length, and Input is their root sum of squares referred to the amplifier input. The spread of the quiescent current is widest at {} and {} uA, with a sigma of {:.3} mA ({:.3} mV of offset difference at {:.4} mA per mV). This is the budget's prediction, and the Monte Carlo report holds it against sampled runs.",
+            s.corner,
+            s.ibias_ua,
+            s.slope_ma_per_mv * s.sigma_offset_mv,
+            s.sigma_offset_mv,
+            s.slope_ma_per_mv
+        )
+        .unwrap();
+    }
     out
 }

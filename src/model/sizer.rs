@@ -166,6 +166,7 @@ impl<'a> Sizer<'a> {
         let avt = Coefficients {
             nmos_mv_um: tables.avt_mv_um(NMOS)?,
             pmos_mv_um: tables.avt_mv_um(PMOS)?,
+            length: tables.length_table()?,
         };
         Ok(Sizer {
             design,
@@ -648,7 +649,7 @@ impl<'a> Sizer<'a> {
         let mut points = Vec::new();
         let rest = self.dc(driver, corner, tables, ibias, vmid, 0.0)?;
         let (en, ep) = self.signals(driver, corner, tables, &rest)?;
-        let budget = budget::budget((&driver.en, &en), (&driver.ep, &ep), &self.avt);
+        let budget = budget::budget((&driver.en, &en), (&driver.ep, &ep), &self.avt)?;
 
         // Monte Carlo runs at tt, where the lowest and highest of the samples lie sample_sigma
         // away; elsewhere the spread is the corner's own, without mismatch

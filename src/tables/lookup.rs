@@ -50,6 +50,12 @@ impl Tables {
         })
     }
 
+    // VGS spread of the kit's per-instance length draw, at every swept length and density
+    pub fn length_table(&self) -> Result<super::length::LengthTable, TableError> {
+        let spreads = super::length::read(&super::length_path(&self.root))?;
+        Ok(super::length::LengthTable::new(spreads))
+    }
+
     pub fn device(&self, corner: &str, model: &str) -> Result<DeviceTable, TableError> {
         DeviceTable::load(
             model,

@@ -1,3 +1,4 @@
+pub mod length;
 pub mod lookup;
 pub mod mismatch;
 pub mod summary;
@@ -64,6 +65,7 @@ pub struct MismatchGrid {
     pub pairs: u32,
     pub current_ua_per_square: f64,
     pub areas_um: Vec<[f64; 2]>,
+    pub length: length::LengthGrid,
 }
 
 // the voltage columns of a table, named in each device's own sense
@@ -139,6 +141,10 @@ pub fn mismatch_path(root: &Path) -> PathBuf {
     root.join("mismatch.tsv")
 }
 
+pub fn length_path(root: &Path) -> PathBuf {
+    root.join("mismatch_length.tsv")
+}
+
 // names the kit folder by its change log and a digest of the MOS model files,
 // because the kit carries no version number of its own
 pub fn kit_stamp() -> Result<String, TableError> {
@@ -175,18 +181,28 @@ pub fn kit_stamp() -> Result<String, TableError> {
     Ok(format!("kit {} ({release}), MOS models sha256 {hex}", root.display()))
 }
 
-// every corner's sweep, then the tables
+// what one job of the table build leaves
+enum Outcome {
+    Written(Vec<String>),
+    Length(Vec<length::LengthSpread>),
+}
+
+// every corner's sweep, the mismatch run and the length decks, then the tables
 pub fn build(grid: &Grid, out: &Path, run: &Path, jobs: usize, comments: &[String]) -> anyhow::Result<Vec<String>> {
     sweep::check_grid(grid)?;
-    type Job<'a> = Box<dyn FnOnce() -> anyhow::Result<Vec<String>> + Send + 'a>;
+    type Job<'a> = Box<dyn FnOnce() -> anyhow::Result<Outcome> + Send + 'a>;
     let mut work: Vec<Job> = Vec::new();
+
+    // the length decks are the shortest, so they go last to fill the cores
     for corner in &grid.corners {
         work.push(Box::new(move || {
             let written = sweep::run_corner(grid, corner, run, out, comments)?;
-            Ok(written
-                .iter()
-                .map(|w| format!("wrote {} ({} rows) and {}", w.saturation.display(), w.rows, w.triode.display()))
-                .collect())
+            Ok(Outcome::Written(
+                written
+                    .iter()
+                    .map(|w| format!("wrote {} ({} rows) and {}", w.saturation.display(), w.rows, w.triode.display()))
+                    .collect(),
+            ))
         }));
     }
     work.push(Box::new(move || {
@@ -197,10 +213,28 @@ pub fn build(grid: &Grid, out: &Path, run: &Path, jobs: usize, comments: &[Strin
         for device in &grid.device {
             lines.push(format!("A_VT of {} is {:.2} mV um", device.model, mismatch::fit(&spreads, &device.model)?));
         }
-        Ok(lines)
+        Ok(Outcome::Written(lines))
     }));
-    let results = crate::ngspice::run_parallel(jobs, work)?;
-    Ok(results.into_iter().flatten().collect())
+    let lengths: Vec<(String, Vec<f64>)> = grid.device.iter().map(|d| (d.model.clone(), d.lengths_um.clone())).collect();
+    for (index, one) in length::runs(&grid.mismatch.length, &lengths)?.into_iter().enumerate() {
+        work.push(Box::new(move || {
+            let folder = run.join("length").join(format!("{}_{index}", one.model));
+            Ok(Outcome::Length(length::run_one(&grid.mismatch.length, &grid.mismatch.library, &one, &folder)?))
+        }));
+    }
+
+    let mut lines = Vec::new();
+    let mut spreads = Vec::new();
+    for outcome in crate::ngspice::run_parallel(jobs, work)? {
+        match outcome {
+            Outcome::Written(written) => lines.extend(written),
+            Outcome::Length(part) => spreads.extend(part),
+        }
+    }
+    let path = length_path(out);
+    length::write(&path, &spreads, comments)?;
+    lines.push(format!("wrote {} ({} rows)", path.display(), spreads.len()));
+    Ok(lines)
 }
 
 // VGS points of one sweep, from 0 to vgs_max_v
@@ -284,7 +318,7 @@ impl Grid {
                 return Err(format!("mismatch area {width} x {length} um is not positive"));
             }
         }
-        Ok(())
+        length::check(&mismatch.length)
     }
 }
 

@@ -6,7 +6,8 @@ use plotters::prelude::*;
 
 use super::lookup::{Bias, DeviceTable, Point, Tables, TriodeBias};
 use super::mismatch::{self, AreaSpread};
-use super::{mismatch_path, Grid};
+use super::length::{self, LengthSpread};
+use super::{length_path, mismatch_path, Grid};
 
 // the bias at which the summary and charts are read
 pub const SUMMARY_VDS_V: f64 = 0.8;
@@ -50,6 +51,7 @@ pub fn simple_table(widths: &[usize], header: &[Vec<String>], rows: &[Vec<String
 pub fn write(grid: &Grid, tables_root: &Path, grid_path: &str, out: &Path) -> Result<Vec<PathBuf>> {
     let tables = Tables::open(tables_root)?;
     let spreads = mismatch::read(&mismatch_path(tables_root))?;
+    let lengths = length::read(&length_path(tables_root))?;
     let charts = out.join("charts");
     std::fs::create_dir_all(&charts).with_context(|| format!("creating {}", charts.display()))?;
     let mut written = Vec::new();
@@ -192,13 +194,14 @@ pub fn write(grid: &Grid, tables_root: &Path, grid_path: &str, out: &Path) -> Re
     )?;
     writeln!(text)?;
     mismatch_table(&mut text, &spreads, grid)?;
+    length_table(&mut text, &lengths, grid)?;
 
     writeln!(text, "Build")?;
     writeln!(text, "-----")?;
     writeln!(text)?;
     writeln!(
         text,
-        "``make tables`` runs ``argyle-sizer tables --grid {grid_path}``, one ngspice run a corner and one for mismatch."
+        "``make tables`` runs ``argyle-sizer tables --grid {grid_path}``, one ngspice run a corner, one for A_VT and one for each length and VSB of the length draw."
     )?;
     writeln!(text, "The tables of this page were swept as follows.")?;
     writeln!(text)?;
@@ -230,6 +233,47 @@ fn provenance(tables_root: &Path, grid: &Grid) -> Result<Vec<String>> {
         .collect();
     anyhow::ensure!(lines.len() == 3, "{} lacks its generator, kit or ngspice line", path.display());
     Ok(lines)
+}
+
+// one row for each device, length and back bias, one column for each density
+fn length_table(text: &mut String, spreads: &[LengthSpread], grid: &Grid) -> Result<()> {
+    let run = &grid.mismatch.length;
+    writeln!(
+        text,
+        "The kit also draws the channel length of every instance with a fixed sigma, whatever its area. A second run draws the length alone (the kit's delvto, factuo and dw draws set to zero) in {} diode-connected pairs of {} fingers of {} um at each swept length, VSB and density. The table gives sigma of delta VGS of a pair in mV. The mismatch budget divides it by the square root of 2 for one instance, and by the square root of the number of instances that a device is drawn as.",
+        run.pairs, run.fingers, run.finger_um
+    )?;
+    writeln!(text)?;
+    let mut header = vec!["model".to_string(), "L (um)".into(), "VSB (V)".into()];
+    header.extend(run.currents_ua_per_square.iter().map(|c| format!("{c} uA/sq")));
+    let mut widths = vec![12, 6, 7];
+    widths.extend(run.currents_ua_per_square.iter().map(|_| 10));
+    let mut rows = Vec::new();
+    for device in &grid.device {
+        for length_um in &device.lengths_um {
+            for vsb_v in &run.vsb_v {
+                let mut row = vec![device.model.clone(), length_um.to_string(), vsb_v.to_string()];
+                for current in &run.currents_ua_per_square {
+                    let found = spreads
+                        .iter()
+                        .find(|s| {
+                            s.model == device.model
+                                && s.length_um == *length_um
+                                && s.vsb_v == *vsb_v
+                                && s.current_ua_per_square == *current
+                        })
+                        .with_context(|| {
+                            format!("the length run has no {} at {length_um} um, {vsb_v} V, {current} uA per square", device.model)
+                        })?;
+                    row.push(format!("{:.3}", found.sigma_mv));
+                }
+                rows.push(row);
+            }
+        }
+    }
+    write!(text, "{}", simple_table(&widths, &[header], &rows))?;
+    writeln!(text)?;
+    Ok(())
 }
 
 fn mismatch_table(text: &mut String, spreads: &[AreaSpread], grid: &Grid) -> Result<()> {
