@@ -1,5 +1,7 @@
 .. written by studies/mc_report.py from the values of make mc
 
+Mismatch samples at tt on the schematic netlist:
+
 ======== ======== ======== ======== ======== ======== ====
      Row  Samples     Mean    Sigma    Least Greatest Unit
 ======== ======== ======== ======== ======== ======== ====
@@ -9,4 +11,6 @@
 
 Independent run of studies/mc_iq.py: iq_ma over 30 seeds from 2001: mean 3.0259, sigma 0.6424, least 2.2503, greatest 4.4988
 
-Made at revision 22483b2.
+Mismatch budget of argyle-sizer size: sigma of iq 0.464 mA at 9.4 uA, 0.86 of the sampled 0.540 mA, within 30 %.
+
+Made at revision 889edb3.
