@@ -5,7 +5,7 @@ use anyhow::{bail, Context, Result};
 use serde::Deserialize;
 
 use super::mismatch::sigma;
-use super::{polarity_of, TableError};
+use super::{polarity_of, read_columns, TableError};
 use crate::design::{kit_root, Polarity, KIT_DEVICES};
 use crate::ngspice;
 
@@ -307,86 +307,43 @@ pub fn write(path: &Path, spreads: &[LengthSpread], header_comments: &[String]) 
 }
 
 pub fn read(path: &Path) -> Result<Vec<LengthSpread>, TableError> {
-    let shown = path.display().to_string();
-    let text = std::fs::read_to_string(path).map_err(|source| TableError::Read {
-        path: shown.clone(),
-        source,
-    })?;
-    let mut lines = text
-        .lines()
-        .enumerate()
-        .map(|(index, line)| (index + 1, line))
-        .filter(|(_, line)| !line.starts_with('#') && !line.trim().is_empty());
-
-    let Some((_, header)) = lines.next() else {
-        return Err(TableError::Invalid {
-            path: shown,
-            message: "no header line".into(),
-        });
-    };
-    let names: Vec<&str> = header.split('\t').map(str::trim).collect();
-    let mut columns = [0usize; HEADER.len()];
-    for (slot, wanted) in columns.iter_mut().zip(HEADER) {
-        *slot = names
-            .iter()
-            .position(|name| *name == wanted)
-            .ok_or_else(|| TableError::Invalid {
-                path: shown.clone(),
-                message: format!("no column {wanted}"),
-            })?;
-    }
-
     let mut spreads = Vec::new();
-    for (line, row) in lines {
+    for (line, fields) in read_columns(path, &HEADER)? {
         let fault = |message: String| TableError::Row {
-            path: shown.clone(),
+            path: path.display().to_string(),
             line,
             message,
         };
-        let fields: Vec<&str> = row.split('\t').map(str::trim).collect();
-        if fields.len() != names.len() {
-            return Err(fault(format!("{} fields, the header has {}", fields.len(), names.len())));
-        }
+        // every figure is positive but VSB, which may be zero
         let number = |column: usize| -> Result<f64, TableError> {
-            let field = fields[columns[column]];
+            let field = &fields[column];
+            let least_ok = |value: &f64| if HEADER[column] == "vsb_v" { *value >= 0.0 } else { *value > 0.0 };
             field
                 .parse::<f64>()
                 .ok()
-                .filter(|value| value.is_finite() && *value > 0.0)
-                .ok_or_else(|| fault(format!("{} '{field}' is not a positive number", HEADER[column])))
+                .filter(|value| value.is_finite() && least_ok(value))
+                .ok_or_else(|| fault(format!("{} '{field}' is not a number in range", HEADER[column])))
         };
         let whole = |column: usize| -> Result<u64, TableError> {
-            let field = fields[columns[column]];
+            let field = &fields[column];
             field
                 .parse::<u64>()
                 .map_err(|_| fault(format!("{} '{field}' is not a whole number", HEADER[column])))
         };
 
-        let model = fields[columns[0]];
+        let model = &fields[0];
         if polarity_of(model).is_none() {
             return Err(fault(format!("model '{model}' is not a kit device")));
         }
-        let vsb_field = fields[columns[2]];
-        let vsb_v = vsb_field
-            .parse::<f64>()
-            .ok()
-            .filter(|value| value.is_finite() && *value >= 0.0)
-            .ok_or_else(|| fault(format!("vsb_v '{vsb_field}' is not a number of 0 or more")))?;
         let pairs = whole(4)?;
         spreads.push(LengthSpread {
             model: model.to_string(),
             length_um: number(1)?,
-            vsb_v,
+            vsb_v: number(2)?,
             current_ua_per_square: number(3)?,
             pairs: u32::try_from(pairs).map_err(|_| fault(format!("{pairs} pairs is too many")))?,
             seed: whole(5)?,
             sigma_mv: number(6)?,
-        });
-    }
-    if spreads.is_empty() {
-        return Err(TableError::Invalid {
-            path: shown,
-            message: "no rows".into(),
         });
     }
     Ok(spreads)

@@ -3,7 +3,7 @@ use std::path::Path;
 
 use anyhow::{bail, Context, Result};
 
-use super::{polarity_of, Grid, TableError};
+use super::{polarity_of, read_columns, Grid, TableError};
 use crate::design::{Polarity, KIT_DEVICES};
 use crate::ngspice;
 
@@ -227,48 +227,15 @@ pub fn write(path: &Path, spreads: &[AreaSpread], header_comments: &[String]) ->
 }
 
 pub fn read(path: &Path) -> Result<Vec<AreaSpread>, TableError> {
-    let shown = path.display().to_string();
-    let text = std::fs::read_to_string(path).map_err(|source| TableError::Read {
-        path: shown.clone(),
-        source,
-    })?;
-    let mut lines = text
-        .lines()
-        .enumerate()
-        .map(|(index, line)| (index + 1, line))
-        .filter(|(_, line)| !line.starts_with('#') && !line.trim().is_empty());
-
-    let Some((_, header)) = lines.next() else {
-        return Err(TableError::Invalid {
-            path: shown,
-            message: "no header line".into(),
-        });
-    };
-    let names: Vec<&str> = header.split('\t').map(str::trim).collect();
-    let mut columns = [0usize; HEADER.len()];
-    for (slot, wanted) in columns.iter_mut().zip(HEADER) {
-        *slot = names
-            .iter()
-            .position(|name| *name == wanted)
-            .ok_or_else(|| TableError::Invalid {
-                path: shown.clone(),
-                message: format!("no column {wanted}"),
-            })?;
-    }
-
     let mut spreads = Vec::new();
-    for (line, row) in lines {
+    for (line, fields) in read_columns(path, &HEADER)? {
         let fault = |message: String| TableError::Row {
-            path: shown.clone(),
+            path: path.display().to_string(),
             line,
             message,
         };
-        let fields: Vec<&str> = row.split('\t').map(str::trim).collect();
-        if fields.len() != names.len() {
-            return Err(fault(format!("{} fields, the header has {}", fields.len(), names.len())));
-        }
         let number = |column: usize| -> Result<f64, TableError> {
-            let field = fields[columns[column]];
+            let field = &fields[column];
             field
                 .parse::<f64>()
                 .ok()
@@ -276,13 +243,13 @@ pub fn read(path: &Path) -> Result<Vec<AreaSpread>, TableError> {
                 .ok_or_else(|| fault(format!("{} '{field}' is not a number", HEADER[column])))
         };
         let whole = |column: usize| -> Result<u64, TableError> {
-            let field = fields[columns[column]];
+            let field = &fields[column];
             field
                 .parse::<u64>()
                 .map_err(|_| fault(format!("{} '{field}' is not a whole number", HEADER[column])))
         };
 
-        let model = fields[columns[0]];
+        let model = &fields[0];
         if polarity_of(model).is_none() {
             return Err(fault(format!("model '{model}' is not a kit device")));
         }
@@ -303,12 +270,6 @@ pub fn read(path: &Path) -> Result<Vec<AreaSpread>, TableError> {
             pairs: u32::try_from(pairs).map_err(|_| fault(format!("{pairs} pairs is too many")))?,
             seed,
             sigma_mv,
-        });
-    }
-    if spreads.is_empty() {
-        return Err(TableError::Invalid {
-            path: shown,
-            message: "no rows".into(),
         });
     }
     Ok(spreads)

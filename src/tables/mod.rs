@@ -145,6 +145,58 @@ pub fn length_path(root: &Path) -> PathBuf {
     root.join("mismatch_length.tsv")
 }
 
+// the rows of a tab-separated table below its comments and header, each with its line number
+// and its fields in the order of `wanted`
+pub(crate) fn read_columns(path: &Path, wanted: &[&str]) -> Result<Vec<(usize, Vec<String>)>, TableError> {
+    let shown = path.display().to_string();
+    let text = std::fs::read_to_string(path).map_err(|source| TableError::Read {
+        path: shown.clone(),
+        source,
+    })?;
+    let mut lines = text
+        .lines()
+        .enumerate()
+        .map(|(index, line)| (index + 1, line))
+        .filter(|(_, line)| !line.starts_with('#') && !line.trim().is_empty());
+
+    let Some((_, header)) = lines.next() else {
+        return Err(TableError::Invalid {
+            path: shown,
+            message: "no header line".into(),
+        });
+    };
+    let names: Vec<&str> = header.split('\t').map(str::trim).collect();
+    let columns = wanted
+        .iter()
+        .map(|column| {
+            names.iter().position(|name| name == column).ok_or_else(|| TableError::Invalid {
+                path: shown.clone(),
+                message: format!("no column {column}"),
+            })
+        })
+        .collect::<Result<Vec<usize>, TableError>>()?;
+
+    let mut rows = Vec::new();
+    for (line, row) in lines {
+        let fields: Vec<&str> = row.split('\t').map(str::trim).collect();
+        if fields.len() != names.len() {
+            return Err(TableError::Row {
+                path: shown,
+                line,
+                message: format!("{} fields, the header has {}", fields.len(), names.len()),
+            });
+        }
+        rows.push((line, columns.iter().map(|&column| fields[column].to_string()).collect()));
+    }
+    if rows.is_empty() {
+        return Err(TableError::Invalid {
+            path: shown,
+            message: "no rows".into(),
+        });
+    }
+    Ok(rows)
+}
+
 // names the kit folder by its change log and a digest of the MOS model files,
 // because the kit carries no version number of its own
 pub fn kit_stamp() -> Result<String, TableError> {
