@@ -3,6 +3,11 @@ SIZER := target/release/argyle-sizer
 CELL := output_pair
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
 
+# the sweep and the sizing follow their own sources, so a fault that patches a writer remakes
+# neither of them in its copy
+TABLE_SOURCES := Cargo.toml Cargo.lock src/main.rs src/lib.rs src/design.rs src/ngspice.rs $(wildcard src/tables/*.rs)
+MODEL_SOURCES := $(TABLE_SOURCES) $(wildcard src/model/*.rs)
+
 NETLIST := build/netlist/line_driver/line_driver.spice
 GDS := build/gds/$(CELL).gds
 LEF := build/lef/$(CELL).lef
@@ -32,10 +37,10 @@ $(GDS): $(SIZER) $(DESIGN) layout/pcells.py
 $(LEF): $(SIZER) $(GDS)
 	$(SIZER) lef $(DESIGN) --gds $(dir $(GDS)) --out $(dir $@)
 
-# one ngspice run a corner and one for mismatch, JOBS at once
+# one ngspice run a corner, one for A_VT and one for each length and VSB, JOBS at once
 tables: $(TABLES)
 
-$(TABLES): $(SIZER) $(GRID)
+$(TABLES): $(GRID) $(TABLE_SOURCES) | $(SIZER)
 	$(SIZER) tables --grid $(GRID) --out $(dir $@) --jobs $(JOBS)
 	touch $@
 
@@ -43,11 +48,11 @@ $(TABLES): $(SIZER) $(GRID)
 # best figure reached, sizing.json says met false, and signoff/pending carries the rows
 size: $(SIZING)
 
-$(SIZING): $(SIZER) $(DESIGN) $(TABLES)
+$(SIZING): $(DESIGN) $(TABLES) $(MODEL_SOURCES) | $(SIZER)
 	@status=0; $(SIZER) size $(DESIGN) --tables $(dir $(TABLES)) --out $(dir $@) || status=$$?; \
 	if [ $$status -ne 0 ] && [ $$status -ne 2 ]; then rm -f $@; exit $$status; fi
 
-$(SUMMARY): $(SIZER) $(TABLES)
+$(SUMMARY): $(TABLES) $(TABLE_SOURCES) | $(SIZER)
 	$(SIZER) summary --grid $(GRID) --tables $(dir $(TABLES)) --out $(dir $@)
 
 # refresh the committed views after a change of the description or the writers
