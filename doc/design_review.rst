@@ -19,9 +19,11 @@ row says so. Every other row is not yet covered, and its coverage names the
 later step whose test or run will cover it. Model figures below come from
 ``argyle-sizer size`` on designs/line_driver.toml and measured figures from
 ``signoff run signoff/line_driver.toml`` on the schematic, both at revision
-de62f78, as recorded in doc/line_driver.rst. The design changes after the
-first netlist are listed in the last table, which comes from the benches of
-that step and has not had an independent review.
+de62f78, as recorded in the line driver document. The design changes after the
+first netlist are listed under "Changes after the first netlist", which
+comes from the benches of that step and has not had an independent review.
+The last table holds the faults that a review of the landed testbenches,
+studies and sizer found, and the runs that cover them.
 
 First review
 ------------
@@ -47,8 +49,8 @@ First review
        voltage and grounded for AC (a large inductor from vout and a large
        capacitor to vmid in the testbench). A third bench, loop_both, opens
        the feedback line shared by both amplifiers.
-     - Covered on the schematic. loop_n, loop_p and loop_both hold the other
-       feedback port with 1 kH and 1 F. tests/benches.rs runs them on a
+     - Covered on the schematic. loop_n and loop_p hold the other
+       feedback port with 1 MH and 1 kF (E1). tests/benches.rs runs them on a
        stand-in of two parallel two-pole loops (gains 60 and 24, poles at
        1.59 MHz and 159 MHz), and each reads its own loop within 0.5 % and
        0.2 degrees of the hand values (84.36 MHz and 63.16 degrees for
@@ -128,25 +130,25 @@ First review
        amplifiers is held near 30 dB, the loop gain needed at 5 MHz. The
        lowest and highest of 30 samples (2.5 sigma) must lie between the
        least current that keeps THD below -33 dB and 4.5 mA.
-     - In part. The budget sums M1:M2, M3:M4, M5:M6 and M7 of EN and the
-       same pairs of EP, each referred to the input through its own gm, with
-       A_VT fitted from mos_tt_mismatch. At tt and 7.5 uA sigma of the offset
-       difference is 1.23 mV, 81 % of it from M3:M4, and the current moves by
-       0.085 mA/mV. The degeneration of the input pairs (see the last table)
-       refers the mirror mismatch to the input through the degenerated gm,
-       so sigma of the offset difference is now 2.67 mV, 70 % of it from
-       M3:M4, and the gain resistors hold the DC gain at 24 dB to keep the
-       window. The lowest and highest of 30 samples at tt are 0.57 mA in MP
-       (5.6 uA) and 3.69 mA of supply (9.4 uA), inside 0.4 mA and 4.5 mA. On
-       the schematic iq_mc is met, with 4.17 mA the greatest of 30 samples
-       and a sigma of 0.54 mA. thd_mc is met too, worst -31.53 dB in the
-       same 30 samples, and THD at the three corners is at worst -33.07 dB
-       (ss, 5.6 uA). In 300 samples of ``make mc`` iq reaches 4.72 mA and
-       THD -30.96 dB at worst, and sigma of iq is 0.540 mA. 30 independent
-       seeds with the kit's mismatch models give 0.642 mA, 1.19 times that,
-       inside 0.6 to 1.65. The budget predicts 0.28 mA, about half, which is
-       a miss of the model whose cause is not found yet (pending
-       project:model:mismatch).
+     - In part. The budget sums M1:M2, M3:M4, M5:M6, M5A:M5B and M7 of EN
+       and the same pairs of EP, each referred to the input through its own
+       gm. Each pair carries the VT share of A_VT, fitted from
+       mos_tt_mismatch, and the share of the kit's per-instance draw of the
+       channel length from the length run of the tables (E5). At tt and
+       7.5 uA sigma of the offset difference is 4.33 mV, 41 % of it from
+       M10:M11 and 32 % from M3:M4, and the current moves by 0.086 mA/mV.
+       The gain resistors hold the DC gain near 24 dB. The lowest of 30
+       samples at tt leaves 0.391 mA in MP (5.6 uA), just under the 0.4 mA
+       floor, and the highest draws 4.39 mA of supply (9.4 uA), so the
+       sizer reports the floor as unmet (pending project:model:mismatch).
+       On the schematic iq_mc is met, with 4.17 mA the greatest of 30
+       samples and a sigma of 0.54 mA. thd_mc is met too, worst -31.53 dB
+       in the same 30 samples, and THD at the three corners is at worst
+       -33.07 dB (ss, 5.6 uA). In 300 samples of ``make mc`` iq reaches
+       4.72 mA and THD -30.96 dB at worst, and sigma of iq is 0.540 mA.
+       30 independent seeds with the kit's mismatch models give 0.642 mA,
+       1.19 times that, inside 0.6 to 1.65. The budget predicts 0.464 mA at
+       tt and 9.4 uA, 0.86 of the 300 samples.
    * - D6
      - A 20 % wider M7 and M14 lowers the quiescent current (chapter 5,
        figure 5.3). The fault iq_control_wide would then fail THD and never
@@ -158,7 +160,7 @@ First review
        say so. The fault then widens in the sense of the specification, and
        a second fault with the opposite sense is added, each naming the row
        it fails.
-     - In part. The tt sweep of studies/iq_control.py (doc/line_driver.rst,
+     - In part. The tt sweep of studies/iq_control.py (line driver document,
        "Quiescent-current control") shows the sense of the plan: the
        quiescent current rises with the width of M7 and M14, from 2.252 mA
        at half to 2.477 mA at twice the sized width (7.5 uA). It rises only
@@ -211,7 +213,7 @@ First review
        At tt and 7.5 uA both loops cross at 65.1 MHz in the model and at
        67.3 MHz on the schematic. pm_loop_both is at least 60.2 degrees
        (ss, 9.4 uA, loaded peak), and the agreement table of
-       doc/line_driver.rst compares every crossover of loop_both with the
+       the line driver document compares every crossover of loop_both with the
        model (no pair more than 30 % apart).
    * - B2
      - With the thesis sizes EN has 0.55 mV and EP 0.96 mV of offset, mostly
@@ -383,7 +385,7 @@ Changes after the first netlist
 
 The benches of the first netlist showed the failing cases below. The fixes
 change the architecture of the amplifiers, and the rows come from the
-benches and the compensation study of doc/line_driver.rst, not from an
+benches and the compensation study of the line driver document, not from an
 independent review.
 
 .. list-table::
@@ -420,7 +422,8 @@ independent review.
        swept at 0.5 um and 0.7 um as well. The mismatch that this adds is
        carried by the budget of D5.
      - Covered on the schematic, and in the budget of D5 (iq_mc met with
-       4.17 mA, sigma 0.54 mA).
+       4.17 mA, sigma 0.54 mA). The 0.5 um devices carry most of the
+       length share of E5.
    * - C3
      - gm of the weak-inversion pairs follows ibias (1.68 to 1) and
        1/T (about 1.5 to 1 between 85 C and -40 C), and the crossover with
@@ -441,3 +444,119 @@ independent review.
      - The loop testbenches judge the margins at every point of the ac
        testbench.
 
+
+Review of the landed benches, studies and sizer
+-----------------------------------------------
+
+A review of the landed testbenches, studies, sizer and pending list found
+the cases below, each shown by a stand-in, a planted change or a run. The
+fixes change no device, node, bias or compensation path of the driver, and
+the netlist is the same before and after them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - E1
+     - The loop testbenches read pm_deg as 180 degrees plus the phase at the
+       crossover less the phase at 1 kHz. A loop of gain 1000 with poles at
+       1.59 kHz and 1.59 MHz reads 84.1 degrees, where its margin is
+       51.9 degrees.
+     - Major
+     - pm_deg is 180 degrees plus the unwrapped phase of T = -v(vout)/v(fb)
+       at the crossover, as in the model. The sweep starts at 1 Hz, and p2
+       is read 135 degrees below the phase there. The hold of loop_n and
+       loop_p is 1 MH and 1 kF, because 1 kH loads ``vout`` at 1 Hz and
+       moved the phase there by 0.45 degrees.
+     - Covered. The low-pole stand-in reads 51.90 degrees (hand 51.90) in
+       loop_n, and a stand-in with its pole at 15.9 Hz reads 89.48 degrees
+       where the relative reading gives 93.12. On the schematic the least
+       margins are 62.00 degrees for loop_n (ss), 76.50 for loop_p (ff) and
+       60.14 for loop_both (ss), against 62.0, 76.5 and 60.2 before.
+   * - E2
+     - Both loop stand-ins had two poles, so no test passed -180 degrees,
+       and a deck that read the wrapped phase (``ph`` for ``cph``) passed
+       every test.
+     - Major
+     - A stand-in with three poles (gain 1000, poles at 1.59, 15.9 and
+       15.9 MHz) in tests/benches.rs and in the tests of the model's loop
+       reading, each against its hand value.
+     - Covered. loop_n reads -64.06 degrees (hand -64.06), and the model
+       -64.06. The planted bug phase_wraps_at_180 reads 295.9 degrees and
+       fails the test.
+   * - E3
+     - mc_report.py printed a sigma of nan from a value of nan and read the
+       rows of every corner and netlist. tt_iq.py and mc_iq.py took exit 0
+       of ``ngspice -b`` as success, which ngspice also returns after a
+       failed ``op``, so a seed was reported from two points of three.
+     - Major
+     - Every study run fails on an error or abort line, a non-zero exit, a
+       time-out, a value that is not finite and a short count. mc_report.py
+       takes one corner and netlist and refuses a garbled csv.
+     - Covered by the study tests that ``make check`` runs: a hand sigma,
+       a garbled csv, a single value, rows of other corners, and a failed
+       seed in each way above.
+   * - E4
+     - No test read whether a sizer target is met, so ``>=`` for ``>`` or
+       swapped senses passed, and the headroom took f64::max, which drops a
+       NaN.
+     - Major
+     - One comparison for every target, and the headroom through the worst
+       pick. A NaN figure is an error of the sizing.
+     - Covered by tests at 60.0 and 59.99 degrees, 4.5 and 4.51 mA, and a
+       NaN in both orders.
+   * - E5
+     - The mismatch budget predicted a sigma of the quiescent current of
+       0.28 mA at tt and 9.4 uA against 0.540 mA in 300 samples.
+     - Major
+     - The kit draws the channel length of each instance with a sigma of
+       3 nm whatever its area, which the budget left out. The tables gain a
+       run of that draw alone at every swept length, six densities and
+       three back biases, and the budget carries it for each pair.
+     - Covered. studies/mismatch_shares.py measures each share with the
+       kit's draws on one group of devices or one kind of draw at a time
+       (line driver document, section "Mismatch shares"). The budget predicts 0.464 mA,
+       0.86 of the 300 samples. The sizer's window floor is now missed by
+       9 uA.
+   * - E6
+     - The documents quoted the window of the budget as a result while the
+       budget missed the measured spread by a factor of 2.
+     - Minor
+     - Every quote of the window gives the budget and the measured sigma
+       side by side.
+     - The line driver document, this table and the sizing report.
+   * - E7
+     - Figures on the pending list did not name the run or revision that
+       made them.
+     - Minor
+     - Every figure names its run.
+     - signoff/pending.
+   * - E8
+     - The stretch row bw_10p is missed (39.1 MHz at ss and 10 pF) and stood
+       on no list.
+     - Minor
+     - The lock of the pending list refuses a row with a new key, so the
+       figure stands in the row of bw_3db/schematic, which has the same
+       cause.
+     - signoff/pending.
+   * - E9
+     - project:check:guard_ring said that the check is not written, while
+       the layout writer checks ring closure on the GDS that it writes.
+     - Minor
+     - The row names what is missing: the check on every drawn cell of the
+       whole block, and the fault guard_ring_removed that must fail it.
+     - signoff/pending.
+   * - E10
+     - In a random draw of eight netlist mutations (seed 20261225), MB3 at
+       twice its fingers (w=20u ng=10) moved iq from 3.214 to 3.218 mA and
+       pm_loop_n from 62.02 to 61.88 degrees, and no row caught it.
+     - Minor
+     - None in the design, because the cascode's width barely moves its
+       drain. The blind spot is written down in the iq row of the pending
+       list, whose lock refuses a row with a new key.
+     - Not covered, a listed miss.

@@ -242,99 +242,41 @@ the capacitance of the NWells of the EN input pair, M7 and MC2, and the
 parasitics of the rppd resistors. The source junction of an NMOS whose source is off the
 rail is taken equal to its drain junction.
 
-The tables below were written by ``argyle-sizer size designs/line_driver.toml``
-at revision 329aedd, and sign-off holds doc/sizing.rst equal to a fresh
-sizing in every run. Currents are at tt with ibias at 7.5 uA and vin at
+The tables below are written by ``argyle-sizer size designs/line_driver.toml``,
+and sign-off holds doc/sizing.rst equal to a fresh sizing in every run. Currents are at tt with ibias at 7.5 uA and vin at
 ``vmid``.
 
 .. include:: sizing.rst
 
-The sizing meets every target of the description in the model. The least
-phase margins are 68.2 degrees for loop_n (ff, 5.6 uA, loaded peak) and
+The sizing meets every target of the description in the model but one. The
+least phase margins are 68.2 degrees for loop_n (ff, 5.6 uA, loaded peak) and
 76.8 degrees for loop_p (ff, 7.5 uA, loaded peak), the input headroom is at
 most 0.893 V (EN at ss, -40 C, 3.0 V and 9.4 uA), and the overdrive of MC1
 and MC2 is at least 0.71 V. The crossover bands were moved down to 25 to
 70 MHz for a loop alone and 50 to 122 MHz for both loops, because the loaded
-peak now sets the compensation (see the compensation study).
+peak now sets the compensation (see the compensation study). The target that
+is missed is the floor of the current window: the lowest of 30 samples at tt
+leaves 0.391 mA in MP at 5.6 uA, against 0.4 mA.
 
-The offset shares at tt and 7.5 uA are below. Sigma of the offset
-difference is 2.67 mV, and the quiescent current moves by 0.085 mA/mV, so
-the lowest and highest of 30 samples at tt lie at 0.57 mA in MP (5.6 uA) and
-3.69 mA of supply (9.4 uA). The degeneration raises the share of the mirrors,
-whose current error is now referred to the input through the degenerated
-gm. M7 and M14 a quarter wider raise the output quiescent current by
-0.037 mA at tt.
+The current window is taken at 2.5 sigma of the mismatch budget, whose
+offset shares are in the last table above. Sigma of the offset difference is
+4.33 mV at 7.5 uA, and the quiescent current moves by 0.086 mA/mV, so the
+lowest and highest of 30 samples at tt lie at 0.391 mA in MP (5.6 uA) and
+4.39 mA of supply (9.4 uA). Each pair carries two shares. VT is the Pelgrom
+share of the fitted A_VT. L is the kit's draw of the channel length, which
+has a fixed sigma of 3 nm for each instance whatever its area, looked up in
+the length run of the tables at the pair's length, current density and VSB.
+On 0.5 um devices, L is the larger share, and it dominates both mirrors and
+both input pairs. The NMOS input pair of EP runs with 0.85 V of VSB (tt, 7.5 uA),
+which nearly doubles its L share. The degeneration raises the share of the
+mirrors, whose current error is referred to the input through the
+degenerated gm. M7 and M14 a quarter wider raise the output quiescent
+current by 0.037 mA at tt.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 12 16 18 18 18 18
-
-   * - Amplifier
-     - Pair
-     - Sigma VT (mV)
-     - Gain to input
-     - Sigma at input (mV)
-     - Share
-   * - EN
-     - M1:M2
-     - 0.418
-     - 1.000
-     - 0.418
-     - 2.5 %
-   * - EN
-     - M3:M4
-     - 1.219
-     - 1.835
-     - 2.236
-     - 70.4 %
-   * - EN
-     - M5:M6
-     - 0.129
-     - 2.506
-     - 0.322
-     - 1.5 %
-   * - EN
-     - M5A:M5B
-     - 0.182
-     - 0.557
-     - 0.101
-     - 0.1 %
-   * - EN
-     - M7
-     - 0.440
-     - 0.002
-     - 0.001
-     - 0.0 %
-   * - EP
-     - M8:M9
-     - 0.680
-     - 1.000
-     - 0.680
-     - 6.5 %
-   * - EP
-     - M10:M11
-     - 0.919
-     - 1.178
-     - 1.083
-     - 16.5 %
-   * - EP
-     - M12:M13
-     - 0.204
-     - 1.990
-     - 0.406
-     - 2.3 %
-   * - EP
-     - M12A:M12B
-     - 0.288
-     - 0.449
-     - 0.130
-     - 0.2 %
-   * - EP
-     - M14
-     - 0.746
-     - 0.015
-     - 0.012
-     - 0.0 %
+When lengthening the largest share (M10:M11) was tried, the sizer kept the
+first sizing, so the netlist did not change with the mended budget. The
+window is narrower than before. A design that sets the current and its
+spread apart is the subject of the quiescent-current control.
 
 A tail half that carries more than the other pushes the difference through
 RD, which offsets the input by delta I RD / 2, so the pairs M5A:M5B and
@@ -422,13 +364,16 @@ the models, the corner and the temperature. Every deck steps ibias through
    * - loop_n, loop_p
      - AC source in series from ``vout`` to the feedback port of the loop
        under test. The other feedback port is held at the DC output by
-       1 kH from ``vout`` and grounded for AC by 1 F to ``vmid``. The loop
-       gain is -v(vout) / v(fb). vin at ``vmid`` and at the loaded peak
-       (vmid - 0.5 V for loop_n, vmid + 0.5 V for loop_p).
-     - pm_deg, ugf_mhz and p2_mhz at each of the six points. p2 is where the
-       phase has fallen 135 degrees from its value at 1 kHz. A loop whose
-       phase at 1 kHz lies more than 45 degrees from zero is positive
-       feedback, and the deck prints -180 degrees for it.
+       1 MH from ``vout`` and grounded for AC by 1 kF to ``vmid``. The loop
+       gain is T = -v(vout) / v(fb), swept from 1 Hz to 10 GHz at 100
+       points a decade. vin at ``vmid`` and at the loaded peak (vmid - 0.5 V
+       for loop_n, vmid + 0.5 V for loop_p).
+     - pm_deg, ugf_mhz and p2_mhz at each of the six points. pm_deg is
+       180 degrees plus the unwrapped phase of T at the crossover. p2 is
+       where the phase has fallen 135 degrees from its value at 1 Hz, the
+       low-frequency phase of any loop whose first pole lies above 1 kHz. A
+       loop whose phase at 1 Hz lies more than 45 degrees from zero is
+       positive feedback, and the deck prints -180 degrees for it.
    * - loop_both
      - As loop_n, with one source in the line that feeds both ports, at
        ``vmid`` and at both loaded peaks
@@ -1072,12 +1017,80 @@ from the 30 independent seeds (0.642 mA) lies at 1.19 times that of the 300
 samples of sign-off (0.540 mA) and 1.18 times that of the 30 samples that
 ``signoff run`` draws (0.542 mA), inside the 0.6 to 1.65 that two
 30-sample estimates of one spread allow. The budget of the sizer predicts
-0.28 mA at tt and 9.4 uA (2.77 mV of offset difference at 0.0996 mA/mV),
-about half of both. That is a miss of the model. The budget sums the ratio
-pairs of the offset table under "Circuit model and sizing", and a share that
-it leaves out is the likely cause.
-The balance diodes M3B and M10B are one candidate, since their mismatch
-against M3 and M10 moves the drain of M1 against M2 on pairs of 0.5 um.
-That candidate has not been checked, and project:model:mismatch stays on
-the pending list.
+0.464 mA at tt and 9.4 uA, 0.86 of the 300 samples. Before the length share
+was added it predicted 0.28 mA, about half.
 
+Mismatch shares
+~~~~~~~~~~~~~~~
+
+The missing share was found with studies/mismatch_shares.py, which runs the
+iq testbench at tt with mos_tt_mismatch and reads the current at one ibias.
+It switches the kit's draws on for one group of devices at a time (mm_ok=0
+on every other instance) and for one kind of draw at a time (the kit's other
+sigmas set to zero), 300 seeds from 4001 each, and measures the slope of the
+current against an offset source in series with each feedback gate. The
+figures below come from its run at 7.5 uA on the netlist of 84fc8a5, which
+this change leaves as it was. The slope is 0.0835 mA/mV through ``fb_n``
+and 0.0930 mA/mV through ``fb_p``, against 0.0865 mA/mV in the model, and
+the budget column is each share of the sizing report times 0.0865 mA/mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Draws on
+     - Sigma (mA)
+     - Budget (mA)
+   * - every device, every draw
+     - 0.416
+     - 0.374
+   * - VT alone (delvto)
+     - 0.259
+     -
+   * - channel length alone (dl)
+     - 0.313
+     -
+   * - current factor alone (factuo)
+     - 0.021
+     -
+   * - channel width alone (dw)
+     - 0.001
+     -
+   * - M1, M2
+     - 0.108
+     - 0.099
+   * - M3, M4
+     - 0.223
+     - 0.211
+   * - M5A, M5B, M6
+     - 0.046
+     - 0.051
+   * - M8, M9
+     - 0.206
+     - 0.153
+   * - M10, M11
+     - 0.263
+     - 0.241
+   * - M12A, M12B, M13
+     - 0.058
+     - 0.044
+   * - MB1 to MB4
+     - 0.036
+     - not carried
+   * - MN, MP
+     - 0.017
+     - not carried
+
+The groups M3B, M10B, M7, M14, MC1 and MC2 each move the current by less
+than 0.005 mA, so the balance diodes are not the missing share. The kit's
+per-instance draw of the channel length is. It draws 3 nm of sigma for each
+instance, whatever the instance's area or finger count, and the netlist
+draws each device as one instance of many fingers, so the draw does not
+average. On 0.5 um devices it moves VGS by 0.8 to 4.7 mV a pair between
+0.03 and 10 uA per square (the length run of the tables), more than the VT
+share of these areas, and more again with back bias. The budget now carries
+it. The current-factor and width draws add about 0.02 mA and are left out,
+as are the bias network and the output pair. The budget's shares lie
+between 0.74 and 1.11 of the measured groups, EP's input pair and its tail
+the lowest, and its total is 0.90 of the 300 seeds. The same run at 9.4 uA
+gives 0.514 mA for every draw, against 0.464 mA from the budget (0.90).

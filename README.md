@@ -3,13 +3,13 @@
     make          # builds the gm/ID tables, their summary, the sizing and the line driver's netlist, GDS and LEF
     make tables   # sweeps the gm/ID tables in ngspice into build/tables (JOBS runs at once, default nproc)
     make size     # sizes the driver from its description and the tables into build/line_driver
-    make check    # cargo tests, the table build and its ngspice hand checks, the whole build, signoff run and the pending list
+    make check    # cargo and study tests, the table build and its ngspice hand checks, the whole build, signoff run and the pending list
     make agree    # the model's loop crossovers and second poles against the last sign-off run
     make mc       # 300 mismatch samples of iq and thd through signoff sim, 30 independent seeds of iq, and doc/monte_carlo.rst
 
 argyle-sizer sizes a class-AB unity-gain line driver on IHP SG13G2 (50 ohm in parallel with 15 pF, 3.3 V) and writes its SPICE netlists, GDS and LEF from one typed description. The driver follows the buffer of the thesis "Design and Analysis of a 3.3V, Unity-Gain, CMOS Buffer Amplifier" (chapters 2 and 3), moved to the kit's 3.3 V devices. A self-biased rppd current reference, the bias neighbour, will be the second block built with the same tool.
 
-The output pair, the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, the circuit model with its sizer, the netlist of the whole driver, its iq, dc, loop, ac, thd and step testbenches and the agreement table are built so far. The driver is simulated on its schematic until its layout exists. The open parts and unmet figures stand in `signoff/pending`, which `make check` prints at the end of every run. The block is described in doc/line_driver.rst, the tables in doc/tables.rst and the design review in doc/design_review.rst.
+The output pair, the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, the circuit model with its sizer, the netlist of the whole driver, its iq, dc, loop, ac, thd and step testbenches and the agreement table are built so far. The driver is simulated on its schematic until its layout exists. The open parts and unmet figures stand in `signoff/pending`, which `make check` prints at the end of every run. The block, its tables and its design review are described in the documents "Line driver", "gm/ID tables" and "Design review" under doc/.
 
 ## Commands
 
@@ -18,7 +18,7 @@ The output pair, the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, the circuit 
 | `argyle-sizer netlist` | designs/line_driver.toml, build/line_driver/sizing.json | build/netlist/line_driver/*.spice, one subcircuit a file, and line_driver.spice, which includes them |
 | `argyle-sizer layout` | the description, layout/pcells.py | build/gds/devices.gds (kit PCells) and build/gds/output_pair.gds |
 | `argyle-sizer lef` | build/gds/output_pair.gds | build/lef/output_pair.lef |
-| `argyle-sizer tables --jobs N` | designs/tables.toml, the kit's cornerMOShv.lib | build/tables/<corner>/<model>.tsv and <model>_triode.tsv, build/tables/mismatch.tsv, run folders under build/tables/run |
+| `argyle-sizer tables --jobs N` | designs/tables.toml, the kit's cornerMOShv.lib | build/tables/<corner>/<model>.tsv and <model>_triode.tsv, build/tables/mismatch.tsv (A_VT), build/tables/mismatch_length.tsv (the kit's per-instance length draw), run folders under build/tables/run |
 | `argyle-sizer summary` | designs/tables.toml, build/tables | build/doc/tables.rst and build/doc/charts/*.svg |
 | `argyle-sizer size` | designs/line_driver.toml, build/tables | build/line_driver/sizing.json (every device, C_C, R_C, bias widths and the predicted figures at each corner and bias point), build/line_driver/sizing.rst, and a report on standard output |
 | `argyle-sizer agree` | build/signoff/line_driver/spec/values.csv, build/line_driver/sizing.json | a table on standard output |
@@ -29,11 +29,13 @@ The output pair, the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, the circuit 
 
 `python3 studies/compensation.py` edits the netlist of revision 971ec45, the last with C_C across M4, into the variants of the compensation study in doc/line_driver.rst and runs loop_n, loop_p, ac and dc on each at tt, ss and ff, one thread an ngspice run, in build/studies/compensation. It reads the base netlist with `git show`, so it runs from a clone with that revision.
 
-`python3 studies/iq_control.py` scales M7 and M14 in the built netlist and runs the iq testbench at tt, for the sweep of the quiescent current against the control width. `python3 studies/mc_iq.py` runs the iq testbench with the kit's mismatch models over 30 seeds of its own, outside sign-off, and `make mc` puts its result beside 300 samples of sign-off in doc/monte_carlo.rst.
+`python3 studies/mismatch_shares.py` runs the iq testbench at tt with the kit's mismatch models on one group of devices or one kind of draw at a time (300 seeds from 4001 each) and with an offset source in series with each feedback gate, and prints the sigma of the quiescent current of each and its slope against offset. The shares in doc/line_driver.rst come from it.
+
+`python3 studies/iq_control.py` scales M7 and M14 in the built netlist and runs the iq testbench at tt, for the sweep of the quiescent current against the control width. `python3 studies/mc_iq.py` runs the iq testbench with the kit's mismatch models over 30 seeds of its own, outside sign-off, and `make mc` puts its result and the sizer's predicted sigma beside 300 samples of sign-off in doc/monte_carlo.rst. Every study fails on an ngspice error or abort line, a non-zero exit, a short count or a value that is not finite, and `make test-studies` (called by `make check`) runs their tests.
 
 `make views` copies the built netlists, LEF, table summary and charts into netlist/, lef/ and doc/, where they are committed. Sign-off holds the committed copies equal to the ones just built.
 
-The tables are swept by one ngspice run a corner of cornerMOShv.lib and one mismatch run at mos_tt, each with one thread in its own folder under build/tables/run, with the kit's .spiceinit beside the deck and PDK=ihp-sg13g2 set. The tables themselves (about 240 MB) are not committed. The lookup in src/tables/lookup.rs reads them and refuses a value outside the swept grid. Its unit tests read the extract in tests/cases/tables, which tests/cases/tables/cut.sh cuts from built tables. The tests that need ngspice and the built tables are marked ignored and run by `make test-ngspice`, which `make check` calls. The testbenches in benches/ are plain ngspice decks that instantiate `line_driver` and take vdd, rload and cload from sign-off, which runs them at tt, ss and ff (`signoff sim signoff/line_driver.toml loop_n --corner ff` runs one while designing). tests/benches.rs runs each deck on behavioural stand-ins for line_driver (tests/cases/standin_*.spice), whose figures follow by hand. They need ngspice and the kit but no tables, so a plain `cargo test` runs them.
+The tables are swept by one ngspice run a corner of cornerMOShv.lib, one mismatch run at mos_tt for A_VT and one run for each length and VSB of the length draw, each with one thread in its own folder under build/tables/run, with the kit's .spiceinit beside the deck and PDK=ihp-sg13g2 set. The tables themselves (about 240 MB) are not committed. The lookup in src/tables/lookup.rs reads them and refuses a value outside the swept grid. Its unit tests read the extract in tests/cases/tables, which tests/cases/tables/cut.sh cuts from built tables. The tests that need ngspice and the built tables are marked ignored and run by `make test-ngspice`, which `make check` calls. The testbenches in benches/ are plain ngspice decks that instantiate `line_driver` and take vdd, rload and cload from sign-off, which runs them at tt, ss and ff (`signoff sim signoff/line_driver.toml loop_n --corner ff` runs one while designing). tests/benches.rs runs each deck on behavioural stand-ins for line_driver (tests/cases/standin_*.spice), whose figures follow by hand. They need ngspice and the kit but no tables, so a plain `cargo test` runs them.
 
 | Testbench | Analysis | Figures |
 |---|---|---|
