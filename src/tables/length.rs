@@ -5,7 +5,7 @@ use anyhow::{bail, Context, Result};
 use serde::Deserialize;
 
 use super::mismatch::sigma;
-use super::{polarity_of, read_columns, TableError};
+use super::{polarity_of, read_rows, write_rows, TableError};
 use crate::design::{kit_root, Polarity, KIT_DEVICES};
 use crate::ngspice;
 
@@ -282,68 +282,37 @@ fn deck(grid: &LengthGrid, library: &str, run: &LengthRun, polarity: Polarity) -
 }
 
 pub fn write(path: &Path, spreads: &[LengthSpread], header_comments: &[String]) -> Result<()> {
-    let mut text = String::new();
-    for comment in header_comments {
-        let _ = writeln!(text, "# {comment}");
-    }
-    let _ = writeln!(text, "{}", HEADER.join("\t"));
-    for spread in spreads {
-        let _ = writeln!(
-            text,
-            "{}\t{}\t{}\t{}\t{}\t{}\t{:.6}",
-            spread.model,
-            spread.length_um,
-            spread.vsb_v,
-            spread.current_ua_per_square,
-            spread.pairs,
-            spread.seed,
-            spread.sigma_mv
-        );
-    }
-    if let Some(parent) = path.parent() {
-        std::fs::create_dir_all(parent).with_context(|| format!("creating {}", parent.display()))?;
-    }
-    std::fs::write(path, text).with_context(|| format!("writing {}", path.display()))
+    let rows: Vec<String> = spreads
+        .iter()
+        .map(|spread| {
+            format!(
+                "{}\t{}\t{}\t{}\t{}\t{}\t{:.6}",
+                spread.model,
+                spread.length_um,
+                spread.vsb_v,
+                spread.current_ua_per_square,
+                spread.pairs,
+                spread.seed,
+                spread.sigma_mv
+            )
+        })
+        .collect();
+    write_rows(path, &HEADER, header_comments, &rows)
 }
 
 pub fn read(path: &Path) -> Result<Vec<LengthSpread>, TableError> {
+    let positive = |value: f64| value > 0.0;
     let mut spreads = Vec::new();
-    for (line, fields) in read_columns(path, &HEADER)? {
-        let fault = |message: String| TableError::Row {
-            path: path.display().to_string(),
-            line,
-            message,
-        };
-        // every figure is positive but VSB, which may be zero
-        let number = |column: usize| -> Result<f64, TableError> {
-            let field = &fields[column];
-            let least_ok = |value: &f64| if HEADER[column] == "vsb_v" { *value >= 0.0 } else { *value > 0.0 };
-            field
-                .parse::<f64>()
-                .ok()
-                .filter(|value| value.is_finite() && least_ok(value))
-                .ok_or_else(|| fault(format!("{} '{field}' is not a number in range", HEADER[column])))
-        };
-        let whole = |column: usize| -> Result<u64, TableError> {
-            let field = &fields[column];
-            field
-                .parse::<u64>()
-                .map_err(|_| fault(format!("{} '{field}' is not a whole number", HEADER[column])))
-        };
-
-        let model = &fields[0];
-        if polarity_of(model).is_none() {
-            return Err(fault(format!("model '{model}' is not a kit device")));
-        }
-        let pairs = whole(4)?;
+    for row in read_rows(path, &HEADER)? {
+        let pairs = row.whole(4)?;
         spreads.push(LengthSpread {
-            model: model.to_string(),
-            length_um: number(1)?,
-            vsb_v: number(2)?,
-            current_ua_per_square: number(3)?,
-            pairs: u32::try_from(pairs).map_err(|_| fault(format!("{pairs} pairs is too many")))?,
-            seed: whole(5)?,
-            sigma_mv: number(6)?,
+            model: row.model()?,
+            length_um: row.number(1, positive, "a positive number")?,
+            vsb_v: row.number(2, |value| value >= 0.0, "a number of 0 or more")?,
+            current_ua_per_square: row.number(3, positive, "a positive number")?,
+            pairs: u32::try_from(pairs).map_err(|_| row.fault(format!("{pairs} pairs is too many")))?,
+            seed: row.whole(5)?,
+            sigma_mv: row.number(6, positive, "a positive number")?,
         });
     }
     Ok(spreads)

@@ -3,7 +3,7 @@ use std::path::Path;
 
 use anyhow::{bail, Context, Result};
 
-use super::{polarity_of, read_columns, Grid, TableError};
+use super::{read_rows, write_rows, Grid, TableError};
 use crate::design::{Polarity, KIT_DEVICES};
 use crate::ngspice;
 
@@ -201,73 +201,45 @@ fn deck(
 }
 
 pub fn write(path: &Path, spreads: &[AreaSpread], header_comments: &[String]) -> Result<()> {
-    let mut text = String::new();
-    for comment in header_comments {
-        let _ = writeln!(text, "# {comment}");
-    }
-    let _ = writeln!(text, "{}", HEADER.join("\t"));
-    for spread in spreads {
-        let _ = writeln!(
-            text,
-            "{}\t{}\t{}\t{:.4}\t{}\t{}\t{:.6}\t{:.4}",
-            spread.model,
-            spread.width_um,
-            spread.length_um,
-            spread.area_um2(),
-            spread.pairs,
-            spread.seed,
-            spread.sigma_mv,
-            spread.avt_mv_um()
-        );
-    }
-    if let Some(parent) = path.parent() {
-        std::fs::create_dir_all(parent).with_context(|| format!("creating {}", parent.display()))?;
-    }
-    std::fs::write(path, text).with_context(|| format!("writing {}", path.display()))
+    let rows: Vec<String> = spreads
+        .iter()
+        .map(|spread| {
+            format!(
+                "{}\t{}\t{}\t{:.4}\t{}\t{}\t{:.6}\t{:.4}",
+                spread.model,
+                spread.width_um,
+                spread.length_um,
+                spread.area_um2(),
+                spread.pairs,
+                spread.seed,
+                spread.sigma_mv,
+                spread.avt_mv_um()
+            )
+        })
+        .collect();
+    write_rows(path, &HEADER, header_comments, &rows)
 }
 
 pub fn read(path: &Path) -> Result<Vec<AreaSpread>, TableError> {
+    let any = |_: f64| true;
     let mut spreads = Vec::new();
-    for (line, fields) in read_columns(path, &HEADER)? {
-        let fault = |message: String| TableError::Row {
-            path: path.display().to_string(),
-            line,
-            message,
-        };
-        let number = |column: usize| -> Result<f64, TableError> {
-            let field = &fields[column];
-            field
-                .parse::<f64>()
-                .ok()
-                .filter(|value| value.is_finite())
-                .ok_or_else(|| fault(format!("{} '{field}' is not a number", HEADER[column])))
-        };
-        let whole = |column: usize| -> Result<u64, TableError> {
-            let field = &fields[column];
-            field
-                .parse::<u64>()
-                .map_err(|_| fault(format!("{} '{field}' is not a whole number", HEADER[column])))
-        };
-
-        let model = &fields[0];
-        if polarity_of(model).is_none() {
-            return Err(fault(format!("model '{model}' is not a kit device")));
-        }
-        let width_um = number(1)?;
-        let length_um = number(2)?;
-        number(3)?;
-        let pairs = whole(4)?;
-        let seed = whole(5)?;
-        let sigma_mv = number(6)?;
-        number(7)?;
+    for row in read_rows(path, &HEADER)? {
+        let model = row.model()?;
+        let width_um = row.number(1, any, "a number")?;
+        let length_um = row.number(2, any, "a number")?;
+        row.number(3, any, "a number")?;
+        let pairs = row.whole(4)?;
+        let seed = row.whole(5)?;
+        let sigma_mv = row.number(6, any, "a number")?;
+        row.number(7, any, "a number")?;
         if !(width_um > 0.0 && length_um > 0.0 && sigma_mv > 0.0) {
-            return Err(fault("width, length and sigma must be positive".into()));
+            return Err(row.fault("width, length and sigma must be positive".into()));
         }
         spreads.push(AreaSpread {
-            model: model.to_string(),
+            model,
             width_um,
             length_um,
-            pairs: u32::try_from(pairs).map_err(|_| fault(format!("{pairs} pairs is too many")))?,
+            pairs: u32::try_from(pairs).map_err(|_| row.fault(format!("{pairs} pairs is too many")))?,
             seed,
             sigma_mv,
         });

@@ -145,9 +145,82 @@ pub fn length_path(root: &Path) -> PathBuf {
     root.join("mismatch_length.tsv")
 }
 
-// the rows of a tab-separated table below its comments and header, each with its line number
-// and its fields in the order of `wanted`
-pub(crate) fn read_columns(path: &Path, wanted: &[&str]) -> Result<Vec<(usize, Vec<String>)>, TableError> {
+// a tab-separated table under its comment lines and header, in a folder made as needed
+pub(crate) fn write_rows(path: &Path, header: &[&str], comments: &[String], rows: &[String]) -> anyhow::Result<()> {
+    use anyhow::Context;
+
+    let mut text = String::new();
+    for comment in comments {
+        text += &format!("# {comment}\n");
+    }
+    text += &format!("{}\n", header.join("\t"));
+    for row in rows {
+        text += &format!("{row}\n");
+    }
+    if let Some(parent) = path.parent() {
+        std::fs::create_dir_all(parent).with_context(|| format!("creating {}", parent.display()))?;
+    }
+    std::fs::write(path, text).with_context(|| format!("writing {}", path.display()))
+}
+
+// one row of a table read by read_columns, whose fields are parsed with the row's place in errors
+pub(crate) struct Row<'a> {
+    pub path: &'a Path,
+    pub line: usize,
+    pub names: &'a [&'a str],
+    pub fields: Vec<String>,
+}
+
+impl Row<'_> {
+    pub fn fault(&self, message: String) -> TableError {
+        TableError::Row {
+            path: self.path.display().to_string(),
+            line: self.line,
+            message,
+        }
+    }
+
+    // a finite number that `accept` takes
+    pub fn number(&self, column: usize, accept: fn(f64) -> bool, wanted: &str) -> Result<f64, TableError> {
+        let field = &self.fields[column];
+        field
+            .parse::<f64>()
+            .ok()
+            .filter(|value| value.is_finite() && accept(*value))
+            .ok_or_else(|| self.fault(format!("{} '{field}' is not {wanted}", self.names[column])))
+    }
+
+    pub fn whole(&self, column: usize) -> Result<u64, TableError> {
+        let field = &self.fields[column];
+        field
+            .parse::<u64>()
+            .map_err(|_| self.fault(format!("{} '{field}' is not a whole number", self.names[column])))
+    }
+
+    pub fn model(&self) -> Result<String, TableError> {
+        let model = &self.fields[0];
+        if polarity_of(model).is_none() {
+            return Err(self.fault(format!("model '{model}' is not a kit device")));
+        }
+        Ok(model.clone())
+    }
+}
+
+// the rows of a tab-separated table below its comments and header, each with its fields in the
+// order of `wanted`
+pub(crate) fn read_rows<'a>(path: &'a Path, wanted: &'a [&'a str]) -> Result<Vec<Row<'a>>, TableError> {
+    Ok(read_columns(path, wanted)?
+        .into_iter()
+        .map(|(line, fields)| Row {
+            path,
+            line,
+            names: wanted,
+            fields,
+        })
+        .collect())
+}
+
+fn read_columns(path: &Path, wanted: &[&str]) -> Result<Vec<(usize, Vec<String>)>, TableError> {
     let shown = path.display().to_string();
     let text = std::fs::read_to_string(path).map_err(|source| TableError::Read {
         path: shown.clone(),
