@@ -92,12 +92,12 @@ Amplifier      Pair  VT mV   L mV To input Input mV   Share
        EN     M1:M2  0.418  1.063    1.000    1.142   7.0 %
        EN     M3:M4  1.219  0.530    1.835    2.439  31.8 %
        EN     M5:M6  0.129  0.187    2.506    0.569   1.7 %
-       EN   M5A:M5B  0.182  0.211    0.557    0.155   0.1 %
+       EN   M5A:M5B  0.182  0.216    0.557    0.157   0.1 %
        EN        M7  0.440  0.545    0.002    0.001   0.0 %
        EP     M8:M9  0.680  1.630    1.000    1.766  16.7 %
        EP   M10:M11  0.919  2.176    1.178    2.783  41.4 %
        EP   M12:M13  0.204  0.132    1.990    0.484   1.2 %
-       EP M12A:M12B  0.288  0.152    0.449    0.146   0.1 %
+       EP M12A:M12B  0.288  0.153    0.449    0.147   0.1 %
        EP       M14  0.746  0.516    0.015    0.014   0.0 %
 ========= ========= ====== ====== ======== ======== =======
 

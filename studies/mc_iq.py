@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 
 import argparse
-import math
 import re
 import statistics
 import sys
 from pathlib import Path
 
-from tt_iq import IQ_POINTS, ROOT, RunFailed, run_each, run_iq
+from tt_iq import IQ_POINTS, ROOT, RunFailed, finite, run_each, run_iq
 
 # seeds of its own, apart from those that sign-off draws
 FIRST_SEED = 2001
@@ -43,11 +42,8 @@ def read_summary(line):
     seeds, first_seed = int(match[1]), int(match[2])
     figures = []
     for text in match.groups()[2:]:
-        try:
-            value = float(text)
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
+        value = finite(text)
+        if value is None:
             raise ValueError(f"'{line.strip()}' holds {text}, not a finite number")
         figures.append(value)
     mean, sigma, least, greatest = figures

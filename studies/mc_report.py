@@ -11,6 +11,7 @@ import sys
 from pathlib import Path
 
 from mc_iq import read_summary
+from tt_iq import finite
 
 # rows of the Monte Carlo report, each read from sign-off's values.csv
 ROWS = (("iq_mc", "iq_ma", "mA"), ("thd_mc", "thd_db", "dB"))
@@ -65,11 +66,8 @@ def select(reader, path, corner, netlist):
 
         if record["unit"] != units[row]:
             raise ReportError(f"{place}: {row} is in '{record['unit']}', not {units[row]}")
-        try:
-            value = float(record["value"])
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
+        value = finite(record["value"])
+        if value is None:
             raise ReportError(f"{place}: {row} = '{record['value']}' is not a finite number")
         values[row].append(value)
 

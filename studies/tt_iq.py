@@ -24,6 +24,15 @@ def is_error(line):
     return line.startswith("Error") or line.startswith("ERROR") or "simulation(s) aborted" in line
 
 
+# a printed value as a float, or None when it is garbled or not finite
+def finite(text):
+    try:
+        value = float(text)
+    except ValueError:
+        return None
+    return value if math.isfinite(value) else None
+
+
 # ngspice exits 0 after a failed op, so its printout is searched for errors as well
 def read_figures(printed, code, folder, counts=None):
     error = next((line.strip() for line in printed.splitlines() if is_error(line)), None)
@@ -34,11 +43,8 @@ def read_figures(printed, code, folder, counts=None):
 
     figures = {}
     for name, text in re.findall(r"^(\w+)[ \t]*=[ \t]*(\S*)", printed, re.M):
-        try:
-            value = float(text)
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
+        value = finite(text)
+        if value is None:
             raise RunFailed(f"ngspice in {folder} printed {name} = {text}, not a finite number")
         figures.setdefault(name, []).append(value)
 

@@ -84,6 +84,7 @@ fn amplifier_pairs(
     let vt = |a: &Mos, b: &Mos| pair_sigma_mv(coefficients.of(a), a.area_um2(), b.area_um2());
     let names = |a: &Mos, b: &Mos| format!("{}:{}", a.name, b.name);
     let (half_a, half_b) = (amplifier.tail_half("A"), amplifier.tail_half("B"));
+    let half = s.tail.scaled(0.5);
     Ok(vec![
         entry(
             names(&amplifier.input_other, &amplifier.input_fed),
@@ -111,8 +112,8 @@ fn amplifier_pairs(
         // by delta I R_D / 2
         entry(
             names(&half_a, &half_b),
-            (&half_a, &s.tail, 2),
-            Some((&half_b, &s.tail, 2)),
+            (&half_a, &half, 1),
+            Some((&half_b, &half, 1)),
             vt(&half_a, &half_b),
             s.tail.gm / 2.0 * s.degeneration_ohm / 2.0,
         )?,
@@ -208,6 +209,73 @@ mod tests {
         // halfway between 0.4 and 0.8 mV
         let back = coefficients.length_mv((&device, &operating(-500e-6, 0.4), 1)).unwrap();
         assert!((back - 0.6 / 2f64.sqrt()).abs() < 1e-12, "{back}");
+    }
+
+    // every device 500 squares of NMOS at L = 2 um and 0.1 uA per square, the tail 1000 squares
+    fn uniform() -> (Amplifier, AmplifierSignals) {
+        let device = |name: &str, fingers: u32| Mos::new(name, NMOS, 2.0, 2.0, fingers);
+        let resistor = |name: &str| crate::model::circuit::Resistor {
+            name: name.into(),
+            width_um: 1.0,
+            length_um: 10.0,
+        };
+        let amplifier = Amplifier {
+            name: "EP".into(),
+            input_other: device("M8", 500),
+            input_fed: device("M9", 500),
+            diode: device("M10", 500),
+            mirror: device("M11", 500),
+            tail: device("M12", 1000),
+            source: device("M13", 500),
+            control: device("M14", 500),
+            lead: device("MC2", 500),
+            capacitor: crate::model::circuit::Capacitor {
+                name: "CC2".into(),
+                side_um: 20.0,
+            },
+            gain_resistor: resistor("RA2"),
+            degeneration: resistor("RD2"),
+        };
+        let one = SmallSignal {
+            id_a: 50e-6,
+            gm: 1e-3,
+            gds: 1e-6,
+            ..SmallSignal::default()
+        };
+        let signals = AmplifierSignals {
+            input_other: one,
+            input_fed: one,
+            diode: one,
+            mirror: one,
+            tail: one.scaled(2.0),
+            source: one,
+            control: one,
+            output: one,
+            lead_ohm: 1e3,
+            lead_overdrive_v: 0.5,
+            lead_gate_f: 1e-15,
+            resistor_ohm: 1e4,
+            capacitor_f: 1e-12,
+            degeneration_ohm: 400.0,
+        };
+        (amplifier, signals)
+    }
+
+    #[test]
+    fn tail_halves_are_one_instance_each_at_the_tail_density() {
+        let (amplifier, signals) = uniform();
+        let pairs = amplifier_pairs(&amplifier, &signals, &coefficients()).unwrap();
+        let share = |name: &str| pairs.iter().find(|p| p.pair == name).unwrap().sigma_length_mv;
+
+        // one instance at 0.1 uA per square is 0.2 / sqrt(2) mV, so a pair of them is 0.2 mV
+        assert!((share("M8:M9") - 0.2).abs() < 1e-12);
+        assert!((share("M12A:M12B") - 0.2).abs() < 1e-12, "{}", share("M12A:M12B"));
+
+        // the whole tail is two instances, 0.1 mV, against one of 0.1414 mV
+        assert!((share("M12:M13") - 0.03f64.sqrt()).abs() < 1e-12, "{}", share("M12:M13"));
+
+        // the control device alone
+        assert!((share("M14") - 0.2 / 2f64.sqrt()).abs() < 1e-12);
     }
 
     #[test]
