@@ -20,7 +20,7 @@ TABLES := build/tables/built
 SUMMARY := build/doc/tables.rst
 JOBS ?= $(shell nproc)
 
-.PHONY: all tables size views test test-model test-ngspice test-studies check signoff agree pending clean
+.PHONY: all tables size views test test-model test-ngspice test-studies check signoff agree rails pending clean
 
 all: $(TABLES) $(SUMMARY) $(SIZING) $(NETLIST) $(GDS) $(LEF)
 
@@ -87,6 +87,16 @@ agree: $(SIZER)
 	@status=0; $(SIZER) agree --values $(VALUES) --sizing $(SIZING) || status=$$?; \
 	if [ $$status -ne 0 ] && [ $$status -ne 2 ]; then exit $$status; fi
 
+# supply and crowbar current with vin past each rail, at the corners and crossings; a crowbar
+# over the limit is only reported in the last line, so the study fails only when a run does
+RAILS := build/studies/rails
+
+rails: $(NETLIST)
+	@mkdir -p $(RAILS)
+	@python3 studies/rails.py --netlist $(dir $(NETLIST)) --out $(RAILS) --jobs $(JOBS) > $(RAILS)/summary.txt \
+		|| { rm -f $(RAILS)/summary.txt; exit 1; }
+	@cat $(RAILS)/summary.txt
+
 # the pending list is printed even when sign-off fails
 # 300 mismatch samples of iq and thd at tt through sign-off, and 30 seeds of iq outside it
 mc: all
@@ -95,7 +105,7 @@ mc: all
 	python3 studies/mc_report.py --values build/mc/spec/values.csv --independent "$$(cat build/mc/independent.txt)" --sizing $(SIZING) --out doc/monte_carlo.rst
 
 # the agreement table is printed after sign-off, and fails the check only when it cannot be made
-check: test test-studies test-ngspice all
+check: test test-studies test-ngspice all rails
 	@status=0; signoff run signoff/line_driver.toml || status=$$?; \
 	$(MAKE) --no-print-directory agree || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status

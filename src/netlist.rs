@@ -171,7 +171,7 @@ enum Half {
 }
 
 pub const ERROR_AMPLIFIER_PORTS: [&str; 8] =
-    ["vdd", "vss", "vin", "fb", "out", "cascode", "vbias", "vout"];
+    ["vdd", "vss", "vin", "fb", "out", "ref", "vbias", "vout"];
 
 fn error_amplifier_cell(half: Half) -> &'static str {
     match half {
@@ -185,16 +185,18 @@ fn error_amplifier_cell(half: Half) -> &'static str {
 // degeneration resistor between the sources of the pair. The input on fb feeds the mirror's diode,
 // and the one on vin an equal diode of its own, because a drain on the rail would give the pair a
 // systematic offset of a few mV, which the loop gain turns into milliamperes of quiescent current.
-// The second-stage source ends at the port cascode, where iq_control continues it to out. The gain
-// resistor runs from out to the diode node. The lead device and C_C run from out to vout, across
-// the output device, with the lead device's gate on the far rail.
+// The second-stage source reaches out through a cascode whose gate is on vin, so that it runs out
+// of headroom together with the tail and a starved amplifier cannot push its output device on. The
+// gain resistor runs from out to the port ref, the reference diode in iq_control. The lead device
+// and C_C run from out to vout, across the output device, with the lead device's gate on the far
+// rail.
 fn error_amplifier(amplifier: &Amplifier, half: Half, source: &str) -> SpiceFile {
     let cell = error_amplifier_cell(half);
     let mut text = title(cell, source);
     writeln!(text, ".subckt {cell} {}", ERROR_AMPLIFIER_PORTS.join(" ")).unwrap();
-    let (near, far, other_bulk, fed_bulk, lead_bulk) = match half {
-        Half::N => ("vss", "vdd", "tail_a", "tail_b", "vss"),
-        Half::P => ("vdd", "vss", "vss", "vss", "out"),
+    let (near, far, other_bulk, fed_bulk, lead_bulk, cascode_bulk) = match half {
+        Half::N => ("vss", "vdd", "tail_a", "tail_b", "vss", "cascode"),
+        Half::P => ("vdd", "vss", "vss", "vss", "out", "vss"),
     };
     text += &sized_line(&amplifier.input_other, ["n2", "vin", "tail_a", other_bulk]);
     text += &sized_line(&amplifier.input_fed, ["n1", "fb", "tail_b", fed_bulk]);
@@ -205,7 +207,8 @@ fn error_amplifier(amplifier: &Amplifier, half: Half, source: &str) -> SpiceFile
     text += &sized_line(&amplifier.tail_half("B"), ["tail_b", "vbias", far, far]);
     text += &resistor_line(&amplifier.degeneration, "tail_a", "tail_b", "vss");
     text += &sized_line(&amplifier.source, ["cascode", "vbias", far, far]);
-    text += &resistor_line(&amplifier.gain_resistor, "out", "n1", "vss");
+    text += &sized_line(&amplifier.cascode, ["out", "vin", "cascode", cascode_bulk]);
+    text += &resistor_line(&amplifier.gain_resistor, "out", "ref", "vss");
     text += &sized_line(&amplifier.lead, ["lead", far, "out", lead_bulk]);
     text += &capacitor_line(&amplifier.capacitor, "lead", "vout");
     writeln!(text, ".ends {cell}").unwrap();
@@ -215,16 +218,18 @@ fn error_amplifier(amplifier: &Amplifier, half: Half, source: &str) -> SpiceFile
     }
 }
 
-pub const IQ_CONTROL_PORTS: [&str; 6] = ["vmid", "cascode_n", "out_n", "cascode_p", "out_p", "vss"];
+pub const IQ_CONTROL_PORTS: [&str; 6] = ["vdd", "vss", "vbias1", "vbias2", "ref_n", "ref_p"];
 
-// M7 and M14 carry each second-stage current to its amplifier output with the gate on vmid;
-// M7 sits in an NWell tied to its source
+// M7 and M14 feed the reference diodes MD1 and MD2, each a finger of its output device, from the
+// bias lines of the tails; the amplifier outputs sit at the diode voltages at balance
 fn iq_control(driver: &Driver, source: &str) -> SpiceFile {
     let cell = "iq_control";
     let mut text = title(cell, source);
     writeln!(text, ".subckt {cell} {}", IQ_CONTROL_PORTS.join(" ")).unwrap();
-    text += &sized_line(&driver.en.control, ["out_n", "vmid", "cascode_n", "cascode_n"]);
-    text += &sized_line(&driver.ep.control, ["out_p", "vmid", "cascode_p", "vss"]);
+    text += &sized_line(&driver.en.control, ["ref_n", "vbias1", "vdd", "vdd"]);
+    text += &sized_line(&driver.en.reference, ["ref_n", "ref_n", "vss", "vss"]);
+    text += &sized_line(&driver.ep.control, ["ref_p", "vbias2", "vss", "vss"]);
+    text += &sized_line(&driver.ep.reference, ["ref_p", "ref_p", "vdd", "vdd"]);
     writeln!(text, ".ends {cell}").unwrap();
     SpiceFile {
         name: cell.into(),
@@ -273,9 +278,9 @@ fn line_driver(parts: &[SpiceFile], output_pair: &str, source: &str) -> SpiceFil
     }
     writeln!(text, ".subckt {LINE_DRIVER} {}", LINE_DRIVER_PORTS.join(" ")).unwrap();
     text += "Xbias vdd vss ibias vmid vbias1 bias_network\n";
-    text += "Xen vdd vss vin fb_n gate_n cascode_n vbias1 vout error_amp_n\n";
-    text += "Xep vdd vss vin fb_p gate_p cascode_p ibias vout error_amp_p\n";
-    text += "Xiq vmid cascode_n gate_n cascode_p gate_p vss iq_control\n";
+    text += "Xen vdd vss vin fb_n gate_n ref_n vbias1 vout error_amp_n\n";
+    text += "Xep vdd vss vin fb_p gate_p ref_p ibias vout error_amp_p\n";
+    text += "Xiq vdd vss vbias1 ibias ref_n ref_p iq_control\n";
     writeln!(text, "Xout vout gate_n gate_p vdd vss {output_pair}").unwrap();
     writeln!(text, ".ends {LINE_DRIVER}").unwrap();
     SpiceFile {
@@ -377,16 +382,18 @@ mod tests {
         // each half of the pair in a well of its own, on its half of the split tail
         assert!(text.contains("XM1 n2 vin tail_a tail_a sg13_hv_pmos w=568u l=0.5u ng=284\n"), "{text}");
         assert!(text.contains("XM2 n1 fb tail_b tail_b sg13_hv_pmos"));
-        assert!(text.contains("XM3B n2 n2 vss vss sg13_hv_nmos w=42u l=1u ng=21\n"));
-        assert!(text.contains("XM3 n1 n1 vss vss sg13_hv_nmos w=42u l=1u ng=21\n"));
-        assert!(text.contains("XM4 out n1 vss vss sg13_hv_nmos w=84u"));
+        assert!(text.contains("XM3B n2 n2 vss vss sg13_hv_nmos w=32u l=1u ng=16\n"));
+        assert!(text.contains("XM3 n1 n1 vss vss sg13_hv_nmos w=32u l=1u ng=16\n"));
+        assert!(text.contains("XM4 out n1 vss vss sg13_hv_nmos w=64u"));
         assert!(text.contains("XM5A tail_a vbias vdd vdd sg13_hv_pmos w=750u l=2u ng=375\n"));
         assert!(text.contains("XM5B tail_b vbias vdd vdd sg13_hv_pmos w=750u l=2u ng=375\n"));
         assert!(text.contains("XRD1 tail_a tail_b vss rppd w=1u l=3.46u\n"));
         assert!(text.contains("XM6 cascode vbias vdd vdd sg13_hv_pmos"));
-        assert!(text.contains("XRA1 out n1 vss rppd w=1u l=323.915u\n"));
+        // the cascode in a well tied to its source, its gate on vin
+        assert!(text.contains("XM6C out vin cascode cascode sg13_hv_pmos"));
+        assert!(text.contains("XRA1 out ref vss rppd w=1u l=65.995u\n"));
         assert!(text.contains("XMC1 lead vdd out vss sg13_hv_nmos w=4u l=1u ng=2\n"));
-        assert!(text.contains("XCC1 lead vout cap_cmim w=25.35u l=25.35u\n"));
+        assert!(text.contains("XCC1 lead vout cap_cmim w=25.63u l=25.63u\n"));
     }
 
     #[test]
@@ -402,6 +409,8 @@ mod tests {
         assert!(text.contains("XM12B tail_b vbias vss vss sg13_hv_nmos"));
         assert!(text.contains("XRD2 tail_a tail_b vss rppd"));
         assert!(text.contains("XM13 cascode vbias vss vss sg13_hv_nmos"));
+        assert!(text.contains("XM13C out vin cascode vss sg13_hv_nmos"));
+        assert!(text.contains("XRA2 out ref vss rppd"));
         // a PMOS lead device in a well tied to the amplifier output, its gate on vss
         assert!(text.contains("XMC2 lead vss out out sg13_hv_pmos"));
         assert!(text.contains("XCC2 lead vout cap_cmim"));
@@ -411,8 +420,10 @@ mod tests {
     fn control_and_bias_devices() {
         let files = all("d");
         let control = named(&files, "iq_control");
-        assert!(control.contains("XM7 out_n vmid cascode_n cascode_n sg13_hv_pmos"), "{control}");
-        assert!(control.contains("XM14 out_p vmid cascode_p vss sg13_hv_nmos"));
+        assert!(control.contains("XM7 ref_n vbias1 vdd vdd sg13_hv_pmos"), "{control}");
+        assert!(control.contains("XMD1 ref_n ref_n vss vss sg13_hv_nmos"));
+        assert!(control.contains("XM14 ref_p vbias2 vss vss sg13_hv_nmos"));
+        assert!(control.contains("XMD2 ref_p ref_p vdd vdd sg13_hv_pmos"));
         let bias = named(&files, "bias_network");
         assert!(bias.contains("XMB1 ibias ibias vss vss sg13_hv_nmos w=20u l=2u ng=10\n"), "{bias}");
         assert!(bias.contains("XMB3 vbias1 vmid sink vss sg13_hv_nmos"));

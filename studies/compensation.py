@@ -8,18 +8,13 @@ import subprocess
 import sys
 from pathlib import Path
 
-from tt_iq import RunFailed, read_figures, run_each, run_ngspice
+from tt_iq import CORNERS, RunFailed, read_figures, run_each, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
 SPICEINIT = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 
-CORNERS = {
-    "tt": ("mos_tt", "res_typ", "cap_typ", 27, 3.3),
-    "ss": ("mos_ss", "res_wcs", "cap_wcs", 85, 3.0),
-    "ff": ("mos_ff", "res_bcs", "cap_bcs", -40, 3.6),
-}
 BENCHES = ("loop_n", "loop_p", "ac", "dc")
 
 # rppd and cap_cmim at the typical corner, as the sizer's circuit model has them

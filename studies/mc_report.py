@@ -145,9 +145,12 @@ def main(argv=None):
     except ReportError as error:
         sys.exit(f"mc_report: {error}")
     try:
-        read_summary(args.independent)
+        independent = read_summary(args.independent)
     except ValueError as error:
         sys.exit(f"mc_report: --independent: {error}")
+    if independent["corner"] != args.corner:
+        sys.exit(f"mc_report: --independent ran at {independent['corner']}, the report is at "
+                 f"{args.corner}")
 
     revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
                               text=True).stdout.strip() or "unknown"

@@ -5,7 +5,7 @@ import math
 import statistics
 from pathlib import Path
 
-from tt_iq import ROOT, RunFailed, run_each, run_iq
+from tt_iq import CORNERS, ROOT, RunFailed, run_each, run_iq
 
 # seeds apart from those of the tables (1001), mc_iq.py (2001) and sign-off
 FIRST_SEED = 4001
@@ -19,14 +19,14 @@ GROUPS = {
     "en_pair": ("error_amp_n.spice", ("XM1", "XM2")),
     "en_mirror": ("error_amp_n.spice", ("XM3", "XM4")),
     "en_balance": ("error_amp_n.spice", ("XM3B",)),
-    "en_source": ("error_amp_n.spice", ("XM5A", "XM5B", "XM6")),
-    "en_control": ("iq_control.spice", ("XM7",)),
+    "en_source": ("error_amp_n.spice", ("XM5A", "XM5B", "XM6", "XM6C")),
+    "en_control": ("iq_control.spice", ("XM7", "XMD1")),
     "en_lead": ("error_amp_n.spice", ("XMC1",)),
     "ep_pair": ("error_amp_p.spice", ("XM8", "XM9")),
     "ep_mirror": ("error_amp_p.spice", ("XM10", "XM11")),
     "ep_balance": ("error_amp_p.spice", ("XM10B",)),
-    "ep_source": ("error_amp_p.spice", ("XM12A", "XM12B", "XM13")),
-    "ep_control": ("iq_control.spice", ("XM14",)),
+    "ep_source": ("error_amp_p.spice", ("XM12A", "XM12B", "XM13", "XM13C")),
+    "ep_control": ("iq_control.spice", ("XM14", "XMD2")),
     "ep_lead": ("error_amp_p.spice", ("XMC2",)),
     "output": ("output_pair.spice", ("XMN", "XMP")),
     "bias": ("bias_network.spice", ("XMB1", "XMB2", "XMB3", "XMB4")),
@@ -127,21 +127,25 @@ def read_netlist(folder):
 
 
 def run_point(job):
-    folder, netlist, title, mos, extra, ibias_ua = job
-    figures = run_iq(folder, netlist, title, mos=mos, extra=extra,
+    folder, netlist, title, corner, mos, extra, ibias_ua = job
+    figures = run_iq(folder, netlist, title, mos=mos, extra=extra, corner=corner,
                      counts={"iq_point_ma": len(IBIAS_POINTS_UA), "iq_ma": 1})
     return point_current(figures, ibias_ua, folder)
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--netlist", default=str(ROOT / "build/netlist/line_driver"))
     parser.add_argument("--out", default=str(ROOT / "build/studies/mismatch_shares"))
+    parser.add_argument("--corner", default="tt", choices=CORNERS)
     parser.add_argument("--seeds", type=int, default=300)
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--ibias", type=float, default=9.4, choices=IBIAS_POINTS_UA)
     parser.add_argument("--offset-mv", type=float, default=1.0)
-    args = parser.parse_args()
+    args = parser.parse_args(argv)
+    if args.seeds < 2:
+        parser.error("--seeds must be at least 2 for a sample sigma")
+    mos, _, _, temp, vdd = CORNERS[args.corner]
 
     files = read_netlist(args.netlist)
     out = Path(args.out)
@@ -162,7 +166,8 @@ def main():
         for index in range(args.seeds):
             seed = FIRST_SEED + index
             jobs.append((name, (out / name.replace(" ", "_") / f"seed_{seed}", netlist_folder,
-                                f"iq at tt, {name}, seed {seed}", "mos_tt_mismatch",
+                                f"iq at {args.corner}, {name}, seed {seed}", args.corner,
+                                f"{mos}_mismatch",
                                 [*extra, f".option seed={seed}"], args.ibias)))
 
     # slope of the current against an input offset of each amplifier
@@ -172,8 +177,8 @@ def main():
             name = f"offset {port} {sign * args.offset_mv:+g} mV"
             folder = out / f"offset_{port}_{'up' if sign > 0 else 'down'}"
             write_netlist(offset_netlist(files, port, sign * offset_v), folder / "netlist")
-            jobs.append((name, (folder / "run", folder / "netlist", f"iq at tt, {name}", "mos_tt",
-                                [], args.ibias)))
+            jobs.append((name, (folder / "run", folder / "netlist", f"iq at {args.corner}, {name}",
+                                args.corner, mos, [], args.ibias)))
 
     currents = run_each(run_point, [job for _, job in jobs], args.jobs)
     by_name = {}
@@ -186,8 +191,11 @@ def main():
         down = by_name[f"offset {port} {-args.offset_mv:+g} mV"][0]
         slopes[port] = (up - down) / (2.0 * args.offset_mv)
     slope = (abs(slopes["fb_n"]) + abs(slopes["fb_p"])) / 2.0
+    if slope == 0:
+        raise StudyError("the current does not move with an offset at either feedback gate")
 
-    print(f"tt, 27 C, 3.3 V, ibias {args.ibias:g} uA, {args.seeds} seeds from {FIRST_SEED}")
+    print(f"{args.corner}, {temp} C, {vdd:g} V, ibias {args.ibias:g} uA, {args.seeds} seeds "
+          f"from {FIRST_SEED}")
     print(f"slope of iq against an offset: fb_n {slopes['fb_n']:+.4f} mA/mV, "
           f"fb_p {slopes['fb_p']:+.4f} mA/mV")
     print(f"{'study':>20s} {'mean mA':>9s} {'sigma mA':>9s} {'input mV':>9s}")

@@ -8,7 +8,7 @@ from pathlib import Path
 import mc_report
 
 HEADER = "row,where,value,unit,netlist\n"
-INDEPENDENT = "iq_ma over 30 seeds from 2001: mean 3.0259, sigma 0.6424, least 2.2503, greatest 4.4988"
+INDEPENDENT = "iq_ma at tt over 30 seeds from 2001: mean 3.0259, sigma 0.6424, least 2.2503, greatest 4.4988"
 
 # the hand case: the sample sigma of 2, 4, 4, 4, 5, 5, 7, 9 is sqrt(32/7) = 2.138
 IQ = (2, 4, 4, 4, 5, 5, 7, 9)
@@ -125,7 +125,8 @@ class Report(unittest.TestCase):
         text = (HEADER + lines("iq_mc", IQ, "mA", corner="ff", netlist="extracted")
                 + lines("thd_mc", THD, "dB", corner="ff", netlist="extracted")
                 + lines("iq_mc", (0.5, 50), "mA"))
-        report = self.report(text, "--corner", "ff", "--netlist", "extracted")
+        report = self.report(text, "--corner", "ff", "--netlist", "extracted",
+                             independent=INDEPENDENT.replace("at tt", "at ff"))
         self.assertIn(IQ_LINE, report)
         self.assertIn("Mismatch samples at ff on the extracted netlist:", report)
         self.out.unlink()
@@ -174,10 +175,15 @@ class Report(unittest.TestCase):
                 self.assertIn("cannot read", caught.exception.code)
 
     def test_garbled_independent_line(self):
-        for line in ("", "iq_ma over 30 seeds from 2001: mean 3.0259, sigma 0.6424",
+        for line in ("", "iq_ma at tt over 30 seeds from 2001: mean 3.0259, sigma 0.6424",
+                     INDEPENDENT.replace("at tt ", ""),
                      INDEPENDENT.replace("0.6424", "nan"), "mc_iq: seed 2002: ngspice failed"):
             with self.subTest(line=line):
                 self.refused(values_csv(), "--independent", independent=line)
+
+    def test_independent_line_of_another_corner(self):
+        self.refused(values_csv(), "--independent ran at ff, the report is at tt",
+                     independent=INDEPENDENT.replace("at tt", "at ff"))
 
 
 if __name__ == "__main__":

@@ -152,6 +152,45 @@ class RunIq(unittest.TestCase):
         include = f".include {Path('netlist/line_driver.spice').resolve()}\n"
         self.assertIn(include, (self.out / "seed_1/run.sp").read_text())
 
+    def deck_lines(self):
+        return (self.out / "seed_1/run.sp").read_text().splitlines()[1:6]
+
+    def test_default_is_tt(self):
+        self.fake.prints("seed_1", PRINTOUT)
+        self.run_iq()
+        models = tt_iq.MODELS
+        self.assertEqual(self.deck_lines(), [f".lib {models}/cornerMOShv.lib mos_tt",
+                                             f".lib {models}/cornerRES.lib res_typ",
+                                             f".lib {models}/cornerCAP.lib cap_typ",
+                                             ".temp 27", ".param vdd=3.3 rload=50 cload=15p"])
+
+    def test_corners(self):
+        cases = {
+            "ss": ["mos_ss", "res_wcs", "cap_wcs", ".temp 85", ".param vdd=3 rload=50 cload=15p"],
+            "ff": ["mos_ff", "res_bcs", "cap_bcs", ".temp -40", ".param vdd=3.6 rload=50 cload=15p"],
+        }
+        self.fake.prints("seed_1", PRINTOUT)
+        for corner, expected in cases.items():
+            with self.subTest(corner=corner):
+                self.run_iq(corner=corner)
+                lines = self.deck_lines()
+                self.assertEqual([line.split()[-1] for line in lines[:3]], expected[:3])
+                self.assertEqual(lines[3:], expected[3:])
+
+    def test_mismatch_library_keeps_the_corner(self):
+        self.fake.prints("seed_1", PRINTOUT)
+        self.run_iq(corner="ff", mos="mos_ff_mismatch", extra=[".option seed=2001"])
+        lines = (self.out / "seed_1/run.sp").read_text().splitlines()
+        self.assertTrue(lines[1].endswith("cornerMOShv.lib mos_ff_mismatch"))
+        self.assertTrue(lines[2].endswith("cornerRES.lib res_bcs"))
+        self.assertEqual(lines[4:6], [".option seed=2001", ".temp -40"])
+
+    def test_unknown_corner(self):
+        self.fake.prints("seed_1", PRINTOUT)
+        with self.assertRaisesRegex(RunFailed, "no corner sf, only tt, ss, ff"):
+            self.run_iq(corner="sf")
+        self.assertFalse((self.out / "seed_1").exists())
+
     def test_error_line(self):
         self.fake.prints("seed_1", PRINTOUT + "Error: no such vector i(vdd)\n")
         said = re.escape(f"{self.out / 'seed_1'}: Error: no such vector i(vdd)")

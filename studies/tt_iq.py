@@ -55,19 +55,40 @@ def read_figures(printed, code, folder, counts=None):
     return figures
 
 
-# the iq testbench at tt, 3.3 V and 27 C on a given netlist, in a folder of its own; returns
-# every printed figure by name, and counts gives the number of values that a name must have
-def run_iq(folder, netlist, title, mos="mos_tt", extra=(), counts=None, timeout=600):
+# MOS, resistor and capacitor libraries, temperature in C and vdd in V of each corner
+CORNERS = {
+    "tt": ("mos_tt", "res_typ", "cap_typ", 27, 3.3),
+    "ss": ("mos_ss", "res_wcs", "cap_wcs", 85, 3.0),
+    "ff": ("mos_ff", "res_bcs", "cap_bcs", -40, 3.6),
+}
+
+
+# the iq testbench at one corner on a given netlist, in a folder of its own; mos replaces the
+# corner's MOS library (for its mismatch twin), and counts gives the number of values that a
+# name must have; returns every printed figure by name
+def run_iq(folder, netlist, title, mos=None, extra=(), counts=None, timeout=600, corner="tt"):
+    if corner not in CORNERS:
+        raise RunFailed(f"no corner {corner}, only {', '.join(CORNERS)}")
+    corner_mos, res, cap, temp, vdd = CORNERS[corner]
+    return run_bench(folder, "iq.sp", netlist, title, (mos or corner_mos, res, cap, temp, vdd),
+                     extra, counts, timeout)
+
+
+# one testbench of benches/ at a corner given as (MOS, resistor and capacitor libraries,
+# temperature, vdd), as run_iq
+def run_bench(folder, bench, netlist, title, corner=CORNERS["tt"], extra=(), counts=None,
+              timeout=600):
+    mos, res, cap, temp, vdd = corner
     folder.mkdir(parents=True, exist_ok=True)
-    body = (ROOT / "benches/iq.sp").read_text().split("\n", 1)[1]
+    body = (ROOT / "benches" / bench).read_text().split("\n", 1)[1]
     deck = "\n".join([
         f"* {title}",
         f".lib {MODELS}/cornerMOShv.lib {mos}",
-        f".lib {MODELS}/cornerRES.lib res_typ",
-        f".lib {MODELS}/cornerCAP.lib cap_typ",
+        f".lib {MODELS}/cornerRES.lib {res}",
+        f".lib {MODELS}/cornerCAP.lib {cap}",
         *extra,
-        ".temp 27",
-        ".param vdd=3.3 rload=50 cload=15p",
+        f".temp {temp}",
+        f".param vdd={vdd:g} rload=50 cload=15p",
         f".include {netlist.resolve() / 'line_driver.spice'}",
         body,
     ])

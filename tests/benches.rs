@@ -814,3 +814,104 @@ fn step_refuses_an_output_that_never_moves() {
         Ok(printed) => panic!("a flat output must fail the deck, it printed\n{printed}"),
     }
 }
+
+// rails bench
+
+// Figures of a rails stand-in in mA at an ibias scale of 1. The stand-ins give them at the
+// rails and at the top of a sine hump halfway between vmid and a rail, which the 5 mV sweep
+// meets exactly.
+struct RailFigures {
+    supply_vss_ma: f64,
+    supply_vdd_ma: f64,
+    supply_falling_ma: f64,
+    supply_rising_ma: f64,
+    crowbar_falling_ma: f64,
+    crowbar_rising_ma: f64,
+}
+
+fn check_rails(standin: &str, scale: fn(f64) -> f64, hand: RailFigures) {
+    let printed = simulate(standin, &wrap(&bench("rails.sp"), standin, &[MODELS]));
+    let scales: Vec<f64> = IBIAS_UA.iter().map(|ibias| scale(*ibias)).collect();
+    let points = |value: f64| -> Vec<f64> { scales.iter().map(|scale| value * scale).collect() };
+
+    let mut problems = Vec::new();
+    for (name, value) in [
+        ("supply_vss_ma", hand.supply_vss_ma),
+        ("supply_vdd_ma", hand.supply_vdd_ma),
+        ("supply_falling_ma", hand.supply_falling_ma),
+        ("supply_rising_ma", hand.supply_rising_ma),
+        ("crowbar_falling_ma", hand.crowbar_falling_ma),
+        ("crowbar_rising_ma", hand.crowbar_rising_ma),
+    ] {
+        problems.extend(compare(
+            &printed,
+            name,
+            &points(value),
+            CURRENT_TOLERANCE_MA,
+        ));
+    }
+
+    let supply = greatest(&scales) * hand.supply_falling_ma.max(hand.supply_rising_ma);
+    let crowbar = greatest(&scales) * hand.crowbar_falling_ma.max(hand.crowbar_rising_ma);
+    problems.extend(compare(
+        &printed,
+        "rail_supply_ma",
+        &[supply],
+        CURRENT_TOLERANCE_MA,
+    ));
+    problems.extend(compare(
+        &printed,
+        "rail_crowbar_ma",
+        &[crowbar],
+        CURRENT_TOLERANCE_MA,
+    ));
+    assert_clean(problems);
+}
+
+// Supply 1 + 12 share^2 below vmid and 1 + 4 sin(pi share) above it, MP 0.5 + 6 share^2 below
+// and 0.5 + 9 share above, MN 0.5 + 3 sin(pi share) above and 0.5 + 8 |share| below, all
+// growing with ibias. MN on the falling half would read 8.5, MP on the rising half 9.5.
+#[test]
+fn rails_with_the_greatest_supply_at_vss() {
+    check_rails(
+        "standin_rails_vss.spice",
+        |ibias| ibias / 7.5,
+        RailFigures {
+            supply_vss_ma: 13.0,
+            supply_vdd_ma: 1.0,
+            supply_falling_ma: 13.0,
+            supply_rising_ma: 5.0,
+            crowbar_falling_ma: 6.5,
+            crowbar_rising_ma: 3.5,
+        },
+    );
+}
+
+// the mirror image of the stand-in above, shrinking with ibias
+#[test]
+fn rails_with_the_greatest_supply_at_vdd() {
+    check_rails(
+        "standin_rails_vdd.spice",
+        |ibias| 2.0 - ibias / 7.5,
+        RailFigures {
+            supply_vss_ma: 1.0,
+            supply_vdd_ma: 13.0,
+            supply_falling_ma: 5.0,
+            supply_rising_ma: 13.0,
+            crowbar_falling_ma: 3.5,
+            crowbar_rising_ma: 6.5,
+        },
+    );
+}
+
+#[test]
+fn rails_refuses_a_driver_without_the_output_devices() {
+    let standin = "standin_dc_growing.spice";
+    match attempt("rails_no_devices", &wrap(&bench("rails.sp"), standin, &[])) {
+        Ok(printed) => panic!("rails printed figures without MN and MP:\n{printed}"),
+        Err(error) => assert!(
+            error.contains("nsg13_hv_pmos[ids]"),
+            "rails failed, but not on the current of MP: {error}"
+        ),
+    }
+}

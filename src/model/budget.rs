@@ -2,7 +2,7 @@ use serde::Serialize;
 
 use crate::design::Polarity;
 use crate::model::circuit::{Amplifier, Mos, SmallSignal};
-use crate::model::loops::AmplifierSignals;
+use crate::model::loops::{dc_gain_db, AmplifierSignals};
 use crate::tables::length::LengthTable;
 use crate::tables::TableError;
 
@@ -62,13 +62,19 @@ type Side<'a> = (&'a Mos, &'a SmallSignal, u32);
 fn amplifier_pairs(
     amplifier: &Amplifier,
     s: &AmplifierSignals,
+    bias_diode: &Mos,
+    output: &Mos,
     coefficients: &Coefficients,
 ) -> Result<Vec<PairShare>, TableError> {
     let gm_in = s.gm_in();
+    let gain = 10f64.powf(dc_gain_db(s) / 20.0);
+    // the bias diode runs at the density of the tail, whose gate it shares
+    let bias_signal = s.tail.scaled(bias_diode.width_um() / amplifier.tail.width_um());
     let entry = |pair: String, a: Side, b: Option<Side>, vt_mv: f64, gain: f64| -> Result<PairShare, TableError> {
-        let mut length_squared = coefficients.length_mv(a)?.powi(2);
+        let named = |error: TableError| TableError::OutOfGrid(format!("{pair}: {error}"));
+        let mut length_squared = coefficients.length_mv(a).map_err(named)?.powi(2);
         if let Some(b) = b {
-            length_squared += coefficients.length_mv(b)?.powi(2);
+            length_squared += coefficients.length_mv(b).map_err(named)?.powi(2);
         }
         let sigma_length_mv = length_squared.sqrt();
         Ok(PairShare {
@@ -119,22 +125,37 @@ fn amplifier_pairs(
         )?,
         // the cascode's VT moves the source's drain, which its output conductance turns into current
         entry(
-            amplifier.control.name.clone(),
-            (&amplifier.control, &s.control, 1),
+            amplifier.cascode.name.clone(),
+            (&amplifier.cascode, &s.cascode, 1),
             None,
-            vt(&amplifier.control, &amplifier.input_other),
+            vt(&amplifier.cascode, &amplifier.input_other),
             s.source.gds / gm_in,
+        )?,
+        // the control current against the bias diode moves the reference diode's gate, which
+        // the amplifier output follows at balance; at the input it is that shift over the gain
+        entry(
+            names(&amplifier.control, bias_diode),
+            (&amplifier.control, &s.control, 1),
+            Some((bias_diode, &bias_signal, 1)),
+            vt(&amplifier.control, bias_diode),
+            s.control.gm / (s.reference.gm * gain),
+        )?,
+        entry(
+            format!("{}:{}", amplifier.reference.name, output.name),
+            (&amplifier.reference, &s.reference, 1),
+            Some((output, &s.output, 1)),
+            vt(&amplifier.reference, output),
+            1.0 / gain,
         )?,
     ])
 }
 
-pub fn budget(
-    en: (&Amplifier, &AmplifierSignals),
-    ep: (&Amplifier, &AmplifierSignals),
-    coefficients: &Coefficients,
-) -> Result<Budget, TableError> {
-    let mut pairs = amplifier_pairs(en.0, en.1, coefficients)?;
-    let ep_pairs = amplifier_pairs(ep.0, ep.1, coefficients)?;
+// each amplifier with its signals, the bias diode on the gate of its tail and its output device
+pub type AmplifierEntry<'a> = (&'a Amplifier, &'a AmplifierSignals, &'a Mos, &'a Mos);
+
+pub fn budget(en: AmplifierEntry, ep: AmplifierEntry, coefficients: &Coefficients) -> Result<Budget, TableError> {
+    let mut pairs = amplifier_pairs(en.0, en.1, en.2, en.3, coefficients)?;
+    let ep_pairs = amplifier_pairs(ep.0, ep.1, ep.2, ep.3, coefficients)?;
     let root = |list: &[PairShare]| {
         list.iter()
             .map(|p| p.sigma_input_mv.powi(2))
@@ -227,7 +248,9 @@ mod tests {
             mirror: device("M11", 500),
             tail: device("M12", 1000),
             source: device("M13", 500),
+            cascode: device("M13C", 500),
             control: device("M14", 500),
+            reference: device("MD2", 500),
             lead: device("MC2", 500),
             capacitor: crate::model::circuit::Capacitor {
                 name: "CC2".into(),
@@ -249,7 +272,9 @@ mod tests {
             mirror: one,
             tail: one.scaled(2.0),
             source: one,
+            cascode: one,
             control: one,
+            reference: one,
             output: one,
             lead_ohm: 1e3,
             lead_overdrive_v: 0.5,
@@ -264,7 +289,9 @@ mod tests {
     #[test]
     fn tail_halves_are_one_instance_each_at_the_tail_density() {
         let (amplifier, signals) = uniform();
-        let pairs = amplifier_pairs(&amplifier, &signals, &coefficients()).unwrap();
+        let bias = Mos::new("MB1", NMOS, 2.0, 2.0, 500);
+        let output = Mos::new("MP", NMOS, 2.0, 2.0, 500);
+        let pairs = amplifier_pairs(&amplifier, &signals, &bias, &output, &coefficients()).unwrap();
         let share = |name: &str| pairs.iter().find(|p| p.pair == name).unwrap().sigma_length_mv;
 
         // one instance at 0.1 uA per square is 0.2 / sqrt(2) mV, so a pair of them is 0.2 mV
@@ -274,8 +301,10 @@ mod tests {
         // the whole tail is two instances, 0.1 mV, against one of 0.1414 mV
         assert!((share("M12:M13") - 0.03f64.sqrt()).abs() < 1e-12, "{}", share("M12:M13"));
 
-        // the control device alone
-        assert!((share("M14") - 0.2 / 2f64.sqrt()).abs() < 1e-12);
+        // the cascode alone, and the control and the reference each against a device of their own
+        assert!((share("M13C") - 0.2 / 2f64.sqrt()).abs() < 1e-12);
+        assert!((share("M14:MB1") - 0.2).abs() < 1e-12, "{}", share("M14:MB1"));
+        assert!((share("MD2:MP") - 0.2).abs() < 1e-12, "{}", share("MD2:MP"));
     }
 
     #[test]

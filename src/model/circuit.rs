@@ -145,7 +145,9 @@ pub struct Amplifier {
     pub mirror: Mos,
     pub tail: Mos,
     pub source: Mos,
+    pub cascode: Mos,
     pub control: Mos,
+    pub reference: Mos,
     pub lead: Mos,
     pub capacitor: Capacitor,
     pub gain_resistor: Resistor,
@@ -176,7 +178,7 @@ impl Amplifier {
         }
     }
 
-    pub fn devices(&self) -> [&Mos; 8] {
+    pub fn devices(&self) -> [&Mos; 10] {
         [
             &self.input_other,
             &self.input_fed,
@@ -184,7 +186,9 @@ impl Amplifier {
             &self.mirror,
             &self.tail,
             &self.source,
+            &self.cascode,
             &self.control,
+            &self.reference,
             &self.lead,
         ]
     }

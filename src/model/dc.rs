@@ -27,6 +27,7 @@ pub struct AmplifierPoint {
     pub vmid_rel: f64,
     pub tail_rel: f64,
     pub n1_rel: f64,
+    pub ref_rel: f64,
     pub out_rel: f64,
     pub cascode_rel: f64,
     pub tail_a: f64,
@@ -35,6 +36,7 @@ pub struct AmplifierPoint {
     pub source_a: f64,
     pub mirror_a: f64,
     pub resistor_a: f64,
+    pub control_a: f64,
     pub source_vgs: f64,
     pub lead_gate_rel: f64,
     pub output_a: f64,
@@ -225,16 +227,47 @@ fn amplifier(
             )?;
     }
 
-    // diode, mirror, resistor and cascoded source at one output voltage
-    let settle = |out_rel: f64| -> Result<(f64, f64, f64, f64, f64, f64), ModelError> {
-        let mut n1_rel = out_rel;
-        for _ in 0..4 {
-            let diode_a = (fed_a + (out_rel - n1_rel) / resistor_ohm).max(1e-9);
-            n1_rel = diode_vgs(tables, &amplifier.diode, temp, diode_a, 0.0)?;
+    // the control source feeds the reference diode, which the gain resistor also loads; the
+    // diode voltage is found by bisection, because the surplus of the diode rises with it, and an
+    // output pulled far enough below takes the whole control current and leaves the diode at the
+    // floor of the tables, where it carries almost nothing
+    let reference = |out_rel: f64| -> Result<(f64, f64, f64), ModelError> {
+        let surplus = |ref_rel: f64| -> Result<(f64, f64), ModelError> {
+            let control_a = current_a(
+                tables,
+                &amplifier.control,
+                temp,
+                source_vgs,
+                (vdd - ref_rel).max(VDS_FLOOR),
+                0.0,
+            )?;
+            let diode_a = current_a(tables, &amplifier.reference, temp, ref_rel, ref_rel, 0.0)?;
+            Ok((diode_a - control_a - (out_rel - ref_rel) / resistor_ohm, control_a))
+        };
+        let (mut low, mut high) = (VDS_FLOOR, vdd - VDS_FLOOR);
+        if surplus(low)?.0 < 0.0 {
+            for _ in 0..26 {
+                let middle = 0.5 * (low + high);
+                if surplus(middle)?.0 < 0.0 {
+                    low = middle;
+                } else {
+                    high = middle;
+                }
+            }
+        } else {
+            high = low;
         }
-        let resistor_a = (out_rel - n1_rel) / resistor_ohm;
+        let ref_rel = 0.5 * (low + high);
+        let control_a = surplus(ref_rel)?.1;
+        Ok((ref_rel, (out_rel - ref_rel) / resistor_ohm, control_a))
+    };
+    let n1_rel = diode_vgs(tables, &amplifier.diode, temp, fed_a.max(1e-9), 0.0)?;
+
+    // mirror, resistor and cascoded source at one output voltage; the cascode's gate is on vin
+    let settle = |out_rel: f64| -> Result<(f64, f64, f64, f64, f64, f64), ModelError> {
+        let (ref_rel, resistor_a, _) = reference(out_rel)?;
         let mirror_a = current_a(tables, &amplifier.mirror, temp, n1_rel, out_rel, 0.0)?;
-        let mut cascode_rel = vmid_rel + 0.8;
+        let mut cascode_rel = vin_rel + 0.8;
         let mut source_a = 0.0;
         for _ in 0..4 {
             source_a = current_a(
@@ -245,13 +278,14 @@ fn amplifier(
                 (vdd - cascode_rel).max(VDS_FLOOR),
                 0.0,
             )?;
-            let vsb = setting.vsb(side, &amplifier.control, cascode_rel);
+            let vsb = setting.vsb(side, &amplifier.cascode, cascode_rel);
             let vds = (cascode_rel - out_rel).max(VDS_FLOOR);
-            cascode_rel = vmid_rel + vgs_for(tables, &amplifier.control, temp, source_a, vds, vsb)?;
+            cascode_rel = vin_rel + vgs_for(tables, &amplifier.cascode, temp, source_a, vds, vsb)?;
         }
         let balance = source_a - mirror_a - resistor_a;
-        Ok((balance, n1_rel, resistor_a, mirror_a, source_a, cascode_rel))
+        Ok((balance, ref_rel, resistor_a, mirror_a, source_a, cascode_rel.min(vdd)))
     };
+    let control_a = |out_rel: f64| -> Result<f64, ModelError> { Ok(reference(out_rel)?.2) };
 
     // bisection on the output, which the source pulls up and the mirror pulls down
     let ceiling = settle(VDS_FLOOR)?.5 - VDS_FLOOR;
@@ -267,7 +301,8 @@ fn amplifier(
         (low, high) = bisect(low, high, 48, |v| Ok(settle(v)?.0))?;
     }
     let out_rel = 0.5 * (low + high);
-    let (_, n1_rel, resistor_a, mirror_a, source_a, cascode_rel) = settle(out_rel)?;
+    let (_, ref_rel, resistor_a, mirror_a, source_a, cascode_rel) = settle(out_rel)?;
+    let control_a = control_a(out_rel)?;
     let output_vds = match side {
         Side::En => vout,
         Side::Ep => vdd - vout,
@@ -286,6 +321,7 @@ fn amplifier(
         vmid_rel,
         tail_rel,
         n1_rel,
+        ref_rel,
         out_rel,
         cascode_rel,
         tail_a,
@@ -294,6 +330,7 @@ fn amplifier(
         source_a,
         mirror_a,
         resistor_a,
+        control_a,
         source_vgs,
         lead_gate_rel,
         output_a,
@@ -366,7 +403,14 @@ pub fn solve(driver: &Driver, setting: &Setting) -> Result<DcPoint, ModelError> 
     let (low, high) = bisect(low, high, 40, |v| Ok(at(v)?.0))?;
     let epsilon = 0.5 * (low + high);
     let (_, en, ep) = at(epsilon)?;
-    let supply = ep.output_a + en.tail_a + en.source_a + ep.tail_a + ep.source_a + bias.branch_a;
+    let supply = ep.output_a
+        + en.tail_a
+        + en.source_a
+        + en.control_a
+        + ep.tail_a
+        + ep.source_a
+        + ep.control_a
+        + bias.branch_a;
     Ok(DcPoint {
         vin: setting.vin,
         vout: setting.vin + epsilon,

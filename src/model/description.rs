@@ -56,6 +56,9 @@ pub struct AmplifierChoice {
     pub input_gm_id: f64,
     pub source_gm_id: f64,
     pub cascode_gm_id: f64,
+    pub mirror_gm_id: f64,
+    pub ep_mirror_gm_id: f64,
+    pub reference_ratio: u32,
     pub gain_db: f64,
     pub gain_resistor_width_um: f64,
     pub degeneration: f64,
@@ -191,6 +194,11 @@ pub fn validate(
     positive("amplifier.input_gm_id", amplifier.input_gm_id)?;
     positive("amplifier.source_gm_id", amplifier.source_gm_id)?;
     positive("amplifier.cascode_gm_id", amplifier.cascode_gm_id)?;
+    positive("amplifier.mirror_gm_id", amplifier.mirror_gm_id)?;
+    positive("amplifier.ep_mirror_gm_id", amplifier.ep_mirror_gm_id)?;
+    if amplifier.reference_ratio == 0 {
+        return Err("amplifier.reference_ratio is 0".into());
+    }
     positive("amplifier.gain_db", amplifier.gain_db)?;
     positive("amplifier.degeneration", amplifier.degeneration)?;
     positive(

@@ -45,7 +45,9 @@ pub struct AmplifierSignals {
     pub mirror: SmallSignal,
     pub tail: SmallSignal,
     pub source: SmallSignal,
+    pub cascode: SmallSignal,
     pub control: SmallSignal,
+    pub reference: SmallSignal,
     pub output: SmallSignal,
     pub lead_ohm: f64,
     pub lead_overdrive_v: f64,
@@ -132,14 +134,23 @@ pub fn signals(
             floor(vdd - p.cascode_rel),
             0.0,
         )?,
+        cascode: small_signal(
+            tables,
+            &amplifier.cascode,
+            temp,
+            p.cascode_rel - p.vin_rel,
+            floor(p.cascode_rel - p.out_rel),
+            source_bulk_v(side, &amplifier.cascode, vdd, p.cascode_rel),
+        )?,
         control: small_signal(
             tables,
             &amplifier.control,
             temp,
-            p.cascode_rel - p.vmid_rel,
-            floor(p.cascode_rel - p.out_rel),
-            source_bulk_v(side, &amplifier.control, vdd, p.cascode_rel),
+            p.source_vgs,
+            floor(vdd - p.ref_rel),
+            0.0,
         )?,
+        reference: small_signal(tables, &amplifier.reference, temp, p.ref_rel, p.ref_rel, 0.0)?,
         output: small_signal(tables, output, temp, p.out_rel, floor(output_vds), 0.0)?,
         lead_ohm,
         lead_overdrive_v,
@@ -173,10 +184,11 @@ fn stamp(
     let cascode = net.node(&format!("{tag}_cascode"));
     let gate = net.node(&format!("{tag}_out"));
     let balance = net.node(&format!("{tag}_balance"));
+    let reference = net.node(&format!("{tag}_ref"));
 
     let other_bulk = bulk(&amplifier.input_other, tail_a);
     let fed_bulk = bulk(&amplifier.input_fed, tail_b);
-    let control_bulk = bulk(&amplifier.control, cascode);
+    let cascode_bulk = bulk(&amplifier.cascode, cascode);
 
     // input pair on a split tail, with vin held at AC ground
     let half = s.tail.scaled(0.5);
@@ -191,12 +203,16 @@ fn stamp(
     device(net, &s.diode, n1, n1, GROUND, GROUND);
     device(net, &s.mirror, gate, n1, GROUND, GROUND);
 
-    // cascoded source
+    // cascoded source, the cascode's gate on vin
     device(net, &s.source, cascode, GROUND, GROUND, GROUND);
-    device(net, &s.control, gate, GROUND, cascode, control_bulk);
+    device(net, &s.cascode, gate, GROUND, cascode, cascode_bulk);
+
+    // reference diode fed by the control source
+    device(net, &s.reference, reference, reference, GROUND, GROUND);
+    device(net, &s.control, reference, GROUND, GROUND, GROUND);
 
     // gain resistor, and lead compensation from the amplifier output to vout
-    net.conductance(gate, n1, 1.0 / s.resistor_ohm);
+    net.conductance(gate, reference, 1.0 / s.resistor_ohm);
     net.conductance(gate, lead, 1.0 / s.lead_ohm);
     net.capacitance(gate, GROUND, s.lead_gate_f / 2.0);
     net.capacitance(lead, GROUND, s.lead_gate_f / 2.0);
@@ -269,18 +285,30 @@ pub fn figures(
     loop_figures(&freqs, &gain).map_err(|e| ModelError::Solve(format!("{}: {e}", which.label())))
 }
 
+// output conductance of the cascoded source, seen at the cascode's drain
+pub fn cascoded_gds(s: &AmplifierSignals) -> f64 {
+    let c = &s.cascode;
+    c.gds * s.source.gds / (c.gm + c.gmb + c.gds + s.source.gds)
+}
+
+// resistance at the amplifier output: the mirror, the cascoded source and the gain resistor in
+// series with the reference diode
+pub fn output_ohm(s: &AmplifierSignals) -> f64 {
+    let reference_ohm = 1.0 / (s.reference.gm + s.reference.gds + s.control.gds);
+    1.0 / (s.mirror.gds + cascoded_gds(s) + 1.0 / (s.resistor_ohm + reference_ohm))
+}
+
 // DC gain of one amplifier: the fed device's half current, mirrored twice into R2
 pub fn dc_gain_db(s: &AmplifierSignals) -> f64 {
-    let r2 = 1.0 / (s.mirror.gds + s.control.gds + 3.0 / s.resistor_ohm);
-    20.0 * (s.gm_in() * s.mirror.gm * r2 / (2.0 * s.diode.gm)).log10()
+    20.0 * (s.gm_in() * s.mirror.gm * output_ohm(s) / (2.0 * s.diode.gm)).log10()
 }
 
 // the elements of figures 2.10 and 2.11 read from the operating point
 pub fn thesis_poles(s: &AmplifierSignals, load: &Load) -> AmplifierPoles {
-    // R2 of eq 2.17, with the gain resistor, which a 1:2 mirror shows three times stronger at the output
-    let r2 = 1.0 / (s.mirror.gds + s.control.gds + 3.0 / s.resistor_ohm);
+    // R2 of eq 2.17, with the gain resistor and the reference diode
+    let r2 = output_ohm(s);
     let c1 = s.input_fed.cdb + s.diode.cgs + s.mirror.cgs + s.diode.cdb;
-    let c2 = s.mirror.cdb + s.control.cdb + s.control.cgd;
+    let c2 = s.mirror.cdb + s.cascode.cdb + s.cascode.cgd;
     thesis::poles(&Elements {
         gm3: s.diode.gm,
         c1,

@@ -33,12 +33,14 @@ pub fn device_rows(driver: &Driver, point: &DcPoint, ibias_ua: f64) -> Vec<Devic
     for (amplifier, p) in [(&driver.en, &point.en), (&driver.ep, &point.ep)] {
         rows.push(row(&amplifier.input_other, p.other_a));
         rows.push(row(&amplifier.input_fed, p.fed_a));
-        rows.push(row(&amplifier.diode, p.fed_a + p.resistor_a));
+        rows.push(row(&amplifier.diode, p.fed_a));
         rows.push(row(&amplifier.balance(), p.other_a));
         rows.push(row(&amplifier.mirror, p.mirror_a));
         rows.push(row(&amplifier.tail, p.tail_a));
         rows.push(row(&amplifier.source, p.source_a));
-        rows.push(row(&amplifier.control, p.source_a));
+        rows.push(row(&amplifier.cascode, p.source_a));
+        rows.push(row(&amplifier.control, p.control_a));
+        rows.push(row(&amplifier.reference, p.control_a + p.resistor_a));
         rows.push(row(&amplifier.lead, 0.0));
     }
     rows.push(row(&driver.mn, point.mn_a));

@@ -42,6 +42,17 @@ impl Point {
             Point::PeakP => &[Loop::P, Loop::Both],
         }
     }
+
+    // amplifiers held at the edge of the tables; at a loaded peak the amplifier of the device
+    // that is off drives its gate to the rail, where the reference diode can no longer hold it
+    fn pinned_outputs(self, en: bool, ep: bool) -> u32 {
+        let (en, ep) = match self {
+            Point::Rest => (en, ep),
+            Point::PeakN => (en, false),
+            Point::PeakP => (false, ep),
+        };
+        en as u32 + ep as u32
+    }
 }
 
 #[derive(Debug, Clone, Serialize)]
@@ -277,24 +288,37 @@ impl<'a> Sizer<'a> {
         let ep_input = sized(NMOS, amp.input_length_um, ep_tail_ua / 2.0, amp.input_gm_id)?.max(
             self.headroom_fingers(NMOS, amp.input_length_um, ep_tail_ua * highest, ep_tail)?,
         );
-        let en_control = sized(PMOS, amp.cascode_length_um, en_tail_ua, amp.cascode_gm_id)?;
-        let ep_control = sized(NMOS, amp.cascode_length_um, ep_tail_ua, amp.cascode_gm_id)?;
+        let en_cascode = sized(PMOS, amp.cascode_length_um, en_tail_ua, amp.cascode_gm_id)?;
+        let ep_cascode = sized(NMOS, amp.cascode_length_um, ep_tail_ua, amp.cascode_gm_id)?;
+        let en_diode = sized(NMOS, amp.mirror_length_um, en_tail_ua / 2.0, amp.mirror_gm_id)?;
+        let ep_diode = sized(PMOS, amp.ep_mirror_length_um, ep_tail_ua / 2.0, amp.ep_mirror_gm_id)?;
+        // each reference diode is a slice of its output device, so that the two track
+        let reference = |name: &str, d: &crate::design::Device| {
+            let slices = fingers(d.width_um, OUTPUT_FINGER_UM) / amp.reference_ratio;
+            Mos::new(name, &d.model, d.length_um, OUTPUT_FINGER_UM, slices)
+        };
 
         let amplifier = |name: &str,
-                         names: [&str; 7],
+                         names: [&str; 9],
                          passives: [&str; 4],
                          input: (&str, u32),
-                         mirror: (&str, f64),
+                         mirror: (&str, f64, u32),
                          tail: (&str, u32),
-                         control: u32| Amplifier {
+                         cascode: u32,
+                         reference: Mos| Amplifier {
             name: name.into(),
             input_other: device(names[0], input.0, amp.input_length_um, input.1),
             input_fed: device(names[1], input.0, amp.input_length_um, input.1),
-            diode: device(names[2], mirror.0, mirror.1, 8),
-            mirror: device(names[3], mirror.0, mirror.1, 16),
+            diode: device(names[2], mirror.0, mirror.1, mirror.2),
+            mirror: device(names[3], mirror.0, mirror.1, 2 * mirror.2),
             tail: device(names[4], tail.0, amp.source_length_um, tail.1),
             source: device(names[5], tail.0, amp.source_length_um, tail.1),
-            control: device(names[6], input.0, amp.cascode_length_um, control),
+            cascode: device(names[6], input.0, amp.cascode_length_um, cascode),
+            control: device(names[7], tail.0, amp.source_length_um, (tail.1 / 4).max(1)),
+            reference: Mos {
+                name: names[8].into(),
+                ..reference
+            },
             lead: device(passives[0], mirror.0, amp.compensation_length_um, 4),
             capacitor: Capacitor {
                 name: passives[1].into(),
@@ -315,21 +339,23 @@ impl<'a> Sizer<'a> {
         Ok(Driver {
             en: amplifier(
                 "EN",
-                ["M1", "M2", "M3", "M4", "M5", "M6", "M7"],
+                ["M1", "M2", "M3", "M4", "M5", "M6", "M6C", "M7", "MD1"],
                 ["MC1", "CC1", "RA1", "RD1"],
                 (PMOS, en_input),
-                (NMOS, amp.mirror_length_um),
+                (NMOS, amp.mirror_length_um, en_diode),
                 (PMOS, en_tail),
-                en_control,
+                en_cascode,
+                reference("MD1", &design.output_pair.nmos),
             ),
             ep: amplifier(
                 "EP",
-                ["M8", "M9", "M10", "M11", "M12", "M13", "M14"],
+                ["M8", "M9", "M10", "M11", "M12", "M13", "M13C", "M14", "MD2"],
                 ["MC2", "CC2", "RA2", "RD2"],
                 (NMOS, ep_input),
-                (PMOS, amp.ep_mirror_length_um),
+                (PMOS, amp.ep_mirror_length_um, ep_diode),
                 (NMOS, ep_tail),
-                ep_control,
+                ep_cascode,
+                reference("MD2", &design.output_pair.pmos),
             ),
             mn: output(&design.output_pair.nmos),
             mp: output(&design.output_pair.pmos),
@@ -406,34 +432,38 @@ impl<'a> Sizer<'a> {
         Ok(point.output_a)
     }
 
-    // mirror widths that set each output device to the target current at tt
-    fn trim_mirrors(&self, driver: &mut Driver) -> Result<(), ModelError> {
+    // control widths that set each output device to the target current at tt
+    fn trim_controls(&self, driver: &mut Driver) -> Result<(), ModelError> {
         let target = self.design.targets.output_current_ma * 1e-3;
         for side in [Side::En, Side::Ep] {
             let mut best: Option<(u32, f64)> = None;
-            let (mut low, mut high) = (1u32, 4000u32);
-            // a wider mirror lowers its diode voltage and so the output current
-            while high - low > 1 {
-                let middle = (low + high) / 2;
-                set_mirror(driver, side, middle);
+            let mut consider = |driver: &mut Driver, fingers: u32| -> Result<f64, ModelError> {
+                set_control(driver, side, fingers);
                 let current = self.wanted_output(driver, side)?;
                 if best.map_or(true, |(_, b)| (current - target).abs() < (b - target).abs()) {
-                    best = Some((middle, current));
+                    best = Some((fingers, current));
                 }
-                if current > target {
+                Ok(current)
+            };
+            // a wider control source raises the reference current and so the output current; the
+            // search stops at the tail's width, beyond which the reference diode leaves the tables
+            let tail = if side == Side::En {
+                driver.en.tail.fingers
+            } else {
+                driver.ep.tail.fingers
+            };
+            let (mut low, mut high) = (1u32, tail.max(2));
+            while high - low > 1 {
+                let middle = (low + high) / 2;
+                if consider(driver, middle)? < target {
                     low = middle;
                 } else {
                     high = middle;
                 }
             }
-            for candidate in [low, high] {
-                set_mirror(driver, side, candidate);
-                let current = self.wanted_output(driver, side)?;
-                if best.map_or(true, |(_, b)| (current - target).abs() < (b - target).abs()) {
-                    best = Some((candidate, current));
-                }
-            }
-            set_mirror(driver, side, best.expect("searched").0);
+            consider(driver, low)?;
+            consider(driver, high)?;
+            set_control(driver, side, best.expect("searched").0);
         }
         Ok(())
     }
@@ -477,22 +507,25 @@ impl<'a> Sizer<'a> {
             let point = self.nominal_rest(driver)?;
             let (en, ep) = self.signals(driver, corner, tables, &point)?;
             for (signals, amplifier) in [(&en, &mut driver.en), (&ep, &mut driver.ep)] {
-                let own = signals.mirror.gds + signals.control.gds;
+                let own = signals.mirror.gds + loops::cascoded_gds(signals);
                 let needed =
                     signals.gm_in() * signals.mirror.gm / (2.0 * signals.diode.gm * target);
-                let conductance = (needed - own) / 3.0;
-                if !conductance.is_finite() {
+                let reference_ohm = 1.0
+                    / (signals.reference.gm + signals.reference.gds + signals.control.gds);
+                let ohms = 1.0 / (needed - own) - reference_ohm;
+                if !ohms.is_finite() {
                     return Err(ModelError::Solve(format!(
-                        "{}: the gain resistor conductance is {conductance}",
+                        "{}: the gain resistor is {ohms} ohm",
                         amplifier.name
                     )));
                 }
-                if conductance <= 0.0 {
+                if ohms <= 0.0 {
                     return Err(ModelError::Design(format!(
-                        "{}: the gain is below {:.1} dB without a gain resistor",
-                        amplifier.name, self.design.amplifier.gain_db
+                        "{}: the gain is below {:.1} dB without a gain resistor (output conductance {:.3e} S needed, mirror {:.3e} S, cascode {:.3e} S, reference diode {:.0} ohm)",
+                        amplifier.name, self.design.amplifier.gain_db, needed, signals.mirror.gds, loops::cascoded_gds(signals), reference_ohm
                     )));
                 }
+                let conductance = 1.0 / ohms;
                 amplifier.gain_resistor =
                     Resistor::for_ohms(&amplifier.gain_resistor.name, 1.0 / conductance, width);
             }
@@ -649,7 +682,12 @@ impl<'a> Sizer<'a> {
         let mut points = Vec::new();
         let rest = self.dc(driver, corner, tables, ibias, vmid, 0.0)?;
         let (en, ep) = self.signals(driver, corner, tables, &rest)?;
-        let budget = budget::budget((&driver.en, &en), (&driver.ep, &ep), &self.avt)?;
+        let budget = budget::budget(
+            (&driver.en, &en, &driver.bias.pmos_diode, &driver.mn),
+            (&driver.ep, &ep, &driver.bias.nmos_diode, &driver.mp),
+            &self.avt,
+        )
+        .map_err(|e| ModelError::Solve(format!("{} {ibias} uA: {e}", corner.name)))?;
 
         // Monte Carlo runs at tt, where the lowest and highest of the samples lie sample_sigma
         // away; elsewhere the spread is the corner's own, without mismatch
@@ -736,7 +774,7 @@ impl<'a> Sizer<'a> {
                 ep_lead_overdrive_v: ep.lead_overdrive_v,
                 en_headroom_v: self.headroom(&driver.en, &en, corner, tables)?,
                 ep_headroom_v: self.headroom(&driver.ep, &ep, corner, tables)?,
-                pinned_outputs: dc.en.pinned as u32 + dc.ep.pinned as u32,
+                pinned_outputs: which.pinned_outputs(dc.en.pinned, dc.ep.pinned),
             });
         }
         Ok(CornerResult {
@@ -964,10 +1002,10 @@ impl<'a> Sizer<'a> {
 
         let mut best: Option<(Driver, Evaluation, f64, f64)> = None;
         for _ in 0..4 {
-            self.trim_mirrors(&mut driver)?;
+            self.trim_controls(&mut driver)?;
             self.set_degeneration(&mut driver)?;
             self.set_gain_resistors(&mut driver)?;
-            self.trim_mirrors(&mut driver)?;
+            self.trim_controls(&mut driver)?;
 
             // crossover targets across the band, and lead resistors from eq 2.34 upwards
             for step in 0..5 {
@@ -1094,10 +1132,10 @@ impl<'a> Sizer<'a> {
     // one pass at a given loop-alone crossover at tt and a lead resistor scale over eq 2.34
     pub fn size_at(&self, target_mhz: f64, lead_scale: f64) -> Result<Sizing, ModelError> {
         let mut driver = self.initial()?;
-        self.trim_mirrors(&mut driver)?;
+        self.trim_controls(&mut driver)?;
         self.set_degeneration(&mut driver)?;
         self.set_gain_resistors(&mut driver)?;
-        self.trim_mirrors(&mut driver)?;
+        self.trim_controls(&mut driver)?;
         self.set_compensation(&mut driver, Side::En, target_mhz * 1e6, lead_scale)?;
         self.set_compensation(&mut driver, Side::Ep, target_mhz * 1e6, lead_scale)?;
         let evaluation = self.evaluate(&driver)?;
@@ -1165,15 +1203,15 @@ fn better(candidate: &[Figure], held: &[Figure]) -> bool {
     (misses(candidate), -margin(candidate)) < (misses(held), -margin(held))
 }
 
-fn set_mirror(driver: &mut Driver, side: Side, diode_fingers: u32) {
+fn set_control(driver: &mut Driver, side: Side, fingers: u32) {
     let amplifier = if side == Side::En {
         &mut driver.en
     } else {
         &mut driver.ep
     };
-    amplifier.diode.fingers = diode_fingers;
-    amplifier.mirror.fingers = 2 * diode_fingers;
+    amplifier.control.fingers = fingers;
 }
+
 
 fn widen(device: &mut Mos, factor: f64) {
     device.fingers = ((device.fingers as f64 * factor).round() as u32).max(device.fingers + 1);

@@ -99,6 +99,9 @@ bias_cascode_length_um = 2.0
 input_gm_id = 22.0
 source_gm_id = 12.0
 cascode_gm_id = 8.0
+mirror_gm_id = 8.0
+ep_mirror_gm_id = 5.0
+reference_ratio = 20
 gain_db = 30.0
 gain_resistor_width_um = 1.0
 degeneration = 0.8

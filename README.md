@@ -3,8 +3,9 @@
     make          # builds the gm/ID tables, their summary, the sizing and the line driver's netlist, GDS and LEF
     make tables   # sweeps the gm/ID tables in ngspice into build/tables (JOBS runs at once, default nproc)
     make size     # sizes the driver from its description and the tables into build/line_driver
-    make check    # cargo and study tests, the table build and its ngspice hand checks, the whole build, signoff run and the pending list
+    make check    # cargo and study tests, the table build and its ngspice hand checks, the whole build, the rails study, signoff run and the pending list
     make agree    # the model's loop crossovers and second poles against the last sign-off run
+    make rails    # supply and crowbar current with vin at each rail, at the corners and crossings, into build/studies/rails/summary.txt
     make mc       # 300 mismatch samples of iq and thd through signoff sim, 30 independent seeds of iq, and doc/monte_carlo.rst
 
 argyle-sizer sizes a class-AB unity-gain line driver on IHP SG13G2 (50 ohm in parallel with 15 pF, 3.3 V) and writes its SPICE netlists, GDS and LEF from one typed description. The driver follows the buffer of the thesis "Design and Analysis of a 3.3V, Unity-Gain, CMOS Buffer Amplifier" (chapters 2 and 3), moved to the kit's 3.3 V devices. A self-biased rppd current reference, the bias neighbour, will be the second block built with the same tool.
@@ -29,9 +30,21 @@ The output pair, the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, the circuit 
 
 `python3 studies/compensation.py` edits the netlist of revision 971ec45, the last with C_C across M4, into the variants of the compensation study in doc/line_driver.rst and runs loop_n, loop_p, ac and dc on each at tt, ss and ff, one thread an ngspice run, in build/studies/compensation. It reads the base netlist with `git show`, so it runs from a clone with that revision.
 
-`python3 studies/mismatch_shares.py` runs the iq testbench at tt with the kit's mismatch models on one group of devices or one kind of draw at a time (300 seeds from 4001 each) and with an offset source in series with each feedback gate, and prints the sigma of the quiescent current of each and its slope against offset. The shares in doc/line_driver.rst come from it.
+`python3 studies/mismatch_shares.py` runs the iq testbench at one corner (`--corner`, tt unless told) with the kit's mismatch models on one group of devices or one kind of draw at a time (300 seeds from 4001 each) and with an offset source in series with each feedback gate, and prints the sigma of the quiescent current of each and its slope against offset. The shares in doc/line_driver.rst come from it.
 
-`python3 studies/iq_control.py` scales M7 and M14 in the built netlist and runs the iq testbench at tt, for the sweep of the quiescent current against the control width. `python3 studies/mc_iq.py` runs the iq testbench with the kit's mismatch models over 30 seeds of its own, outside sign-off, and `make mc` puts its result and the sizer's predicted sigma beside 300 samples of sign-off in doc/monte_carlo.rst. Every study fails on an ngspice error or abort line, a non-zero exit, a short count or a value that is not finite, and `make test-studies` (called by `make check`) runs their tests.
+`python3 studies/rails.py` runs the rails testbench on the built netlist (`--netlist`) at tt, ss and ff and at the crossings below, each in its own run folder under build/studies/rails. It prints a table of the supply current at each rail and the greatest supply and crowbar current at each corner and ibias, and a last line with the greatest of each and where it was found. The crowbar current is judged against the rating of the output line, 15 mA (`--limit-ma`). A crowbar over the limit is reported in the last line and does not change the exit code, so `make check` fails only when a run fails.
+
+| Corner | MOS | Resistors and capacitors | Temperature | vdd |
+|---|---|---|---|---|
+| tt | mos_tt | res_typ, cap_typ | 27 C | 3.3 V |
+| ss | mos_ss | res_wcs, cap_wcs | 85 C | 3.0 V |
+| ff | mos_ff | res_bcs, cap_bcs | -40 C | 3.6 V |
+| ss_cold | mos_ss | res_wcs, cap_wcs | -40 C | 3.0 V |
+| ff_hot_low | mos_ff | res_bcs, cap_bcs | 85 C | 3.0 V |
+| ss_bcs | mos_ss | res_bcs, cap_bcs | 85 C | 3.0 V |
+| ff_wcs | mos_ff | res_wcs, cap_wcs | -40 C | 3.6 V |
+
+`python3 studies/iq_control.py` scales the fingers of M7 and M14 in the built netlist and runs the iq testbench at one corner (`--corner`, tt unless told). It prints iq_ma and the current of MN at each width factor (0.5, 0.7, 1, 1.4 and 2 unless others are given), the slope of iq_ma between the least and the greatest factor, and the factor at which iq_ma reaches 5 mA (`--target-ma`), found by 12 halvings between 1 and 16 times. The study fails when 16 times stays short of the target or 1 times already reaches it. `python3 studies/mc_iq.py` runs the iq testbench with the kit's mismatch models of one corner (mos_tt_mismatch, mos_ss_mismatch or mos_ff_mismatch by `--corner`) over 30 seeds of its own from 2001 (`--first-seed`), outside sign-off, and names the corner in its summary line, and `make mc` puts its result and the sizer's predicted sigma beside 300 samples of sign-off in doc/monte_carlo.rst. Every study fails on an ngspice error or abort line, a non-zero exit, a short count or a value that is not finite, and `make test-studies` (called by `make check`) runs their tests.
 
 `make views` copies the built netlists, LEF, table summary and charts into netlist/, lef/ and doc/, where they are committed. Sign-off holds the committed copies equal to the ones just built.
 
@@ -41,6 +54,7 @@ The tables are swept by one ngspice run a corner of cornerMOShv.lib, one mismatc
 |---|---|---|
 | iq | operating point at ibias of 5.6, 7.5 and 9.4 uA | iq_ma (the greatest of the three), iq_point_ma, mc1_overdrive_v, mc2_overdrive_v, mn_ma, mp_ma |
 | dc | DC sweep of vin from vmid to each rail into 50 ohm, at each ibias | swing_vpp (the least), swing_point_vpp |
+| rails | DC sweep of vin from vmid to each rail in 5 mV steps into 50 ohm, at each ibias | supply_vss_ma, supply_vdd_ma, supply_falling_ma, supply_rising_ma, crowbar_falling_ma (MP while vin falls), crowbar_rising_ma (MN while vin rises), and rail_supply_ma and rail_crowbar_ma (the greatest of every point) |
 | loop_n, loop_p | AC loop gain of one amplifier with the other held, at vmid and at the loaded peak, at each ibias | pm_deg, ugf_mhz, p2_mhz at every point |
 | loop_both | AC loop gain through the shared feedback line, at vmid and both loaded peaks, at each ibias | pm_deg, ugf_mhz at every point |
 | ac | AC gain of the closed loop with fb_n and fb_p on vout, at each ibias | f3db_mhz, peak_db at every point |
