@@ -98,11 +98,13 @@ rails: $(NETLIST)
 	@cat $(RAILS)/summary.txt
 
 # the pending list is printed even when sign-off fails
-# 300 mismatch samples of iq and thd at tt through sign-off, and 30 seeds of iq outside it
+# 300 mismatch samples of iq and thd at each spec corner through sign-off, and 30 seeds of iq outside it
 mc: all
-	signoff sim signoff/line_driver.toml iq thd --schematic --corner tt --samples 300 --out build/mc
-	python3 studies/mc_iq.py --jobs $(JOBS) --seeds 30 > build/mc/independent.txt
-	python3 studies/mc_report.py --values build/mc/spec/values.csv --independent "$$(cat build/mc/independent.txt)" --sizing $(SIZING) --out doc/monte_carlo.rst
+	for corner in tt ff ss; do \
+	    signoff sim signoff/line_driver.toml iq thd --schematic --corner $$corner --samples 300 --out build/mc/$$corner && \
+	    python3 studies/mc_iq.py --corner $$corner --jobs $(JOBS) --seeds 30 --out build/studies/mc_iq/$$corner > build/mc/$$corner/independent.txt && \
+	    python3 studies/mc_report.py --values build/mc/$$corner/spec/values.csv --corner $$corner --independent "$$(cat build/mc/$$corner/independent.txt)" --sizing $(SIZING) --out doc/monte_carlo_$$corner.rst || exit 1; \
+	done
 
 # the agreement table is printed after sign-off, and fails the check only when it cannot be made
 check: test test-studies test-ngspice all rails

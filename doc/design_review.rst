@@ -16,14 +16,16 @@ ac testbenches and the agreement table are built so far. D4 is covered by
 the tables. D1, D2, D3, D5, D7, B1, B2 and cases 1, 3, 4 and 5 of the second
 review are covered by the testbenches on the schematic, in part where the
 row says so. Every other row is not yet covered, and its coverage names the
-later step whose test or run will cover it. Model figures below come from
-``argyle-sizer size`` on designs/line_driver.toml and measured figures from
-``signoff run signoff/line_driver.toml`` on the schematic, both at revision
-de62f78, as recorded in the line driver document. The design changes after the
-first netlist are listed under "Changes after the first netlist", which
-comes from the benches of that step and has not had an independent review.
-The last table holds the faults that a review of the landed testbenches,
-studies and sizer found, and the runs that cover them.
+later step whose test or run will cover it. Unless a row names another
+revision, model figures below come from ``argyle-sizer size`` on
+designs/line_driver.toml and measured figures from ``signoff run
+signoff/line_driver.toml`` on the schematic, both at revision de62f78, as
+recorded in the line driver document. The design changes after the first
+netlist are listed under "Changes after the first netlist", which comes from
+the benches of that step and has not had an independent review. The next
+table holds the faults that a review of the landed testbenches, studies and
+sizer found, and the runs that cover them, and the last one the review of
+the quiescent-current control.
 
 First review
 ------------
@@ -130,25 +132,23 @@ First review
        amplifiers is held near 30 dB, the loop gain needed at 5 MHz. The
        lowest and highest of 30 samples (2.5 sigma) must lie between the
        least current that keeps THD below -33 dB and 4.5 mA.
-     - In part. The budget sums M1:M2, M3:M4, M5:M6, M5A:M5B and M7 of EN
-       and the same pairs of EP, each referred to the input through its own
-       gm. Each pair carries the VT share of A_VT, fitted from
-       mos_tt_mismatch, and the share of the kit's per-instance draw of the
-       channel length from the length run of the tables (E5). At tt and
-       7.5 uA sigma of the offset difference is 4.33 mV, 41 % of it from
-       M10:M11 and 32 % from M3:M4, and the current moves by 0.086 mA/mV.
-       The gain resistors hold the DC gain near 24 dB. The lowest of 30
-       samples at tt leaves 0.391 mA in MP (5.6 uA), just under the 0.4 mA
-       floor, and the highest draws 4.39 mA of supply (9.4 uA), so the
-       sizer reports the floor as unmet (pending project:model:mismatch).
-       On the schematic iq_mc is met, with 4.17 mA the greatest of 30
-       samples and a sigma of 0.54 mA. thd_mc is met too, worst -31.53 dB
-       in the same 30 samples, and THD at the three corners is at worst
-       -33.07 dB (ss, 5.6 uA). In 300 samples of ``make mc`` iq reaches
-       4.72 mA and THD -30.96 dB at worst, and sigma of iq is 0.540 mA.
-       30 independent seeds with the kit's mismatch models give 0.642 mA,
-       1.19 times that, inside 0.6 to 1.65. The budget predicts 0.464 mA at
-       tt and 9.4 uA, 0.86 of the 300 samples.
+     - In part. The budget sums M1:M2, M3:M4, M5:M6, M5A:M5B, M6C, M7:MB4
+       and MD1:MN of EN and the same pairs of EP, each referred to the input
+       through its own gm (the control and the reference diode through the
+       gain of the amplifier as well). Each pair carries the VT share of
+       A_VT, fitted from mos_tt_mismatch, and the share of the kit's
+       per-instance draw of the channel length from the length run of the
+       tables (E5). At tt and 9.4 uA sigma of the offset difference is
+       3.68 mV, 50 % of it from M3:M4 and 25 % from M8:M9, and the current
+       moves by 0.074 mA/mV (argyle-sizer size at 25a9301). The gain
+       resistors hold the DC gain at 22 dB. The lowest of 30 samples at tt
+       leaves 0.537 mA in MP (5.6 uA) and the highest draws 3.84 mA of
+       supply (9.4 uA), so the window is met. In 300 samples of ``make mc``
+       at 25a9301 iq reaches 4.17 mA at tt and 4.83 mA at ff, with sigma
+       0.335 and 0.461 mA, and THD -32.65 dB at worst (ss). The budget
+       predicts 0.273 mA at tt and 9.4 uA, 0.81 of the 300 samples there.
+       It is made at tt only, and the bias network and the current-factor
+       draw are not carried (pending project:model:mismatch).
    * - D6
      - A 20 % wider M7 and M14 lowers the quiescent current (chapter 5,
        figure 5.3). The fault iq_control_wide would then fail THD and never
@@ -160,15 +160,14 @@ First review
        say so. The fault then widens in the sense of the specification, and
        a second fault with the opposite sense is added, each naming the row
        it fails.
-     - In part. The tt sweep of studies/iq_control.py (line driver document,
+     - Covered. The sweep of studies/iq_control.py (line driver document,
        "Quiescent-current control") shows the sense of the plan: the
-       quiescent current rises with the width of M7 and M14, from 2.252 mA
-       at half to 2.477 mA at twice the sized width (7.5 uA). It rises only
-       weakly, because MN runs as a mirror of M3, and 16 times the width
-       gives 3.29 mA at 9.4 uA. The fault iq_control_wide, which draws 16
-       times the fingers, therefore leaves spec:iq met and stands in the
-       pending list. No second fault is needed, since the sense is the one
-       the plan asks for.
+       quiescent current rises with the width of M7 and M14, from 2.33 mA at
+       half to 4.52 mA at twice the sized width (tt, 9.4 uA, at 25a9301),
+       since M7 and M14 now feed the reference diodes (row R4). The fault
+       iq_control_wide draws both at 3 times their fingers and fails
+       spec:iq. No second fault is needed, since the sense is the one the
+       plan asks for.
    * - D7
      - At ss, -40 C and 3.0 V the EN PMOS pair reaches only 1.94 V where a
        1 V p-p swing about 1.5 V needs 2.0 V, and the EP NMOS pair cannot go
@@ -560,3 +559,119 @@ the netlist is the same before and after them.
        drain. The blind spot is written down in the iq row of the pending
        list, whose lock refuses a row with a new key.
      - Not covered, a listed miss.
+
+Quiescent-current control and the starved amplifier
+---------------------------------------------------
+
+A review of the built driver found rows R2 to R4 of the plan's design review
+in the DC design of the error amplifiers. The fix changes the architecture:
+the gain resistors end at reference diodes fed by new control sources, and
+the cascodes of the second-stage sources take their gates from ``vin``. The
+changed section, with a netlist sized by hand, was then reviewed by a
+reviewer with no part in it, given only the specification and that section.
+Its findings are F1 to F6. The figures of the candidate come from that
+review's single ngspice decks, and those of the sized driver from the runs
+named in each row, on the netlist of revision 25a9301.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - R2
+     - At ff, 30 seeds of the iq bench gave a mean of 3.40 mA, sigma
+       0.95 mA and a greatest sample of 5.61 mA. Sign-off's 30 samples at ff
+       read 4.95 mA at most.
+     - Critical
+     - The gain resistors end at the reference diodes, so M3 and M4 no
+       longer set the gate voltage and the DC gain is 22 dB. The EP mirror
+       is at 1 um. The budget carries the new pairs M7:MB4, M14:MB1, MD1:MN
+       and MD2:MP.
+     - Covered. 200 seeds from 2001 at ff give a mean of 3.26 mA, sigma
+       0.44 mA and a greatest sample of 5.35 mA, with 3.24 mA nominal, so
+       nominal plus 3 sigma is 4.55 mA. The rows iq_mc_ff and thd_mc_ss
+       of sign-off hold the 30-sample figures.
+   * - R3
+     - With vin past EN's input range, M4 turned off while M6 still pushed
+       the full tail current into ``gate_n``. At ff with vin at vdd the
+       supply drew 103 mA, about 80 mA of it through MN and MP in series.
+     - Major
+     - M6C and M13C, the cascodes of M6 and M13, take their gates from
+       ``vin``, so each second-stage source runs out of headroom with its
+       tail, and at vin = vdd M6C is off.
+     - Covered by the rails testbench at seven corners. The greatest
+       current of the device that should be off is 2.18 mA (ff_wcs,
+       9.4 uA, studies/rails.py at 25a9301), against 80.2 mA before.
+   * - R4
+     - M7 was a cascode in series with M6, and half to twice its width
+       moved the quiescent current from 2.25 to 2.48 mA at tt.
+     - Major
+     - M7 and M14 are current sources on V_BIAS1 and V_BIAS2 that feed the
+       reference diodes MD1 and MD2, each a twentieth of its output device.
+       At balance the amplifier output sits at the diode voltage.
+     - Covered. Half to twice both widths moves iq_ma from 2.33 to 4.52 mA
+       at tt, and it reaches 5 mA at 2.34 times (tt) and 2.18 times (ff)
+       (studies/iq_control.py at 25a9301). The fault iq_control_wide
+       draws both at 3 times.
+   * - F1
+     - M7 alone does not set the quiescent current. The two output devices
+       carry one current, which settles between the two references.
+       Doubling M7 alone raised it by 40 % and M14 alone by 32 %.
+     - Major
+     - The sizer trims M7 and M14 each for its own device at tt and zero
+       input, with both references at a ratio of 20, and predicts the
+       current from the two loops together. The control and the fault act
+       on both.
+     - Covered by the control sweep, which widens both.
+   * - F2
+     - MD1 runs with its drain at its gate (0.77 to 0.90 V) and MN at
+       ``vout``. MN carried 1.08 (ss) to 1.28 (ff) times twenty times the
+       current of MD1.
+     - Minor
+     - The model reads MD1 and MN from the tables at their own drain
+       voltages, so the sizing carries the error. No cascode holds the drain
+       of MD1. The layout must draw MD1 and MD2 as fingers inside MN and MP.
+     - The drain error is covered by the agreement of iq at three corners.
+       The layout of the amplifiers is not drawn yet.
+   * - F3
+     - With vin at vdd, MN mirrors MD1 with 2.7 to 3.4 V on its drain and
+       carries 1.13 to 1.38 times its quiescent current (2.58 mA in 30
+       mismatch samples at ff).
+     - Minor
+     - None. The statement that a starved amplifier leaves its device at or
+       below its quiescent current is withdrawn. The device stays near its
+       quiescent current.
+     - Covered by the rails testbench (greatest 2.18 mA).
+   * - F4
+     - The sensitivity of the current to offset fell by only 5 to 13 %,
+       and mean plus 3 sigma at ff and 9.4 uA reached 5.02 mA in 30 samples
+       of the candidate.
+     - Major
+     - See R2. The sized driver moves the current by 0.074 mA/mV at tt
+       (argyle-sizer size at 25a9301).
+     - As R2. mc_iq.py runs at ff with ``--corner ff``.
+   * - F5
+     - The gate of the cascode on ``vin`` cost 1.5 to 2.3 dB of THD against
+       the same netlist with the gates on vmid, and raised the input
+       capacitance from 0.38 pF to 1.16 pF at 10 MHz, with the cascodes at
+       the density of the pair.
+     - Minor
+     - The cascodes are sized as before (1 um at a gm/ID of 8), a quarter
+       of the width the candidate was reviewed with, and the headroom of
+       M6 is left to end before that of the tail, which turns the off
+       device further off.
+     - THD of the sized driver is -36.2 dB at ss and 5.6 uA (single run of
+       the thd bench at 25a9301). The input capacitance was not measured
+       again.
+   * - F6
+     - The loop gains were unequal (16.1 dB for the N loop, 20.9 dB for the
+       P loop at tt), because MD2 was one finger against 60.
+     - Minor
+     - Both references are a twentieth of their device, and both gain
+       resistors are set for 22 dB.
+     - Covered by pm_loop_both in sign-off. The loop gains were not
+       measured again.

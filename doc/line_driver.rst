@@ -162,14 +162,23 @@ the devices in parentheses.
      - Degeneration resistor of rppd between the sources of the pair. It
        carries no current when the pair is balanced, and it divides the gm
        of the pair by 1 + gm RD / 2.
+   * - M6C (M13C)
+     - Cascode of M6 with its gate on ``vin``, in an NWell tied to its
+       source. Its source sits one VSG above vin, as the tail sits one VSG
+       above the pair, so M6 loses its headroom when the pair runs out of
+       input range, and M6C is off with vin at vdd. A starved amplifier
+       therefore cannot push its output device on against the other one.
    * - M7 (M14)
-     - Cascode of M6 with its gate on ``vmid``, so that M6 sees about the
-       drain voltage of M5. M7 sits in an NWell tied to its source. A wider
-       M7 raises the quiescent current.
+     - Quiescent-current control. A current source on V_BIAS1 (V_BIAS2) at
+       the length of the tail, which feeds the reference diode.
+   * - MD1 (MD2)
+     - Reference diode on ``ref_n`` (``ref_p``), a twentieth of the fingers
+       of MN (MP) at its length and finger width.
    * - RA1 (RA2)
-     - Gain resistor of rppd from the amplifier output to the gate of M4.
-       Both ends sit at the diode voltage when the amplifier is balanced,
-       so it carries no current there. It sets the DC gain to 24 dB.
+     - Gain resistor of rppd from the amplifier output to the reference
+       diode. Both ends sit at the diode voltage when the amplifier is
+       balanced, so it carries no current there. It sets the DC gain to
+       22 dB.
    * - MC1, CC1 (MC2, CC2)
      - Lead compensation from the amplifier output (the gate of MN or MP)
        to ``vout``. MC1 is an NMOS with its gate on vdd, MC2 a PMOS with its
@@ -180,10 +189,15 @@ the devices in parentheses.
        MB3 an NMOS cascode with its gate on ``vmid``, and MB4 the PMOS diode
        of V_BIAS1.
 
-At rest the output of each amplifier sits at the voltage of its mirror
-diode, so MN runs as a mirror of M3 and MP as a mirror of M10. The quiescent
-current therefore follows ``ibias``, and the offset between the amplifiers
-moves it by about gm A dVos / 2.
+At rest the output of each amplifier sits at the voltage of its reference
+diode, so MN runs as a mirror of MD1 at twenty times the current of M7, and
+MP likewise of MD2 and M14. The quiescent current therefore follows
+``ibias`` and the width of M7 and M14, and the offset between the amplifiers
+moves it by about gm A dVos / 2. The two devices carry one current, so the
+current settles between what the two references ask for, and M7 and M14 are
+sized and varied together. MD1 runs with its drain at its gate and MN with
+its drain at ``vout``, so MN carries 8 % (ss) to 28 % (ff) more than the
+ratio, and the model reads both at their own drain voltages.
 
 C_C across the output device holds the crossover of each loop near
 gm_in / C_C, where gm_in is the degenerated gm of the pair, and the gm of the
@@ -201,9 +215,11 @@ The sizer works in this order:
 2. The input pairs are sized at the description's gm/ID and widened until
    VGS plus the VDSsat of the tail is at most 0.9 V at ss, -40 C and 3.0 V
    with ibias at 9.4 uA.
-3. The mirror diodes are sized so that each amplifier alone, at zero input
-   difference, sets its output device to 1.2 mA at tt. RD1 and RD2 are set
-   for gm RD / 2 = 0.8 at tt, and the gain resistors then for 24 dB at tt.
+3. The mirror diodes are sized at the description's gm/ID (8 for M3, 5 for
+   M10), and M7 and M14 are trimmed so that each amplifier alone, at zero
+   input difference, sets its output device to 1.2 mA at tt. RD1 and RD2
+   are set for gm RD / 2 = 0.8 at tt, and the gain resistors then for 22 dB
+   at tt, with the resistance of the reference diode in series.
 4. C_C of each amplifier is found by bisection for a loop crossover at a
    target within the description's band at tt. R_C comes from the fingers
    of MC1 and MC2. It is equation 2.34 for the output stage, with gm of the
@@ -219,7 +235,12 @@ The sizer works in this order:
 
 The DC operating point is solved from the tables. Each amplifier's output
 settles where the cascoded source current meets the mirror and gain-resistor
-currents, and the output offset settles where MP, MN and the load agree.
+currents, the reference diode settles where it takes the control current and
+the gain-resistor current, and the output offset settles where MP, MN and
+the load agree. At a loaded peak the amplifier of the device that is off
+drives its output to the rail, where the reference diode can no longer hold
+it. The model holds that output at the floor of the tables and does not
+count it as an operating point without a balance.
 The loop response is a nodal solution of the small-signal network of both
 amplifiers, the output pair and the load. Every device is stamped with gm,
 gmb and gds, with cgg less cgd between gate and source, cgd and cdb at its
@@ -248,35 +269,28 @@ and sign-off holds doc/sizing.rst equal to a fresh sizing in every run. Currents
 
 .. include:: sizing.rst
 
-The sizing meets every target of the description in the model but one. The
-least phase margins are 68.2 degrees for loop_n (ff, 5.6 uA, loaded peak) and
-76.8 degrees for loop_p (ff, 7.5 uA, loaded peak), the input headroom is at
+The sizing meets every target of the description in the model. The least
+phase margins are 68.6 degrees for loop_n (ff, 5.6 uA, loaded peak) and
+62.8 degrees for loop_p (ff, 5.6 uA, loaded peak), the input headroom is at
 most 0.893 V (EN at ss, -40 C, 3.0 V and 9.4 uA), and the overdrive of MC1
-and MC2 is at least 0.71 V. The crossover bands were moved down to 25 to
-70 MHz for a loop alone and 50 to 122 MHz for both loops, because the loaded
-peak now sets the compensation (see the compensation study). The target that
-is missed is the floor of the current window: the lowest of 30 samples at tt
-leaves 0.391 mA in MP at 5.6 uA, against 0.4 mA.
+and MC2 is at least 0.71 V. The crossover bands are 25 to 70 MHz for a loop
+alone and 50 to 122 MHz for both loops, because the loaded peak sets the
+compensation (see the compensation study).
 
 The current window is taken at 2.5 sigma of the mismatch budget, whose
 offset shares are in the last table above. Sigma of the offset difference is
-4.33 mV at 7.5 uA, and the quiescent current moves by 0.086 mA/mV, so the
-lowest and highest of 30 samples at tt lie at 0.391 mA in MP (5.6 uA) and
-4.39 mA of supply (9.4 uA). Each pair carries two shares. VT is the Pelgrom
+3.68 mV at 9.4 uA, and the quiescent current moves by 0.074 mA/mV, so the
+lowest and highest of 30 samples at tt lie at 0.537 mA in MP (5.6 uA) and
+3.84 mA of supply (9.4 uA). Each pair carries two shares. VT is the Pelgrom
 share of the fitted A_VT. L is the kit's draw of the channel length, which
 has a fixed sigma of 3 nm for each instance whatever its area, looked up in
 the length run of the tables at the pair's length, current density and VSB.
-On 0.5 um devices, L is the larger share, and it dominates both mirrors and
-both input pairs. The NMOS input pair of EP runs with 0.85 V of VSB (tt, 7.5 uA),
-which nearly doubles its L share. The degeneration raises the share of the
-mirrors, whose current error is referred to the input through the
-degenerated gm. M7 and M14 a quarter wider raise the output quiescent
-current by 0.037 mA at tt.
-
-When lengthening the largest share (M10:M11) was tried, the sizer kept the
-first sizing, so the netlist did not change with the mended budget. The
-window is narrower than before. A design that sets the current and its
-spread apart is the subject of the quiescent-current control.
+On 0.5 um devices, L is the larger share. The NMOS input pair of EP runs
+with 0.85 V of VSB (tt, 7.5 uA), which nearly doubles its L share. The
+degeneration raises the share of the mirrors, whose current error is
+referred to the input through the degenerated gm. The reference diodes and
+the control sources act on the amplifier output directly, so their offsets
+reach the input divided by the gain of the amplifier.
 
 A tail half that carries more than the other pushes the difference through
 RD, which offsets the input by delta I RD / 2, so the pairs M5A:M5B and
@@ -300,18 +314,16 @@ layout will draw are not in the schematic.
      - Ports
      - Contents
    * - error_amp_n
-     - vdd vss vin fb out cascode vbias vout
-     - M1 to M6 with M3B, the tail halves M5A and M5B, RD1, RA1, MC1 and
-       CC1. The second-stage source M6 ends at ``cascode``, and CC1 ends at
-       ``vout``.
+     - vdd vss vin fb out ref vbias vout
+     - M1 to M6 with M3B, the tail halves M5A and M5B, M6C, RD1, RA1, MC1
+       and CC1. RA1 ends at ``ref``, and CC1 at ``vout``.
    * - error_amp_p
-     - vdd vss vin fb out cascode vbias vout
-     - M8 to M13 with M10B, the tail halves M12A and M12B, RD2, RA2, MC2
-       and CC2
+     - vdd vss vin fb out ref vbias vout
+     - M8 to M13 with M10B, the tail halves M12A and M12B, M13C, RD2, RA2,
+       MC2 and CC2
    * - iq_control
-     - vmid cascode_n out_n cascode_p out_p vss
-     - M7 and M14, from each second-stage source to its amplifier output,
-       gates on ``vmid``
+     - vdd vss vbias1 vbias2 ref_n ref_p
+     - M7 and MD1 on ``ref_n``, M14 and MD2 on ``ref_p``
    * - bias_network
      - vdd vss ibias vmid vbias1
      - MB1 to MB4. V_BIAS2 is the ``ibias`` node itself.
@@ -455,8 +467,9 @@ Measured on the schematic
 -------------------------
 
 The figures below come from ``signoff run signoff/line_driver.toml`` on the
-netlist and testbenches of revision de62f78. Each is the worst over ibias of
-5.6, 7.5 and 9.4 uA and, for the loops, over both levels of vin.
+netlist and testbenches of revision 25a9301, in the CI run on a clean clone.
+Each is the worst over ibias of 5.6, 7.5 and 9.4 uA and, for the loops, over
+both levels of vin.
 
 .. list-table::
    :header-rows: 1
@@ -469,85 +482,91 @@ netlist and testbenches of revision de62f78. Each is the worst over ibias of
      - Limit
      - Result
    * - iq (mA)
-     - 2.907
-     - 2.660
-     - 3.214
+     - 3.074
+     - 2.940
+     - 3.236
      - below 5
      - met
    * - swing (V p-p)
-     - 1.926
-     - 1.558
-     - 2.310
+     - 1.372
+     - 1.116
+     - 1.790
      - at least 1.0
      - met
    * - pm_loop_n (degrees)
-     - 81.0
-     - 62.0
-     - 67.2
+     - 82.2
+     - 60.0
+     - 68.2
      - at least 60
      - met
    * - pm_loop_p (degrees)
-     - 85.4
-     - 84.4
-     - 76.5
+     - 71.4
+     - 74.8
+     - 60.6
      - at least 60
      - met
    * - thd (dB)
-     - -35.84
-     - -33.07
-     - -39.41
+     - -38.55
+     - -36.17
+     - -41.89
      - below -30
      - met
    * - bw_3db (MHz)
-     - 65.5
-     - 40.6
-     - 116.8
+     - 78.5
+     - 50.2
+     - 127.7
      - at least 100
      - missed
    * - pm_loop_both (degrees)
-     - 79.6
-     - 60.2
-     - 65.4
+     - 70.8
+     - 62.0
+     - 59.7
      - at least 60 (stretch)
-     - met
+     - missed
    * - bw_10p (MHz)
-     - 61.5
-     - 39.1
-     - 107.1
+     - 73.4
+     - 47.8
+     - 120.7
      - at least 100 (stretch)
      - missed
    * - peaking (dB)
-     - 0.003
-     - 0.002
-     - 0.005
+     - 0.016
+     - 0.012
+     - 0.042
      - at most 1 (stretch)
      - met
    * - settle_5pct (ns)
-     - 13.46
-     - 16.09
-     - 12.97
+     - 11.60
+     - 11.42
+     - 10.26
      - within 29.8 (stretch)
      - met
    * - swing_wide (V p-p)
-     - 1.926
-     - 1.558
-     - 2.310
+     - 1.372
+     - 1.116
+     - 1.790
      - at least 1.5 (stretch)
-     - met
+     - missed
 
-iq_mc is met: the greatest of 30 samples at tt is 4.17 mA and sigma is
-0.54 mA. The degeneration and the lower gain of 24 dB together raise sigma
-from the 0.30 mA of the first netlist, because the mirror mismatch now
-reaches the input through the degenerated gm. thd_mc is met as well: the
-worst of the same 30 samples is -31.53 dB (sample 12), 1.5 dB inside the
-limit. The thd and settle_5pct figures come from later runs of sign-off on
-the same netlist, with the thd testbench of revision 8b7e68f and the step
-testbench of revision c6ca92a. The overdrive of MC1 is at
-least 1.28 V and that of MC2 at least 1.49 V (ss), since both gates sit on a
-rail.
+iq_mc is met: the greatest of 30 samples at tt is 3.99 mA and sigma is
+0.376 mA, where the netlist before the reference diodes gave 4.17 mA and
+0.54 mA. thd_mc is met with -35.16 dB (sample 15). At ff, iq_mc_ff reads
+4.40 mA at most (sample 16, sigma 0.499 mA), and at ss thd_mc_ss reads
+-33.37 dB at worst (sample 15), 3.37 dB inside the limit. The 300-sample runs
+of ``make mc`` at the three corners are in the Monte Carlo section.
+
+The swing fell from 1.558 V p-p to 1.116 V p-p at ss, because the error of
+the output reaches 50 mV when the gate of the conducting device has moved by
+about 50 mV times the amplifier gain, which is 22 dB now, against 24 dB
+before. The same netlist with the cascode gates on ``vmid`` gives nearly the
+same swing, so the gate on ``vin`` is not the cause (1.29 V p-p against
+1.32 V p-p, single runs at ss and 5.6 uA of a copy of the dc testbench cut to
+that one point, which is not committed). The stretch row swing_wide is missed
+with it. The phase margins are met by 0.03 degrees (loop_n, ss, 9.4 uA,
+vmid - 0.5 V) and 0.59 degrees (loop_p, ff, 5.6 uA, vmid + 0.5 V).
 
 The closed-loop bandwidth at each ibias with 15 pF is below. Peaking stays
-below 0.01 dB everywhere.
+below 0.05 dB everywhere.
 
 .. list-table::
    :header-rows: 1
@@ -558,28 +577,23 @@ below 0.01 dB everywhere.
      - 7.5 uA
      - 9.4 uA
    * - tt
-     - 65.5 MHz
-     - 80.9 MHz
-     - 94.3 MHz
+     - 78.5 MHz
+     - 100.9 MHz
+     - 125.1 MHz
    * - ss
-     - 40.6 MHz
-     - 50.3 MHz
-     - 58.8 MHz
+     - 50.2 MHz
+     - 64.6 MHz
+     - 80.6 MHz
    * - ff
-     - 116.8 MHz
-     - 143.6 MHz
-     - 167.3 MHz
+     - 127.7 MHz
+     - 160.3 MHz
+     - 191.4 MHz
 
-bw_3db misses at tt and ss. The compensation is set by the loaded peak,
-where each loop alone crosses about three times higher than at rest (loop_n
-31.0 MHz at rest and 83.6 MHz at vmid - 0.5 V, tt and 7.5 uA). The least
-margin, 62.0 degrees for loop_n at ss, 9.4 uA and vmid - 0.5 V, leaves no
-room for a higher crossover at rest, and the crossover at rest still
-spreads about three to one between ss at 5.6 uA and ff at 9.4 uA. The dc
-testbench at ff reaches the first point of each sweep only through
-ngspice's transient fallback, which sign-off reports as a note. The
-operating point at ``vmid`` converges directly there, and the swing figures
-at ff agree with it.
+bw_3db misses at tt and ss, at 5.6 uA and, at ss, every ibias. The
+compensation is set by the loaded peak, where each loop alone crosses about
+three times higher than at rest, and the least margin leaves no room for a
+higher crossover at rest. The crossover at rest still spreads about three to
+one between ss at 5.6 uA and ff at 9.4 uA.
 
 Agreement with the model
 ------------------------
@@ -948,80 +962,193 @@ half the EP tail.
 Quiescent-current control
 -------------------------
 
-``python3 studies/iq_control.py`` scales the fingers of M7 and M14 in the
-built netlist and runs the iq testbench at tt. The quiescent current rises
-with the control width, in the sense that the plan asks for, but weakly. At
-rest each amplifier output sits near the voltage of its mirror diode, so MN
-runs as a mirror of M3 and MP of M10, and M7 and M14 move the output only
-through the output conductance of M4 and M11.
+M7 and M14 set the quiescent current. ``python3 studies/iq_control.py``
+scales the fingers of both in the built netlist and runs the iq testbench,
+at tt and at ff (``--corner``). The table below is from that study at
+revision 25a9301. iq is the supply current without ibias, greatest at
+9.4 uA at every width.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 21 21 21 21
+   :widths: 12 10 10 13 13 13 13 13 13
 
    * - Width (times sized)
-     - iq at 5.6 uA (mA)
-     - iq at 7.5 uA (mA)
-     - iq at 9.4 uA (mA)
-     - MN at 7.5 uA (mA)
+     - M7 fingers
+     - M14 fingers
+     - iq at 5.6 uA, tt (mA)
+     - iq at 7.5 uA, tt (mA)
+     - iq at 9.4 uA, tt (mA)
+     - MN at 9.4 uA, tt (mA)
+     - iq at 9.4 uA, ff (mA)
+     - MN at 9.4 uA, ff (mA)
    * - 0.5
-     - 1.758
-     - 2.252
-     - 2.719
-     - 1.126
+     - 92
+     - 45
+     - 1.420
+     - 1.877
+     - 2.330
+     - 0.859
+     - 2.451
+     - 0.965
    * - 0.7
-     - 1.800
-     - 2.321
-     - 2.819
-     - 1.188
+     - 129
+     - 63
+     - 1.614
+     - 2.127
+     - 2.631
+     - 1.120
+     - 2.770
+     - 1.245
    * - 1
-     - 1.838
-     - 2.382
-     - 2.907
-     - 1.242
+     - 184
+     - 90
+     - 1.900
+     - 2.493
+     - 3.074
+     - 1.504
+     - 3.236
+     - 1.653
    * - 1.4
-     - 1.869
-     - 2.432
-     - 2.980
-     - 1.288
+     - 258
+     - 126
+     - 2.276
+     - 2.975
+     - 3.656
+     - 2.011
+     - 3.847
+     - 2.188
    * - 2
-     - 1.897
-     - 2.477
-     - 3.044
-     - 1.329
-   * - 16
-     - 2.006
-     - 2.649
-     - 3.287
-     - 1.485
+     - 368
+     - 180
+     - 2.831
+     - 3.687
+     - 4.515
+     - 2.762
+     - 4.744
+     - 2.975
 
-No width of M7 and M14 brings the quiescent current to 5 mA (3.34 mA at
-32 times and 9.4 uA in the same study), so the fault iq_control_wide, which
-draws them at 16 times their fingers, does not fail spec:iq. It stays on the
-pending list with these figures.
+Between half and twice the sized width iq rises by 1.46 mA per unit of the
+width factor at tt and 1.53 mA at ff. It reaches 5 mA at 2.34 times (M7 at
+431 and M14 at 211 fingers) at tt and at 2.18 times (400 and 196 fingers) at
+ff, found by halving between 1 and 16 times. One finger of M14 is a step of
+about 3 % near that width. The fault iq_control_wide draws both at 3 times
+their fingers, past the 5 mA of either corner.
+
+Rails
+-----
+
+The rails testbench (benches/rails.sp) sweeps vin from ``vmid`` to each rail
+in 5 mV steps into the 50 ohm load at each ibias, and prints the supply
+current at each rail and the greatest current of the output device that
+should be off (MN as vin rises, MP as it falls). ``make rails`` runs it at
+tt, ss, ff and the four crossings of the specification's ranges
+(studies/rails.py). The figures below are from that study at revision
+25a9301, the worst ibias of each corner, against those of the netlist before
+the cascodes took their gates from ``vin`` (revision 047c053).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Supply, vin at vss (mA)
+     - Supply, vin at vdd (mA)
+     - Off device, greatest (mA)
+     - Supply, vin at vss, before (mA)
+     - Supply, vin at vdd, before (mA)
+     - Off device, before (mA)
+   * - tt
+     - 2.643
+     - 29.568
+     - 2.014
+     - 51.234
+     - 69.438
+     - 50.247
+   * - ss
+     - 2.434
+     - 25.100
+     - 1.813
+     - 36.711
+     - 46.404
+     - 35.746
+   * - ff
+     - 2.816
+     - 33.930
+     - 2.174
+     - 70.362
+     - 103.183
+     - 78.761
+   * - ss_cold (ss, -40 C, 3.0 V)
+     - 2.603
+     - 26.633
+     - 1.990
+     - 57.670
+     - 64.032
+     - 56.733
+   * - ff_hot_low (ff, 85 C, 3.0 V)
+     - 0.979
+     - 25.235
+     - 1.540
+     - 35.831
+     - 57.708
+     - 37.135
+   * - ss_bcs (ss, bcs passives, 85 C, 3.0 V)
+     - 2.428
+     - 24.850
+     - 1.806
+     - 35.968
+     - 45.928
+     - 34.997
+   * - ff_wcs (ff, wcs passives, -40 C, 3.6 V)
+     - 2.817
+     - 34.147
+     - 2.175
+     - 71.483
+     - 104.483
+     - 80.237
+
+The off device now stays near its quiescent current (2.18 mA at most, ff_wcs,
+9.4 uA), where it carried up to 80 mA. It carries somewhat more than at rest,
+because it mirrors its reference diode with up to 3.4 V on its drain. With
+vin at vdd the supply still draws 25 to 34 mA, because the output follows vin
+up to where MP runs out of drive and the load takes (vout - vmid) / 50 ohm.
+That is above the 15 mA rating of the output line, and no output current
+limit is designed, so the figure stays on the pending list.
 
 Monte Carlo
 -----------
 
-``make mc`` runs 300 mismatch samples of the iq and thd testbenches at tt
-through ``signoff sim``, then 30 seeds of the iq testbench with the kit's
-mismatch models (mos_tt_mismatch) outside sign-off, from seed 2001
-(studies/mc_iq.py), and writes the report below with studies/mc_report.py.
-It took 113 s on 8 cores.
+``make mc`` runs 300 mismatch samples of the iq and thd testbenches at tt,
+ff and ss through ``signoff sim``, then 30 seeds of the iq testbench with
+the kit's mismatch models of the same corner outside sign-off, from seed
+2001 (studies/mc_iq.py), and writes one report a corner with
+studies/mc_report.py. It took about 15 minutes on 8 shared cores at
+revision 25a9301.
 
-.. include:: monte_carlo.rst
+.. include:: monte_carlo_tt.rst
 
-Both rows hold in 300 samples, iq_mc with 4.72 mA at worst and thd_mc with
--30.96 dB, so both margins are thin. The sigma of the quiescent current
-from the 30 independent seeds (0.642 mA) lies at 1.19 times that of the 300
-samples of sign-off (0.540 mA) and 1.18 times that of the 30 samples that
-``signoff run`` draws (0.542 mA), inside the 0.6 to 1.65 that two
-30-sample estimates of one spread allow. The budget of the sizer predicts
-0.464 mA at tt and 9.4 uA, 0.86 of the 300 samples. Before the length share
-was added it predicted 0.28 mA, about half.
+.. include:: monte_carlo_ff.rst
+
+.. include:: monte_carlo_ss.rst
+
+Every row holds in 300 samples. At ff, where the current is highest, the
+greatest sample is 4.83 mA and sigma 0.461 mA, and the nominal 3.24 mA plus
+3 sigma is 4.62 mA. At ss, where THD is worst, the worst sample is
+-32.65 dB, 2.65 dB inside the limit. Before the reference diodes, 300
+samples at tt read 4.72 mA and -30.96 dB at worst with a sigma of 0.540 mA.
+The budget of the sizer predicts 0.273 mA at tt and 9.4 uA, 0.81 of the 300
+samples there. It is made at tt only, where the sizer carries mismatch, so
+the ff and ss reports set no budget beside their samples. The sigma of the
+30 independent seeds lies at 0.85 (tt), 0.85 (ff) and 0.84 (ss) of that of
+the 300 samples, inside the 0.6 to 1.65 that two estimates of one spread
+allow.
 
 Mismatch shares
 ~~~~~~~~~~~~~~~
+
+The study below was run on the netlist of 84fc8a5, before the reference
+diodes, and has not been run again on the present one. It found the length
+share that the budget now carries.
 
 The missing share was found with studies/mismatch_shares.py, which runs the
 iq testbench at tt with mos_tt_mismatch and reads the current at one ibias.

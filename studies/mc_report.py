@@ -17,6 +17,8 @@ from tt_iq import finite
 ROWS = (("iq_mc", "iq_ma", "mA"), ("thd_mc", "thd_db", "dB"))
 COLUMNS = ("row", "where", "value", "unit", "netlist")
 BUDGET_TOLERANCE = 0.30
+# the sizer carries mismatch at tt only
+BUDGET_CORNER = "tt"
 
 
 class ReportError(Exception):
@@ -141,7 +143,7 @@ def main(argv=None):
 
     try:
         values = read_values(args.values, args.corner, args.netlist)
-        budget = budget_sigma(args.sizing, args.corner)
+        budget = budget_sigma(args.sizing, args.corner) if args.corner == BUDGET_CORNER else None
     except ReportError as error:
         sys.exit(f"mc_report: {error}")
     try:
@@ -163,7 +165,9 @@ def main(argv=None):
         "",
         f"Independent run of studies/mc_iq.py: {args.independent.strip()}",
         "",
-        budget_line(budget, values),
+        budget_line(budget, values) if budget else
+        f"The mismatch budget of argyle-sizer size is made at {BUDGET_CORNER} only, so none is "
+        f"set beside these samples.",
         "",
         f"Made at revision {revision}.",
     ]

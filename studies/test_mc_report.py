@@ -129,6 +129,10 @@ class Report(unittest.TestCase):
                              independent=INDEPENDENT.replace("at tt", "at ff"))
         self.assertIn(IQ_LINE, report)
         self.assertIn("Mismatch samples at ff on the extracted netlist:", report)
+        # the budget is made at tt, so the ff spread of the sizing is not set beside ff samples
+        self.assertIn("The mismatch budget of argyle-sizer size is made at tt only, so none is "
+                      "set beside these samples.", report)
+        self.assertFalse(any(line.startswith("Mismatch budget") for line in report))
         self.out.unlink()
         self.refused(text, "needs two values of thd_mc at tt on the schematic netlist")
 

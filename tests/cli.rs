@@ -53,6 +53,11 @@ fn garbled_target_is_refused() {
 }
 
 #[test]
+fn reference_diode_of_no_fingers_is_refused() {
+    refused_and_nothing_written("design_zero_reference.toml", "amplifier.reference_ratio is 0");
+}
+
+#[test]
 fn reversed_band_is_refused() {
     refused_and_nothing_written("design_reversed_band.toml", "targets.alone_crossover_mhz is [70, 40]");
 }

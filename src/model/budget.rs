@@ -308,6 +308,27 @@ mod tests {
     }
 
     #[test]
+    fn control_and_reference_reach_the_input_over_the_gain() {
+        let (amplifier, signals) = uniform();
+        let bias = Mos::new("MB1", NMOS, 2.0, 2.0, 500);
+        let output = Mos::new("MP", NMOS, 2.0, 2.0, 500);
+        let pairs = amplifier_pairs(&amplifier, &signals, &bias, &output, &coefficients()).unwrap();
+        let gain = |name: &str| pairs.iter().find(|p| p.pair == name).unwrap().gain_to_input;
+
+        // gm_in = 1 mS / (1 + 1 mS * 400 ohm / 2) = 0.8333 mS; the reference diode is
+        // 1 / (1 mS + 1 uS + 1 uS) = 996.0 ohm, and the output 1 / (1 uS + 1 nS + 1 / 10996 ohm)
+        // = 10876 ohm, so the gain is 0.8333 mS * 10876 ohm / 2 = 4.532
+        let amplifier_gain = 0.8333333e-3 * 10876.0 / 2.0;
+        assert!((gain("MD2:MP") - 1.0 / amplifier_gain).abs() < 1e-3, "{}", gain("MD2:MP"));
+
+        // M14 and MD2 carry one current at equal gm, so the control reaches the input as the diode
+        assert!((gain("M14:MB1") - 1.0 / amplifier_gain).abs() < 1e-3, "{}", gain("M14:MB1"));
+
+        // the mirror reaches it through gm_in, at 1.2 times
+        assert!((gain("M10:M11") - 1.2).abs() < 1e-9);
+    }
+
+    #[test]
     fn length_share_off_the_run_fails() {
         let coefficients = coefficients();
         let device = Mos::new("M12", NMOS, 2.0, 2.0, 500);

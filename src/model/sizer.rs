@@ -1297,6 +1297,17 @@ pub fn nominal_corner() -> &'static str {
 mod tests {
     use super::*;
 
+    #[test]
+    fn the_off_amplifier_at_a_loaded_peak_is_not_counted_as_pinned() {
+        // at vmid - peak MN conducts and MP is off, so only EN counts, and the other way round
+        assert_eq!(Point::PeakN.pinned_outputs(false, true), 0);
+        assert_eq!(Point::PeakN.pinned_outputs(true, false), 1);
+        assert_eq!(Point::PeakP.pinned_outputs(true, false), 0);
+        assert_eq!(Point::PeakP.pinned_outputs(false, true), 1);
+        assert_eq!(Point::Rest.pinned_outputs(true, true), 2);
+        assert_eq!(Point::Rest.pinned_outputs(false, true), 1);
+    }
+
     fn entries(values: &[(&str, f64)]) -> Vec<(String, f64)> {
         values.iter().map(|&(at, v)| (at.to_string(), v)).collect()
     }

@@ -6,7 +6,7 @@
     make check    # cargo and study tests, the table build and its ngspice hand checks, the whole build, the rails study, signoff run and the pending list
     make agree    # the model's loop crossovers and second poles against the last sign-off run
     make rails    # supply and crowbar current with vin at each rail, at the corners and crossings, into build/studies/rails/summary.txt
-    make mc       # 300 mismatch samples of iq and thd through signoff sim, 30 independent seeds of iq, and doc/monte_carlo.rst
+    make mc       # 300 mismatch samples of iq and thd through signoff sim, 30 independent seeds of iq, and doc/monte_carlo_tt.rst, monte_carlo_ff.rst and monte_carlo_ss.rst
 
 argyle-sizer sizes a class-AB unity-gain line driver on IHP SG13G2 (50 ohm in parallel with 15 pF, 3.3 V) and writes its SPICE netlists, GDS and LEF from one typed description. The driver follows the buffer of the thesis "Design and Analysis of a 3.3V, Unity-Gain, CMOS Buffer Amplifier" (chapters 2 and 3), moved to the kit's 3.3 V devices. A self-biased rppd current reference, the bias neighbour, will be the second block built with the same tool.
 
@@ -44,7 +44,7 @@ The output pair, the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, the circuit 
 | ss_bcs | mos_ss | res_bcs, cap_bcs | 85 C | 3.0 V |
 | ff_wcs | mos_ff | res_wcs, cap_wcs | -40 C | 3.6 V |
 
-`python3 studies/iq_control.py` scales the fingers of M7 and M14 in the built netlist and runs the iq testbench at one corner (`--corner`, tt unless told). It prints iq_ma and the current of MN at each width factor (0.5, 0.7, 1, 1.4 and 2 unless others are given), the slope of iq_ma between the least and the greatest factor, and the factor at which iq_ma reaches 5 mA (`--target-ma`), found by 12 halvings between 1 and 16 times. The study fails when 16 times stays short of the target or 1 times already reaches it. `python3 studies/mc_iq.py` runs the iq testbench with the kit's mismatch models of one corner (mos_tt_mismatch, mos_ss_mismatch or mos_ff_mismatch by `--corner`) over 30 seeds of its own from 2001 (`--first-seed`), outside sign-off, and names the corner in its summary line, and `make mc` puts its result and the sizer's predicted sigma beside 300 samples of sign-off in doc/monte_carlo.rst. Every study fails on an ngspice error or abort line, a non-zero exit, a short count or a value that is not finite, and `make test-studies` (called by `make check`) runs their tests.
+`python3 studies/iq_control.py` scales the fingers of M7 and M14 in the built netlist and runs the iq testbench at one corner (`--corner`, tt unless told). It prints iq_ma and the current of MN at each width factor (0.5, 0.7, 1, 1.4 and 2 unless others are given), the slope of iq_ma between the least and the greatest factor, and the factor at which iq_ma reaches 5 mA (`--target-ma`), found by 12 halvings between 1 and 16 times. The study fails when 16 times stays short of the target or 1 times already reaches it. `python3 studies/mc_iq.py` runs the iq testbench with the kit's mismatch models of one corner (mos_tt_mismatch, mos_ss_mismatch or mos_ff_mismatch by `--corner`) over 30 seeds of its own from 2001 (`--first-seed`), outside sign-off, and names the corner in its summary line, and `make mc` puts its result beside 300 samples of sign-off at tt, ff and ss in doc/monte_carlo_tt.rst, monte_carlo_ff.rst and monte_carlo_ss.rst, with the predicted sigma of the sizer at tt. Every study fails on an ngspice error or abort line, a non-zero exit, a short count or a value that is not finite, and `make test-studies` (called by `make check`) runs their tests.
 
 `make views` copies the built netlists, LEF, table summary and charts into netlist/, lef/ and doc/, where they are committed. Sign-off holds the committed copies equal to the ones just built.
 
