@@ -567,11 +567,12 @@ A review of the built driver found rows R2 to R4 of the plan's design review
 in the DC design of the error amplifiers. The fix changes the architecture:
 the gain resistors end at reference diodes fed by new control sources, and
 the cascodes of the second-stage sources take their gates from ``vin``. The
-changed section, with a netlist sized by hand, was then reviewed by a
-reviewer with no part in it, given only the specification and that section.
-Its findings are F1 to F6. The figures of the candidate come from that
-review's single ngspice decks, and those of the sized driver from the runs
-named in each row, on the netlist of revision 25a9301.
+changed section, with a netlist sized by hand, was then reviewed before
+sizing, apart from the change and given only the specification and that
+section. The findings of that review are F1 to F6. The figures of the
+candidate come from that review's single ngspice decks, and those of the
+sized driver from the runs named in each row, on the netlist of revision
+25a9301.
 
 .. list-table::
    :header-rows: 1

@@ -1146,9 +1146,66 @@ allow.
 Mismatch shares
 ~~~~~~~~~~~~~~~
 
+On the present netlist the study (300 seeds from 4001 at tt and 9.4 uA, at
+revision 4e9f3ba, with the netlist of 25a9301) gives the table below. The
+slope is 0.0720 mA/mV through ``fb_n`` and 0.0809 mA/mV through ``fb_p``,
+against 0.0741 mA/mV in the model. The first budget figure is the budget's
+total at 9.4 uA, and the others are the shares of the sizing report (tt,
+7.5 uA) times 0.0741 mA/mV. The row of the control sources, reference diodes
+and output pair is the root sum of squares of three groups of the study.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Draws on
+     - Sigma (mA)
+     - Budget (mA)
+   * - every device, every draw
+     - 0.317
+     - 0.273
+   * - VT alone (delvto)
+     - 0.224
+     - 
+   * - channel length alone (dl)
+     - 0.236
+     - 
+   * - current factor alone (factuo)
+     - 0.021
+     - 
+   * - M1, M2
+     - 0.095
+     - 0.085
+   * - M3, M4
+     - 0.210
+     - 0.184
+   * - M5A, M5B, M6, M6C
+     - 0.044
+     - 0.044
+   * - M8, M9
+     - 0.176
+     - 0.131
+   * - M10, M11
+     - 0.101
+     - 0.076
+   * - M12A, M12B, M13, M13C
+     - 0.056
+     - 0.038
+   * - M7, MD1, M14, MD2, MN, MP
+     - 0.028
+     - 0.031
+   * - MB1 to MB4
+     - 0.043
+     - not carried
+
+The budget's total is 0.86 of the study, and the groups lie between 0.68
+(EP's tail and source) and 1.0 of it. The control sources, the reference
+diodes and the output pair together move the current by less than 0.03 mA,
+because they reach the input divided by the gain of the amplifier. The bias
+network (0.043 mA) is left out of the budget, as before.
+
 The study below was run on the netlist of 84fc8a5, before the reference
-diodes, and has not been run again on the present one. It found the length
-share that the budget now carries.
+diodes. It found the length share that the budget now carries.
 
 The missing share was found with studies/mismatch_shares.py, which runs the
 iq testbench at tt with mos_tt_mismatch and reads the current at one ibias.
