@@ -285,7 +285,6 @@ fn amplifier(
         let balance = source_a - mirror_a - resistor_a;
         Ok((balance, ref_rel, resistor_a, mirror_a, source_a, cascode_rel.min(vdd)))
     };
-    let control_a = |out_rel: f64| -> Result<f64, ModelError> { Ok(reference(out_rel)?.2) };
 
     // bisection on the output, which the source pulls up and the mirror pulls down
     let ceiling = settle(VDS_FLOOR)?.5 - VDS_FLOOR;
@@ -302,7 +301,7 @@ fn amplifier(
     }
     let out_rel = 0.5 * (low + high);
     let (_, ref_rel, resistor_a, mirror_a, source_a, cascode_rel) = settle(out_rel)?;
-    let control_a = control_a(out_rel)?;
+    let control_a = reference(out_rel)?.2;
     let output_vds = match side {
         Side::En => vout,
         Side::Ep => vdd - vout,
