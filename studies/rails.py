@@ -5,13 +5,12 @@ import re
 import sys
 from pathlib import Path
 
-from tt_iq import ROOT, RunFailed, run_bench, run_each
+from tt_iq import CORNERS as SPEC_CORNERS, ROOT, RunFailed, run_bench, run_each
 
-# MOS, resistor and capacitor corners, temperature in C and vdd in V
+# the spec corners and the crossings of the specification's ranges: MOS, resistor and capacitor
+# corners, temperature in C and vdd in V
 CORNERS = {
-    "tt": ("mos_tt", "res_typ", "cap_typ", 27, 3.3),
-    "ss": ("mos_ss", "res_wcs", "cap_wcs", 85, 3.0),
-    "ff": ("mos_ff", "res_bcs", "cap_bcs", -40, 3.6),
+    **SPEC_CORNERS,
     "ss_cold": ("mos_ss", "res_wcs", "cap_wcs", -40, 3.0),
     "ff_hot_low": ("mos_ff", "res_bcs", "cap_bcs", 85, 3.0),
     "ss_bcs": ("mos_ss", "res_bcs", "cap_bcs", 85, 3.0),

@@ -294,8 +294,12 @@ pub fn cascoded_gds(s: &AmplifierSignals) -> f64 {
 // resistance at the amplifier output: the mirror, the cascoded source and the gain resistor in
 // series with the reference diode
 pub fn output_ohm(s: &AmplifierSignals) -> f64 {
-    let reference_ohm = 1.0 / (s.reference.gm + s.reference.gds + s.control.gds);
-    1.0 / (s.mirror.gds + cascoded_gds(s) + 1.0 / (s.resistor_ohm + reference_ohm))
+    1.0 / (s.mirror.gds + cascoded_gds(s) + 1.0 / (s.resistor_ohm + reference_ohm(s)))
+}
+
+// resistance of the reference node, the diode with the control source's output conductance
+pub fn reference_ohm(s: &AmplifierSignals) -> f64 {
+    1.0 / (s.reference.gm + s.reference.gds + s.control.gds)
 }
 
 // DC gain of one amplifier: the fed device's half current, mirrored twice into R2

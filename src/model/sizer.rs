@@ -510,8 +510,7 @@ impl<'a> Sizer<'a> {
                 let own = signals.mirror.gds + loops::cascoded_gds(signals);
                 let needed =
                     signals.gm_in() * signals.mirror.gm / (2.0 * signals.diode.gm * target);
-                let reference_ohm = 1.0
-                    / (signals.reference.gm + signals.reference.gds + signals.control.gds);
+                let reference_ohm = loops::reference_ohm(signals);
                 let ohms = 1.0 / (needed - own) - reference_ohm;
                 if !ohms.is_finite() {
                     return Err(ModelError::Solve(format!(
