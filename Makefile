@@ -20,7 +20,7 @@ TABLES := build/tables/built
 SUMMARY := build/doc/tables.rst
 JOBS ?= $(shell nproc)
 
-.PHONY: all tables size views test test-model test-ngspice test-studies check signoff agree rails pending clean
+.PHONY: all tables size views test test-model test-ngspice test-studies check signoff agree rails crossings loop-spread pending clean
 
 all: $(TABLES) $(SUMMARY) $(SIZING) $(NETLIST) $(GDS) $(LEF)
 
@@ -96,6 +96,15 @@ rails: $(NETLIST)
 	@python3 studies/rails.py --netlist $(dir $(NETLIST)) --out $(RAILS) --jobs $(JOBS) > $(RAILS)/summary.txt \
 		|| { rm -f $(RAILS)/summary.txt; exit 1; }
 	@cat $(RAILS)/summary.txt
+
+# loop margins and closed-loop bandwidth at the crossings of MOS against passives, on the
+# committed netlist and outside check; a figure below its limit is only reported in the last line
+crossings:
+	python3 studies/crossings.py --netlist netlist/line_driver --out build/studies/crossings --jobs $(JOBS)
+
+# the spread of each loop's crossover over corner, ibias and swing, on the committed netlist
+loop-spread:
+	@python3 studies/loop_spread.py --netlist netlist/line_driver --out build/studies/loop_spread --jobs $(JOBS)
 
 # the pending list is printed even when sign-off fails
 # 300 mismatch samples of iq and thd at each spec corner through sign-off, and 30 seeds of iq outside it

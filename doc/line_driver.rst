@@ -179,11 +179,14 @@ the devices in parentheses.
        diode. Both ends sit at the diode voltage when the amplifier is
        balanced, so it carries no current there. It sets the DC gain to
        22 dB.
-   * - MC1, CC1 (MC2, CC2)
+   * - MC1, MC1P, CC1 (MC2, CC2)
      - Lead compensation from the amplifier output (the gate of MN or MP)
-       to ``vout``. MC1 is an NMOS with its gate on vdd, MC2 a PMOS with its
-       gate on vss in an NWell tied to the amplifier output. CC1 and CC2 are
-       square cap_cmim.
+       to ``vout``. R_C runs from the amplifier output to the lead node and
+       C_C, a square cap_cmim, from the lead node to ``vout``. In EN, R_C is
+       MC1, an NMOS with its gate on vdd, in parallel with MC1P, a PMOS with
+       its gate on vss in an NWell tied to the amplifier output. In EP it is
+       MC2 alone, a PMOS with its gate on vss in an NWell tied to the
+       amplifier output.
    * - MB1 to MB4
      - MB1 is the NMOS diode that ``ibias`` feeds (V_BIAS2), MB2 its mirror,
        MB3 an NMOS cascode with its gate on ``vmid``, and MB4 the PMOS diode
@@ -198,6 +201,22 @@ current settles between what the two references ask for, and M7 and M14 are
 sized and varied together. MD1 runs with its drain at its gate and MN with
 its drain at ``vout``, so MN carries 8 % (ss) to 28 % (ff) more than the
 ratio, and the model reads both at their own drain voltages.
+
+The lead pair of EN tracks MN. As MN takes more current at the loaded peak,
+its gate rises, so MC1 loses gate drive and MC1P gains it. R_C therefore
+falls at the peak, as 1/(gm + 1/R_L) of the output stage does, and the lead
+zero moves up with the output pole. MC1 alone rose instead, from 1837 ohm at
+rest to 3190 ohm at the peak (ss, 5.6 uA), which pulled the lead zero below
+the output pole and raised the crossover of loop_n at the peak to 147 MHz at
+ss and 9.4 uA, where its margin was 60.0 degrees. No bias node is added. At
+rest both devices conduct, and at the peak MC1P carries most of the
+conductance. At every peak one of them has an overdrive of 0.75 V or more.
+
+EP keeps MC2 alone. An NMOS beside it would have its bulk on vss with 1.7 V
+to 2.5 V of back bias, so it is off at rest and its share at the peak
+follows the corner rather than MP (review finding L1 of the design review).
+Loop_p at ff also loses margin when R_C falls at the peak, because there
+the lead zero, not the output pole, carries the phase at the crossover.
 
 C_C across the output device holds the crossover of each loop near
 gm_in / C_C, where gm_in is the degenerated gm of the pair, and the gm of the
@@ -222,10 +241,12 @@ The sizer works in this order:
    at tt, with the resistance of the reference diode in series.
 4. C_C of each amplifier is found by bisection for a loop crossover at a
    target within the description's band at tt. R_C comes from the fingers
-   of MC1 and MC2. It is equation 2.34 for the output stage, with gm of the
-   output device plus 1/R_L in place of gm, so that the lead zero falls on
-   the compensated second pole of an output node that the load also holds,
-   times a scale.
+   of the lead pair. Its target is equation 2.34 for the output stage, with
+   gm of the output device plus 1/R_L in place of gm, so that the lead zero
+   falls on the compensated second pole of an output node that the load
+   also holds, times a scale. The fingers of MC2 meet that target at rest
+   at tt, and those of MC1 and MC1P are solved so that the pair meets it
+   both at rest and at the loaded peak of loop_n at tt.
 5. Every figure is computed at every corner, ibias and level of vin, and
    the worst of each is kept. Five crossover targets across the band and
    five lead scales are tried, and the sizing with the fewest unmet targets
@@ -244,8 +265,9 @@ count it as an operating point without a balance.
 The loop response is a nodal solution of the small-signal network of both
 amplifiers, the output pair and the load. Every device is stamped with gm,
 gmb and gds, with cgg less cgd between gate and source, cgd and cdb at its
-operating point. MC1 and MC2 enter as their triode resistance with half of
-their gate capacitance on each side. Each tail half carries half the small
+operating point. The lead devices enter as the resistance of their triode
+conductances in parallel, read from the triode tables at their gate drive
+and back bias, with half of their gate capacitance on each side. Each tail half carries half the small
 signal of the whole tail, and RD1 and RD2 join the two halves. A unit series source from ``vout`` to
 the feedback line injects the loop signal, as in the loop benches, and the
 loop gain is -v(vout) / v(fb). The held feedback gate is at AC ground. The
@@ -259,7 +281,7 @@ are those of the output stage, with R2 as the input resistance and gm of the
 output device plus 1/R_L as its transconductance.
 
 The model leaves out the gate-bulk overlap (cgg of the tables is 0.8 % low),
-the capacitance of the NWells of the EN input pair, M7 and MC2, and the
+the capacitance of the NWells of the EN input pair, M7, MC1P and MC2, and the
 parasitics of the rppd resistors. The source junction of an NMOS whose source is off the
 rail is taken equal to its drain junction.
 

@@ -189,14 +189,15 @@ fn error_amplifier_cell(half: Half) -> &'static str {
 // of headroom together with the tail and a starved amplifier cannot push its output device on. The
 // gain resistor runs from out to the port ref, the reference diode in iq_control. The lead device
 // and C_C run from out to vout, across the output device, with the lead device's gate on the far
-// rail.
+// rail. EN adds a PMOS beside it with its gate on vss and its well on out, so that R_C falls as MN
+// is driven harder.
 fn error_amplifier(amplifier: &Amplifier, half: Half, source: &str) -> SpiceFile {
     let cell = error_amplifier_cell(half);
     let mut text = title(cell, source);
     writeln!(text, ".subckt {cell} {}", ERROR_AMPLIFIER_PORTS.join(" ")).unwrap();
-    let (near, far, other_bulk, fed_bulk, lead_bulk, cascode_bulk) = match half {
-        Half::N => ("vss", "vdd", "tail_a", "tail_b", "vss", "cascode"),
-        Half::P => ("vdd", "vss", "vss", "vss", "out", "vss"),
+    let (near, far, other_bulk, fed_bulk, lead_bulk, partner_bulk, cascode_bulk) = match half {
+        Half::N => ("vss", "vdd", "tail_a", "tail_b", "vss", "out", "cascode"),
+        Half::P => ("vdd", "vss", "vss", "vss", "out", "vss", "vss"),
     };
     text += &sized_line(&amplifier.input_other, ["n2", "vin", "tail_a", other_bulk]);
     text += &sized_line(&amplifier.input_fed, ["n1", "fb", "tail_b", fed_bulk]);
@@ -210,6 +211,9 @@ fn error_amplifier(amplifier: &Amplifier, half: Half, source: &str) -> SpiceFile
     text += &sized_line(&amplifier.cascode, ["out", "vin", "cascode", cascode_bulk]);
     text += &resistor_line(&amplifier.gain_resistor, "out", "ref", "vss");
     text += &sized_line(&amplifier.lead, ["lead", far, "out", lead_bulk]);
+    if let Some(partner) = &amplifier.lead_partner {
+        text += &sized_line(partner, ["lead", near, "out", partner_bulk]);
+    }
     text += &capacitor_line(&amplifier.capacitor, "lead", "vout");
     writeln!(text, ".ends {cell}").unwrap();
     SpiceFile {
@@ -393,6 +397,8 @@ mod tests {
         assert!(text.contains("XM6C out vin cascode cascode sg13_hv_pmos"));
         assert!(text.contains("XRA1 out ref vss rppd w=1u l=65.995u\n"));
         assert!(text.contains("XMC1 lead vdd out vss sg13_hv_nmos w=4u l=1u ng=2\n"));
+        // the partner of MC1, its gate on vss and its well on the amplifier output
+        assert!(text.contains("XMC1P lead vss out out sg13_hv_pmos w=60u l=1u ng=30\n"));
         assert!(text.contains("XCC1 lead vout cap_cmim w=25.63u l=25.63u\n"));
     }
 
@@ -413,6 +419,7 @@ mod tests {
         assert!(text.contains("XRA2 out ref vss rppd"));
         // a PMOS lead device in a well tied to the amplifier output, its gate on vss
         assert!(text.contains("XMC2 lead vss out out sg13_hv_pmos"));
+        assert_eq!(text.matches(" lead ").count(), 2, "MC2 has no partner: {text}");
         assert!(text.contains("XCC2 lead vout cap_cmim"));
     }
 

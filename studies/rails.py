@@ -5,17 +5,9 @@ import re
 import sys
 from pathlib import Path
 
-from tt_iq import CORNERS as SPEC_CORNERS, ROOT, RunFailed, run_bench, run_each
+from tt_iq import CORNERS as SPEC_CORNERS, CROSSINGS, ROOT, RunFailed, run_bench, run_each
 
-# the spec corners and the crossings of the specification's ranges: MOS, resistor and capacitor
-# corners, temperature in C and vdd in V
-CORNERS = {
-    **SPEC_CORNERS,
-    "ss_cold": ("mos_ss", "res_wcs", "cap_wcs", -40, 3.0),
-    "ff_hot_low": ("mos_ff", "res_bcs", "cap_bcs", 85, 3.0),
-    "ss_bcs": ("mos_ss", "res_bcs", "cap_bcs", 85, 3.0),
-    "ff_wcs": ("mos_ff", "res_wcs", "cap_wcs", -40, 3.6),
-}
+CORNERS = {**SPEC_CORNERS, **CROSSINGS}
 
 # in the order of the deck's foreach
 IBIAS_UA = ("5.6", "7.5", "9.4")

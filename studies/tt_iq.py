@@ -62,6 +62,14 @@ CORNERS = {
     "ff": ("mos_ff", "res_bcs", "cap_bcs", -40, 3.6),
 }
 
+# crossings of the specification's ranges, in the same form
+CROSSINGS = {
+    "ss_cold": ("mos_ss", "res_wcs", "cap_wcs", -40, 3.0),
+    "ff_hot_low": ("mos_ff", "res_bcs", "cap_bcs", 85, 3.0),
+    "ss_bcs": ("mos_ss", "res_bcs", "cap_bcs", 85, 3.0),
+    "ff_wcs": ("mos_ff", "res_wcs", "cap_wcs", -40, 3.6),
+}
+
 
 # the iq testbench at one corner on a given netlist, in a folder of its own; mos replaces the
 # corner's MOS library (for its mismatch twin), and counts gives the number of values that a

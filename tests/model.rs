@@ -94,3 +94,35 @@ fn sizing_at_tt_lands_in_the_bands() {
         );
     }
 }
+
+// R_C against the operating point of ngspice: 1 / (sum of gds) of MC1 (1 finger) with MC1P (23), and
+// of MC2 (9) alone, at tt and 5.6 uA with vin at vmid and at each loaded peak, read by
+// studies/loop_spread.py on netlists with those devices, whose amplifier outputs sat at the voltages
+// given here; needs the full tables of make tables
+#[test]
+#[ignore]
+fn lead_pair_against_ngspice() {
+    use argyle_sizer::model::dc::Side;
+    use argyle_sizer::model::loops::lead_pair;
+
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let tables = Tables::open(&root.join("build/tables")).unwrap();
+    let tt = CornerTables::open(&tables, "mos_tt").unwrap();
+    let mut driver = argyle_sizer::netlist::read_sizing(&root.join("tests/cases/sizing_driver.json")).unwrap();
+    driver.en.lead.fingers = 1;
+    driver.en.lead_partner.as_mut().unwrap().fingers = 23;
+    driver.ep.lead.fingers = 9;
+
+    // output voltage from the amplifier's own rail, and R_C measured
+    let cases = [
+        (&driver.en, Side::En, 0.776, 1344.0),
+        (&driver.en, Side::En, 1.187, 675.0),
+        (&driver.ep, Side::Ep, 0.772, 787.0),
+        (&driver.ep, Side::Ep, 1.206, 952.0),
+    ];
+    for (amplifier, side, out_rel, measured) in cases {
+        let (ohms, overdrive, _) = lead_pair(amplifier, side, 3.3, out_rel, 3.3, 27.0, &tt).unwrap();
+        println!("{} at {out_rel} V: {ohms:.0} ohm, measured {measured} ohm, overdrive {overdrive:.2} V", amplifier.name);
+        assert!((ohms / measured - 1.0).abs() < 0.1, "{} at {out_rel} V: {ohms} ohm", amplifier.name);
+    }
+}

@@ -252,6 +252,7 @@ mod tests {
             control: device("M14", 500),
             reference: device("MD2", 500),
             lead: device("MC2", 500),
+            lead_partner: None,
             capacitor: crate::model::circuit::Capacitor {
                 name: "CC2".into(),
                 side_um: 20.0,

@@ -149,6 +149,8 @@ pub struct Amplifier {
     pub control: Mos,
     pub reference: Mos,
     pub lead: Mos,
+    // the device of the other type beside the lead device, where the amplifier has one
+    pub lead_partner: Option<Mos>,
     pub capacitor: Capacitor,
     pub gain_resistor: Resistor,
     pub degeneration: Resistor,
@@ -178,8 +180,8 @@ impl Amplifier {
         }
     }
 
-    pub fn devices(&self) -> [&Mos; 10] {
-        [
+    pub fn devices(&self) -> Vec<&Mos> {
+        let mut all = vec![
             &self.input_other,
             &self.input_fed,
             &self.diode,
@@ -190,7 +192,9 @@ impl Amplifier {
             &self.control,
             &self.reference,
             &self.lead,
-        ]
+        ];
+        all.extend(&self.lead_partner);
+        all
     }
 }
 
@@ -213,7 +217,7 @@ pub struct Driver {
 
 impl Driver {
     pub fn mos_devices(&self) -> Vec<&Mos> {
-        let mut all: Vec<&Mos> = self.en.devices().into_iter().collect();
+        let mut all = self.en.devices();
         all.extend(self.ep.devices());
         all.extend([&self.mn, &self.mp]);
         all.extend([
@@ -370,8 +374,9 @@ pub fn small_signal(
     })
 }
 
-// triode channel resistance and overdrive over the linear-extrapolation threshold
-pub fn triode(
+// triode channel conductance and overdrive; an off device reads zero, not the small negative
+// value that interpolation can give below its threshold
+pub fn triode_siemens(
     tables: &CornerTables,
     device: &Mos,
     temp_c: f64,
@@ -385,9 +390,15 @@ pub fn triode(
         vsb_v: vsb,
     };
     let table = tables.of(device);
-    let ohms = table.ron_ohm_um(&bias, vgs)? / device.width_um();
+    let per_um = table.triode_conductance(&bias, vgs)?;
+    if !per_um.is_finite() {
+        return Err(ModelError::Solve(format!(
+            "{}: the channel conductance at {vgs} V is {per_um}",
+            device.name
+        )));
+    }
     let overdrive = vgs - table.threshold_v(&bias)?;
-    Ok((ohms, overdrive))
+    Ok((per_um.max(0.0) * 1e-6 * device.width_um(), overdrive))
 }
 
 #[cfg(test)]

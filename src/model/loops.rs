@@ -2,7 +2,7 @@ use serde::{Deserialize, Serialize};
 
 use crate::design::Polarity;
 use crate::model::circuit::{
-    cmim_farads, degenerated_gm, small_signal, triode, Amplifier, CornerTables, Driver, Mos, SmallSignal,
+    cmim_farads, degenerated_gm, small_signal, triode_siemens, Amplifier, CornerTables, Driver, Mos, SmallSignal,
 };
 use crate::model::dc::{source_bulk_v, AmplifierPoint, DcPoint, Side};
 use crate::model::description::Corner;
@@ -79,18 +79,8 @@ pub fn signals(
     let vsb_tail = source_bulk_v(side, &amplifier.input_other, vdd, p.tail_rel);
     // the output drain sits at vout, which is vout_rel from the output device's rail
     let output_vds = p.vout_rel;
-    // the lead device runs from the amplifier output to C_C, with no DC current
-    let lead_vgs = p.lead_gate_rel - p.out_rel;
-    let lead_vsb = source_bulk_v(side, &amplifier.lead, vdd, p.out_rel);
-    let (lead_ohm, lead_overdrive_v) = triode(tables, &amplifier.lead, temp, lead_vgs, lead_vsb)?;
-    let lead_gate = small_signal(
-        tables,
-        &amplifier.lead,
-        temp,
-        lead_vgs.min(vdd),
-        0.3,
-        lead_vsb,
-    )?;
+    let (lead_ohm, lead_overdrive_v, lead_gate_f) =
+        lead_pair(amplifier, side, p.lead_gate_rel, p.out_rel, vdd, temp, tables)?;
     let capacitor_f = cmim_farads(amplifier.capacitor.side_um, corner.capacitor);
     Ok(AmplifierSignals {
         input_other: small_signal(
@@ -154,11 +144,45 @@ pub fn signals(
         output: small_signal(tables, output, temp, p.out_rel, floor(output_vds), 0.0)?,
         lead_ohm,
         lead_overdrive_v,
-        lead_gate_f: lead_gate.cgs + lead_gate.cgd,
+        lead_gate_f,
         resistor_ohm,
         capacitor_f,
         degeneration_ohm: amplifier.degeneration.ohms(corner),
     })
+}
+
+// R_C of the lead device and its partner, if any, the larger overdrive of the two and their gate
+// capacitance. Both run from the amplifier output to C_C with no DC current. The lead device has its
+// gate on the far rail (vdd for MC1) and the partner on the near rail (vss for MC1P), so in the
+// amplifier's own measure the lead's gate drive is far_gate_rel - out_rel and the partner's out_rel.
+pub fn lead_pair(
+    amplifier: &Amplifier,
+    side: Side,
+    far_gate_rel: f64,
+    out_rel: f64,
+    vdd: f64,
+    temp: f64,
+    tables: &CornerTables,
+) -> Result<(f64, f64, f64), ModelError> {
+    let mut conductance = 0.0;
+    let mut overdrive = f64::NEG_INFINITY;
+    let mut gate_f = 0.0;
+    let partner = amplifier.lead_partner.as_ref().map(|d| (d, out_rel));
+    for (device, vgs) in std::iter::once((&amplifier.lead, far_gate_rel - out_rel)).chain(partner) {
+        let vsb = source_bulk_v(side, device, vdd, out_rel);
+        let (siemens, device_overdrive) = triode_siemens(tables, device, temp, vgs, vsb)?;
+        conductance += siemens;
+        overdrive = overdrive.max(device_overdrive);
+        let gate = small_signal(tables, device, temp, vgs.clamp(0.0, vdd), 0.3, vsb)?;
+        gate_f += gate.cgs + gate.cgd;
+    }
+    if !(conductance > 0.0) {
+        return Err(ModelError::Solve(format!(
+            "{}: both lead devices are off ({conductance} S)",
+            amplifier.name
+        )));
+    }
+    Ok((1.0 / conductance, overdrive, gate_f))
 }
 
 // a PMOS in its own well has its bulk on its source; an NMOS bulk is the substrate
@@ -327,6 +351,7 @@ pub fn thesis_poles(s: &AmplifierSignals, load: &Load) -> AmplifierPoles {
         cl: load.farad,
         cc: s.capacitor_f,
         rc: s.lead_ohm,
+        gm_in: s.gm_in(),
     })
 }
 

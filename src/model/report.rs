@@ -42,6 +42,9 @@ pub fn device_rows(driver: &Driver, point: &DcPoint, ibias_ua: f64) -> Vec<Devic
         rows.push(row(&amplifier.control, p.control_a));
         rows.push(row(&amplifier.reference, p.control_a + p.resistor_a));
         rows.push(row(&amplifier.lead, 0.0));
+        if let Some(partner) = &amplifier.lead_partner {
+            rows.push(row(partner, 0.0));
+        }
     }
     rows.push(row(&driver.mn, point.mn_a));
     rows.push(row(&driver.mp, point.mp_a));
@@ -428,6 +431,7 @@ pub fn rst(sizing: &Sizing, rows: &[DeviceRow], description: &str) -> String {
     }
     out += &simple_table(&[7, 5, 21, 6, 6, 21, 6, 6], &header, &body);
     writeln!(out).unwrap();
+    out += &spread_rst(evaluation);
 
     // targets
     let header = vec![["Target", "Worst", "Limit", "At", "Met"]
@@ -457,6 +461,63 @@ pub fn rst(sizing: &Sizing, rows: &[DeviceRow], description: &str) -> String {
     out += &simple_table(&[26, 8, 8, 32, 3], &header, &body);
     writeln!(out).unwrap();
     out += &budget_rst(sizing);
+    out
+}
+
+// what spreads each loop's crossover: gm_in and C_C at rest, and the output device's gm, the output
+// factor and R_C beside its eq 2.34 target, at rest and at the loop's own loaded peak
+fn spread_rst(evaluation: &crate::model::sizer::Evaluation) -> String {
+    let header = vec![
+        [
+            "Corner", "ibias", "Loop", "gm_in", "C_C", "gm", "", "factor", "", "R_C", "", "R 2.34", "",
+        ]
+        .map(String::from)
+        .to_vec(),
+        [
+            "", "uA", "", "mS", "pF", "rest", "peak", "rest", "peak", "rest", "peak", "rest", "peak",
+        ]
+        .map(String::from)
+        .to_vec(),
+    ];
+    let mut body = Vec::new();
+    for rest in evaluation
+        .points
+        .iter()
+        .filter(|p| p.point == Point::Rest && !p.loops.is_empty())
+    {
+        for (label, peak_point) in [("loop_n", Point::PeakN), ("loop_p", Point::PeakP)] {
+            let Some(peak) = evaluation.points.iter().find(|p| {
+                p.corner == rest.corner && p.ibias_ua == rest.ibias_ua && p.point == peak_point
+            }) else {
+                continue;
+            };
+            let poles = |p: &crate::model::sizer::PointResult| {
+                if peak_point == Point::PeakN {
+                    p.en_poles
+                } else {
+                    p.ep_poles
+                }
+            };
+            let (at_rest, at_peak) = (poles(rest), poles(peak));
+            body.push(vec![
+                rest.corner.clone(),
+                format!("{:.1}", rest.ibias_ua),
+                label.into(),
+                format!("{:.3}", at_rest.gm_in_s * 1e3),
+                format!("{:.3}", at_rest.cc_f * 1e12),
+                format!("{:.1}", at_rest.gm_output_s * 1e3),
+                format!("{:.1}", at_peak.gm_output_s * 1e3),
+                format!("{:.2}", at_rest.output_factor),
+                format!("{:.2}", at_peak.output_factor),
+                format!("{:.0}", at_rest.rc_ohm),
+                format!("{:.0}", at_peak.rc_ohm),
+                format!("{:.0}", at_rest.rc_234_ohm),
+                format!("{:.0}", at_peak.rc_234_ohm),
+            ]);
+        }
+    }
+    let mut out = simple_table(&[7, 5, 6, 6, 6, 5, 5, 6, 5, 5, 5, 6, 5], &header, &body);
+    writeln!(out).unwrap();
     out
 }
 

@@ -3,10 +3,10 @@ use serde::{Deserialize, Serialize};
 use crate::design::Design;
 use crate::model::budget::{self, Budget, Coefficients};
 use crate::model::circuit::{
-    cmim_side_for, Amplifier, BiasNetwork, Capacitor, CornerTables, Driver, Mos, Resistor,
+    cmim_side_for, triode_siemens, Amplifier, BiasNetwork, Capacitor, CornerTables, Driver, Mos, Resistor,
     AMPLIFIER_FINGER_UM, NMOS, OUTPUT_FINGER_UM, PMOS,
 };
-use crate::model::dc::{self, DcPoint, Setting, Side};
+use crate::model::dc::{self, source_bulk_v, DcPoint, Setting, Side};
 use crate::model::description::{Corner, Role};
 use crate::model::loops::{self, AmplifierSignals, Load, Loop};
 use crate::model::network::LoopFigures;
@@ -301,6 +301,7 @@ impl<'a> Sizer<'a> {
         let amplifier = |name: &str,
                          names: [&str; 9],
                          passives: [&str; 4],
+                         partner: Option<&str>,
                          input: (&str, u32),
                          mirror: (&str, f64, u32),
                          tail: (&str, u32),
@@ -320,6 +321,8 @@ impl<'a> Sizer<'a> {
                 ..reference
             },
             lead: device(passives[0], mirror.0, amp.compensation_length_um, 4),
+            lead_partner: partner
+                .map(|name| device(name, input.0, amp.compensation_length_um, 4)),
             capacitor: Capacitor {
                 name: passives[1].into(),
                 side_um: 20.0,
@@ -341,6 +344,7 @@ impl<'a> Sizer<'a> {
                 "EN",
                 ["M1", "M2", "M3", "M4", "M5", "M6", "M6C", "M7", "MD1"],
                 ["MC1", "CC1", "RA1", "RD1"],
+                Some("MC1P"),
                 (PMOS, en_input),
                 (NMOS, amp.mirror_length_um, en_diode),
                 (PMOS, en_tail),
@@ -351,6 +355,7 @@ impl<'a> Sizer<'a> {
                 "EP",
                 ["M8", "M9", "M10", "M11", "M12", "M13", "M13C", "M14", "MD2"],
                 ["MC2", "CC2", "RA2", "RD2"],
+                None,
                 (NMOS, ep_input),
                 (PMOS, amp.ep_mirror_length_um, ep_diode),
                 (NMOS, ep_tail),
@@ -541,18 +546,19 @@ impl<'a> Sizer<'a> {
         lead_scale: f64,
     ) -> Result<(), ModelError> {
         let (corner, tables) = self.nominal();
-        let point = self.nominal_rest(driver)?;
+        let rest = self.nominal_rest(driver)?;
+        let peak = self.nominal_peak(driver, side)?;
         let load = self.load();
         let which = if side == Side::En { Loop::N } else { Loop::P };
         // C_C across the output device: the crossover lies near gm_in / C_C
-        let (en, ep) = self.signals(driver, corner, tables, &point)?;
+        let (en, ep) = self.signals(driver, corner, tables, &rest)?;
         let s = if side == Side::En { en } else { ep };
         let estimate = s.gm_in() / (2.0 * std::f64::consts::PI * target_hz);
         let (mut low, mut high) = (estimate / 30.0, estimate * 4.0);
         for _ in 0..24 {
             let middle = (low * high).sqrt();
-            self.place_capacitor(driver, side, middle, lead_scale, corner, tables, &point)?;
-            let (en, ep) = self.signals(driver, corner, tables, &point)?;
+            self.place_capacitor(driver, side, middle, lead_scale, (&rest, &peak))?;
+            let (en, ep) = self.signals(driver, corner, tables, &rest)?;
             let ugf = loops::figures(driver, &en, &ep, &load, which)?.ugf_hz;
             if ugf > target_hz {
                 low = middle;
@@ -560,30 +566,30 @@ impl<'a> Sizer<'a> {
                 high = middle;
             }
         }
-        self.place_capacitor(
-            driver,
-            side,
-            (low * high).sqrt(),
-            lead_scale,
-            corner,
-            tables,
-            &point,
-        )
+        self.place_capacitor(driver, side, (low * high).sqrt(), lead_scale, (&rest, &peak))
     }
 
-    // C_C as a square cap_cmim, and R_C as the fingers of the lead device: eq 2.34 for the output
-    // stage with its load, times lead_scale
-    #[allow(clippy::too_many_arguments)]
+    // tt, nominal ibias, vin at the loaded peak where this side's output device drives the load
+    fn nominal_peak(&self, driver: &Driver, side: Side) -> Result<DcPoint, ModelError> {
+        let (corner, tables) = self.nominal();
+        let peak = self.design.targets.loaded_peak_v;
+        let vin = corner.vdd_v / 2.0 + if side == Side::En { -peak } else { peak };
+        self.dc(driver, corner, tables, self.design.bias.nominal_ua, vin, 0.0)
+    }
+
+    // C_C as a square cap_cmim, and R_C from the fingers of the lead device: eq 2.34 for the output
+    // stage with its load, times lead_scale, at rest, and with a partner device also at the loaded
+    // peak at tt
     fn place_capacitor(
         &self,
         driver: &mut Driver,
         side: Side,
         farads: f64,
         lead_scale: f64,
-        corner: &Corner,
-        tables: &CornerTables,
-        point: &DcPoint,
+        (rest, peak): (&DcPoint, &DcPoint),
     ) -> Result<(), ModelError> {
+        let (corner, tables) = self.nominal();
+        let load = self.load();
         let amplifier = if side == Side::En {
             &mut driver.en
         } else {
@@ -591,19 +597,54 @@ impl<'a> Sizer<'a> {
         };
         amplifier.capacitor.side_um =
             cmim_side_for(farads).max(crate::model::circuit::CMIM_MIN_SIDE_UM);
-        let (en, ep) = self.signals(driver, corner, tables, point)?;
-        let signals = if side == Side::En { en } else { ep };
-        let poles = loops::thesis_poles(&signals, &self.load());
-        let wanted = lead_scale * poles.rc_234_ohm;
 
-        // the fingers of the triode device are in parallel
+        // wanted conductance and the conductance of one finger of each device, at rest and peak
+        let mut wanted = [0.0; 2];
+        let mut per_finger = [[0.0; 2]; 2];
+        for (index, point) in [rest, peak].into_iter().enumerate() {
+            let (en, ep) = self.signals(driver, corner, tables, point)?;
+            let signals = if side == Side::En { en } else { ep };
+            wanted[index] = 1.0 / (lead_scale * loops::thesis_poles(&signals, &load).rc_234_ohm);
+            let amplifier = if side == Side::En { &driver.en } else { &driver.ep };
+            let at = if side == Side::En { &point.en } else { &point.ep };
+            let partner = amplifier.lead_partner.as_ref().map(|d| (d, at.out_rel));
+            let devices = std::iter::once((&amplifier.lead, at.lead_gate_rel - at.out_rel)).chain(partner);
+            for (device_index, (device, vgs)) in devices.enumerate() {
+                let vsb = source_bulk_v(side, device, corner.vdd_v, at.out_rel);
+                let (siemens, _) = triode_siemens(tables, device, corner.temp_c, vgs, vsb)?;
+                per_finger[index][device_index] = siemens / device.fingers as f64;
+            }
+        }
         let amplifier = if side == Side::En {
             &mut driver.en
         } else {
             &mut driver.ep
         };
-        let one_finger_ohm = signals.lead_ohm * amplifier.lead.fingers as f64;
-        amplifier.lead.fingers = ((one_finger_ohm / wanted).round().max(1.0)) as u32;
+
+        // a lead device alone meets the rest target
+        if amplifier.lead_partner.is_none() {
+            let fingers = wanted[0] / per_finger[0][0];
+            if !fingers.is_finite() {
+                return Err(ModelError::Solve(format!(
+                    "{}: the lead device gives {} S a finger",
+                    amplifier.name, per_finger[0][0]
+                )));
+            }
+            amplifier.lead.fingers = fingers.round().max(1.0) as u32;
+            return Ok(());
+        }
+
+        let (lead, partner) = lead_fingers(wanted, per_finger).ok_or_else(|| {
+            ModelError::Solve(format!(
+                "{side:?}: no lead pair gives {:.0} ohm at rest and {:.0} ohm at the peak",
+                1.0 / wanted[0],
+                1.0 / wanted[1]
+            ))
+        })?;
+        amplifier.lead.fingers = lead;
+        if let Some(device) = amplifier.lead_partner.as_mut() {
+            device.fingers = partner;
+        }
         Ok(())
     }
 
@@ -1202,6 +1243,29 @@ fn better(candidate: &[Figure], held: &[Figure]) -> bool {
     (misses(candidate), -margin(candidate)) < (misses(held), -margin(held))
 }
 
+// fingers of the lead device and its partner whose conductances in parallel meet the wanted
+// conductance at rest ([0]) and at the peak ([1]); a device that the pair would need fewer than one
+// finger of keeps one, and the other then meets the rest target alone
+fn lead_fingers(wanted: [f64; 2], per_finger: [[f64; 2]; 2]) -> Option<(u32, u32)> {
+    let [[lead_rest, partner_rest], [lead_peak, partner_peak]] = per_finger;
+    let determinant = lead_rest * partner_peak - partner_rest * lead_peak;
+    let (mut lead, mut partner) = (
+        (wanted[0] * partner_peak - partner_rest * wanted[1]) / determinant,
+        (lead_rest * wanted[1] - lead_peak * wanted[0]) / determinant,
+    );
+    if !(lead.is_finite() && partner.is_finite()) || lead < 1.0 || partner < 1.0 {
+        if lead < 1.0 {
+            lead = 1.0;
+            partner = (wanted[0] - lead_rest) / partner_rest;
+        } else {
+            partner = 1.0;
+            lead = (wanted[0] - partner_rest) / lead_rest;
+        }
+    }
+    let whole = |fingers: f64| (fingers.is_finite()).then(|| fingers.round().max(1.0) as u32);
+    Some((whole(lead)?, whole(partner)?))
+}
+
 fn set_control(driver: &mut Driver, side: Side, fingers: u32) {
     let amplifier = if side == Side::En {
         &mut driver.en
@@ -1320,6 +1384,28 @@ mod tests {
             at: "tt".into(),
             met: sense.meets(value, limit),
         }
+    }
+
+    #[test]
+    fn lead_fingers_by_hand() {
+        // 1e-4 x + 2e-5 y = 1e-3 at rest and 5e-5 x + 1e-4 y = 2e-3 at the peak: x = 6.67, y = 16.67
+        let per_finger = [[1e-4, 2e-5], [5e-5, 1e-4]];
+        assert_eq!(lead_fingers([1e-3, 2e-3], per_finger), Some((7, 17)));
+        // a peak that asks for less than the lead device alone gives would need a negative partner:
+        // the partner keeps one finger and the lead device meets the rest target, (1e-3 - 2e-5) / 1e-4
+        assert_eq!(lead_fingers([1e-3, 2e-4], per_finger), Some((10, 1)));
+        // the partner would need no fingers: it keeps one and the lead device takes the rest,
+        // (2e-4 - 1e-4) / 2e-5
+        let swapped = [[2e-5, 1e-4], [1e-4, 5e-5]];
+        assert_eq!(lead_fingers([2e-4, 1e-3], swapped), Some((5, 1)));
+        // a rest target below one finger of the partner leaves one finger of each
+        assert_eq!(lead_fingers([5e-5, 1e-3], swapped), Some((1, 1)));
+    }
+
+    #[test]
+    fn lead_fingers_refuse_an_off_pair() {
+        assert_eq!(lead_fingers([1e-3, 2e-3], [[0.0, 0.0], [0.0, 0.0]]), None);
+        assert_eq!(lead_fingers([f64::NAN, 2e-3], [[1e-4, 2e-5], [5e-5, 1e-4]]), None);
     }
 
     #[test]

@@ -94,6 +94,9 @@ pub struct AmplifierPoles {
     pub rc_234_ohm: f64,
     pub rc_ohm: f64,
     pub cc_f: f64,
+    pub gm_in_s: f64,
+    pub gm_output_s: f64,
+    pub output_factor: f64,
 }
 
 pub struct Elements {
@@ -110,6 +113,7 @@ pub struct Elements {
     pub cl: f64,
     pub cc: f64,
     pub rc: f64,
+    pub gm_in: f64,
 }
 
 // C_C and R_C sit across the output device, so the compensated poles of eq 2.30 and 2.31 are
@@ -137,7 +141,16 @@ pub fn poles(e: &Elements) -> AmplifierPoles {
         rc_234_ohm: loaded_lead_resistor(e.gmn, gm_out, c3, e.cl, e.cc),
         rc_ohm: e.rc,
         cc_f: e.cc,
+        gm_in_s: e.gm_in,
+        gm_output_s: e.gmn,
+        output_factor: output_factor(e.gmn, e.rl),
     }
+}
+
+// share of the amplifier output that reaches vout through C_C, gm R_L / (1 + gm R_L): the loop
+// gain above its first pole is gm_in / (s C_C) times this factor
+pub fn output_factor(gm: f64, rl: f64) -> f64 {
+    gm * rl / (1.0 + gm * rl)
 }
 
 // eq 2.34 for an output node that the load also holds: the zero, 1 / (C_C (R_C - 1/gm)), falls on
@@ -176,6 +189,13 @@ mod tests {
             1000.0,
             1e-9
         ));
+    }
+
+    #[test]
+    fn output_factor_by_hand() {
+        // 10 mS into 50 ohm: 0.5 / 1.5
+        assert!(near(output_factor(10e-3, 50.0), 1.0 / 3.0, 1e-9));
+        assert!(near(output_factor(30e-3, 50.0), 0.6, 1e-9));
     }
 
     #[test]

@@ -337,7 +337,7 @@ mod tests {
             * grid.temperatures_c.len()
             * grid.vsb_v.len()
             * (grid.vds_v.len() + 2);
-        assert_eq!(expected, 6 * 2 * 3 * 5 * (5 + 2));
+        assert_eq!(expected, 6 * 2 * 3 * 8 * (5 + 2));
         assert_eq!(sweeps, expected);
         assert_eq!(text.lines().filter(|line| *line == "reset").count(), 12);
         assert!(text.contains("alterparam length_p=0.4u"));

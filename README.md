@@ -1,12 +1,14 @@
 # argyle-sizer
 
-    make          # builds the gm/ID tables, their summary, the sizing and the line driver's netlist, GDS and LEF
-    make tables   # sweeps the gm/ID tables in ngspice into build/tables (JOBS runs at once, default nproc)
-    make size     # sizes the driver from its description and the tables into build/line_driver
-    make check    # cargo and study tests, the table build and its ngspice hand checks, the whole build, the rails study, signoff run and the pending list
-    make agree    # the model's loop crossovers and second poles against the last sign-off run
-    make rails    # supply and crowbar current with vin at each rail, at the corners and crossings, into build/studies/rails/summary.txt
-    make mc       # 300 mismatch samples of iq and thd through signoff sim, 30 independent seeds of iq, and doc/monte_carlo_tt.rst, monte_carlo_ff.rst and monte_carlo_ss.rst
+    make             # builds the gm/ID tables, their summary, the sizing and the line driver's netlist, GDS and LEF
+    make tables      # sweeps the gm/ID tables in ngspice into build/tables (JOBS runs at once, default nproc)
+    make size        # sizes the driver from its description and the tables into build/line_driver
+    make check       # cargo and study tests, the table build and its ngspice hand checks, the whole build, the rails study, signoff run and the pending list
+    make agree       # the model's loop crossovers and second poles against the last sign-off run
+    make rails       # supply and crowbar current with vin at each rail, at the corners and crossings, into build/studies/rails/summary.txt
+    make crossings   # loop margins, crossovers and closed-loop bandwidth at ss_bcs, ff_wcs and ss_cold on the committed netlist, into build/studies/crossings/summary.txt (not part of make check)
+    make loop-spread # what spreads each loop's crossover over corner, ibias and swing, into build/studies/loop_spread/summary.txt
+    make mc          # 300 mismatch samples of iq and thd through signoff sim, 30 independent seeds of iq, and doc/monte_carlo_tt.rst, monte_carlo_ff.rst and monte_carlo_ss.rst
 
 argyle-sizer sizes a class-AB unity-gain line driver on IHP SG13G2 (50 ohm in parallel with 15 pF, 3.3 V) and writes its SPICE netlists, GDS and LEF from one typed description. The driver follows the buffer of the thesis "Design and Analysis of a 3.3V, Unity-Gain, CMOS Buffer Amplifier" (chapters 2 and 3), moved to the kit's 3.3 V devices. A self-biased rppd current reference, the bias neighbour, will be the second block built with the same tool.
 
@@ -34,6 +36,8 @@ The output pair, the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, the circuit 
 
 `python3 studies/rails.py` runs the rails testbench on the built netlist (`--netlist`) at tt, ss and ff and at the crossings below, each in its own run folder under build/studies/rails. It prints a table of the supply current at each rail and the greatest supply and crowbar current at each corner and ibias, and a last line with the greatest of each and where it was found. The crowbar current is judged against the rating of the output line, 15 mA (`--limit-ma`). A crowbar over the limit is reported in the last line and does not change the exit code, so `make check` fails only when a run fails.
 
+`python3 studies/crossings.py` runs loop_n, loop_p and ac on a netlist (`--netlist`, netlist/line_driver unless told) at ss_bcs, ff_wcs and ss_cold of the table below, each corner and testbench in its own run folder under build/studies/crossings, with one thread a run and `--jobs` runs at once. It prints a table for each corner with the phase margin, crossover and second pole of both loops at vmid and at the loaded peak and the closed-loop bandwidth, each at every ibias, and writes the same table to summary.txt. The last line gives the least margin of each loop and the least bandwidth with where they were found, and the count of figures below the limits. The limits are the minimums of the pm_loop_n, pm_loop_p and bw_3db rows of signoff/line_driver.limits.toml. When that file cannot be read, 60 degrees and 100 MHz are built in and named on standard error. `--pm-limit` and `--bw-limit` override either. A figure below its limit is marked on its row and counted in the last line without changing the exit code, so the study fails only when a run does. `make crossings` runs it on the committed netlist and is not part of `make check`.
+
 | Corner | MOS | Resistors and capacitors | Temperature | vdd |
 |---|---|---|---|---|
 | tt | mos_tt | res_typ, cap_typ | 27 C | 3.3 V |
@@ -43,6 +47,23 @@ The output pair, the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, the circuit 
 | ff_hot_low | mos_ff | res_bcs, cap_bcs | 85 C | 3.0 V |
 | ss_bcs | mos_ss | res_bcs, cap_bcs | 85 C | 3.0 V |
 | ff_wcs | mos_ff | res_wcs, cap_wcs | -40 C | 3.6 V |
+
+`python3 studies/p2_nodes.py` finds the nodes that set p2 of one loop (`--loop n` or `p`) at one spec corner (`--corner`, ff unless told), one ibias (`--ibias`, 5.6 uA) and one or both input points (`--point rest`, `peak`, or both; peak unless told), on the committed netlist unless `--netlist` names another. For every node of the amplifier under test (error_amp_n or error_amp_p, whose ports include the output gate and vout), the netlist is copied with a capacitor of `--delta-ff` (20 fF) from that node to ground, and the loop testbench is run cut to the one point, so that p2 is measured exactly as the testbench measures it. The rails and vin are held by sources of the testbench, and fb carries the injected signal, so these four are not perturbed. The capacitance of each node is read at the operating point of the same corner, ibias and vin. The devices on the node are copied into a deck of their own with every terminal held at its operating voltage, and the node is driven at 100 kHz. The kit's PSP devices print capacitances at the operating point that differ from the ones loaded into the AC analysis (the source of a 750 um / 2 um sg13_hv_pmos at ff reads 2.98 pF printed and 1.74 pF driven), so the share is taken from the driven value, and the printed value is shown beside it.
+
+| Column | Meaning |
+|---|---|
+| p2 MHz | p2 with the capacitor on the node |
+| MHz/10fF | the shift of p2 from the unperturbed run, per 10 fF |
+| 1/p2 %/10fF | d(1/p2)/dC, in percent of 1/p2 per 10 fF |
+| C op fF | the node's capacitance from the capacitances that the devices print at the operating point. The rppd resistors print none and are left out. |
+| C ac fF | the node's capacitance, driven at 100 kHz |
+| share % | C ac times d(1/p2)/dC, in percent of 1/p2 |
+
+The nodes are ranked by share. A capacitor that raises p2 gives a negative share, which is marked "raises p2" and ranked below the positive ones. The shares do not add up to 100 %, because a capacitance between two moving nodes (C_C, the gate-drain overlaps) is counted at both of its ends. Each table goes to standard output and to summary.txt in its run folder under build/studies/p2_nodes (`--out`), and build/studies/p2_nodes/summary.txt collects the tables of every case in that folder. The study also fails when a run prints a point other than the one it was given.
+
+`python3 studies/loop_spread.py` runs the spread testbench on a netlist (`--netlist`, the committed netlist/line_driver unless told) at tt, ss and ff (`--corners`), each in its own run folder under build/studies/loop_spread, and writes its tables to summary.txt there. The driver is held at the DC of the loop benches, as a follower with fb_n and fb_p on vout and 50 ohm to vmid, with vin at vmid (rest), vmid - 0.5 V (peak_n) and vmid + 0.5 V (peak_p) and at each ibias. For each loop the first table gives the gate voltage and gm of the output device that the loop drives and its output factor gm R_L / (1 + gm R_L), the gm of the fed input device (M2 in EN, M9 in EP) and the degenerated gm_in = gm / (1 + gm RD / 2), R_C and C_C. The second table gives the ratios that split the spread of the loop-alone crossover: peak over rest of the output factor and of R_C at every corner and ibias, ff over ss of gm_in, the output factor and C_C at rest, and 9.4 over 5.6 uA of gm_in and the output factor at tt and rest. A ratio whose corners were not run is reported as not made.
+
+The study finds the devices of each amplifier in its subcircuit instead of by name. The input device is the one gated by fb, RD is the resistor on its source, C_C is the capacitor on vout, and the lead devices are every MOS from out to the other plate of C_C, so a single lead device (MC1, MC2) and a complementary pair (MC1 with MC1P, MC2 with MC2N) are read alike. R_C is one over the sum of their gds. The study fails when no device joins out to the lead node or when any other element sits on it. The device names reach the deck as ngspice variables set in a control block ahead of its own, so benches/spread.sp does not run alone. RD is r_dc of the kit's r3_cmc instance, its voltage over its current with both heads included (r_ac leaves the heads out, 70 ohm less at 1 um width). C_C is the capacitance of the kit's MIM instance in the operating point, so it follows the capacitor corner. gm_in takes gm alone, and M9 has its bulk on vss, so its gm_in leaves gmb out (0.17 gm at tt, 7.5 uA and rest) and reads about 8 % high. Every figure but the gate voltages must be positive. `make loop-spread` runs the study on the committed netlist and is not part of `make check`.
 
 `python3 studies/iq_control.py` scales the fingers of M7 and M14 in the built netlist and runs the iq testbench at one corner (`--corner`, tt unless told). It prints iq_ma and the current of MN at each width factor (0.5, 0.7, 1, 1.4 and 2 unless others are given), the slope of iq_ma between the least and the greatest factor, and the factor at which iq_ma reaches 5 mA (`--target-ma`), found by 12 halvings between 1 and 16 times. The study fails when 16 times stays short of the target or 1 times already reaches it. `python3 studies/mc_iq.py` runs the iq testbench with the kit's mismatch models of one corner (mos_tt_mismatch, mos_ss_mismatch or mos_ff_mismatch by `--corner`) over 30 seeds of its own from 2001 (`--first-seed`), outside sign-off, and names the corner in its summary line, and `make mc` puts its result beside 300 samples of sign-off at tt, ff and ss in doc/monte_carlo_tt.rst, monte_carlo_ff.rst and monte_carlo_ss.rst, with the predicted sigma of the sizer at tt. Every study fails on an ngspice error or abort line, a non-zero exit, a short count or a value that is not finite, and `make test-studies` (called by `make check`) runs their tests.
 
@@ -57,6 +78,7 @@ The tables are swept by one ngspice run a corner of cornerMOShv.lib, one mismatc
 | rails | DC sweep of vin from vmid to each rail in 5 mV steps into 50 ohm, at each ibias | supply_vss_ma, supply_vdd_ma, supply_falling_ma, supply_rising_ma, crowbar_falling_ma (MP while vin falls), crowbar_rising_ma (MN while vin rises), and rail_supply_ma and rail_crowbar_ma (the greatest of every point) |
 | loop_n, loop_p | AC loop gain of one amplifier with the other held, at vmid and at the loaded peak, at each ibias | pm_deg, ugf_mhz, p2_mhz at every point |
 | loop_both | AC loop gain through the shared feedback line, at vmid and both loaded peaks, at each ibias | pm_deg, ugf_mhz at every point |
+| spread | operating point of the follower at vmid and both loaded peaks, at each ibias | gate_n_v, gate_p_v, mn_gm_ms, mp_gm_ms, and en_ and ep_ input_gm_ms, rd_ohm, rc_ohm and cc_pf at every point |
 | ac | AC gain of the closed loop with fb_n and fb_p on vout, at each ibias | f3db_mhz, peak_db at every point |
 | thd | transient of a vpp sine at fin, four periods after one to settle, 1024 linearized points and an FFT with a rectangular window, at each ibias | thd_db (the worst of the three), thd_point_db |
 | step | transient of rising and falling vstep steps with 1 ns edges about vmid, at each ibias | settle_ns (the worst of the three), settle_point_ns, rise_ns, fall_ns |
