@@ -226,12 +226,45 @@ The sizer works in this order:
    output device plus 1/R_L in place of gm, so that the lead zero falls on
    the compensated second pole of an output node that the load also holds,
    times a scale.
-5. Every figure is computed at every corner, ibias and level of vin, and
-   the worst of each is kept. Five crossover targets across the band and
-   five lead scales are tried, and the sizing with the fewest unmet targets
-   and then the largest least phase margin is kept. When the mismatch, not
-   the corner spread, breaks the current window, the pair with the largest
-   share goes to the next longer length.
+5. Every figure is computed at the corners of its role (see below), every
+   ibias and every level of vin, and the worst of each is kept. Five
+   crossover targets across the band and five lead scales are tried. The
+   sizing with the fewest unmet targets is kept, among equals the one with
+   the widest least closed-loop bandwidth, and then the one with the
+   largest least phase margin. A bandwidth that cannot be read ranks last.
+   When the mismatch, not the corner spread, breaks the current window,
+   the pair with the largest share goes to the next longer length.
+
+Each corner of the description has a role, which sets the figures that are
+taken there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 64
+
+   * - Role
+     - Corners
+     - Figures
+   * - spec
+     - tt, ss, ff
+     - Phase margins at ``vmid`` and at both loaded peaks, closed-loop
+       bandwidth at ``vmid``, crossover bands, quiescent-current window,
+       overdrive of MC1 and MC2
+   * - crossing
+     - ss_bcs, ff_wcs
+     - Phase margins at ``vmid`` and at both loaded peaks, overdrive of MC1
+       and MC2
+   * - headroom
+     - ss_cold
+     - Input headroom at ``vmid`` and the highest ibias
+
+The crossover bands of each loop alone and of both loops are held at tt and
+the nominal ibias, and the combined crossover stays below the top of its
+band at every spec corner. The mismatch budget is taken at tt. The phase
+margins must reach the target plus an allowance for the error of the model
+against the loop testbenches (phase_margin_allowance_deg, 0 degrees in the
+description so far). The bandwidth target is the specification's bw_3db
+limit of 100 MHz.
 
 The DC operating point is solved from the tables. Each amplifier's output
 settles where the cascoded source current meets the mirror and gain-resistor
@@ -248,8 +281,8 @@ operating point. MC1 and MC2 enter as their triode resistance with half of
 their gate capacitance on each side. Each tail half carries half the small
 signal of the whole tail, and RD1 and RD2 join the two halves. A unit series source from ``vout`` to
 the feedback line injects the loop signal, as in the loop benches, and the
-loop gain is -v(vout) / v(fb). The held feedback gate is at AC ground. The
-unity-gain frequency, the phase margin and p2, where the phase has fallen
+loop gain is -v(vout) / v(fb). The held feedback gate and ``vin`` are at AC
+ground. The unity-gain frequency, the phase margin and p2, where the phase has fallen
 135 degrees, are read from that response. The poles of equations 2.23,
 2.24, 2.28 to 2.31 and the zero of 2.33 are printed beside it from the same
 operating point. R2 of equation 2.17 there includes the gain resistor, which
@@ -257,6 +290,14 @@ a 1:2 mirror shows at three times its conductance at the output. Because C_C
 spans the output device, the compensated poles of equations 2.30 and 2.31
 are those of the output stage, with R2 as the input resistance and gm of the
 output device plus 1/R_L as its transconductance.
+
+The closed-loop response uses the same network as the ac testbench. Both
+feedback gates are joined to ``vout``, and a unit source drives ``vin``, which
+reaches the other input of each pair and the gates of M6C and M13C. The gain
+v(vout) / v(vin) is swept from 100 kHz to 10 GHz at 100 points a decade, and
+the bandwidth is read at its first falling crossing of 3 dB below the gain at
+100 kHz. A gain that stays within 3 dB up to 10 GHz fails the evaluation of
+the trial.
 
 The model leaves out the gate-bulk overlap (cgg of the tables is 0.8 % low),
 the capacitance of the NWells of the EN input pair, M7 and MC2, and the
@@ -269,13 +310,20 @@ and sign-off holds doc/sizing.rst equal to a fresh sizing in every run. Currents
 
 .. include:: sizing.rst
 
-The sizing meets every target of the description in the model. The least
-phase margins are 68.6 degrees for loop_n (ff, 5.6 uA, loaded peak) and
-62.8 degrees for loop_p (ff, 5.6 uA, loaded peak), the input headroom is at
-most 0.893 V (EN at ss, -40 C, 3.0 V and 9.4 uA), and the overdrive of MC1
-and MC2 is at least 0.71 V. The crossover bands are 25 to 70 MHz for a loop
-alone and 50 to 122 MHz for both loops, because the loaded peak sets the
-compensation (see the compensation study).
+The sizing meets every target of the description in the model except the
+bandwidth, whose least is 46.1 MHz (ss, 5.6 uA) against 100 MHz. At the same
+ibias it is 72.9 MHz at tt and 114.2 MHz at ff. The least phase margins are
+66.4 degrees for loop_n (ss_bcs, 9.4 uA, loaded peak), 62.8 degrees for
+loop_p (ff, 5.6 uA, loaded peak) and 61.8 degrees for both loops (ff,
+7.5 uA, ``vmid`` + 0.5 V). The input headroom is at most 0.893 V (EN at ss,
+-40 C, 3.0 V and 9.4 uA), and the overdrive of MC1 and MC2 is at least
+0.71 V (MC1 at ss, 9.4 uA and the loaded peak). Only one of the 25 trials
+misses no target but the bandwidth (a crossover target of 32.3 MHz and a
+lead scale of 1.7), so it is kept whatever its bandwidth. The other trials
+that hold every phase margin have the 25 MHz target and miss the crossover
+bands at tt. The crossover bands are 25 to 70 MHz for a loop alone and 50 to 122 MHz
+for both loops, because the loaded peak sets the compensation (see the
+compensation study).
 
 The current window is taken at 2.5 sigma of the mismatch budget, whose
 offset shares are in the last table above. Sigma of the offset difference is
@@ -602,8 +650,12 @@ Agreement with the model
 build/line_driver/sizing.json beside the values that sign-off measured
 (spec/values.csv), for each corner, ibias and point, and marks a pair more
 than 30 % apart as a miss. loop_both is compared on its crossover only,
-because the limits carry no p2 row for it. ``make check`` prints the table
-after sign-off. Made by ``make agree`` after the run above, on the
+because the limits carry no p2 row for it. The closed-loop bandwidth at
+``vmid`` is compared with bw_3db of the ac testbench at each spec corner and
+ibias. On the present netlist the model reads it 0.86 to 0.93 of the
+measured value (``signoff sim`` of loop_n, loop_p, loop_both and ac on the
+schematic at tt, ss and ff, with every one of the 108 pairs inside 30 %).
+``make check`` prints the table after sign-off. Made by ``make agree`` after the run above, on the
 schematic, the table holds 99 pairs with no miss, and predicted over
 measured lies between 0.785 and 1.055. The model reads the crossover at the
 loaded peak 10 % to 21 % low. The pairs at 7.5 uA are below.

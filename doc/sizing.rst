@@ -44,20 +44,26 @@
   RD2     385 ohm          rppd, 1.0 x 1.21 um
 ===== =========== ============================
 
-======= ===== ====== ===== ====== ===== ========= ===== ====== ===== =====
- Corner ibias loop_n       loop_p       loop_both                 MP    iq
-           uA    MHz   deg    MHz   deg       MHz   deg p2 MHz    mA    mA
-======= ===== ====== ===== ====== ===== ========= ===== ====== ===== =====
-     tt   5.6   24.3  94.7   26.0  93.3      50.9  80.6  150.3 0.957 1.900
-     tt   7.5   30.3  93.4   32.3  91.0      64.0  79.9  175.5 1.196 2.452
-     tt   9.4   35.5  93.2   37.8  90.0      76.1  79.8  196.5 1.435 3.003
-     ss   5.6   17.0 101.9   18.0 101.8      37.0  91.0  150.9 0.867 1.796
-     ss   7.5   21.7 101.0   23.2  99.0      48.6  90.8  171.1 1.096 2.335
-     ss   9.4   25.9 101.3   27.6  98.1      60.2  91.0  187.0 1.319 2.865
-     ff   5.6   35.8  87.2   35.9  85.7      70.1  70.2  141.2 1.083 2.042
-     ff   7.5   44.1  85.7   44.2  83.4      86.4  69.0  167.7 1.398 2.676
-     ff   9.4   50.8  85.2   51.1  82.3     100.2  68.6  190.8 1.675 3.270
-======= ===== ====== ===== ====== ===== ========= ===== ====== ===== =====
+======= ===== ====== ===== ====== ===== ========= ===== ====== ======== ===== =====
+ Corner ibias loop_n       loop_p       loop_both                closed    MP    iq
+           uA    MHz   deg    MHz   deg       MHz   deg p2 MHz f3db MHz    mA    mA
+======= ===== ====== ===== ====== ===== ========= ===== ====== ======== ===== =====
+     tt   5.6   24.3  94.7   26.0  93.3      50.9  80.6  150.3     72.9 0.957 1.900
+     tt   7.5   30.3  93.4   32.3  91.0      64.0  79.9  175.5     90.8 1.196 2.452
+     tt   9.4   35.5  93.2   37.8  90.0      76.1  79.8  196.5    107.9 1.435 3.003
+     ss   5.6   17.0 101.9   18.0 101.8      37.0  91.0  150.9     46.1 0.867 1.796
+     ss   7.5   21.7 101.0   23.2  99.0      48.6  90.8  171.1     58.0 1.096 2.335
+     ss   9.4   25.9 101.3   27.6  98.1      60.2  91.0  187.0     69.7 1.319 2.865
+     ff   5.6   35.8  87.2   35.9  85.7      70.1  70.2  141.2    114.2 1.083 2.042
+     ff   7.5   44.1  85.7   44.2  83.4      86.4  69.0  167.7    141.4 1.398 2.676
+     ff   9.4   50.8  85.2   51.1  82.3     100.2  68.6  190.8    165.0 1.675 3.270
+ ss_bcs   5.6   21.1 100.4   21.7  99.6      44.8  86.0  143.7        - 0.880 1.809
+ ss_bcs   7.5   27.4  98.7   28.3  96.1      59.4  84.5  164.3        - 1.120 2.358
+ ss_bcs   9.4   33.1  98.4   34.0  94.6      74.0  83.6  180.6        - 1.352 2.898
+ ff_wcs   5.6   28.3  90.1   29.5  89.0      57.4  76.4  153.2        - 1.079 2.039
+ ff_wcs   7.5   34.5  89.3   35.9  87.3      70.3  76.1  183.7        - 1.391 2.669
+ ff_wcs   9.4   39.3  89.2   41.2  86.6      80.9  76.4  209.5        - 1.662 3.257
+======= ===== ====== ===== ====== ===== ========= ===== ====== ======== ===== =====
 
 ======= ===== ===================== ====== ====== ===================== ====== ======
  Corner ibias loop_n at vmid - peak               loop_p at vmid + peak
@@ -72,14 +78,21 @@
      ff   5.6                  78.6   68.6  149.3                  85.1   62.8  139.5
      ff   7.5                  91.8   70.3  181.5                 102.2   62.9  163.9
      ff   9.4                 101.8   71.9  207.3                 115.0   63.3  182.4
+ ss_bcs   5.6                  70.0   84.0  137.7                  62.0   76.9  129.7
+ ss_bcs   7.5                 103.1   75.3  156.9                  81.1   74.6  146.7
+ ss_bcs   9.4                 131.8   66.4  171.4                  97.8   71.8  158.7
+ ff_wcs   5.6                  63.3   76.4  165.6                  73.7   70.4  157.6
+ ff_wcs   7.5                  72.9   78.5  199.9                  87.3   71.3  182.4
+ ff_wcs   9.4                  80.0   80.3  227.3                  97.3   72.3  201.1
 ======= ===== ===================== ====== ====== ===================== ====== ======
 
 ========================== ======== ======== ================================ ===
                     Target    Worst    Limit                               At Met
 ========================== ======== ======== ================================ ===
-                 pm_loop_n   68.581    >= 60                 ff 5.6 uA peak_n yes
+                 pm_loop_n   66.381    >= 60             ss_bcs 9.4 uA peak_n yes
                  pm_loop_p   62.830    >= 60                 ff 5.6 uA peak_p yes
               pm_loop_both   61.816    >= 60                 ff 7.5 uA peak_p yes
+                bw_3db_mhz   46.094   >= 100                   ss 5.6 uA rest  no
 alone_crossover_margin_mhz    5.300     >= 0            tt 7.5 uA rest loop_n yes
  both_crossover_margin_mhz   13.989     >= 0         tt 7.5 uA rest loop_both yes
         both_crossover_mhz  100.202   <= 122                   ff 9.4 uA rest yes
@@ -87,7 +100,7 @@ alone_crossover_margin_mhz    5.300     >= 0            tt 7.5 uA rest loop_n ye
              output_low_ma    0.537   >= 0.4                        tt 5.6 uA yes
                 headroom_v    0.893   <= 0.9           ss_cold 9.4 uA rest EN yes
           lead_overdrive_v    0.712   >= 0.4             ss 9.4 uA peak_n MC1 yes
-            pinned_outputs    0.000     <= 0              ss_cold 9.4 uA rest yes
+            pinned_outputs    0.000     <= 0             ff_wcs 9.4 uA peak_p yes
 ========================== ======== ======== ================================ ===
 
 ========= ========= ====== ====== ======== ======== =======

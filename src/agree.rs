@@ -13,7 +13,7 @@ pub const TOLERANCE: f64 = 0.30;
 const IBIAS_UA: [f64; 3] = [5.6, 7.5, 9.4];
 
 // corners the sizer evaluates that sign-off does not simulate
-const UNMEASURED_CORNERS: [&str; 1] = ["ss_cold"];
+const UNMEASURED_CORNERS: [&str; 3] = ["ss_cold", "ss_bcs", "ff_wcs"];
 
 const COLUMNS: [&str; 5] = ["row", "where", "value", "unit", "netlist"];
 
@@ -21,6 +21,7 @@ const COLUMNS: [&str; 5] = ["row", "where", "value", "unit", "netlist"];
 pub enum Figure {
     Ugf,
     P2,
+    F3db,
 }
 
 impl Figure {
@@ -28,14 +29,27 @@ impl Figure {
         match self {
             Figure::Ugf => "ugf",
             Figure::P2 => "p2",
+            Figure::F3db => "f3db",
         }
+    }
+}
+
+// a loop, or the closed loop of the ac deck when there is none
+fn response_label(which: Option<Loop>) -> &'static str {
+    which.map_or("closed", Loop::short)
+}
+
+fn response_name(which: Option<Loop>) -> String {
+    match which {
+        Some(which) => format!("loop {}", which.short()),
+        None => "the closed loop".into(),
     }
 }
 
 // one row of the limits and the points its deck steps through, outer loop first
 struct Row {
     name: &'static str,
-    which: Loop,
+    which: Option<Loop>,
     figure: Figure,
     points: &'static [Point],
 }
@@ -43,38 +57,46 @@ struct Row {
 const N_POINTS: &[Point] = &[Point::Rest, Point::PeakN];
 const P_POINTS: &[Point] = &[Point::Rest, Point::PeakP];
 const BOTH_POINTS: &[Point] = &[Point::Rest, Point::PeakN, Point::PeakP];
+const REST_POINT: &[Point] = &[Point::Rest];
 
-// loop_both has no p2 row in the limits, so values.csv never carries its p2
-const ROWS: [Row; 5] = [
+// loop_both has no p2 row in the limits, so values.csv never carries its p2. bw_3db is the
+// 15 pF row of the ac deck, and bw_10p is left out because the sizer models 15 pF only
+const ROWS: [Row; 6] = [
     Row {
         name: "ugf_loop_n",
-        which: Loop::N,
+        which: Some(Loop::N),
         figure: Figure::Ugf,
         points: N_POINTS,
     },
     Row {
         name: "p2_loop_n",
-        which: Loop::N,
+        which: Some(Loop::N),
         figure: Figure::P2,
         points: N_POINTS,
     },
     Row {
         name: "ugf_loop_p",
-        which: Loop::P,
+        which: Some(Loop::P),
         figure: Figure::Ugf,
         points: P_POINTS,
     },
     Row {
         name: "p2_loop_p",
-        which: Loop::P,
+        which: Some(Loop::P),
         figure: Figure::P2,
         points: P_POINTS,
     },
     Row {
         name: "ugf_loop_both",
-        which: Loop::Both,
+        which: Some(Loop::Both),
         figure: Figure::Ugf,
         points: BOTH_POINTS,
+    },
+    Row {
+        name: "bw_3db",
+        which: None,
+        figure: Figure::F3db,
+        points: REST_POINT,
     },
 ];
 
@@ -84,7 +106,7 @@ pub struct Pair {
     pub corner: String,
     pub ibias_ua: f64,
     pub point: Point,
-    pub which: Loop,
+    pub which: Option<Loop>,
     pub figure: Figure,
     pub predicted_mhz: f64,
     pub measured_mhz: f64,
@@ -114,7 +136,7 @@ impl Table {
         let mut out = String::new();
         writeln!(
             out,
-            "{:<10} {:<7} {:>8} {:<7} {:<5} {:<6} {:>13} {:>12} {:>7}",
+            "{:<10} {:<7} {:>8} {:<7} {:<6} {:<6} {:>13} {:>12} {:>7}",
             "netlist",
             "corner",
             "ibias uA",
@@ -129,12 +151,12 @@ impl Table {
         for pair in &self.pairs {
             writeln!(
                 out,
-                "{:<10} {:<7} {:>8.1} {:<7} {:<5} {:<6} {:>13.2} {:>12.2} {:>7.3}{}",
+                "{:<10} {:<7} {:>8.1} {:<7} {:<6} {:<6} {:>13.2} {:>12.2} {:>7.3}{}",
                 pair.netlist,
                 pair.corner,
                 pair.ibias_ua,
                 pair.point.label(),
-                pair.which.short(),
+                response_label(pair.which),
                 pair.figure.label(),
                 pair.predicted_mhz,
                 pair.measured_mhz,
@@ -174,6 +196,7 @@ struct PredictedPoint {
     ibias_ua: f64,
     point: Point,
     loops: Vec<PredictedLoop>,
+    bw_3db_mhz: Option<f64>,
 }
 
 #[derive(Deserialize)]
@@ -188,11 +211,29 @@ struct Prediction {
     corner: String,
     ibias_ua: f64,
     point: Point,
-    which: Loop,
-    ugf_mhz: f64,
-    p2_mhz: f64,
+    which: Option<Loop>,
+    figures: Vec<(Figure, f64)>,
     // netlists whose measurements were paired with it
     paired: Vec<String>,
+}
+
+impl Prediction {
+    fn value(&self, figure: Figure) -> Option<f64> {
+        self.figures
+            .iter()
+            .find(|(f, _)| *f == figure)
+            .map(|&(_, value)| value)
+    }
+}
+
+fn positive_mhz(path: &Path, what: &str, at: &str, figure: &str, value: f64) -> Result<()> {
+    if !(value.is_finite() && value > 0.0) {
+        bail!(
+            "{}: {what} at {at} has {figure} = {value}, not a positive frequency",
+            path.display()
+        );
+    }
+    Ok(())
 }
 
 fn ibias_index(ibias_ua: f64) -> Option<usize> {
@@ -236,36 +277,47 @@ fn read_predictions(path: &Path) -> Result<Vec<Prediction>> {
                 point.corner
             );
         }
+        let mut responses = Vec::new();
         for found in point.loops {
-            for (figure, value) in [("ugf_mhz", found.ugf_mhz), ("p2_mhz", found.p2_mhz)] {
-                if !(value.is_finite() && value > 0.0) {
-                    bail!(
-                        "{}: loop {} at {at} has {figure} = {value}, not a positive frequency",
-                        path.display(),
-                        found.which.short()
-                    );
-                }
-            }
+            let what = response_name(Some(found.which));
+            positive_mhz(path, &what, &at, "ugf_mhz", found.ugf_mhz)?;
+            positive_mhz(path, &what, &at, "p2_mhz", found.p2_mhz)?;
+            responses.push((
+                Some(found.which),
+                vec![(Figure::Ugf, found.ugf_mhz), (Figure::P2, found.p2_mhz)],
+            ));
+        }
+
+        // the ac deck measures every rest point of a measured corner
+        if point.point == Point::Rest {
+            let what = response_name(None);
+            let Some(bandwidth) = point.bw_3db_mhz else {
+                bail!("{}: {what} at {at} has no bw_3db_mhz", path.display());
+            };
+            positive_mhz(path, &what, &at, "bw_3db_mhz", bandwidth)?;
+            responses.push((None, vec![(Figure::F3db, bandwidth)]));
+        }
+
+        for (which, figures) in responses {
             let twice = predictions.iter().any(|p| {
                 p.corner == point.corner
                     && p.ibias_ua == point.ibias_ua
                     && p.point == point.point
-                    && p.which == found.which
+                    && p.which == which
             });
             if twice {
                 bail!(
-                    "{}: loop {} at {at} is given twice",
+                    "{}: {} at {at} is given twice",
                     path.display(),
-                    found.which.short()
+                    response_name(which)
                 );
             }
             predictions.push(Prediction {
                 corner: point.corner.clone(),
                 ibias_ua: point.ibias_ua,
                 point: point.point,
-                which: found.which,
-                ugf_mhz: found.ugf_mhz,
-                p2_mhz: found.p2_mhz,
+                which,
+                figures,
                 paired: Vec::new(),
             });
         }
@@ -418,11 +470,13 @@ fn first_seen<'a>(items: impl Iterator<Item = &'a str>) -> Vec<String> {
     seen
 }
 
-// the foreach lines of each loop deck, in the order that the pairing assumes
-const DECK_ORDER: [(&str, &str); 3] = [
-    ("loop_n.sp", "foreach shift 0 -0.5"),
-    ("loop_p.sp", "foreach shift 0 0.5"),
-    ("loop_both.sp", "foreach shift 0 -0.5 0.5"),
+// the outer foreach line of each deck, in the order that the pairing assumes (the ac deck
+// steps ibias alone)
+const DECK_ORDER: [(&str, Option<&str>); 4] = [
+    ("loop_n.sp", Some("foreach shift 0 -0.5")),
+    ("loop_p.sp", Some("foreach shift 0 0.5")),
+    ("loop_both.sp", Some("foreach shift 0 -0.5 0.5")),
+    ("ac.sp", None),
 ];
 
 // values.csv labels no point, so a deck whose loops were reordered would pair silently wrong
@@ -440,12 +494,13 @@ pub fn check_deck_order(benches: &Path) -> Result<()> {
             .map(str::trim)
             .filter(|line| line.starts_with("foreach "))
             .collect();
-        if loops != [shifts, ibias.as_str()] {
+        let expected: Vec<&str> = shifts.into_iter().chain([ibias.as_str()]).collect();
+        if loops != expected {
             bail!(
                 "{} prints its points in the order {:?}, and the values are paired in the order {:?}",
                 path.display(),
                 loops,
-                [shifts, ibias.as_str()]
+                expected
             );
         }
     }
@@ -462,7 +517,7 @@ pub fn compare(values: &Path, sizing: &Path, benches: &Path) -> Result<Table> {
     let netlists = first_seen(measured.iter().map(|m| m.netlist.as_str()));
     if netlists.is_empty() {
         bail!(
-            "{} has no loop rows (ugf_loop_n, p2_loop_n, ugf_loop_p, p2_loop_p, ugf_loop_both)",
+            "{} has no loop or bandwidth rows (ugf_loop_n, p2_loop_n, ugf_loop_p, p2_loop_p, ugf_loop_both, bw_3db)",
             values.display()
         );
     }
@@ -528,12 +583,15 @@ pub fn compare(values: &Path, sizing: &Path, benches: &Path) -> Result<Table> {
                     let measured_mhz = frequency_mhz(values, entry)?;
                     let point = row.points[index / IBIAS_UA.len()];
                     let ibias_ua = IBIAS_UA[index % IBIAS_UA.len()];
-                    let Some(prediction) = predictions.iter_mut().find(|p| {
+                    let found = predictions.iter_mut().find(|p| {
                         &p.corner == corner
                             && ibias_index(p.ibias_ua) == ibias_index(ibias_ua)
                             && p.point == point
                             && p.which == row.which
-                    }) else {
+                    });
+                    let Some((prediction, predicted_mhz)) = found
+                        .and_then(|p| p.value(row.figure).map(|value| (p, value)))
+                    else {
                         bail!(
                             "{} line {}: {} at {corner}, {ibias_ua} uA, {} has no prediction in {}",
                             values.display(),
@@ -553,10 +611,7 @@ pub fn compare(values: &Path, sizing: &Path, benches: &Path) -> Result<Table> {
                         point,
                         which: row.which,
                         figure: row.figure,
-                        predicted_mhz: match row.figure {
-                            Figure::Ugf => prediction.ugf_mhz,
-                            Figure::P2 => prediction.p2_mhz,
-                        },
+                        predicted_mhz,
                         measured_mhz,
                     });
                 }
@@ -567,9 +622,9 @@ pub fn compare(values: &Path, sizing: &Path, benches: &Path) -> Result<Table> {
     for netlist in &netlists {
         if let Some(unpaired) = predictions.iter().find(|p| !p.paired.contains(netlist)) {
             bail!(
-                "{}: loop {} at {}, {} uA, {} is measured by no deck on the {netlist} netlist",
+                "{}: {} at {}, {} uA, {} is measured by no deck on the {netlist} netlist",
                 sizing.display(),
-                unpaired.which.short(),
+                response_name(unpaired.which),
                 unpaired.corner,
                 unpaired.ibias_ua,
                 unpaired.point.label()

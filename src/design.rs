@@ -382,6 +382,44 @@ mod tests {
         assert!(Design::parse(&text, "margin").is_err());
     }
 
+    fn with_targets(from: &str, to: &str) -> Result<Design, DesignError> {
+        let text = case("design_base.toml");
+        assert!(text.contains(from), "design_base.toml has no '{from}'");
+        Design::parse(&text.replace(from, to), "targets")
+    }
+
+    #[test]
+    fn allowance_just_past_zero() {
+        let from = "phase_margin_allowance_deg = 0.0";
+        assert!(with_targets(from, from).is_ok());
+        let error = with_targets(from, "phase_margin_allowance_deg = -0.01").unwrap_err().to_string();
+        assert!(error.contains("phase_margin_allowance_deg is -0.01"), "{error}");
+        for garbled in ["inf", "nan", "\"none\""] {
+            let to = format!("phase_margin_allowance_deg = {garbled}");
+            assert!(with_targets(from, &to).is_err(), "{to} was accepted");
+        }
+    }
+
+    #[test]
+    fn bandwidth_must_be_positive() {
+        let from = "bandwidth_mhz = 100.0";
+        assert!(with_targets(from, "bandwidth_mhz = 0.001").is_ok());
+        for refused in ["0.0", "-100.0", "inf", "nan"] {
+            let to = format!("bandwidth_mhz = {refused}");
+            let error = with_targets(from, &to).unwrap_err().to_string();
+            assert!(error.contains("targets.bandwidth_mhz"), "{to}: {error}");
+        }
+        assert!(with_targets(&format!("{from}\n"), "").is_err());
+    }
+
+    #[test]
+    fn crossing_role_loads() {
+        let design = with_targets("role = \"headroom\"", "role = \"crossing\"").unwrap();
+        let ss_cold = design.corners.iter().find(|c| c.name == "ss_cold").unwrap();
+        assert_eq!(ss_cold.role, description::Role::Crossing);
+        assert!(with_targets("role = \"headroom\"", "role = \"cross\"").is_err());
+    }
+
     #[test]
     fn base_case_loads() {
         Design::parse(&case("design_base.toml"), "base").unwrap();

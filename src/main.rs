@@ -74,7 +74,7 @@ enum Command {
         #[arg(long, default_value = "build/doc")]
         out: PathBuf,
     },
-    /// Set the model's loop crossovers and second poles beside those measured by sign-off
+    /// Set the model's loop crossovers, second poles and closed-loop bandwidths beside those measured by sign-off
     Agree {
         #[arg(long, default_value = "build/signoff/line_driver/spec/values.csv")]
         values: PathBuf,

@@ -10,8 +10,12 @@ struct Run {
 }
 
 fn agree(values: &str) -> Run {
+    agree_with(values, SIZING)
+}
+
+fn agree_with(values: &str, sizing: &str) -> Run {
     let output = Command::new(env!("CARGO_BIN_EXE_argyle-sizer"))
-        .args(["agree", "--values", values, "--sizing", SIZING])
+        .args(["agree", "--values", values, "--sizing", sizing])
         .current_dir(env!("CARGO_MANIFEST_DIR"))
         .output()
         .unwrap();
@@ -41,6 +45,14 @@ fn agree_edited(edit: Edit) -> Run {
     agree(&path.display().to_string())
 }
 
+fn agree_sizing_edited(edit: Edit) -> Run {
+    let folder = tempfile::tempdir().unwrap();
+    let text = std::fs::read_to_string(format!("{}/{SIZING}", env!("CARGO_MANIFEST_DIR"))).unwrap();
+    let path = folder.path().join("sizing.json");
+    std::fs::write(&path, edit(&text)).unwrap();
+    agree_with(VALUES, &path.display().to_string())
+}
+
 #[test]
 fn thirty_percent_either_way() {
     let run = agree(VALUES);
@@ -50,12 +62,18 @@ fn thirty_percent_either_way() {
         ("schematic tt 7.5 peak_n n ugf", "131.00 100.00 1.310 miss"),
         ("schematic tt 9.4 rest n p2", "71.00 100.00 0.710"),
         ("schematic tt 9.4 peak_p p p2", "69.00 100.00 0.690 miss"),
+        ("schematic tt 5.6 rest closed f3db", "131.00 100.00 1.310 miss"),
+        ("schematic tt 7.5 rest closed f3db", "69.00 100.00 0.690 miss"),
+        ("schematic tt 9.4 rest closed f3db", "129.00 100.00 1.290"),
     ] {
         let found = line(&run.stdout, fields);
         assert!(found.ends_with(ends), "{found}");
     }
-    assert!(run.stdout.contains("33 pairs, 2 misses"), "{}", run.stdout);
+    assert!(run.stdout.contains("36 pairs, 4 misses"), "{}", run.stdout);
     assert!(!run.stdout.contains("ss_cold"), "{}", run.stdout);
+    assert!(!run.stdout.contains("ff_wcs"), "{}", run.stdout);
+    // the 10 pF row of the ac deck measures 10 MHz in the fixture
+    assert!(!run.stdout.contains(" 10.00 "), "{}", run.stdout);
 }
 
 #[test]
@@ -63,14 +81,15 @@ fn each_netlist_is_paired_on_its_own() {
     let run = agree_edited(|text| {
         let extracted: String = text
             .lines()
-            .filter(|l| l.contains("_loop_"))
+            .filter(|l| l.contains("_loop_") || l.starts_with("bw_3db,"))
             .map(|l| l.replace(",schematic", ",extracted") + "\n")
             .collect();
         format!("{text}{extracted}")
     });
     assert_eq!(run.code, Some(2), "{}", run.stderr);
-    assert!(run.stdout.contains("66 pairs, 4 misses"), "{}", run.stdout);
+    assert!(run.stdout.contains("72 pairs, 8 misses"), "{}", run.stdout);
     line(&run.stdout, "extracted tt 9.4 peak_p p p2");
+    line(&run.stdout, "extracted tt 7.5 rest closed f3db");
 }
 
 #[test]
@@ -88,7 +107,7 @@ fn missing_values_are_refused() {
 
 #[test]
 fn tables_that_cannot_be_made_are_refused() {
-    let cases: [(Edit, &str); 6] = [
+    let cases: [(Edit, &str); 9] = [
         (
             |t| t.replacen(",55.0,", ",55.O,", 1),
             "ugf_loop_n = '55.O' is not a number",
@@ -124,6 +143,23 @@ fn tables_that_cannot_be_made_are_refused() {
             |t| t.replacen(",netlist", ",kind", 1),
             "has no column netlist",
         ),
+        (
+            |t| t.replacen("rload=50,100.0,MHz", "rload=50,1OO,MHz", 1),
+            "bw_3db = '1OO' is not a number",
+        ),
+        (
+            |t| t.replacen("bw_3db,tt cload=15p rload=50,100.0,MHz,schematic\n", "", 1),
+            "2 values of bw_3db at tt on the schematic netlist, the deck prints 3",
+        ),
+        (
+            |t| {
+                t.lines()
+                    .filter(|l| !l.starts_with("bw_3db,"))
+                    .map(|l| format!("{l}\n"))
+                    .collect()
+            },
+            "has no bw_3db row on the schematic netlist",
+        ),
     ];
     for (edit, says) in cases {
         let run = agree_edited(edit);
@@ -133,19 +169,47 @@ fn tables_that_cannot_be_made_are_refused() {
     }
 }
 
-// a loop deck whose points come in another order than the pairing assumes
+// the predicted bandwidth of a measured rest point, missing or garbled
 #[test]
-fn a_reordered_deck_is_refused() {
+fn predicted_bandwidths_that_cannot_be_paired_are_refused() {
+    let cases: [(Edit, &str); 4] = [
+        (
+            |t| t.replacen("\"bw_3db_mhz\": 69.0, ", "", 1),
+            "the closed loop at tt 7.5 uA rest has no bw_3db_mhz",
+        ),
+        (
+            |t| t.replacen("\"bw_3db_mhz\": 69.0", "\"bw_3db_mhz\": null", 1),
+            "the closed loop at tt 7.5 uA rest has no bw_3db_mhz",
+        ),
+        (
+            |t| t.replacen("\"bw_3db_mhz\": 69.0", "\"bw_3db_mhz\": -69.0", 1),
+            "has bw_3db_mhz = -69, not a positive frequency",
+        ),
+        (
+            |t| t.replacen("\"bw_3db_mhz\": 69.0", "\"bw_3db_mhz\": \"69\"", 1),
+            "sizing.evaluation.points cannot be read",
+        ),
+    ];
+    for (edit, says) in cases {
+        let run = agree_sizing_edited(edit);
+        assert_eq!(run.code, Some(1), "{says}: {}", run.stderr);
+        assert!(run.stderr.contains(says), "{says}: {}", run.stderr);
+        assert!(run.stdout.is_empty(), "{says}: {}", run.stdout);
+    }
+}
+
+fn agree_with_decks(deck: &str, from: &str, to: &str) -> (Option<i32>, String, String) {
     let folder = tempfile::tempdir().unwrap();
     let root = env!("CARGO_MANIFEST_DIR");
-    for deck in ["loop_n.sp", "loop_p.sp", "loop_both.sp"] {
-        let text = std::fs::read_to_string(format!("{root}/benches/{deck}")).unwrap();
-        let text = if deck == "loop_p.sp" {
-            text.replace("foreach shift 0 0.5", "foreach shift 0.5 0")
+    for name in ["loop_n.sp", "loop_p.sp", "loop_both.sp", "ac.sp"] {
+        let text = std::fs::read_to_string(format!("{root}/benches/{name}")).unwrap();
+        let text = if name == deck {
+            assert!(text.contains(from), "{name} has no '{from}'");
+            text.replace(from, to)
         } else {
             text
         };
-        std::fs::write(folder.path().join(deck), text).unwrap();
+        std::fs::write(folder.path().join(name), text).unwrap();
     }
     let output = Command::new(env!("CARGO_BIN_EXE_argyle-sizer"))
         .args(["agree", "--values", VALUES, "--sizing", SIZING, "--benches"])
@@ -153,9 +217,31 @@ fn a_reordered_deck_is_refused() {
         .current_dir(root)
         .output()
         .unwrap();
-    let stderr = String::from_utf8_lossy(&output.stderr);
-    assert_eq!(output.status.code(), Some(1), "{stderr}");
-    assert!(stderr.contains("loop_p.sp prints its points in the order"), "{stderr}");
-    assert!(output.stdout.is_empty());
+    (
+        output.status.code(),
+        String::from_utf8_lossy(&output.stdout).into_owned(),
+        String::from_utf8_lossy(&output.stderr).into_owned(),
+    )
+}
+
+// a deck whose points come in another order than the pairing assumes
+#[test]
+fn a_reordered_deck_is_refused() {
+    for (deck, from, to) in [
+        ("loop_p.sp", "foreach shift 0 0.5", "foreach shift 0.5 0"),
+        ("ac.sp", "foreach ib 5.6 7.5 9.4", "foreach ib 9.4 7.5 5.6"),
+    ] {
+        let (code, stdout, stderr) = agree_with_decks(deck, from, to);
+        assert_eq!(code, Some(1), "{stderr}");
+        assert!(stderr.contains(&format!("{deck} prints its points in the order")), "{stderr}");
+        assert!(stdout.is_empty());
+    }
+}
+
+#[test]
+fn the_decks_as_committed_are_accepted() {
+    let (code, stdout, stderr) = agree_with_decks("ac.sp", "ac dec", "ac dec");
+    assert_eq!(code, Some(2), "{stderr}");
+    assert!(stdout.contains("36 pairs"), "{stdout}");
 }
 

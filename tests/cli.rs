@@ -63,6 +63,32 @@ fn reversed_band_is_refused() {
 }
 
 #[test]
+fn negative_allowance_is_refused() {
+    refused_and_nothing_written(
+        "design_negative_allowance.toml",
+        "targets.phase_margin_allowance_deg is -0.5, it must be a finite number of at least 0",
+    );
+}
+
+#[test]
+fn allowance_that_is_not_a_number_is_refused() {
+    refused_and_nothing_written(
+        "design_nan_allowance.toml",
+        "targets.phase_margin_allowance_deg is NaN",
+    );
+}
+
+#[test]
+fn missing_bandwidth_is_refused() {
+    refused_and_nothing_written("design_missing_bandwidth.toml", "missing field `bandwidth_mhz`");
+}
+
+#[test]
+fn zero_bandwidth_is_refused() {
+    refused_and_nothing_written("design_zero_bandwidth.toml", "targets.bandwidth_mhz is 0");
+}
+
+#[test]
 fn missing_description_is_refused() {
     refused_and_nothing_written("no_such_design.toml", "cannot read");
 }

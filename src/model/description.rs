@@ -20,6 +20,7 @@ pub enum Passive {
 pub enum Role {
     Spec,
     Headroom,
+    Crossing,
 }
 
 #[derive(Debug, Clone, Deserialize, Serialize)]
@@ -70,6 +71,8 @@ pub struct Targets {
     pub alone_crossover_mhz: [f64; 2],
     pub both_crossover_mhz: [f64; 2],
     pub phase_margin_deg: f64,
+    pub phase_margin_allowance_deg: f64,
+    pub bandwidth_mhz: f64,
     pub loaded_peak_v: f64,
     pub output_current_ma: f64,
     pub iq_max_ma: f64,
@@ -78,6 +81,13 @@ pub struct Targets {
     pub sample_sigma: f64,
     pub headroom_v: f64,
     pub compensation_overdrive_v: f64,
+}
+
+impl Targets {
+    // the model's phase margin must clear the target by the allowance for its own error
+    pub fn phase_margin_limit_deg(&self) -> f64 {
+        self.phase_margin_deg + self.phase_margin_allowance_deg
+    }
 }
 
 // current sources and cascodes stay at 1 um or more for output resistance and matching; the
@@ -209,6 +219,13 @@ pub fn validate(
     band("targets.alone_crossover_mhz", targets.alone_crossover_mhz)?;
     band("targets.both_crossover_mhz", targets.both_crossover_mhz)?;
     positive("targets.phase_margin_deg", targets.phase_margin_deg)?;
+    let allowance = targets.phase_margin_allowance_deg;
+    if !(allowance.is_finite() && allowance >= 0.0) {
+        return Err(format!(
+            "targets.phase_margin_allowance_deg is {allowance}, it must be a finite number of at least 0"
+        ));
+    }
+    positive("targets.bandwidth_mhz", targets.bandwidth_mhz)?;
     positive("targets.loaded_peak_v", targets.loaded_peak_v)?;
     positive("targets.output_current_ma", targets.output_current_ma)?;
     positive("targets.iq_max_ma", targets.iq_max_ma)?;

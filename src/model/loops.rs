@@ -6,7 +6,9 @@ use crate::model::circuit::{
 };
 use crate::model::dc::{source_bulk_v, AmplifierPoint, DcPoint, Side};
 use crate::model::description::Corner;
-use crate::model::network::{log_frequencies, loop_figures, LoopFigures, Network, Node, GROUND};
+use crate::model::network::{
+    bandwidth_3db, log_frequencies, loop_figures, Complex, LoopFigures, Network, Node, GROUND,
+};
 use crate::model::thesis::{self, AmplifierPoles, Elements};
 use crate::model::ModelError;
 
@@ -173,6 +175,7 @@ fn stamp(
     net: &mut Network,
     amplifier: &Amplifier,
     s: &AmplifierSignals,
+    vin: Node,
     feedback: Node,
     out: Node,
     tag: &str,
@@ -190,9 +193,9 @@ fn stamp(
     let fed_bulk = bulk(&amplifier.input_fed, tail_b);
     let cascode_bulk = bulk(&amplifier.cascode, cascode);
 
-    // input pair on a split tail, with vin held at AC ground
+    // input pair on a split tail
     let half = s.tail.scaled(0.5);
-    device(net, &s.input_other, balance, GROUND, tail_a, other_bulk);
+    device(net, &s.input_other, balance, vin, tail_a, other_bulk);
     device(net, &s.diode, balance, balance, GROUND, GROUND);
     device(net, &s.input_fed, n1, feedback, tail_b, fed_bulk);
     device(net, &half, tail_a, GROUND, GROUND, GROUND);
@@ -205,7 +208,7 @@ fn stamp(
 
     // cascoded source, the cascode's gate on vin
     device(net, &s.source, cascode, GROUND, GROUND, GROUND);
-    device(net, &s.cascode, gate, GROUND, cascode, cascode_bulk);
+    device(net, &s.cascode, gate, vin, cascode, cascode_bulk);
 
     // reference diode fed by the control source
     device(net, &s.reference, reference, reference, GROUND, GROUND);
@@ -238,7 +241,7 @@ pub struct Load {
 }
 
 // a unit series source from vout to the feedback line, as in the loop benches,
-// so the loop gain is -v(vout) / v(fb)
+// so the loop gain is -v(vout) / v(fb), with vin at AC ground
 pub fn response(
     driver: &Driver,
     en: &AmplifierSignals,
@@ -246,7 +249,7 @@ pub fn response(
     load: &Load,
     which: Loop,
     freqs: &[f64],
-) -> Result<Vec<crate::model::network::Complex>, ModelError> {
+) -> Result<Vec<Complex>, ModelError> {
     let mut net = Network::new();
     let out = net.node("vout");
     let feedback = net.node("fb");
@@ -256,8 +259,8 @@ pub fn response(
         Loop::P => (GROUND, feedback),
         Loop::Both => (feedback, feedback),
     };
-    stamp(&mut net, &driver.en, en, fb_n, out, "en");
-    stamp(&mut net, &driver.ep, ep, fb_p, out, "ep");
+    stamp(&mut net, &driver.en, en, GROUND, fb_n, out, "en");
+    stamp(&mut net, &driver.ep, ep, GROUND, fb_p, out, "ep");
     net.conductance(out, GROUND, 1.0 / load.ohm);
     net.capacitance(out, GROUND, load.farad);
     freqs
@@ -269,8 +272,59 @@ pub fn response(
         .collect()
 }
 
+// the unity-gain buffer of the ac bench: both feedback gates on vout, vin driven
+pub fn closed_response(
+    driver: &Driver,
+    en: &AmplifierSignals,
+    ep: &AmplifierSignals,
+    load: &Load,
+    freqs: &[f64],
+) -> Result<Vec<Complex>, ModelError> {
+    let mut net = Network::new();
+    let out = net.node("vout");
+    let vin = net.node("vin");
+    net.drive(vin);
+    stamp(&mut net, &driver.en, en, vin, out, out, "en");
+    stamp(&mut net, &driver.ep, ep, vin, out, out, "ep");
+    net.conductance(out, GROUND, 1.0 / load.ohm);
+    net.capacitance(out, GROUND, load.farad);
+    closed_gain(&net, vin, out, freqs)
+}
+
+fn closed_gain(
+    net: &Network,
+    vin: Node,
+    out: Node,
+    freqs: &[f64],
+) -> Result<Vec<Complex>, ModelError> {
+    freqs
+        .iter()
+        .map(|&f| {
+            let solution = net.solve(f)?;
+            Ok(solution.at(out) / solution.at(vin))
+        })
+        .collect()
+}
+
 pub fn sweep() -> Vec<f64> {
     log_frequencies(1e3, 2e10, 40)
+}
+
+// the sweep of the ac bench, whose first point is the reference of the -3 dB reading
+pub fn closed_sweep() -> Vec<f64> {
+    log_frequencies(1e5, 1e10, 100)
+}
+
+// closed-loop -3 dB frequency into the load, in Hz
+pub fn bandwidth_hz(
+    driver: &Driver,
+    en: &AmplifierSignals,
+    ep: &AmplifierSignals,
+    load: &Load,
+) -> Result<f64, ModelError> {
+    let freqs = closed_sweep();
+    let gain = closed_response(driver, en, ep, load, &freqs)?;
+    bandwidth_3db(&freqs, &gain).map_err(|e| ModelError::Solve(format!("closed loop: {e}")))
 }
 
 pub fn figures(
@@ -357,4 +411,33 @@ pub fn point_signals(
             tables,
         )?,
     ))
+}
+
+#[cfg(test)]
+mod tests {
+    use std::f64::consts::PI;
+
+    use super::*;
+
+    // a follower transconductor into R_L || C_L: v(vout) / v(vin) = gm R / (1 + gm R) over
+    // 1 + s R C / (1 + gm R), so f3db = (1 + gm R) / (2 pi R C) = 2 / (2 pi 50 ohm 15 pF) = 424.4 MHz
+    #[test]
+    fn single_pole_buffer_by_hand() {
+        let (gm, ohm, farad) = (20e-3, 50.0, 15e-12);
+        let mut net = Network::new();
+        let out = net.node("vout");
+        let vin = net.node("vin");
+        net.drive(vin);
+        net.vccs(GROUND, out, vin, out, gm);
+        net.conductance(out, GROUND, 1.0 / ohm);
+        net.capacitance(out, GROUND, farad);
+
+        let freqs = closed_sweep();
+        let gain = closed_gain(&net, vin, out, &freqs).unwrap();
+        let read_hz = bandwidth_3db(&freqs, &gain).unwrap();
+        let hand_hz = (1.0 + gm * ohm) / (2.0 * PI * ohm * farad);
+        assert!((hand_hz / 424.4e6 - 1.0).abs() < 1e-3, "{hand_hz}");
+        assert!((read_hz / hand_hz - 1.0).abs() < 0.02, "read {read_hz}, hand {hand_hz}");
+        assert!((gain[0].re - 0.5).abs() < 1e-3, "{:?}", gain[0]);
+    }
 }

@@ -125,17 +125,17 @@ pub enum NetworkError {
     BadFrequency(f64),
     #[error("network is singular at node {node} (floating or without a path to ground)")]
     Singular { node: String },
-    #[error("loop gain: {freqs} frequencies against {gains} gains")]
+    #[error("sweep: {freqs} frequencies against {gains} gains")]
     LengthMismatch { freqs: usize, gains: usize },
-    #[error("loop gain: {0} points, at least two are needed")]
+    #[error("sweep: {0} points, at least two are needed")]
     TooFewPoints(usize),
-    #[error("loop gain: {what} at point {index} is not finite")]
+    #[error("sweep: {what} at point {index} is not finite")]
     NonFinite { what: &'static str, index: usize },
-    #[error("loop gain: frequency {freq_hz} Hz at point {index} is not positive")]
+    #[error("sweep: frequency {freq_hz} Hz at point {index} is not positive")]
     NonPositiveFrequency { index: usize, freq_hz: f64 },
-    #[error("loop gain: frequency {freq_hz} Hz at point {index} is not above the one before")]
+    #[error("sweep: frequency {freq_hz} Hz at point {index} is not above the one before")]
     FrequencyOrder { index: usize, freq_hz: f64 },
-    #[error("loop gain: gain at point {index} is zero, its phase is undefined")]
+    #[error("sweep: gain at point {index} is zero, its phase is undefined")]
     ZeroGain { index: usize },
     #[error("dc gain: phase at {freq_hz} Hz is {phase_deg:.1} deg, the loop has the wrong sense")]
     WrongSense { freq_hz: f64, phase_deg: f64 },
@@ -145,6 +145,8 @@ pub enum NetworkError {
     NoCrossing { stop_hz: f64 },
     #[error("p2: phase does not fall 135 deg by {stop_hz} Hz")]
     NoPhaseFall { stop_hz: f64 },
+    #[error("f3db: gain does not fall 3 dB below its value at {start_hz} Hz by {stop_hz} Hz")]
+    NoBandwidth { start_hz: f64, stop_hz: f64 },
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
@@ -512,39 +514,7 @@ pub struct LoopFigures {
 /// The phase is unwrapped from the first point, so the sweep must be dense
 /// enough that the phase moves less than 180 deg between neighbours.
 pub fn loop_figures(freqs_hz: &[f64], loop_gain: &[Complex]) -> Result<LoopFigures, NetworkError> {
-    // sweep checks
-    if freqs_hz.len() != loop_gain.len() {
-        return Err(NetworkError::LengthMismatch {
-            freqs: freqs_hz.len(),
-            gains: loop_gain.len(),
-        });
-    }
-    if freqs_hz.len() < 2 {
-        return Err(NetworkError::TooFewPoints(freqs_hz.len()));
-    }
-    for (index, (&freq_hz, &gain)) in freqs_hz.iter().zip(loop_gain).enumerate() {
-        if !freq_hz.is_finite() {
-            return Err(NetworkError::NonFinite {
-                what: "frequency",
-                index,
-            });
-        }
-        if !gain.is_finite() {
-            return Err(NetworkError::NonFinite {
-                what: "gain",
-                index,
-            });
-        }
-        if freq_hz <= 0.0 {
-            return Err(NetworkError::NonPositiveFrequency { index, freq_hz });
-        }
-        if index > 0 && freq_hz <= freqs_hz[index - 1] {
-            return Err(NetworkError::FrequencyOrder { index, freq_hz });
-        }
-        if gain == Complex::ZERO {
-            return Err(NetworkError::ZeroGain { index });
-        }
-    }
+    check_sweep(freqs_hz, loop_gain)?;
 
     // unwrapped phase in degrees
     let mut phase_deg = Vec::with_capacity(loop_gain.len());
@@ -600,6 +570,59 @@ pub fn loop_figures(freqs_hz: &[f64], loop_gain: &[Complex]) -> Result<LoopFigur
         pm_deg,
         p2_hz,
     })
+}
+
+/// Reads the -3 dB frequency of a closed-loop gain as the ac testbench does:
+/// the first falling crossing of 3 dB below the gain at the first point.
+pub fn bandwidth_3db(freqs_hz: &[f64], gains: &[Complex]) -> Result<f64, NetworkError> {
+    check_sweep(freqs_hz, gains)?;
+    let gain_db: Vec<f64> = gains.iter().map(|g| 20.0 * g.norm().log10()).collect();
+    let edge_db = gain_db[0] - 3.0;
+    let fall = (1..gain_db.len())
+        .find(|&index| gain_db[index] <= edge_db)
+        .ok_or(NetworkError::NoBandwidth {
+            start_hz: freqs_hz[0],
+            stop_hz: freqs_hz[freqs_hz.len() - 1],
+        })?;
+    let share = (gain_db[fall - 1] - edge_db) / (gain_db[fall - 1] - gain_db[fall]);
+    Ok(log_between(freqs_hz[fall - 1], freqs_hz[fall], share))
+}
+
+// frequencies positive and rising, one finite, non-zero gain each
+fn check_sweep(freqs_hz: &[f64], gains: &[Complex]) -> Result<(), NetworkError> {
+    if freqs_hz.len() != gains.len() {
+        return Err(NetworkError::LengthMismatch {
+            freqs: freqs_hz.len(),
+            gains: gains.len(),
+        });
+    }
+    if freqs_hz.len() < 2 {
+        return Err(NetworkError::TooFewPoints(freqs_hz.len()));
+    }
+    for (index, (&freq_hz, &gain)) in freqs_hz.iter().zip(gains).enumerate() {
+        if !freq_hz.is_finite() {
+            return Err(NetworkError::NonFinite {
+                what: "frequency",
+                index,
+            });
+        }
+        if !gain.is_finite() {
+            return Err(NetworkError::NonFinite {
+                what: "gain",
+                index,
+            });
+        }
+        if freq_hz <= 0.0 {
+            return Err(NetworkError::NonPositiveFrequency { index, freq_hz });
+        }
+        if index > 0 && freq_hz <= freqs_hz[index - 1] {
+            return Err(NetworkError::FrequencyOrder { index, freq_hz });
+        }
+        if gain == Complex::ZERO {
+            return Err(NetworkError::ZeroGain { index });
+        }
+    }
+    Ok(())
 }
 
 fn log_between(low_hz: f64, high_hz: f64, share: f64) -> f64 {
@@ -914,6 +937,77 @@ mod tests {
         assert!(matches!(
             loop_figures(&freqs, &gains),
             Err(NetworkError::NoPhaseFall { .. })
+        ));
+    }
+
+    // |H| = 1 / sqrt(1 + x^2) is 3 dB down at x = sqrt(10^0.3 - 1) = 0.99763
+    #[test]
+    fn bandwidth_of_one_pole() {
+        let (freqs, gains) = sweep(&[1e8], 0.8);
+        let read = bandwidth_3db(&freqs, &gains).unwrap();
+        let hand = 1e8 * (10f64.powf(0.3) - 1.0).sqrt();
+        assert!((read / hand - 1.0).abs() < 1e-4, "read {read}, hand {hand}");
+    }
+
+    // a peaking pair of poles is read 3 dB below its first point, not below its peak
+    #[test]
+    fn bandwidth_of_a_peaking_pair() {
+        let (pole_hz, q) = (50e6, 1.2);
+        let response = |freq: f64| {
+            let x = freq / pole_hz;
+            Complex::ONE / Complex::new(1.0 - x * x, x / q)
+        };
+        let freqs = log_frequencies(1.0, 1e11, 100);
+        let gains: Vec<Complex> = freqs.iter().map(|&f| response(f)).collect();
+        let read = bandwidth_3db(&freqs, &gains).unwrap();
+        let hand = falling_zero(|f| 20.0 * response(f).norm().log10() + 3.0);
+        assert!((read / hand - 1.0).abs() < 1e-4, "read {read}, hand {hand}");
+        assert!(read > pole_hz, "{read}");
+    }
+
+    // a shelf just above and just below 3 dB down
+    #[test]
+    fn bandwidth_just_past_three_db() {
+        let shelf = |depth_db: f64| {
+            let ratio = 10f64.powf(-depth_db / 20.0);
+            let freqs = log_frequencies(1.0, 1e11, 100);
+            let gains: Vec<Complex> = freqs
+                .iter()
+                .map(|&f| Complex::new(1.0, f * ratio / 1e8) / Complex::new(1.0, f / 1e8))
+                .collect();
+            bandwidth_3db(&freqs, &gains)
+        };
+        assert!(shelf(3.01).is_ok());
+        assert!(matches!(shelf(2.99), Err(NetworkError::NoBandwidth { .. })));
+    }
+
+    #[test]
+    fn refused_bandwidths() {
+        let (freqs, gains) = sweep(&[1e8], 1.0);
+
+        let flat = vec![Complex::ONE; freqs.len()];
+        assert!(matches!(
+            bandwidth_3db(&freqs, &flat),
+            Err(NetworkError::NoBandwidth { .. })
+        ));
+
+        let short = 700;
+        assert!(freqs[short] < 1e8);
+        assert!(matches!(
+            bandwidth_3db(&freqs[..short], &gains[..short]),
+            Err(NetworkError::NoBandwidth { .. })
+        ));
+
+        let mut broken = gains.clone();
+        broken[12].re = f64::NAN;
+        assert!(matches!(
+            bandwidth_3db(&freqs, &broken),
+            Err(NetworkError::NonFinite { index: 12, .. })
+        ));
+
+        assert!(matches!(
+            bandwidth_3db(&freqs, &gains[1..]),
+            Err(NetworkError::LengthMismatch { .. })
         ));
     }
 

@@ -195,6 +195,27 @@ pub fn text(sizing: &Sizing, rows: &[DeviceRow]) -> String {
         }
     }
 
+    writeln!(
+        out,
+        "\nclosed loop at vin = vmid (modelled response, 3 dB below its gain at 100 kHz)"
+    )
+    .unwrap();
+    writeln!(out, "  {:<8} {:>5} {:>9}", "corner", "ibias", "f3db MHz").unwrap();
+    for p in &evaluation.points {
+        if let Some(bandwidth) = p.bw_3db_mhz {
+            let label = format!("{} {} uA {}", p.corner, p.ibias_ua, p.point.label());
+            writeln!(
+                out,
+                "  {:<8} {:>5.1} {:>9.1}{}",
+                p.corner,
+                p.ibias_ua,
+                bandwidth,
+                mark(&figure("bw_3db_mhz"), &label)
+            )
+            .unwrap();
+        }
+    }
+
     writeln!(out, "\nquiescent current at vin = vmid, and its spread").unwrap();
     writeln!(
         out,
@@ -347,13 +368,14 @@ pub fn rst(sizing: &Sizing, rows: &[DeviceRow], description: &str) -> String {
             "loop_both",
             "",
             "",
+            "closed",
             "MP",
             "iq",
         ]
         .map(String::from)
         .to_vec(),
         [
-            "", "uA", "MHz", "deg", "MHz", "deg", "MHz", "deg", "p2 MHz", "mA", "mA",
+            "", "uA", "MHz", "deg", "MHz", "deg", "MHz", "deg", "p2 MHz", "f3db MHz", "mA", "mA",
         ]
         .map(String::from)
         .to_vec(),
@@ -373,11 +395,12 @@ pub fn rst(sizing: &Sizing, rows: &[DeviceRow], description: &str) -> String {
                 row.push(format!("{:.1}", l.p2_mhz));
             }
         }
+        row.push(p.bw_3db_mhz.map_or("-".into(), |bw| format!("{bw:.1}")));
         row.push(format!("{:.3}", p.mp_ma));
         row.push(format!("{:.3}", p.supply_ma));
         body.push(row);
     }
-    out += &simple_table(&[7, 5, 6, 5, 6, 5, 9, 5, 6, 5, 5], &header, &body);
+    out += &simple_table(&[7, 5, 6, 5, 6, 5, 9, 5, 6, 8, 5, 5], &header, &body);
     writeln!(out).unwrap();
 
     // figures at the loaded peak of each loop
@@ -417,7 +440,7 @@ pub fn rst(sizing: &Sizing, rows: &[DeviceRow], description: &str) -> String {
         };
         let mut row = vec![rest.corner.clone(), format!("{:.1}", rest.ibias_ua)];
         for (point, which) in [(Point::PeakN, Loop::N), (Point::PeakP, Loop::P)] {
-            let l = find(point, which).expect("every spec corner holds its peaks");
+            let l = find(point, which).expect("every corner with loops holds its peaks");
             row.extend([
                 format!("{:.1}", l.ugf_mhz),
                 format!("{:.1}", l.pm_deg),

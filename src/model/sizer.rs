@@ -17,6 +17,7 @@ use crate::tables::lookup::{Bias, Tables};
 
 const LEAD_SCALES: [f64; 5] = [0.5, 0.7, 1.0, 1.3, 1.7];
 const NOMINAL_CORNER: &str = "tt";
+const BANDWIDTH: &str = "bw_3db_mhz";
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Serialize, Deserialize)]
 #[serde(rename_all = "snake_case")]
@@ -76,6 +77,8 @@ pub struct PointResult {
     pub mp_ma: f64,
     pub supply_ma: f64,
     pub loops: Vec<LoopResult>,
+    // closed-loop -3 dB frequency, at rest at the spec corners only
+    pub bw_3db_mhz: Option<f64>,
     pub en_poles: AmplifierPoles,
     pub ep_poles: AmplifierPoles,
     pub en_gain_db: f64,
@@ -727,7 +730,7 @@ impl<'a> Sizer<'a> {
             .then(|| (budget, rest));
 
         let chosen: &[Point] = match corner.role {
-            Role::Spec => &[Point::Rest, Point::PeakN, Point::PeakP],
+            Role::Spec | Role::Crossing => &[Point::Rest, Point::PeakN, Point::PeakP],
             Role::Headroom => &[Point::Rest],
         };
         for &which in chosen {
@@ -743,7 +746,7 @@ impl<'a> Sizer<'a> {
             };
             let (en, ep) = self.signals(driver, corner, tables, &dc)?;
             let mut results = Vec::new();
-            if corner.role == Role::Spec {
+            if corner.role != Role::Headroom {
                 for &loop_kind in which.loops() {
                     let f: LoopFigures = loops::figures(driver, &en, &ep, &load, loop_kind)?;
                     results.push(LoopResult {
@@ -755,6 +758,11 @@ impl<'a> Sizer<'a> {
                     });
                 }
             }
+            let bw_3db_mhz = if corner.role == Role::Spec && which == Point::Rest {
+                Some(loops::bandwidth_hz(driver, &en, &ep, &load)? * 1e-6)
+            } else {
+                None
+            };
             points.push(PointResult {
                 corner: corner.name.clone(),
                 ibias_ua: ibias,
@@ -765,6 +773,7 @@ impl<'a> Sizer<'a> {
                 mp_ma: dc.mp_a * 1e3,
                 supply_ma: dc.supply_a * 1e3,
                 loops: results,
+                bw_3db_mhz,
                 en_poles: loops::thesis_poles(&en, &load),
                 ep_poles: loops::thesis_poles(&ep, &load),
                 en_gain_db: loops::dc_gain_db(&en),
@@ -827,11 +836,13 @@ impl<'a> Sizer<'a> {
         let targets = &self.design.targets;
         let label = |p: &PointResult| format!("{} {} uA {}", p.corner, p.ibias_ua, p.point.label());
         let collect = |which: Loop,
+                       roles: &[Role],
                        rest_only: bool,
                        value: &dyn Fn(&LoopResult) -> f64|
          -> Vec<(String, f64)> {
             points
                 .iter()
+                .filter(|p| roles.contains(&self.role(&p.corner)))
                 .filter(|p| !rest_only || p.point == Point::Rest)
                 .flat_map(|p| {
                     p.loops
@@ -872,13 +883,13 @@ impl<'a> Sizer<'a> {
                 .map(|s| (format!("{} {} uA", s.corner, s.ibias_ua), value(s)))
                 .collect()
         };
-        let both_amplifiers = |role: Role,
+        let both_amplifiers = |roles: &[Role],
                                tags: [&str; 2],
                                value: &dyn Fn(&PointResult) -> (f64, f64)|
          -> Vec<(String, f64)> {
             points
                 .iter()
-                .filter(|p| self.role(&p.corner) == role)
+                .filter(|p| roles.contains(&self.role(&p.corner)))
                 .flat_map(|p| {
                     let (en, ep) = value(p);
                     [
@@ -888,25 +899,34 @@ impl<'a> Sizer<'a> {
                 })
                 .collect()
         };
+        // a rest point of a spec corner without a bandwidth fails the figure as a NaN
+        let bandwidths: Vec<(String, f64)> = points
+            .iter()
+            .filter(|p| p.point == Point::Rest && self.role(&p.corner) == Role::Spec)
+            .map(|p| (label(p), p.bw_3db_mhz.unwrap_or(f64::NAN)))
+            .collect();
+        let margined = [Role::Spec, Role::Crossing];
+        let pm_limit = targets.phase_margin_limit_deg();
         let entries: Vec<(&str, Sense, f64, Vec<(String, f64)>)> = vec![
             (
                 "pm_loop_n",
                 Sense::Least,
-                targets.phase_margin_deg,
-                collect(Loop::N, false, &|l| l.pm_deg),
+                pm_limit,
+                collect(Loop::N, &margined, false, &|l| l.pm_deg),
             ),
             (
                 "pm_loop_p",
                 Sense::Least,
-                targets.phase_margin_deg,
-                collect(Loop::P, false, &|l| l.pm_deg),
+                pm_limit,
+                collect(Loop::P, &margined, false, &|l| l.pm_deg),
             ),
             (
                 "pm_loop_both",
                 Sense::Least,
-                targets.phase_margin_deg,
-                collect(Loop::Both, false, &|l| l.pm_deg),
+                pm_limit,
+                collect(Loop::Both, &margined, false, &|l| l.pm_deg),
             ),
+            (BANDWIDTH, Sense::Least, targets.bandwidth_mhz, bandwidths),
             (
                 "alone_crossover_margin_mhz",
                 Sense::Least,
@@ -923,7 +943,7 @@ impl<'a> Sizer<'a> {
                 "both_crossover_mhz",
                 Sense::Greatest,
                 targets.both_crossover_mhz[1],
-                collect(Loop::Both, true, &|l| l.ugf_mhz),
+                collect(Loop::Both, &[Role::Spec], true, &|l| l.ugf_mhz),
             ),
             (
                 "iq_high_ma",
@@ -941,7 +961,7 @@ impl<'a> Sizer<'a> {
                 "headroom_v",
                 Sense::Greatest,
                 targets.headroom_v,
-                both_amplifiers(Role::Headroom, ["EN", "EP"], &|p| {
+                both_amplifiers(&[Role::Headroom], ["EN", "EP"], &|p| {
                     (p.en_headroom_v, p.ep_headroom_v)
                 }),
             ),
@@ -949,7 +969,7 @@ impl<'a> Sizer<'a> {
                 "lead_overdrive_v",
                 Sense::Least,
                 targets.compensation_overdrive_v,
-                both_amplifiers(Role::Spec, ["MC1", "MC2"], &|p| {
+                both_amplifiers(&margined, ["MC1", "MC2"], &|p| {
                     (p.en_lead_overdrive_v, p.ep_lead_overdrive_v)
                 }),
             ),
@@ -1186,11 +1206,19 @@ fn band_margin(value: f64, band: [f64; 2]) -> f64 {
     least(value - band[0], band[1] - value)
 }
 
-// fewer unmet targets, then the larger least phase margin
+// fewer unmet targets, then the wider least bandwidth, then the larger least phase margin
 fn better(candidate: &[Figure], held: &[Figure]) -> bool {
     let misses = |figures: &[Figure]| figures.iter().filter(|f| !f.met).count();
 
-    // a phase margin that cannot be read ranks below every one that can
+    // a bandwidth or phase margin that cannot be read ranks below every one that can
+    let bandwidth = |figures: &[Figure]| {
+        figures
+            .iter()
+            .find(|f| f.name == BANDWIDTH)
+            .map(|f| f.worst)
+            .filter(|worst| !worst.is_nan())
+            .unwrap_or(f64::NEG_INFINITY)
+    };
     let margin = |figures: &[Figure]| {
         let margins: Vec<(&str, f64)> = figures
             .iter()
@@ -1199,7 +1227,8 @@ fn better(candidate: &[Figure], held: &[Figure]) -> bool {
             .collect();
         worst(&margins, Sense::Least).map_or(f64::NEG_INFINITY, |(_, m)| *m)
     };
-    (misses(candidate), -margin(candidate)) < (misses(held), -margin(held))
+    (misses(candidate), -bandwidth(candidate), -margin(candidate))
+        < (misses(held), -bandwidth(held), -margin(held))
 }
 
 fn set_control(driver: &mut Driver, side: Side, fingers: u32) {
@@ -1430,6 +1459,78 @@ mod tests {
         assert!(better(&wide, &narrow));
         assert!(!better(&narrow, &wide));
         assert!(!better(&wide, &wide));
+    }
+
+    fn ranked(bandwidth_mhz: f64, pm_deg: f64, iq_ma: f64) -> [Figure; 3] {
+        [
+            reached(BANDWIDTH, Sense::Least, 100.0, bandwidth_mhz),
+            reached("pm_loop_n", Sense::Least, 60.0, pm_deg),
+            reached("iq_high_ma", Sense::Greatest, 4.5, iq_ma),
+        ]
+    }
+
+    #[test]
+    fn wider_bandwidth_ranks_before_margin() {
+        let wide = ranked(85.0, 61.0, 4.0);
+        let narrow = ranked(84.9, 75.0, 4.0);
+        assert!(better(&wide, &narrow));
+        assert!(!better(&narrow, &wide));
+
+        let met_wide = ranked(120.0, 60.5, 4.0);
+        let met_narrow = ranked(101.0, 70.0, 4.0);
+        assert!(better(&met_wide, &met_narrow));
+        assert!(!better(&met_narrow, &met_wide));
+    }
+
+    #[test]
+    fn equal_bandwidths_fall_to_the_margin() {
+        let wide = ranked(85.0, 66.0, 4.0);
+        let narrow = ranked(85.0, 62.0, 4.0);
+        assert!(better(&wide, &narrow));
+        assert!(!better(&narrow, &wide));
+    }
+
+    #[test]
+    fn misses_rank_before_bandwidth() {
+        // the wider candidate also misses its current window
+        let wide = ranked(95.0, 61.0, 4.6);
+        let narrow = ranked(60.0, 61.0, 4.4);
+        assert!(better(&narrow, &wide));
+        assert!(!better(&wide, &narrow));
+    }
+
+    #[test]
+    fn nan_bandwidth_ranks_last() {
+        let read = ranked(20.0, 61.0, 4.0);
+        let unread = ranked(f64::NAN, 80.0, 4.0);
+        assert!(better(&read, &unread));
+        assert!(!better(&unread, &read));
+    }
+
+    fn targets_with_allowance(allowance: &str) -> crate::model::description::Targets {
+        let path = format!("{}/tests/cases/design_base.toml", env!("CARGO_MANIFEST_DIR"));
+        let text = std::fs::read_to_string(&path).unwrap().replace(
+            "phase_margin_allowance_deg = 0.0",
+            &format!("phase_margin_allowance_deg = {allowance}"),
+        );
+        Design::parse(&text, "allowance").unwrap().targets
+    }
+
+    #[test]
+    fn phase_margin_just_past_its_allowance() {
+        let targets = targets_with_allowance("2.5");
+        let limit = targets.phase_margin_limit_deg();
+        assert_eq!(limit, 62.5);
+        for (pair, met) in [
+            ([("ff", 62.5), ("ss_bcs", 70.0)], true),
+            ([("ss_bcs", 70.0), ("ff", 62.5)], true),
+            ([("ff", 62.49), ("ss_bcs", 70.0)], false),
+            ([("ss_bcs", 70.0), ("ff", 62.49)], false),
+        ] {
+            let pm = figure("pm_loop_p", Sense::Least, limit, &entries(&pair)).unwrap();
+            assert_eq!((pm.at.as_str(), pm.met), ("ff", met), "{pair:?}");
+        }
+        assert_eq!(targets_with_allowance("0.0").phase_margin_limit_deg(), 60.0);
     }
 
     #[test]

@@ -111,6 +111,8 @@ degeneration = 0.8
 alone_crossover_mhz = [40.0, 70.0]
 both_crossover_mhz = [80.0, 122.0]
 phase_margin_deg = "sixty"
+phase_margin_allowance_deg = 0.0
+bandwidth_mhz = 100.0
 loaded_peak_v = 0.5
 output_current_ma = 1.2
 iq_max_ma = 4.5

@@ -4,7 +4,7 @@
     make tables   # sweeps the gm/ID tables in ngspice into build/tables (JOBS runs at once, default nproc)
     make size     # sizes the driver from its description and the tables into build/line_driver
     make check    # cargo and study tests, the table build and its ngspice hand checks, the whole build, the rails study, signoff run and the pending list
-    make agree    # the model's loop crossovers and second poles against the last sign-off run
+    make agree    # the model's loop crossovers, second poles and closed-loop bandwidths against the last sign-off run
     make rails    # supply and crowbar current with vin at each rail, at the corners and crossings, into build/studies/rails/summary.txt
     make mc       # 300 mismatch samples of iq and thd through signoff sim, 30 independent seeds of iq, and doc/monte_carlo_tt.rst, monte_carlo_ff.rst and monte_carlo_ss.rst
 
@@ -24,9 +24,9 @@ The output pair, the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, the circuit 
 | `argyle-sizer size` | designs/line_driver.toml, build/tables | build/line_driver/sizing.json (every device, C_C, R_C, bias widths and the predicted figures at each corner and bias point), build/line_driver/sizing.rst, and a report on standard output |
 | `argyle-sizer agree` | build/signoff/line_driver/spec/values.csv, build/line_driver/sizing.json | a table on standard output |
 
-`argyle-sizer size` exits with 0 when every target of the description is met, 2 when the sizing ran but left targets unmet (the report and sizing.json list them with the best figure reached), and 1 on an error. `make` accepts 2, because the unmet figures stand on the pending list. The circuit model is in src/model: the DC operating point from the tables, the loop response by nodal analysis, the equations of the thesis, the worst-corner pick and the mismatch budget. `make test-model` runs its tests, and the faults worst_corner_swap and rc_drops_cap_term of sign-off run them on a patched copy.
+`argyle-sizer size` exits with 0 when every target of the description is met, 2 when the sizing ran but left targets unmet (the report and sizing.json list them with the best figure reached), and 1 on an error. `make` accepts 2, because the unmet figures stand on the pending list. The circuit model is in src/model: the DC operating point from the tables, the loop and closed-loop responses by nodal analysis, the equations of the thesis, the worst-corner pick and the mismatch budget. `make test-model` runs its tests, and the faults worst_corner_swap and rc_drops_cap_term of sign-off run them on a patched copy.
 
-`argyle-sizer agree` pairs the predicted crossover (ugf) and second pole (p2, where the loop phase has fallen 135 degrees from its low-frequency value) of each loop with the figures that sign-off measured at the same corner, ibias and input point. values.csv labels a value only by its row, corner and netlist, so the values are taken in the order that the loop decks print them, with the input point in the outer loop (vmid, then the loaded peak) and ibias of 5.6, 7.5 and 9.4 uA in the inner loop. agree reads the `foreach` lines of the three loop decks in benches/ (`--benches`) and refuses to pair when they differ from that order. A pair is a miss when the ratio of predicted to measured differs from 1 by more than 0.30. The schematic and extracted netlists are paired each on their own. loop_both is compared on its ugf only, because the limits carry no p2 row for it, and the ss_cold corner of the sizer has no measurement. The command exits with 0 when every pair agrees, 2 when the table holds misses, and 1 when the table cannot be made (a missing file, row or column, a value that is not a positive number, a count that does not fit the deck, a deck whose loops run in another order, or a corner or point that only one file has). `make agree` accepts 2, because the agreement row stays on the pending list while misses stand.
+`argyle-sizer agree` pairs the predicted crossover (ugf) and second pole (p2, where the loop phase has fallen 135 degrees from its low-frequency value) of each loop with the figures that sign-off measured at the same corner, ibias and input point, and the predicted closed-loop bandwidth at vmid (bw_3db_mhz) with the bw_3db row of the ac testbench (15 pF). values.csv labels a value only by its row, corner and netlist, so the values are taken in the order that the decks print them, with the input point in the outer loop (vmid, then the loaded peak) and ibias of 5.6, 7.5 and 9.4 uA in the inner loop. agree reads the `foreach` lines of the three loop decks and the ac deck in benches/ (`--benches`) and refuses to pair when they differ from that order. A pair is a miss when the ratio of predicted to measured differs from 1 by more than 0.30. The schematic and extracted netlists are paired each on their own. loop_both is compared on its ugf only, because the limits carry no p2 row for it, and the sizer's corners ss_cold, ss_bcs and ff_wcs have no measurement. The command exits with 0 when every pair agrees, 2 when the table holds misses, and 1 when the table cannot be made (a missing file, row or column, a value that is not a positive number, a count that does not fit the deck, a deck whose loops run in another order, a rest point without its predicted bandwidth, or a corner or point that only one file has). `make agree` accepts 2, because the agreement row stays on the pending list while misses stand.
 
 `python3 studies/compensation.py` edits the netlist of revision 971ec45, the last with C_C across M4, into the variants of the compensation study in doc/line_driver.rst and runs loop_n, loop_p, ac and dc on each at tt, ss and ff, one thread an ngspice run, in build/studies/compensation. It reads the base netlist with `git show`, so it runs from a clone with that revision.
 
