@@ -20,7 +20,7 @@ The tables are built into build/tables by ``make tables`` and are not committed.
    * - Finger width (um)
      - 2, 10, 2 fingers
    * - VSB (V)
-     - 0, 0.4, 0.8, 1.2, 1.6
+     - 0, 0.4, 0.8, 1.2, 1.6, 2.2, 2.8, 3.4
    * - VDS (V)
      - 0.3, 0.8, 1.65, 2.5, 3.3
    * - VGS (V)

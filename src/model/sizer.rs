@@ -16,6 +16,9 @@ use crate::model::ModelError;
 use crate::tables::lookup::{Bias, Tables};
 
 const LEAD_SCALES: [f64; 5] = [0.5, 0.7, 1.0, 1.3, 1.7];
+
+// halvings of each refinement of the crossover targets
+const REFINEMENTS: usize = 4;
 const NOMINAL_CORNER: &str = "tt";
 const BANDWIDTH: &str = "bw_3db_mhz";
 
@@ -1060,7 +1063,7 @@ impl<'a> Sizer<'a> {
             }
         }
 
-        let mut best: Option<(Driver, Evaluation, f64, f64)> = None;
+        let mut best: Option<Trial> = None;
         for _ in 0..4 {
             self.trim_controls(&mut driver)?;
             self.set_degeneration(&mut driver)?;
@@ -1068,43 +1071,50 @@ impl<'a> Sizer<'a> {
             self.trim_controls(&mut driver)?;
 
             // crossover targets across the band, and lead resistors from eq 2.34 upwards
-            for step in 0..5 {
-                let target = band[0] * (band[1] / band[0]).powf(step as f64 / 4.0);
-                for lead_scale in LEAD_SCALES {
-                    let mut trial = driver.clone();
-
-                    // a trial that the model cannot compensate or evaluate is left out, with its reason
-                    let evaluation = match self
-                        .set_compensation(&mut trial, Side::En, target * 1e6, lead_scale)
-                        .and_then(|_| self.set_compensation(&mut trial, Side::Ep, target * 1e6, lead_scale))
-                        .and_then(|_| self.evaluate(&trial))
-                    {
-                        Ok(evaluation) => evaluation,
-                        Err(error) => {
-                            log.push(format!(
-                                "crossover {target:.1} MHz, lead {lead_scale:.1}: not evaluated, {error}"
-                            ));
-                            continue;
-                        }
+            let mut shaped_at: Option<(f64, f64, f64)> = None;
+            for lead_scale in LEAD_SCALES {
+                for step in 0..5 {
+                    let target = band[0] * (band[1] / band[0]).powf(step as f64 / 4.0);
+                    let Some(evaluation) = self.trial(&driver, [target; 2], lead_scale, &mut log, &mut best) else {
+                        continue;
                     };
-                    let unmet: Vec<String> = evaluation
-                        .figures
-                        .iter()
-                        .filter(|f| !f.met)
-                        .map(|f| format!("{} {:.2} at {}", f.name, f.worst, f.at))
-                        .collect();
-                    log.push(format!(
-                        "crossover {target:.1} MHz, lead {lead_scale:.1}: {}",
-                        if unmet.is_empty() {
-                            "every target met".to_string()
+                    let bandwidth = bandwidth_of(&evaluation.figures);
+                    if shaped(&evaluation.figures)
+                        && !bandwidth.is_nan()
+                        && shaped_at.map_or(true, |(_, _, held)| bandwidth > held)
+                    {
+                        shaped_at = Some((lead_scale, target, bandwidth));
+                    }
+                }
+            }
+
+            // the lead scale with the widest shaped trial is refined: the common crossover by
+            // bisection up to the next target of the band, then each side alone, because the two
+            // loops reach their margin at different crossovers
+            if let Some((lead_scale, target, _)) = shaped_at {
+                let step = (band[1] / band[0]).powf(0.25);
+                let mut targets = [target; 2];
+                for sides in [[true, true], [true, false], [false, true]] {
+                    let (mut low, mut high) = (1.0, if sides == [true, true] { step } else { step * step });
+                    for _ in 0..REFINEMENTS {
+                        let middle = (low * high).sqrt();
+                        let trial_targets = [
+                            if sides[0] { (targets[0] * middle).min(band[1]) } else { targets[0] },
+                            if sides[1] { (targets[1] * middle).min(band[1]) } else { targets[1] },
+                        ];
+                        let ok = self
+                            .trial(&driver, trial_targets, lead_scale, &mut log, &mut best)
+                            .is_some_and(|evaluation| shaped(&evaluation.figures));
+                        if ok {
+                            low = middle;
                         } else {
-                            unmet.join(", ")
+                            high = middle;
                         }
-                    ));
-                    if best.as_ref().map_or(true, |(_, held, _, _)| {
-                        better(&evaluation.figures, &held.figures)
-                    }) {
-                        best = Some((trial, evaluation, target, lead_scale));
+                    }
+                    for (side, moved) in sides.iter().enumerate() {
+                        if *moved {
+                            targets[side] = (targets[side] * low).min(band[1]);
+                        }
                     }
                 }
             }
@@ -1127,14 +1137,63 @@ impl<'a> Sizer<'a> {
                     .into(),
             );
         }
-        let (driver, evaluation, target, lead_scale) = best.expect("at least one trial ran");
+        let (driver, evaluation, targets, lead_scale) = best.expect("at least one trial ran");
         Ok(Sizing {
             driver,
             evaluation,
             log,
-            alone_target_mhz: target,
+            alone_target_mhz: targets,
             lead_scale,
         })
+    }
+
+    // one trial at loop-alone crossover targets of EN and EP at tt; a trial that the model cannot
+    // compensate or evaluate is left out, with its reason, and the best so far is kept
+    fn trial(
+        &self,
+        driver: &Driver,
+        targets: [f64; 2],
+        lead_scale: f64,
+        log: &mut Vec<String>,
+        best: &mut Option<Trial>,
+    ) -> Option<Evaluation> {
+        let mut trial = driver.clone();
+        let label = format!(
+            "crossover {:.1} / {:.1} MHz, lead {lead_scale:.1}",
+            targets[0], targets[1]
+        );
+        let evaluation = match self
+            .set_compensation(&mut trial, Side::En, targets[0] * 1e6, lead_scale)
+            .and_then(|_| self.set_compensation(&mut trial, Side::Ep, targets[1] * 1e6, lead_scale))
+            .and_then(|_| self.evaluate(&trial))
+        {
+            Ok(evaluation) => evaluation,
+            Err(error) => {
+                log.push(format!("{label}: not evaluated, {error}"));
+                return None;
+            }
+        };
+        let unmet: Vec<String> = evaluation
+            .figures
+            .iter()
+            .filter(|f| !f.met)
+            .map(|f| format!("{} {:.2} at {}", f.name, f.worst, f.at))
+            .collect();
+        log.push(format!(
+            "{label}: {}",
+            if unmet.is_empty() {
+                "every target met".to_string()
+            } else {
+                unmet.join(", ")
+            }
+        ));
+        if best
+            .as_ref()
+            .map_or(true, |(_, held, _, _)| better(&evaluation.figures, &held.figures))
+        {
+            *best = Some((trial, evaluation.clone(), targets, lead_scale));
+        }
+        Some(evaluation)
     }
 
     fn highest_ibias(&self) -> Result<f64, ModelError> {
@@ -1203,7 +1262,7 @@ impl<'a> Sizer<'a> {
             driver,
             evaluation,
             log: vec![],
-            alone_target_mhz: target_mhz,
+            alone_target_mhz: [target_mhz; 2],
             lead_scale,
         })
     }
@@ -1295,6 +1354,22 @@ fn lead_fingers(wanted: [f64; 2], per_finger: [[f64; 2]; 2]) -> Option<(u32, u32
     Some((whole(lead)?, whole(partner)?))
 }
 
+// a trial and its loop-alone crossover targets at tt (EN, EP) and lead scale
+type Trial = (Driver, Evaluation, [f64; 2], f64);
+
+// every target met but the closed-loop bandwidth, which the search widens
+fn shaped(figures: &[Figure]) -> bool {
+    !figures.is_empty() && figures.iter().all(|f| f.met || f.name == BANDWIDTH)
+}
+
+// least predicted bandwidth of a trial, NaN when it has none
+fn bandwidth_of(figures: &[Figure]) -> f64 {
+    figures
+        .iter()
+        .find(|f| f.name == BANDWIDTH)
+        .map_or(f64::NAN, |f| f.worst)
+}
+
 fn set_control(driver: &mut Driver, side: Side, fingers: u32) {
     let amplifier = if side == Side::En {
         &mut driver.en
@@ -1371,7 +1446,7 @@ pub struct Sizing {
     pub driver: Driver,
     pub evaluation: Evaluation,
     pub log: Vec<String>,
-    pub alone_target_mhz: f64,
+    pub alone_target_mhz: [f64; 2],
     pub lead_scale: f64,
 }
 
@@ -1413,6 +1488,26 @@ mod tests {
             at: "tt".into(),
             met: sense.meets(value, limit),
         }
+    }
+
+    #[test]
+    fn a_missed_bandwidth_alone_is_shaped() {
+        let margin = |value| reached("pm_loop_n", Sense::Least, 62.5, value);
+        let bandwidth = reached(BANDWIDTH, Sense::Least, 100.0, 59.4);
+        assert!(shaped(&[margin(62.51), bandwidth.clone()]));
+        assert!(!shaped(&[margin(62.49), bandwidth.clone()]));
+        assert!(!shaped(&[margin(f64::NAN), bandwidth]));
+        assert!(!shaped(&[]));
+    }
+
+    #[test]
+    fn bandwidth_of_a_trial() {
+        let figures = [
+            reached("pm_loop_n", Sense::Least, 60.0, 70.0),
+            reached(BANDWIDTH, Sense::Least, 100.0, 59.4),
+        ];
+        assert_eq!(bandwidth_of(&figures), 59.4);
+        assert!(bandwidth_of(&figures[..1]).is_nan());
     }
 
     #[test]
