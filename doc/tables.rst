@@ -122,46 +122,46 @@ The fitted A_VT of sg13_hv_pmos is 7.04 mV um.
 
 The kit also draws the channel length of every instance with a fixed sigma, whatever its area. A second run draws the length alone (the kit's delvto, factuo and dw draws set to zero) in 60 diode-connected pairs of 2 fingers of 2 um at each swept length, VSB and density. The table gives sigma of delta VGS of a pair in mV. The mismatch budget divides it by the square root of 2 for one instance, and by the square root of the number of instances that a device is drawn as.
 
-============ ====== ======= ========== ========== ========== ========== ========== ==========
-       model L (um) VSB (V) 0.03 uA/sq  0.1 uA/sq  0.3 uA/sq    1 uA/sq    3 uA/sq   10 uA/sq
-============ ====== ======= ========== ========== ========== ========== ========== ==========
-sg13_hv_nmos   0.45       0      2.239      2.121      2.028      2.277      3.005      3.104
-sg13_hv_nmos   0.45     0.8      3.249      2.516      3.384      3.079      3.492      5.069
-sg13_hv_nmos   0.45     1.6      4.283      4.313      4.110      4.156      5.611      5.698
-sg13_hv_nmos    0.5       0      0.825      1.007      0.982      1.331      1.573      2.429
-sg13_hv_nmos    0.5     0.8      1.600      1.671      1.565      1.968      2.343      3.105
-sg13_hv_nmos    0.5     1.6      2.161      1.998      2.357      2.443      3.167      4.168
-sg13_hv_nmos    0.7       0      0.206      0.316      0.420      0.754      1.039      1.813
-sg13_hv_nmos    0.7     0.8      0.527      0.572      0.813      1.027      1.292      2.492
-sg13_hv_nmos    0.7     1.6      0.769      0.786      0.887      1.415      1.798      2.095
-sg13_hv_nmos      1       0      0.013      0.046      0.150      0.350      0.594      0.977
-sg13_hv_nmos      1     0.8      0.114      0.126      0.287      0.453      0.769      1.201
-sg13_hv_nmos      1     1.6      0.271      0.239      0.357      0.530      0.867      1.323
-sg13_hv_nmos      2       0      0.024      0.043      0.099      0.169      0.291      0.481
-sg13_hv_nmos      2     0.8      0.046      0.054      0.108      0.207      0.269      0.640
-sg13_hv_nmos      2     1.6      0.058      0.076      0.119      0.211      0.330      0.511
-sg13_hv_nmos      4       0      0.024      0.037      0.059      0.099      0.156      0.272
-sg13_hv_nmos      4     0.8      0.034      0.040      0.053      0.088      0.137      0.270
-sg13_hv_nmos      4     1.6      0.031      0.044      0.059      0.097      0.148      0.282
-sg13_hv_pmos    0.4       0      1.757      1.677      2.356      2.849      4.379      7.579
-sg13_hv_pmos    0.4     0.8      3.061      2.975      2.874      4.128      4.595      7.250
-sg13_hv_pmos    0.4     1.6      3.515      3.286      4.106      5.908      6.402     11.441
-sg13_hv_pmos    0.5       0      1.120      1.052      1.343      2.136      2.800      4.688
-sg13_hv_pmos    0.5     0.8      1.724      1.889      1.905      2.415      3.210      4.929
-sg13_hv_pmos    0.5     1.6      1.504      2.322      2.422      2.461      3.576      5.495
-sg13_hv_pmos    0.7       0      0.562      0.659      0.807      1.117      1.705      2.817
-sg13_hv_pmos    0.7     0.8      0.778      0.752      0.898      1.347      2.253      3.272
-sg13_hv_pmos    0.7     1.6      0.704      1.042      0.993      1.549      2.185      3.729
-sg13_hv_pmos      1       0      0.336      0.372      0.554      0.818      1.125      1.887
-sg13_hv_pmos      1     0.8      0.406      0.381      0.598      0.664      1.166      2.757
-sg13_hv_pmos      1     1.6      0.337      0.478      0.625      0.816      1.451      2.258
-sg13_hv_pmos      2       0      0.103      0.142      0.230      0.388      0.563      1.028
-sg13_hv_pmos      2     0.8      0.107      0.163      0.227      0.291      0.572      0.959
-sg13_hv_pmos      2     1.6      0.119      0.166      0.218      0.405      0.663      0.920
-sg13_hv_pmos      4       0      0.058      0.061      0.104      0.199      0.255      0.449
-sg13_hv_pmos      4     0.8      0.046      0.067      0.096      0.178      0.294      0.566
-sg13_hv_pmos      4     1.6      0.046      0.073      0.104      0.185      0.227      0.562
-============ ====== ======= ========== ========== ========== ========== ========== ==========
+============ ====== ======= ========== ========== ========== ========== ========== ========== ==========
+       model L (um) VSB (V) 0.03 uA/sq  0.1 uA/sq  0.3 uA/sq    1 uA/sq    3 uA/sq   10 uA/sq   30 uA/sq
+============ ====== ======= ========== ========== ========== ========== ========== ========== ==========
+sg13_hv_nmos   0.45       0      2.239      2.121      2.028      2.277      3.005      3.104      5.257
+sg13_hv_nmos   0.45     0.8      3.249      2.516      3.384      3.079      3.492      5.069      5.932
+sg13_hv_nmos   0.45     1.6      4.283      4.313      4.110      4.156      5.611      5.698      8.212
+sg13_hv_nmos    0.5       0      0.825      1.007      0.982      1.331      1.573      2.429      4.424
+sg13_hv_nmos    0.5     0.8      1.600      1.671      1.565      1.968      2.343      3.105      4.341
+sg13_hv_nmos    0.5     1.6      2.161      1.998      2.357      2.443      3.167      4.168      4.991
+sg13_hv_nmos    0.7       0      0.206      0.316      0.420      0.754      1.039      1.813      3.057
+sg13_hv_nmos    0.7     0.8      0.527      0.572      0.813      1.027      1.292      2.492      3.027
+sg13_hv_nmos    0.7     1.6      0.769      0.786      0.887      1.415      1.798      2.095      3.316
+sg13_hv_nmos      1       0      0.013      0.046      0.150      0.350      0.594      0.977      1.949
+sg13_hv_nmos      1     0.8      0.114      0.126      0.287      0.453      0.769      1.201      2.011
+sg13_hv_nmos      1     1.6      0.271      0.239      0.357      0.530      0.867      1.323      1.906
+sg13_hv_nmos      2       0      0.024      0.043      0.099      0.169      0.291      0.481      0.907
+sg13_hv_nmos      2     0.8      0.046      0.054      0.108      0.207      0.269      0.640      0.878
+sg13_hv_nmos      2     1.6      0.058      0.076      0.119      0.211      0.330      0.511      0.816
+sg13_hv_nmos      4       0      0.024      0.037      0.059      0.099      0.156      0.272      0.389
+sg13_hv_nmos      4     0.8      0.034      0.040      0.053      0.088      0.137      0.270      0.419
+sg13_hv_nmos      4     1.6      0.031      0.044      0.059      0.097      0.148      0.282      0.398
+sg13_hv_pmos    0.4       0      1.757      1.677      2.356      2.849      4.379      7.579     11.660
+sg13_hv_pmos    0.4     0.8      3.061      2.975      2.874      4.128      4.595      7.250     13.625
+sg13_hv_pmos    0.4     1.6      3.515      3.286      4.106      5.908      6.402     11.441     11.796
+sg13_hv_pmos    0.5       0      1.120      1.052      1.343      2.136      2.800      4.688      7.399
+sg13_hv_pmos    0.5     0.8      1.724      1.889      1.905      2.415      3.210      4.929      8.691
+sg13_hv_pmos    0.5     1.6      1.504      2.322      2.422      2.461      3.576      5.495      8.943
+sg13_hv_pmos    0.7       0      0.562      0.659      0.807      1.117      1.705      2.817      5.562
+sg13_hv_pmos    0.7     0.8      0.778      0.752      0.898      1.347      2.253      3.272      5.816
+sg13_hv_pmos    0.7     1.6      0.704      1.042      0.993      1.549      2.185      3.729      5.732
+sg13_hv_pmos      1       0      0.336      0.372      0.554      0.818      1.125      1.887      3.325
+sg13_hv_pmos      1     0.8      0.406      0.381      0.598      0.664      1.166      2.757      3.375
+sg13_hv_pmos      1     1.6      0.337      0.478      0.625      0.816      1.451      2.258      4.323
+sg13_hv_pmos      2       0      0.103      0.142      0.230      0.388      0.563      1.028      1.758
+sg13_hv_pmos      2     0.8      0.107      0.163      0.227      0.291      0.572      0.959      2.024
+sg13_hv_pmos      2     1.6      0.119      0.166      0.218      0.405      0.663      0.920      2.009
+sg13_hv_pmos      4       0      0.058      0.061      0.104      0.199      0.255      0.449      0.801
+sg13_hv_pmos      4     0.8      0.046      0.067      0.096      0.178      0.294      0.566      0.993
+sg13_hv_pmos      4     1.6      0.046      0.073      0.104      0.185      0.227      0.562      0.833
+============ ====== ======= ========== ========== ========== ========== ========== ========== ==========
 
 Build
 -----

@@ -964,10 +964,11 @@ impl<'a> Sizer<'a> {
                 pm_limit,
                 collect(Loop::P, &margined, false, &|l| l.pm_deg),
             ),
+            // a stretch row of the specification, held without the allowance
             (
                 "pm_loop_both",
                 Sense::Least,
-                pm_limit,
+                targets.phase_margin_deg,
                 collect(Loop::Both, &margined, false, &|l| l.pm_deg),
             ),
             (BANDWIDTH, Sense::Least, targets.bandwidth_mhz, bandwidths),
@@ -1071,51 +1072,47 @@ impl<'a> Sizer<'a> {
             self.trim_controls(&mut driver)?;
 
             // crossover targets across the band, and lead resistors from eq 2.34 upwards
-            let mut shaped_at: Option<(f64, f64, f64)> = None;
+            let step = (band[1] / band[0]).powf(0.25);
+            let mut shaped_at: Vec<(f64, f64, f64)> = Vec::new();
             for lead_scale in LEAD_SCALES {
-                for step in 0..5 {
-                    let target = band[0] * (band[1] / band[0]).powf(step as f64 / 4.0);
+                let mut highest = None;
+                for index in 0..5 {
+                    let target = band[0] * step.powi(index);
                     let Some(evaluation) = self.trial(&driver, [target; 2], lead_scale, &mut log, &mut best) else {
                         continue;
                     };
-                    let bandwidth = bandwidth_of(&evaluation.figures);
-                    if shaped(&evaluation.figures)
-                        && !bandwidth.is_nan()
-                        && shaped_at.map_or(true, |(_, _, held)| bandwidth > held)
-                    {
-                        shaped_at = Some((lead_scale, target, bandwidth));
+                    if shaped(&evaluation.figures) {
+                        highest = Some((target, bandwidth_of(&evaluation.figures)));
                     }
+                }
+                if let Some((target, bandwidth)) = highest {
+                    shaped_at.push((lead_scale, target, bandwidth));
                 }
             }
 
-            // the lead scale with the widest shaped trial is refined: the common crossover by
-            // bisection up to the next target of the band, then each side alone, because the two
-            // loops reach their margin at different crossovers
-            if let Some((lead_scale, target, _)) = shaped_at {
-                let step = (band[1] / band[0]).powf(0.25);
-                let mut targets = [target; 2];
-                for sides in [[true, true], [true, false], [false, true]] {
-                    let (mut low, mut high) = (1.0, if sides == [true, true] { step } else { step * step });
-                    for _ in 0..REFINEMENTS {
-                        let middle = (low * high).sqrt();
-                        let trial_targets = [
-                            if sides[0] { (targets[0] * middle).min(band[1]) } else { targets[0] },
-                            if sides[1] { (targets[1] * middle).min(band[1]) } else { targets[1] },
-                        ];
-                        let ok = self
-                            .trial(&driver, trial_targets, lead_scale, &mut log, &mut best)
-                            .is_some_and(|evaluation| shaped(&evaluation.figures));
-                        if ok {
-                            low = middle;
-                        } else {
-                            high = middle;
-                        }
-                    }
-                    for (side, moved) in sides.iter().enumerate() {
-                        if *moved {
-                            targets[side] = (targets[side] * low).min(band[1]);
-                        }
-                    }
+            // each lead scale with a shaped trial has its common crossover refined by bisection up
+            // to the next target of the band; the widest is then refined for each side alone,
+            // because the two loops reach their margin at different crossovers
+            let mut widest: Option<(f64, [f64; 2], f64)> = None;
+            for (lead_scale, target, start) in shaped_at {
+                let (targets, bandwidth) = self.refine(
+                    &driver,
+                    ([target; 2], start),
+                    [true, true],
+                    step,
+                    lead_scale,
+                    &mut log,
+                    &mut best,
+                );
+                if !bandwidth.is_nan() && widest.map_or(true, |(_, _, held)| bandwidth > held) {
+                    widest = Some((lead_scale, targets, bandwidth));
+                }
+            }
+            if let Some((lead_scale, mut targets, _)) = widest {
+                for sides in [[true, false], [false, true]] {
+                    targets = self
+                        .refine(&driver, (targets, f64::NAN), sides, step * step, lead_scale, &mut log, &mut best)
+                        .0;
                 }
             }
             let Some((_, held, _, _)) = best.as_ref() else {
@@ -1145,6 +1142,45 @@ impl<'a> Sizer<'a> {
             alone_target_mhz: targets,
             lead_scale,
         })
+    }
+
+    // the highest crossover targets, raised on the chosen sides by up to a factor of reach, at which
+    // every target but the bandwidth is met, with the bandwidth there; start is the bandwidth of the
+    // shaped trial at the given targets
+    #[allow(clippy::too_many_arguments)]
+    fn refine(
+        &self,
+        driver: &Driver,
+        (targets, start): ([f64; 2], f64),
+        sides: [bool; 2],
+        reach: f64,
+        lead_scale: f64,
+        log: &mut Vec<String>,
+        best: &mut Option<Trial>,
+    ) -> ([f64; 2], f64) {
+        let band = self.design.targets.alone_crossover_mhz;
+        let raised = |factor: f64| {
+            [0, 1].map(|side| {
+                if sides[side] {
+                    (targets[side] * factor).min(band[1])
+                } else {
+                    targets[side]
+                }
+            })
+        };
+        let (mut low, mut high) = (1.0, reach);
+        let mut bandwidth = start;
+        for _ in 0..REFINEMENTS {
+            let middle = (low * high).sqrt();
+            match self.trial(driver, raised(middle), lead_scale, log, best) {
+                Some(evaluation) if shaped(&evaluation.figures) => {
+                    low = middle;
+                    bandwidth = bandwidth_of(&evaluation.figures);
+                }
+                _ => high = middle,
+            }
+        }
+        (raised(low), bandwidth)
     }
 
     // one trial at loop-alone crossover targets of EN and EP at tt; a trial that the model cannot
