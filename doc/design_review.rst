@@ -24,8 +24,8 @@ recorded in the line driver document. The design changes after the first
 netlist are listed under "Changes after the first netlist", which comes from
 the benches of that step and has not had an independent review. The next
 table holds the faults that a review of the landed testbenches, studies and
-sizer found, and the runs that cover them, and the last one the review of
-the quiescent-current control.
+sizer found, and the runs that cover them, the next the review of the
+quiescent-current control, and the last one the review of the lead pair.
 
 First review
 ------------
@@ -676,3 +676,74 @@ sized driver from the runs named in each row, on the netlist of revision
        resistors are set for 22 dB.
      - Covered by pm_loop_both in sign-off. The loop gains were not
        measured again.
+
+Lead pair of the compensation
+-----------------------------
+
+R_C of each amplifier was one triode device, and MC1 in EN rose from
+1837 ohm at rest to 3190 ohm at the loaded peak (ss, 5.6 uA), which pulled
+the lead zero below the output pole and left loop_n with 60.0 degrees at ss
+and 9.4 uA. The change puts a device of the other type beside each lead
+device: MC1P, a PMOS with its gate on vss in an NWell on the amplifier
+output, beside MC1, and MC2N, an NMOS with its gate on vdd, beside MC2. The
+changed section of the line driver document, with a netlist sized by hand
+(60 um of MC1P and MC2N, C_C unchanged), was reviewed before sizing, apart
+from the change and given only the specification and that section. The
+review ran single ngspice decks of its own and the loop, ac, dc, iq, thd,
+step and rails testbenches on that netlist at tt, ss, ff, ss_cold, ss_bcs,
+ff_wcs and ff_hot. It did not run Monte Carlo, the sf and fs corners or the
+sizer. Its findings are L1 to L4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - L1
+     - MC2N cost loop_p its margin at ff: 58.72 degrees at 5.6 uA and
+       vmid + 0.5 V, against 60.59 without it, and 57.86 degrees for both
+       loops. With MC2 alone, loop_p at that point gains margin as R_C
+       rises (62.9 degrees at 14 um, 54.0 degrees at 36 um), because the
+       lead zero, not the output pole, carries the phase there.
+     - Major
+     - MC2N is dropped. EP keeps MC2 alone, and only EN has the pair.
+     - pm_loop_p in sign-off (60.62 degrees at ff, 5.6 uA, signoff spec
+       run at 6d6f598).
+   * - L2
+     - MC2N has its bulk on vss with 1.7 V to 2.5 V of back bias. It is off
+       at rest at every corner, and its share at the peak follows the corner
+       (R_C peak over rest 0.85 at ff, 0.37 at ss_cold against a target of
+       0.56). Past the peak R_C of EP fell to 200 ohm (ss_cold,
+       vmid + 0.75 V), and loop_p lost 7 to 12 degrees there.
+     - Major
+     - As L1.
+     - As L1. The pair of EN tracks its target (peak over rest 0.52 to
+       0.64 against 0.55 to 0.66, make loop-spread and the sizing at
+       6d6f598).
+   * - L3
+     - The pair lowered the closed-loop bandwidth by 1 % to 5 % against the
+       same netlist without it, through the gate capacitance of MC1P on
+       ``gate_n`` (ac testbench at tt, 7.5 uA, 98.46 MHz against
+       100.92 MHz).
+     - Minor
+     - Accepted. The sizer sees the gate capacitance of both devices and
+       sets C_C with it.
+     - bw_3db in sign-off and the bandwidth pairs of ``make agree``.
+   * - L4
+     - The section said that both devices of each pair conduct at rest
+       (MC2N is off) and that the device of the output's type carries most
+       of it (MC1P carries more than MC1 at ss, 9.4 uA). The model text
+       named only MC1 and MC2, the list of NWells left out of the model
+       did not name MC1P, and no testbench reports the overdrive of the
+       new device.
+     - Minor
+     - The text is corrected. The NWell of MC1P is left out of the model
+       like the others (50 fF there moved loop_n at ff by 0.1 degree in the
+       review).
+     - The overdrive of MC1 and MC1P is a sizer figure (lead_overdrive_v,
+       the larger of the two at every point). No testbench prints it.
+

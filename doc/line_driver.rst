@@ -210,11 +210,13 @@ rest to 3190 ohm at the peak (ss, 5.6 uA), which pulled the lead zero below
 the output pole and raised the crossover of loop_n at the peak to 147 MHz at
 ss and 9.4 uA, where its margin was 60.0 degrees. No bias node is added. At
 rest both devices conduct, and at the peak MC1P carries most of the
-conductance. At every peak one of them has an overdrive of 0.75 V or more.
+conductance. The sizer holds the larger overdrive of the two at 0.4 V or
+more at every point (lead_overdrive_v).
 
 EP keeps MC2 alone. An NMOS beside it would have its bulk on vss with 1.7 V
 to 2.5 V of back bias, so it is off at rest and its share at the peak
-follows the corner rather than MP (review finding L1 of the design review).
+follows the corner rather than MP (findings L1 and L2 of the design
+review).
 Loop_p at ff also loses margin when R_C falls at the peak, because there
 the lead zero, not the output pole, carries the phase at the crossover.
 
@@ -249,12 +251,18 @@ The sizer works in this order:
    both at rest and at the loaded peak of loop_n at tt.
 5. Every figure is computed at the corners of its role (see below), every
    ibias and every level of vin, and the worst of each is kept. Five
-   crossover targets across the band and five lead scales are tried. The
-   sizing with the fewest unmet targets is kept, among equals the one with
-   the widest least closed-loop bandwidth, and then the one with the
-   largest least phase margin. A bandwidth that cannot be read ranks last.
-   When the mismatch, not the corner spread, breaks the current window,
-   the pair with the largest share goes to the next longer length.
+   crossover targets spaced evenly on a log scale across the band are
+   tried at each of five lead scales. At every lead scale whose trials
+   meet all targets but the bandwidth at some crossover, that crossover is
+   raised by four halvings towards the next one of the band. The lead
+   scale with the widest bandwidth there is refined once more, for EN
+   alone and then for EP alone, because the two loops reach their margin
+   at different crossovers. Of all trials, the sizing with the fewest
+   unmet targets is kept, among equals the one with the widest least
+   closed-loop bandwidth, and then the one with the largest least phase
+   margin. A bandwidth that cannot be read ranks last. When the mismatch,
+   not the corner spread, breaks the current window, the pair with the
+   largest share goes to the next longer length.
 
 Each corner of the description has a role, which sets the figures that are
 taken there.
@@ -279,12 +287,18 @@ taken there.
      - ss_cold
      - Input headroom at ``vmid`` and the highest ibias
 
-The crossover bands of each loop alone and of both loops are held at tt and
-the nominal ibias, and the combined crossover stays below the top of its
-band at every spec corner. The mismatch budget is taken at tt. The phase
-margins must reach the target plus an allowance for the error of the model
-against the loop testbenches (phase_margin_allowance_deg, 0 degrees in the
-description so far). The bandwidth target is the specification's bw_3db
+The crossover bands of each loop alone (20 to 70 MHz) and of both loops
+(40 to 250 MHz) are held at tt and the nominal ibias, and the combined
+crossover stays below the top of its band at every spec corner. They only
+bound the search, and the phase margins and the bandwidth decide within
+them. The mismatch budget is taken at tt. The margins of loop_n and loop_p
+must reach the target plus an allowance for the error of the model against
+the loop testbenches. The allowance is 2.5 degrees, because the model read
+pm_loop_p 2.1 degrees (first sizing with the lead pair, loop_p.sp run at
+2ef85e3) and 2.2 degrees (this sizing, signoff spec run at 6d6f598) above
+the testbench at its worst point, ff, 5.6 uA and vmid + 0.5 V. The margin of
+both loops together, a stretch row of the specification, is held at 60
+degrees without it. The bandwidth target is the specification's bw_3db
 limit of 100 MHz.
 
 The DC operating point is solved from the tables. Each amplifier's output
@@ -333,19 +347,17 @@ and sign-off holds doc/sizing.rst equal to a fresh sizing in every run. Currents
 .. include:: sizing.rst
 
 The sizing meets every target of the description in the model except the
-bandwidth, whose least is 46.1 MHz (ss, 5.6 uA) against 100 MHz. At the same
-ibias it is 72.9 MHz at tt and 114.2 MHz at ff. The least phase margins are
-66.4 degrees for loop_n (ss_bcs, 9.4 uA, loaded peak), 62.8 degrees for
-loop_p (ff, 5.6 uA, loaded peak) and 61.8 degrees for both loops (ff,
-7.5 uA, ``vmid`` + 0.5 V). The input headroom is at most 0.893 V (EN at ss,
--40 C, 3.0 V and 9.4 uA), and the overdrive of MC1 and MC2 is at least
-0.71 V (MC1 at ss, 9.4 uA and the loaded peak). Only one of the 25 trials
-misses no target but the bandwidth (a crossover target of 32.3 MHz and a
-lead scale of 1.7), so it is kept whatever its bandwidth. The other trials
-that hold every phase margin have the 25 MHz target and miss the crossover
-bands at tt. The crossover bands are 25 to 70 MHz for a loop alone and 50 to 122 MHz
-for both loops, because the loaded peak sets the compensation (see the
-compensation study).
+bandwidth, whose least is 48.8 MHz (ss, 5.6 uA) against 100 MHz. At the same
+ibias it is 75.5 MHz at tt and 117.0 MHz at ff. The least phase margins are
+62.9 degrees for loop_n and 62.8 degrees for loop_p, both at ff, 5.6 uA and
+the loaded peak, against 62.5 degrees with the allowance, and 61.6 degrees
+for both loops (ff, 5.6 uA, ``vmid`` - 0.5 V). The input headroom is at most
+0.893 V (EN at ss, -40 C, 3.0 V and 9.4 uA), and the larger overdrive of the
+lead devices is at least 0.71 V (MC1 at ss, 9.4 uA and the loaded peak). Of
+the 45 trials, the one kept has a crossover target of 33.3 MHz for both
+loops and a lead scale of 1.7. Raising either loop alone from there costs
+its own margin first (loop_n 61.3 degrees at 34.6 MHz), so the two loops
+end at the same target.
 
 The current window is taken at 2.5 sigma of the mismatch budget, whose
 offset shares are in the last table above. Sigma of the offset difference is
@@ -537,7 +549,7 @@ Measured on the schematic
 -------------------------
 
 The figures below come from ``signoff run signoff/line_driver.toml`` on the
-netlist and testbenches of revision 25a9301, in the CI run on a clean clone.
+netlist and testbenches of revision 6d6f598, in the CI run on a clean clone.
 Each is the worst over ibias of 5.6, 7.5 and 9.4 uA and, for the loops, over
 both levels of vin.
 
@@ -564,51 +576,51 @@ both levels of vin.
      - at least 1.0
      - met
    * - pm_loop_n (degrees)
-     - 82.2
-     - 60.0
-     - 68.2
+     - 70.3
+     - 76.4
+     - 62.3
      - at least 60
      - met
    * - pm_loop_p (degrees)
-     - 71.4
-     - 74.8
+     - 71.5
+     - 74.9
      - 60.6
      - at least 60
      - met
    * - thd (dB)
-     - -38.55
-     - -36.17
-     - -41.89
+     - -38.83
+     - -35.67
+     - -42.55
      - below -30
      - met
    * - bw_3db (MHz)
-     - 78.5
-     - 50.2
-     - 127.7
+     - 81.9
+     - 53.2
+     - 132.9
      - at least 100
      - missed
    * - pm_loop_both (degrees)
-     - 70.8
-     - 62.0
-     - 59.7
+     - 69.2
+     - 75.0
+     - 59.9
      - at least 60 (stretch)
      - missed
    * - bw_10p (MHz)
-     - 73.4
-     - 47.8
-     - 120.7
+     - 75.9
+     - 50.4
+     - 124.0
      - at least 100 (stretch)
      - missed
    * - peaking (dB)
      - 0.016
      - 0.012
-     - 0.042
+     - 0.037
      - at most 1 (stretch)
      - met
    * - settle_5pct (ns)
-     - 11.60
-     - 11.42
-     - 10.26
+     - 12.49
+     - 11.44
+     - 10.58
      - within 29.8 (stretch)
      - met
    * - swing_wide (V p-p)
@@ -618,25 +630,21 @@ both levels of vin.
      - at least 1.5 (stretch)
      - missed
 
-iq_mc is met: the greatest of 30 samples at tt is 3.99 mA and sigma is
-0.376 mA, where the netlist before the reference diodes gave 4.17 mA and
-0.54 mA. thd_mc is met with -35.16 dB (sample 15). At ff, iq_mc_ff reads
-4.40 mA at most (sample 16, sigma 0.499 mA), and at ss thd_mc_ss reads
--33.37 dB at worst (sample 15), 3.37 dB inside the limit. The 300-sample runs
-of ``make mc`` at the three corners are in the Monte Carlo section.
+iq_mc is met: the greatest of 30 samples at tt is 3.68 mA and sigma is
+0.274 mA. thd_mc is met with -35.54 dB. At ff, iq_mc_ff reads 4.01 mA at
+most, and at ss thd_mc_ss reads -33.16 dB at worst. The lead pair adds an
+instance to the netlist, so the draws of the samples differ from those of
+the netlist before it, and the same 300-sample runs of ``make mc`` at the
+three corners are in the Monte Carlo section.
 
-The swing fell from 1.558 V p-p to 1.116 V p-p at ss, because the error of
-the output reaches 50 mV when the gate of the conducting device has moved by
-about 50 mV times the amplifier gain, which is 22 dB now, against 24 dB
-before. The same netlist with the cascode gates on ``vmid`` gives nearly the
-same swing, so the gate on ``vin`` is not the cause (1.29 V p-p against
-1.32 V p-p, single runs at ss and 5.6 uA of a copy of the dc testbench cut to
-that one point, which is not committed). The stretch row swing_wide is missed
-with it. The phase margins are met by 0.03 degrees (loop_n, ss, 9.4 uA,
-vmid - 0.5 V) and 0.59 degrees (loop_p, ff, 5.6 uA, vmid + 0.5 V).
+The swing is set by the gain of the amplifiers, 22 dB, at which the error of
+the output reaches 50 mV when the gate of the conducting device has moved
+by about 50 mV times that gain. The stretch row swing_wide is missed with
+it. The phase margins are met by 2.28 degrees (loop_n, ff, 5.6 uA,
+vmid - 0.5 V) and 0.62 degrees (loop_p, ff, 5.6 uA, vmid + 0.5 V).
 
 The closed-loop bandwidth at each ibias with 15 pF is below. Peaking stays
-below 0.05 dB everywhere.
+below 0.04 dB everywhere.
 
 .. list-table::
    :header-rows: 1
@@ -647,23 +655,322 @@ below 0.05 dB everywhere.
      - 7.5 uA
      - 9.4 uA
    * - tt
-     - 78.5 MHz
-     - 100.9 MHz
-     - 125.1 MHz
+     - 81.9 MHz
+     - 109.2 MHz
+     - 141.5 MHz
    * - ss
-     - 50.2 MHz
-     - 64.6 MHz
-     - 80.6 MHz
+     - 53.2 MHz
+     - 69.7 MHz
+     - 88.1 MHz
    * - ff
-     - 127.7 MHz
-     - 160.3 MHz
-     - 191.4 MHz
+     - 132.9 MHz
+     - 172.8 MHz
+     - 212.8 MHz
 
-bw_3db misses at tt and ss, at 5.6 uA and, at ss, every ibias. The
-compensation is set by the loaded peak, where each loop alone crosses about
-three times higher than at rest, and the least margin leaves no room for a
-higher crossover at rest. The crossover at rest still spreads about three to
-one between ss at 5.6 uA and ff at 9.4 uA.
+bw_3db misses at tt at 5.6 uA and at ss at every ibias. The next section
+gives the cause and what was tried.
+
+Bandwidth
+---------
+
+bw_3db is the one binding row that the schematic misses. The least is
+53.2 MHz at ss and 5.6 uA (signoff run at 6d6f598), and the row stays on the
+pending list with that figure. This section gives what spreads the loops,
+the three attempts to close the row and the bound that they leave.
+
+Above its first pole the loop gain of one amplifier is close to
+gm_in / (s C_C) times the output factor A / (1 + A), where A = gm R_L of its
+output device, because C_C holds the amplifier output to ``vout`` and MN or
+MP then divides that swing by 1 + A. With both loops closed at rest the two
+amplifiers share the load, and the loop gain becomes
+(w_n A_n + w_p A_p) / (s (1 + A_n + A_p)), with w = gm_in / C_C of each
+amplifier. The closed-loop bandwidth therefore follows both loops at rest,
+about 1.4 times the sum of their crossovers on this netlist, while each
+margin is set by one loop alone at its loaded peak, where its output device
+carries the load current and the other device is off.
+
+Spread of the crossover
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The crossovers of each loop alone in MHz, measured by the loop testbenches
+(signoff run at 6d6f598) and predicted by the model (``argyle-sizer size``
+at 6d6f598), at rest and at the loaded peak:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Loop
+     - tt 5.6 uA
+     - tt 9.4 uA
+     - ss 5.6 uA
+     - ss 9.4 uA
+     - ff 5.6 uA
+     - ff 9.4 uA
+   * - loop_n measured
+     - 24.9 / 64.4
+     - 37.3 / 82.6
+     - 17.7 / 47.6
+     - 27.2 / 61.9
+     - 36.3 / 88.6
+     - 52.2 / 110.9
+   * - loop_n model
+     - 24.9 / 57.9
+     - 36.5 / 75.1
+     - 17.5 / 42.2
+     - 26.4 / 54.7
+     - 36.5 / 80.6
+     - 52.1 / 102.9
+   * - loop_p measured
+     - 27.5 / 78.8
+     - 40.6 / 111.5
+     - 19.9 / 68.3
+     - 30.5 / 106.9
+     - 39.3 / 100.0
+     - 55.6 / 131.6
+   * - loop_p model
+     - 26.7 / 68.2
+     - 39.0 / 97.8
+     - 18.4 / 55.9
+     - 28.2 / 88.8
+     - 37.1 / 85.1
+     - 53.0 / 115.1
+   * - loop_both at rest, measured
+     - 53.8
+     - 82.6
+     - 39.8
+     - 64.3
+     - 75.1
+     - 109.0
+   * - loop_both at rest, model
+     - 52.5
+     - 78.6
+     - 37.7
+     - 59.6
+     - 72.5
+     - 104.8
+
+The worst single-loop crossover at a peak (loop_p at ff and 9.4 uA,
+131.6 MHz) is 3.3 times the least sum at rest (loop_both at ss and 5.6 uA,
+39.8 MHz), against 3.9 before the lead pair (84fc8a5). The shares, measured
+by ``make loop-spread`` on the netlist of 6d6f598 and predicted by the
+sizing (the table of gm_in, C_C, output factor and R_C in the sizing above):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Share
+     - Measured
+     - Model
+     - Where
+   * - Output factor, peak over rest, loop_n (loop_p)
+     - 2.02 (2.10)
+     - 2.00 (2.15)
+     - ss, 5.6 uA
+   * - R_C, peak over rest, loop_n (loop_p)
+     - 0.49 (1.33)
+     - 0.48 (1.33)
+     - ss, 5.6 uA
+   * - gm_in, ff over ss, loop_n (loop_p)
+     - 1.36 (1.42)
+     - 1.37 (1.41)
+     - rest, 5.6 uA
+   * - Output factor, ff over ss, loop_n (loop_p)
+     - 1.32 (1.26)
+     - 1.32 (1.31)
+     - rest, 5.6 uA
+   * - C_C, ff over ss
+     - 0.82
+     - 0.82
+     - rest
+   * - gm_in, 9.4 uA over 5.6 uA, loop_n (loop_p)
+     - 1.25 (1.24)
+     - 1.24 (1.25)
+     - tt, rest
+   * - Output factor, 9.4 uA over 5.6 uA, loop_n (loop_p)
+     - 1.19 (1.20)
+     - 1.19 (1.17)
+     - tt, rest
+
+R_C of each amplifier at rest and at its loaded peak, with the target of
+equation 2.34 for the output stage loaded by R_L, at 5.6 uA (ohm; measured by
+``make loop-spread``, model and target from the sizing, both at 6d6f598):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - loop_n, measured / model
+     - loop_p, measured / model
+     - Target, loop_n / loop_p
+   * - tt
+     - 1368 / 1367 at rest, 698 / 696 at the peak
+     - 787 / 787 at rest, 952 / 954 at the peak
+     - 709 / 481 at rest, 383 / 245 at the peak
+   * - ss
+     - 1701 / 1711 at rest, 826 / 823 at the peak
+     - 1148 / 1146 at rest, 1520 / 1527 at the peak
+     - 714 / 485 at rest, 393 / 247 at the peak
+   * - ff
+     - 1006 / 1000 at rest, 557 / 557 at the peak
+     - 538 / 538 at rest, 611 / 611 at the peak
+     - 702 / 477 at rest, 372 / 244 at the peak
+
+The model reproduces R_C within 1 %, both where it falls (the pair of EN)
+and where it rises (MC2 alone), because both come from the triode tables at
+the operating point. A test of the model holds the pair against the
+operating point of ngspice at tt within 10 % (lead_pair_against_ngspice). R_C
+of loop_n now falls at the peak by about the ratio of its target. R_C is
+about twice the target at rest, because the lead scale of 1.7 gave the
+widest bandwidth.
+
+The second pole
+~~~~~~~~~~~~~~~
+
+``studies/p2_nodes.py`` adds 20 fF to each node of the amplifier under test
+and reads how far p2 moves (committed netlist at e3d86c0, loop_n at ff and
+5.6 uA at rest and at the peak, loop_n at ss and 9.4 uA at the peak, loop_p
+at ff and 5.6 uA at the peak). The share of each node is its own capacitance
+(driven at 100 kHz) times d(1/p2)/dC. The mirror node ``n1`` carries 54 % to
+73 % of 1/p2 (32 % at ss, 9.4 uA), ``vout`` 35 % to 55 % and the amplifier
+output 17 % to 33 %. Capacitance on ``tail_b`` and on the lead node raises
+p2, because it bypasses RD and R_C as a lead. ``n1`` holds the gates of the
+mirror (about 300 fF of its 500 fF in EN) and the drain of the fed input
+device. The mirror at 0.5 um and half its width takes ``n1`` to 277 fF and
+raises p2 of loop_n at ff by half.
+
+The mirrors set both p2 and most of the mismatch of the quiescent current
+(49.7 % of the offset budget is M3:M4). At a given current, the capacitance
+of a mirror grows with its gate area while its mismatch falls only as the
+square root of it, so the pole and the spread of iq trade against each
+other, and the 300-sample spread of iq at ff decides (attempts 2 and 3
+below).
+
+Attempts
+~~~~~~~~
+
+Each attempt is a sizing by ``argyle-sizer size`` from a description that
+differs from designs/line_driver.toml only in the keys named, checked by
+``signoff run signoff/line_driver.toml --only spec`` on its netlist, by
+``signoff sim signoff/line_driver.toml iq --schematic --corner ff --samples
+300``, and by ``studies/crossings.py``. Figures are the worst over ibias and
+both levels of vin. The table before the lead pair (84fc8a5) is the start of
+the issue and not an attempt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 10 10 10 10 12 14
+
+   * - Attempt
+     - bw_3db MHz
+     - pm_loop_n deg
+     - pm_loop_p deg
+     - iq mA
+     - thd dB
+     - iq at ff, 30 / 300 samples, mA
+     - Result
+   * - Before, 25a9301
+     - 50.2
+     - 60.03
+     - 60.59
+     - 3.24
+     - -36.17
+     - 4.40 / 4.83
+     - the start
+   * - 1: the lead pair in EN, the sizer widening the bandwidth under the
+       margins with the allowance, and the crossings in its corners
+       (6d6f598, committed)
+     - 53.2
+     - 62.28
+     - 60.62
+     - 3.24
+     - -35.67
+     - 4.01 / 4.67
+     - kept; every other row met
+   * - 2: 1 with both mirrors at 0.7 um (c43d6be)
+     - 65.0
+     - 63.53
+     - 62.58
+     - 3.22
+     - -36.86
+     - 5.01 / 6.61
+     - iq_mc_ff missed
+   * - 3: 2 with the degeneration at gm RD / 2 = 0.5 (c43d6be with
+       degeneration = 0.5)
+     - 60.2
+     - 63.84
+     - 63.51
+     - 3.21
+     - -36.00
+     - 4.70 / 6.11
+     - iq at ff missed in 300 samples
+
+The sizings of attempts 2 and 3 came from the search of c43d6be, which
+refined only one lead scale. Four more variants of attempt 3 were run the
+same way. With the EP mirror at 0.5 um as well, bw_3db reached 66.4 MHz but
+iq at ff reached 4.90 mA in 30 and 6.26 mA in 300 samples, and thd_mc_ss
+-31.98 dB. With the EN mirror back at 1 um and the EP mirror at 0.5 um
+(0.7 um), bw_3db was 56.3 MHz (51.5 MHz), iq at ff 4.92 mA (4.76 mA) in 300
+samples, but thd at ss fell to -28.69 dB (thd_mc_ss to -28.74 dB), because
+the two mirrors no longer match in length. Both mirrors at a gm/ID of 4 and
+1 um gave 45.2 MHz in the model and 5.18 mA at ff in 300 samples.
+
+Bound
+~~~~~
+
+The worst single-loop crossover at a peak, f_peak, must stay below about
+beta p2 for 60 degrees, and the closed-loop bandwidth at ss and 5.6 uA is
+about kappa times the sum of both rest crossovers there. On this netlist
+beta = 0.65 (loop_p at ff, 5.6 uA, 100.0 MHz against p2 = 152.8 MHz at
+60.6 degrees) and kappa = 1.41 (53.2 MHz against 17.7 + 19.9 MHz). Both the
+least bandwidth and the binding margin sit at 5.6 uA, and p2 grows with
+ibias as the crossover does, so the bound is taken at 5.6 uA. With R =
+f_peak at ff over the least rest sum at ss (100.0 MHz over 39.8 MHz, 2.5),
+
+    bw_3db <= kappa beta p2 / R.
+
+R is the product of the spread of w = gm_in / C_C from ss to ff and of the
+output factor from both loops at rest to one loop at the peak:
+
+    R = (w_ff / w_ss) (A_pk / (1 + A_pk)) / (2 A_rest / (1 + 2 A_rest)).
+
+The least that this topology can reach with 50 ohm and iq below 5 mA follows
+from three limits. C_C spreads 1.22 from ss to ff (cap_wcs against cap_bcs).
+gm_in spreads at least as RD does once the degeneration is complete, 1.22
+from ss to ff (res_wcs against res_bcs), and the two corners go together in
+every spec corner. So w_ff / w_ss >= 1.48. At the peak the conducting device
+carries about 10 mA, so A_pk is 1.3 (ss) to 1.9 (ff) and A_pk / (1 + A_pk)
+is at least 0.63 at ff. At rest, iq below 5 mA leaves at most about 2.3 mA in
+each output device, where gm at ss is about 12.5 mS (gm scaled as the square
+root of the current from 7.8 mS at 0.87 mA), so A_rest = 0.63 and
+2 A_rest / (1 + 2 A_rest) = 0.56. The least ratio is therefore
+1.48 x 0.63 / 0.56 = 1.67, and the bandwidth bound with the p2 of this
+netlist is 1.41 x 0.65 x 152.8 MHz / 1.67 = 84 MHz at ss and 5.6 uA. It would
+need p2 of loop_p at ff of at least 182 MHz to reach 100 MHz, and that p2
+was reached only with the shorter mirrors, whose spread of iq breaks the
+5 mA row.
+
+The design stops well short of the ideal ratio because iq cannot sit near
+5 mA. The mismatch spread of iq at ff (sigma 0.47 mA in 300 samples) keeps
+the nominal output current at 1.2 mA, which gives A_rest of 0.37 to 0.39 at
+ss, and the degeneration of gm RD / 2 = 0.8 leaves gm_in spreading 1.36 to
+1.42. With C_C spreading 1.22, R is 1.73 x 0.63 / 0.43 = 2.5 for loop_p, as
+measured. Closing the row needs a lower spread of iq (a smaller
+mirror share at the same mirror capacitance) or a second pole that does not
+sit on the mirror.
+
+Crossings
+~~~~~~~~~
+
+``make crossings`` on the netlist of 6d6f598 runs loop_n, loop_p and ac at
+ss_bcs, ff_wcs and ss_cold. The least margins are 70.0 degrees for loop_n
+(ss_bcs, vmid - 0.5 V, 5.6 uA) and 67.3 degrees for loop_p (ss_bcs,
+vmid + 0.5 V, 9.4 uA), where MC1 alone had 52.9 degrees for loop_n at
+ss_bcs and 9.4 uA before. The closed-loop bandwidth misses at three points,
+the least being 73.8 MHz at ss_bcs and 5.6 uA. ss_bcs and ff_wcs are in the
+sizer's corners for the margins and the overdrive of the lead devices.
 
 Agreement with the model
 ------------------------
