@@ -373,8 +373,9 @@ with the kit's .spiceinit beside it and PDK=ihp-sg13g2.
        dominant pole with poles at 212 MHz and 260 MHz reads 96.9 MHz, as by
        hand. ``argyle-sizer agree`` compares predicted and measured crossover
        and p2 at every corner, ibias and point. On the schematic of the
-       driver 99 pairs agree within 30 % (predicted over measured 0.785 to
-       1.055), against 11 misses on the first netlist. Its tests hold pairs
+       driver 108 pairs agree within 30 % (predicted over measured 0.819
+       to 1.033, make agree with the values of the CI run at c98ae33),
+       against 11 misses in the 99 loop pairs of the first netlist. Its tests hold pairs
        just inside and just past 30 % in both directions and refuse a
        missing or garbled values file. The extracted driver and the bias
        neighbour are not compared yet.
@@ -721,9 +722,10 @@ sizer. Its findings are L1 to L4.
        vmid + 0.75 V), and loop_p lost 7 to 12 degrees there.
      - Major
      - As L1.
-     - As L1. The pair of EN tracks its target (peak over rest 0.52 to
-       0.64 against 0.55 to 0.66, make loop-spread and the sizing at
-       6d6f598).
+     - As L1. The pair of EN tracks its target: R_C peak over rest of
+       loop_n is 0.485 to 0.602 over tt, ss, ff and ibias (make
+       loop-spread at 6d6f598), against 0.53 to 0.61 that equation 2.34
+       asks in the sizing report of the same revision.
    * - L3
      - The pair lowered the closed-loop bandwidth by 1 % to 5 % against the
        same netlist without it, through the gate capacitance of MC1P on

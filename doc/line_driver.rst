@@ -980,14 +980,15 @@ build/line_driver/sizing.json beside the values that sign-off measured
 (spec/values.csv), for each corner, ibias and point, and marks a pair more
 than 30 % apart as a miss. loop_both is compared on its crossover only,
 because the limits carry no p2 row for it. The closed-loop bandwidth at
-``vmid`` is compared with bw_3db of the ac testbench at each spec corner and
-ibias. On the present netlist the model reads it 0.86 to 0.93 of the
-measured value (``signoff sim`` of loop_n, loop_p, loop_both and ac on the
-schematic at tt, ss and ff, with every one of the 108 pairs inside 30 %).
-``make check`` prints the table after sign-off. Made by ``make agree`` after the run above, on the
-schematic, the table holds 99 pairs with no miss, and predicted over
-measured lies between 0.785 and 1.055. The model reads the crossover at the
-loaded peak 10 % to 21 % low. The pairs at 7.5 uA are below.
+``vmid`` (closed, f3db) is compared with bw_3db of the ac testbench at each
+spec corner and ibias. ``make check`` prints the table after sign-off.
+
+Made by ``make agree`` with the values of the CI run at revision c98ae33
+(the netlist of 6d6f598), on the schematic, the table holds 108 pairs with
+no miss, and predicted over measured lies between 0.819 and 1.033. The model
+reads the bandwidth 0.825 to 0.922 of the measured value, lowest at 9.4 uA,
+and the crossover at the loaded peak 7 % to 18 % low. The pairs at 7.5 uA are
+below.
 
 .. list-table::
    :header-rows: 1
@@ -1002,237 +1003,258 @@ loaded peak 10 % to 21 % low. The pairs at 7.5 uA are below.
      - Ratio
    * - tt
      - rest
+     - closed
+     - f3db
+     - 96.09
+     - 109.17
+     - 0.880
+   * - tt
+     - rest
      - n
      - ugf
-     - 30.28
-     - 31.01
-     - 0.977
+     - 31.10
+     - 31.59
+     - 0.984
    * - tt
      - rest
      - n
      - p2
-     - 180.75
-     - 177.55
-     - 1.018
+     - 181.97
+     - 180.06
+     - 1.011
    * - tt
      - rest
      - p
      - ugf
-     - 32.34
-     - 33.28
-     - 0.972
+     - 33.27
+     - 34.54
+     - 0.963
    * - tt
      - rest
      - p
      - p2
-     - 236.50
-     - 259.88
-     - 0.910
+     - 154.53
+     - 165.61
+     - 0.933
    * - tt
      - rest
      - both
      - ugf
-     - 65.10
-     - 67.34
-     - 0.967
+     - 66.16
+     - 68.85
+     - 0.961
    * - tt
      - peak_n
      - n
      - ugf
-     - 74.93
-     - 83.62
-     - 0.896
+     - 67.78
+     - 74.75
+     - 0.907
    * - tt
      - peak_n
      - n
      - p2
-     - 187.74
-     - 194.85
-     - 0.964
-   * - tt
-     - peak_n
-     - both
-     - ugf
-     - 76.32
-     - 84.57
-     - 0.902
-   * - tt
-     - peak_p
-     - p
-     - ugf
-     - 97.27
-     - 112.95
-     - 0.861
-   * - tt
-     - peak_p
-     - p
-     - p2
-     - 244.48
-     - 267.39
-     - 0.914
-   * - tt
-     - peak_p
-     - both
-     - ugf
-     - 95.94
-     - 110.29
-     - 0.870
-   * - ss
-     - rest
-     - n
-     - ugf
-     - 20.71
-     - 21.48
-     - 0.964
-   * - ss
-     - rest
-     - n
-     - p2
-     - 172.64
-     - 171.97
-     - 1.004
-   * - ss
-     - rest
-     - p
-     - ugf
-     - 22.15
-     - 23.83
-     - 0.930
-   * - ss
-     - rest
-     - p
-     - p2
-     - 217.87
-     - 239.46
-     - 0.910
-   * - ss
-     - rest
-     - both
-     - ugf
-     - 46.50
-     - 49.94
+     - 144.58
+     - 155.34
      - 0.931
+   * - tt
+     - peak_n
+     - both
+     - ugf
+     - 67.45
+     - 74.02
+     - 0.911
+   * - tt
+     - peak_p
+     - p
+     - ugf
+     - 84.38
+     - 96.57
+     - 0.874
+   * - tt
+     - peak_p
+     - p
+     - p2
+     - 165.43
+     - 177.72
+     - 0.931
+   * - tt
+     - peak_p
+     - both
+     - ugf
+     - 84.04
+     - 95.50
+     - 0.880
+   * - ss
+     - rest
+     - closed
+     - f3db
+     - 62.28
+     - 69.74
+     - 0.893
+   * - ss
+     - rest
+     - n
+     - ugf
+     - 22.26
+     - 22.82
+     - 0.976
+   * - ss
+     - rest
+     - n
+     - p2
+     - 169.86
+     - 169.34
+     - 1.003
+   * - ss
+     - rest
+     - p
+     - ugf
+     - 23.69
+     - 25.56
+     - 0.927
+   * - ss
+     - rest
+     - p
+     - p2
+     - 152.11
+     - 162.91
+     - 0.934
+   * - ss
+     - rest
+     - both
+     - ugf
+     - 48.99
+     - 52.37
+     - 0.935
    * - ss
      - peak_n
      - n
      - ugf
-     - 96.89
-     - 119.40
-     - 0.811
+     - 49.61
+     - 55.70
+     - 0.891
    * - ss
      - peak_n
      - n
      - p2
-     - 161.02
-     - 166.71
-     - 0.966
+     - 135.42
+     - 147.31
+     - 0.919
    * - ss
      - peak_n
      - both
      - ugf
-     - 96.55
-     - 117.84
-     - 0.819
-   * - ss
-     - peak_p
-     - p
-     - ugf
-     - 88.84
-     - 113.17
-     - 0.785
-   * - ss
-     - peak_p
-     - p
-     - p2
-     - 214.55
-     - 233.93
-     - 0.917
-   * - ss
-     - peak_p
-     - both
-     - ugf
-     - 86.73
-     - 109.28
-     - 0.794
-   * - ff
-     - rest
-     - n
-     - ugf
-     - 45.42
-     - 45.68
-     - 0.994
-   * - ff
-     - rest
-     - n
-     - p2
-     - 174.05
-     - 165.81
-     - 1.050
-   * - ff
-     - rest
-     - p
-     - ugf
-     - 45.69
-     - 47.86
-     - 0.955
-   * - ff
-     - rest
-     - p
-     - p2
-     - 246.26
-     - 268.95
-     - 0.916
-   * - ff
-     - rest
-     - both
-     - ugf
-     - 91.35
-     - 94.01
-     - 0.972
-   * - ff
-     - peak_n
-     - n
-     - ugf
-     - 91.98
-     - 99.43
-     - 0.925
-   * - ff
-     - peak_n
-     - n
-     - p2
-     - 182.40
-     - 186.38
-     - 0.979
-   * - ff
-     - peak_n
-     - both
-     - ugf
-     - 96.26
-     - 102.50
-     - 0.939
-   * - ff
-     - peak_p
-     - p
-     - ugf
-     - 115.96
-     - 134.59
-     - 0.862
-   * - ff
-     - peak_p
-     - p
-     - p2
-     - 261.68
-     - 289.81
+     - 50.00
+     - 55.37
      - 0.903
+   * - ss
+     - peak_p
+     - p
+     - ugf
+     - 73.38
+     - 88.91
+     - 0.825
+   * - ss
+     - peak_p
+     - p
+     - p2
+     - 152.64
+     - 162.74
+     - 0.938
+   * - ss
+     - peak_p
+     - both
+     - ugf
+     - 72.87
+     - 87.53
+     - 0.833
+   * - ff
+     - rest
+     - closed
+     - f3db
+     - 148.20
+     - 172.75
+     - 0.858
+   * - ff
+     - rest
+     - n
+     - ugf
+     - 45.14
+     - 44.91
+     - 1.005
+   * - ff
+     - rest
+     - n
+     - p2
+     - 190.99
+     - 185.34
+     - 1.031
+   * - ff
+     - rest
+     - p
+     - ugf
+     - 45.82
+     - 48.19
+     - 0.951
+   * - ff
+     - rest
+     - p
+     - p2
+     - 151.70
+     - 161.12
+     - 0.942
+   * - ff
+     - rest
+     - both
+     - ugf
+     - 89.92
+     - 93.09
+     - 0.966
+   * - ff
+     - peak_n
+     - n
+     - ugf
+     - 93.41
+     - 101.38
+     - 0.921
+   * - ff
+     - peak_n
+     - n
+     - p2
+     - 153.24
+     - 161.57
+     - 0.948
+   * - ff
+     - peak_n
+     - both
+     - ugf
+     - 92.66
+     - 100.33
+     - 0.924
+   * - ff
+     - peak_p
+     - p
+     - ugf
+     - 102.24
+     - 117.79
+     - 0.868
+   * - ff
+     - peak_p
+     - p
+     - p2
+     - 163.94
+     - 179.10
+     - 0.915
    * - ff
      - peak_p
      - both
      - ugf
-     - 115.16
-     - 132.21
-     - 0.871
+     - 102.02
+     - 116.81
+     - 0.873
 
-The first netlist, with C_C across M4, gave 11 misses in the same 99 pairs,
+The first netlist, with C_C across M4, gave 11 misses in the 99 loop pairs,
 all crossovers predicted too low at the loaded peak (0.565 at worst, ss,
 7.5 uA). The extracted netlist is not compared yet.
 
@@ -1424,7 +1446,8 @@ current at each rail and the greatest current of the output device that
 should be off (MN as vin rises, MP as it falls). ``make rails`` runs it at
 tt, ss, ff and the four crossings of the specification's ranges
 (studies/rails.py). The figures below are from that study at revision
-25a9301, the worst ibias of each corner, against those of the netlist before
+25a9301, and the CI run at c98ae33 printed the same, the worst ibias of each
+corner, against those of the netlist before
 the cascodes took their gates from ``vin`` (revision 047c053).
 
 .. list-table::
@@ -1503,8 +1526,9 @@ Monte Carlo
 ff and ss through ``signoff sim``, then 30 seeds of the iq testbench with
 the kit's mismatch models of the same corner outside sign-off, from seed
 2001 (studies/mc_iq.py), and writes one report a corner with
-studies/mc_report.py. It took about 15 minutes on 8 shared cores at
-revision 25a9301.
+studies/mc_report.py. At revision c98ae33 (the netlist of 6d6f598) it took
+about 18 minutes on 8 shared cores, its build included, with a CI run beside
+it.
 
 .. include:: monte_carlo_tt.rst
 
@@ -1513,16 +1537,16 @@ revision 25a9301.
 .. include:: monte_carlo_ss.rst
 
 Every row holds in 300 samples. At ff, where the current is highest, the
-greatest sample is 4.83 mA and sigma 0.461 mA, and the nominal 3.24 mA plus
-3 sigma is 4.62 mA. At ss, where THD is worst, the worst sample is
--32.65 dB, 2.65 dB inside the limit. Before the reference diodes, 300
-samples at tt read 4.72 mA and -30.96 dB at worst with a sigma of 0.540 mA.
-The budget of the sizer predicts 0.273 mA at tt and 9.4 uA, 0.81 of the 300
-samples there. It is made at tt only, where the sizer carries mismatch, so
-the ff and ss reports set no budget beside their samples. The sigma of the
-30 independent seeds lies at 0.85 (tt), 0.85 (ff) and 0.84 (ss) of that of
-the 300 samples, inside the 0.6 to 1.65 that two estimates of one spread
-allow.
+greatest sample is 4.67 mA and sigma 0.468 mA, and the nominal 3.24 mA plus
+3 sigma is 4.64 mA. At ss, where THD is worst, the worst sample is
+-31.47 dB, 1.47 dB inside the limit (-32.65 dB at 25a9301, before the lead
+pair). Before the reference diodes, 300 samples at tt read 4.72 mA and
+-30.96 dB at worst with a sigma of 0.540 mA. The budget of the sizer
+predicts 0.273 mA at tt and 9.4 uA, 0.81 of the 300 samples there. It is
+made at tt only, where the sizer carries mismatch, so the ff and ss reports
+set no budget beside their samples. The sigma of the 30 independent seeds
+lies at 0.87 (tt), 0.85 (ff) and 0.89 (ss) of that of the 300 samples,
+inside the 0.6 to 1.65 that two estimates of one spread allow.
 
 Mismatch shares
 ~~~~~~~~~~~~~~~
