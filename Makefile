@@ -15,12 +15,16 @@ LEF := build/lef/$(CELL).lef
 SIZING := build/line_driver/sizing.json
 VALUES := build/signoff/line_driver/spec/values.csv
 
+DRAWN := $(CELL)
+RULES := guard_ring latchup_lub wide_spacing
+PYTHON_EXE ?= python3
+
 GRID := designs/tables.toml
 TABLES := build/tables/built
 SUMMARY := build/doc/tables.rst
 JOBS ?= $(shell nproc)
 
-.PHONY: all tables size views test test-model test-ngspice test-studies check signoff agree rails crossings loop-spread pending clean
+.PHONY: all tables size views test test-model test-ngspice test-studies test-rules check-layout check signoff agree rails crossings loop-spread pending clean
 
 all: $(TABLES) $(SUMMARY) $(SIZING) $(NETLIST) $(GDS) $(LEF)
 
@@ -74,6 +78,19 @@ test-model:
 test-studies:
 	python3 -m unittest discover -s studies -p 'test_*.py'
 
+# the own layout checks on small drawn cases, with the klayout module
+test-rules: $(GDS)
+	$(PYTHON_EXE) -m unittest discover -s rules -p 'test_*.py'
+
+# the pair read back from its GDS, then the own layout checks on every drawn cell; each
+# check runs even when one before it fails
+check-layout: $(GDS) | $(SIZER)
+	$(SIZER) check-layout $(DESIGN) --gds $(dir $(GDS))
+	@status=0; for cell in $(DRAWN); do for rule in $(RULES); do \
+	    echo "$$rule on $$cell"; \
+	    klayout -zz -r rules/$$rule.py -rd gds=build/gds/$$cell.gds -rd cell=$$cell || status=1; \
+	done; done; exit $$status
+
 # hand checks of the tables against direct ngspice runs
 test-ngspice: $(TABLES)
 	cargo test --release --locked -- --ignored --nocapture
@@ -116,7 +133,7 @@ mc: all
 	done
 
 # the agreement table is printed after sign-off, and fails the check only when it cannot be made
-check: test test-studies test-ngspice all rails
+check: test test-studies test-rules test-ngspice all check-layout rails
 	@status=0; signoff run signoff/line_driver.toml || status=$$?; \
 	$(MAKE) --no-print-directory agree || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status

@@ -550,7 +550,10 @@ the netlist is the same before and after them.
      - Minor
      - The row names what is missing: the check on every drawn cell of the
        whole block, and the fault guard_ring_removed that must fail it.
-     - signoff/pending.
+     - The ring check left the writer for rules/guard_ring.py, which reads
+       any GDS and runs in ``make check-layout`` on every drawn cell. The
+       fault guard_ring_removed fails it in sign-off. The row now names
+       only the cells not drawn yet.
    * - E10
      - In a random draw of eight netlist mutations (seed 20261225), MB3 at
        twice its fingers (w=20u ng=10) moved iq from 3.214 to 3.218 mA and

@@ -104,9 +104,12 @@ line must carry the 10 mA peak output current with a margin of 1.5, at
 gives 3.75 um. Every source and drain strip is strapped on Metal2 and Metal3
 (0.5 um each) with a column of stacked Via1 and Via2, because the busiest
 strip of MN carries two fingers' share of the peak (1.5 mA with the margin).
-The layout writer refuses a layout in which a ring is open, a dummy is not
-shorted to its rail, or a line, strap, via column or contact column is below
-its current.
+The layout writer refuses a layout in which a line, strap, via column or
+contact column is below its current. ``argyle-sizer check-layout`` reads the
+GDS back and fails when a finger is off its net, a dummy is not shorted to
+its rail or the output line is narrower than its current needs. The own
+layout checks (rules/) judge the guard rings, LU.b and the wide-metal
+spacing on the GDS alone.
 
 .. list-table::
    :header-rows: 1
@@ -122,9 +125,31 @@ its current.
      - 24 Via1 and 24 Via2, 29 contacts
    * - DRC, LVS, extraction, LEF
      - Pass in ``signoff run signoff/line_driver.toml``
+   * - Guard rings (own check)
+     - Both closed. MN has a p+ ring on vss with 30, 30, 52 and 52
+       contacts (left, right, bottom, top), MP an n+ ring on vdd with 30,
+       30, 127 and 127
+   * - LU.b (own check)
+     - 6.200 um at most from N+ to a tie, against 20 um, in the middle of
+       MN, 6.2 um from the ring above and below
+   * - Wide-metal spacing (own check)
+     - Least margin +0.230 um on Metal1 (0.450 um beside a wide line over
+       48.6 um) and +0.040 um on Metal2 and Metal3 (0.280 um against
+       0.24 um over 9.9 um)
 
-The figures are those printed by ``argyle-sizer layout`` and by sign-off in
-``make check`` at this revision.
+The figures are those printed by ``argyle-sizer layout``, ``make
+check-layout`` and sign-off in ``make check`` at this revision. The kit's
+DRC in the same sign-off run reports no error for LU.b, M1.e to M5.e, M1.f
+to M5.f, TM2.b and TM2.bR, and gives no distance or margin to set beside
+the own figures.
+
+Three faults of sign-off plant layout errors in a copy of the writer. The
+output shorted to vss by a Metal3 bar, and the Via1 and Via2 column of one
+drain strip of MN left out, both fail LVS ("the ports vout and vss are shorted", and
+"sg13_hv_nmos: 2 in the layout, 1 in the schematic", from ``signoff run
+--only lvs`` on patched copies of this revision). The ring of MN left
+out fails the own guard-ring check, and LU.b fails with it, because the
+ring is the only tie of MN.
 
 Circuit model and sizing
 ------------------------

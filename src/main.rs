@@ -35,6 +35,13 @@ enum Command {
         #[arg(long, default_value = "layout/pcells.py")]
         script: PathBuf,
     },
+    /// Read the output pair back from its GDS: finger and dummy nets and the output line
+    CheckLayout {
+        #[arg(default_value = "designs/line_driver.toml")]
+        design: PathBuf,
+        #[arg(long, default_value = "build/gds")]
+        gds: PathBuf,
+    },
     /// Write the LEF abstract of a built GDS
     Lef {
         #[arg(default_value = "designs/line_driver.toml")]
@@ -108,6 +115,13 @@ fn run(cli: Cli) -> Result<ExitCode> {
                 println!("{line}");
             }
             println!("wrote {}", built.gds.display());
+        }
+        Command::CheckLayout { design, gds: folder } => {
+            let parsed = Design::load(&design)?;
+            let path = folder.join(format!("{}.gds", parsed.output_pair.cell));
+            for line in layout::check(&parsed, &path)? {
+                println!("{line}");
+            }
         }
         Command::Lef { design, gds: folder, out } => {
             let parsed = Design::load(&design)?;

@@ -103,3 +103,22 @@ fn lef_without_a_built_layout_fails() {
     assert!(stderr.contains("output_pair.gds"), "{stderr}");
     assert!(!out.exists());
 }
+
+#[test]
+fn layout_check_without_a_built_layout_fails() {
+    let folder = tempfile::tempdir().unwrap();
+    let gds = folder.path().display().to_string();
+    let (ok, stderr) = sizer(&["check-layout", "designs/line_driver.toml", "--gds", &gds]);
+    assert!(!ok);
+    assert!(stderr.contains("output_pair.gds"), "{stderr}");
+}
+
+#[test]
+fn layout_check_of_a_garbled_file_fails() {
+    let folder = tempfile::tempdir().unwrap();
+    std::fs::write(folder.path().join("output_pair.gds"), "not a stream file\n").unwrap();
+    let gds = folder.path().display().to_string();
+    let (ok, stderr) = sizer(&["check-layout", "designs/line_driver.toml", "--gds", &gds]);
+    assert!(!ok);
+    assert!(stderr.contains("reading"), "{stderr}");
+}

@@ -1,4 +1,4 @@
-use std::collections::{BTreeSet, HashMap, VecDeque};
+use std::collections::{BTreeSet, HashMap};
 
 use anyhow::{bail, Result};
 
@@ -128,115 +128,9 @@ impl Nets {
     }
 }
 
-// closed when no path leads from inside `inner` to the outside without
-// crossing one of the shapes
-pub fn encloses(ring: &[Rect], inner: &Rect) -> bool {
-    if ring.is_empty() {
-        return false;
-    }
-    let frame = ring.iter().fold(*inner, |a, b| a.union(b)).grow(1);
-    let mut xs: Vec<Nm> = vec![frame.x0, frame.x1, inner.x0, inner.x1];
-    let mut ys: Vec<Nm> = vec![frame.y0, frame.y1, inner.y0, inner.y1];
-    for r in ring {
-        xs.extend([r.x0, r.x1]);
-        ys.extend([r.y0, r.y1]);
-    }
-    xs.sort();
-    xs.dedup();
-    ys.sort();
-    ys.dedup();
-    let (nx, ny) = (xs.len() - 1, ys.len() - 1);
-    let blocked = |i: usize, j: usize| {
-        let cell = Rect::new(xs[i], ys[j], xs[i + 1], ys[j + 1]);
-        ring.iter().any(|r| r.contains_rect(&cell))
-    };
-    let mut seen = vec![false; nx * ny];
-    let mut queue = VecDeque::new();
-    for i in 0..nx {
-        for j in 0..ny {
-            let cell = Rect::new(xs[i], ys[j], xs[i + 1], ys[j + 1]);
-            if inner.contains_rect(&cell) && !blocked(i, j) {
-                seen[i * ny + j] = true;
-                queue.push_back((i, j));
-            }
-        }
-    }
-    while let Some((i, j)) = queue.pop_front() {
-        if i == 0 || j == 0 || i == nx - 1 || j == ny - 1 {
-            return false;
-        }
-        for (a, b) in [(i - 1, j), (i + 1, j), (i, j - 1), (i, j + 1)] {
-            if !seen[a * ny + b] && !blocked(a, b) {
-                seen[a * ny + b] = true;
-                queue.push_back((a, b));
-            }
-        }
-    }
-    true
-}
-
-pub fn covers(rects: &[Rect], target: &Rect) -> bool {
-    let near: Vec<&Rect> = rects.iter().filter(|r| r.overlaps(target)).collect();
-    let mut xs = vec![target.x0, target.x1];
-    let mut ys = vec![target.y0, target.y1];
-    for r in &near {
-        xs.extend([r.x0.clamp(target.x0, target.x1), r.x1.clamp(target.x0, target.x1)]);
-        ys.extend([r.y0.clamp(target.y0, target.y1), r.y1.clamp(target.y0, target.y1)]);
-    }
-    xs.sort();
-    xs.dedup();
-    ys.sort();
-    ys.dedup();
-    xs.windows(2).all(|x| {
-        ys.windows(2).all(|y| {
-            let piece = Rect::new(x[0], y[0], x[1], y[1]);
-            near.iter().any(|r| r.contains_rect(&piece))
-        })
-    })
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
-
-    fn square_ring(gap_on_right: Nm) -> Vec<Rect> {
-        vec![
-            Rect::new(0, 0, 100, 10),
-            Rect::new(0, 90, 100, 100),
-            Rect::new(0, 10, 10, 90),
-            Rect::new(90, 10, 100, 90 - gap_on_right),
-        ]
-    }
-
-    #[test]
-    fn closed_ring_encloses() {
-        assert!(encloses(&square_ring(0), &Rect::new(20, 20, 80, 80)));
-    }
-
-    #[test]
-    fn one_nanometre_gap_opens_the_ring() {
-        assert!(!encloses(&square_ring(1), &Rect::new(20, 20, 80, 80)));
-    }
-
-    #[test]
-    fn missing_side_and_no_ring_fail() {
-        let ring = square_ring(0);
-        assert!(!encloses(&ring[..3], &Rect::new(20, 20, 80, 80)));
-        assert!(!encloses(&[], &Rect::new(20, 20, 80, 80)));
-    }
-
-    #[test]
-    fn union_covers_but_a_gap_does_not() {
-        let target = Rect::new(0, 0, 100, 10);
-        assert!(covers(&[Rect::new(-5, -5, 60, 15), Rect::new(60, -5, 105, 15)], &target));
-        assert!(!covers(&[Rect::new(-5, -5, 60, 15), Rect::new(61, -5, 105, 15)], &target));
-        assert!(!covers(&[], &target));
-    }
-
-    #[test]
-    fn box_outside_the_ring_is_not_enclosed() {
-        assert!(!encloses(&square_ring(0), &Rect::new(120, 20, 180, 80)));
-    }
 
     fn label(text: &str, layer: Layer, x: Nm, y: Nm) -> Label {
         Label { layer: layer.text(), text: text.into(), x, y }

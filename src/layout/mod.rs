@@ -10,8 +10,8 @@ use anyhow::{bail, Context, Result};
 use gds21::GdsLibrary;
 
 use crate::density;
-use crate::design::{Design, Device, GuardRing};
-use check::{covers, encloses, Nets};
+use crate::design::{Design, Device};
+use check::Nets;
 use devices::{cell_name, DeviceGeometry};
 use geom::*;
 use pair::{gate_is_dummy, strip_role, StripRole};
@@ -27,28 +27,40 @@ pub struct Drawn {
     pub pmos: DeviceGeometry,
 }
 
-pub fn draw_devices(design: &Design, script: &Path, work: &Path) -> Result<Drawn> {
-    let path = devices::draw(design, script, work)?;
-    let library =
-        GdsLibrary::open(&path).map_err(|e| anyhow::anyhow!("reading {}: {e:?}", path.display()))?;
+fn read_devices(design: &Design, library: GdsLibrary) -> Result<Drawn> {
     let pair = &design.output_pair;
     let nmos = devices::read(&library, &cell_name(design, &pair.nmos), pair.nmos.gates() as usize)?;
     let pmos = devices::read(&library, &cell_name(design, &pair.pmos), pair.pmos.gates() as usize)?;
     Ok(Drawn { library, nmos, pmos })
 }
 
-// the GDS is kept only once what was written passes the pair checks
+fn open(path: &Path) -> Result<GdsLibrary> {
+    GdsLibrary::open(path).map_err(|e| anyhow::anyhow!("reading {}: {e:?}", path.display()))
+}
+
+pub fn draw_devices(design: &Design, script: &Path, work: &Path) -> Result<Drawn> {
+    let path = devices::draw(design, script, work)?;
+    read_devices(design, open(&path)?)
+}
+
+// the writer keeps every GDS that it can assemble, so that a faulty drawing
+// reaches the checks that read it back
 pub fn build(design: &Design, script: &Path, out: &Path) -> Result<Built> {
     let drawn = draw_devices(design, script, out)?;
     let assembled = pair::assemble(design, &drawn.nmos, &drawn.pmos)?;
     let gds = out.join(format!("{}.gds", design.output_pair.cell));
-    let partial = out.join(format!("{}.gds.part", design.output_pair.cell));
-    gds::write(&assembled.cell, &drawn.library, &partial)?;
-    let flat = gds::read_flat(&partial, &design.output_pair.cell)?;
-    let mut report = assembled.report;
-    report.extend(check_pair(design, &flat, &drawn).with_context(|| format!("checking {}", partial.display()))?);
-    std::fs::rename(&partial, &gds)?;
-    Ok(Built { gds, report })
+    gds::write(&assembled.cell, &drawn.library, &gds)?;
+    Ok(Built { gds, report: assembled.report })
+}
+
+// the pair read back from its GDS: finger and dummy nets and the output line
+pub fn check(design: &Design, gds: &Path) -> Result<Vec<String>> {
+    let drawn = read_devices(design, open(gds)?)?;
+    let flat = gds::read_flat(gds, &design.output_pair.cell)?;
+    let mut report = check_pair(design, &flat, &drawn).with_context(|| format!("checking {}", gds.display()))?;
+    let width = output_line_width(design, &flat)?;
+    report.push(format!("output line: {width:.3} um read back"));
+    Ok(report)
 }
 
 fn device_transform(flat: &Cell, cell: &str) -> Result<Transform> {
@@ -70,66 +82,18 @@ pub fn check_pair(design: &Design, flat: &Cell, drawn: &Drawn) -> Result<Vec<Str
         (&pair.pmos, &drawn.pmos, "vdd", "gate_p"),
     ] {
         let transform = device_transform(flat, &cell_name(design, device))?;
-        let activ = transform.rect(&geometry.activ);
-        let own = |layer: Layer| -> Vec<Rect> {
-            flat.shapes
-                .iter()
-                .filter(|s| s.tag.is_empty() && s.layer == layer)
-                .map(|s| s.rect)
-                .collect()
-        };
-        for (layer, name) in [(ACTIV, "Activ"), (METAL1, "Metal1")] {
-            if !encloses(&own(layer), &activ) {
-                problems.push(format!("{}: no closed guard ring on {name}", device.name));
-            }
-        }
-        check_ring_implant(device, &own(ACTIV), &own(PSD), &own(NWELL), &activ, &mut problems);
-
         let rail_net = nets.net_of_label(rail)?;
         let gate_net = nets.net_of_label(gate)?;
         if rail_net == vout || gate_net == vout || rail_net == gate_net {
             problems.push(format!("{}: {rail}, {gate} and vout are not three nets", device.name));
         }
         check_fingers(device, geometry, &transform, &mut nets, [rail_net, gate_net, vout], &mut problems);
-        report.push(format!(
-            "{}: guard ring closed, {} dummies a side shorted to {rail}",
-            device.name, device.dummies
-        ));
+        report.push(format!("{}: fingers on their nets, {} dummies a side shorted to {rail}", device.name, device.dummies));
     }
     if !problems.is_empty() {
         bail!("{}", problems.join("\n"));
     }
     Ok(report)
-}
-
-fn check_ring_implant(
-    device: &Device,
-    activ: &[Rect],
-    psd: &[Rect],
-    nwell: &[Rect],
-    inside: &Rect,
-    problems: &mut Vec<String>,
-) {
-    // ring pieces are the top-level Activ shapes nearest this device
-    let reach = inside.grow(pair::ring_reach());
-    let ring: Vec<&Rect> = activ.iter().filter(|r| reach.contains_rect(r)).collect();
-    for piece in ring {
-        let in_psd = covers(psd, piece);
-        let in_well = nwell.iter().any(|w| w.overlaps(piece));
-        let right = match device.guard_ring {
-            GuardRing::Ptap => in_psd && !in_well,
-            GuardRing::Ntap => covers(nwell, piece) && !psd.iter().any(|p| p.overlaps(piece)),
-        };
-        if !right {
-            problems.push(format!(
-                "{}: guard ring piece at ({}, {}) is not a {:?} tap",
-                device.name,
-                um(piece.x0),
-                um(piece.y0),
-                device.guard_ring
-            ));
-        }
-    }
 }
 
 fn check_fingers(
@@ -243,54 +207,23 @@ mod tests {
         gds::read_flat(&path, &cell.name).unwrap()
     }
 
-    fn check(cell: &Cell, name: &str) -> Result<Vec<String>> {
+    fn check_cell(cell: &Cell, name: &str) -> Result<Vec<String>> {
         let f = fixture();
         check_pair(&f.design, &flat(cell, name), &f.drawn)
     }
 
     #[test]
     fn drawn_pair_passes() {
-        let report = check(&assembled(), "clean").unwrap();
-        assert!(report.iter().any(|l| l.contains("MN: guard ring closed")), "{report:?}");
-        assert!(report.iter().any(|l| l.contains("MP: guard ring closed")), "{report:?}");
-    }
-
-    #[test]
-    fn ring_removed_fails() {
-        let mut cell = assembled();
-        cell.shapes.retain(|s| s.tag != "MN:ring");
-        let error = check(&cell, "no_ring").unwrap_err().to_string();
-        assert!(error.contains("MN: no closed guard ring on Activ"), "{error}");
-        assert!(!error.contains("MP: no closed"), "{error}");
-    }
-
-    #[test]
-    fn one_ring_side_removed_fails() {
-        let mut cell = assembled();
-        let right = cell
-            .tagged("MP:ring")
-            .filter(|s| s.layer == METAL1)
-            .map(|s| s.rect)
-            .max_by_key(|r| r.x1)
-            .unwrap();
-        cell.shapes.retain(|s| !(s.tag == "MP:ring" && s.layer == METAL1 && s.rect == right));
-        let error = check(&cell, "open_side").unwrap_err().to_string();
-        assert!(error.contains("MP: no closed guard ring on Metal1"), "{error}");
-    }
-
-    #[test]
-    fn ring_without_implant_fails() {
-        let mut cell = assembled();
-        cell.shapes.retain(|s| !(s.tag == "MN:ring" && s.layer == PSD));
-        let error = check(&cell, "no_psd").unwrap_err().to_string();
-        assert!(error.contains("is not a Ptap tap"), "{error}");
+        let report = check_cell(&assembled(), "clean").unwrap();
+        assert!(report.iter().any(|l| l.contains("MN: fingers on their nets")), "{report:?}");
+        assert!(report.iter().any(|l| l.contains("MP: fingers on their nets")), "{report:?}");
     }
 
     #[test]
     fn open_dummy_fails() {
         let mut cell = assembled();
         cell.shapes.retain(|s| !(s.tag == "MP:dummy_gate" && s.layer == CONT));
-        let error = check(&cell, "open_dummy").unwrap_err().to_string();
+        let error = check_cell(&cell, "open_dummy").unwrap_err().to_string();
         assert!(error.contains("MP: dummy gate 0 is not shorted"), "{error}");
         assert!(error.contains("MP: dummy gate 61 is not shorted"), "{error}");
     }
@@ -299,7 +232,7 @@ mod tests {
     fn gate_bar_missing_fails() {
         let mut cell = assembled();
         cell.shapes.retain(|s| !(s.tag == "MN:gate_bar" && s.layer == CONT));
-        let error = check(&cell, "no_gate_contacts").unwrap_err().to_string();
+        let error = check_cell(&cell, "no_gate_contacts").unwrap_err().to_string();
         assert!(error.contains("MN: gate 1 is not on the gate port"), "{error}");
     }
 

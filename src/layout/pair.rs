@@ -143,10 +143,6 @@ fn extent(geometry: &DeviceGeometry, device: &Device) -> Rect {
     }
 }
 
-pub fn ring_reach() -> Nm {
-    RING_GAP + RING_WIDTH
-}
-
 fn ring_sides(inner: &Rect, outer: &Rect) -> [Rect; 4] {
     [
         Rect::new(outer.x0, outer.y0, outer.x1, inner.y0),

@@ -3,7 +3,8 @@
     make             # builds the gm/ID tables, their summary, the sizing and the line driver's netlist, GDS and LEF
     make tables      # sweeps the gm/ID tables in ngspice into build/tables (JOBS runs at once, default nproc)
     make size        # sizes the driver from its description and the tables into build/line_driver
-    make check       # cargo and study tests, the table build and its ngspice hand checks, the whole build, the rails study, signoff run and the pending list
+    make check       # cargo, study and layout-check tests, the table build and its ngspice hand checks, the whole build, the own layout checks, the rails study, signoff run and the pending list
+    make check-layout # the pair read back from its GDS, and the own guard-ring, LU.b and wide-spacing checks on every drawn cell
     make agree       # the model's loop crossovers, second poles and closed-loop bandwidths against the last sign-off run
     make rails       # supply and crowbar current with vin at each rail, at the corners and crossings, into build/studies/rails/summary.txt
     make crossings   # loop margins, crossovers and closed-loop bandwidth at ss_bcs, ff_wcs and ss_cold on the committed netlist, into build/studies/crossings/summary.txt (not part of make check)
@@ -12,7 +13,7 @@
 
 argyle-sizer sizes a class-AB unity-gain line driver on IHP SG13G2 (50 ohm in parallel with 15 pF, 3.3 V) and writes its SPICE netlists, GDS and LEF from one typed description. The driver follows the buffer of the thesis "Design and Analysis of a 3.3V, Unity-Gain, CMOS Buffer Amplifier" (chapters 2 and 3), moved to the kit's 3.3 V devices. A self-biased rppd current reference, the bias neighbour, will be the second block built with the same tool.
 
-The output pair, the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, the circuit model with its sizer, the netlist of the whole driver, its iq, dc, loop, ac, thd and step testbenches and the agreement table are built so far. The driver is simulated on its schematic until its layout exists. The open parts and unmet figures stand in `signoff/pending`, which `make check` prints at the end of every run. The block, its tables and its design review are described in the documents "Line driver", "gm/ID tables" and "Design review" under doc/.
+The output pair with its own layout checks, the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, the circuit model with its sizer, the netlist of the whole driver, its iq, dc, loop, ac, thd and step testbenches and the agreement table are built so far. The driver is simulated on its schematic until its layout exists. The open parts and unmet figures stand in `signoff/pending`, which `make check` prints at the end of every run. The block, its tables and its design review are described in the documents "Line driver", "gm/ID tables" and "Design review" under doc/.
 
 ## Commands
 
@@ -20,6 +21,7 @@ The output pair, the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, the circuit 
 |---|---|---|
 | `argyle-sizer netlist` | designs/line_driver.toml, build/line_driver/sizing.json | build/netlist/line_driver/*.spice, one subcircuit a file, and line_driver.spice, which includes them |
 | `argyle-sizer layout` | the description, layout/pcells.py | build/gds/devices.gds (kit PCells) and build/gds/output_pair.gds |
+| `argyle-sizer check-layout` | build/gds/output_pair.gds | a report on standard output; exits with 1 on a finger off its net, an open dummy or a narrow output line |
 | `argyle-sizer lef` | build/gds/output_pair.gds | build/lef/output_pair.lef |
 | `argyle-sizer tables --jobs N` | designs/tables.toml, the kit's cornerMOShv.lib | build/tables/<corner>/<model>.tsv and <model>_triode.tsv, build/tables/mismatch.tsv (A_VT), build/tables/mismatch_length.tsv (the kit's per-instance length draw), run folders under build/tables/run |
 | `argyle-sizer summary` | designs/tables.toml, build/tables | build/doc/tables.rst and build/doc/charts/*.svg |
@@ -83,7 +85,21 @@ The tables are swept by one ngspice run a corner of cornerMOShv.lib, one mismatc
 | thd | transient of a vpp sine at fin, four periods after one to settle, 1024 linearized points and an FFT with a rectangular window, at each ibias | thd_db (the worst of the three), thd_point_db |
 | step | transient of rising and falling vstep steps with 1 ns edges about vmid, at each ibias | settle_ns (the worst of the three), settle_point_ns, rise_ns, fall_ns |
 
-The layout writer checks what it has written before it keeps the GDS: each guard ring must be closed on Activ and Metal1 with the right implant, every dummy finger must be shorted to its rail, and the output line and finger straps must carry the peak output current with its margin at the current densities of the "SG13G2 Process Specification" (section 2.15).
+The layout writer keeps every GDS that it can assemble. While it assembles the pair, it sizes the output line and the finger straps for the peak output current with its margin at the current densities of the "SG13G2 Process Specification" (section 2.15), and refuses a layout that would not carry it. `argyle-sizer check-layout` reads the pair back from its GDS and checks that every finger lies on its net, every dummy finger is shorted to its rail, and the output line is as wide as the current needs. Guard rings, latch-up spacing and wide-metal spacing are judged by the own layout checks below, on the GDS alone.
+
+## Own layout checks
+
+Three checks of the project's own judge any GDS and run in `make check-layout` on every drawn cell (today the output pair). Each runs as `klayout -zz -r rules/NAME.py -rd gds=FILE -rd cell=CELL`, prints a figure for each rule and a last line NAME PASS or NAME FAIL, and exits with 0 on a pass, 1 on a violation and 2 when it cannot run (a missing or garbled file, a missing cell, or a layer that the check needs and the cell does not draw). They are KLayout Python rather than crate code, because they need merged polygons, sizing and projected edge-pair spacing on whatever shapes the kit's PCells draw, which KLayout's Region gives directly, while the crate's own GDS reader handles only the rectangles that its writer draws.
+
+| Check | Rule | Figure |
+|---|---|---|
+| rules/guard_ring.py | Every MOS lies inside a closed ring of tap Activ and Metal1 with contacts on all four sides, p+ (under pSD, outside NWell) on vss for an NMOS and n+ (in NWell, clear of pSD) on vdd for a PMOS (`-rd nrail=` and `-rd prail=` name the rails) | For each device: closed or open, contacts on each side, the ring's net and implant |
+| rules/latchup_lub.py | Every part of N+ outside a well lies within 20 um of a substrate tie ("SG13G2 Layout Rules", LU.b) | The greatest distance and its place |
+| rules/wide_spacing.py | The space beside a wide line: 0.22 um on Metal1 over 0.3 um wide, 0.24 um on Metal2 to Metal5 over 0.39 um wide, each over a parallel run above 1 um, 0.6 um where width and run pass 10 um, 5 um on TopMetal2 over 5 um wide and a run above 50 um (M1.e, Mn.e, M1.f, Mn.f, TM2.bR) | The least margin (space minus the limit) for each layer and overall, with its place |
+
+The guard-ring check finds the devices from the geometry: every merged Activ polygon crossed by GatPoly is one device, a PMOS when it overlaps NWell, and Activ that no GatPoly crosses is tap. A device's ring is the tap polygon with the smallest hole that holds it, and a Metal1 polygon over that tap must hold it the same way. The ring's Metal1 net is traced through the vias up to TopMetal2 to its label. The LU.b check takes N+ as Activ outside pSD and NWell, channel included, and a tie as pSD-covered Activ outside NWell with at least one contact. It finds, to 1 nm, the least radius at which the ties grown by a disk of that radius cover all of N+; a cell with N+ and no tie fails. The spacing check finds the wide part of each metal by shrinking and regrowing it by half the width threshold, measures every facing space and notch by projection, and takes the run as the length of the facing edge that lies on the wide part. `-rd layers=` chooses the layers (Metal1 to Metal5 and TopMetal2 unless told); Metal1 must be drawn, and a layer that is not drawn is named in the report.
+
+`make test-rules` runs their tests (`$PYTHON_EXE -m unittest discover -s rules -p 'test_*.py'`, with the klayout module; .ci/run sets PYTHON_EXE to /opt/eda/bin/python3 unless it is set). The tests draw their cases at run time into a temporary folder with the generators tests/cases/layout/ring_cases.py and tests/cases/layout/lub_spacing_cases.py, and also read the built output pair. The fault guard_ring_removed of sign-off runs `make check-layout` on a copy whose writer leaves out the ring of MN, and output_short and opened_via must fail LVS.
 
 ## Tools
 
