@@ -243,11 +243,11 @@ First review
        patch touches, from a copied cargo target folder. The CI wall time on
        a clean clone is recorded with every change that adds a fault or a
        bench.
-     - In part. A clean clone of revision 2b06d03 on 2 cores (taskset)
-       runs .ci/run in 1029 s, of which the fault stage takes 624 s for 5
-       faults, each rebuilding the crate, the sizing and the netlist in its
-       copy, and the tables 84 s. The layout faults and the extracted
-       benches are still to come.
+     - In part. A clean clone of revision bc67d67 on 2 cores (taskset)
+       runs .ci/run in 1937 s, of which the fault stage takes 299 s for 8
+       faults, the three layout faults among them, and on 8 cores in
+       688 s with 200 s of faults. The extracted benches are still to
+       come.
    * - B4
      - rppd spans 234 to 286 ohm/sq between res_bcs and res_wcs, with a TC1
        of 170 ppm/K. A weak-inversion beta multiplier set to 7.5 uA at 27 C
