@@ -10,12 +10,13 @@ MODEL_SOURCES := $(TABLE_SOURCES) $(wildcard src/model/*.rs)
 
 NETLIST := build/netlist/line_driver/line_driver.spice
 GDS := build/gds/$(CELL).gds
+CELL_GDS := build/gds/bias_network.gds build/gds/iq_control.gds build/gds/error_amp_p.gds build/gds/error_amp_n.gds
 LEF := build/lef/$(CELL).lef
 
 SIZING := build/line_driver/sizing.json
 VALUES := build/signoff/line_driver/spec/values.csv
 
-DRAWN := $(CELL)
+DRAWN := $(CELL) bias_network iq_control error_amp_p error_amp_n
 RULES := guard_ring latchup_lub wide_spacing
 PYTHON_EXE ?= python3
 
@@ -26,7 +27,7 @@ JOBS ?= $(shell nproc)
 
 .PHONY: all tables size views test test-model test-ngspice test-studies test-rules check-layout check signoff agree rails crossings loop-spread pending clean
 
-all: $(TABLES) $(SUMMARY) $(SIZING) $(NETLIST) $(GDS) $(LEF)
+all: $(TABLES) $(SUMMARY) $(SIZING) $(NETLIST) $(GDS) $(CELL_GDS) $(LEF)
 
 $(SIZER): $(SOURCES)
 	cargo build --release --locked
@@ -37,6 +38,10 @@ $(NETLIST): $(SIZER) $(DESIGN) $(SIZING)
 
 $(GDS): $(SIZER) $(DESIGN) layout/pcells.py
 	$(SIZER) layout $(DESIGN) --out $(dir $@)
+
+# the cells below line_driver that the row writer draws, from their built subcircuits
+$(CELL_GDS) &: $(SIZER) $(DESIGN) $(NETLIST) $(SIZING) layout/pcells.py
+	$(SIZER) cells $(DESIGN) --netlist $(dir $(NETLIST)) --sizing $(SIZING) --out $(dir $(GDS))
 
 $(LEF): $(SIZER) $(GDS)
 	$(SIZER) lef $(DESIGN) --gds $(dir $(GDS)) --out $(dir $@)
@@ -84,7 +89,7 @@ test-rules: $(GDS)
 
 # the pair read back from its GDS, then the own layout checks on every drawn cell; each
 # check runs even when one before it fails
-check-layout: $(GDS) | $(SIZER)
+check-layout: $(GDS) $(CELL_GDS) | $(SIZER)
 	$(SIZER) check-layout $(DESIGN) --gds $(dir $(GDS))
 	@status=0; for cell in $(DRAWN); do for rule in $(RULES); do \
 	    echo "$$rule on $$cell"; \

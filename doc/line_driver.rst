@@ -151,6 +151,59 @@ drain strip of MN left out, both fail LVS ("the ports vout and vss are shorted",
 out fails the own guard-ring check, and LU.b fails with it, because the
 ring is the only tie of MN.
 
+Cells below the top level
+-------------------------
+
+The row writer (``argyle-sizer cells``) draws a subcircuit of the built
+netlist as rows of one-finger units of the kit's PCells. Devices that share a
+gate net and a unit (a mirror) share a row, interleaved and mirrored about
+its middle, and a device with an odd finger count takes the middle unit. The
+units right of the middle have their drain on the left strip, so that the
+row is mirrored in its strips too. Every row has a dummy unit at each end,
+with gate, source and drain on the rail, and sits in a guard ring of its
+own: a p+ ring on vss for NMOS rows, an n+ ring in the row's NWell on vdd
+for PMOS rows. Each strip reaches a Metal2 track of its net above the row
+and each gate a track below it, and every net has a Metal3 spine right of
+the rows, joined to its tracks by Via2. Ports are labelled on their spines.
+A device alone is cut into rows of at most 48 units. The tracks, spines and
+the single Via1 and Via2 of each strip and track are checked against the
+drain current of the sizing with the margin of the output pair.
+
+The writer draws bias_network and iq_control today. It refuses a device
+whose bulk is not the rail of its row, a resistor and a MIM capacitor, so
+error_amp_n and error_amp_p, with their input pairs in wells of their own,
+the degeneration and gain resistors and C_C, are not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 12 22 22
+
+   * - Cell
+     - Area
+     - LU.b, greatest
+     - Dummies
+     - Wide spacing, least margin
+     - Largest device, aspect
+   * - bias_network
+     - 65.66 um x 38.93 um (2556 um2)
+     - 5.150 um
+     - 6
+     - +0.260 um (Metal2 and Metal3)
+     - MB4, 48.60 um x 2.00 um, 24.3
+   * - iq_control
+     - 167.34 um x 120.90 um (20231 um2)
+     - 4.650 um
+     - 16
+     - +0.260 um (Metal2 and Metal3)
+     - M7, 150.28 um x 43.40 um, 3.46
+
+Both cells pass the kit's DRC and LVS (4 devices each, the parallel units
+merged), and the guard-ring check finds every unit inside a closed ring on
+its rail. Extraction gives 127.9 fF of wiring in bias_network and 864.8 fF
+in iq_control. The figures are from ``argyle-sizer cells``, ``make
+check-layout`` and ``signoff run --only drc,lvs,pex`` at this revision. The
+aspect is that of the Activ that the largest device's units span.
+
 Circuit model and sizing
 ------------------------
 

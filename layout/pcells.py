@@ -21,7 +21,7 @@ if pya.Library.library_by_name("SG13_dev") is None:
 # pin shapes and texts only annotate the PCell, and would turn into stray ports
 # once the device sits inside a larger cell
 for request in requests:
-    params = {key: request[key] for key in ("w", "l", "ng")}
+    params = {key: request[key] for key in ("w", "l", "ng") if key in request}
     variant = layout.create_cell(request["pcell"], "SG13_dev", params)
     if variant is None:
         fail("PCell %s did not draw" % request["pcell"])

@@ -123,6 +123,14 @@ class Nets:
             previous = drawn
         self.extractor.extract_netlist()
 
+    def ids(self, polygons):
+        found = set()
+        for polygon in polygons:
+            net = self.extractor.probe_net(self.metal1, inner_point(polygon))
+            if net is not None:
+                found.add(net.cluster_id)
+        return found
+
     def name(self, polygons):
         """The label of the net under each Metal1 polygon, joined when they differ."""
         names = []
@@ -198,7 +206,13 @@ def check(gds, cell_name, options):
         bare = [side for side in SIDES if contacts[side] == 0]
         if bare:
             problems.append("no contacts on " + " ".join(bare))
-        if net != rail:
+        # a PMOS in a well of its own has its ring on its own source
+        if pmos and net != rail and ring_metals:
+            strips = [metal for metal in metals if not (pya.Region(metal) & pya.Region(device)).is_empty()]
+            ring_nets = nets.ids(ring_metals)
+            if len(ring_nets) == 1 and ring_nets <= nets.ids(strips):
+                net = "own diffusion"
+        if net != rail and net != "own diffusion":
             problems.append(f"rail {net} not {rail}")
         if implant != wanted_implant:
             problems.append(f"implant {implant} not {wanted_implant}")

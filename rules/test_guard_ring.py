@@ -142,6 +142,14 @@ class Cases(unittest.TestCase):
     def test_unlabelled_ring(self):
         self.assert_fails("ring_unlabelled", "rail unlabelled not vss")
 
+    def test_pmos_ring_on_its_own_source(self):
+        result = self.run_case("pmos_ring_on_own_source")
+        self.assertTrue(result.passed, result.text())
+        self.assertIn("rail own diffusion, implant n+, pass", self.only_line(result))
+
+    def test_pmos_ring_on_another_net(self):
+        self.assert_fails("pmos_ring_unlabelled", "rail unlabelled not vdd")
+
     def test_bad_second_device_named_in_either_drawing_order(self):
         for name in ("two_devices_bad_drawn_last", "two_devices_bad_drawn_first"):
             with self.subTest(name):

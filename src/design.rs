@@ -138,6 +138,7 @@ pub enum Polarity {
     P,
 }
 
+#[derive(Debug, PartialEq)]
 pub struct KitDevice {
     pub model: &'static str,
     pub pcell: &'static str,

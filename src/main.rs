@@ -35,6 +35,19 @@ enum Command {
         #[arg(long, default_value = "layout/pcells.py")]
         script: PathBuf,
     },
+    /// Draw the cells below line_driver that the row writer knows, from the built netlist
+    Cells {
+        #[arg(default_value = "designs/line_driver.toml")]
+        design: PathBuf,
+        #[arg(long, default_value = "build/netlist/line_driver")]
+        netlist: PathBuf,
+        #[arg(long, default_value = "build/line_driver/sizing.json")]
+        sizing: PathBuf,
+        #[arg(long, default_value = "build/gds")]
+        out: PathBuf,
+        #[arg(long, default_value = "layout/pcells.py")]
+        script: PathBuf,
+    },
     /// Read the output pair back from its GDS: finger and dummy nets and the output line
     CheckLayout {
         #[arg(default_value = "designs/line_driver.toml")]
@@ -115,6 +128,17 @@ fn run(cli: Cli) -> Result<ExitCode> {
                 println!("{line}");
             }
             println!("wrote {}", built.gds.display());
+        }
+        Command::Cells { design, netlist: folder, sizing, out, script } => {
+            let parsed = Design::load(&design)?;
+            let currents = netlist::read_currents(&sizing)?;
+            let built = layout::build_cells(&parsed, &script, &folder, &currents, &out)?;
+            for line in &built.report {
+                println!("{line}");
+            }
+            for name in layout::ROW_CELLS {
+                println!("wrote {}", out.join(format!("{name}.gds")).display());
+            }
         }
         Command::CheckLayout { design, gds: folder } => {
             let parsed = Design::load(&design)?;

@@ -16,6 +16,29 @@ pub struct SpiceFile {
     pub text: String,
 }
 
+// the drain current of every device at the nominal point, from the sizing's device table
+pub fn read_currents(path: &Path) -> Result<std::collections::BTreeMap<String, f64>> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    let value: serde_json::Value =
+        serde_json::from_str(&text).with_context(|| format!("{} is not JSON", path.display()))?;
+    let Some(devices) = value.get("devices").and_then(|d| d.as_array()) else {
+        bail!("{} has no devices", path.display());
+    };
+    let mut currents = std::collections::BTreeMap::new();
+    for device in devices {
+        let name = device.get("name").and_then(|n| n.as_str());
+        let current = device.get("current_ua").and_then(|c| c.as_f64());
+        let (Some(name), Some(current)) = (name, current) else {
+            bail!("{}: a device without name or current_ua", path.display());
+        };
+        if !current.is_finite() {
+            bail!("{}: the current of {name} is not a number", path.display());
+        }
+        currents.insert(name.to_string(), current);
+    }
+    Ok(currents)
+}
+
 // the sized driver that `argyle-sizer size` wrote
 pub fn read_sizing(path: &Path) -> Result<Driver> {
     let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;

@@ -14,6 +14,8 @@ pub struct DeviceRequest {
     pub pcell: String,
     pub w: String,
     pub l: String,
+    // empty for a PCell that has no fingers (cmim), and then left out of the list
+    #[serde(skip_serializing_if = "String::is_empty")]
     pub ng: String,
 }
 
@@ -34,7 +36,7 @@ pub fn cell_name(design: &Design, device: &Device) -> String {
     format!("{}_{}", design.output_pair.cell, device.name.to_ascii_lowercase())
 }
 
-fn um_string(value: f64) -> String {
+pub(crate) fn um_string(value: f64) -> String {
     let text = format!("{value:.3}");
     format!("{}u", text.trim_end_matches('0').trim_end_matches('.'))
 }
@@ -59,10 +61,15 @@ pub fn kit_klayout_path() -> PathBuf {
 }
 
 pub fn draw(design: &Design, script: &Path, work: &Path) -> Result<PathBuf> {
+    draw_requests(&requests(design), script, work, "devices")
+}
+
+// the PCells of the requests into work/STEM.gds, one klayout run
+pub fn draw_requests(requests: &[DeviceRequest], script: &Path, work: &Path, stem: &str) -> Result<PathBuf> {
     std::fs::create_dir_all(work)?;
-    let list = work.join("devices.json");
-    let gds = work.join("devices.gds");
-    std::fs::write(&list, serde_json::to_string_pretty(&requests(design))?)?;
+    let list = work.join(format!("{stem}.json"));
+    let gds = work.join(format!("{stem}.gds"));
+    std::fs::write(&list, serde_json::to_string_pretty(requests)?)?;
     let _ = std::fs::remove_file(&gds);
 
     let klayout_path = kit_klayout_path();

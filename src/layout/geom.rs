@@ -45,6 +45,14 @@ pub const VIA2: Layer = Layer::new(29, 0);
 pub const METAL3: Layer = Layer::new(30, 0);
 pub const NWELL: Layer = Layer::new(31, 0);
 pub const THICK_GATE_OX: Layer = Layer::new(44, 0);
+pub const MIM: Layer = Layer::new(36, 0);
+pub const VIA3: Layer = Layer::new(49, 0);
+pub const METAL4: Layer = Layer::new(50, 0);
+pub const VIA4: Layer = Layer::new(66, 0);
+pub const METAL5: Layer = Layer::new(67, 0);
+pub const TOP_VIA1: Layer = Layer::new(125, 0);
+pub const TOP_METAL1: Layer = Layer::new(126, 0);
+pub const VMIM: Layer = Layer::new(129, 0);
 
 pub const METALS: [Layer; 3] = [METAL1, METAL2, METAL3];
 

@@ -2,8 +2,11 @@ pub mod check;
 pub mod devices;
 pub mod gds;
 pub mod geom;
+pub mod mim;
 pub mod pair;
+pub mod rows;
 
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use anyhow::{bail, Context, Result};
@@ -51,6 +54,63 @@ pub fn build(design: &Design, script: &Path, out: &Path) -> Result<Built> {
     let gds = out.join(format!("{}.gds", design.output_pair.cell));
     gds::write(&assembled.cell, &drawn.library, &gds)?;
     Ok(Built { gds, report: assembled.report })
+}
+
+// the cells below line_driver that the row writer can draw, from their built subcircuits
+pub const ROW_CELLS: [&str; 4] = ["bias_network", "iq_control", "error_amp_p", "error_amp_n"];
+
+pub fn build_cells(
+    design: &Design,
+    script: &Path,
+    netlist: &Path,
+    currents_ua: &BTreeMap<String, f64>,
+    out: &Path,
+) -> Result<Built> {
+    let mut subcircuits = Vec::new();
+    for name in ROW_CELLS {
+        let path = netlist.join(format!("{name}.spice"));
+        let text = std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
+        subcircuits.push(rows::parse(&text).with_context(|| format!("reading {}", path.display()))?);
+    }
+    let library = open(&devices::draw_requests(&rows::unit_requests(&subcircuits), script, out, "units")?)?;
+    let mut units = BTreeMap::new();
+    for request in rows::unit_requests(&subcircuits) {
+        let geometry = match request.pcell.as_str() {
+            "rppd" => rows::read_resistor(&library, &request.cell)?,
+            _ => devices::read(&library, &request.cell, 1)?,
+        };
+        units.insert(request.cell.clone(), geometry);
+    }
+    let mut capacitors = BTreeMap::new();
+    let cap_requests: Vec<devices::DeviceRequest> = subcircuits
+        .iter()
+        .flat_map(|s| &s.capacitors)
+        .map(|c| mim::request(&rows::capacitor_cell(c), um(c.side)))
+        .collect();
+    let mut cap_library = None;
+    if !cap_requests.is_empty() {
+        let caps = open(&devices::draw_requests(&cap_requests, script, out, "capacitors")?)?;
+        for request in &cap_requests {
+            let geometry = mim::read(&caps, &request.cell)?;
+            let drawn = mim::draw(&geometry);
+            capacitors.insert(request.cell.clone(), (geometry, drawn));
+        }
+        cap_library = Some(caps);
+    }
+    let mut report = Vec::new();
+    let mut last = None;
+    for subcircuit in &subcircuits {
+        let drawn = rows::assemble(subcircuit, &units, &capacitors, currents_ua, &design.current_density, design.output_pair.current_margin)?;
+        let gds = out.join(format!("{}.gds", subcircuit.name));
+        let mut both = library.clone();
+        if let Some(caps) = &cap_library {
+            both.structs.extend(caps.structs.iter().cloned());
+        }
+        gds::write(&drawn.cell, &both, &gds)?;
+        report.extend(drawn.report);
+        last = Some(gds);
+    }
+    Ok(Built { gds: last.context("no cell")?, report })
 }
 
 // the pair read back from its GDS: finger and dummy nets and the output line

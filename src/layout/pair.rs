@@ -6,12 +6,12 @@ use crate::density;
 use crate::design::{CurrentDensity, Design, Device, GuardRing, MetalLayer};
 
 // cuts
-const CONT_SIZE: Nm = 160;
-const VIA_SIZE: Nm = 190;
+pub(crate) const CONT_SIZE: Nm = 160;
+pub(crate) const VIA_SIZE: Nm = 190;
 const VIA_PITCH: Nm = 410;
 // vias in a wide array keep V1.b1 and V2.b1 (0.29 um apart)
 const ARRAY_VIA_PITCH: Nm = 480;
-const RING_CONT_PITCH: Nm = 400;
+pub(crate) const RING_CONT_PITCH: Nm = 400;
 
 // metal over the PCell's source and drain strips
 const STRIP_METAL1: Nm = 260;
@@ -35,9 +35,9 @@ const STRAP_LEFT: Nm = -500;
 
 // rings and buses
 const RING_GAP: Nm = 1200;
-const RING_WIDTH: Nm = 500;
-const PSD_OVER_ACTIV: Nm = 30;
-const NWELL_OVER_RING: Nm = 500;
+pub(crate) const RING_WIDTH: Nm = 500;
+pub(crate) const PSD_OVER_ACTIV: Nm = 30;
+pub(crate) const NWELL_OVER_RING: Nm = 500;
 const OUTPUT_GAP: Nm = 2000;
 const BUS_OVERLAP: Nm = 300;
 const PIN_LENGTH: Nm = 1000;
@@ -118,13 +118,14 @@ fn metal_layer(layer: MetalLayer) -> Layer {
     }
 }
 
-fn spread(low: Nm, high: Nm, size: Nm, pitch: Nm) -> Vec<Nm> {
+pub(crate) fn spread(low: Nm, high: Nm, size: Nm, pitch: Nm) -> Vec<Nm> {
     let span = high - low - size;
     if span < 0 {
         return Vec::new();
     }
     let count = span / pitch + 1;
-    let start = low + (span - (count - 1) * pitch) / 2;
+    // centred, on the kit's 5 nm grid
+    let start = low + ((span - (count - 1) * pitch) / 2).div_euclid(5) * 5;
     (0..count).map(|i| start + i * pitch).collect()
 }
 
@@ -143,13 +144,45 @@ fn extent(geometry: &DeviceGeometry, device: &Device) -> Rect {
     }
 }
 
-fn ring_sides(inner: &Rect, outer: &Rect) -> [Rect; 4] {
+pub(crate) fn ring_sides(inner: &Rect, outer: &Rect) -> [Rect; 4] {
     [
         Rect::new(outer.x0, outer.y0, outer.x1, inner.y0),
         Rect::new(outer.x0, inner.y1, outer.x1, outer.y1),
         Rect::new(outer.x0, inner.y0, inner.x0, inner.y1),
         Rect::new(inner.x1, inner.y0, outer.x1, inner.y1),
     ]
+}
+
+// tap diffusion and Metal1 on four sides with a contact row along each, under pSD
+// for a p+ ring or in an NWell for an n+ one
+pub(crate) fn draw_ring(add: &mut dyn FnMut(Layer, Rect), inner: &Rect, kind: GuardRing) {
+    let outer = inner.grow(RING_WIDTH);
+    for side in ring_sides(inner, &outer) {
+        add(ACTIV, side);
+        add(METAL1, side);
+    }
+    match kind {
+        GuardRing::Ptap => {
+            for side in ring_sides(&inner.grow(-PSD_OVER_ACTIV), &outer.grow(PSD_OVER_ACTIV)) {
+                add(PSD, side);
+            }
+        }
+        GuardRing::Ntap => add(NWELL, outer.grow(NWELL_OVER_RING)),
+    }
+    let row_low = (outer.y0 + inner.y0) / 2 - CONT_SIZE / 2;
+    let row_high = (outer.y1 + inner.y1) / 2 - CONT_SIZE / 2;
+    for x in spread(outer.x0 + 170, outer.x1 - 170, CONT_SIZE, RING_CONT_PITCH) {
+        for y in [row_low, row_high] {
+            add(CONT, Rect::new(x, y, x + CONT_SIZE, y + CONT_SIZE));
+        }
+    }
+    let column_left = (outer.x0 + inner.x0) / 2 - CONT_SIZE / 2;
+    let column_right = (outer.x1 + inner.x1) / 2 - CONT_SIZE / 2;
+    for y in spread(inner.y0 + 200, inner.y1 - 200, CONT_SIZE, RING_CONT_PITCH) {
+        for x in [column_left, column_right] {
+            add(CONT, Rect::new(x, y, x + CONT_SIZE, y + CONT_SIZE));
+        }
+    }
 }
 
 struct Half<'a> {
@@ -276,34 +309,11 @@ impl Half<'_> {
         // guard ring
         let inner = ring_inner(g);
         let outer = ring_outer(g);
-        for side in ring_sides(&inner, &outer) {
-            self.add(cell, ACTIV, side, "ring");
-            self.add(cell, METAL1, side, "ring");
-        }
-        match d.guard_ring {
-            GuardRing::Ptap => {
-                for side in ring_sides(&inner.grow(-PSD_OVER_ACTIV), &outer.grow(PSD_OVER_ACTIV)) {
-                    self.add(cell, PSD, side, "ring");
-                }
-            }
-            GuardRing::Ntap => {
-                self.add(cell, NWELL, outer.grow(NWELL_OVER_RING), "well");
-            }
-        }
-        let row_low = (outer.y0 + inner.y0) / 2 - CONT_SIZE / 2;
-        let row_high = (outer.y1 + inner.y1) / 2 - CONT_SIZE / 2;
-        for x in spread(outer.x0 + 170, outer.x1 - 170, CONT_SIZE, RING_CONT_PITCH) {
-            for y in [row_low, row_high] {
-                self.add(cell, CONT, Rect::new(x, y, x + CONT_SIZE, y + CONT_SIZE), "ring");
-            }
-        }
-        let column_left = (outer.x0 + inner.x0) / 2 - CONT_SIZE / 2;
-        let column_right = (outer.x1 + inner.x1) / 2 - CONT_SIZE / 2;
-        for y in spread(inner.y0 + 200, inner.y1 - 200, CONT_SIZE, RING_CONT_PITCH) {
-            for x in [column_left, column_right] {
-                self.add(cell, CONT, Rect::new(x, y, x + CONT_SIZE, y + CONT_SIZE), "ring");
-            }
-        }
+        draw_ring(
+            &mut |layer, rect| self.add(cell, layer, rect, if layer == NWELL { "well" } else { "ring" }),
+            &inner,
+            d.guard_ring,
+        );
 
         // rail line over the ring's outer side, tied to the ring; a narrow line
         // still covers the ring so that its tie vias land

@@ -203,6 +203,23 @@ def ring_unlabelled(folder):
     return sketch.write(folder, "ring_unlabelled")
 
 
+def pmos_ring_on_own_source(folder):
+    # the well of a PMOS tied to its own source: the ring reaches the source strip through Metal2
+    sketch = Sketch()
+    device(sketch, 0.0, 0.0, True)
+    ring(sketch, 0.0, 0.0, True, None)
+    sketch.square("Via1", 0.3, 0.5, VIA)
+    sketch.box("Metal2", 0.2, sides(0.0, 0.0)["bottom"][1], 0.4, 0.6)
+    return sketch.write(folder, "pmos_ring_on_own_source")
+
+
+def pmos_ring_unlabelled(folder):
+    sketch = Sketch()
+    device(sketch, 0.0, 0.0, True)
+    ring(sketch, 0.0, 0.0, True, None)
+    return sketch.write(folder, "pmos_ring_unlabelled")
+
+
 def pmos_in_p_ring(folder):
     # a p+ ring on vdd inside a good n+ ring, so only the choice of the innermost ring fails it
     sketch = Sketch()
@@ -294,6 +311,7 @@ CASES = [
     good_nmos, good_pmos, rail_on_metal3, ring_in_child_cell,
     activ_side_missing, metal_side_missing, side_without_contacts, nmos_ring_without_psd,
     nmos_ring_on_vdd, pmos_ring_on_vss, pmos_ring_with_psd, ring_unlabelled, pmos_in_p_ring,
+    pmos_ring_on_own_source, pmos_ring_unlabelled,
     child_placed_twice, two_devices_bad_drawn_last, two_devices_bad_drawn_first,
     no_metal1, no_gatpoly, gate_beside_activ, garbled,
 ]

@@ -13,7 +13,7 @@
 
 argyle-sizer sizes a class-AB unity-gain line driver on IHP SG13G2 (50 ohm in parallel with 15 pF, 3.3 V) and writes its SPICE netlists, GDS and LEF from one typed description. The driver follows the buffer of the thesis "Design and Analysis of a 3.3V, Unity-Gain, CMOS Buffer Amplifier" (chapters 2 and 3), moved to the kit's 3.3 V devices. A self-biased rppd current reference, the bias neighbour, will be the second block built with the same tool.
 
-The output pair with its own layout checks, the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, the circuit model with its sizer, the netlist of the whole driver, its iq, dc, loop, ac, thd and step testbenches and the agreement table are built so far. The driver is simulated on its schematic until its layout exists. The open parts and unmet figures stand in `signoff/pending`, which `make check` prints at the end of every run. The block, its tables and its design review are described in the documents "Line driver", "gm/ID tables" and "Design review" under doc/.
+The output pair, the bias network and the quiescent-current control, with the own layout checks, the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, the circuit model with its sizer, the netlist of the whole driver, its iq, dc, loop, ac, thd and step testbenches and the agreement table are built so far. The driver is simulated on its schematic until its layout exists. The open parts and unmet figures stand in `signoff/pending`, which `make check` prints at the end of every run. The block, its tables and its design review are described in the documents "Line driver", "gm/ID tables" and "Design review" under doc/.
 
 ## Commands
 
@@ -21,6 +21,7 @@ The output pair with its own layout checks, the gm/ID tables of sg13_hv_nmos and
 |---|---|---|
 | `argyle-sizer netlist` | designs/line_driver.toml, build/line_driver/sizing.json | build/netlist/line_driver/*.spice, one subcircuit a file, and line_driver.spice, which includes them |
 | `argyle-sizer layout` | the description, layout/pcells.py | build/gds/devices.gds (kit PCells) and build/gds/output_pair.gds |
+| `argyle-sizer cells` | the description, build/netlist/line_driver, build/line_driver/sizing.json (drain currents), layout/pcells.py | build/gds/units.gds (one-finger PCells), build/gds/bias_network.gds and build/gds/iq_control.gds |
 | `argyle-sizer check-layout` | build/gds/output_pair.gds | a report on standard output; exits with 1 on a finger off its net, an open dummy or a narrow output line |
 | `argyle-sizer lef` | build/gds/output_pair.gds | build/lef/output_pair.lef |
 | `argyle-sizer tables --jobs N` | designs/tables.toml, the kit's cornerMOShv.lib | build/tables/<corner>/<model>.tsv and <model>_triode.tsv, build/tables/mismatch.tsv (A_VT), build/tables/mismatch_length.tsv (the kit's per-instance length draw), run folders under build/tables/run |
@@ -89,7 +90,7 @@ The layout writer keeps every GDS that it can assemble. While it assembles the p
 
 ## Own layout checks
 
-Three checks of the project's own judge any GDS and run in `make check-layout` on every drawn cell (today the output pair). Each runs as `klayout -zz -r rules/NAME.py -rd gds=FILE -rd cell=CELL`, prints a figure for each rule and a last line NAME PASS or NAME FAIL, and exits with 0 on a pass, 1 on a violation and 2 when it cannot run (a missing or garbled file, a missing cell, or a layer that the check needs and the cell does not draw). They are KLayout Python rather than crate code, because they need merged polygons, sizing and projected edge-pair spacing on whatever shapes the kit's PCells draw, which KLayout's Region gives directly, while the crate's own GDS reader handles only the rectangles that its writer draws.
+Three checks of the project's own judge any GDS and run in `make check-layout` on every drawn cell (the output pair, bias_network and iq_control). Each runs as `klayout -zz -r rules/NAME.py -rd gds=FILE -rd cell=CELL`, prints a figure for each rule and a last line NAME PASS or NAME FAIL, and exits with 0 on a pass, 1 on a violation and 2 when it cannot run (a missing or garbled file, a missing cell, or a layer that the check needs and the cell does not draw). They are KLayout Python rather than crate code, because they need merged polygons, sizing and projected edge-pair spacing on whatever shapes the kit's PCells draw, which KLayout's Region gives directly, while the crate's own GDS reader handles only the rectangles that its writer draws.
 
 | Check | Rule | Figure |
 |---|---|---|
