@@ -154,29 +154,37 @@ ring is the only tie of MN.
 Cells below the top level
 -------------------------
 
-The row writer (``argyle-sizer cells``) draws a subcircuit of the built
-netlist as rows of one-finger units of the kit's PCells. Devices that share a
-gate net and a unit (a mirror) share a row, interleaved and mirrored about
-its middle, and a device with an odd finger count takes the middle unit. The
-units right of the middle have their drain on the left strip, so that the
-row is mirrored in its strips too. Every row has a dummy unit at each end,
-with gate, source and drain on the rail, and sits in a guard ring of its
-own: a p+ ring on vss for NMOS rows, an n+ ring in the row's NWell on vdd
-for PMOS rows. Each strip reaches a Metal2 track of its net above the row
-and each gate a track below it, and every net has a Metal3 spine right of
-the rows, joined to its tracks by Via2. Ports are labelled on their spines.
-A device alone is cut into rows of at most 48 units. The tracks, spines and
-the single Via1 and Via2 of each strip and track are checked against the
-drain current of the sizing with the margin of the output pair.
+The row writer (``argyle-sizer cells``) draws every subcircuit below
+line_driver from its built netlist, as rows of one-finger units of the kit's
+PCells. Devices of one unit and one bulk share rows when they mirror one
+another (one gate net and one source net) or when a resistor joins their
+sources or drains, so the input pair of EP, the tail halves with the second
+stage's source and every mirror are interleaved. Each row is mirrored about
+its middle, and the units right of the middle have their drain on the left
+strip. A group longer than 48 units is dealt over several rows, pairs of
+units from the middle rows outwards, and the odd unit of a device with an odd
+count takes the middle of a middle row of its own. The input pair of EN has
+each device in a well on its own source, so its rows alternate as A B B A
+and both devices share one centroid.
 
-The writer draws bias_network and iq_control today. It refuses a device
-whose bulk is not the rail of its row, a resistor and a MIM capacitor, so
-error_amp_n and error_amp_p, with their input pairs in wells of their own,
-the degeneration and gain resistors and C_C, are not drawn yet.
+Every row has a dummy unit at each end, with gate, source and drain on the
+row's bulk, and a guard ring of its own: a p+ ring on vss for NMOS rows and
+resistors, an n+ ring in the row's NWell for PMOS rows, on vdd or on the
+well's own source. Each strip reaches a Metal2 track of its net above the
+row and each gate a track below it, and every net has a Metal3 spine right
+of the rows, joined to its tracks by a 2 x 2 array of Via2. A resistor
+(rppd) sits in a row of its own, its ends on the tracks below and above. The
+degeneration resistor sits in the middle of the tail rows, whose count is
+made even for it. C_C (cap_cmim) sits above the rows with both plates
+brought down through Via4 and Via3 (the top plate through TopVia1 and an
+island of Metal5) to Metal3 pads and two tracks. Ports are labelled on their
+spines. Each strip's Via1 and stub, each track and spine, and each Via2
+array are checked against the drain current of the sizing with the margin
+of the output pair.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 14 12 22 22
+   :widths: 14 20 12 10 16 28
 
    * - Cell
      - Area
@@ -185,24 +193,86 @@ the degeneration and gain resistors and C_C, are not drawn yet.
      - Wide spacing, least margin
      - Largest device, aspect
    * - bias_network
-     - 65.66 um x 38.93 um (2556 um2)
-     - 5.150 um
+     - 67.36 um x 41.73 um (2811 um2)
+     - 5.650 um
      - 6
-     - +0.260 um (Metal2 and Metal3)
+     - +0.260 um (Metal2)
      - MB4, 48.60 um x 2.00 um, 24.3
    * - iq_control
-     - 167.34 um x 120.90 um (20231 um2)
-     - 4.650 um
+     - 169.04 um x 127.30 um (21519 um2)
+     - 5.050 um
      - 16
-     - +0.260 um (Metal2 and Metal3)
-     - M7, 150.28 um x 43.40 um, 3.46
+     - +0.260 um (Metal2)
+     - M7, 150.28 um x 45.80 um, 3.28
+   * - error_amp_p
+     - 184.23 um x 686.20 um (126418 um2)
+     - 7.400 um
+     - 74
+     - +0.260 um (Metal2)
+     - M13, 156.84 um x 350.81 um, 2.24
+   * - error_amp_n
+     - 188.48 um x 945.03 um (178120 um2)
+     - 5.650 um
+     - 102
+     - +0.260 um (Metal2)
+     - M6, 160.12 um x 544.06 um, 3.40
 
-Both cells pass the kit's DRC and LVS (4 devices each, the parallel units
+Every cell passes the kit's DRC and LVS (bias_network and iq_control 4
+devices each, error_amp_p 13 and error_amp_n 14, the parallel units
 merged), and the guard-ring check finds every unit inside a closed ring on
-its rail. Extraction gives 127.9 fF of wiring in bias_network and 864.8 fF
-in iq_control. The figures are from ``argyle-sizer cells``, ``make
-check-layout`` and ``signoff run --only drc,lvs,pex`` at this revision. The
-aspect is that of the Activ that the largest device's units span.
+its rail. The figures are from ``argyle-sizer cells``, ``make
+check-layout`` and ``signoff run --only drc,lvs,pex`` at revision 129b42d.
+The aspect is that of the Activ that the largest device's units span. The
+one-finger units make the amplifiers large: error_amp_n holds 2272 units and
+102 dummies in 53 rows.
+
+Two figures that the layout decides were estimated by hand and set beside
+the extraction of the same revision. The wiring capacitance of ``fb`` in
+error_amp_n (the gates of M2) was estimated from the area and perimeter of
+the net, measured on the GDS by a short KLayout script, on GatPoly outside Activ (122 um2, 682 um), Metal1
+(239 um2, 1988 um), Metal2 (566 um2, 1625 um) and Metal3 (93 um2, 266 um)
+with the kit's area and fringe figures of its Magic extraction deck (87.4,
+35.0, 18.2 and 12.0 aF/um2, 44.5, 39.6, 34.8 and 31.4 aF/um), 204 fF, plus
+the coupling of 808 um of Metal2 track to the rail track 0.5 um away at
+88 aF/um, 71 fF: 276 fF by hand against 293 fF extracted, 239 fF of it to
+``tail_b``, the well of M2. In error_amp_p, where M8 and M9 share their rows,
+``fb`` couples 134.5 fF to ``vin`` through the neighbouring gate tracks (of
+315 fF), which the same estimate (1044 um of track at 88 aF/um on
+about 1.5 sides) puts at 138 fF.
+
+The resistors are drawn unbent, and their series resistance with the heads
+is Rsh L/W plus 35 ohm um / W at each head, with the kit's typical
+260 ohm/sq. The extracted sizes, run through ngspice with the kit's rppd
+model at res_typ (1 V on each), give:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - Resistor
+     - Drawn
+     - By hand (ohm)
+     - Extracted (ohm)
+   * - RD1 (error_amp_n)
+     - 1 um x 3.46 um
+     - 970
+     - 959
+   * - RA1 (error_amp_n)
+     - 1 um x 65.995 um
+     - 17229
+     - 17025
+   * - RD2 (error_amp_p)
+     - 1 um x 1.21 um
+     - 385
+     - 381
+   * - RA2 (error_amp_p)
+     - 1 um x 16.865 um
+     - 4455
+     - 4403
+
+The extraction keeps wiring capacitance only (no wire resistance), so the
+Metal1 stubs and Via1 at the heads add nothing to these figures. The
+difference of about 1 % is the 6 nm that the model adds to the width.
 
 Circuit model and sizing
 ------------------------

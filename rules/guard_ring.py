@@ -157,23 +157,31 @@ def check(gds, cell_name, options):
                                                                        item.bbox().center().x))
     if not devices:
         raise CheckError(f"cell {cell_name} has no MOS device (no Activ is crossed by GatPoly)")
-    taps = list(activ.not_overlapping(gate).each())
-    tap_region = pya.Region()
-    for tap in taps:
-        tap_region.insert(tap)
-    metals = list(metal1.each())
+    tap_region = activ.not_overlapping(gate)
+    pmos_devices = activ.overlapping(gate).overlapping(nwell)
+
+    # only a polygon with a hole can close around a device, which keeps a cell of thousands of
+    # units from testing every tap and every piece of Metal1 against every unit
+    holed_taps = [tap for tap in tap_region.each() if tap.holes() > 0]
+    holed_metals = [metal for metal in metal1.each() if metal.holes() > 0]
+
+    def around(candidates, device):
+        box = device.bbox()
+        return [polygon for polygon in candidates if box.inside(polygon.bbox())]
 
     nets = Nets(layout, cell)
     result = Result(NAME)
+    figures = {}
     for device in devices:
-        pmos = not (pya.Region(device) & nwell).is_empty()
+        pmos = not pmos_devices.interacting(pya.Region(device)).is_empty()
         kind, rail, wanted_implant = ("PMOS", prail, "n+") if pmos else ("NMOS", nrail, "p+")
 
         # closed rings
-        ring_activ, activ_hole = innermost_ring(taps, device)
+        ring_activ, activ_hole = innermost_ring(around(holed_taps, device), device)
         over = pya.Region(ring_activ) if ring_activ is not None else tap_region
         ring_metal, metal_hole = innermost_ring(
-            [metal for metal in metals if not pya.Region(metal).overlapping(over).is_empty()], device)
+            [metal for metal in around(holed_metals, device) if not pya.Region(metal).overlapping(over).is_empty()],
+            device)
 
         # an open ring still gets its figures from the pieces that are drawn
         if ring_activ is not None:
@@ -185,18 +193,23 @@ def check(gds, cell_name, options):
         if ring_metal is not None:
             ring_metals = [ring_metal]
         else:
-            ring_metals = [metal for metal in metals if not pya.Region(metal).overlapping(ring_taps).is_empty()]
+            ring_metals = list(metal1.overlapping(ring_taps).each())
         metal_region = pya.Region()
         for metal in ring_metals:
             metal_region.insert(metal)
 
-        # figures
+        # figures, once for each ring that units share
         hole = activ_hole if activ_hole is not None else metal_hole
         inner = hole.bbox() if hole is not None else device.bbox()
-        joined = cont.inside(ring_taps).inside(metal_region)
-        contacts = count_sides(joined, inner)
-        net = nets.name(ring_metals)
-        implant = implant_of(ring_taps, psd, nwell)
+        key = (str(ring_activ), str(ring_metal), str(inner)) if ring_activ is not None and ring_metal is not None else None
+        if key is None or key not in figures:
+            joined = cont.inside(ring_taps).inside(metal_region)
+            found = (count_sides(joined, inner), nets.name(ring_metals), implant_of(ring_taps, psd, nwell))
+            if key is not None:
+                figures[key] = found
+        else:
+            found = figures[key]
+        contacts, net, implant = found
 
         problems = []
         open_parts = [name for name, ring in (("Activ", ring_activ), ("Metal1", ring_metal)) if ring is None]
@@ -208,7 +221,7 @@ def check(gds, cell_name, options):
             problems.append("no contacts on " + " ".join(bare))
         # a PMOS in a well of its own has its ring on its own source
         if pmos and net != rail and ring_metals:
-            strips = [metal for metal in metals if not (pya.Region(metal) & pya.Region(device)).is_empty()]
+            strips = list(metal1.overlapping(pya.Region(device)).each())
             ring_nets = nets.ids(ring_metals)
             if len(ring_nets) == 1 and ring_nets <= nets.ids(strips):
                 net = "own diffusion"

@@ -211,6 +211,19 @@ impl Cell {
         self.shapes.iter().filter(move |s| s.tag == tag)
     }
 
+    // every shape, label and instance moved by a shift
+    pub fn shift(&mut self, by: Transform) {
+        for shape in &mut self.shapes {
+            shape.rect = by.rect(&shape.rect);
+        }
+        for label in &mut self.labels {
+            (label.x, label.y) = by.point(label.x, label.y);
+        }
+        for instance in &mut self.instances {
+            instance.transform = by.then(&instance.transform);
+        }
+    }
+
     pub fn bbox(&self) -> Option<Rect> {
         self.shapes.iter().map(|s| s.rect).reduce(|a, b| a.union(&b))
     }

@@ -463,15 +463,7 @@ pub fn assemble(design: &Design, nmos: &DeviceGeometry, pmos: &DeviceGeometry) -
         bbox = bbox.union(&instance.transform.rect(&geometry.bbox));
     }
     let shift = Transform { dx: -bbox.x0, dy: -bbox.y0, mirror: false };
-    for shape in &mut cell.shapes {
-        shape.rect = shift.rect(&shape.rect);
-    }
-    for label in &mut cell.labels {
-        (label.x, label.y) = shift.point(label.x, label.y);
-    }
-    for instance in &mut cell.instances {
-        instance.transform = shift.then(&instance.transform);
-    }
+    cell.shift(shift);
     report.push(format!(
         "{}: {:.2} um x {:.2} um, {:.0} um2",
         pair.cell,

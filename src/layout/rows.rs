@@ -882,15 +882,7 @@ pub fn assemble(
         bbox = bbox.union(&instance.transform.rect(&extent));
     }
     let shift = Transform { dx: snap(-bbox.x0), dy: snap(-bbox.y0), mirror: false };
-    for shape in &mut cell.shapes {
-        shape.rect = shift.rect(&shape.rect);
-    }
-    for label in &mut cell.labels {
-        (label.x, label.y) = shift.point(label.x, label.y);
-    }
-    for instance in &mut cell.instances {
-        instance.transform = shift.then(&instance.transform);
-    }
+    cell.shift(shift);
     check_rows(&rings)?;
 
     // the largest device by gate area, and the aspect of the Activ that its units span

@@ -13,7 +13,7 @@
 
 argyle-sizer sizes a class-AB unity-gain line driver on IHP SG13G2 (50 ohm in parallel with 15 pF, 3.3 V) and writes its SPICE netlists, GDS and LEF from one typed description. The driver follows the buffer of the thesis "Design and Analysis of a 3.3V, Unity-Gain, CMOS Buffer Amplifier" (chapters 2 and 3), moved to the kit's 3.3 V devices. A self-biased rppd current reference, the bias neighbour, will be the second block built with the same tool.
 
-The output pair, the bias network and the quiescent-current control, with the own layout checks, the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, the circuit model with its sizer, the netlist of the whole driver, its iq, dc, loop, ac, thd and step testbenches and the agreement table are built so far. The driver is simulated on its schematic until its layout exists. The open parts and unmet figures stand in `signoff/pending`, which `make check` prints at the end of every run. The block, its tables and its design review are described in the documents "Line driver", "gm/ID tables" and "Design review" under doc/.
+The layout of every cell below the top level (the output pair, both error amplifiers, the quiescent-current control and the bias network) with the own layout checks, the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, the circuit model with its sizer, the netlist of the whole driver, its iq, dc, loop, ac, thd and step testbenches and the agreement table are built so far. The driver is simulated on its schematic until its layout exists. The open parts and unmet figures stand in `signoff/pending`, which `make check` prints at the end of every run. The block, its tables and its design review are described in the documents "Line driver", "gm/ID tables" and "Design review" under doc/.
 
 ## Commands
 
@@ -21,7 +21,7 @@ The output pair, the bias network and the quiescent-current control, with the ow
 |---|---|---|
 | `argyle-sizer netlist` | designs/line_driver.toml, build/line_driver/sizing.json | build/netlist/line_driver/*.spice, one subcircuit a file, and line_driver.spice, which includes them |
 | `argyle-sizer layout` | the description, layout/pcells.py | build/gds/devices.gds (kit PCells) and build/gds/output_pair.gds |
-| `argyle-sizer cells` | the description, build/netlist/line_driver, build/line_driver/sizing.json (drain currents), layout/pcells.py | build/gds/units.gds (one-finger PCells), build/gds/bias_network.gds and build/gds/iq_control.gds |
+| `argyle-sizer cells` | the description, build/netlist/line_driver, build/line_driver/sizing.json (drain currents), layout/pcells.py | build/gds/units.gds and capacitors.gds (the kit's PCells), and build/gds/bias_network.gds, iq_control.gds, error_amp_p.gds and error_amp_n.gds |
 | `argyle-sizer check-layout` | build/gds/output_pair.gds | a report on standard output; exits with 1 on a finger off its net, an open dummy or a narrow output line |
 | `argyle-sizer lef` | build/gds/output_pair.gds | build/lef/output_pair.lef |
 | `argyle-sizer tables --jobs N` | designs/tables.toml, the kit's cornerMOShv.lib | build/tables/<corner>/<model>.tsv and <model>_triode.tsv, build/tables/mismatch.tsv (A_VT), build/tables/mismatch_length.tsv (the kit's per-instance length draw), run folders under build/tables/run |
@@ -88,13 +88,15 @@ The tables are swept by one ngspice run a corner of cornerMOShv.lib, one mismatc
 
 The layout writer keeps every GDS that it can assemble. While it assembles the pair, it sizes the output line and the finger straps for the peak output current with its margin at the current densities of the "SG13G2 Process Specification" (section 2.15), and refuses a layout that would not carry it. `argyle-sizer check-layout` reads the pair back from its GDS and checks that every finger lies on its net, every dummy finger is shorted to its rail, and the output line is as wide as the current needs. Guard rings, latch-up spacing and wide-metal spacing are judged by the own layout checks below, on the GDS alone.
 
+`argyle-sizer cells` draws the cells below line_driver from their built subcircuits, as rows of one-finger units of the kit's PCells in guard rings, with mirrored interleaving of mirrors and pairs, a dummy at each end of each row, Metal2 tracks and Metal3 spines, rppd resistors in rows of their own and C_C as a kit MIM with both plates brought down to Metal3. It refuses a model that it does not know, an NMOS whose bulk is not vss, a row that cannot be mirrored (two devices with an odd finger count in one row) and a port that reaches no device. The document "Line driver" (section "Cells below the top level") gives the floorplan and the figures of each cell.
+
 ## Own layout checks
 
-Three checks of the project's own judge any GDS and run in `make check-layout` on every drawn cell (the output pair, bias_network and iq_control). Each runs as `klayout -zz -r rules/NAME.py -rd gds=FILE -rd cell=CELL`, prints a figure for each rule and a last line NAME PASS or NAME FAIL, and exits with 0 on a pass, 1 on a violation and 2 when it cannot run (a missing or garbled file, a missing cell, or a layer that the check needs and the cell does not draw). They are KLayout Python rather than crate code, because they need merged polygons, sizing and projected edge-pair spacing on whatever shapes the kit's PCells draw, which KLayout's Region gives directly, while the crate's own GDS reader handles only the rectangles that its writer draws.
+Three checks of the project's own judge any GDS and run in `make check-layout` on every drawn cell (the output pair, bias_network, iq_control, error_amp_p and error_amp_n). Each runs as `klayout -zz -r rules/NAME.py -rd gds=FILE -rd cell=CELL`, prints a figure for each rule and a last line NAME PASS or NAME FAIL, and exits with 0 on a pass, 1 on a violation and 2 when it cannot run (a missing or garbled file, a missing cell, or a layer that the check needs and the cell does not draw). They are KLayout Python rather than crate code, because they need merged polygons, sizing and projected edge-pair spacing on whatever shapes the kit's PCells draw, which KLayout's Region gives directly, while the crate's own GDS reader handles only the rectangles that its writer draws.
 
 | Check | Rule | Figure |
 |---|---|---|
-| rules/guard_ring.py | Every MOS lies inside a closed ring of tap Activ and Metal1 with contacts on all four sides, p+ (under pSD, outside NWell) on vss for an NMOS and n+ (in NWell, clear of pSD) on vdd for a PMOS (`-rd nrail=` and `-rd prail=` name the rails) | For each device: closed or open, contacts on each side, the ring's net and implant |
+| rules/guard_ring.py | Every MOS lies inside a closed ring of tap Activ and Metal1 with contacts on all four sides, p+ (under pSD, outside NWell) on vss for an NMOS and n+ (in NWell, clear of pSD) on vdd for a PMOS, or on a net of the PMOS's own diffusion when its well sits on its own source (`-rd nrail=` and `-rd prail=` name the rails) | For each device: closed or open, contacts on each side, the ring's net and implant |
 | rules/latchup_lub.py | Every part of N+ outside a well lies within 20 um of a substrate tie ("SG13G2 Layout Rules", LU.b) | The greatest distance and its place |
 | rules/wide_spacing.py | The space beside a wide line: 0.22 um on Metal1 over 0.3 um wide, 0.24 um on Metal2 to Metal5 over 0.39 um wide, each over a parallel run above 1 um, 0.6 um where width and run pass 10 um, 5 um on TopMetal2 over 5 um wide and a run above 50 um (M1.e, Mn.e, M1.f, Mn.f, TM2.bR) | The least margin (space minus the limit) for each layer and overall, with its place |
 
