@@ -76,6 +76,10 @@ pub fn draw_requests(requests: &[DeviceRequest], script: &Path, work: &Path, ste
     if !klayout_path.is_dir() {
         bail!("the kit's KLayout folder {} is missing", klayout_path.display());
     }
+    // the kit's PCell library writes preprocessed modules under the temporary folder by fixed
+    // names, so two klayout runs at once must not share it
+    let scratch = work.join(format!("{stem}.tmp"));
+    std::fs::create_dir_all(&scratch)?;
     let output = Command::new("klayout")
         .arg("-zz")
         .arg("-r")
@@ -85,8 +89,10 @@ pub fn draw_requests(requests: &[DeviceRequest], script: &Path, work: &Path, ste
         .arg("-rd")
         .arg(format!("out={}", gds.display()))
         .env("KLAYOUT_PATH", &klayout_path)
+        .env("TMPDIR", &scratch)
         .output()
         .context("running klayout (is it on PATH?)")?;
+    let _ = std::fs::remove_dir_all(&scratch);
     if !output.status.success() || !gds.is_file() {
         bail!(
             "klayout failed on {}:\n{}{}",

@@ -348,10 +348,6 @@ pub fn floorplan(subcircuit: &Subcircuit) -> Floorplan {
     Floorplan { groups, partners }
 }
 
-pub fn groups(subcircuit: &Subcircuit) -> Vec<Vec<usize>> {
-    floorplan(subcircuit).groups
-}
-
 // interleaved and mirrored about the middle of the row; a device with an odd count takes the
 // middle, so at most one may have one
 pub fn symmetric_pattern(counts: &[(usize, u32)]) -> Result<Vec<usize>> {
@@ -1035,7 +1031,7 @@ mod tests {
              XMB3 b b vss vss sg13_hv_nmos w=10u l=1u ng=5\n",
         )
         .unwrap();
-        assert_eq!(groups(&cell), [vec![0, 1], vec![2]]);
+        assert_eq!(floorplan(&cell).groups, [vec![0, 1], vec![2]]);
         let rows = rows(&cell).unwrap();
         assert_eq!(rows.len(), 2);
         assert_eq!(rows[0].units.len(), 17);
@@ -1088,7 +1084,7 @@ mod tests {
              XR1 ta tb vss rppd w=1u l=3u\n",
         )
         .unwrap();
-        assert_eq!(groups(&cell), [vec![0, 1], vec![2, 3]]);
+        assert_eq!(floorplan(&cell).groups, [vec![0, 1], vec![2, 3]]);
         let rows = rows(&cell).unwrap();
         let kinds: Vec<RowKind> = rows.iter().map(|r| r.kind).collect();
         assert_eq!(kinds[3], RowKind::Resistors, "{kinds:?}");
