@@ -177,7 +177,9 @@ of the rows, joined to its tracks by a 2 x 2 array of Via2. A resistor
 degeneration resistor sits in the middle of the tail rows, whose count is
 made even for it. C_C (cap_cmim) sits above the rows with both plates
 brought down through Via4 and Via3 (the top plate through TopVia1 and an
-island of Metal5) to Metal3 pads and two tracks. Ports are labelled on their
+island of Metal5) to Metal3 pads and two tracks. Routing stays on Metal1 to
+Metal3, so Metal4 and above are left to the top level everywhere but over
+C_C, whose plates are Metal5 and TopMetal1. Ports are labelled on their
 spines. Each strip's Via1 and stub, each track and spine, and each Via2
 array are checked against the drain current of the sizing with the margin
 of the output pair.

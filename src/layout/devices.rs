@@ -137,7 +137,8 @@ pub fn struct_rects(gds_struct: &GdsStruct) -> Result<Vec<(Layer, Rect)>> {
     gds_struct.elems.iter().filter_map(boundary_rect).collect()
 }
 
-pub fn read(library: &GdsLibrary, cell: &str, gates: usize) -> Result<DeviceGeometry> {
+// the rectangles of a flat cell that klayout drew from a PCell
+pub fn flat_shapes(library: &GdsLibrary, cell: &str) -> Result<Vec<(Layer, Rect)>> {
     let found = library
         .structs
         .iter()
@@ -150,7 +151,11 @@ pub fn read(library: &GdsLibrary, cell: &str, gates: usize) -> Result<DeviceGeom
     {
         bail!("{cell}: the device cell must be flat");
     }
-    let shapes = struct_rects(found).with_context(|| format!("reading {cell}"))?;
+    struct_rects(found).with_context(|| format!("reading {cell}"))
+}
+
+pub fn read(library: &GdsLibrary, cell: &str, gates: usize) -> Result<DeviceGeometry> {
+    let shapes = flat_shapes(library, cell)?;
     let on = |layer: Layer| -> Vec<Rect> {
         let mut rects: Vec<Rect> = shapes.iter().filter(|s| s.0 == layer).map(|s| s.1).collect();
         rects.sort_by_key(|r| (r.x0, r.y0));

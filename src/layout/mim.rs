@@ -1,7 +1,7 @@
 use anyhow::{bail, Context, Result};
-use gds21::{GdsElement, GdsLibrary};
+use gds21::GdsLibrary;
 
-use super::devices::{struct_rects, um_string, DeviceRequest};
+use super::devices::{flat_shapes, um_string, DeviceRequest};
 use super::geom::*;
 
 // the capacitor carries AC current only, a few mA at its peak. Every cut is held
@@ -55,19 +55,7 @@ pub fn request(cell: &str, side_um: f64) -> DeviceRequest {
 }
 
 pub fn read(library: &GdsLibrary, cell: &str) -> Result<CapGeometry> {
-    let found = library
-        .structs
-        .iter()
-        .find(|s| s.name == cell)
-        .with_context(|| format!("capacitor library has no cell {cell}"))?;
-    if found
-        .elems
-        .iter()
-        .any(|e| matches!(e, GdsElement::GdsStructRef(_) | GdsElement::GdsArrayRef(_)))
-    {
-        bail!("{cell}: the capacitor cell must be flat");
-    }
-    let shapes = struct_rects(found).with_context(|| format!("reading {cell}"))?;
+    let shapes = flat_shapes(library, cell)?;
     let largest = |layer: Layer, what: &str| -> Result<Rect> {
         shapes
             .iter()
@@ -184,7 +172,7 @@ pub fn draw(geometry: &CapGeometry) -> DrawnCap {
 mod tests {
     use std::path::Path;
 
-    use gds21::GdsStruct;
+    use gds21::{GdsElement, GdsStruct};
 
     use super::super::gds;
     use super::*;

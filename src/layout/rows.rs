@@ -249,12 +249,7 @@ pub fn unit_requests(subcircuits: &[Subcircuit]) -> Vec<DeviceRequest> {
 // an unbent rppd of the kit: the body stands in for Activ, and the two heads, bottom first, for
 // the strips
 pub fn read_resistor(library: &gds21::GdsLibrary, cell: &str) -> Result<DeviceGeometry> {
-    let found = library
-        .structs
-        .iter()
-        .find(|s| s.name == cell)
-        .with_context(|| format!("device library has no cell {cell}"))?;
-    let shapes = super::devices::struct_rects(found).with_context(|| format!("reading {cell}"))?;
+    let shapes = super::devices::flat_shapes(library, cell)?;
     let body = shapes
         .iter()
         .find(|s| s.0 == POLY_RES)
