@@ -4,10 +4,9 @@ use gds21::GdsLibrary;
 use super::devices::{flat_shapes, um_string, DeviceRequest};
 use super::geom::*;
 
-// the capacitor carries AC current only, a few mA at its peak. Every cut is held
-// to current_density.via_ma of the design, TopVia1 as well
+// the capacitor carries AC current only, a few mA at its peak; every cut, TopVia1
+// as well, is held to the via rating of the description
 pub const PEAK_CURRENT_MA: f64 = 3.0;
-pub const VIA_MA: f64 = 0.4;
 
 // Via3 and Via4 (V3.a, V3.b, V3.b1)
 const VIA_SIZE: Nm = 190;
@@ -107,8 +106,8 @@ fn cut_array(x0: Nm, y0: Nm, (columns, rows): (usize, usize), size: Nm, space: N
 }
 
 // Via4 and Via3 stacked in one square of Metal4 and Metal3, the square being the pad
-fn via_stack(x0: Nm, y0: Nm, shapes: &mut Vec<(Layer, Rect)>) -> Rect {
-    let grid = grid(cuts_for(PEAK_CURRENT_MA, VIA_MA));
+fn via_stack(x0: Nm, y0: Nm, via_ma: f64, shapes: &mut Vec<(Layer, Rect)>) -> Rect {
+    let grid = grid(cuts_for(PEAK_CURRENT_MA, via_ma));
     let space = if grid.0 > 3 && grid.1 > 3 { VIA_ARRAY_SPACE } else { VIA_SPACE };
     let width = array_span(grid.0, VIA_SIZE, space) + 2 * VIA_ENCLOSURE;
     let height = array_span(grid.1, VIA_SIZE, space) + 2 * VIA_ENCLOSURE;
@@ -122,19 +121,19 @@ fn via_stack(x0: Nm, y0: Nm, shapes: &mut Vec<(Layer, Rect)>) -> Rect {
     pad
 }
 
-fn stack_size() -> (Nm, Nm) {
+fn stack_size(via_ma: f64) -> (Nm, Nm) {
     let mut scratch = Vec::new();
-    let pad = via_stack(0, 0, &mut scratch);
+    let pad = via_stack(0, 0, via_ma, &mut scratch);
     (pad.width(), pad.height())
 }
 
 // the top plate leaves by a TopMetal1 strap at its lower right corner and the
 // bottom plate by a Metal5 tab at its lower left, both down to pads on one line
-pub fn draw(geometry: &CapGeometry) -> DrawnCap {
-    let top_grid = grid(cuts_for(PEAK_CURRENT_MA, VIA_MA));
+pub fn draw(geometry: &CapGeometry, via_ma: f64) -> DrawnCap {
+    let top_grid = grid(cuts_for(PEAK_CURRENT_MA, via_ma));
     let landing_width = array_span(top_grid.0, TOP_VIA_SIZE, TOP_VIA_SPACE) + 2 * TOP_VIA_IN_TOP_METAL;
     let landing_height = array_span(top_grid.1, TOP_VIA_SIZE, TOP_VIA_SPACE) + 2 * TOP_VIA_IN_TOP_METAL;
-    let (stack_width, stack_height) = stack_size();
+    let (stack_width, stack_height) = stack_size(via_ma);
     let bottom = geometry.bottom_plate.y0 - ISLAND_GAP - landing_height.max(stack_height);
     let mut shapes = Vec::new();
 
@@ -152,12 +151,12 @@ pub fn draw(geometry: &CapGeometry) -> DrawnCap {
     ) {
         shapes.push((TOP_VIA1, cut));
     }
-    let top_pad = via_stack(island.center_x() - stack_width / 2, bottom, &mut shapes);
+    let top_pad = via_stack(island.center_x() - stack_width / 2, bottom, via_ma, &mut shapes);
 
     // bottom plate
     let plate = &geometry.bottom_plate;
     shapes.push((METAL5, Rect::new(plate.x0, bottom, plate.x0 + stack_width, plate.y0)));
-    let bottom_pad = via_stack(plate.x0, bottom, &mut shapes);
+    let bottom_pad = via_stack(plate.x0, bottom, via_ma, &mut shapes);
 
     let bbox = shapes.iter().map(|s| s.1).fold(geometry.bbox, |a, b| a.union(&b));
     DrawnCap {
@@ -238,6 +237,13 @@ mod tests {
         assert!(error.contains("no Metal5 bottom plate"), "{error}");
     }
 
+    fn via_ma() -> f64 {
+        Design::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("designs/line_driver.toml"))
+            .unwrap()
+            .current_density
+            .via_ma
+    }
+
     #[test]
     fn request_has_no_fingers() {
         let text = serde_json::to_string(&request("cc1", 23.945)).unwrap();
@@ -247,7 +253,7 @@ mod tests {
     #[test]
     fn pads_sit_apart_on_the_bottom_edge() {
         let geometry = geometry();
-        let drawn = draw(&geometry);
+        let drawn = draw(&geometry, via_ma());
         let (top, bottom) = (drawn.top_pad, drawn.bottom_pad);
         for pad in [top, bottom] {
             assert!(pad.width() >= 500 && pad.height() >= 1000, "{pad:?}");
@@ -262,7 +268,7 @@ mod tests {
     #[test]
     fn strap_and_tab_reach_their_plates() {
         let geometry = geometry();
-        let drawn = draw(&geometry);
+        let drawn = draw(&geometry, via_ma());
         let strap = on(&drawn, TOP_METAL1)[0];
         assert!(strap.overlaps(&geometry.top_plate) && strap.contains_rect(&drawn.top_pad));
         let metal5 = on(&drawn, METAL5);
@@ -275,13 +281,12 @@ mod tests {
 
     #[test]
     fn cuts_carry_three_milliamperes() {
-        let design = Design::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("designs/line_driver.toml")).unwrap();
-        assert_eq!(design.current_density.via_ma, VIA_MA);
+        assert_eq!(via_ma(), 0.4);
         assert_eq!(cuts_for(3.0, 0.4), 8);
         assert_eq!(cuts_for(0.8, 0.4), 2);
         assert_eq!(grid(8), (3, 3));
 
-        let drawn = draw(&geometry());
+        let drawn = draw(&geometry(), via_ma());
         for (layer, below, above, enclosure) in [
             (VIA3, METAL3, METAL4, VIA_ENCLOSURE),
             (VIA4, METAL4, METAL5, VIA_ENCLOSURE),

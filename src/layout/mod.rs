@@ -92,7 +92,7 @@ pub fn build_cells(
         let caps = open(&devices::draw_requests(&cap_requests, script, out, "capacitors")?)?;
         for request in &cap_requests {
             let geometry = mim::read(&caps, &request.cell)?;
-            let drawn = mim::draw(&geometry);
+            let drawn = mim::draw(&geometry, design.current_density.via_ma);
             capacitors.insert(request.cell.clone(), (geometry, drawn));
         }
         cap_library = Some(caps);
