@@ -19,16 +19,33 @@ Rload vout vmid {rload}
 * the sweep. It moves no figure by more than 0.1 uA.
 .option itl2=500 rshunt=1e12
 
-* a dc sweep keeps device currents only when they are saved by name. A driver without these
-* devices leaves the vectors empty, and the deck fails on them rather than printing zero.
-.save all @n.xdut.xout.xmn.nsg13_hv_nmos[ids] @n.xdut.xout.xmp.nsg13_hv_pmos[ids]
-
 .control
+* fingers of the output pair, as the description draws it
+set mn_fingers = 20
+set mp_fingers = 60
+
 set supplies = ( )
 set crowbars = ( )
 foreach ib 5.6 7.5 9.4
   alterparam ibias_ua = $ib
   reset
+
+  * A dc sweep keeps device currents only when they are saved by name, and a reset drops the
+  * saves, so every finger of MN and MP (XMN_1 to XMN_20) is saved again after it. A finger
+  * missing from the driver leaves its vector empty, and the deck fails on it below rather
+  * than printing a partial sum.
+  save all
+  let finger = 1
+  while finger le $mn_fingers
+    save @n.xdut.xout.xmn_{$&finger}.nsg13_hv_nmos[ids]
+    let finger = finger + 1
+  end
+  let finger = 1
+  while finger le $mp_fingers
+    save @n.xdut.xout.xmp_{$&finger}.nsg13_hv_pmos[ids]
+    let finger = finger + 1
+  end
+
   op
   echo "point: ibias $ib uA"
   let top = v(vdd)
@@ -45,7 +62,19 @@ foreach ib 5.6 7.5 9.4
   end
   * the kit gives ids of both devices as a positive current when they conduct
   let supply = -i(vdd) * 1e3
-  let crowbar = @n.xdut.xout.xmp.nsg13_hv_pmos[ids] * 1e3
+  let crowbar = 0
+  let fingers_read = 0
+  let finger = 1
+  while finger le $mp_fingers
+    set probe = @n.xdut.xout.xmp_{$&finger}.nsg13_hv_pmos[ids]
+    let crowbar = crowbar + $probe * 1e3
+    let fingers_read = fingers_read + 1 + 0 * $probe
+    let finger = finger + 1
+  end
+  if fingers_read ne $mp_fingers
+    echo "Error: $&fingers_read of the $mp_fingers fingers of MP were read"
+    quit 1
+  end
   let supply_vss_ma = supply[last]
   let supply_falling_ma = vecmax(supply)
   let crowbar_falling_ma = vecmax(crowbar)
@@ -61,7 +90,19 @@ foreach ib 5.6 7.5 9.4
     quit 1
   end
   let supply = -i(vdd) * 1e3
-  let crowbar = @n.xdut.xout.xmn.nsg13_hv_nmos[ids] * 1e3
+  let crowbar = 0
+  let fingers_read = 0
+  let finger = 1
+  while finger le $mn_fingers
+    set probe = @n.xdut.xout.xmn_{$&finger}.nsg13_hv_nmos[ids]
+    let crowbar = crowbar + $probe * 1e3
+    let fingers_read = fingers_read + 1 + 0 * $probe
+    let finger = finger + 1
+  end
+  if fingers_read ne $mn_fingers
+    echo "Error: $&fingers_read of the $mn_fingers fingers of MN were read"
+    quit 1
+  end
   let supply_vdd_ma = supply[last]
   let supply_rising_ma = vecmax(supply)
   let crowbar_rising_ma = vecmax(crowbar)

@@ -378,6 +378,19 @@ the corners. Both were adopted after the first netlist, whose lead
 compensation sat across M4, lost its phase margin at the loaded peak (see
 the compensation study below).
 
+Each device group gets one finger width from the description's list (2, 5,
+10, 25 and 50 um), and the tables hold each of these widths as an instance
+of one finger, the form of the netlist. A group is first sized at the
+narrowest width and then takes the widest finger that leaves its narrowest
+device at least four fingers. The lead devices, M7 and M14 and the bias
+network are trimmed by whole fingers, so they keep at least 16 fingers. The
+bias network sits at 2 um, and each tail is rounded to a whole number of N
+bias fingers that also splits into two equal halves. The output pair and
+the reference diodes keep the 10 um fingers of the description.
+``src/fingers.rs`` holds the split of a width into fingers and this choice,
+and the netlist writer, the layout writer and the sizer all take a device's
+finger width and count from there.
+
 The sizer works in this order:
 
 1. The tails are sized at the description's gm/ID at tt and rounded so that
@@ -535,8 +548,15 @@ Netlist
 build/line_driver/sizing.json into build/netlist/line_driver/, one
 subcircuit a file, and ``make views`` copies the files to
 netlist/line_driver/, where sign-off holds them equal to a fresh build.
-Parallel devices are the fingers (``ng``) of one kit device. Dummies that the
-layout will draw are not in the schematic.
+Every MOS is written as one instance of the kit device per drawn finger
+(``XM1_1`` to ``XM1_11``, each ``ng=1``), the form in which Magic extracts
+the layout. The kit's model gives one instance with ``ng`` fingers other
+small-signal values than the same fingers as separate instances (on an
+M8-sized device at ff and -40 C, 820 fF of gate-to-drain transcapacitance
+against 350 fF, with the same DC current and gm), so a schematic in the
+``ng`` form would promise margins that the extracted block does not keep
+(fourth review, W1). Dummies that the layout will draw are not in the
+schematic. ``argyle-sizer netlist`` prints the count of MOS instances.
 
 .. list-table::
    :header-rows: 1

@@ -18,7 +18,7 @@ The tables are built into build/tables by ``make tables`` and are not committed.
    * - L (um)
      - 0.45, 0.5, 0.7, 1, 2, 4 for sg13_hv_nmos; 0.4, 0.5, 0.7, 1, 2, 4 for sg13_hv_pmos
    * - Finger width (um)
-     - 2, 10, 2 fingers
+     - 2, 5, 10, 25, 50, each swept as one instance of 1 finger
    * - VSB (V)
      - 0, 0.4, 0.8, 1.2, 1.6, 2.2, 2.8, 3.4
    * - VDS (V)
@@ -62,6 +62,19 @@ sg13_hv_nmos
     mos_fs         85       23.0       3.39       2.90       1.83       1.15       0.51       0.24        616
 ========== ========== ========== ========== ========== ========== ========== ========== ========== ==========
 
+ID/W at gm/ID = 10 /V for each finger width at mos_tt and 27 C, in uA/um:
+
+========== ========== ========== ========== ========== ==========
+    L (um)       2 um       5 um      10 um      25 um      50 um
+========== ========== ========== ========== ========== ==========
+      0.45       5.39       4.90       4.59       4.43       4.36
+       0.5       4.73       4.13       3.90       3.78       3.72
+       0.7       2.95       2.52       2.42       2.38       2.36
+         1       1.69       1.54       1.52       1.51       1.50
+         2       0.67       0.67       0.67       0.68       0.68
+         4       0.30       0.31       0.32       0.32       0.32
+========== ========== ========== ========== ========== ==========
+
 .. figure:: charts/sg13_hv_nmos_gm_id.svg
 
    gm/ID against ID/W of sg13_hv_nmos at mos_tt, 27 C, VDS = 0.8 V, VSB = 0, every length
@@ -93,6 +106,19 @@ sg13_hv_pmos
     mos_fs         27       26.0       1.13       0.88       0.62       0.43       0.20       0.10        187
     mos_fs         85       21.3       0.88       0.66       0.45       0.30       0.14       0.07        170
 ========== ========== ========== ========== ========== ========== ========== ========== ========== ==========
+
+ID/W at gm/ID = 10 /V for each finger width at mos_tt and 27 C, in uA/um:
+
+========== ========== ========== ========== ========== ==========
+    L (um)       2 um       5 um      10 um      25 um      50 um
+========== ========== ========== ========== ========== ==========
+       0.4       1.25       1.19       1.17       1.15       1.14
+       0.5       0.97       0.93       0.91       0.90       0.89
+       0.7       0.67       0.65       0.64       0.63       0.63
+         1       0.46       0.44       0.44       0.43       0.43
+         2       0.22       0.21       0.21       0.21       0.21
+         4       0.10       0.10       0.10       0.10       0.10
+========== ========== ========== ========== ========== ==========
 
 .. figure:: charts/sg13_hv_pmos_gm_id.svg
 

@@ -71,7 +71,47 @@ pub struct Design {
     pub corners: Vec<Corner>,
     pub bias: BiasChoice,
     pub amplifier: AmplifierChoice,
+    pub fingers: FingerChoice,
     pub targets: Targets,
+}
+
+// finger widths that the sizer may give a device group, each swept in the tables as a one-finger instance
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct FingerChoice {
+    pub widths_um: Vec<f64>,
+    pub least: u32,
+    pub least_trimmed: u32,
+    pub tolerance: f64,
+}
+
+impl FingerChoice {
+    pub fn narrowest_um(&self) -> f64 {
+        self.widths_um[0]
+    }
+
+    fn validate(&self) -> Result<(), String> {
+        if self.widths_um.is_empty() {
+            return Err("fingers.widths_um is empty".into());
+        }
+        for pair in self.widths_um.windows(2) {
+            if !(pair[1] > pair[0]) {
+                return Err(format!("fingers.widths_um must rise, {} is followed by {}", pair[0], pair[1]));
+            }
+        }
+        for &width in &self.widths_um {
+            if !(width >= 1.0 && width.is_finite() && on_grid(width, 0.01)) {
+                return Err(format!("fingers.widths_um: {width} um must be at least 1 um and on the 10 nm grid"));
+            }
+        }
+        if !(self.tolerance.is_finite() && self.tolerance >= 0.0) {
+            return Err(format!("fingers.tolerance is {}, it must be zero or positive", self.tolerance));
+        }
+        if self.least == 0 || self.least_trimmed == 0 {
+            return Err("fingers.least and fingers.least_trimmed must be at least 1".into());
+        }
+        Ok(())
+    }
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -174,6 +214,10 @@ impl Device {
         self.width_um / self.fingers as f64
     }
 
+    pub fn drawn(&self) -> Result<crate::fingers::Fingers, crate::fingers::FingerError> {
+        crate::fingers::split(&self.name, self.width_um, self.fingers)
+    }
+
     // dummies at both ends included
     pub fn gates(&self) -> u32 {
         self.fingers + 2 * self.dummies
@@ -227,6 +271,7 @@ impl Design {
         ] {
             positive(&format!("current_density.{key}"), value)?;
         }
+        self.fingers.validate()?;
         description::validate(&self.load, &self.corners, &self.bias, &self.amplifier, &self.targets)
 
     }
@@ -288,6 +333,7 @@ fn check_device(key: &str, device: &Device, polarity: Polarity) -> Result<(), St
     if device.dummies == 0 {
         return Err(format!("{key}.dummies must be at least 1"));
     }
+    device.drawn().map_err(|error| format!("{key}: {error}"))?;
     // the PCell drops contacts on fingers off the 10 nm grid
     let finger = device.finger_width_um();
     if finger < 1.0 || !on_grid(finger, 0.01) {

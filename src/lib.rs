@@ -1,6 +1,7 @@
 pub mod agree;
 pub mod density;
 pub mod design;
+pub mod fingers;
 pub mod layout;
 pub mod lef;
 pub mod model;

@@ -120,6 +120,8 @@ fn run(cli: Cli) -> Result<ExitCode> {
             for path in netlist::write(&parsed, &driver, &source, &out)? {
                 println!("wrote {}", path.display());
             }
+            let files = netlist::files(&parsed, &driver, &source)?;
+            println!("{} MOS instances, one a finger", netlist::mos_instances(&files));
         }
         Command::Layout { design, out, script } => {
             let parsed = Design::load(&design)?;
@@ -177,12 +179,13 @@ fn run(cli: Cli) -> Result<ExitCode> {
             let tables = tables::lookup::Tables::open(&folder)?;
             let sizer = model::sizer::Sizer::new(&parsed, &tables)?;
             let sizing = sizer.size()?;
+            let margins = model::sensitivity::node_margins(&sizer, &sizing.driver, &sizing.evaluation)?;
             let rows = model::report::device_rows(
                 &sizing.driver,
                 &sizing.evaluation.nominal_point,
                 parsed.bias.nominal_ua,
             );
-            print!("{}", model::report::text(&sizing, &rows));
+            print!("{}", model::report::text(&sizing, &rows, &margins));
             std::fs::create_dir_all(&out)?;
             let path = out.join("sizing.json");
             let file = model::report::SizingFile {
@@ -191,11 +194,12 @@ fn run(cli: Cli) -> Result<ExitCode> {
                 met: sizing.met(),
                 devices: rows,
                 sizing: &sizing,
+                node_margins: &margins,
             };
             std::fs::write(&path, serde_json::to_string_pretty(&file)? + "\n")?;
             println!("wrote {}", path.display());
             let tables_path = out.join("sizing.rst");
-            std::fs::write(&tables_path, model::report::rst(&sizing, &file.devices, &design.display().to_string()))?;
+            std::fs::write(&tables_path, model::report::rst(&sizing, &file.devices, &margins, &design.display().to_string()))?;
             println!("wrote {}", tables_path.display());
             if !sizing.met() {
                 eprintln!("argyle-sizer: the sizing leaves targets unmet, listed above with the best figure reached");

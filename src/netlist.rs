@@ -4,6 +4,7 @@ use std::path::{Path, PathBuf};
 use anyhow::{bail, Context, Result};
 
 use crate::design::{Design, Device};
+use crate::fingers::Fingers;
 use crate::model::circuit::{Amplifier, Capacitor, Driver, Mos, Resistor};
 
 // port order, shared with the layout labels and the LEF
@@ -59,7 +60,7 @@ pub fn files(design: &Design, driver: &Driver, source: &str) -> Result<Vec<Spice
         error_amplifier(&driver.ep, Half::P, source),
         iq_control(driver, source),
         bias_network(driver, source),
-        output_pair(design, source),
+        output_pair(design, source)?,
     ];
     let top = line_driver(&all, &design.output_pair.cell, source);
     all.push(top);
@@ -148,28 +149,39 @@ fn um(value: f64) -> String {
     format!("{text}u")
 }
 
-fn mos_line(device: &Device, drain: &str, gate: &str, source: &str, bulk: &str) -> String {
-    format!(
-        "X{} {drain} {gate} {source} {bulk} {} w={} l={} ng={}\n",
-        device.name,
-        device.model,
-        um(device.width_um),
-        um(device.length_um),
-        device.fingers
-    )
+// one instance a drawn finger, XNAME_1 to XNAME_count, the form that Magic extracts
+fn finger_lines(name: &str, nets: [&str; 4], model: &str, fingers: Fingers, l_um: f64) -> String {
+    let [drain, gate, source, bulk] = nets;
+    let mut text = String::new();
+    for index in 1..=fingers.count {
+        writeln!(
+            text,
+            "X{name}_{index} {drain} {gate} {source} {bulk} {model} w={} l={} ng=1",
+            um(fingers.width_um),
+            um(l_um)
+        )
+        .unwrap();
+    }
+    text
+}
+
+fn mos_line(device: &Device, drain: &str, gate: &str, source: &str, bulk: &str) -> Result<String> {
+    let fingers = device.drawn().map_err(anyhow::Error::msg)?;
+    Ok(finger_lines(&device.name, [drain, gate, source, bulk], &device.model, fingers, device.length_um))
 }
 
 // drain, gate, source, bulk
 fn sized_line(device: &Mos, nets: [&str; 4]) -> String {
-    let [drain, gate, source, bulk] = nets;
-    format!(
-        "X{} {drain} {gate} {source} {bulk} {} w={} l={} ng={}\n",
-        device.name,
-        device.model,
-        um(device.width_um()),
-        um(device.l_um),
-        device.fingers
-    )
+    finger_lines(&device.name, nets, &device.model, device.drawn(), device.l_um)
+}
+
+// MOS instances of every file, which the kit's model evaluates one by one
+pub fn mos_instances(files: &[SpiceFile]) -> usize {
+    files
+        .iter()
+        .flat_map(|f| f.text.lines())
+        .filter(|l| l.starts_with('X') && l.ends_with(" ng=1"))
+        .count()
 }
 
 // top plate first, as the kit's LVS reads a MIM
@@ -284,17 +296,17 @@ fn bias_network(driver: &Driver, source: &str) -> SpiceFile {
     }
 }
 
-fn output_pair(design: &Design, source: &str) -> SpiceFile {
+fn output_pair(design: &Design, source: &str) -> Result<SpiceFile> {
     let pair = &design.output_pair;
     let mut text = title(&pair.cell, source);
     writeln!(text, ".subckt {} {}", pair.cell, OUTPUT_PAIR_PORTS.join(" ")).unwrap();
-    text += &mos_line(&pair.nmos, "vout", "gate_n", "vss", "vss");
-    text += &mos_line(&pair.pmos, "vout", "gate_p", "vdd", "vdd");
+    text += &mos_line(&pair.nmos, "vout", "gate_n", "vss", "vss")?;
+    text += &mos_line(&pair.pmos, "vout", "gate_p", "vdd", "vdd")?;
     writeln!(text, ".ends {}", pair.cell).unwrap();
-    SpiceFile {
+    Ok(SpiceFile {
         name: pair.cell.clone(),
         text,
-    }
+    })
 }
 
 // V_BIAS2 is the ibias port itself, the gate of MB1
@@ -407,21 +419,24 @@ mod tests {
         let files = all("d");
         let text = named(&files, "error_amp_n");
         // each half of the pair in a well of its own, on its half of the split tail
-        assert!(text.contains("XM1 n2 vin tail_a tail_a sg13_hv_pmos w=568u l=0.5u ng=284\n"), "{text}");
-        assert!(text.contains("XM2 n1 fb tail_b tail_b sg13_hv_pmos"));
-        assert!(text.contains("XM3B n2 n2 vss vss sg13_hv_nmos w=32u l=1u ng=16\n"));
-        assert!(text.contains("XM3 n1 n1 vss vss sg13_hv_nmos w=32u l=1u ng=16\n"));
-        assert!(text.contains("XM4 out n1 vss vss sg13_hv_nmos w=64u"));
-        assert!(text.contains("XM5A tail_a vbias vdd vdd sg13_hv_pmos w=750u l=2u ng=375\n"));
-        assert!(text.contains("XM5B tail_b vbias vdd vdd sg13_hv_pmos w=750u l=2u ng=375\n"));
+        assert!(text.contains("XM1_1 n2 vin tail_a tail_a sg13_hv_pmos w=2u l=0.5u ng=1\n"), "{text}");
+        assert!(text.contains("XM1_284 n2 vin tail_a tail_a sg13_hv_pmos w=2u l=0.5u ng=1\n"));
+        assert!(!text.contains("XM1_285 "));
+        assert!(text.contains("XM2_1 n1 fb tail_b tail_b sg13_hv_pmos"));
+        assert!(text.contains("XM3B_16 n2 n2 vss vss sg13_hv_nmos w=2u l=1u ng=1\n"));
+        assert!(text.contains("XM3_1 n1 n1 vss vss sg13_hv_nmos w=2u l=1u ng=1\n"));
+        assert!(text.contains("XM4_32 out n1 vss vss sg13_hv_nmos w=2u"));
+        assert!(text.contains("XM5A_375 tail_a vbias vdd vdd sg13_hv_pmos w=2u l=2u ng=1\n"));
+        assert!(text.contains("XM5B_1 tail_b vbias vdd vdd sg13_hv_pmos w=2u l=2u ng=1\n"));
         assert!(text.contains("XRD1 tail_a tail_b vss rppd w=1u l=3.46u\n"));
-        assert!(text.contains("XM6 cascode vbias vdd vdd sg13_hv_pmos"));
+        assert!(text.contains("XM6_1 cascode vbias vdd vdd sg13_hv_pmos"));
         // the cascode in a well tied to its source, its gate on vin
-        assert!(text.contains("XM6C out vin cascode cascode sg13_hv_pmos"));
+        assert!(text.contains("XM6C_1 out vin cascode cascode sg13_hv_pmos"));
         assert!(text.contains("XRA1 out ref vss rppd w=1u l=65.995u\n"));
-        assert!(text.contains("XMC1 lead vdd out vss sg13_hv_nmos w=4u l=1u ng=2\n"));
+        assert!(text.contains("XMC1_2 lead vdd out vss sg13_hv_nmos w=2u l=1u ng=1\n"));
+        assert!(!text.contains("XMC1_3 "));
         // the partner of MC1, its gate on vss and its well on the amplifier output
-        assert!(text.contains("XMC1P lead vss out out sg13_hv_pmos w=60u l=1u ng=30\n"));
+        assert!(text.contains("XMC1P_30 lead vss out out sg13_hv_pmos w=2u l=1u ng=1\n"));
         assert!(text.contains("XCC1 lead vout cap_cmim w=25.63u l=25.63u\n"));
     }
 
@@ -429,20 +444,21 @@ mod tests {
     fn error_amplifier_of_mp_is_the_complement() {
         let files = all("d");
         let text = named(&files, "error_amp_p");
-        assert!(text.contains("XM8 n2 vin tail_a vss sg13_hv_nmos"), "{text}");
-        assert!(text.contains("XM10B n2 n2 vdd vdd sg13_hv_pmos"));
-        assert!(text.contains("XM9 n1 fb tail_b vss sg13_hv_nmos"));
-        assert!(text.contains("XM10 n1 n1 vdd vdd sg13_hv_pmos"));
-        assert!(text.contains("XM11 out n1 vdd vdd sg13_hv_pmos"));
-        assert!(text.contains("XM12A tail_a vbias vss vss sg13_hv_nmos"));
-        assert!(text.contains("XM12B tail_b vbias vss vss sg13_hv_nmos"));
+        assert!(text.contains("XM8_1 n2 vin tail_a vss sg13_hv_nmos"), "{text}");
+        assert!(text.contains("XM10B_1 n2 n2 vdd vdd sg13_hv_pmos"));
+        assert!(text.contains("XM9_1 n1 fb tail_b vss sg13_hv_nmos"));
+        assert!(text.contains("XM10_1 n1 n1 vdd vdd sg13_hv_pmos"));
+        assert!(text.contains("XM11_1 out n1 vdd vdd sg13_hv_pmos"));
+        assert!(text.contains("XM12A_1 tail_a vbias vss vss sg13_hv_nmos"));
+        assert!(text.contains("XM12B_1 tail_b vbias vss vss sg13_hv_nmos"));
         assert!(text.contains("XRD2 tail_a tail_b vss rppd"));
-        assert!(text.contains("XM13 cascode vbias vss vss sg13_hv_nmos"));
-        assert!(text.contains("XM13C out vin cascode vss sg13_hv_nmos"));
+        assert!(text.contains("XM13_1 cascode vbias vss vss sg13_hv_nmos"));
+        assert!(text.contains("XM13C_1 out vin cascode vss sg13_hv_nmos"));
         assert!(text.contains("XRA2 out ref vss rppd"));
         // a PMOS lead device in a well tied to the amplifier output, its gate on vss
-        assert!(text.contains("XMC2 lead vss out out sg13_hv_pmos"));
-        assert_eq!(text.matches(" lead ").count(), 2, "MC2 has no partner: {text}");
+        assert!(text.contains("XMC2_1 lead vss out out sg13_hv_pmos"));
+        let lead_lines = text.lines().filter(|l| l.contains(" lead ")).count();
+        assert_eq!(lead_lines, 1 + text.matches("XMC2_").count(), "MC2 has no partner: {text}");
         assert!(text.contains("XCC2 lead vout cap_cmim"));
     }
 
@@ -450,14 +466,14 @@ mod tests {
     fn control_and_bias_devices() {
         let files = all("d");
         let control = named(&files, "iq_control");
-        assert!(control.contains("XM7 ref_n vbias1 vdd vdd sg13_hv_pmos"), "{control}");
-        assert!(control.contains("XMD1 ref_n ref_n vss vss sg13_hv_nmos"));
-        assert!(control.contains("XM14 ref_p vbias2 vss vss sg13_hv_nmos"));
-        assert!(control.contains("XMD2 ref_p ref_p vdd vdd sg13_hv_pmos"));
+        assert!(control.contains("XM7_1 ref_n vbias1 vdd vdd sg13_hv_pmos"), "{control}");
+        assert!(control.contains("XMD1_1 ref_n ref_n vss vss sg13_hv_nmos"));
+        assert!(control.contains("XM14_1 ref_p vbias2 vss vss sg13_hv_nmos"));
+        assert!(control.contains("XMD2_1 ref_p ref_p vdd vdd sg13_hv_pmos"));
         let bias = named(&files, "bias_network");
-        assert!(bias.contains("XMB1 ibias ibias vss vss sg13_hv_nmos w=20u l=2u ng=10\n"), "{bias}");
-        assert!(bias.contains("XMB3 vbias1 vmid sink vss sg13_hv_nmos"));
-        assert!(bias.contains("XMB4 vbias1 vbias1 vdd vdd sg13_hv_pmos"));
+        assert!(bias.contains("XMB1_10 ibias ibias vss vss sg13_hv_nmos w=2u l=2u ng=1\n"), "{bias}");
+        assert!(bias.contains("XMB3_1 vbias1 vmid sink vss sg13_hv_nmos"));
+        assert!(bias.contains("XMB4_1 vbias1 vbias1 vdd vdd sg13_hv_pmos"));
     }
 
     #[test]
@@ -512,11 +528,43 @@ mod tests {
         assert!(check_no_multipliers(&files).is_err());
     }
 
+    // 2 um fingers throughout the test sizing, 10 um in the pair
+    #[test]
+    fn one_instance_a_finger() {
+        let files = all("d");
+        let sized = driver();
+        let amplifier_fingers: u32 = [&sized.en, &sized.ep]
+            .iter()
+            .flat_map(|a| {
+                let mut devices: Vec<&Mos> = a.devices().into_iter().filter(|d| d.name != a.tail.name && d.name != a.control.name && d.name != a.reference.name).collect();
+                devices.push(&a.diode);
+                devices.into_iter().map(|d| d.fingers).collect::<Vec<_>>()
+            })
+            .sum::<u32>()
+            + sized.en.tail.fingers
+            + sized.ep.tail.fingers;
+        let counted = mos_instances(&files[0..2]);
+        assert_eq!(counted, amplifier_fingers as usize);
+        for line in files.iter().flat_map(|f| f.text.lines()).filter(|l| l.contains(" sg13_hv_")) {
+            assert!(line.ends_with(" ng=1"), "{line}");
+        }
+    }
+
+    #[test]
+    fn output_pair_that_does_not_split_is_refused() {
+        let mut device = design().output_pair.nmos;
+        device.width_um = 200.01;
+        let error = mos_line(&device, "d", "g", "s", "b").unwrap_err().to_string();
+        assert!(error.contains("does not split into 20 fingers"), "{error}");
+    }
+
     #[test]
     fn output_pair_devices() {
         let files = all("d");
         let text = named(&files, "output_pair");
-        assert!(text.contains("XMN vout gate_n vss vss sg13_hv_nmos w=200u l=0.45u ng=20\n"));
-        assert!(text.contains("XMP vout gate_p vdd vdd sg13_hv_pmos w=600u l=0.4u ng=60\n"));
+        assert!(text.contains("XMN_1 vout gate_n vss vss sg13_hv_nmos w=10u l=0.45u ng=1\n"));
+        assert!(text.contains("XMN_20 vout gate_n vss vss sg13_hv_nmos w=10u l=0.45u ng=1\n"));
+        assert!(text.contains("XMP_60 vout gate_p vdd vdd sg13_hv_pmos w=10u l=0.4u ng=1\n"));
+        assert_eq!(mos_instances(&files[4..5]), 80);
     }
 }

@@ -5,9 +5,11 @@ import math
 import sys
 from pathlib import Path
 
+from fingers import FingerError, devices
 from tt_iq import CORNERS, IQ_POINTS, ROOT, RunFailed, run_each, run_iq
 
 CONTROL = ("XM7", "XM14")
+MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
 IBIAS_POINTS_UA = (5.6, 7.5, 9.4)
 COUNTS = {"iq_point_ma": IQ_POINTS, "mn_ma": IQ_POINTS, "iq_ma": 1}
 
@@ -22,49 +24,64 @@ class StudyError(Exception):
     pass
 
 
-# one control device at a multiple of its fingers, each finger as wide as before
-def scaled(line, factor):
-    fields = line.split()
+# the instances of one control device at a multiple of its finger count, each a copy of its
+# first finger under the next name
+def scaled(device, lines, factor):
+    fields = lines[0].split()
     try:
         params = dict(field.split("=", 1) for field in fields[6:])
         fingers = int(params["ng"])
-        if not params["w"].endswith("u"):
-            raise ValueError
-        finger_um = float(params["w"][:-1]) / fingers
-    except (ValueError, KeyError, ZeroDivisionError):
-        raise StudyError(f"{fields[0]} has no readable w and ng: {line.strip()}") from None
-    if fingers < 1 or not (math.isfinite(finger_um) and finger_um > 0):
-        raise StudyError(f"{fields[0]} has no readable w and ng: {line.strip()}")
+    except (ValueError, KeyError):
+        raise StudyError(f"{fields[0]} has no readable ng: {lines[0].strip()}") from None
+    if fingers != 1 or "w" not in params:
+        raise StudyError(f"{fields[0]} is not one finger of a width: {lines[0].strip()}")
 
-    count = max(1, round(fingers * factor))
-    params.update(w=f"{finger_um * count:g}u", ng=str(count))
-    return " ".join(fields[:6] + [f"{key}={value}" for key, value in params.items()]), count
+    count = max(1, round(len(lines) * factor))
+    return [" ".join([f"{device}_{finger}", *fields[1:]]) for finger in range(1, count + 1)]
 
 
-# M7 and M14 at a multiple of their sized fingers, the rest of the netlist as built; returns
-# the fingers that each was given
+def is_mos(fields):
+    return len(fields) > 5 and fields[0][:1] in "Xx" and fields[5] in MOS_MODELS
+
+
+# M7 and M14 at a multiple of their sized fingers, each finger an instance of the sized width and
+# the rest of the netlist as built; returns the fingers that each was given
 def netlist(source, factor, folder):
     if not (source / "iq_control.spice").is_file():
         raise StudyError(f"{source} holds no iq_control.spice")
     folder.mkdir(parents=True, exist_ok=True)
     fingers = {}
-    edited = []
     for path in source.glob("*.spice"):
         text = path.read_text()
         if path.name == "iq_control.spice":
-            lines = []
-            for line in text.splitlines():
-                fields = line.split()
-                if fields[:1] and fields[0] in CONTROL:
-                    line, fingers[fields[0]] = scaled(line, factor)
-                    edited.append(fields[0])
-                lines.append(line)
-            text = "\n".join(lines) + "\n"
+            text, fingers = scaled_cell(text, factor, f"{source}/{path.name}")
         (folder / path.name).write_text(text)
-    if sorted(edited) != sorted(CONTROL):
-        raise StudyError(f"{source}/iq_control.spice holds {', '.join(edited) or 'none'} "
-                         f"of {', '.join(CONTROL)}")
     return fingers
+
+
+def scaled_cell(text, factor, shown):
+    lines = text.splitlines()
+    mos = {index: line.split() for index, line in enumerate(lines) if is_mos(line.split())}
+    try:
+        found = devices([(fields[0], tuple(fields[1:])) for fields in mos.values()])
+    except FingerError as error:
+        raise StudyError(f"{shown}: {error}") from None
+    held = [device for device in found if device.upper() in CONTROL]
+    if sorted(device.upper() for device in held) != sorted(CONTROL):
+        raise StudyError(f"{shown} holds {', '.join(held) or 'none'} of {', '.join(CONTROL)}")
+
+    # the new fingers take the place of the first, the others are dropped
+    instance_of = {fields[0]: index for index, fields in mos.items()}
+    fingers = {}
+    replaced = {}
+    for device in held:
+        indices = [instance_of[name] for name in found[device]]
+        new_lines = scaled(device, [lines[index] for index in indices], factor)
+        fingers[device.upper()] = len(new_lines)
+        replaced[indices[0]] = new_lines
+        replaced.update((index, []) for index in indices[1:])
+    edited = [new for index, line in enumerate(lines) for new in replaced.get(index, [line])]
+    return "\n".join(edited) + "\n", fingers
 
 
 # the ibias point of the greatest quiescent current and the current of MN there

@@ -6,6 +6,7 @@ import sys
 from collections import namedtuple
 from pathlib import Path
 
+from fingers import FingerError, devices
 from tt_iq import CORNERS, ROOT, RunFailed, run_bench, run_each
 
 # in the order of the deck's foreach loops, vin offset outside and ibias inside
@@ -33,7 +34,8 @@ MOS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
 RESISTORS = {"rppd", "rhigh", "rsil"}
 CAPACITOR = "cap_cmim"
 
-Element = namedtuple("Element", "name nodes model")
+# a MOS device is every finger instance of it, a resistor or capacitor its one instance
+Element = namedtuple("Element", "name nodes model instances")
 Amplifier = namedtuple("Amplifier", "instance input resistor lead capacitor")
 
 
@@ -41,7 +43,8 @@ class StudyError(Exception):
     pass
 
 
-# ports and elements of every subcircuit in the folder
+# ports and elements of every subcircuit in the folder, with the finger instances of each MOS
+# gathered into its device
 # An element keeps only the fields without "=", so its model is the last of them.
 def subcircuits(folder):
     found = {}
@@ -65,8 +68,27 @@ def subcircuits(folder):
                 current = None
             elif current is not None and not keyword.startswith(".") and len(words) > 2:
                 nodes = [word.lower() for word in words[1:-1]]
-                current[1].append(Element(words[0], nodes, words[-1].lower()))
-    return found
+                current[1].append(Element(words[0], nodes, words[-1].lower(), (words[0],)))
+    return {name: (ports, gathered(name, elements)) for name, (ports, elements) in found.items()}
+
+
+# The fingers of a MOS must agree in nodes and model, as the netlist writer draws them. The
+# parameters are not read here.
+def gathered(cell, elements):
+    mos = [element for element in elements if element.model in MOS]
+    try:
+        found = devices([(element.name, (*element.nodes, element.model)) for element in mos])
+    except FingerError as error:
+        raise StudyError(f"{cell}: {error}") from None
+    first = {instances[0]: device for device, instances in found.items()}
+    merged = []
+    for element in elements:
+        if element.model not in MOS:
+            merged.append(element)
+        elif element.name in first:
+            device = first[element.name]
+            merged.append(Element(device, element.nodes, element.model, tuple(found[device])))
+    return merged
 
 
 def only(elements, what, cell):
@@ -118,13 +140,18 @@ def amplifier_devices(circuits, cell):
     return Amplifier(instance.name, input_device, resistor, devices, capacitor)
 
 
+# one figure of an element, summed over its instances
 def vector(amplifier, element, name):
-    path = f"{DUT}.{amplifier.instance}.{element.name}".lower()
-    if element.model in MOS:
-        return f"@n.{path}.n{element.model}[{name}]"
-    if element.model in RESISTORS:
-        return f"@n.{path}.nr1[{name}]"
-    return f"@c.{path}.c1[{name}]"
+    terms = []
+    for instance in element.instances:
+        path = f"{DUT}.{amplifier.instance}.{instance}".lower()
+        if element.model in MOS:
+            terms.append(f"@n.{path}.n{element.model}[{name}]")
+        elif element.model in RESISTORS:
+            terms.append(f"@n.{path}.nr1[{name}]")
+        else:
+            terms.append(f"@c.{path}.c1[{name}]")
+    return " + ".join(terms)
 
 
 # RD is read as r_dc of the kit's r3_cmc instance, its voltage over its current with both heads.

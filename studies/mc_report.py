@@ -10,8 +10,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from mc_iq import read_summary
-from tt_iq import finite
+from mc_iq import FORMS, FormError, netlist_form, read_summary
+from tt_iq import ROOT, finite
 
 # rows of the Monte Carlo report, each read from sign-off's values.csv
 ROWS = (("iq_mc", "iq_ma", "mA"), ("thd_mc", "thd_db", "dB"))
@@ -19,6 +19,8 @@ COLUMNS = ("row", "where", "value", "unit", "netlist")
 BUDGET_TOLERANCE = 0.30
 # the sizer carries mismatch at tt only
 BUDGET_CORNER = "tt"
+# the spread's offset sigma in each form of the netlist
+OFFSET_KEYS = {FORMS[0]: "sigma_offset_mv", FORMS[1]: "sigma_offset_finger_mv"}
 
 
 class ReportError(Exception):
@@ -80,7 +82,8 @@ def select(reader, path, corner, netlist):
     return values
 
 
-# the widest spread of the quiescent current that the sizer's budget predicts at one corner
+# the widest spread of the quiescent current that the sizer's budget predicts at one corner, in
+# each form of the netlist, as (sigma, ibias) by form
 def budget_sigma(path, corner):
     try:
         with open(path) as handle:
@@ -89,32 +92,42 @@ def budget_sigma(path, corner):
         raise ReportError(f"cannot read {path}: {error.strerror}") from None
     except (ValueError, KeyError, TypeError) as error:
         raise ReportError(f"{path} holds no sizing.evaluation.spreads: {error}") from None
-    widest = None
+    widest = {}
     for spread in spreads:
         try:
             if spread["corner"] != corner:
                 continue
-            sigma = float(spread["slope_ma_per_mv"]) * float(spread["sigma_offset_mv"])
             ibias = float(spread["ibias_ua"])
+            slope = float(spread["slope_ma_per_mv"])
+            sigmas = {form: slope * float(spread[key]) for form, key in OFFSET_KEYS.items()}
         except (KeyError, TypeError, ValueError) as error:
             raise ReportError(f"{path}: a spread lacks a figure: {error}") from None
-        if not (math.isfinite(sigma) and sigma > 0):
-            raise ReportError(f"{path}: the spread at {corner}, {ibias:g} uA has a sigma of {sigma}")
-        if widest is None or sigma > widest[0]:
-            widest = (sigma, ibias)
-    if widest is None:
+        for form, sigma in sigmas.items():
+            if not (math.isfinite(sigma) and sigma > 0):
+                raise ReportError(f"{path}: the spread at {corner}, {ibias:g} uA has a sigma of "
+                                  f"{sigma} with {form}")
+            if form not in widest or sigma > widest[form][0]:
+                widest[form] = (sigma, ibias)
+    if not widest:
         raise ReportError(f"{path} has no spread at {corner}")
     return widest
 
 
-# the budget's sigma of iq beside the sampled one, and whether it lies within 30 % of it
-def budget_line(budget, values):
-    sigma, ibias = budget
+# the budget's sigma of iq in the sampled form beside the sampled one, and whether it lies within
+# 30 % of it, then the per-device figure that sets the current window
+def budget_line(budget, values, form):
+    sigma, ibias = budget[form]
     sampled = statistics.stdev(values["iq_mc"])
     ratio = sigma / sampled
     verdict = "within" if abs(ratio - 1.0) <= BUDGET_TOLERANCE else "outside"
-    return (f"Mismatch budget of argyle-sizer size: sigma of iq {sigma:.3f} mA at {ibias:g} uA, "
-            f"{ratio:.2f} of the sampled {sampled:.3f} mA, {verdict} 30 %.")
+    line = (f"Mismatch budget of argyle-sizer size with {form}, as sampled: sigma of iq "
+            f"{sigma:.3f} mA at {ibias:g} uA, {ratio:.2f} of the sampled {sampled:.3f} mA, "
+            f"{verdict} 30 %.")
+    if form != FORMS[0]:
+        window, window_ibias = budget[FORMS[0]]
+        line += (f" With {FORMS[0]}, the form that sets the current window, it is {window:.3f} mA "
+                 f"at {window_ibias:g} uA.")
+    return line
 
 
 def table(values):
@@ -136,6 +149,8 @@ def main(argv=None):
     parser.add_argument("--values", required=True)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--netlist", default="schematic")
+    parser.add_argument("--netlist-folder", default=str(ROOT / "build/netlist/line_driver"),
+                        help="the folder of the netlist that sign-off sampled, for its form")
     parser.add_argument("--independent", required=True, help="the line that mc_iq.py printed")
     parser.add_argument("--sizing", required=True, help="sizing.json of argyle-sizer size")
     parser.add_argument("--out", required=True)
@@ -147,25 +162,32 @@ def main(argv=None):
     except ReportError as error:
         sys.exit(f"mc_report: {error}")
     try:
+        form = netlist_form(Path(args.netlist_folder))
+    except FormError as error:
+        sys.exit(f"mc_report: --netlist-folder: {error}")
+    try:
         independent = read_summary(args.independent)
     except ValueError as error:
         sys.exit(f"mc_report: --independent: {error}")
     if independent["corner"] != args.corner:
         sys.exit(f"mc_report: --independent ran at {independent['corner']}, the report is at "
                  f"{args.corner}")
+    if independent["form"] != form:
+        sys.exit(f"mc_report: --independent ran with {independent['form']}, and "
+                 f"{args.netlist_folder} has {form}")
 
     revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
                               text=True).stdout.strip() or "unknown"
     lines = [
         ".. written by studies/mc_report.py from the values of make mc",
         "",
-        f"Mismatch samples at {args.corner} on the {args.netlist} netlist:",
+        f"Mismatch samples at {args.corner} on the {args.netlist} netlist, with {form}:",
         "",
         *table(values),
         "",
         f"Independent run of studies/mc_iq.py: {args.independent.strip()}",
         "",
-        budget_line(budget, values) if budget else
+        budget_line(budget, values, form) if budget else
         f"The mismatch budget of argyle-sizer size is made at {BUDGET_CORNER} only, so none is "
         f"set beside these samples.",
         "",

@@ -5,6 +5,7 @@ import math
 import statistics
 from pathlib import Path
 
+from fingers import FingerError, devices
 from tt_iq import CORNERS, ROOT, RunFailed, run_each, run_iq
 
 # seeds apart from those of the tables (1001), mc_iq.py (2001) and sign-off
@@ -14,14 +15,15 @@ MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
 KIT_PREFIX = {"sg13_hv_nmos": "sg13g2_hv_nmos", "sg13_hv_pmos": "sg13g2_hv_pmos"}
 MECHANISMS = ("delvto", "factuo", "dw", "dl")
 
-# device groups, by file and instance, in the order of the budget's pairs
+# device groups, by file and device, in the order of the budget's pairs; every finger of a
+# device is an instance of its own (XM1_1, XM1_2 and on) and draws its own mismatch
 GROUPS = {
     "en_pair": ("error_amp_n.spice", ("XM1", "XM2")),
     "en_mirror": ("error_amp_n.spice", ("XM3", "XM4")),
     "en_balance": ("error_amp_n.spice", ("XM3B",)),
     "en_source": ("error_amp_n.spice", ("XM5A", "XM5B", "XM6", "XM6C")),
     "en_control": ("iq_control.spice", ("XM7", "XMD1")),
-    "en_lead": ("error_amp_n.spice", ("XMC1",)),
+    "en_lead": ("error_amp_n.spice", ("XMC1", "XMC1P")),
     "ep_pair": ("error_amp_p.spice", ("XM8", "XM9")),
     "ep_mirror": ("error_amp_p.spice", ("XM10", "XM11")),
     "ep_balance": ("error_amp_p.spice", ("XM10B",)),
@@ -41,27 +43,39 @@ def is_mos(fields):
     return len(fields) > 5 and fields[0].upper().startswith("X") and fields[5] in MOS_MODELS
 
 
-# a netlist whose MOS instances outside `keep` ({file: names}) draw no mismatch
+# the device of every MOS instance in one file
+def device_of(file, lines):
+    mos = [line.split() for line in lines if is_mos(line.split())]
+    try:
+        found = devices([(fields[0], tuple(fields[1:])) for fields in mos])
+    except FingerError as error:
+        raise StudyError(f"{file}: {error}") from None
+    return {instance: device.upper() for device, instances in found.items() for instance in instances}
+
+
+# a netlist whose MOS devices outside `keep` ({file: device names}) draw no mismatch
 def quiet_netlist(files, keep):
-    found = {(file, name) for file, names in keep.items() for name in names}
+    found = {(file, name.upper()) for file, names in keep.items() for name in names}
     seen = set()
     result = {}
     for file, text in files.items():
-        lines = []
-        for line in text.splitlines():
+        lines = text.splitlines()
+        device = device_of(file, lines)
+        quieted = []
+        for line in lines:
             fields = line.split()
             if is_mos(fields):
                 if any(field.startswith("mm_ok=") for field in fields):
                     raise StudyError(f"{file}: {fields[0]} already sets mm_ok")
-                if (file, fields[0]) in found:
-                    seen.add((file, fields[0]))
+                if (file, device[fields[0]]) in found:
+                    seen.add((file, device[fields[0]]))
                 else:
                     line += " mm_ok=0"
-            lines.append(line)
-        result[file] = "\n".join(lines) + "\n"
+            quieted.append(line)
+        result[file] = "\n".join(quieted) + "\n"
     missing = sorted(found - seen)
     if missing:
-        raise StudyError(f"no MOS instance {missing} in the netlist")
+        raise StudyError(f"no MOS device {missing} in the netlist")
     return result
 
 

@@ -6,16 +6,22 @@ import unittest
 from pathlib import Path
 
 import iq_control
-from iq_control import StudyError, crossing, peak, scaled, slope
+from iq_control import StudyError, crossing, peak, scaled, scaled_cell, slope
 from test_tt_iq import PRINTOUT, FakeNgspice, two_points
 
-CELL = """.subckt iq_control vdd vss vbias1 vbias2 ref_n ref_p
-XM7 ref_n vbias1 vdd vdd sg13_hv_pmos w=476u l=2u ng=238
-XMD1 ref_n ref_n vss vss sg13_hv_nmos w=10u l=0.45u ng=1
-XM14 ref_p vbias2 vss vss sg13_hv_nmos w=52u l=2u ng=26
-XMD2 ref_p ref_p vdd vdd sg13_hv_pmos w=10u l=0.4u ng=1
-.ends iq_control
-"""
+
+
+# one instance a finger, as the netlist writer draws them
+def fingers(name, joined, count):
+    return "".join(f"{name}_{finger} {joined}\n" for finger in range(1, count + 1))
+
+
+CELL = (".subckt iq_control vdd vss vbias1 vbias2 ref_n ref_p\n"
+        + fingers("XM7", "ref_n vbias1 vdd vdd sg13_hv_pmos w=2u l=2u ng=1", 238)
+        + fingers("XMD1", "ref_n ref_n vss vss sg13_hv_nmos w=10u l=0.45u ng=1", 1)
+        + fingers("XM14", "ref_p vbias2 vss vss sg13_hv_nmos w=2u l=2u ng=1", 26)
+        + fingers("XMD2", "ref_p ref_p vdd vdd sg13_hv_pmos w=10u l=0.4u ng=1", 1)
+        + ".ends iq_control\n")
 
 POINTS = [1.837813, 2.381942, 2.907181]
 MN = [0.977638, 1.24229, 1.488662]
@@ -65,19 +71,31 @@ class Netlist(unittest.TestCase):
         (self.source / "line_driver.spice").write_text("* top\n")
         self.out = Path(folder.name) / "out"
 
-    def test_fingers_scaled(self):
+    def test_fingers_added(self):
         (self.source / "iq_control.spice").write_text(CELL)
         fingers = iq_control.netlist(self.source, 2.0, self.out)
         self.assertEqual(fingers, {"XM7": 476, "XM14": 52})
-        text = (self.out / "iq_control.spice").read_text()
-        self.assertIn("XM7 ref_n vbias1 vdd vdd sg13_hv_pmos w=952u l=2u ng=476\n", text)
-        self.assertIn("XM14 ref_p vbias2 vss vss sg13_hv_nmos w=104u l=2u ng=52\n", text)
-        self.assertIn("XMD1 ref_n ref_n vss vss sg13_hv_nmos w=10u l=0.45u ng=1\n", text)
-        self.assertIn("XMD2 ref_p ref_p vdd vdd sg13_hv_pmos w=10u l=0.4u ng=1\n", text)
+        lines = (self.out / "iq_control.spice").read_text().splitlines()
+        self.assertEqual(lines[0], ".subckt iq_control vdd vss vbias1 vbias2 ref_n ref_p")
+        self.assertEqual(lines[1:477], fingers_of("XM7", "ref_n vbias1 vdd vdd sg13_hv_pmos w=2u l=2u ng=1", 476))
+        self.assertEqual(lines[477], "XMD1_1 ref_n ref_n vss vss sg13_hv_nmos w=10u l=0.45u ng=1")
+        self.assertEqual(lines[478:530], fingers_of("XM14", "ref_p vbias2 vss vss sg13_hv_nmos w=2u l=2u ng=1", 52))
+        self.assertEqual(lines[530:], ["XMD2_1 ref_p ref_p vdd vdd sg13_hv_pmos w=10u l=0.4u ng=1",
+                                       ".ends iq_control"])
         self.assertEqual((self.out / "line_driver.spice").read_text(), "* top\n")
 
+    def test_fingers_removed(self):
+        (self.source / "iq_control.spice").write_text(CELL)
+        self.assertEqual(iq_control.netlist(self.source, 0.5, self.out), {"XM7": 119, "XM14": 13})
+        text = (self.out / "iq_control.spice").read_text()
+        self.assertIn("XM7_119 ref_n vbias1 vdd vdd sg13_hv_pmos w=2u l=2u ng=1\n", text)
+        self.assertNotIn("XM7_120 ", text)
+        self.assertIn("XM14_13 ", text)
+        self.assertNotIn("XM14_14 ", text)
+        self.assertEqual(len(text.splitlines()), 2 + 119 + 13 + 2)
+
     def test_missing_device(self):
-        (self.source / "iq_control.spice").write_text(CELL.replace("XM14", "XM15"))
+        (self.source / "iq_control.spice").write_text(CELL.replace("XM14_", "XM15_"))
         with self.assertRaisesRegex(StudyError, "holds XM7 of XM7, XM14"):
             iq_control.netlist(self.source, 2.0, self.out)
 
@@ -86,25 +104,65 @@ class Netlist(unittest.TestCase):
             iq_control.netlist(self.source, 2.0, self.out)
 
 
+def fingers_of(name, joined, count):
+    return fingers(name, joined, count).splitlines()
+
+
+class PerFinger(unittest.TestCase):
+    def test_one_finger_devices(self):
+        cell = CELL.replace(fingers("XM7", "ref_n vbias1 vdd vdd sg13_hv_pmos w=2u l=2u ng=1", 238),
+                            "XM7_1 ref_n vbias1 vdd vdd sg13_hv_pmos w=50u l=2u ng=1\n")
+        text, counts = scaled_cell(cell, 0.001, "cell")
+        self.assertEqual(counts, {"XM7": 1, "XM14": 1})
+        text, counts = scaled_cell(cell, 1.4, "cell")
+        self.assertEqual(counts, {"XM7": 1, "XM14": 36})
+        self.assertIn("XM7_1 ref_n vbias1 vdd vdd sg13_hv_pmos w=50u l=2u ng=1\n", text)
+        text, counts = scaled_cell(cell, 1.5, "cell")
+        self.assertEqual(counts["XM7"], 2)
+        self.assertIn("XM7_2 ref_n vbias1 vdd vdd sg13_hv_pmos w=50u l=2u ng=1\n", text)
+
+    # the old form, one instance with ng fingers, has no finger number
+    def test_garbled_names_fail(self):
+        cases = {
+            "the old form": CELL.replace("XM14_1 ref_p vbias2 vss vss sg13_hv_nmos w=2u l=2u ng=1",
+                                         "XM14 ref_p vbias2 vss vss sg13_hv_nmos w=52u l=2u ng=26"),
+            "no number": CELL.replace("XM7_3 ", "XM7_ "),
+            "finger 0": CELL.replace("XM7_1 ", "XM7_0 "),
+            "a letter": CELL.replace("XM14_2 ", "XM14_2b "),
+            "a gap": CELL.replace("XM7_17 ref_n vbias1 vdd vdd sg13_hv_pmos w=2u l=2u ng=1\n", ""),
+            "a duplicate": CELL.replace("XM7_5 ", "XM7_4 "),
+            "another net": CELL.replace("XM7_9 ref_n vbias1", "XM7_9 ref_p vbias1"),
+            "another width": CELL.replace("XM14_26 ref_p vbias2 vss vss sg13_hv_nmos w=2u",
+                                          "XM14_26 ref_p vbias2 vss vss sg13_hv_nmos w=4u"),
+        }
+        for case, cell in cases.items():
+            with self.subTest(case=case), self.assertRaisesRegex(StudyError, "^cell: (XM|fingers of XM)"):
+                scaled_cell(cell, 2.0, "cell")
+
+
 class Scaled(unittest.TestCase):
-    LINE = "XM14 ref_p vbias2 vss vss sg13_hv_nmos w=52u l=2u ng=26"
+    LINES = fingers_of("XM14", "ref_p vbias2 vss vss sg13_hv_nmos w=2u l=2u ng=1", 26)
 
     def test_fingers_are_rounded(self):
-        self.assertEqual(scaled(self.LINE, 0.7)[1], 18)
-        self.assertEqual(scaled(self.LINE, 2.2524)[1], 59)
-        self.assertEqual(scaled(self.LINE, 2.2488)[1], 58)
+        self.assertEqual(len(scaled("XM14", self.LINES, 0.7)), 18)
+        self.assertEqual(len(scaled("XM14", self.LINES, 2.2524)), 59)
+        self.assertEqual(len(scaled("XM14", self.LINES, 2.2488)), 58)
 
     def test_never_below_one_finger(self):
-        self.assertEqual(scaled(self.LINE, 0.001), (
-            "XM14 ref_p vbias2 vss vss sg13_hv_nmos w=2u l=2u ng=1", 1))
+        self.assertEqual(scaled("XM14", self.LINES, 0.001),
+                         ["XM14_1 ref_p vbias2 vss vss sg13_hv_nmos w=2u l=2u ng=1"])
+
+    def test_instances_keep_the_finger_width(self):
+        self.assertEqual(scaled("XM14", self.LINES[:2], 2.0),
+                         fingers_of("XM14", "ref_p vbias2 vss vss sg13_hv_nmos w=2u l=2u ng=1", 4))
 
     def test_garbled_sizes_fail(self):
-        for line in (self.LINE.replace("ng=26", "ng=0"), self.LINE.replace("ng=26", "ng=2.6"),
-                     self.LINE.replace("ng=26", ""), self.LINE.replace("w=52u", "w=52"),
-                     self.LINE.replace("w=52u", "w=nanu"), self.LINE.replace("w=52u", "w=-52u"),
-                     self.LINE.replace("w=52u", "w52u"), "XM14 ref_p vbias2"):
-            with self.subTest(line=line), self.assertRaisesRegex(StudyError, "XM14 has no readable"):
-                scaled(line, 2.0)
+        line = self.LINES[0]
+        for garbled in (line.replace("ng=1", "ng=2"), line.replace("ng=1", "ng=0"),
+                        line.replace("ng=1", "ng=1.0"), line.replace("ng=1", ""),
+                        line.replace("w=2u ", ""), line.replace("w=2u", "w2u")):
+            with self.subTest(line=garbled), self.assertRaisesRegex(StudyError, "XM14_1 "):
+                scaled("XM14", [garbled] + self.LINES[1:], 2.0)
 
 
 class Peak(unittest.TestCase):
@@ -275,7 +333,7 @@ class Main(unittest.TestCase):
         self.assertEqual(code, "iq_control: a slope needs two different width factors")
 
     def test_cell_without_m14(self):
-        (self.source / "iq_control.spice").write_text(CELL.replace("XM14", "XM15"))
+        (self.source / "iq_control.spice").write_text(CELL.replace("XM14_", "XM15_"))
         code, _ = self.main("0.5", "2")
         self.assertIn("iq_control: ", code)
         self.assertIn("holds XM7 of XM7, XM14", code)

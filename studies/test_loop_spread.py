@@ -49,33 +49,41 @@ Xout vout gate_n gate_p vdd vss output_pair
 .ends line_driver
 """
 
-AMP_N = """* error_amp_n
-.subckt error_amp_n vdd vss vin fb out ref vbias vout
-XM1 n2 vin tail_a tail_a sg13_hv_pmos w=568u l=0.5u ng=284
-XM2 n1 fb tail_b tail_b sg13_hv_pmos w=568u l=0.5u ng=284
-XM4 out n1 vss vss sg13_hv_nmos w=64u l=1u ng=32
-XRD1 tail_a tail_b vss rppd w=1u l=3.46u
-XRA1 out ref vss rppd w=1u l=65.995u
-XMC1 lead vdd out vss sg13_hv_nmos w=4u l=1u ng=2
-XCC1 lead vout cap_cmim w=25.63u l=25.63u
-.ends error_amp_n
-"""
 
-AMP_P = """* error_amp_p
-.subckt error_amp_p vdd vss vin fb out ref vbias vout
-XM8 n2 vin tail_a vss sg13_hv_nmos w=360u l=0.5u ng=180
-XM9 n1 fb tail_b vss sg13_hv_nmos w=360u l=0.5u ng=180
-XM11 out n1 vdd vdd sg13_hv_pmos w=164u l=1u ng=82
-XRD2 tail_a tail_b vss rppd w=1u l=1.21u
-XRA2 out ref vss rppd w=1u l=16.865u
-XMC2 lead vss out out sg13_hv_pmos w=18u l=1u ng=9
-XCC2 lead vout cap_cmim w=31.84u l=31.84u
-.ends error_amp_p
-"""
+
+# one instance a finger, as the netlist writer draws them
+def fingers(name, joined, count):
+    return "".join(f"{name}_{finger} {joined}\n" for finger in range(1, count + 1))
+
+
+AMP_N = ("* error_amp_n\n"
+         ".subckt error_amp_n vdd vss vin fb out ref vbias vout\n"
+         + fingers("XM1", "n2 vin tail_a tail_a sg13_hv_pmos w=50u l=0.5u ng=1", 3)
+         + fingers("XM2", "n1 fb tail_b tail_b sg13_hv_pmos w=50u l=0.5u ng=1", 3)
+         + fingers("XM4", "out n1 vss vss sg13_hv_nmos w=10u l=1u ng=1", 2)
+         + "XRD1 tail_a tail_b vss rppd w=1u l=3.46u\n"
+         "XRA1 out ref vss rppd w=1u l=65.995u\n"
+         + fingers("XMC1", "lead vdd out vss sg13_hv_nmos w=2u l=1u ng=1", 2)
+         + "XCC1 lead vout cap_cmim w=25.63u l=25.63u\n"
+         ".ends error_amp_n\n")
+
+AMP_P = ("* error_amp_p\n"
+         ".subckt error_amp_p vdd vss vin fb out ref vbias vout\n"
+         + fingers("XM8", "n2 vin tail_a vss sg13_hv_nmos w=25u l=0.5u ng=1", 4)
+         + fingers("XM9", "n1 fb tail_b vss sg13_hv_nmos w=25u l=0.5u ng=1", 4)
+         + fingers("XM11", "out n1 vdd vdd sg13_hv_pmos w=10u l=1u ng=1", 3)
+         + "XRD2 tail_a tail_b vss rppd w=1u l=1.21u\n"
+         "XRA2 out ref vss rppd w=1u l=16.865u\n"
+         + fingers("XMC2", "lead vss out out sg13_hv_pmos w=2u l=1u ng=1", 3)
+         + "XCC2 lead vout cap_cmim w=31.84u l=31.84u\n"
+         ".ends error_amp_p\n")
 
 # the candidate with a complementary lead pair in each amplifier
-AMP_N_PAIR = AMP_N.replace("XCC1", "XMC1P lead vss out out sg13_hv_pmos w=46u l=1u ng=23\nXCC1")
-AMP_P_PAIR = AMP_P.replace("XCC2", "XMC2N lead vdd out vss sg13_hv_nmos w=68u l=1u ng=34\nXCC2")
+AMP_N_PAIR = AMP_N.replace("XCC1", fingers("XMC1P", "lead vss out out sg13_hv_pmos w=2u l=1u ng=1", 2) + "XCC1")
+AMP_P_PAIR = AMP_P.replace("XCC2", fingers("XMC2N", "lead vdd out vss sg13_hv_nmos w=2u l=1u ng=1", 2) + "XCC2")
+
+LEAD_N = fingers("XMC1", "lead vdd out vss sg13_hv_nmos w=2u l=1u ng=1", 2)
+LEAD_P = fingers("XMC2", "lead vss out out sg13_hv_pmos w=2u l=1u ng=1", 3)
 
 
 def write_netlist(folder, amp_n=AMP_N, amp_p=AMP_P):
@@ -138,25 +146,58 @@ class LeadDevices(unittest.TestCase):
         block = control_block(self.amplifiers(amp_n=AMP_N_PAIR, amp_p=AMP_P_PAIR))
         self.assertEqual(block[0], ".control")
         self.assertEqual(block[-1], ".endc")
-        self.assertIn('set en_lead_gds = "@n.xdut.xen.xmc1.nsg13_hv_nmos[gds] + '
-                      '@n.xdut.xen.xmc1p.nsg13_hv_pmos[gds]"', block)
-        self.assertIn('set ep_lead_gds = "@n.xdut.xep.xmc2.nsg13_hv_pmos[gds] + '
-                      '@n.xdut.xep.xmc2n.nsg13_hv_nmos[gds]"', block)
-        self.assertIn('set ep_input_gm = "@n.xdut.xep.xm9.nsg13_hv_nmos[gm]"', block)
+        self.assertIn('set en_lead_gds = "@n.xdut.xen.xmc1_1.nsg13_hv_nmos[gds] + '
+                      '@n.xdut.xen.xmc1_2.nsg13_hv_nmos[gds] + @n.xdut.xen.xmc1p_1.nsg13_hv_pmos[gds] + '
+                      '@n.xdut.xen.xmc1p_2.nsg13_hv_pmos[gds]"', block)
+        self.assertIn('set ep_lead_gds = "@n.xdut.xep.xmc2_1.nsg13_hv_pmos[gds] + '
+                      '@n.xdut.xep.xmc2_2.nsg13_hv_pmos[gds] + @n.xdut.xep.xmc2_3.nsg13_hv_pmos[gds] + '
+                      '@n.xdut.xep.xmc2n_1.nsg13_hv_nmos[gds] + @n.xdut.xep.xmc2n_2.nsg13_hv_nmos[gds]"',
+                      block)
+        self.assertIn('set ep_input_gm = "@n.xdut.xep.xm9_1.nsg13_hv_nmos[gm] + '
+                      '@n.xdut.xep.xm9_2.nsg13_hv_nmos[gm] + @n.xdut.xep.xm9_3.nsg13_hv_nmos[gm] + '
+                      '@n.xdut.xep.xm9_4.nsg13_hv_nmos[gm]"', block)
         self.assertIn('set en_rd = "@n.xdut.xen.xrd1.nr1[r_dc]"', block)
         self.assertIn('set ep_cc = "@c.xdut.xep.xcc2.c1[capacitance]"', block)
 
+    def test_every_finger_is_read(self):
+        amplifiers = self.amplifiers()
+        self.assertEqual(amplifiers["en"].input.instances, ("XM2_1", "XM2_2", "XM2_3"))
+        self.assertEqual(amplifiers["ep"].lead[0].instances, ("XMC2_1", "XMC2_2", "XMC2_3"))
+        self.assertEqual(amplifiers["en"].resistor.instances, ("XRD1",))
+
+    def test_one_finger_device(self):
+        amp_n = AMP_N.replace(LEAD_N, "XMC1_1 lead vdd out vss sg13_hv_nmos w=2u l=1u ng=1\n")
+        block = control_block(self.amplifiers(amp_n=amp_n))
+        self.assertIn('set en_lead_gds = "@n.xdut.xen.xmc1_1.nsg13_hv_nmos[gds]"', block)
+
+    # a device in the old form, one instance with ng fingers, has no finger number
+    def test_garbled_fingers_fail(self):
+        cases = {
+            "the old form": (AMP_N.replace(LEAD_N, "XMC1 lead vdd out vss sg13_hv_nmos w=4u l=1u ng=2\n"),
+                             "error_amp_n: XMC1 is not the instance of one finger"),
+            "no number": (AMP_N.replace("XM2_2 ", "XM2_ "), "error_amp_n: XM2_ is not"),
+            "a letter": (AMP_N.replace("XM4_2 ", "XM4_2a "), "error_amp_n: XM4_2a is not"),
+            "a gap": (AMP_N.replace("XM2_2 n1 fb tail_b tail_b sg13_hv_pmos w=50u l=0.5u ng=1\n", ""),
+                      "error_amp_n: fingers of XM2 out of turn: XM2_3 where XM2_2 was expected"),
+            "a finger on another node": (AMP_N.replace("XMC1_2 lead vdd out", "XMC1_2 lead vdd n1"),
+                                         "error_amp_n: XMC1_2 joins lead vdd n1 vss"),
+        }
+        for case, (amp_n, message) in cases.items():
+            with self.subTest(case=case), self.assertRaisesRegex(StudyError, message):
+                self.amplifiers(amp_n=amp_n)
+
     def test_continuation_line(self):
-        amp_p = AMP_P.replace("XMC2 lead vss out out sg13_hv_pmos", "XMC2 lead vss\n+ out out sg13_hv_pmos")
-        self.assertEqual([device.name for device in self.amplifiers(amp_p=amp_p)["ep"].lead], ["XMC2"])
+        amp_p = AMP_P.replace("XMC2_1 lead vss out out sg13_hv_pmos", "XMC2_1 lead vss\n+ out out sg13_hv_pmos")
+        self.assertEqual([device.instances for device in self.amplifiers(amp_p=amp_p)["ep"].lead],
+                         [("XMC2_1", "XMC2_2", "XMC2_3")])
 
     def test_no_device_on_the_lead_node(self):
-        amp_n = AMP_N.replace("XMC1 lead vdd out vss sg13_hv_nmos w=4u l=1u ng=2\n", "")
+        amp_n = AMP_N.replace(LEAD_N, "")
         with self.assertRaisesRegex(StudyError, "error_amp_n has no device from out to the lead node lead"):
             self.amplifiers(amp_n=amp_n)
 
     def test_device_to_another_node(self):
-        amp_p = AMP_P.replace("XMC2 lead vss out out", "XMC2 lead vss n1 n1")
+        amp_p = AMP_P.replace(" lead vss out out", " lead vss n1 n1")
         with self.assertRaisesRegex(StudyError, "error_amp_p has no device from out to the lead node"):
             self.amplifiers(amp_p=amp_p)
 
@@ -171,7 +212,7 @@ class LeadDevices(unittest.TestCase):
             self.amplifiers(amp_p=amp_p)
 
     def test_two_devices_on_fb(self):
-        amp_n = AMP_N.replace("XM1 n2 vin", "XM1 n2 fb")
+        amp_n = AMP_N.replace("n2 vin", "n2 fb")
         with self.assertRaisesRegex(StudyError, "error_amp_n has XM1, XM2 as device on fb"):
             self.amplifiers(amp_n=amp_n)
 
@@ -319,7 +360,8 @@ class Study(unittest.TestCase):
         self.main("--corners", "ff")
         deck = (self.out / "ff/run.sp").read_text()
         self.assertTrue(deck.startswith("* spread at ff\n"))
-        self.assertIn('set en_lead_gds = "@n.xdut.xen.xmc1.nsg13_hv_nmos[gds]"', deck)
+        self.assertIn('set en_lead_gds = "@n.xdut.xen.xmc1_1.nsg13_hv_nmos[gds] + '
+                      '@n.xdut.xen.xmc1_2.nsg13_hv_nmos[gds]"', deck)
         self.assertLess(deck.index(".endc"), deck.index("foreach shift 0 -0.5 0.5"))
         self.assertFalse((self.out / "tt").exists())
 
@@ -335,7 +377,7 @@ class Study(unittest.TestCase):
             "a missing value": good.replace("en_input_gm_ms = 1.300000e+00\n", "", 1),
             "a nan": good.replace("mp_gm_ms = 8.000000e+00", "mp_gm_ms = nan", 1),
             "text": good.replace("gate_p_v = 8.000000e-01", "gate_p_v = low", 1),
-            "an error line": good + "Error: no such device or model name n.xdut.xen.xmc1.nsg13_hv_nmos\n",
+            "an error line": good + "Error: no such device or model name n.xdut.xen.xmc1_2.nsg13_hv_nmos\n",
             "an abort": good + "op simulation(s) aborted\n",
             "eight points": good.rpartition("point: ibias")[0],
         }
@@ -359,7 +401,7 @@ class Study(unittest.TestCase):
 
     def test_netlist_without_a_lead_device(self):
         self.prints()
-        amp_p = AMP_P.replace("XMC2 lead vss out out sg13_hv_pmos w=18u l=1u ng=9\n", "")
+        amp_p = AMP_P.replace(LEAD_P, "")
         write_netlist(self.netlist, amp_p=amp_p)
         with self.assertRaises(SystemExit) as caught:
             self.main()

@@ -9,6 +9,24 @@ from mismatch_shares import (GROUPS, StudyError, mechanism_lines, offset_netlist
 from test_iq_control import CELL
 from test_tt_iq import PRINTOUT, FakeNgspice
 
+
+# a cell written one instance a device, redrawn one instance a finger as the netlist writer
+# draws it
+def per_finger(text):
+    lines = []
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) > 5 and fields[5].startswith("sg13_hv_"):
+            params = dict(field.split("=") for field in fields[6:])
+            count = int(params["ng"])
+            width = float(params["w"][:-1]) / count
+            lines += [f"{fields[0]}_{finger} {' '.join(fields[1:6])} w={width:g}u l={params['l']} ng=1"
+                      for finger in range(1, count + 1)]
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 AMPLIFIER = """.subckt error_amp_n vdd vss vin fb out ref vbias vout
 XM1 n2 vin tail_a tail_a sg13_hv_pmos w=568u l=0.5u ng=284
 XM2 n1 fb tail_b tail_b sg13_hv_pmos w=568u l=0.5u ng=284
@@ -22,6 +40,7 @@ XM6 cascode vbias vdd vdd sg13_hv_pmos w=1500u l=2u ng=750
 XM6C out vin cascode cascode sg13_hv_pmos w=852u l=0.5u ng=426
 XRA1 out ref vss rppd w=1u l=54u
 XMC1 lead vdd out vss sg13_hv_nmos w=4u l=1u ng=2
+XMC1P lead vss out out sg13_hv_pmos w=46u l=1u ng=23
 XCC1 lead vout cap_cmim w=25.35u l=25.35u
 .ends error_amp_n
 """
@@ -64,22 +83,39 @@ Xiq vdd vss vbias1 ibias ref_n ref_p iq_control
 .ends line_driver
 """
 
+AMPLIFIER, AMPLIFIER_P, OUTPUT, BIAS = (per_finger(cell) for cell in (AMPLIFIER, AMPLIFIER_P, OUTPUT, BIAS))
+
 CELLS = {"error_amp_n.spice": AMPLIFIER, "error_amp_p.spice": AMPLIFIER_P, "iq_control.spice": CELL,
          "output_pair.spice": OUTPUT, "bias_network.spice": BIAS, "line_driver.spice": TOP}
 
 
+def device(line):
+    return line.split()[0].rsplit("_", 1)[0]
+
+
+# devices of which every finger is quiet, and those of which some finger is
 def quiet(text):
-    return {line.split()[0] for line in text.splitlines() if line.endswith(" mm_ok=0")}
+    mos = [line for line in text.splitlines() if " sg13_hv_" in line]
+    some = {device(line) for line in mos if line.endswith(" mm_ok=0")}
+    drawn = {device(line) for line in mos if not line.endswith(" mm_ok=0")}
+    if some & drawn:
+        raise AssertionError(f"{sorted(some & drawn)} have quiet and drawing fingers")
+    return some
 
 
 class Netlists(unittest.TestCase):
     def test_only_the_group_keeps_its_draws(self):
         files = quiet_netlist({"error_amp_n.spice": AMPLIFIER}, {"error_amp_n.spice": ("XM2",)})
         lines = files["error_amp_n.spice"].splitlines()
-        self.assertTrue(lines[1].endswith("ng=284 mm_ok=0"))
-        self.assertTrue(lines[2].endswith("ng=284"))
-        self.assertTrue(lines[3].endswith("l=3.46u"))
-        self.assertTrue(lines[4].endswith("ng=21 mm_ok=0"))
+        self.assertEqual(len(lines), len(AMPLIFIER.splitlines()))
+        self.assertEqual(lines[1], "XM1_1 n2 vin tail_a tail_a sg13_hv_pmos w=2u l=0.5u ng=1 mm_ok=0")
+        self.assertEqual(lines[284], "XM1_284 n2 vin tail_a tail_a sg13_hv_pmos w=2u l=0.5u ng=1 mm_ok=0")
+        self.assertEqual(lines[285], "XM2_1 n1 fb tail_b tail_b sg13_hv_pmos w=2u l=0.5u ng=1")
+        self.assertEqual(lines[568], "XM2_284 n1 fb tail_b tail_b sg13_hv_pmos w=2u l=0.5u ng=1")
+        self.assertEqual(lines[569], "XRD1 tail_a tail_b vss rppd w=1u l=3.46u")
+        self.assertTrue(lines[570].startswith("XM3_1 ") and lines[570].endswith("ng=1 mm_ok=0"))
+        self.assertEqual(quiet(files["error_amp_n.spice"]),
+                         {"XM1", "XM3", "XM3B", "XM4", "XM5A", "XM5B", "XM6", "XM6C", "XMC1", "XMC1P"})
 
     def test_missing_instance_fails(self):
         with self.assertRaises(StudyError):
@@ -88,9 +124,32 @@ class Netlists(unittest.TestCase):
             quiet_netlist({"error_amp_n.spice": AMPLIFIER}, {"error_amp_p.spice": ("XM1",)})
 
     def test_instance_with_its_own_switch_fails(self):
-        text = AMPLIFIER.replace("ng=21", "ng=21 mm_ok=1")
-        with self.assertRaises(StudyError):
+        text = AMPLIFIER.replace("l=1u ng=1\n", "l=1u ng=1 mm_ok=1\n")
+        with self.assertRaisesRegex(StudyError, "XM3_1 already sets mm_ok"):
             quiet_netlist({"error_amp_n.spice": text}, {"error_amp_n.spice": ("XM1",)})
+
+    def test_every_finger_of_a_group_draws(self):
+        files = quiet_netlist(CELLS, {"output_pair.spice": ("XMN",)})
+        lines = files["output_pair.spice"].splitlines()
+        self.assertEqual([line.split()[0] for line in lines if not line.endswith("mm_ok=0")][1:-1],
+                         [f"XMN_{finger}" for finger in range(1, 21)])
+        self.assertEqual(quiet(files["output_pair.spice"]), {"XMP"})
+
+    # a device in the old form, one instance with ng fingers, has no finger number
+    def test_garbled_finger_fails(self):
+        cases = {
+            "the old form": OUTPUT.replace(
+                "".join(f"XMN_{finger} vout gate_n vss vss sg13_hv_nmos w=10u l=0.45u ng=1\n"
+                        for finger in range(1, 21)),
+                "XMN vout gate_n vss vss sg13_hv_nmos w=200u l=0.45u ng=20\n"),
+            "no number": OUTPUT.replace("XMP_7 ", "XMP_ "),
+            "a gap": OUTPUT.replace("XMN_3 vout gate_n vss vss sg13_hv_nmos w=10u l=0.45u ng=1\n", ""),
+            "another gate": OUTPUT.replace("XMP_60 vout gate_p", "XMP_60 vout gate_n"),
+        }
+        for case, text in cases.items():
+            with self.subTest(case=case), self.assertRaisesRegex(StudyError,
+                                                                  "^output_pair.spice: (XM|fingers of XM)"):
+                quiet_netlist(dict(CELLS, **{"output_pair.spice": text}), {"output_pair.spice": ("XMN",)})
 
     def test_offset_sits_in_series_with_one_feedback_gate(self):
         files = offset_netlist({"line_driver.spice": TOP}, "fb_p", -1e-3)
@@ -113,7 +172,7 @@ class Netlists(unittest.TestCase):
                 file, names = GROUPS[group]
                 text = quiet_netlist(CELLS, {file: names})["iq_control.spice"]
                 self.assertEqual(quiet(text), silent)
-                self.assertEqual({line.split()[0] for line in text.splitlines()[1:-1]} - silent, drawn)
+                self.assertEqual({device(line) for line in text.splitlines()[1:-1]} - silent, drawn)
 
     def test_source_groups_hold_their_cascodes(self):
         for group, file, drawn in (("en_source", "error_amp_n.spice", {"XM5A", "XM5B", "XM6", "XM6C"}),
@@ -122,7 +181,7 @@ class Netlists(unittest.TestCase):
             with self.subTest(group=group):
                 files = quiet_netlist(CELLS, {file: GROUPS[group][1]})
                 text = files[file]
-                mos = {line.split()[0] for line in text.splitlines() if " sg13_hv_" in line}
+                mos = {device(line) for line in text.splitlines() if " sg13_hv_" in line}
                 self.assertEqual(mos - quiet(text), drawn)
 
     def test_every_group_is_found_and_every_device_is_in_a_group(self):

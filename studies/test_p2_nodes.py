@@ -272,6 +272,38 @@ class Decks(unittest.TestCase):
         self.assertIn("let op_1_cgdol = @n.x1.nsg13_hv_nmos[cgdol]\n", deck)
         self.assertIn("let op_2_c = @c2[capacitance]\n", deck)
 
+    # every finger is an instance of its own, so each is copied as a device
+    def test_fingers_copied_one_by_one(self):
+        amplifier = AMPLIFIER.replace(
+            "XM3 out n1 vss vss sg13_hv_nmos w=20u l=1u ng=2\n",
+            "XM3_1 out n1 vss vss sg13_hv_nmos w=10u l=1u ng=1\n"
+            "XM3_2 out n1 vss vss sg13_hv_nmos w=10u l=1u ng=1\n"
+            "XM3_3 out n1 vss vss sg13_hv_nmos w=10u l=1u ng=1\n")
+        with tempfile.TemporaryDirectory() as folder:
+            netlist = Path(folder)
+            (netlist / "error_amp_n.spice").write_text(amplifier)
+            (netlist / "line_driver.spice").write_text(DRIVER)
+            subckts = p2_nodes.subcircuits(netlist)
+        devices, _ = p2_nodes.expand(p2_nodes.deck_elements(p2_nodes.point_deck("n", 5.6, -0.5)), subckts)
+        on_n1 = p2_nodes.touching("xdut.xen.n1", devices)
+        self.assertEqual([name for name, *_ in on_n1],
+                         ["xdut.xen.xm1", "xdut.xen.xm2", "xdut.xen.xm3_1", "xdut.xen.xm3_2",
+                          "xdut.xen.xm3_3"])
+        voltages = {"xdut.xen.n1": 0.8, "xdut.xen.tail": 2.1, "fb_n": 1.3, "xdut.gate_n": 1.0}
+        deck = p2_nodes.probe_deck("xdut.xen.n1", on_n1, voltages)
+        for index in (3, 4, 5):
+            self.assertIn(f"X{index} h{index + 1} node 0 0 sg13_hv_nmos w=10u l=1u ng=1\n", deck)
+            self.assertIn(f"let op_{index}_cgd = @n.x{index}.nsg13_hv_nmos[cgd]\n", deck)
+
+        # each finger adds its gate to the node
+        values = {f"op_{index}_{param}": [0.0] for index in range(1, 6)
+                  for param in p2_nodes.INTRINSIC + tuple(p2_nodes.EXTRINSIC)}
+        for index in (3, 4, 5):
+            values[f"op_{index}_cgd"] = [index * 1e-15]
+        total, unread = op_capacitance("xdut.xen.n1", on_n1, values)
+        self.assertAlmostEqual(total * 1e15, 3 + 4 + 5, places=9)
+        self.assertEqual(unread, [])
+
 
 class Shares(unittest.TestCase):
     def test_op_capacitance(self):

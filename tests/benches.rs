@@ -6,6 +6,7 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::sync::atomic::{AtomicUsize, Ordering};
 
+use argyle_sizer::design::Design;
 use argyle_sizer::ngspice;
 
 const VDD_V: f64 = 3.3;
@@ -70,8 +71,11 @@ fn run_folder(name: &str) -> PathBuf {
 
 // title line, the sign-off parameters, the stand-in, then the rest of the deck
 fn wrap(deck: &str, standin: &str, extra: &[&str]) -> String {
+    wrap_path(deck, &root().join("tests/cases").join(standin), extra)
+}
+
+fn wrap_path(deck: &str, standin: &Path, extra: &[&str]) -> String {
     let (title, rest) = deck.split_once('\n').expect("a deck has more than a title");
-    let standin = root().join("tests/cases").join(standin);
     let mut text = format!(
         "{title}\n.param vdd={VDD_V} rload={RLOAD_OHM} cload={CLOAD_F}\n.include {}\n",
         standin.display()
@@ -100,6 +104,52 @@ fn attempt(name: &str, deck: &str) -> Result<String, String> {
 
 fn simulate(name: &str, deck: &str) -> String {
     attempt(name, deck).unwrap_or_else(|error| panic!("{error}"))
+}
+
+// the printout of a failed run, from the log that its error names
+fn failed_log(error: &str) -> String {
+    let (_, path) = error
+        .rsplit_once("; see ")
+        .unwrap_or_else(|| panic!("the error names no log: {error}"));
+    std::fs::read_to_string(path.trim())
+        .unwrap_or_else(|problem| panic!("reading {path}: {problem}"))
+}
+
+// a run that must fail with a line of its log that holds the reason
+fn assert_fails_on(name: &str, deck: &str, reason: &str) {
+    match attempt(name, deck) {
+        Ok(printed) => panic!("{name} printed figures:\n{printed}"),
+        Err(error) => {
+            let log = failed_log(&error);
+            assert!(
+                log.lines().any(|line| line.contains(reason)),
+                "{name} failed, but not on '{reason}': {error}\n{log}"
+            );
+        }
+    }
+}
+
+// A copy of a stand-in and its device file, in a folder of its own, with one instance left out
+// of the device file. The stand-in includes the device file by a relative path, so the copies
+// sit side by side.
+fn without_instance(standin: &str, devices: &str, instance: &str) -> PathBuf {
+    let cases = root().join("tests/cases");
+    let text = std::fs::read_to_string(cases.join(devices)).unwrap();
+    let kept: Vec<&str> = text
+        .lines()
+        .filter(|line| line.split_whitespace().next() != Some(instance))
+        .collect();
+    assert_eq!(
+        kept.len() + 1,
+        text.lines().count(),
+        "{devices} holds {instance} exactly once"
+    );
+
+    let folder = run_folder(&format!("without-{instance}"));
+    std::fs::create_dir_all(&folder).unwrap();
+    std::fs::write(folder.join(devices), kept.join("\n") + "\n").unwrap();
+    std::fs::copy(cases.join(standin), folder.join(standin)).unwrap();
+    folder.join(standin)
 }
 
 // every `name = number` line of one figure, in order
@@ -477,10 +527,10 @@ Xdut vdd 0 vin vout vout vout vmid ibias line_driver
 
 .control
 op
-let mc1_vgs_v = @n.xdut.xen.xmc1.nsg13_hv_nmos[vgs]
-let mc1_vth_v = @n.xdut.xen.xmc1.nsg13_hv_nmos[vth]
-let mc2_vgs_v = @n.xdut.xep.xmc2.nsg13_hv_pmos[vgs]
-let mc2_vth_v = @n.xdut.xep.xmc2.nsg13_hv_pmos[vth]
+let mc1_vgs_v = @n.xdut.xen.xmc1_1.nsg13_hv_nmos[vgs]
+let mc1_vth_v = @n.xdut.xen.xmc1_1.nsg13_hv_nmos[vth]
+let mc2_vgs_v = @n.xdut.xep.xmc2_1.nsg13_hv_pmos[vgs]
+let mc2_vth_v = @n.xdut.xep.xmc2_1.nsg13_hv_pmos[vth]
 let mn_drain_ma = i(v.xdut.xout.vdrain_n) * 1e3
 let mp_drain_ma = i(v.xdut.xout.vdrain_p) * 1e3
 print mc1_vgs_v mc1_vth_v mc2_vgs_v mc2_vth_v mn_drain_ma mp_drain_ma
@@ -528,6 +578,192 @@ fn iq_growing_with_ibias() {
 #[test]
 fn iq_shrinking_with_ibias() {
     check_iq("standin_iq_shrinking.spice", 2.2e3, -40.0);
+}
+
+#[test]
+fn iq_refuses_a_missing_finger() {
+    for (instance, reason) in [
+        ("XMN_20", "19 of the 20 fingers of MN were read"),
+        ("XMP_1", "59 of the 60 fingers of MP were read"),
+    ] {
+        let standin = without_instance(
+            "standin_iq_growing.spice",
+            "standin_iq_devices.spice",
+            instance,
+        );
+        assert_fails_on(
+            &format!("iq_without_{instance}"),
+            &wrap_path(&bench("iq.sp"), &standin, &[MODELS]),
+            reason,
+        );
+        std::fs::remove_dir_all(standin.parent().unwrap()).unwrap();
+    }
+}
+
+// the decks count the fingers of the output pair themselves, so the counts must be the drawn ones
+#[test]
+fn finger_counts_follow_the_description() {
+    let design = Design::load(&root().join("designs/line_driver.toml")).unwrap();
+    let pair = &design.output_pair;
+    for deck in ["iq.sp", "rails.sp", "spread.sp"] {
+        let text = bench(deck);
+        for device in [&pair.nmos, &pair.pmos] {
+            let name = device.name.to_lowercase();
+            let setting = format!("set {name}_fingers = ");
+            let counts: Vec<&str> = text
+                .lines()
+                .filter_map(|line| line.trim().strip_prefix(setting.as_str()))
+                .collect();
+            assert_eq!(
+                counts,
+                [device.fingers.to_string()],
+                "{deck}: {setting}... against the {} fingers of {}",
+                device.fingers,
+                device.name
+            );
+            let probe = format!(
+                "set probe = @n.xdut.xout.x{name}_{{$&finger}}.n{}[",
+                device.model
+            );
+            assert!(
+                text.contains(&probe),
+                "{deck} probes no finger of {} as {probe}",
+                device.name
+            );
+        }
+    }
+}
+
+// spread bench
+
+// expressions for the amplifier variables of the spread deck, as studies/loop_spread.py writes
+// them; RD and C_C are sums of two numbers, so a deck that scales them unbracketed is caught
+const SPREAD_RD: [(&str, &str, f64); 2] =
+    [("en_rd", "480 + 480", 960.0), ("ep_rd", "190 + 190", 380.0)];
+const SPREAD_CC: [(&str, &str, f64); 2] = [
+    ("en_cc", "0.5e-12 + 0.49e-12", 0.99),
+    ("ep_cc", "1e-12 + 0.53e-12", 1.53),
+];
+
+// every finger of one device of the iq stand-in as a sum of its values
+fn finger_sum(path: &str, model: &str, count: usize, figure: &str) -> String {
+    (1..=count)
+        .map(|finger| format!("@n.xdut.{path}_{finger}.n{model}[{figure}]"))
+        .collect::<Vec<_>>()
+        .join(" + ")
+}
+
+fn spread_variables() -> Vec<String> {
+    let mut lines = vec![".control".to_string()];
+    for (variable, path, model) in [
+        ("en", "xen.xmc1", "sg13_hv_nmos"),
+        ("ep", "xep.xmc2", "sg13_hv_pmos"),
+    ] {
+        lines.push(format!(
+            "set {variable}_input_gm = \"{}\"",
+            finger_sum(path, model, 3, "gm")
+        ));
+        lines.push(format!(
+            "set {variable}_lead_gds = \"{}\"",
+            finger_sum(path, model, 3, "gds")
+        ));
+    }
+    for (variable, expression, _) in SPREAD_RD.iter().chain(&SPREAD_CC) {
+        lines.push(format!("set {variable} = \"{expression}\""));
+    }
+    lines.push(".endc".to_string());
+    lines
+}
+
+fn spread_deck(standin: &Path) -> String {
+    let variables = spread_variables();
+    let mut extra = vec![MODELS];
+    extra.extend(variables.iter().map(String::as_str));
+    wrap_path(&bench("spread.sp"), standin, &extra)
+}
+
+// The stand-in holds the gates of the output pair at 0.9 V from vss and 1.3 V from vdd and
+// the devices of the iq stand-in, which see neither vin nor ibias, so every point has the same
+// hand value. The sums are taken by a deck of their own that names every finger.
+#[test]
+fn spread_sums_every_finger() {
+    let standin = root().join("tests/cases/standin_spread.spice");
+    let printed = simulate("spread", &spread_deck(&standin));
+
+    let sums = [
+        ("mn_gm", finger_sum("xout.xmn", "sg13_hv_nmos", 20, "gm")),
+        ("mp_gm", finger_sum("xout.xmp", "sg13_hv_pmos", 60, "gm")),
+        ("en_gm", finger_sum("xen.xmc1", "sg13_hv_nmos", 3, "gm")),
+        ("ep_gm", finger_sum("xep.xmc2", "sg13_hv_pmos", 3, "gm")),
+        ("en_gds", finger_sum("xen.xmc1", "sg13_hv_nmos", 3, "gds")),
+        ("ep_gds", finger_sum("xep.xmc2", "sg13_hv_pmos", 3, "gds")),
+    ];
+    let mut probe_deck = String::from(
+        "* finger sums of the spread stand-in\n\
+         Vdd vdd 0 {vdd}\n\
+         Vmid vmid 0 {vdd/2}\n\
+         Vin vin 0 {vdd/2}\n\
+         Vib vib 0 {vdd}\n\
+         Iib vib ibias 7.5u\n\
+         Xdut vdd 0 vin vout vout vout vmid ibias line_driver\n\
+         .control\n\
+         op\n",
+    );
+    for (name, sum) in &sums {
+        probe_deck.push_str(&format!("let {name} = {sum}\nprint {name}\n"));
+    }
+    probe_deck.push_str(".endc\n.end\n");
+    let probe = simulate("spread_probe", &wrap_path(&probe_deck, &standin, &[MODELS]));
+    let sum = |name: &str| single(&probe, name);
+
+    let points = 9;
+    let mut problems = Vec::new();
+    for (name, hand, tolerance) in [
+        ("gate_n_v", 0.9, 1e-6),
+        ("gate_p_v", 1.3, 1e-6),
+        ("mn_gm_ms", sum("mn_gm") * 1e3, sum("mn_gm") * 1e-2),
+        ("mp_gm_ms", sum("mp_gm") * 1e3, sum("mp_gm") * 1e-2),
+        ("en_input_gm_ms", sum("en_gm") * 1e3, sum("en_gm") * 1e-2),
+        ("ep_input_gm_ms", sum("ep_gm") * 1e3, sum("ep_gm") * 1e-2),
+        ("en_rc_ohm", 1.0 / sum("en_gds"), 1e-5 / sum("en_gds")),
+        ("ep_rc_ohm", 1.0 / sum("ep_gds"), 1e-5 / sum("ep_gds")),
+    ] {
+        problems.extend(compare(&printed, name, &vec![hand; points], tolerance));
+    }
+    for (variable, _, hand) in SPREAD_RD {
+        problems.extend(compare(
+            &printed,
+            &format!("{variable}_ohm"),
+            &vec![hand; points],
+            1e-6,
+        ));
+    }
+    for (variable, _, hand) in SPREAD_CC {
+        problems.extend(compare(
+            &printed,
+            &format!("{variable}_pf"),
+            &vec![hand; points],
+            1e-6,
+        ));
+    }
+    assert_clean(problems);
+}
+
+#[test]
+fn spread_refuses_a_missing_finger() {
+    for (instance, reason) in [
+        ("XMN_7", "19 of the 20 fingers of MN were read"),
+        ("XMP_60", "59 of the 60 fingers of MP were read"),
+    ] {
+        let standin =
+            without_instance("standin_spread.spice", "standin_iq_devices.spice", instance);
+        assert_fails_on(
+            &format!("spread_without_{instance}"),
+            &spread_deck(&standin),
+            reason,
+        );
+        std::fs::remove_dir_all(standin.parent().unwrap()).unwrap();
+    }
 }
 
 // a loop of the wrong sign starts near 180 degrees, so the decks refuse it
@@ -906,12 +1142,25 @@ fn rails_with_the_greatest_supply_at_vdd() {
 
 #[test]
 fn rails_refuses_a_driver_without_the_output_devices() {
-    let standin = "standin_dc_growing.spice";
-    match attempt("rails_no_devices", &wrap(&bench("rails.sp"), standin, &[])) {
-        Ok(printed) => panic!("rails printed figures without MN and MP:\n{printed}"),
-        Err(error) => assert!(
-            error.contains("nsg13_hv_pmos[ids]"),
-            "rails failed, but not on the current of MP: {error}"
-        ),
-    }
+    assert_fails_on(
+        "rails_no_devices",
+        &wrap(&bench("rails.sp"), "standin_dc_growing.spice", &[]),
+        "0 of the 60 fingers of MP were read",
+    );
+}
+
+// the falling half reads MP and passes, the rising half reads MN
+#[test]
+fn rails_refuses_a_missing_finger() {
+    let standin = without_instance(
+        "standin_rails_vss.spice",
+        "standin_rails_devices.spice",
+        "XMN_11",
+    );
+    assert_fails_on(
+        "rails_without_XMN_11",
+        &wrap_path(&bench("rails.sp"), &standin, &[MODELS]),
+        "19 of the 20 fingers of MN were read",
+    );
+    std::fs::remove_dir_all(standin.parent().unwrap()).unwrap();
 }

@@ -1,6 +1,7 @@
 // Hand checks of the built tables against direct ngspice runs. They need
 // ngspice, the kit and build/tables, so they are ignored in a plain cargo test
-// and run by make test-ngspice after make tables.
+// and run by make test-ngspice after make tables. The direct decks write each
+// finger as an instance of its own, the form that the tables sweep.
 
 use std::path::{Path, PathBuf};
 
@@ -63,7 +64,8 @@ fn back_biased_gm_matches_a_direct_operating_point() {
 vsb s 0 0.8
 vgs g s 1.234
 vds d s 1.2
-xn d g s 0 sg13_hv_nmos w=20u l=1u ng=2
+xn1 d g s 0 sg13_hv_nmos w=10u l=1u ng=1
+xn2 d g s 0 sg13_hv_nmos w=10u l=1u ng=1
 .control
 set num_threads=1
 dc vgs 1.229 1.239 0.005
@@ -92,7 +94,8 @@ vbulk b 0 3.3
 vs s 0 2.9
 vg g 0 0.4
 vd d 0 2.895
-xp d g s b sg13_hv_pmos w=4u l=0.4u ng=2
+xp1 d g s b sg13_hv_pmos w=2u l=0.4u ng=1
+xp2 d g s b sg13_hv_pmos w=2u l=0.4u ng=1
 .control
 set num_threads=1
 op
@@ -147,7 +150,8 @@ fn gate_capacitance_matches_an_ac_run() {
 .lib cornerMOShv.lib mos_tt
 vgs g 0 dc 1.0 ac 1
 vds d 0 0.8
-xn d g 0 0 sg13_hv_nmos w=20u l=1u ng=2
+xn1 d g 0 0 sg13_hv_nmos w=10u l=1u ng=1
+xn2 d g 0 0 sg13_hv_nmos w=10u l=1u ng=1
 .control
 set num_threads=1
 ac lin 1 1meg 1meg

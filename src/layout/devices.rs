@@ -7,6 +7,7 @@ use serde::Serialize;
 
 use super::geom::{Layer, Rect, ACTIV, CONT, GATPOLY, METAL1};
 use crate::design::{Design, Device};
+use crate::fingers::Fingers;
 
 #[derive(Debug, Serialize)]
 pub struct DeviceRequest {
@@ -41,17 +42,26 @@ pub(crate) fn um_string(value: f64) -> String {
     format!("{}u", text.trim_end_matches('0').trim_end_matches('.'))
 }
 
+// the drawn fingers of a device of the pair and its gates, dummies at both ends included
+pub fn drawn_gates(device: &Device) -> Result<(Fingers, u32)> {
+    let fingers = device.drawn().map_err(anyhow::Error::msg)?;
+    Ok((fingers, fingers.count + 2 * device.dummies))
+}
+
 // the PCell takes the total width of every gate, dummies included
-pub fn requests(design: &Design) -> Vec<DeviceRequest> {
+pub fn requests(design: &Design) -> Result<Vec<DeviceRequest>> {
     let pair = &design.output_pair;
     [&pair.nmos, &pair.pmos]
         .into_iter()
-        .map(|device| DeviceRequest {
-            cell: cell_name(design, device),
-            pcell: device.kit_device().pcell.to_string(),
-            w: um_string(device.finger_width_um() * device.gates() as f64),
-            l: um_string(device.length_um),
-            ng: device.gates().to_string(),
+        .map(|device| {
+            let (fingers, gates) = drawn_gates(device)?;
+            Ok(DeviceRequest {
+                cell: cell_name(design, device),
+                pcell: device.kit_device().pcell.to_string(),
+                w: um_string(fingers.width_um * gates as f64),
+                l: um_string(device.length_um),
+                ng: gates.to_string(),
+            })
         })
         .collect()
 }
@@ -61,7 +71,7 @@ pub fn kit_klayout_path() -> PathBuf {
 }
 
 pub fn draw(design: &Design, script: &Path, work: &Path) -> Result<PathBuf> {
-    draw_requests(&requests(design), script, work, "devices")
+    draw_requests(&requests(design)?, script, work, "devices")
 }
 
 // the PCells of the requests into work/STEM.gds, one klayout run
@@ -258,8 +268,20 @@ mod tests {
     #[test]
     fn requests_count_the_dummies() {
         let design = Design::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("designs/line_driver.toml")).unwrap();
-        let list = requests(&design);
+        let list = requests(&design).unwrap();
         assert_eq!((list[0].w.as_str(), list[0].ng.as_str(), list[0].l.as_str()), ("220u", "22", "0.45u"));
         assert_eq!((list[1].w.as_str(), list[1].ng.as_str(), list[1].pcell.as_str()), ("620u", "62", "pmosHV"));
+    }
+
+    #[test]
+    fn width_that_does_not_split_is_refused() {
+        let mut design = Design::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("designs/line_driver.toml")).unwrap();
+        // 200.01 um in 20 fingers puts each finger off the 10 nm grid
+        design.output_pair.nmos.width_um = 200.01;
+        let error = requests(&design).unwrap_err().to_string();
+        assert!(error.contains("MN: 200.01 um does not split into 20 fingers"), "{error}");
+        design.output_pair.nmos.width_um = 200.2;
+        let list = requests(&design).unwrap();
+        assert_eq!((list[0].w.as_str(), list[0].ng.as_str()), ("220.22u", "22"));
     }
 }

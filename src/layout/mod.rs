@@ -32,8 +32,10 @@ pub struct Drawn {
 
 fn read_devices(design: &Design, library: GdsLibrary) -> Result<Drawn> {
     let pair = &design.output_pair;
-    let nmos = devices::read(&library, &cell_name(design, &pair.nmos), pair.nmos.gates() as usize)?;
-    let pmos = devices::read(&library, &cell_name(design, &pair.pmos), pair.pmos.gates() as usize)?;
+    let (_, nmos_gates) = devices::drawn_gates(&pair.nmos)?;
+    let (_, pmos_gates) = devices::drawn_gates(&pair.pmos)?;
+    let nmos = devices::read(&library, &cell_name(design, &pair.nmos), nmos_gates as usize)?;
+    let pmos = devices::read(&library, &cell_name(design, &pair.pmos), pmos_gates as usize)?;
     Ok(Drawn { library, nmos, pmos })
 }
 
@@ -277,6 +279,18 @@ mod tests {
         let report = check_cell(&assembled(), "clean").unwrap();
         assert!(report.iter().any(|l| l.contains("MN: fingers on their nets")), "{report:?}");
         assert!(report.iter().any(|l| l.contains("MP: fingers on their nets")), "{report:?}");
+    }
+
+    #[test]
+    fn pair_that_does_not_split_is_refused() {
+        let f = fixture();
+        let mut design = f.design.clone();
+        design.output_pair.pmos.width_um = 600.3;
+        let Err(error) = pair::assemble(&design, &f.drawn.nmos, &f.drawn.pmos) else {
+            panic!("a pair of 600.3 um in 60 fingers was drawn");
+        };
+        let error = error.to_string();
+        assert!(error.contains("MP: 600.3 um does not split into 60 fingers"), "{error}");
     }
 
     #[test]

@@ -1,9 +1,10 @@
 use anyhow::{bail, Result};
 
-use super::devices::{cell_name, DeviceGeometry};
+use super::devices::{cell_name, drawn_gates, DeviceGeometry};
 use super::geom::*;
 use crate::density;
 use crate::design::{CurrentDensity, Design, Device, GuardRing, MetalLayer};
+use crate::fingers::Fingers;
 
 // cuts
 pub(crate) const CONT_SIZE: Nm = 160;
@@ -187,6 +188,8 @@ pub(crate) fn draw_ring(add: &mut dyn FnMut(Layer, Rect), inner: &Rect, kind: Gu
 
 struct Half<'a> {
     device: &'a Device,
+    fingers: Fingers,
+    gates: u32,
     geometry: &'a DeviceGeometry,
     transform: Transform,
     density: &'a CurrentDensity,
@@ -221,7 +224,7 @@ impl Half<'_> {
         let g = self.geometry;
         let d = self.device;
         let a = g.activ;
-        let gates = d.gates() as usize;
+        let gates = self.gates as usize;
 
         // metal over source and drain strips
         let stripe_cuts: Vec<Layer> = [VIA1, VIA2]
@@ -251,7 +254,7 @@ impl Half<'_> {
             let contacts = g.contacts.iter().filter(|c| strip.contains_rect(c)).count();
             cuts.push(StripCuts { vias, contacts });
         }
-        let strip_current = strip_current_ma(self.current_ma, d.fingers);
+        let strip_current = strip_current_ma(self.current_ma, self.fingers.count);
         let line = check_strips(self.density, &d.name, &self.metal_layers, um(STRIPE), strip_current, &cuts)
             .map_err(|e| anyhow::anyhow!("current density: {e}"))?;
         report.push(line);
@@ -384,8 +387,14 @@ pub fn assemble(design: &Design, nmos: &DeviceGeometry, pmos: &DeviceGeometry) -
         (&pair.nmos, nmos, n_transform),
         (&pair.pmos, pmos, p_transform),
     ] {
+        let (fingers, gates) = drawn_gates(device)?;
+        if geometry.gates.len() != gates as usize {
+            bail!("{}: the drawn cell has {} gates, not {gates}", device.name, geometry.gates.len());
+        }
         let half = Half {
             device,
+            fingers,
+            gates,
             geometry,
             transform,
             density: &design.current_density,

@@ -5,7 +5,7 @@ use anyhow::{bail, Context, Result};
 use super::devices::{um_string, DeviceGeometry, DeviceRequest};
 use super::geom::*;
 use super::mim::{CapGeometry, DrawnCap};
-use super::pair::{draw_ring, CONT_SIZE, NWELL_OVER_RING, RING_WIDTH, VIA_SIZE};
+use super::pair::{draw_ring, spread, CONT_SIZE, NWELL_OVER_RING, PSD_OVER_ACTIV, RING_CONT_PITCH, RING_WIDTH, VIA_SIZE};
 use crate::design::{CurrentDensity, GuardRing, KitDevice, MetalLayer, Polarity, KIT_DEVICES};
 use crate::density;
 
@@ -37,6 +37,11 @@ const SPINE_GAP: Nm = 1000;
 const CROSSING_CUTS: usize = 4;
 const CUT_PITCH: Nm = 410;
 pub const MAX_UNITS: usize = 48;
+
+// latch-up: diffusion within 20 um of a tie of its well or substrate ("SG13G2 Layout Rules",
+// LU.a and LU.b); a tap column keeps TGO.b (0.27 um) to the thick oxide of the units beside it
+pub const LATCHUP_REACH: Nm = 20_000;
+const TGO_SPACE: Nm = 270;
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct Transistor {
@@ -85,13 +90,53 @@ fn size_nm(text: &str, what: &str) -> Result<Nm> {
     Ok((value * 1000.0).round() as Nm)
 }
 
-// one subcircuit as the netlist writer types it out
+// the base name and finger index of XNAME_k, or the name alone for the one-line form
+fn finger_name(name: &str) -> Result<(&str, Option<u32>)> {
+    let Some((base, index)) = name.rsplit_once('_') else {
+        return Ok((name, None));
+    };
+    let whole = !index.is_empty() && index.bytes().all(|b| b.is_ascii_digit()) && !index.starts_with('0');
+    match index.parse::<u32>() {
+        Ok(value) if whole && !base.is_empty() => Ok((base, Some(value))),
+        _ => bail!("X{name} is no finger XNAME_k of a device, k counting from 1"),
+    }
+}
+
+// fingers of one device read so far
+struct Gathered {
+    transistor: Transistor,
+    last: u32,
+    line: String,
+}
+
+fn differs(a: &Transistor, b: &Transistor) -> Option<&'static str> {
+    if (&a.drain, &a.gate, &a.source, &a.bulk) != (&b.drain, &b.gate, &b.source, &b.bulk) {
+        Some("nets")
+    } else if a.kit.model != b.kit.model {
+        Some("model")
+    } else if a.finger_width != b.finger_width {
+        Some("w")
+    } else if a.length != b.length {
+        Some("l")
+    } else {
+        None
+    }
+}
+
+// one subcircuit as the netlist writer types it out: every MOS as consecutive one-finger
+// instances XNAME_1 to XNAME_k, or as one instance XNAME with w and ng
 pub fn parse(text: &str) -> Result<Subcircuit> {
     let mut header: Option<(String, Vec<String>)> = None;
-    let mut transistors = Vec::new();
+    let mut transistors: Vec<Transistor> = Vec::new();
     let mut resistors = Vec::new();
     let mut capacitors = Vec::new();
     let mut ended = false;
+    let mut gathered: Option<Gathered> = None;
+    let close = |gathered: &mut Option<Gathered>, transistors: &mut Vec<Transistor>| {
+        if let Some(done) = gathered.take() {
+            transistors.push(done.transistor);
+        }
+    };
     for (number, line) in text.lines().enumerate() {
         let line = line.trim();
         let at = || format!("line {}", number + 1);
@@ -107,6 +152,7 @@ pub fn parse(text: &str) -> Result<Subcircuit> {
             continue;
         }
         if tokens[0].eq_ignore_ascii_case(".ends") {
+            close(&mut gathered, &mut transistors);
             ended = true;
             continue;
         }
@@ -144,6 +190,7 @@ pub fn parse(text: &str) -> Result<Subcircuit> {
             Ok(())
         };
         if model == "rppd" {
+            close(&mut gathered, &mut transistors);
             count(3, "two ends and the body")?;
             resistors.push(Resistor {
                 name: name.to_string(),
@@ -154,6 +201,7 @@ pub fn parse(text: &str) -> Result<Subcircuit> {
             continue;
         }
         if model == "cap_cmim" {
+            close(&mut gathered, &mut transistors);
             count(2, "the two plates")?;
             let side = size_nm(get("w")?, "w")?;
             if size_nm(get("l")?, "l")? != side {
@@ -171,18 +219,22 @@ pub fn parse(text: &str) -> Result<Subcircuit> {
             bail!("{}: {name} is a {model}, which the row writer does not draw", at());
         };
         count(4, "drain, gate, source and bulk")?;
+        let (base, index) = finger_name(name).with_context(at)?;
         let fingers: u32 = get("ng")?
             .parse()
             .with_context(|| format!("{}: ng of {name} is not a count", at()))?;
         if fingers == 0 {
             bail!("{}: {name} has no fingers", at());
         }
+        if index.is_some() && fingers != 1 {
+            bail!("{}: X{name} is one finger of {base} but has ng={fingers}", at());
+        }
         let width = size_nm(get("w")?, "w")?;
         if width % fingers as Nm != 0 {
             bail!("{}: w of {name} does not split into {fingers} fingers on the 1 nm grid", at());
         }
-        transistors.push(Transistor {
-            name: name.to_string(),
+        let transistor = Transistor {
+            name: base.to_string(),
             kit,
             drain: nets[0].clone(),
             gate: nets[1].clone(),
@@ -191,7 +243,38 @@ pub fn parse(text: &str) -> Result<Subcircuit> {
             finger_width: width / fingers as Nm,
             length: size_nm(get("l")?, "l")?,
             fingers,
-        });
+        };
+
+        // the next finger of the device being gathered
+        if let (Some(index), Some(open)) = (index, gathered.as_mut()) {
+            if open.transistor.name == base {
+                if index <= open.last {
+                    bail!("{}: X{name} follows {}, so a finger of {base} is repeated", at(), open.line);
+                }
+                if index > open.last + 1 {
+                    bail!("{}: X{name} follows {}, so a finger of {base} is missing", at(), open.line);
+                }
+                if let Some(what) = differs(&open.transistor, &transistor) {
+                    bail!("{}: X{name} differs from X{base}_1 in its {what}", at());
+                }
+                open.transistor.fingers += 1;
+                open.last = index;
+                open.line = format!("X{name}");
+                continue;
+            }
+        }
+        close(&mut gathered, &mut transistors);
+        if transistors.iter().any(|t| t.name == base) {
+            bail!("{}: {base} is named again, and the fingers of a device must be consecutive lines", at());
+        }
+        match index {
+            Some(1) | None => {}
+            Some(_) => bail!("{}: X{name} is not preceded by X{base}_1, so a finger of {base} is missing", at()),
+        }
+        match index {
+            Some(index) => gathered = Some(Gathered { transistor, last: index, line: format!("X{name}") }),
+            None => transistors.push(transistor),
+        }
     }
     let Some((name, ports)) = header else {
         bail!("no .subckt");
@@ -474,7 +557,9 @@ pub fn rows(subcircuit: &Subcircuit) -> Result<Vec<Row>> {
         }
         let counts: Vec<(usize, u32)> = group.iter().map(|&i| (i, subcircuit.transistors[i].fingers)).collect();
         let total: u32 = counts.iter().map(|c| c.1).sum();
-        let mut count = (total as usize).div_ceil(MAX_UNITS);
+        // every device with an odd count takes the middle of a row of its own
+        let odd = counts.iter().filter(|c| c.1 % 2 == 1).count();
+        let mut count = (total as usize).div_ceil(MAX_UNITS).max(odd);
         if home.contains(&Some(group_index)) && count % 2 == 1 {
             count += 1;
         }
@@ -611,28 +696,13 @@ pub fn assemble(
     for (row_index, row) in rows.iter().enumerate() {
         let tag = format!("row{row_index}");
 
-        // units left to right about x = 0, bottoms of Activ (or of a resistor body) on y = 0
-        let mut width: Nm = -UNIT_GAP;
-        let mut height: Nm = 0;
-        for unit in &row.units {
-            let g = geometry(&unit.cell)?;
-            width += g.activ.width() + UNIT_GAP;
-            height = height.max(g.activ.height());
-        }
-        let mut placed = Vec::new();
-        let mut cursor: Nm = snap(-width / 2);
-        for unit in &row.units {
-            let g = geometry(&unit.cell)?;
-            let transform = Transform { dx: cursor - g.activ.x0, dy: -g.activ.y0, mirror: false };
-            cursor += g.activ.width() + UNIT_GAP;
-            placed.push((unit, g, transform));
-        }
-        let content = Rect::new(snap(-width / 2), 0, snap(-width / 2) + width, height);
+        let cells: Vec<&DeviceGeometry> = row.units.iter().map(|u| geometry(&u.cell)).collect::<Result<_>>()?;
+        let height = cells.iter().map(|g| g.activ.height()).max().context("empty row")?;
 
         // tracks, the rail nearest the row
         let mut above: Vec<&str> = vec![&row.rail];
         let mut below: Vec<&str> = vec![&row.rail];
-        for (unit, _, _) in &placed {
+        for unit in &row.units {
             let [first, second, gate] = unit_nets(subcircuit, row, unit);
             let (up, down): (Vec<&str>, Vec<&str>) = match unit.part {
                 Part::Resistor(_) => (vec![second], vec![first]),
@@ -659,7 +729,60 @@ pub fn assemble(
         };
         let top = height + FIRST_TRACK_ABOVE + (above.len() as Nm - 1) * TRACK_PITCH + TRACK;
         let bottom = FIRST_TRACK_BELOW - (below.len() as Nm - 1) * TRACK_PITCH - TRACK;
+
+        // tap columns where the ring alone is too far from the middle of tall fingers
+        let vertical = vertical_reach(height, RING_GAP - bottom, top + RING_GAP - height);
+        let clearance = cells
+            .iter()
+            .map(|g| (g.activ.x0 - g.bbox.x0).max(g.bbox.x1 - g.activ.x1))
+            .max()
+            .unwrap_or(0)
+            + TGO_SPACE;
+        let unit_width = cells.iter().map(|g| g.activ.width()).max().unwrap_or(0);
+        let plain: Nm = cells.iter().map(|g| g.activ.width() + UNIT_GAP).sum::<Nm>() - UNIT_GAP;
+        let runs = match row.kind {
+            RowKind::Mos(_) if vertical.min((plain + TRACK_OVER_ROW + 2 * RING_GAP + 1) / 2) > LATCHUP_REACH => {
+                let longest = longest_run(unit_width, clearance.max(TRACK_OVER_ROW + RING_GAP), LATCHUP_REACH)
+                    .with_context(|| format!("{}: row {row_index}", subcircuit.name))?;
+                runs(row.units.len(), longest)
+            }
+            _ => vec![row.units.len()],
+        };
+        let column_gap = 2 * clearance + RING_WIDTH;
+        let width = plain + (runs.len() as Nm - 1) * (column_gap - UNIT_GAP);
+
+        // units left to right about x = 0, bottoms of Activ (or of a resistor body) on y = 0
+        let mut placed = Vec::new();
+        let mut columns = Vec::new();
+        let mut cursor: Nm = snap(-width / 2);
+        let mut run_of = runs.iter().enumerate().flat_map(|(k, &n)| std::iter::repeat(k).take(n));
+        for (unit, g) in row.units.iter().zip(&cells) {
+            let run = run_of.next().context("runs do not cover the row")?;
+            if placed.last().is_some_and(|(_, _, _, last)| *last != run) {
+                cursor += column_gap - UNIT_GAP;
+                columns.push(cursor - clearance - RING_WIDTH);
+            }
+            let transform = Transform { dx: cursor - g.activ.x0, dy: -g.activ.y0, mirror: false };
+            cursor += g.activ.width() + UNIT_GAP;
+            placed.push((unit, *g, transform, run));
+        }
+        let content = Rect::new(snap(-width / 2), 0, snap(-width / 2) + width, height);
         let inner = Rect::new(content.x0 - TRACK_OVER_ROW - RING_GAP, bottom - RING_GAP, content.x1 + RING_GAP, top + RING_GAP);
+
+        // the farthest diffusion from a tie, through the ring or a column
+        let mut ties: Vec<Nm> = vec![inner.x0];
+        for &x in &columns {
+            ties.extend([x, x + RING_WIDTH]);
+        }
+        ties.push(inner.x1);
+        let reach = if let RowKind::Mos(_) = row.kind {
+            let horizontal = ties.chunks(2).map(|pair| (pair[1] - pair[0] + 1) / 2).max().unwrap_or(0);
+            let reach = horizontal.min(vertical);
+            check_reach(&format!("{}: row {row_index}", subcircuit.name), reach)?;
+            Some(reach)
+        } else {
+            None
+        };
         let outer = inner.grow(RING_WIDTH);
         let polarity = match row.kind {
             RowKind::Mos(polarity) => polarity,
@@ -676,7 +799,7 @@ pub fn assemble(
             cell.add(layer, shift.rect(&rect), format!("{tag}:{part}"));
         };
 
-        for (unit, g, transform) in &placed {
+        for (unit, g, transform, _) in &placed {
             let nets = unit_nets(subcircuit, row, unit);
             cell.instances.push(Instance { cell: g.cell.clone(), transform: shift.then(transform) });
             let activ = shift.then(transform).rect(&g.activ);
@@ -723,31 +846,50 @@ pub fn assemble(
             add(&mut cell, VIA1, Rect::centered(cx, y - TRACK / 2, VIA_SIZE, VIA_SIZE), "gate");
         }
 
-        // implant and thick oxide over the whole row, so that the units' own do not leave slivers
+        // implant and thick oxide over each run of units, so that the units' own do not leave slivers
         if let RowKind::Mos(polarity) = row.kind {
-            let mut cover = |layer: Layer| {
-                let pieces: Vec<Rect> = placed
-                    .iter()
-                    .flat_map(|(_, g, t)| g.shapes.iter().filter(|s| s.0 == layer).map(|s| t.rect(&s.1)).collect::<Vec<_>>())
-                    .collect();
-                if let Some(all) = pieces.into_iter().reduce(|a, b| a.union(&b)) {
-                    add(&mut cell, layer, all, "cover");
+            for run in 0..runs.len() {
+                let mut cover = |layer: Layer| {
+                    let pieces: Vec<Rect> = placed
+                        .iter()
+                        .filter(|p| p.3 == run)
+                        .flat_map(|(_, g, t, _)| g.shapes.iter().filter(|s| s.0 == layer).map(|s| t.rect(&s.1)).collect::<Vec<_>>())
+                        .collect();
+                    if let Some(all) = pieces.into_iter().reduce(|a, b| a.union(&b)) {
+                        add(&mut cell, layer, all, "cover");
+                    }
+                };
+                cover(THICK_GATE_OX);
+                if polarity == Polarity::P {
+                    cover(PSD);
                 }
-            };
-            cover(THICK_GATE_OX);
-            if polarity == Polarity::P {
-                cover(PSD);
             }
         }
 
-        // the ring, tied to the rail tracks where they cross its right side
+        // the ring and its columns, tied to the rail tracks where they cross them
         let kind = match polarity {
             Polarity::N => GuardRing::Ptap,
             Polarity::P => GuardRing::Ntap,
         };
         draw_ring(&mut |layer, rect| add(&mut cell, layer, rect, "ring"), &inner, kind);
-        for y in [above_y(&row.rail) + TRACK / 2, below_y(&row.rail) - TRACK / 2] {
+        let rail_ties = [above_y(&row.rail) + TRACK / 2, below_y(&row.rail) - TRACK / 2];
+        for y in rail_ties {
             add(&mut cell, VIA1, Rect::centered((inner.x1 + outer.x1) / 2, y, VIA_SIZE, VIA_SIZE), "ring_tie");
+        }
+        for &x in &columns {
+            let column = Rect::new(x, outer.y0, x + RING_WIDTH, outer.y1);
+            add(&mut cell, ACTIV, column, "column");
+            add(&mut cell, METAL1, column, "column");
+            if kind == GuardRing::Ptap {
+                add(&mut cell, PSD, column.grow(PSD_OVER_ACTIV), "column");
+            }
+            let cx = column.center_x();
+            for y in spread(inner.y0 + 200, inner.y1 - 200, CONT_SIZE, RING_CONT_PITCH) {
+                add(&mut cell, CONT, Rect::new(cx - CONT_SIZE / 2, y, cx + CONT_SIZE / 2, y + CONT_SIZE), "column");
+            }
+            for y in rail_ties {
+                add(&mut cell, VIA1, Rect::centered(cx, y, VIA_SIZE, VIA_SIZE), "ring_tie");
+            }
         }
         rings.push(shift.rect(&extent));
 
@@ -769,8 +911,12 @@ pub fn assemble(
             })
             .collect();
         let dummy_count = row.units.iter().filter(|u| u.part == Part::Dummy).count();
+        let ties = match reach {
+            Some(reach) => format!(", {} tap columns, diffusion within {:.2} um of a tie", columns.len(), um(reach)),
+            None => String::new(),
+        };
         report.push(format!(
-            "{}: row {row_index} on {} of {} units with {dummy_count} dummies, {}",
+            "{}: row {row_index} on {} of {} units with {dummy_count} dummies, {}{ties}",
             subcircuit.name,
             row.rail,
             row.units.len() - dummy_count,
@@ -855,6 +1001,7 @@ pub fn assemble(
             / 1000.0;
         let per_finger = current_ma / transistor.fingers as f64;
         let what = format!("{}: strip of {}", subcircuit.name, transistor.name);
+        check_finger(&what, geometry(&unit_cell(transistor))?, density, per_finger)?;
         density::check_cuts(&what, 1, density.via_ma, per_finger).map_err(anyhow::Error::msg)?;
         density::check_line(density, &what, &[MetalLayer::Metal1], um(STUB), per_finger).map_err(anyhow::Error::msg)?;
         let what = format!("{}: tracks of {}", subcircuit.name, transistor.name);
@@ -902,6 +1049,20 @@ pub fn assemble(
     Ok(Drawn { cell, report })
 }
 
+// the current of one finger along the PCell's narrowest strip and through its fewest contacts
+pub fn check_finger(what: &str, unit: &DeviceGeometry, density: &CurrentDensity, current_ma: f64) -> Result<()> {
+    let narrowest = unit.strips.iter().map(|s| s.width()).min().with_context(|| format!("{what}: no strips"))?;
+    let fewest = unit
+        .strips
+        .iter()
+        .map(|strip| unit.contacts.iter().filter(|c| strip.contains_rect(c)).count())
+        .min()
+        .unwrap_or(0);
+    density::check_line(density, what, &[MetalLayer::Metal1], um(narrowest), current_ma).map_err(anyhow::Error::msg)?;
+    density::check_cuts(&format!("{what} contacts"), fewest, density.contact_ma, current_ma).map_err(anyhow::Error::msg)?;
+    Ok(())
+}
+
 // shifts stay on a 10 nm grid, so that the PCells' 5 nm grid survives them
 fn snap(value: Nm) -> Nm {
     value.div_euclid(10) * 10
@@ -914,6 +1075,62 @@ fn current_ua(currents: &BTreeMap<String, f64>, name: &str) -> Option<f64> {
     }
     let whole = name.strip_suffix('A').or_else(|| name.strip_suffix('B'))?;
     currents.get(whole).map(|current| current / 2.0)
+}
+
+// the greatest distance from a point of diffusion of the given height to the nearest of two ties,
+// `below` under its bottom and `above` over its top
+pub fn vertical_reach(height: Nm, below: Nm, above: Nm) -> Nm {
+    let middle = (height + above - below).div_euclid(2);
+    [middle, middle + 1]
+        .into_iter()
+        .map(|y| y.clamp(0, height))
+        .map(|y| (y + below).min(height - y + above))
+        .max()
+        .unwrap()
+}
+
+// the most units of the given width in a run whose middle stays within `reach` of ties at
+// `clearance` beyond either end
+pub fn longest_run(unit: Nm, clearance: Nm, reach: Nm) -> Result<usize> {
+    let most = (2 * (reach - clearance) + UNIT_GAP).div_euclid(unit + UNIT_GAP);
+    if most < 1 {
+        bail!("a unit {:.3} um wide leaves no diffusion within {:.3} um of a tie", um(unit), um(reach));
+    }
+    Ok(most as usize)
+}
+
+// units of a row split into runs of at most `longest` between tap columns, the lengths mirrored
+// about the middle of the row
+pub fn runs(units: usize, longest: usize) -> Vec<usize> {
+    let mut count = units.div_ceil(longest.max(1)).max(1);
+    let (base, extra) = loop {
+        let (base, extra) = (units / count, units % count);
+        if count % 2 == 1 || extra % 2 == 0 {
+            break (base, extra);
+        }
+        count += 1;
+    };
+    let mut lengths = vec![base; count];
+    let mut left = extra;
+    if left % 2 == 1 {
+        lengths[count / 2] += 1;
+        left -= 1;
+    }
+    // pairs from the middle outwards
+    let first = count.div_ceil(2) - 1;
+    for k in 0..left / 2 {
+        let low = if count % 2 == 1 { first - 1 - k } else { first - k };
+        lengths[low] += 1;
+        lengths[count - 1 - low] += 1;
+    }
+    lengths
+}
+
+pub fn check_reach(what: &str, reach: Nm) -> Result<()> {
+    if reach > LATCHUP_REACH {
+        bail!("{what}: diffusion {:.3} um from the nearest tie, over {:.3} um", um(reach), um(LATCHUP_REACH));
+    }
+    Ok(())
 }
 
 // no ring may overlap or touch another
@@ -994,6 +1211,80 @@ mod tests {
         assert!(parse("").is_err());
     }
 
+    fn fingers(name: &str, nets: &str, size: &str, count: u32) -> String {
+        (1..=count).map(|k| format!("X{name}_{k} {nets} {size} ng=1\n")).collect()
+    }
+
+    #[test]
+    fn split_device_reads_back_as_one() {
+        let lines = fingers("M1", "a b vss vss sg13_hv_nmos", "w=50u l=0.5u", 11)
+            + &fingers("M3B", "a a vss vss sg13_hv_nmos", "w=5u l=1u", 1)
+            + "XR1 a b vss rppd w=1u l=3u\n"
+            + &fingers("MC1P", "b vss a a sg13_hv_pmos", "w=2u l=1u", 2);
+        let cell = subcircuit(&lines).unwrap();
+        let read: Vec<(&str, Nm, u32)> =
+            cell.transistors.iter().map(|t| (t.name.as_str(), t.finger_width, t.fingers)).collect();
+        assert_eq!(read, [("M1", 50_000, 11), ("M3B", 5_000, 1), ("MC1P", 2_000, 2)]);
+        assert_eq!((cell.transistors[0].length, cell.transistors[0].gate.as_str()), (500, "b"));
+        assert_eq!(cell.resistors.len(), 1);
+    }
+
+    #[test]
+    fn per_finger_and_one_line_forms_give_one_floorplan() {
+        let one_line = subcircuit(
+            "XMB1 a a vss vss sg13_hv_nmos w=20u l=2u ng=2\nXMB2 b a vss vss sg13_hv_nmos w=100u l=2u ng=10\n\
+             XMB3 b b vss vss sg13_hv_nmos w=10u l=1u ng=1\n",
+        )
+        .unwrap();
+        let per_finger = subcircuit(
+            &(fingers("MB1", "a a vss vss sg13_hv_nmos", "w=10u l=2u", 2)
+                + &fingers("MB2", "b a vss vss sg13_hv_nmos", "w=10u l=2u", 10)
+                + &fingers("MB3", "b b vss vss sg13_hv_nmos", "w=10u l=1u", 1)),
+        )
+        .unwrap();
+        assert_eq!(one_line.transistors, per_finger.transistors);
+        assert_eq!(floorplan(&per_finger).groups, [vec![0, 1], vec![2]]);
+    }
+
+    #[test]
+    fn broken_finger_sequences_fail() {
+        let nmos = "a b vss vss sg13_hv_nmos";
+        let finger = |name: &str, nets: &str, size: &str| format!("X{name} {nets} {size}\n");
+        let one = finger("M1_1", nmos, "w=10u l=1u ng=1");
+        for (lines, says) in [
+            (one.clone() + &finger("M1_3", nmos, "w=10u l=1u ng=1"), "follows XM1_1, so a finger of M1 is missing"),
+            (one.clone() + &one, "XM1_1 follows XM1_1, so a finger of M1 is repeated"),
+            (
+                fingers("M1", nmos, "w=10u l=1u", 2) + &finger("M1_2", nmos, "w=10u l=1u ng=1"),
+                "XM1_2 follows XM1_2, so a finger of M1 is repeated",
+            ),
+            (finger("M1_2", nmos, "w=10u l=1u ng=1"), "not preceded by XM1_1"),
+            (
+                one.clone() + &fingers("M2", nmos, "w=10u l=1u", 1) + &finger("M1_2", nmos, "w=10u l=1u ng=1"),
+                "M1 is named again",
+            ),
+            (one.clone() + "XM1 a b vss vss sg13_hv_nmos w=10u l=1u ng=1\n", "M1 is named again"),
+            (one.clone() + &finger("M1_2", "a c vss vss sg13_hv_nmos", "w=10u l=1u ng=1"), "differs from XM1_1 in its nets"),
+            (one.clone() + &finger("M1_2", "a b vss vss sg13_hv_pmos", "w=10u l=1u ng=1"), "differs from XM1_1 in its model"),
+            (one.clone() + &finger("M1_2", nmos, "w=5u l=1u ng=1"), "differs from XM1_1 in its w"),
+            (one.clone() + &finger("M1_2", nmos, "w=10u l=2u ng=1"), "differs from XM1_1 in its l"),
+            (finger("M1_1", nmos, "w=20u l=1u ng=2"), "XM1_1 is one finger of M1 but has ng=2"),
+            (one.clone() + &finger("M1_2", nmos, "w=20u l=1u ng=2"), "XM1_2 is one finger of M1 but has ng=2"),
+        ] {
+            let error = format!("{:#}", subcircuit(&lines).unwrap_err());
+            assert!(error.contains(says), "{lines}: {error}");
+        }
+    }
+
+    #[test]
+    fn garbled_finger_index_fails() {
+        for name in ["XM1_", "XM1_0", "XM1_01", "XM1_x", "XM1_-1", "X_1", "XM1_1_"] {
+            let line = format!("{name} a b vss vss sg13_hv_nmos w=10u l=1u ng=1\n");
+            let error = format!("{:#}", subcircuit(&line).unwrap_err());
+            assert!(error.contains("is no finger XNAME_k"), "{name}: {error}");
+        }
+    }
+
     fn is_mirrored(pattern: &[usize]) -> bool {
         pattern.iter().eq(pattern.iter().rev())
     }
@@ -1039,6 +1330,68 @@ mod tests {
         let rows = rows(&cell).unwrap();
         assert_eq!(rows.len(), 4);
         assert!(rows.iter().all(|r| r.units.len() == 48), "{:?}", rows.iter().map(|r| r.units.len()).collect::<Vec<_>>());
+    }
+
+    #[test]
+    fn tail_halves_of_odd_counts_take_a_row_each() {
+        // 9 + 9 + 18 units fit one row, but the halves of M5 each need its middle
+        let cell = subcircuit(
+            &(fingers("M5A", "ta vb vdd vdd sg13_hv_pmos", "w=50u l=2u", 9)
+                + &fingers("M5B", "tb vb vdd vdd sg13_hv_pmos", "w=50u l=2u", 9)
+                + &fingers("M6", "c vb vdd vdd sg13_hv_pmos", "w=50u l=2u", 18)
+                + "XRD1 ta tb vss rppd w=1u l=3u\n"),
+        )
+        .unwrap();
+        let rows = rows(&cell).unwrap();
+        let kinds: Vec<RowKind> = rows.iter().map(|r| r.kind).collect();
+        assert_eq!(kinds, [RowKind::Mos(Polarity::P), RowKind::Resistors, RowKind::Mos(Polarity::P)]);
+        for row in [&rows[0], &rows[2]] {
+            let parts: Vec<Part> = row.units.iter().map(|u| u.part).collect();
+            assert!(parts.iter().eq(parts.iter().rev()), "{parts:?}");
+        }
+        let units = |device: usize| {
+            rows.iter().flat_map(|r| &r.units).filter(|u| u.part == Part::Transistor(device)).count()
+        };
+        assert_eq!((units(0), units(1), units(2)), (9, 9, 18));
+    }
+
+    fn strips_with_contacts(contacts: [usize; 2], strip_width: Nm) -> DeviceGeometry {
+        let strips: Vec<Rect> = [0, 1000].iter().map(|&x| Rect::new(x, 0, x + strip_width, 10_000)).collect();
+        let mut cuts = Vec::new();
+        for (strip, &count) in strips.iter().zip(&contacts) {
+            for k in 0..count as Nm {
+                cuts.push(Rect::new(strip.x0, 100 + 400 * k, strip.x0 + 160, 260 + 400 * k));
+            }
+        }
+        DeviceGeometry {
+            cell: "unit".into(),
+            activ: Rect::new(0, 0, 1200, 10_000),
+            strips,
+            gates: Vec::new(),
+            contacts: cuts,
+            shapes: Vec::new(),
+            bbox: Rect::new(0, 0, 1200, 10_000),
+        }
+    }
+
+    #[test]
+    fn finger_current_through_the_fewest_contacts() {
+        let density = crate::density::tests::process_spec();
+        // 0.3 mA a contact ("SG13G2 Process Specification", maximum current densities)
+        for contacts in [[1, 20], [20, 1]] {
+            let unit = strips_with_contacts(contacts, 160);
+            check_finger("M1", &unit, &density, 0.3).unwrap();
+            let error = check_finger("M1", &unit, &density, 0.301).unwrap_err().to_string();
+            assert!(error.contains("M1 contacts: 1 cuts"), "{error}");
+        }
+        // a strip of 0.16 um carries the narrow-line 0.36 mA
+        let unit = strips_with_contacts([20, 20], 160);
+        check_finger("M1", &unit, &density, 0.36).unwrap();
+        let error = check_finger("M1", &unit, &density, 0.361).unwrap_err().to_string();
+        assert!(error.contains("M1: 0.160 um on Metal1"), "{error}");
+        let mut bare = unit.clone();
+        bare.strips.clear();
+        assert!(check_finger("M1", &bare, &density, 0.01).is_err());
     }
 
     #[test]
@@ -1098,6 +1451,47 @@ mod tests {
     }
 
     #[test]
+    fn reach_of_tall_diffusion_by_hand() {
+        // a 50 um finger, 3 um to the ring below and 5.4 um above: the middle is 29.2 um away
+        assert_eq!(vertical_reach(50_000, 3_000, 5_400), 29_200);
+        assert_eq!(vertical_reach(50_000, 5_400, 3_000), 29_200);
+        // the far ring decides nothing when the near one is far closer than the diffusion is tall
+        assert_eq!(vertical_reach(2_000, 3_000, 60_000), 5_000);
+        assert_eq!(vertical_reach(2_000, 60_000, 3_000), 5_000);
+    }
+
+    #[test]
+    fn longest_run_by_hand() {
+        // 2.68 um units 0.6 um apart, ties 1.5 um beyond each end: 11 units span 35.48 um and
+        // 12 units 38.76 um
+        assert_eq!(longest_run(2_680, 1_500, 20_000).unwrap(), 11);
+        assert_eq!(longest_run(2_680, 1_500, 19_240).unwrap(), 11);
+        assert_eq!(longest_run(2_680, 1_500, 19_239).unwrap(), 10);
+        assert_eq!(longest_run(2_680, 1_500, 20_880).unwrap(), 12);
+        assert!(longest_run(40_000, 1_500, 20_000).is_err());
+    }
+
+    #[test]
+    fn runs_are_mirrored_and_short_enough() {
+        for (units, longest) in [(49, 12), (50, 12), (13, 12), (12, 12), (3, 1), (33, 4), (48, 5)] {
+            let lengths = runs(units, longest);
+            assert_eq!(lengths.iter().sum::<usize>(), units, "{lengths:?}");
+            assert!(lengths.iter().all(|&n| n <= longest && n > 0), "{units} {longest}: {lengths:?}");
+            assert!(lengths.iter().eq(lengths.iter().rev()), "{lengths:?}");
+        }
+        assert_eq!(runs(13, 12), [4, 5, 4]);
+        assert_eq!(runs(49, 12), [10, 10, 9, 10, 10]);
+        assert_eq!(runs(10, 12), [10]);
+    }
+
+    #[test]
+    fn reach_just_past_the_limit_fails() {
+        assert!(check_reach("row", LATCHUP_REACH).is_ok());
+        let error = check_reach("row", LATCHUP_REACH + 1).unwrap_err().to_string();
+        assert!(error.contains("20.001 um from the nearest tie"), "{error}");
+    }
+
+    #[test]
     fn overlapping_rows_fail() {
         let a = Rect::new(0, 0, 10_000, 5_000);
         assert!(check_rows(&[a, Rect::new(0, 5_000 + ROW_GAP / 2, 10_000, 9_000)]).is_ok());
@@ -1105,6 +1499,65 @@ mod tests {
             assert!(check_rows(&[a, b]).is_err());
             assert!(check_rows(&[b, a]).is_err());
         }
+    }
+
+    fn own_check(rule: &str, gds: &Path, cell: &str) -> std::process::ExitStatus {
+        std::process::Command::new("klayout")
+            .arg("-zz")
+            .arg("-r")
+            .arg(root().join(format!("rules/{rule}.py")))
+            .arg("-rd")
+            .arg(format!("gds={}", gds.display()))
+            .arg("-rd")
+            .arg(format!("cell={cell}"))
+            .output()
+            .unwrap()
+            .status
+    }
+
+    // 50 um fingers reach 25 um from the ring above and below, so the rows need tap columns;
+    // without them the latch-up check must fail
+    #[test]
+    fn tall_fingers_get_tap_columns() {
+        let folder = tempfile::tempdir().unwrap();
+        let design = crate::design::Design::load(&root().join("designs/line_driver.toml")).unwrap();
+        let text = format!(
+            ".subckt tall vdd vss a b c\n{}{}{}.ends tall\n",
+            fingers("M12", "a c vss vss sg13_hv_nmos", "w=50u l=2u", 10),
+            fingers("M13", "b c vss vss sg13_hv_nmos", "w=50u l=2u", 20),
+            fingers("M7", "a b vdd vdd sg13_hv_pmos", "w=50u l=0.5u", 30),
+        );
+        let cell = parse(&text).unwrap();
+        let requests = unit_requests(std::slice::from_ref(&cell));
+        let path =
+            super::super::devices::draw_requests(&requests, &root().join("layout/pcells.py"), folder.path(), "units")
+                .unwrap();
+        let library = gds21::GdsLibrary::open(&path).unwrap();
+        let units: BTreeMap<String, DeviceGeometry> = requests
+            .iter()
+            .map(|r| (r.cell.clone(), super::super::devices::read(&library, &r.cell, 1).unwrap()))
+            .collect();
+        let currents = cell.transistors.iter().map(|t| (t.name.clone(), 100.0)).collect();
+        let drawn = assemble(&cell, &units, &BTreeMap::new(), &currents, &design.current_density, 1.5).unwrap();
+        for row in 0..2 {
+            let line = drawn.report.iter().find(|l| l.starts_with(&format!("tall: row {row} "))).unwrap();
+            assert!(!line.contains(" 0 tap columns"), "{line}");
+            let (column_tag, ring_tag) = (format!("row{row}:column"), format!("row{row}:ring"));
+            let columns: Vec<Rect> = drawn.cell.tagged(&column_tag).filter(|s| s.layer == ACTIV).map(|s| s.rect).collect();
+            let ring = drawn.cell.tagged(&ring_tag).filter(|s| s.layer == ACTIV).map(|s| s.rect).reduce(|a, b| a.union(&b)).unwrap();
+            assert!(!columns.is_empty());
+            assert!(columns.iter().all(|c| c.y0 == ring.y0 && c.y1 == ring.y1), "{columns:?}");
+        }
+        let gds_path = folder.path().join("tall.gds");
+        gds::write(&drawn.cell, &library, &gds_path).unwrap();
+        assert!(own_check("latchup_lub", &gds_path, "tall").success());
+        assert!(own_check("guard_ring", &gds_path, "tall").success());
+
+        let mut open = drawn.cell.clone();
+        open.shapes.retain(|s| !s.tag.ends_with(":column"));
+        let open_path = folder.path().join("open.gds");
+        gds::write(&open, &library, &open_path).unwrap();
+        assert_eq!(own_check("latchup_lub", &open_path, "tall").code(), Some(1));
     }
 
     // the mirror MB1 and MB2 of the bias network, read back from the written GDS by the drains

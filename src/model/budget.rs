@@ -3,6 +3,7 @@ use serde::Serialize;
 use crate::design::Polarity;
 use crate::model::circuit::{Amplifier, Mos, SmallSignal};
 use crate::model::loops::{dc_gain_db, AmplifierSignals};
+use crate::model::sizer::Spread;
 use crate::tables::length::LengthTable;
 use crate::tables::TableError;
 
@@ -20,6 +21,8 @@ pub struct PairShare {
     pub gain_to_input: f64,
     pub sigma_input_mv: f64,
     pub share_pct: f64,
+    pub sigma_length_finger_mv: f64,
+    pub sigma_input_finger_mv: f64,
 }
 
 #[derive(Debug, Clone, Serialize)]
@@ -28,6 +31,17 @@ pub struct Budget {
     pub sigma_en_mv: f64,
     pub sigma_ep_mv: f64,
     pub sigma_difference_mv: f64,
+    pub sigma_en_finger_mv: f64,
+    pub sigma_ep_finger_mv: f64,
+    pub sigma_difference_finger_mv: f64,
+}
+
+// the two netlist forms of the length draw: every device as the instances that the code counts
+// for it, or every finger its own instance
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum Form {
+    Device,
+    Finger,
 }
 
 pub struct Coefficients {
@@ -46,15 +60,22 @@ impl Coefficients {
 
     // the kit draws L once for each instance, whatever its area, so a device drawn as several
     // instances averages its draws
-    fn length_mv(&self, side: Side) -> Result<f64, TableError> {
+    fn length_mv(&self, side: Side, form: Form) -> Result<f64, TableError> {
         let (device, signal, instances) = side;
+        let count = match form {
+            Form::Device => instances,
+            Form::Finger => device.drawn().count,
+        };
+        if count == 0 {
+            return Err(TableError::OutOfGrid(format!("{} is drawn as no instance", device.name)));
+        }
         let density = signal.id_a.abs() * 1e6 * device.l_um / device.width_um();
         let one = self.length.instance_sigma_mv(&device.model, device.l_um, density, signal.vsb_v)?;
-        Ok(one / (instances as f64).sqrt())
+        Ok(one / (count as f64).sqrt())
     }
 }
 
-// a device, its operating point and the number of instances it is drawn as
+// a device, its operating point and the number of instances it is drawn as in the per-device form
 type Side<'a> = (&'a Mos, &'a SmallSignal, u32);
 
 // every ratio pair of one amplifier, referred to its input through the degenerated gm of the fed
@@ -72,11 +93,14 @@ fn amplifier_pairs(
     let bias_signal = s.tail.scaled(bias_diode.width_um() / amplifier.tail.width_um());
     let entry = |pair: String, a: Side, b: Option<Side>, vt_mv: f64, gain: f64| -> Result<PairShare, TableError> {
         let named = |error: TableError| TableError::OutOfGrid(format!("{pair}: {error}"));
-        let mut length_squared = coefficients.length_mv(a).map_err(named)?.powi(2);
-        if let Some(b) = b {
-            length_squared += coefficients.length_mv(b).map_err(named)?.powi(2);
-        }
-        let sigma_length_mv = length_squared.sqrt();
+        let length = |form: Form| -> Result<f64, TableError> {
+            let mut squared = coefficients.length_mv(a, form).map_err(named)?.powi(2);
+            if let Some(b) = b {
+                squared += coefficients.length_mv(b, form).map_err(named)?.powi(2);
+            }
+            Ok(squared.sqrt())
+        };
+        let (sigma_length_mv, sigma_length_finger_mv) = (length(Form::Device)?, length(Form::Finger)?);
         Ok(PairShare {
             amplifier: amplifier.name.clone(),
             pair,
@@ -85,6 +109,8 @@ fn amplifier_pairs(
             gain_to_input: gain,
             sigma_input_mv: vt_mv.hypot(sigma_length_mv) * gain,
             share_pct: 0.0,
+            sigma_length_finger_mv,
+            sigma_input_finger_mv: vt_mv.hypot(sigma_length_finger_mv) * gain,
         })
     };
     let vt = |a: &Mos, b: &Mos| pair_sigma_mv(coefficients.of(a), a.area_um2(), b.area_um2());
@@ -106,7 +132,7 @@ fn amplifier_pairs(
             vt(&amplifier.diode, &amplifier.mirror),
             s.mirror.gm / gm_in,
         )?,
-        // the tail is drawn as two instances, one under each input
+        // the tail is drawn as two instances, one under each input, or as its fingers
         entry(
             names(&amplifier.tail, &amplifier.source),
             (&amplifier.tail, &s.tail, 2),
@@ -156,14 +182,19 @@ pub type AmplifierEntry<'a> = (&'a Amplifier, &'a AmplifierSignals, &'a Mos, &'a
 pub fn budget(en: AmplifierEntry, ep: AmplifierEntry, coefficients: &Coefficients) -> Result<Budget, TableError> {
     let mut pairs = amplifier_pairs(en.0, en.1, en.2, en.3, coefficients)?;
     let ep_pairs = amplifier_pairs(ep.0, ep.1, ep.2, ep.3, coefficients)?;
-    let root = |list: &[PairShare]| {
+    let root = |list: &[PairShare], input: fn(&PairShare) -> f64| {
         list.iter()
-            .map(|p| p.sigma_input_mv.powi(2))
+            .map(|p| input(p).powi(2))
             .sum::<f64>()
             .sqrt()
     };
-    let (sigma_en, sigma_ep) = (root(&pairs), root(&ep_pairs));
+    let device = |p: &PairShare| p.sigma_input_mv;
+    let finger = |p: &PairShare| p.sigma_input_finger_mv;
+    let (sigma_en, sigma_ep) = (root(&pairs, device), root(&ep_pairs, device));
+    let (finger_en, finger_ep) = (root(&pairs, finger), root(&ep_pairs, finger));
     pairs.extend(ep_pairs);
+
+    // shares are of the per-device form, which sets the window
     let total = sigma_en.powi(2) + sigma_ep.powi(2);
     for pair in &mut pairs {
         pair.share_pct = 100.0 * pair.sigma_input_mv.powi(2) / total;
@@ -173,7 +204,36 @@ pub fn budget(en: AmplifierEntry, ep: AmplifierEntry, coefficients: &Coefficient
         sigma_en_mv: sigma_en,
         sigma_ep_mv: sigma_ep,
         sigma_difference_mv: total.sqrt(),
+        sigma_en_finger_mv: finger_en,
+        sigma_ep_finger_mv: finger_ep,
+        sigma_difference_finger_mv: finger_en.hypot(finger_ep),
     })
+}
+
+// sigma of the quiescent current in one form, the offset sigma times the slope of the spread
+pub fn iq_sigma_ma(spread: &Spread, form: Form) -> f64 {
+    let offset_mv = match form {
+        Form::Device => spread.sigma_offset_mv,
+        Form::Finger => spread.sigma_offset_finger_mv,
+    };
+    spread.slope_ma_per_mv * offset_mv
+}
+
+// the spread whose quiescent current is widest in one form, among those that carry mismatch; a
+// sigma that is not a number ranks first, so that the report shows it
+pub fn widest(spreads: &[Spread], form: Form) -> Option<&Spread> {
+    let rank = |s: &Spread| {
+        let sigma = iq_sigma_ma(s, form);
+        if sigma.is_nan() {
+            f64::INFINITY
+        } else {
+            sigma
+        }
+    };
+    spreads
+        .iter()
+        .filter(|s| iq_sigma_ma(s, form) != 0.0)
+        .max_by(|a, b| rank(a).total_cmp(&rank(b)))
 }
 
 #[cfg(test)]
@@ -221,14 +281,14 @@ mod tests {
         // 500 fingers of 2 um at L = 2 um are 500 squares, so 50 uA is 0.1 uA per square: a pair
         // of 0.2 mV is 0.1414 mV an instance, and 0.1 mV for two instances
         let device = Mos::new("M12", NMOS, 2.0, 2.0, 500);
-        let one = coefficients.length_mv((&device, &operating(50e-6, 0.0), 1)).unwrap();
+        let one = coefficients.length_mv((&device, &operating(50e-6, 0.0), 1), Form::Device).unwrap();
         assert!((one - 0.2 / 2f64.sqrt()).abs() < 1e-12, "{one}");
-        let two = coefficients.length_mv((&device, &operating(50e-6, 0.0), 2)).unwrap();
+        let two = coefficients.length_mv((&device, &operating(50e-6, 0.0), 2), Form::Device).unwrap();
         assert!((two - 0.1).abs() < 1e-12, "{two}");
 
         // a PMOS current reads as its magnitude; 500 uA is 1 uA per square, and VSB 0.4 V lies
         // halfway between 0.4 and 0.8 mV
-        let back = coefficients.length_mv((&device, &operating(-500e-6, 0.4), 1)).unwrap();
+        let back = coefficients.length_mv((&device, &operating(-500e-6, 0.4), 1), Form::Device).unwrap();
         assert!((back - 0.6 / 2f64.sqrt()).abs() < 1e-12, "{back}");
     }
 
@@ -333,13 +393,168 @@ mod tests {
     fn length_share_off_the_run_fails() {
         let coefficients = coefficients();
         let device = Mos::new("M12", NMOS, 2.0, 2.0, 500);
-        assert!(coefficients.length_mv((&device, &operating(49e-6, 0.0), 1)).is_err());
-        assert!(coefficients.length_mv((&device, &operating(50e-6, 0.9), 1)).is_err());
-        assert!(coefficients.length_mv((&device, &operating(f64::NAN, 0.0), 1)).is_err());
-        let other = Mos::new("M5", PMOS, 2.0, 2.0, 500);
-        assert!(coefficients.length_mv((&other, &operating(50e-6, 0.0), 1)).is_err());
-        let shorter = Mos::new("M8", NMOS, 0.5, 2.0, 500);
-        assert!(coefficients.length_mv((&shorter, &operating(50e-6, 0.0), 1)).is_err());
+        for form in [Form::Device, Form::Finger] {
+            assert!(coefficients.length_mv((&device, &operating(49e-6, 0.0), 1), form).is_err());
+            assert!(coefficients.length_mv((&device, &operating(50e-6, 0.9), 1), form).is_err());
+            assert!(coefficients.length_mv((&device, &operating(f64::NAN, 0.0), 1), form).is_err());
+            let other = Mos::new("M5", PMOS, 2.0, 2.0, 500);
+            assert!(coefficients.length_mv((&other, &operating(50e-6, 0.0), 1), form).is_err());
+            let shorter = Mos::new("M8", NMOS, 0.5, 2.0, 500);
+            assert!(coefficients.length_mv((&shorter, &operating(50e-6, 0.0), 1), form).is_err());
+        }
+    }
+
+    #[test]
+    fn finger_form_by_hand() {
+        let coefficients = coefficients();
+        let instance = 0.2 / 2f64.sqrt();
+
+        // 500 fingers at 0.1 uA per square are 500 draws of 0.1414 mV, 0.006325 mV together;
+        // the per-device form keeps the count it is given
+        let device = Mos::new("M12", NMOS, 2.0, 2.0, 500);
+        let at = |count: u32, form: Form| coefficients.length_mv((&device, &operating(50e-6, 0.0), count), form).unwrap();
+        assert!((at(1, Form::Finger) - instance / 500f64.sqrt()).abs() < 1e-12);
+        assert!((at(1, Form::Finger) - 0.006325).abs() < 1e-6, "{}", at(1, Form::Finger));
+        assert!((at(2, Form::Finger) - at(1, Form::Finger)).abs() < 1e-15);
+        assert!((at(1, Form::Device) - instance).abs() < 1e-12);
+
+        // one finger of 2 um at 0.1 uA is one instance in both forms
+        let single = Mos::new("MC1", NMOS, 2.0, 2.0, 1);
+        let signal = operating(0.1e-6, 0.0);
+        let device_form = coefficients.length_mv((&single, &signal, 1), Form::Device).unwrap();
+        let finger_form = coefficients.length_mv((&single, &signal, 1), Form::Finger).unwrap();
+        assert!((device_form - instance).abs() < 1e-12, "{device_form}");
+        assert_eq!(device_form, finger_form);
+    }
+
+    #[test]
+    fn pair_in_both_forms() {
+        let (mut amplifier, mut signals) = uniform();
+        let bias = Mos::new("MB1", NMOS, 2.0, 2.0, 500);
+        let output = Mos::new("MP", NMOS, 2.0, 2.0, 500);
+
+        // M9 at 125 fingers and 12.5 uA keeps 0.1 uA per square, so M8:M9 per finger is
+        // 0.1414 mV over sqrt(500) and over sqrt(125) in quadrature, 0.014142 mV; per device
+        // it stays 0.2 mV
+        amplifier.input_fed = Mos::new("M9", NMOS, 2.0, 2.0, 125);
+        signals.input_fed = signals.input_fed.scaled(0.25);
+        let pairs = amplifier_pairs(&amplifier, &signals, &bias, &output, &coefficients()).unwrap();
+        let pair = pairs.iter().find(|p| p.pair == "M8:M9").unwrap();
+        let instance = 0.2 / 2f64.sqrt();
+        let by_hand = (instance.powi(2) / 500.0 + instance.powi(2) / 125.0).sqrt();
+        assert!((pair.sigma_length_finger_mv - by_hand).abs() < 1e-12, "{}", pair.sigma_length_finger_mv);
+        assert!((by_hand - 0.014142).abs() < 1e-6);
+        assert!((pair.sigma_length_mv - 0.2).abs() < 1e-12, "{}", pair.sigma_length_mv);
+
+        // VT is the same in both forms: 9 mV um over 2000 and 500 um2
+        let vt = pair_sigma_mv(9.0, 2000.0, 500.0);
+        assert!((pair.sigma_input_finger_mv - vt.hypot(by_hand)).abs() < 1e-12);
+        assert!((pair.sigma_input_mv - vt.hypot(0.2)).abs() < 1e-12);
+
+        // the tail is 1000 fingers against two instances, its halves 500 fingers each
+        let share = |name: &str| pairs.iter().find(|p| p.pair == name).unwrap().clone();
+        let tail = share("M12:M13");
+        assert!((tail.sigma_length_finger_mv - (instance.powi(2) / 1000.0 + instance.powi(2) / 500.0).sqrt()).abs() < 1e-12);
+        assert!((tail.sigma_length_mv - 0.03f64.sqrt()).abs() < 1e-12);
+        let halves = share("M12A:M12B");
+        assert!((halves.sigma_length_finger_mv - 0.2 / 500f64.sqrt()).abs() < 1e-12);
+        assert!((halves.sigma_length_mv - 0.2).abs() < 1e-12);
+    }
+
+    #[test]
+    fn budget_totals_in_both_forms() {
+        let (mut en, en_signals) = uniform();
+        let (ep, ep_signals) = uniform();
+        en.name = "EN".into();
+        let bias = Mos::new("MB1", NMOS, 2.0, 2.0, 500);
+        let output = Mos::new("MP", NMOS, 2.0, 2.0, 500);
+        let budget = budget(
+            (&en, &en_signals, &bias, &output),
+            (&ep, &ep_signals, &bias, &output),
+            &coefficients(),
+        )
+        .unwrap();
+        let root = |input: fn(&PairShare) -> f64, name: &str| {
+            budget.pairs.iter().filter(|p| p.amplifier == name).map(|p| input(p).powi(2)).sum::<f64>().sqrt()
+        };
+        let finger = |p: &PairShare| p.sigma_input_finger_mv;
+        let device = |p: &PairShare| p.sigma_input_mv;
+        assert!((budget.sigma_ep_finger_mv - root(finger, "EP")).abs() < 1e-12);
+        assert!((budget.sigma_en_finger_mv - root(finger, "EN")).abs() < 1e-12);
+        assert!((budget.sigma_difference_finger_mv - budget.sigma_en_finger_mv.hypot(budget.sigma_ep_finger_mv)).abs() < 1e-12);
+        assert!((budget.sigma_difference_mv - root(device, "EP").hypot(root(device, "EN"))).abs() < 1e-12);
+
+        // every pair of 500 fingers averages its draw, so the per-finger form is the narrower,
+        // and the shares stay those of the per-device form
+        assert!(budget.sigma_difference_finger_mv < budget.sigma_difference_mv);
+        let shares: f64 = budget.pairs.iter().map(|p| p.share_pct).sum();
+        assert!((shares - 100.0).abs() < 1e-9);
+        let m8 = budget.pairs.iter().find(|p| p.pair == "M8:M9").unwrap();
+        let expected = 100.0 * m8.sigma_input_mv.powi(2) / budget.sigma_difference_mv.powi(2);
+        assert!((m8.share_pct - expected).abs() < 1e-9);
+    }
+
+    fn spread(ibias_ua: f64, device_mv: f64, finger_mv: f64) -> Spread {
+        Spread {
+            corner: "tt".into(),
+            ibias_ua,
+            sigma_offset_mv: device_mv,
+            sigma_offset_finger_mv: finger_mv,
+            slope_ma_per_mv: 0.05,
+            output_low_ma: 1.0,
+            supply_high_ma: 3.0,
+        }
+    }
+
+    #[test]
+    fn widest_spread_of_each_form_in_either_order() {
+        // 9.4 uA is widest per device (0.2 mA against 0.15), 5.6 uA per finger (0.05 against 0.04);
+        // the ff spread carries no mismatch
+        let mut spreads = vec![
+            spread(5.6, 3.0, 1.0),
+            spread(9.4, 4.0, 0.8),
+            Spread { corner: "ff".into(), ..spread(9.4, 0.0, 0.0) },
+        ];
+        for _ in 0..2 {
+            let device = widest(&spreads, Form::Device).unwrap();
+            let finger = widest(&spreads, Form::Finger).unwrap();
+            assert_eq!((device.ibias_ua, finger.ibias_ua), (9.4, 5.6));
+            assert!((iq_sigma_ma(device, Form::Device) - 0.2).abs() < 1e-12);
+            assert!((iq_sigma_ma(finger, Form::Finger) - 0.05).abs() < 1e-12);
+            spreads.reverse();
+        }
+        assert!(widest(&spreads[2..], Form::Finger).is_none());
+        assert!(widest(&[], Form::Device).is_none());
+
+        // a sigma that is not a number is shown rather than passed over
+        let garbled = [spread(5.6, 3.0, 1.0), spread(9.4, 4.0, f64::NAN)];
+        assert!(iq_sigma_ma(widest(&garbled, Form::Finger).unwrap(), Form::Finger).is_nan());
+    }
+
+    #[test]
+    fn garbled_device_fails_in_both_forms() {
+        let coefficients = coefficients();
+        let none = Mos {
+            fingers: 0,
+            ..Mos::new("M12", NMOS, 2.0, 2.0, 500)
+        };
+        let signal = operating(50e-6, 0.0);
+        for form in [Form::Device, Form::Finger] {
+            assert!(coefficients.length_mv((&none, &signal, 1), form).is_err());
+        }
+        let device = Mos::new("M12", NMOS, 2.0, 2.0, 500);
+        assert!(coefficients.length_mv((&device, &signal, 0), Form::Device).is_err());
+
+        // the whole budget fails on a device of no fingers or a current that is not a number
+        let (mut amplifier, mut signals) = uniform();
+        let bias = Mos::new("MB1", NMOS, 2.0, 2.0, 500);
+        let output = Mos::new("MP", NMOS, 2.0, 2.0, 500);
+        amplifier.mirror.fingers = 0;
+        assert!(amplifier_pairs(&amplifier, &signals, &bias, &output, &coefficients).is_err());
+        let (amplifier, _) = uniform();
+        signals.mirror.id_a = f64::NAN;
+        let error = amplifier_pairs(&amplifier, &signals, &bias, &output, &coefficients).unwrap_err();
+        assert!(error.to_string().starts_with("M10:M11: "), "{error}");
     }
 
     #[test]

@@ -7,8 +7,6 @@ use crate::tables::lookup::{Bias, DeviceTable, Point, Tables, TriodeBias};
 
 pub const NMOS: &str = "sg13_hv_nmos";
 pub const PMOS: &str = "sg13_hv_pmos";
-pub const AMPLIFIER_FINGER_UM: f64 = 2.0;
-pub const OUTPUT_FINGER_UM: f64 = 10.0;
 
 // cap_cmim in the kit's ngspice models: area and perimeter terms, the area scaled by the capacitor corner
 pub const CMIM_AREA_FF_PER_UM2: f64 = 1.5;
@@ -57,6 +55,13 @@ impl Mos {
 
     pub fn width_um(&self) -> f64 {
         self.finger_um * self.fingers as f64
+    }
+
+    pub fn drawn(&self) -> crate::fingers::Fingers {
+        crate::fingers::Fingers {
+            width_um: self.finger_um,
+            count: self.fingers,
+        }
     }
 
     pub fn area_um2(&self) -> f64 {

@@ -1,3 +1,5 @@
+use std::collections::BTreeMap;
+
 use serde::{Deserialize, Serialize};
 
 use crate::design::Polarity;
@@ -35,6 +37,165 @@ impl Loop {
             Loop::P => "p",
             Loop::Both => "both",
         }
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash, Serialize, Deserialize)]
+#[serde(rename_all = "lowercase")]
+pub enum ErrorAmplifier {
+    En,
+    Ep,
+}
+
+impl ErrorAmplifier {
+    pub fn label(self) -> &'static str {
+        match self {
+            ErrorAmplifier::En => "en",
+            ErrorAmplifier::Ep => "ep",
+        }
+    }
+}
+
+// nets of error_amp_n and error_amp_p by their netlist names; out is gate_n or gate_p at the top level
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash, Serialize, Deserialize)]
+#[serde(rename_all = "snake_case")]
+pub enum AmplifierNet {
+    N1,
+    N2,
+    Out,
+    Fb,
+    Vin,
+    Lead,
+    TailA,
+    TailB,
+    Cascode,
+}
+
+impl AmplifierNet {
+    pub const ALL: [AmplifierNet; 9] = [
+        AmplifierNet::N1,
+        AmplifierNet::N2,
+        AmplifierNet::Out,
+        AmplifierNet::Fb,
+        AmplifierNet::Vin,
+        AmplifierNet::Lead,
+        AmplifierNet::TailA,
+        AmplifierNet::TailB,
+        AmplifierNet::Cascode,
+    ];
+
+    pub fn label(self) -> &'static str {
+        match self {
+            AmplifierNet::N1 => "n1",
+            AmplifierNet::N2 => "n2",
+            AmplifierNet::Out => "out",
+            AmplifierNet::Fb => "fb",
+            AmplifierNet::Vin => "vin",
+            AmplifierNet::Lead => "lead",
+            AmplifierNet::TailA => "tail_a",
+            AmplifierNet::TailB => "tail_b",
+            AmplifierNet::Cascode => "cascode",
+        }
+    }
+}
+
+// a net that wiring can load: one of either amplifier's, or the driver output
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub enum WiredNet {
+    Amplifier(ErrorAmplifier, AmplifierNet),
+    Vout,
+}
+
+impl WiredNet {
+    // every net in the order of the wiring table
+    pub fn all() -> Vec<WiredNet> {
+        [ErrorAmplifier::En, ErrorAmplifier::Ep]
+            .into_iter()
+            .flat_map(|side| {
+                AmplifierNet::ALL
+                    .into_iter()
+                    .map(move |net| WiredNet::Amplifier(side, net))
+            })
+            .chain([WiredNet::Vout])
+            .collect()
+    }
+
+    pub fn amplifier(self) -> Option<ErrorAmplifier> {
+        match self {
+            WiredNet::Amplifier(side, _) => Some(side),
+            WiredNet::Vout => None,
+        }
+    }
+
+    pub fn net(self) -> &'static str {
+        match self {
+            WiredNet::Amplifier(_, net) => net.label(),
+            WiredNet::Vout => "vout",
+        }
+    }
+
+    // "ep n1", or "vout" alone
+    pub fn label(self) -> String {
+        match self {
+            WiredNet::Amplifier(side, net) => format!("{} {}", side.label(), net.label()),
+            WiredNet::Vout => "vout".to_string(),
+        }
+    }
+
+    // an amplifier (en or ep, or none for vout) and a net name as the netlist spells them
+    pub fn parse(amplifier: Option<&str>, net: &str) -> Result<WiredNet, ModelError> {
+        let found = match amplifier {
+            None if net == "vout" => Some(WiredNet::Vout),
+            None => None,
+            Some(name) => {
+                let side = [ErrorAmplifier::En, ErrorAmplifier::Ep]
+                    .into_iter()
+                    .find(|side| side.label() == name);
+                let net = AmplifierNet::ALL.into_iter().find(|n| n.label() == net);
+                side.zip(net)
+                    .map(|(side, net)| WiredNet::Amplifier(side, net))
+            }
+        };
+        found.ok_or_else(|| {
+            ModelError::Design(format!(
+                "no wired net {} {net}: the amplifiers are en and ep, their nets n1 n2 out fb vin lead tail_a tail_b cascode, and vout stands alone",
+                amplifier.unwrap_or("-")
+            ))
+        })
+    }
+}
+
+// extra capacitance to ground on named nets, in farads; an empty map is the bare schematic
+#[derive(Debug, Clone, Default, PartialEq)]
+pub struct Wiring {
+    pub farads: BTreeMap<WiredNet, f64>,
+}
+
+impl Wiring {
+    pub fn none() -> Wiring {
+        Wiring::default()
+    }
+
+    pub fn single(net: WiredNet, farads: f64) -> Wiring {
+        Wiring {
+            farads: BTreeMap::from([(net, farads)]),
+        }
+    }
+
+    pub fn on_amplifier(
+        &self,
+        amplifier: ErrorAmplifier,
+    ) -> impl Iterator<Item = (AmplifierNet, f64)> + '_ {
+        self.farads
+            .iter()
+            .filter_map(move |(net, &farads)| match *net {
+                WiredNet::Amplifier(a, n) if a == amplifier => Some((n, farads)),
+                _ => None,
+            })
+    }
+
+    pub fn at(&self, net: WiredNet) -> Option<f64> {
+        self.farads.get(&net).copied()
     }
 }
 
@@ -195,6 +356,7 @@ fn bulk(device: &Mos, source: Node) -> Node {
     }
 }
 
+#[allow(clippy::too_many_arguments)]
 fn stamp(
     net: &mut Network,
     amplifier: &Amplifier,
@@ -202,8 +364,10 @@ fn stamp(
     vin: Node,
     feedback: Node,
     out: Node,
-    tag: &str,
+    side: ErrorAmplifier,
+    wiring: &Wiring,
 ) {
+    let tag = side.label();
     let tail_a = net.node(&format!("{tag}_tail_a"));
     let tail_b = net.node(&format!("{tag}_tail_b"));
     let n1 = net.node(&format!("{tag}_n1"));
@@ -246,6 +410,23 @@ fn stamp(
     net.capacitance(lead, out, s.capacitor_f);
 
     device(net, &s.output, out, gate, GROUND, GROUND);
+
+    // wiring to ground; on the injected fb it draws its current from vout through the loop
+    // source, as in the loop benches, and on a held fb or vin it is shorted by the source
+    for (name, farads) in wiring.on_amplifier(side) {
+        let node = match name {
+            AmplifierNet::N1 => n1,
+            AmplifierNet::N2 => balance,
+            AmplifierNet::Out => gate,
+            AmplifierNet::Fb => feedback,
+            AmplifierNet::Vin => vin,
+            AmplifierNet::Lead => lead,
+            AmplifierNet::TailA => tail_a,
+            AmplifierNet::TailB => tail_b,
+            AmplifierNet::Cascode => cascode,
+        };
+        net.capacitance(node, GROUND, farads);
+    }
 }
 
 // one MOS with its capacitances; a source off its bulk gets a junction equal to the drain's
@@ -259,9 +440,21 @@ fn device(net: &mut Network, s: &SmallSignal, drain: Node, gate: Node, source: N
     }
 }
 
+// R_L and C_L on vout, and the wiring on the driver's nets
 pub struct Load {
     pub ohm: f64,
     pub farad: f64,
+    pub wiring: Wiring,
+}
+
+impl Load {
+    fn stamp(&self, net: &mut Network, out: Node) {
+        net.conductance(out, GROUND, 1.0 / self.ohm);
+        net.capacitance(out, GROUND, self.farad);
+        if let Some(farads) = self.wiring.at(WiredNet::Vout) {
+            net.capacitance(out, GROUND, farads);
+        }
+    }
 }
 
 // a unit series source from vout to the feedback line, as in the loop benches,
@@ -283,10 +476,27 @@ pub fn response(
         Loop::P => (GROUND, feedback),
         Loop::Both => (feedback, feedback),
     };
-    stamp(&mut net, &driver.en, en, GROUND, fb_n, out, "en");
-    stamp(&mut net, &driver.ep, ep, GROUND, fb_p, out, "ep");
-    net.conductance(out, GROUND, 1.0 / load.ohm);
-    net.capacitance(out, GROUND, load.farad);
+    stamp(
+        &mut net,
+        &driver.en,
+        en,
+        GROUND,
+        fb_n,
+        out,
+        ErrorAmplifier::En,
+        &load.wiring,
+    );
+    stamp(
+        &mut net,
+        &driver.ep,
+        ep,
+        GROUND,
+        fb_p,
+        out,
+        ErrorAmplifier::Ep,
+        &load.wiring,
+    );
+    load.stamp(&mut net, out);
     freqs
         .iter()
         .map(|&f| {
@@ -308,10 +518,27 @@ pub fn closed_response(
     let out = net.node("vout");
     let vin = net.node("vin");
     net.drive(vin);
-    stamp(&mut net, &driver.en, en, vin, out, out, "en");
-    stamp(&mut net, &driver.ep, ep, vin, out, out, "ep");
-    net.conductance(out, GROUND, 1.0 / load.ohm);
-    net.capacitance(out, GROUND, load.farad);
+    stamp(
+        &mut net,
+        &driver.en,
+        en,
+        vin,
+        out,
+        out,
+        ErrorAmplifier::En,
+        &load.wiring,
+    );
+    stamp(
+        &mut net,
+        &driver.ep,
+        ep,
+        vin,
+        out,
+        out,
+        ErrorAmplifier::Ep,
+        &load.wiring,
+    );
+    load.stamp(&mut net, out);
     closed_gain(&net, vin, out, freqs)
 }
 
@@ -441,8 +668,170 @@ pub fn point_signals(
 #[cfg(test)]
 mod tests {
     use std::f64::consts::PI;
+    use std::path::Path;
 
     use super::*;
+
+    fn driver() -> Driver {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        crate::netlist::read_sizing(&root.join("tests/cases/sizing_driver.json")).unwrap()
+    }
+
+    // every device alike, with capacitances on all of its terminals
+    fn uniform() -> AmplifierSignals {
+        let one = SmallSignal {
+            id_a: 50e-6,
+            gm: 1e-3,
+            gmb: 1e-4,
+            gds: 1e-5,
+            cgs: 100e-15,
+            cgd: 20e-15,
+            cdb: 50e-15,
+            ..SmallSignal::default()
+        };
+        AmplifierSignals {
+            input_other: one,
+            input_fed: one,
+            diode: one,
+            mirror: one,
+            tail: one.scaled(2.0),
+            source: one,
+            cascode: one,
+            control: one,
+            reference: one,
+            output: one.scaled(20.0),
+            lead_ohm: 1e3,
+            lead_overdrive_v: 0.5,
+            lead_gate_f: 10e-15,
+            resistor_ohm: 1e4,
+            capacitor_f: 1e-12,
+            degeneration_ohm: 400.0,
+        }
+    }
+
+    fn load(wiring: Wiring) -> Load {
+        Load {
+            ohm: 50.0,
+            farad: 15e-12,
+            wiring,
+        }
+    }
+
+    fn open_loop(which: Loop, wiring: Wiring) -> Vec<Complex> {
+        let s = uniform();
+        response(
+            &driver(),
+            &s,
+            &s,
+            &load(wiring),
+            which,
+            &[1e6, 1e7, 1e8, 1e9],
+        )
+        .unwrap()
+    }
+
+    fn closed(wiring: Wiring) -> Vec<Complex> {
+        let s = uniform();
+        closed_response(&driver(), &s, &s, &load(wiring), &[1e6, 1e7, 1e8, 1e9]).unwrap()
+    }
+
+    fn net(side: ErrorAmplifier, name: AmplifierNet) -> WiredNet {
+        WiredNet::Amplifier(side, name)
+    }
+
+    fn apart(a: &[Complex], b: &[Complex]) -> f64 {
+        a.iter()
+            .zip(b)
+            .map(|(x, y)| (*x - *y).norm() / y.norm())
+            .fold(0.0, f64::max)
+    }
+
+    // vin is on a source in every bench, and the feedback gate of the other amplifier is held
+    #[test]
+    fn held_nets_take_no_wiring() {
+        for (which, held) in [(Loop::N, ErrorAmplifier::Ep), (Loop::P, ErrorAmplifier::En)] {
+            let bare = open_loop(which, Wiring::none());
+            for wired in [
+                net(held, AmplifierNet::Fb),
+                net(ErrorAmplifier::En, AmplifierNet::Vin),
+                net(ErrorAmplifier::Ep, AmplifierNet::Vin),
+            ] {
+                assert_eq!(
+                    open_loop(which, Wiring::single(wired, 1e-12)),
+                    bare,
+                    "{}",
+                    wired.label()
+                );
+            }
+        }
+        let bare = closed(Wiring::none());
+        for side in [ErrorAmplifier::En, ErrorAmplifier::Ep] {
+            assert_eq!(
+                closed(Wiring::single(net(side, AmplifierNet::Vin), 1e-12)),
+                bare
+            );
+        }
+    }
+
+    #[test]
+    fn every_other_net_moves_the_loop() {
+        let bare = open_loop(Loop::Both, Wiring::none());
+        for wired in WiredNet::all() {
+            if wired.net() == "vin" {
+                continue;
+            }
+            let moved = apart(&open_loop(Loop::Both, Wiring::single(wired, 1e-12)), &bare);
+            assert!(moved > 1e-6, "{}: {moved}", wired.label());
+        }
+    }
+
+    // the fed gate hangs on the loop source, so its wiring is not the same as wiring on vout
+    // in the loop, while in the follower the gate is vout itself
+    #[test]
+    fn feedback_wiring_follows_the_source() {
+        let on_fb = Wiring::single(net(ErrorAmplifier::En, AmplifierNet::Fb), 1e-12);
+        let on_vout = Wiring::single(WiredNet::Vout, 1e-12);
+        assert!(
+            apart(
+                &open_loop(Loop::N, on_fb.clone()),
+                &open_loop(Loop::N, on_vout.clone())
+            ) > 1e-3
+        );
+        assert!(apart(&closed(on_fb), &closed(on_vout)) < 1e-12);
+    }
+
+    #[test]
+    fn zero_wiring_is_the_bare_schematic() {
+        let zeros = Wiring {
+            farads: WiredNet::all()
+                .into_iter()
+                .map(|wired| (wired, 0.0))
+                .collect(),
+        };
+        assert_eq!(
+            open_loop(Loop::Both, zeros.clone()),
+            open_loop(Loop::Both, Wiring::none())
+        );
+        assert_eq!(closed(zeros), closed(Wiring::none()));
+    }
+
+    #[test]
+    fn garbled_wiring_fails() {
+        let s = uniform();
+        for (wired, farads) in [
+            (net(ErrorAmplifier::En, AmplifierNet::N1), f64::NAN),
+            (net(ErrorAmplifier::En, AmplifierNet::Fb), f64::NAN),
+            (WiredNet::Vout, -1e-15),
+        ] {
+            let wiring = Wiring::single(wired, farads);
+            let error = response(&driver(), &s, &s, &load(wiring), Loop::P, &[1e6]).unwrap_err();
+            assert!(
+                error.to_string().contains("capacitance"),
+                "{}: {error}",
+                wired.label()
+            );
+        }
+    }
 
     // a follower transconductor into R_L || C_L: v(vout) / v(vin) = gm R / (1 + gm R) over
     // 1 + s R C / (1 + gm R), so f3db = (1 + gm R) / (2 pi R C) = 2 / (2 pi 50 ohm 15 pF) = 424.4 MHz

@@ -5,6 +5,7 @@ pub mod description;
 pub mod loops;
 pub mod network;
 pub mod report;
+pub mod sensitivity;
 pub mod sizer;
 pub mod thesis;
 pub mod worst;

@@ -1032,6 +1032,27 @@ mod tests {
         );
     }
 
+    // a capacitor on fb draws its current from out through the source, so
+    // -v(out) / v(fb) = (gm + j w C) / G = (1 mS + j 1 mS) / 0.1 mS at w C = 1 mS
+    #[test]
+    fn series_injection_carries_the_capacitance_of_its_node() {
+        let (gm, siemens, farads) = (1e-3, 1e-4, 1e-12);
+        let freq = 1e-3 / (2.0 * PI * farads);
+        let mut net = Network::new();
+        let out = net.node("out");
+        let fb = net.node("fb");
+        net.inject(out, fb);
+        net.vccs(out, GROUND, fb, GROUND, gm);
+        net.conductance(out, GROUND, siemens);
+        net.capacitance(fb, GROUND, farads);
+        let solution = net.solve(freq).unwrap();
+        let ratio = -(solution.at(out) / solution.at(fb));
+        assert!(
+            (ratio - Complex::new(10.0, 10.0)).norm() < 1e-9,
+            "{ratio:?}"
+        );
+    }
+
     #[test]
     fn network_loop_matches_formula() {
         let (gm, r1, c1, r2, c2) = (1e-3, 1e6, 1e-12, 1e3, 0.5e-12);

@@ -2,9 +2,11 @@ use std::fmt::Write;
 
 use serde::Serialize;
 
+use crate::model::budget::{self, Form};
 use crate::model::circuit::{Driver, Mos};
 use crate::model::dc::DcPoint;
 use crate::model::loops::Loop;
+use crate::model::sensitivity::{Effect, NodeMargins, NodeRow};
 use crate::model::sizer::{Point, Sizing};
 use crate::model::worst::Sense;
 use crate::tables::summary::simple_table;
@@ -63,6 +65,7 @@ pub struct SizingFile<'a> {
     pub met: bool,
     pub devices: Vec<DeviceRow>,
     pub sizing: &'a Sizing,
+    pub node_margins: &'a NodeMargins,
 }
 
 fn mark(worst_at: &str, label: &str) -> &'static str {
@@ -73,7 +76,7 @@ fn mark(worst_at: &str, label: &str) -> &'static str {
     }
 }
 
-pub fn text(sizing: &Sizing, rows: &[DeviceRow]) -> String {
+pub fn text(sizing: &Sizing, rows: &[DeviceRow], margins: &NodeMargins) -> String {
     let mut out = String::new();
     let evaluation = &sizing.evaluation;
     let driver = &sizing.driver;
@@ -222,8 +225,8 @@ pub fn text(sizing: &Sizing, rows: &[DeviceRow]) -> String {
     writeln!(out, "\nquiescent current at vin = vmid, and its spread").unwrap();
     writeln!(
         out,
-        "  {:<8} {:>5} {:>8} {:>9} {:>9} {:>10} {:>9} {:>9}",
-        "corner", "ibias", "MP mA", "iq mA", "sigma mV", "mA per mV", "low mA", "high mA"
+        "  {:<8} {:>5} {:>8} {:>9} {:>9} {:>10} {:>10} {:>9} {:>9}",
+        "corner", "ibias", "MP mA", "iq mA", "sigma mV", "finger mV", "mA per mV", "low mA", "high mA"
     )
     .unwrap();
     for s in &evaluation.spreads {
@@ -235,12 +238,13 @@ pub fn text(sizing: &Sizing, rows: &[DeviceRow]) -> String {
         let label = format!("{} {} uA", s.corner, s.ibias_ua);
         writeln!(
             out,
-            "  {:<8} {:>5.1} {:>8.3} {:>9.3} {:>9.3} {:>10.3} {:>9.3} {:>9.3}{}{}",
+            "  {:<8} {:>5.1} {:>8.3} {:>9.3} {:>9.3} {:>10.3} {:>10.3} {:>9.3} {:>9.3}{}{}",
             s.corner,
             s.ibias_ua,
             rest.mp_ma,
             rest.supply_ma,
             s.sigma_offset_mv,
+            s.sigma_offset_finger_mv,
             s.slope_ma_per_mv,
             s.output_low_ma,
             s.supply_high_ma,
@@ -252,30 +256,50 @@ pub fn text(sizing: &Sizing, rows: &[DeviceRow]) -> String {
     writeln!(out, "\noffset shares at tt, nominal ibias").unwrap();
     writeln!(
         out,
-        "  {:<4} {:<9} {:>12} {:>11} {:>9} {:>13} {:>7}",
-        "amp", "pair", "sigma VT mV", "sigma L mV", "to input", "sigma in mV", "share"
+        "  {:<4} {:<9} {:>12} {:>11} {:>9} {:>13} {:>7} {:>13} {:>13}",
+        "amp", "pair", "sigma VT mV", "sigma L mV", "to input", "sigma in mV", "share", "L finger mV", "in finger mV"
     )
     .unwrap();
     for pair in &evaluation.budget.pairs {
         writeln!(
             out,
-            "  {:<4} {:<9} {:>12.3} {:>11.3} {:>9.3} {:>13.3} {:>6.1}%",
+            "  {:<4} {:<9} {:>12.3} {:>11.3} {:>9.3} {:>13.3} {:>6.1}% {:>13.3} {:>13.3}",
             pair.amplifier,
             pair.pair,
             pair.sigma_vt_mv,
             pair.sigma_length_mv,
             pair.gain_to_input,
             pair.sigma_input_mv,
-            pair.share_pct
+            pair.share_pct,
+            pair.sigma_length_finger_mv,
+            pair.sigma_input_finger_mv
         )
         .unwrap();
     }
     writeln!(
         out,
-        "  sigma of the offset difference {:.3} mV (EN {:.3}, EP {:.3})\n  M7 and M14 a quarter wider move the output quiescent current by {:+.4} mA",
-        evaluation.budget.sigma_difference_mv, evaluation.budget.sigma_en_mv, evaluation.budget.sigma_ep_mv, evaluation.control_quarter_wider_ma
+        "  sigma of the offset difference {:.3} mV (EN {:.3}, EP {:.3}), and {:.3} mV (EN {:.3}, EP {:.3}) with every finger an instance\n  M7 and M14 a quarter wider move the output quiescent current by {:+.4} mA",
+        evaluation.budget.sigma_difference_mv,
+        evaluation.budget.sigma_en_mv,
+        evaluation.budget.sigma_ep_mv,
+        evaluation.budget.sigma_difference_finger_mv,
+        evaluation.budget.sigma_en_finger_mv,
+        evaluation.budget.sigma_ep_finger_mv,
+        evaluation.control_quarter_wider_ma
     )
     .unwrap();
+    for (form, label) in [(Form::Device, "every device an instance, as the window"), (Form::Finger, "every finger an instance")] {
+        if let Some(s) = budget::widest(&evaluation.spreads, form) {
+            writeln!(
+                out,
+                "  sigma of iq at its widest, {label}: {:.3} mA at {} {} uA",
+                budget::iq_sigma_ma(s, form),
+                s.corner,
+                s.ibias_ua
+            )
+            .unwrap();
+        }
+    }
 
     writeln!(out, "\ntargets (worst over corners and bias points)").unwrap();
     for f in &evaluation.figures {
@@ -298,6 +322,7 @@ pub fn text(sizing: &Sizing, rows: &[DeviceRow]) -> String {
     for line in &sizing.log {
         writeln!(out, "  {line}").unwrap();
     }
+    out += &margins_text(margins);
     out
 }
 
@@ -309,7 +334,12 @@ fn loop_of<'a>(
 }
 
 // the tables of doc/line_driver.rst: device sizes and the predicted figures at each corner
-pub fn rst(sizing: &Sizing, rows: &[DeviceRow], description: &str) -> String {
+pub fn rst(
+    sizing: &Sizing,
+    rows: &[DeviceRow],
+    margins: &NodeMargins,
+    description: &str,
+) -> String {
     let evaluation = &sizing.evaluation;
     let mut out = String::new();
     let cell = |text: String| text;
@@ -484,6 +514,7 @@ pub fn rst(sizing: &Sizing, rows: &[DeviceRow], description: &str) -> String {
     out += &simple_table(&[26, 8, 8, 32, 3], &header, &body);
     writeln!(out).unwrap();
     out += &budget_rst(sizing);
+    out += &margins_rst(margins);
     out
 }
 
@@ -548,9 +579,14 @@ fn spread_rst(evaluation: &crate::model::sizer::Evaluation) -> String {
 fn budget_rst(sizing: &Sizing) -> String {
     let evaluation = &sizing.evaluation;
     let mut out = String::new();
-    let header = vec![["Amplifier", "Pair", "VT mV", "L mV", "To input", "Input mV", "Share"]
-        .map(String::from)
-        .to_vec()];
+    let header = vec![
+        ["Amplifier", "Pair", "VT", "L", "To input", "Input", "Share", "L", "Input"]
+            .map(String::from)
+            .to_vec(),
+        ["", "", "mV", "mV", "", "mV", "", "finger mV", "finger mV"]
+            .map(String::from)
+            .to_vec(),
+    ];
     let body: Vec<Vec<String>> = evaluation
         .budget
         .pairs
@@ -564,27 +600,187 @@ fn budget_rst(sizing: &Sizing) -> String {
                 format!("{:.3}", pair.gain_to_input),
                 format!("{:.3}", pair.sigma_input_mv),
                 format!("{:.1} %", pair.share_pct),
+                format!("{:.3}", pair.sigma_length_finger_mv),
+                format!("{:.3}", pair.sigma_input_finger_mv),
             ]
         })
         .collect();
-    out += &simple_table(&[9, 9, 6, 6, 8, 8, 7], &header, &body);
+    out += &simple_table(&[9, 9, 6, 6, 8, 6, 7, 9, 9], &header, &body);
     writeln!(out).unwrap();
-    let widest = evaluation
-        .spreads
-        .iter()
-        .filter(|s| s.sigma_offset_mv > 0.0)
-        .max_by(|a, b| (a.slope_ma_per_mv * a.sigma_offset_mv).total_cmp(&(b.slope_ma_per_mv * b.sigma_offset_mv)));
+    let widest = budget::widest(&evaluation.spreads, Form::Device);
     if let Some(s) = widest {
         writeln!(
             out,
-            "The offset shares above are sigma at tt and the nominal ibias. VT and L are the gate-referred offsets of each pair from the fitted A_VT and from the kit's per-instance draw of the channel length, and Input is their root sum of squares referred to the amplifier input. The spread of the quiescent current is widest at {} and {} uA, with a sigma of {:.3} mA ({:.3} mV of offset difference at {:.4} mA per mV). This is the budget's prediction, and the Monte Carlo report holds it against sampled runs.",
+            "The offset shares above are sigma at tt and the nominal ibias. VT and L are the gate-referred offsets of each pair from the fitted A_VT and from the kit's per-instance draw of the channel length, and Input is their root sum of squares referred to the amplifier input. Because the kit draws the length once for each instance, L is given for two forms of the netlist. L, Input and Share count every device as one instance (the tail as its two halves), and the finger columns count every finger as an instance, which divides the draw of a device by the square root of its fingers. With every device one instance, the spread of the quiescent current is widest at {} and {} uA, with a sigma of {:.3} mA ({:.3} mV of offset difference at {:.4} mA per mV). The current window is set from this form, which is the wider bound.",
             s.corner,
             s.ibias_ua,
-            s.slope_ma_per_mv * s.sigma_offset_mv,
+            budget::iq_sigma_ma(s, Form::Device),
             s.sigma_offset_mv,
             s.slope_ma_per_mv
         )
         .unwrap();
+        if let Some(f) = budget::widest(&evaluation.spreads, Form::Finger) {
+            writeln!(
+                out,
+                "With every finger an instance, it is widest at {} and {} uA, with a sigma of {:.3} mA ({:.3} mV at {:.4} mA per mV). The Monte Carlo report holds the figure of the sampled netlist's form against its runs.",
+                f.corner,
+                f.ibias_ua,
+                budget::iq_sigma_ma(f, Form::Finger),
+                f.sigma_offset_finger_mv,
+                f.slope_ma_per_mv
+            )
+            .unwrap();
+        }
     }
+    out
+}
+
+fn limit_cell(node: &NodeRow) -> String {
+    match (node.effect, node.limit_ff) {
+        (Effect::Costs, Some(ff)) if node.at_ceiling => format!("{ff:.0} (ceiling)"),
+        (Effect::Costs, Some(ff)) => format!("{ff:.1}"),
+        (Effect::Raises, _) => "none, raises".into(),
+        _ => "none, no change".into(),
+    }
+}
+
+fn combined_sentence(margins: &NodeMargins) -> String {
+    let combined = &margins.combined;
+    let fall = if combined.cost_deg > 0.0 {
+        format!(
+            "the greater fall from the bare schematic is {:.3} degrees",
+            combined.cost_deg
+        )
+    } else {
+        "neither falls below the bare schematic".to_string()
+    };
+    let scaled = if combined.scale < 1.0 {
+        format!(", after the limits were scaled by {:.3}", combined.scale)
+    } else {
+        String::new()
+    };
+    format!(
+        "With every limited net at its limit the least margin of loop_n is {:.2} degrees at {} and that of loop_p {:.2} degrees at {}, so {fall}{scaled}.",
+        combined.least_loop_n.pm_deg,
+        combined.least_loop_n.at,
+        combined.least_loop_p.pm_deg,
+        combined.least_loop_p.at,
+    )
+}
+
+fn margins_text(margins: &NodeMargins) -> String {
+    let mut out = String::new();
+    writeln!(
+        out,
+        "\nwiring limits (change of the least pm over every judged point in deg, of both loops and of each, for {:.0} fF to ground on one net alone)",
+        margins.step_ff
+    )
+    .unwrap();
+    writeln!(
+        out,
+        "  bare: least {:.3} deg at {}, loop_n {:.3} at {}, loop_p {:.3} at {}",
+        margins.least.pm_deg,
+        margins.least.at,
+        margins.least_loop_n.pm_deg,
+        margins.least_loop_n.at,
+        margins.least_loop_p.pm_deg,
+        margins.least_loop_p.at
+    )
+    .unwrap();
+    writeln!(
+        out,
+        "  {:<4} {:<8} {:>9} {:>9} {:>9} {:>4} {:>17}  least with the step at",
+        "amp", "net", "both", "loop_n", "loop_p", "rank", "limit fF"
+    )
+    .unwrap();
+    for node in &margins.nodes {
+        writeln!(
+            out,
+            "  {:<4} {:<8} {:>+9.4} {:>+9.4} {:>+9.4} {:>4} {:>17}  {}",
+            node.amplifier.as_deref().unwrap_or(""),
+            node.net,
+            node.change_deg_per_10ff,
+            node.loop_n_change_deg_per_10ff,
+            node.loop_p_change_deg_per_10ff,
+            node.rank,
+            limit_cell(node),
+            node.least_with_step.at
+        )
+        .unwrap();
+    }
+    writeln!(out, "  {}", combined_sentence(margins)).unwrap();
+    out
+}
+
+// the limits that the layout must meet, as a section of the sizing document
+fn margins_rst(margins: &NodeMargins) -> String {
+    let mut out = String::new();
+    writeln!(out).unwrap();
+    writeln!(out, "Wiring limits").unwrap();
+    writeln!(out, "~~~~~~~~~~~~~").unwrap();
+    writeln!(out).unwrap();
+    writeln!(
+        out,
+        "The wiring of each net below to ground must stay within its limit, so that the wiring of all nets together lowers the least phase margin of loop_n and that of loop_p by at most {:.0} degree. \
+Each change is that of a least margin over every point at which the sizer judges the margins (each corner, each ibias, vin at vmid and at the loaded peak) for {:.0} fF added to one net alone, first of both loops together, then of each loop. \
+The least margin of the bare schematic is {:.2} degrees at {}. \
+The least of both loops can sit on one loop while a net loads the other, so the limits follow the lower of the two loop columns. \
+Each net whose capacitance lowers the least margin of either loop takes an equal share of the budget, and its limit is that share over its cost per fF. \
+No limit is set above {:.0} fF, and a net held there leaves the rest of its share to the others. \
+A net whose capacitance raises both least margins or leaves them unchanged has no limit from the margin. \
+{}",
+        margins.budget_deg,
+        margins.step_ff,
+        margins.least.pm_deg,
+        margins.least.at,
+        margins.ceiling_ff,
+        combined_sentence(margins)
+    )
+    .unwrap();
+    writeln!(out).unwrap();
+    writeln!(
+        out,
+        "Each loop testbench holds vin on a source, so its wiring changes no margin. The fed gate (fb) hangs on the series source of the loop, so its wiring loads vout with the injected signal, as in the testbenches."
+    )
+    .unwrap();
+    writeln!(out).unwrap();
+
+    let header = vec![
+        [
+            "Amplifier",
+            "Net",
+            "Both",
+            "loop_n",
+            "loop_p",
+            "Rank",
+            "Limit",
+            "Least with 10 fF",
+        ]
+        .map(String::from)
+        .to_vec(),
+        ["", "", "deg", "deg", "deg", "", "fF", "at"]
+            .map(String::from)
+            .to_vec(),
+    ];
+    let body: Vec<Vec<String>> = margins
+        .nodes
+        .iter()
+        .map(|node| {
+            vec![
+                node.amplifier
+                    .as_deref()
+                    .map_or("-".into(), str::to_uppercase),
+                node.net.clone(),
+                format!("{:+.4}", node.change_deg_per_10ff),
+                format!("{:+.4}", node.loop_n_change_deg_per_10ff),
+                format!("{:+.4}", node.loop_p_change_deg_per_10ff),
+                node.rank.to_string(),
+                limit_cell(node),
+                node.least_with_step.at.clone(),
+            ]
+        })
+        .collect();
+    out += &simple_table(&[9, 7, 7, 7, 7, 4, 16, 26], &header, &body);
+    writeln!(out).unwrap();
     out
 }

@@ -2,9 +2,10 @@ use serde::{Deserialize, Serialize};
 
 use crate::design::Design;
 use crate::model::budget::{self, Budget, Coefficients};
+use crate::fingers;
 use crate::model::circuit::{
     cmim_side_for, triode_siemens, Amplifier, BiasNetwork, Capacitor, CornerTables, Driver, Mos, Resistor,
-    AMPLIFIER_FINGER_UM, NMOS, OUTPUT_FINGER_UM, PMOS,
+    NMOS, PMOS,
 };
 use crate::model::dc::{self, source_bulk_v, DcPoint, Setting, Side};
 use crate::model::description::{Corner, Role};
@@ -99,6 +100,7 @@ pub struct Spread {
     pub corner: String,
     pub ibias_ua: f64,
     pub sigma_offset_mv: f64,
+    pub sigma_offset_finger_mv: f64,
     pub slope_ma_per_mv: f64,
     pub output_low_ma: f64,
     pub supply_high_ma: f64,
@@ -145,16 +147,17 @@ struct CornerResult {
 
 pub struct Sizer<'a> {
     pub design: &'a Design,
-    corners: Vec<(Corner, CornerTables)>,
+    pub(crate) corners: Vec<(Corner, CornerTables)>,
     avt: Coefficients,
 }
 
-fn fingers(width_um: f64, finger_um: f64) -> u32 {
-    (width_um / finger_um).round().max(1.0) as u32
-}
-
-fn rounded_up(value: u32, multiple: u32) -> u32 {
-    value.div_ceil(multiple).max(1) * multiple
+// tail fingers rounded up so that the width is a whole number of bias units (n fingers of the bias
+// network, eq 2.37 and 2.39) and splits into two equal halves
+fn tail_count(count: u32, finger_um: f64, bias_unit_um: f64) -> Result<u32, ModelError> {
+    let unit = fingers::common_multiple_um(bias_unit_um, 2.0 * finger_um)
+        .map_err(|e| ModelError::Design(e.to_string()))?;
+    let units = (count as f64 * finger_um / unit - 1e-9).ceil().max(1.0);
+    Ok((units * unit / finger_um).round() as u32)
 }
 
 // smallest integers whose ratio is the given one
@@ -185,6 +188,24 @@ impl<'a> Sizer<'a> {
             pmos_mv_um: tables.avt_mv_um(PMOS)?,
             length: tables.length_table()?,
         };
+        for (corner, tables) in &corners {
+            for table in [&tables.nmos, &tables.pmos] {
+                let swept = table.finger_widths_um();
+                let missing: Vec<f64> = design
+                    .fingers
+                    .widths_um
+                    .iter()
+                    .copied()
+                    .filter(|w| !swept.iter().any(|s| (s - w).abs() < 1e-9))
+                    .collect();
+                if !missing.is_empty() {
+                    return Err(ModelError::Design(format!(
+                        "the tables of {} at {} sweep fingers of {swept:?} um, not the description's {missing:?} um",
+                        corner.mos, corner.name
+                    )));
+                }
+            }
+        }
         Ok(Sizer {
             design,
             corners,
@@ -199,10 +220,11 @@ impl<'a> Sizer<'a> {
             .expect("checked in new")
     }
 
-    fn load(&self) -> Load {
+    pub(crate) fn load(&self) -> Load {
         Load {
             ohm: self.design.load.resistance_ohm,
             farad: self.design.load.capacitance_pf * 1e-12,
+            wiring: Default::default(),
         }
     }
 
@@ -229,106 +251,133 @@ impl<'a> Sizer<'a> {
         }
     }
 
-    // first sizes from the description's inversion levels at tt
+    // first sizes from the description's inversion levels at tt, each group then split into the
+    // widest fingers that keep its narrowest device at the description's least count
     pub fn initial(&self) -> Result<Driver, ModelError> {
         let (corner, tables) = self.nominal();
-        let (design, amp) = (self.design, &self.design.amplifier);
+        let (design, amp, choice) = (self.design, &self.design.amplifier, &self.design.fingers);
         let temp = corner.temp_c;
         let n = design.bias.n;
+        let narrow = choice.narrowest_um();
         let ep_tail_ua = thesis::m12_current(design.bias.nominal_ua, n as f64);
         let en_tail_ua = ep_tail_ua * design.bias.en_tail_ratio;
         let (sink_fingers, diode_fingers) = ratio_fingers(design.bias.en_tail_ratio);
 
-        let sized =
-            |model: &str, l_um: f64, current_ua: f64, gm_id: f64| -> Result<u32, ModelError> {
-                let table = if model == NMOS {
-                    &tables.nmos
-                } else {
-                    &tables.pmos
-                };
-                let bias = Bias {
-                    temp_c: temp,
-                    l_um,
-                    finger_um: AMPLIFIER_FINGER_UM,
-                    vds_v: 0.8,
-                    vsb_v: 0.0,
-                };
-                Ok(fingers(
-                    table.width_for(&bias, current_ua, gm_id)?,
-                    AMPLIFIER_FINGER_UM,
-                ))
+        let width_at = |model: &str, l_um: f64, current_ua: f64, gm_id: f64, finger_um: f64| -> Result<f64, ModelError> {
+            let table = if model == NMOS { &tables.nmos } else { &tables.pmos };
+            let bias = Bias {
+                temp_c: temp,
+                l_um,
+                finger_um,
+                vds_v: 0.8,
+                vsb_v: 0.0,
             };
-        let device = |name: &str, model: &str, l_um: f64, count: u32| {
-            Mos::new(name, model, l_um, AMPLIFIER_FINGER_UM, count)
+            Ok(table.width_for(&bias, current_ua, gm_id)?)
+        };
+        let sized = |model: &str, l_um: f64, current_ua: f64, gm_id: f64, finger_um: f64| -> Result<u32, ModelError> {
+            Ok(fingers::count(width_at(model, l_um, current_ua, gm_id, finger_um)?, finger_um))
+        };
+        let choose = |group: &str, candidates: &[(f64, f64)], least: u32| {
+            fingers::choose(group, candidates, least, choice.tolerance).map_err(|e| ModelError::Design(e.to_string()))
+        };
+        // a device group sized at every allowed finger, then split into the one it was given
+        let grouped = |group: &str, model: &str, l_um: f64, current_ua: f64, gm_id: f64, share: f64| -> Result<(f64, u32), ModelError> {
+            let mut candidates = Vec::new();
+            for &finger in &choice.widths_um {
+                candidates.push((finger, width_at(model, l_um, current_ua, gm_id, finger)? * share));
+            }
+            let finger = choose(group, &candidates, choice.least)?;
+            Ok((finger, sized(model, l_um, current_ua, gm_id, finger)?))
         };
 
-        // EP tail is n times MB1, EN tail n times MB4 (eq 2.37 and 2.39)
-        let ep_tail = rounded_up(
-            sized(NMOS, amp.source_length_um, ep_tail_ua, amp.source_gm_id)?,
-            n * diode_fingers,
-        );
-        let en_tail = rounded_up(
-            sized(PMOS, amp.source_length_um, en_tail_ua, amp.source_gm_id)?,
-            n,
-        );
-        let mb1 = ep_tail / n;
+        // EP tail is n times MB1, EN tail n times MB4 (eq 2.37 and 2.39), the bias network at the
+        // narrowest finger; each tail is split in halves, which the finger choice counts
+        let (ep_tail_finger, ep_tail) = grouped("EP tail", NMOS, amp.source_length_um, ep_tail_ua, amp.source_gm_id, 0.5)?;
+        let ep_tail = tail_count(ep_tail, ep_tail_finger, n as f64 * narrow * diode_fingers as f64)?;
+        let (en_tail_finger, en_tail) = grouped("EN tail", PMOS, amp.source_length_um, en_tail_ua, amp.source_gm_id, 0.5)?;
+        let en_tail = tail_count(en_tail, en_tail_finger, n as f64 * narrow)?;
+        let bias_count = |tail: u32, finger: f64| ((tail as f64 * finger / (n as f64 * narrow)).round() as u32).max(1);
+        let mb1 = bias_count(ep_tail, ep_tail_finger);
         let mb2 = (thesis::mb2_width(mb1 as f64, en_tail_ua, ep_tail_ua))
             .round()
             .max(1.0) as u32;
         let bias = BiasNetwork {
-            nmos_diode: device("MB1", NMOS, amp.source_length_um, mb1),
-            nmos_sink: device(
+            nmos_diode: Mos::new("MB1", NMOS, amp.source_length_um, narrow, mb1),
+            nmos_sink: Mos::new(
                 "MB2",
                 NMOS,
                 amp.source_length_um,
+                narrow,
                 mb2.max(sink_fingers * mb1 / diode_fingers),
             ),
-            cascode: device("MB3", NMOS, amp.bias_cascode_length_um, mb2.max(1)),
-            pmos_diode: device("MB4", PMOS, amp.source_length_um, en_tail / n),
+            cascode: Mos::new("MB3", NMOS, amp.bias_cascode_length_um, narrow, mb2.max(1)),
+            pmos_diode: Mos::new("MB4", PMOS, amp.source_length_um, narrow, bias_count(en_tail, en_tail_finger)),
         };
+        let en_tail = Mos::new("M5", PMOS, amp.source_length_um, en_tail_finger, en_tail);
+        let ep_tail = Mos::new("M12", NMOS, amp.source_length_um, ep_tail_finger, ep_tail);
 
+        // input pairs for gm/ID and for the headroom at the headroom corner, whichever is wider
         let highest = self.highest_ibias()? / design.bias.nominal_ua;
-        let en_input = sized(PMOS, amp.input_length_um, en_tail_ua / 2.0, amp.input_gm_id)?.max(
-            self.headroom_fingers(PMOS, amp.input_length_um, en_tail_ua * highest, en_tail)?,
-        );
-        let ep_input = sized(NMOS, amp.input_length_um, ep_tail_ua / 2.0, amp.input_gm_id)?.max(
-            self.headroom_fingers(NMOS, amp.input_length_um, ep_tail_ua * highest, ep_tail)?,
-        );
-        let en_cascode = sized(PMOS, amp.cascode_length_um, en_tail_ua, amp.cascode_gm_id)?;
-        let ep_cascode = sized(NMOS, amp.cascode_length_um, ep_tail_ua, amp.cascode_gm_id)?;
-        let en_diode = sized(NMOS, amp.mirror_length_um, en_tail_ua / 2.0, amp.mirror_gm_id)?;
-        let ep_diode = sized(PMOS, amp.ep_mirror_length_um, ep_tail_ua / 2.0, amp.ep_mirror_gm_id)?;
+        let input = |group: &str, model: &str, tail: &Mos, tail_ua: f64| -> Result<(f64, u32), ModelError> {
+            let l = amp.input_length_um;
+            let need = |finger: f64| -> Result<u32, ModelError> {
+                Ok(sized(model, l, tail_ua / 2.0, amp.input_gm_id, finger)?
+                    .max(self.headroom_fingers(model, l, tail_ua * highest, tail, finger)?))
+            };
+            let mut candidates = Vec::new();
+            for &finger in &choice.widths_um {
+                candidates.push((finger, need(finger)? as f64 * finger));
+            }
+            let finger = choose(group, &candidates, choice.least)?;
+            Ok((finger, need(finger)?))
+        };
+        let en_input = input("EN input pair", PMOS, &en_tail, en_tail_ua)?;
+        let ep_input = input("EP input pair", NMOS, &ep_tail, ep_tail_ua)?;
+        let en_cascode = grouped("EN cascode", PMOS, amp.cascode_length_um, en_tail_ua, amp.cascode_gm_id, 1.0)?;
+        let ep_cascode = grouped("EP cascode", NMOS, amp.cascode_length_um, ep_tail_ua, amp.cascode_gm_id, 1.0)?;
+        let en_diode = grouped("EN mirror", NMOS, amp.mirror_length_um, en_tail_ua / 2.0, amp.mirror_gm_id, 1.0)?;
+        let ep_diode = grouped("EP mirror", PMOS, amp.ep_mirror_length_um, ep_tail_ua / 2.0, amp.ep_mirror_gm_id, 1.0)?;
+        // a quarter of the tail to start, trimmed later by whole fingers
+        let control = |group: &str, tail: &Mos| -> Result<(f64, u32), ModelError> {
+            let width = tail.width_um() / 4.0;
+            let candidates: Vec<(f64, f64)> = choice.widths_um.iter().map(|&f| (f, width)).collect();
+            let finger = choose(group, &candidates, choice.least_trimmed)?;
+            Ok((finger, fingers::count(width, finger)))
+        };
+        let en_control = control("EN control", &en_tail)?;
+        let ep_control = control("EP control", &ep_tail)?;
         // each reference diode is a slice of its output device, so that the two track
         let reference = |name: &str, d: &crate::design::Device| {
-            let slices = fingers(d.width_um, OUTPUT_FINGER_UM) / amp.reference_ratio;
-            Mos::new(name, &d.model, d.length_um, OUTPUT_FINGER_UM, slices)
+            Mos::new(name, &d.model, d.length_um, d.finger_width_um(), d.fingers / amp.reference_ratio)
         };
 
         let amplifier = |name: &str,
                          names: [&str; 9],
                          passives: [&str; 4],
                          partner: Option<&str>,
-                         input: (&str, u32),
-                         mirror: (&str, f64, u32),
-                         tail: (&str, u32),
-                         cascode: u32,
+                         polarity: (&str, &str),
+                         input: (f64, u32),
+                         mirror: (f64, (f64, u32)),
+                         tail: &Mos,
+                         cascode: (f64, u32),
+                         control: (f64, u32),
                          reference: Mos| Amplifier {
             name: name.into(),
-            input_other: device(names[0], input.0, amp.input_length_um, input.1),
-            input_fed: device(names[1], input.0, amp.input_length_um, input.1),
-            diode: device(names[2], mirror.0, mirror.1, mirror.2),
-            mirror: device(names[3], mirror.0, mirror.1, 2 * mirror.2),
-            tail: device(names[4], tail.0, amp.source_length_um, tail.1),
-            source: device(names[5], tail.0, amp.source_length_um, tail.1),
-            cascode: device(names[6], input.0, amp.cascode_length_um, cascode),
-            control: device(names[7], tail.0, amp.source_length_um, (tail.1 / 4).max(1)),
+            input_other: Mos::new(names[0], polarity.0, amp.input_length_um, input.0, input.1),
+            input_fed: Mos::new(names[1], polarity.0, amp.input_length_um, input.0, input.1),
+            diode: Mos::new(names[2], polarity.1, mirror.0, mirror.1 .0, mirror.1 .1),
+            mirror: Mos::new(names[3], polarity.1, mirror.0, mirror.1 .0, 2 * mirror.1 .1),
+            tail: Mos { name: names[4].into(), ..tail.clone() },
+            source: Mos { name: names[5].into(), ..tail.clone() },
+            cascode: Mos::new(names[6], polarity.0, amp.cascode_length_um, cascode.0, cascode.1),
+            control: Mos::new(names[7], tail.model.as_str(), amp.source_length_um, control.0, control.1.max(1)),
             reference: Mos {
                 name: names[8].into(),
                 ..reference
             },
-            lead: device(passives[0], mirror.0, amp.compensation_length_um, 4),
+            lead: Mos::new(passives[0], polarity.1, amp.compensation_length_um, narrow, 4),
             lead_partner: partner
-                .map(|name| device(name, input.0, amp.compensation_length_um, 4)),
+                .map(|name| Mos::new(name, polarity.0, amp.compensation_length_um, narrow, 4)),
             capacitor: Capacitor {
                 name: passives[1].into(),
                 side_um: 20.0,
@@ -337,13 +386,7 @@ impl<'a> Sizer<'a> {
             degeneration: Resistor::for_ohms(passives[3], 1e3, amp.gain_resistor_width_um),
         };
         let output = |d: &crate::design::Device| {
-            Mos::new(
-                &d.name,
-                &d.model,
-                d.length_um,
-                OUTPUT_FINGER_UM,
-                fingers(d.width_um, OUTPUT_FINGER_UM),
-            )
+            Mos::new(&d.name, &d.model, d.length_um, d.finger_width_um(), d.fingers)
         };
         Ok(Driver {
             en: amplifier(
@@ -351,10 +394,12 @@ impl<'a> Sizer<'a> {
                 ["M1", "M2", "M3", "M4", "M5", "M6", "M6C", "M7", "MD1"],
                 ["MC1", "CC1", "RA1", "RD1"],
                 Some("MC1P"),
-                (PMOS, en_input),
-                (NMOS, amp.mirror_length_um, en_diode),
-                (PMOS, en_tail),
+                (PMOS, NMOS),
+                en_input,
+                (amp.mirror_length_um, en_diode),
+                &en_tail,
                 en_cascode,
+                en_control,
                 reference("MD1", &design.output_pair.nmos),
             ),
             ep: amplifier(
@@ -362,10 +407,12 @@ impl<'a> Sizer<'a> {
                 ["M8", "M9", "M10", "M11", "M12", "M13", "M13C", "M14", "MD2"],
                 ["MC2", "CC2", "RA2", "RD2"],
                 None,
-                (NMOS, ep_input),
-                (PMOS, amp.ep_mirror_length_um, ep_diode),
-                (NMOS, ep_tail),
+                (NMOS, PMOS),
+                ep_input,
+                (amp.ep_mirror_length_um, ep_diode),
+                &ep_tail,
                 ep_cascode,
+                ep_control,
                 reference("MD2", &design.output_pair.pmos),
             ),
             mn: output(&design.output_pair.nmos),
@@ -380,28 +427,27 @@ impl<'a> Sizer<'a> {
         model: &str,
         l_um: f64,
         tail_ua: f64,
-        tail_fingers: u32,
+        tail: &Mos,
+        finger_um: f64,
     ) -> Result<u32, ModelError> {
         let Some((corner, tables)) = self.corners.iter().find(|(c, _)| c.role == Role::Headroom)
         else {
             return Ok(1);
         };
-        let source_l = self.design.amplifier.source_length_um;
-        let tail = Mos::new("tail", model, source_l, AMPLIFIER_FINGER_UM, tail_fingers);
-        let pair = Mos::new("pair", model, l_um, AMPLIFIER_FINGER_UM, 1);
+        let pair = Mos::new("pair", model, l_um, finger_um, 1);
         let temp = corner.temp_c;
         let tail_vgs =
-            crate::model::circuit::vgs_for(tables, &tail, temp, tail_ua * 1e-6, 0.3, 0.0)?;
-        let vdsat = crate::model::circuit::point(tables, &tail, temp, tail_vgs, 0.3, 0.0)?.vdsat_v;
+            crate::model::circuit::vgs_for(tables, tail, temp, tail_ua * 1e-6, 0.3, 0.0)?;
+        let vdsat = crate::model::circuit::point(tables, tail, temp, tail_vgs, 0.3, 0.0)?.vdsat_v;
         let vsb = if model == NMOS { vdsat } else { 0.0 };
         // a little below the limit, to leave room for the finger rounding
         let vgs = self.design.targets.headroom_v - vdsat - 0.005;
         let density =
             crate::model::circuit::point(tables, &pair, temp, vgs, 1.0, vsb)?.id_ua_per_um;
-        Ok(fingers(tail_ua / 2.0 / density, AMPLIFIER_FINGER_UM))
+        Ok(fingers::count(tail_ua / 2.0 / density, finger_um))
     }
 
-    fn dc(
+    pub(crate) fn dc(
         &self,
         driver: &Driver,
         corner: &Corner,
@@ -415,7 +461,7 @@ impl<'a> Sizer<'a> {
         dc::solve(driver, &setting)
     }
 
-    fn signals(
+    pub(crate) fn signals(
         &self,
         driver: &Driver,
         corner: &Corner,
@@ -458,11 +504,8 @@ impl<'a> Sizer<'a> {
             };
             // a wider control source raises the reference current and so the output current; the
             // search stops at the tail's width, beyond which the reference diode leaves the tables
-            let tail = if side == Side::En {
-                driver.en.tail.fingers
-            } else {
-                driver.ep.tail.fingers
-            };
+            let amplifier = if side == Side::En { &driver.en } else { &driver.ep };
+            let tail = fingers::count(amplifier.tail.width_um(), amplifier.control.finger_um);
             let (mut low, mut high) = (1u32, tail.max(2));
             while high - low > 1 {
                 let middle = (low + high) / 2;
@@ -766,6 +809,7 @@ impl<'a> Sizer<'a> {
             corner: corner.name.clone(),
             ibias_ua: ibias,
             sigma_offset_mv: sigma * 1e3,
+            sigma_offset_finger_mv: if sigma > 0.0 { budget.sigma_difference_finger_mv } else { 0.0 },
             slope_ma_per_mv: slope,
             output_low_ma: least(low.mp_a, low.mn_a) * 1e3,
             supply_high_ma: high.supply_a * 1e3,
@@ -1420,16 +1464,17 @@ fn widen(device: &mut Mos, factor: f64) {
     device.fingers = ((device.fingers as f64 * factor).round() as u32).max(device.fingers + 1);
 }
 
-// MB1 = M12 / n (eq 2.37), MB4 = M5 / n (eq 2.39), MB2 = MB1 I5 / I12 (eq 2.38)
+// MB1 = M12 / n (eq 2.37), MB4 = M5 / n (eq 2.39), MB2 = MB1 I5 / I12 (eq 2.38), in width
 fn sync_bias(driver: &mut Driver, n: u32) {
     let ratio = driver.bias.nmos_sink.fingers as f64 / driver.bias.nmos_diode.fingers.max(1) as f64;
+    let share = |tail: &Mos, diode: &Mos| fingers::count(tail.width_um() / n as f64, diode.finger_um);
     let bias = &mut driver.bias;
     bias.nmos_diode.l_um = driver.ep.tail.l_um;
-    bias.nmos_diode.fingers = (driver.ep.tail.fingers / n).max(1);
+    bias.nmos_diode.fingers = share(&driver.ep.tail, &bias.nmos_diode);
     bias.nmos_sink.l_um = driver.ep.tail.l_um;
     bias.nmos_sink.fingers = ((bias.nmos_diode.fingers as f64 * ratio).round() as u32).max(1);
     bias.pmos_diode.l_um = driver.en.tail.l_um;
-    bias.pmos_diode.fingers = (driver.en.tail.fingers / n).max(1);
+    bias.pmos_diode.fingers = share(&driver.en.tail, &bias.pmos_diode);
 }
 
 // next longer length, at the same W/L, for the pair with the largest share of the offset
@@ -1466,8 +1511,11 @@ fn lengthen_largest_share(driver: &mut Driver, budget: &Budget, n: u32) -> bool 
             }
         }
         if changed {
+            let bias_finger = driver.bias.nmos_diode.finger_um;
             for amplifier in [&mut driver.en, &mut driver.ep] {
-                amplifier.tail.fingers = rounded_up(amplifier.tail.fingers, n);
+                let tail = &amplifier.tail;
+                amplifier.tail.fingers = tail_count(tail.fingers, tail.finger_um, n as f64 * bias_finger)
+                    .expect("the finger widths have a common multiple");
                 amplifier.source.fingers = amplifier.tail.fingers;
             }
             sync_bias(driver, n);

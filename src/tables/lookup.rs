@@ -907,6 +907,17 @@ mod tests {
         assert!(message.contains("finger_um 5"), "{message}");
     }
 
+    // the case sweeps 2 um fingers alone; one nm either side is another width
+    #[test]
+    fn finger_just_outside_the_swept_width_is_refused() {
+        let table = nmos();
+        assert!(table.at_vgs(&bias(0.45, 0.3, 0.0), 1.0).is_ok());
+        for finger_um in [1.999, 2.001] {
+            let message = out_of_grid(table.at_vgs(&Bias { finger_um, ..bias(0.45, 0.3, 0.0) }, 1.0));
+            assert!(message.contains(&format!("finger_um {finger_um} is not swept")), "{message}");
+        }
+    }
+
     #[test]
     fn missing_file_is_a_read_error() {
         let root = TempDir::new().unwrap();

@@ -89,7 +89,10 @@ pub fn write(grid: &Grid, tables_root: &Path, grid_path: &str, out: &Path) -> Re
                 .collect::<Vec<_>>()
                 .join("; "),
         ),
-        ("Finger width (um)", format!("{}, {} fingers", join(&grid.finger_widths_um), grid.fingers)),
+        (
+            "Finger width (um)",
+            format!("{}, each swept as one instance of {} finger{}", join(&grid.finger_widths_um), grid.fingers, if grid.fingers == 1 { "" } else { "s" }),
+        ),
         ("VSB (V)", join(&grid.vsb_v)),
         ("VDS (V)", join(&grid.vds_v)),
         ("VGS (V)", format!("0 to {} in steps of {}", grid.vgs_max_v, grid.vgs_step_v)),
@@ -158,6 +161,27 @@ pub fn write(grid: &Grid, tables_root: &Path, grid_path: &str, out: &Path) -> Re
             }
         }
         write!(text, "{}", simple_table(&vec![10; names.len()], &[names, units], &rows))?;
+        writeln!(text)?;
+
+        // the same figure at every finger width, where the kit's model differs most
+        let summary = tables.device(CHART_CORNER, model)?;
+        writeln!(
+            text,
+            "ID/W at gm/ID = {SUMMARY_GM_ID} /V for each finger width at {CHART_CORNER} and {SUMMARY_TEMP_C} C, in uA/um:"
+        )?;
+        writeln!(text)?;
+        let mut names: Vec<String> = vec!["L (um)".into()];
+        names.extend(grid.finger_widths_um.iter().map(|f| format!("{f} um")));
+        let mut rows = Vec::new();
+        for l_um in &device.lengths_um {
+            let mut row = vec![l_um.to_string()];
+            for finger_um in &grid.finger_widths_um {
+                let bias = Bias { finger_um: *finger_um, ..bias(grid, SUMMARY_TEMP_C, *l_um) };
+                row.push(format!("{:.2}", summary.at_gm_id(&bias, SUMMARY_GM_ID)?.id_ua_per_um));
+            }
+            rows.push(row);
+        }
+        write!(text, "{}", simple_table(&vec![10; names.len()], &[names], &rows))?;
         writeln!(text)?;
 
         let table = tables.device(CHART_CORNER, model)?;

@@ -337,11 +337,13 @@ mod tests {
             * grid.temperatures_c.len()
             * grid.vsb_v.len()
             * (grid.vds_v.len() + 2);
-        assert_eq!(expected, 6 * 2 * 3 * 8 * (5 + 2));
+        assert_eq!(expected, 6 * 5 * 3 * 8 * (5 + 2));
         assert_eq!(sweeps, expected);
-        assert_eq!(text.lines().filter(|line| *line == "reset").count(), 12);
+        assert_eq!(text.lines().filter(|line| *line == "reset").count(), 30);
         assert!(text.contains("alterparam length_p=0.4u"));
-        assert!(text.contains("alterparam width_n=20u"));
+        // one finger an instance, at each width
+        assert!(text.contains("alterparam width_n=50u"));
+        assert!(text.contains("sg13_hv_nmos w={width_n} l={length_n} ng=1\n"));
         assert!(text.contains("option temp=-40"));
     }
 

@@ -106,6 +106,16 @@ gain_db = 30.0
 gain_resistor_width_um = 1.0
 degeneration = 0.8
 
+# finger widths that the sizer may give each device group, each swept in the tables as a one-finger
+# instance; a group takes the widest finger that needs at most `tolerance` more width than the best
+# one and leaves its narrowest device `least` fingers, or `least_trimmed` for the lead devices, the
+# control sources and the bias network, which are trimmed by whole fingers
+[fingers]
+widths_um = [2.0, 5.0, 10.0, 25.0, 50.0]
+least = 4
+least_trimmed = 16
+tolerance = 0.1
+
 # crossover bands hold at vin = vmid; phase margins at vmid and at the loaded peak
 [targets]
 alone_crossover_mhz = [40.0, 70.0]

@@ -35,7 +35,7 @@ The layout of every cell below the top level (the output pair, both error amplif
 
 `python3 studies/compensation.py` edits the netlist of revision 971ec45, the last with C_C across M4, into the variants of the compensation study in doc/line_driver.rst and runs loop_n, loop_p, ac and dc on each at tt, ss and ff, one thread an ngspice run, in build/studies/compensation. It reads the base netlist with `git show`, so it runs from a clone with that revision.
 
-`python3 studies/mismatch_shares.py` runs the iq testbench at one corner (`--corner`, tt unless told) with the kit's mismatch models on one group of devices or one kind of draw at a time (300 seeds from 4001 each) and with an offset source in series with each feedback gate, and prints the sigma of the quiescent current of each and its slope against offset. The shares in doc/line_driver.rst come from it.
+`python3 studies/mismatch_shares.py` runs the iq testbench at one corner (`--corner`, tt unless told) with the kit's mismatch models on one group of devices or one kind of draw at a time (300 seeds from 4001 each) and with an offset source in series with each feedback gate, and prints the sigma of the quiescent current of each and its slope against offset. A group holds every finger instance of its devices, and each finger draws its own mismatch. The shares in doc/line_driver.rst come from it.
 
 `python3 studies/rails.py` runs the rails testbench on the built netlist (`--netlist`) at tt, ss and ff and at the crossings below, each in its own run folder under build/studies/rails. It prints a table of the supply current at each rail and the greatest supply and crowbar current at each corner and ibias, and a last line with the greatest of each and where it was found. The crowbar current is judged against the rating of the output line, 15 mA (`--limit-ma`). A crowbar over the limit is reported in the last line and does not change the exit code, so `make check` fails only when a run fails.
 
@@ -51,7 +51,7 @@ The layout of every cell below the top level (the output pair, both error amplif
 | ss_bcs | mos_ss | res_bcs, cap_bcs | 85 C | 3.0 V |
 | ff_wcs | mos_ff | res_wcs, cap_wcs | -40 C | 3.6 V |
 
-`python3 studies/p2_nodes.py` finds the nodes that set p2 of one loop (`--loop n` or `p`) at one spec corner (`--corner`, ff unless told), one ibias (`--ibias`, 5.6 uA) and one or both input points (`--point rest`, `peak`, or both; peak unless told), on the committed netlist unless `--netlist` names another. For every node of the amplifier under test (error_amp_n or error_amp_p, whose ports include the output gate and vout), the netlist is copied with a capacitor of `--delta-ff` (20 fF) from that node to ground, and the loop testbench is run cut to the one point, so that p2 is measured exactly as the testbench measures it. The rails and vin are held by sources of the testbench, and fb carries the injected signal, so these four are not perturbed. The capacitance of each node is read at the operating point of the same corner, ibias and vin. The devices on the node are copied into a deck of their own with every terminal held at its operating voltage, and the node is driven at 100 kHz. The kit's PSP devices print capacitances at the operating point that differ from the ones loaded into the AC analysis (the source of a 750 um / 2 um sg13_hv_pmos at ff reads 2.98 pF printed and 1.74 pF driven), so the share is taken from the driven value, and the printed value is shown beside it.
+`python3 studies/p2_nodes.py` finds the nodes that set p2 of one loop (`--loop n` or `p`) at one spec corner (`--corner`, ff unless told), one ibias (`--ibias`, 5.6 uA) and one or both input points (`--point rest`, `peak`, or both; peak unless told), on the committed netlist unless `--netlist` names another. For every node of the amplifier under test (error_amp_n or error_amp_p, whose ports include the output gate and vout), the netlist is copied with a capacitor of `--delta-ff` (20 fF) from that node to ground, and the loop testbench is run cut to the one point, so that p2 is measured exactly as the testbench measures it. The rails and vin are held by sources of the testbench, and fb carries the injected signal, so these four are not perturbed. The capacitance of each node is read at the operating point of the same corner, ibias and vin. The devices on the node, each finger instance as a device, are copied into a deck of their own with every terminal held at its operating voltage, and the node is driven at 100 kHz. The kit's PSP devices print capacitances at the operating point that differ from the ones loaded into the AC analysis (the source of a 750 um / 2 um sg13_hv_pmos at ff reads 2.98 pF printed and 1.74 pF driven), so the share is taken from the driven value, and the printed value is shown beside it.
 
 | Column | Meaning |
 |---|---|
@@ -66,13 +66,13 @@ The nodes are ranked by share. A capacitor that raises p2 gives a negative share
 
 `python3 studies/loop_spread.py` runs the spread testbench on a netlist (`--netlist`, the committed netlist/line_driver unless told) at tt, ss and ff (`--corners`), each in its own run folder under build/studies/loop_spread, and writes its tables to summary.txt there. The driver is held at the DC of the loop benches, as a follower with fb_n and fb_p on vout and 50 ohm to vmid, with vin at vmid (rest), vmid - 0.5 V (peak_n) and vmid + 0.5 V (peak_p) and at each ibias. For each loop the first table gives the gate voltage and gm of the output device that the loop drives and its output factor gm R_L / (1 + gm R_L), the gm of the fed input device (M2 in EN, M9 in EP) and the degenerated gm_in = gm / (1 + gm RD / 2), R_C and C_C. The second table gives the ratios that split the spread of the loop-alone crossover: peak over rest of the output factor and of R_C at every corner and ibias, ff over ss of gm_in, the output factor and C_C at rest, and 9.4 over 5.6 uA of gm_in and the output factor at tt and rest. A ratio whose corners were not run is reported as not made.
 
-The study finds the devices of each amplifier in its subcircuit instead of by name. The input device is the one gated by fb, RD is the resistor on its source, C_C is the capacitor on vout, and the lead devices are every MOS from out to the other plate of C_C, so a single lead device (MC1, MC2) and a complementary pair (MC1 with MC1P, MC2 with MC2N) are read alike. R_C is one over the sum of their gds. The study fails when no device joins out to the lead node or when any other element sits on it. The device names reach the deck as ngspice variables set in a control block ahead of its own, so benches/spread.sp does not run alone. RD is r_dc of the kit's r3_cmc instance, its voltage over its current with both heads included (r_ac leaves the heads out, 70 ohm less at 1 um width). C_C is the capacitance of the kit's MIM instance in the operating point, so it follows the capacitor corner. gm_in takes gm alone, and M9 has its bulk on vss, so its gm_in leaves gmb out (0.17 gm at tt, 7.5 uA and rest) and reads about 8 % high. Every figure but the gate voltages must be positive. `make loop-spread` runs the study on the committed netlist and is not part of `make check`.
+The study finds the devices of each amplifier in its subcircuit instead of by name. The input device is the one gated by fb, RD is the resistor on its source, C_C is the capacitor on vout, and the lead devices are every MOS from out to the other plate of C_C, so a single lead device (MC1, MC2) and a complementary pair (MC1 with MC1P, MC2 with MC2N) are read alike. R_C is one over the sum of their gds. A device is every finger instance of its name (XM2_1 and on), and each of its figures is summed over them. The study fails when no device joins out to the lead node or when any other element sits on it. The device names reach the deck as ngspice variables set in a control block ahead of its own, so benches/spread.sp does not run alone. RD is r_dc of the kit's r3_cmc instance, its voltage over its current with both heads included (r_ac leaves the heads out, 70 ohm less at 1 um width). C_C is the capacitance of the kit's MIM instance in the operating point, so it follows the capacitor corner. gm_in takes gm alone, and M9 has its bulk on vss, so its gm_in leaves gmb out (0.17 gm at tt, 7.5 uA and rest) and reads about 8 % high. Every figure but the gate voltages must be positive. `make loop-spread` runs the study on the committed netlist and is not part of `make check`.
 
-`python3 studies/iq_control.py` scales the fingers of M7 and M14 in the built netlist and runs the iq testbench at one corner (`--corner`, tt unless told). It prints iq_ma and the current of MN at each width factor (0.5, 0.7, 1, 1.4 and 2 unless others are given), the slope of iq_ma between the least and the greatest factor, and the factor at which iq_ma reaches 5 mA (`--target-ma`), found by 12 halvings between 1 and 16 times. The study fails when 16 times stays short of the target or 1 times already reaches it. `python3 studies/mc_iq.py` runs the iq testbench with the kit's mismatch models of one corner (mos_tt_mismatch, mos_ss_mismatch or mos_ff_mismatch by `--corner`) over 30 seeds of its own from 2001 (`--first-seed`), outside sign-off, and names the corner in its summary line, and `make mc` puts its result beside 300 samples of sign-off at tt, ff and ss in doc/monte_carlo_tt.rst, monte_carlo_ff.rst and monte_carlo_ss.rst, with the predicted sigma of the sizer at tt. Every study fails on an ngspice error or abort line, a non-zero exit, a short count or a value that is not finite, and `make test-studies` (called by `make check`) runs their tests.
+`python3 studies/iq_control.py` scales the fingers of M7 and M14 in the built netlist, adding or removing finger instances (XM7_1 and on) of the sized finger width, and runs the iq testbench at one corner (`--corner`, tt unless told). It prints iq_ma and the current of MN at each width factor (0.5, 0.7, 1, 1.4 and 2 unless others are given), the slope of iq_ma between the least and the greatest factor, and the factor at which iq_ma reaches 5 mA (`--target-ma`), found by 12 halvings between 1 and 16 times. The study fails when 16 times stays short of the target or 1 times already reaches it. `python3 studies/mc_iq.py` runs the iq testbench with the kit's mismatch models of one corner (mos_tt_mismatch, mos_ss_mismatch or mos_ff_mismatch by `--corner`) over 30 seeds of its own from 2001 (`--first-seed`), outside sign-off, and names the corner in its summary line, and `make mc` puts its result beside 300 samples of sign-off at tt, ff and ss in doc/monte_carlo_tt.rst, monte_carlo_ff.rst and monte_carlo_ss.rst, with the predicted sigma of the sizer at tt. Every study fails on an ngspice error or abort line, a non-zero exit, a short count or a value that is not finite, and `make test-studies` (called by `make check`) runs their tests.
 
 `make views` copies the built netlists, LEF, table summary and charts into netlist/, lef/ and doc/, where they are committed. Sign-off holds the committed copies equal to the ones just built.
 
-The tables are swept by one ngspice run a corner of cornerMOShv.lib, one mismatch run at mos_tt for A_VT and one run for each length and VSB of the length draw, each with one thread in its own folder under build/tables/run, with the kit's .spiceinit beside the deck and PDK=ihp-sg13g2 set. The tables themselves (about 240 MB) are not committed. The lookup in src/tables/lookup.rs reads them and refuses a value outside the swept grid. Its unit tests read the extract in tests/cases/tables, which tests/cases/tables/cut.sh cuts from built tables. The tests that need ngspice and the built tables are marked ignored and run by `make test-ngspice`, which `make check` calls. The testbenches in benches/ are plain ngspice decks that instantiate `line_driver` and take vdd, rload and cload from sign-off, which runs them at tt, ss and ff (`signoff sim signoff/line_driver.toml loop_n --corner ff` runs one while designing). tests/benches.rs runs each deck on behavioural stand-ins for line_driver (tests/cases/standin_*.spice), whose figures follow by hand. They need ngspice and the kit but no tables, so a plain `cargo test` runs them.
+The tables are swept by one ngspice run a corner of cornerMOShv.lib, one mismatch run at mos_tt for A_VT and one run for each length and VSB of the length draw, each with one thread in its own folder under build/tables/run, with the kit's .spiceinit beside the deck and PDK=ihp-sg13g2 set. The tables themselves (about 240 MB) are not committed. The lookup in src/tables/lookup.rs reads them and refuses a value outside the swept grid. Its unit tests read the extract in tests/cases/tables, which tests/cases/tables/cut.sh cuts from built tables. The tests that need ngspice and the built tables are marked ignored and run by `make test-ngspice`, which `make check` calls. The testbenches in benches/ are plain ngspice decks that instantiate `line_driver` and take vdd, rload and cload from sign-off, which runs them at tt, ss and ff (`signoff sim signoff/line_driver.toml loop_n --corner ff` runs one while designing). tests/benches.rs runs each deck on behavioural stand-ins for line_driver (tests/cases/standin_*.spice), whose figures follow by hand. They need ngspice and the kit but no tables, so a plain `cargo test` runs them. Every finger is an instance of its own, so iq, rails and spread sum the currents and gm of MN and MP over their fingers. Each of these decks states the finger counts of the description once, which a test holds to designs/line_driver.toml, and quits when a finger is missing.
 
 | Testbench | Analysis | Figures |
 |---|---|---|
