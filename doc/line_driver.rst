@@ -503,30 +503,32 @@ the capacitance of the NWells of the EN input pair, M7, MC1P and MC2, and the
 parasitics of the rppd resistors. The source junction of an NMOS whose source is off the
 rail is taken equal to its drain junction.
 
-The tables below are written by ``argyle-sizer size designs/line_driver.toml``,
-and sign-off holds doc/sizing.rst equal to a fresh sizing in every run. Currents are at tt with ibias at 7.5 uA and vin at
-``vmid``.
-
-.. include:: sizing.rst
-
 The sizing meets every target of the description in the model except the
-bandwidth, whose least is 48.8 MHz (ss, 5.6 uA) against 100 MHz. At the same
-ibias it is 75.5 MHz at tt and 117.0 MHz at ff. The least phase margins are
-62.9 degrees for loop_n and 62.8 degrees for loop_p, both at ff, 5.6 uA and
-the loaded peak, against 62.5 degrees with the allowance, and 61.6 degrees
+bandwidth, whose least is 38.8 MHz (ss, 5.6 uA) against 100 MHz. At the same
+ibias it is 58.3 MHz at tt and 88.7 MHz at ff. The least phase margins are
+64.2 degrees for loop_n and 65.9 degrees for loop_p, both at ff, 5.6 uA and
+the loaded peak, against 64.0 degrees with the allowance, and 62.8 degrees
 for both loops (ff, 5.6 uA, ``vmid`` - 0.5 V). The input headroom is at most
-0.893 V (EN at ss, -40 C, 3.0 V and 9.4 uA), and the larger overdrive of the
+0.889 V (EN at ss, -40 C, 3.0 V and 9.4 uA), and the larger overdrive of the
 lead devices is at least 0.71 V (MC1 at ss, 9.4 uA and the loaded peak). Of
-the 45 trials, the one kept has a crossover target of 33.3 MHz for both
-loops and a lead scale of 1.7. Raising either loop alone from there costs
-its own margin first (loop_n 61.3 degrees at 34.6 MHz), so the two loops
-end at the same target.
+the 37 trials, the one kept has a crossover target of 27.9 MHz for both
+loops and a lead scale of 1.7.
+
+The allowance is 4.0 degrees because the model reads the margins high on the
+netlist of one instance a finger. With the allowance of 2.5 degrees the
+model promised 62.6 degrees for loop_n and 63.4 degrees for loop_p at ff,
+5.6 uA and the loaded peak, and ``signoff sim`` on that netlist read 60.04
+and 58.41 degrees. At that point the bench crosses at 86.8 MHz where the
+model crosses at 74.0 MHz, while p2 agrees within 2 % (123.9 against
+125.9 MHz). The cause of the lower crossover in the model is not found yet.
+With 4.0 degrees the same runs read 61.78 and 61.27 degrees against 64.21 and
+65.88 in the model.
 
 The current window is taken at 2.5 sigma of the mismatch budget, whose
-offset shares are in the last table above. Sigma of the offset difference is
-3.68 mV at 9.4 uA, and the quiescent current moves by 0.074 mA/mV, so the
-lowest and highest of 30 samples at tt lie at 0.537 mA in MP (5.6 uA) and
-3.84 mA of supply (9.4 uA). Each pair carries two shares. VT is the Pelgrom
+offset shares are in the offset table of the sizing below. Sigma of the offset difference
+is 3.60 mV at 9.4 uA, and the quiescent current moves by 0.075 mA/mV, so the
+lowest and highest of 30 samples at tt lie at 0.550 mA in MP (5.6 uA) and
+3.80 mA of supply (9.4 uA). Each pair carries two shares. VT is the Pelgrom
 share of the fitted A_VT. L is the kit's draw of the channel length, which
 has a fixed sigma of 3 nm for each instance whatever its area, looked up in
 the length run of the tables at the pair's length, current density and VSB.
@@ -540,6 +542,12 @@ reach the input divided by the gain of the amplifier.
 A tail half that carries more than the other pushes the difference through
 RD, which offsets the input by delta I RD / 2, so the pairs M5A:M5B and
 M12A:M12B are referred to the input through gm of one half times RD / 2.
+
+The tables below are written by ``argyle-sizer size designs/line_driver.toml``,
+and sign-off holds doc/sizing.rst equal to a fresh sizing in every run.
+Currents are at tt with ibias at 7.5 uA and vin at ``vmid``.
+
+.. include:: sizing.rst
 
 Netlist
 -------

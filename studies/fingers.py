@@ -25,8 +25,8 @@ def devices(instances):
         device, finger = split_name(name)
         fingers = found.setdefault(device.upper(), (device, []))[1]
         if finger != len(fingers) + 1:
-            raise FingerError(f"fingers of {device} out of turn: {name} where "
-                              f"{device}_{len(fingers) + 1} was expected")
+            raise FingerError(f"{name} follows {len(fingers)} fingers of {device}, "
+                              f"not {finger - 1}")
         if fingers and joined != fingers[0][1]:
             raise FingerError(f"{name} joins {' '.join(joined)}, "
                               f"but {fingers[0][0]} joins {' '.join(fingers[0][1])}")

@@ -136,7 +136,7 @@ class PerFinger(unittest.TestCase):
                                           "XM14_26 ref_p vbias2 vss vss sg13_hv_nmos w=4u"),
         }
         for case, cell in cases.items():
-            with self.subTest(case=case), self.assertRaisesRegex(StudyError, "^cell: (XM|fingers of XM)"):
+            with self.subTest(case=case), self.assertRaisesRegex(StudyError, "^cell: XM"):
                 scaled_cell(cell, 2.0, "cell")
 
 

@@ -178,7 +178,7 @@ class LeadDevices(unittest.TestCase):
             "no number": (AMP_N.replace("XM2_2 ", "XM2_ "), "error_amp_n: XM2_ is not"),
             "a letter": (AMP_N.replace("XM4_2 ", "XM4_2a "), "error_amp_n: XM4_2a is not"),
             "a gap": (AMP_N.replace("XM2_2 n1 fb tail_b tail_b sg13_hv_pmos w=50u l=0.5u ng=1\n", ""),
-                      "error_amp_n: fingers of XM2 out of turn: XM2_3 where XM2_2 was expected"),
+                      "error_amp_n: XM2_3 follows 1 fingers of XM2, not 2"),
             "a finger on another node": (AMP_N.replace("XMC1_2 lead vdd out", "XMC1_2 lead vdd n1"),
                                          "error_amp_n: XMC1_2 joins lead vdd n1 vss"),
         }

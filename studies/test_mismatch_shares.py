@@ -147,8 +147,7 @@ class Netlists(unittest.TestCase):
             "another gate": OUTPUT.replace("XMP_60 vout gate_p", "XMP_60 vout gate_n"),
         }
         for case, text in cases.items():
-            with self.subTest(case=case), self.assertRaisesRegex(StudyError,
-                                                                  "^output_pair.spice: (XM|fingers of XM)"):
+            with self.subTest(case=case), self.assertRaisesRegex(StudyError, "^output_pair.spice: XM"):
                 quiet_netlist(dict(CELLS, **{"output_pair.spice": text}), {"output_pair.spice": ("XMN",)})
 
     def test_offset_sits_in_series_with_one_feedback_gate(self):

@@ -19,7 +19,7 @@ The layout of every cell below the top level (the output pair, both error amplif
 
 | Command | Reads | Writes |
 |---|---|---|
-| `argyle-sizer netlist` | designs/line_driver.toml, build/line_driver/sizing.json | build/netlist/line_driver/*.spice, one subcircuit a file, and line_driver.spice, which includes them |
+| `argyle-sizer netlist` | designs/line_driver.toml, build/line_driver/sizing.json | build/netlist/line_driver/*.spice, one subcircuit a file with one instance of the kit device per drawn finger, and line_driver.spice, which includes them; prints the count of MOS instances |
 | `argyle-sizer layout` | the description, layout/pcells.py | build/gds/devices.gds (kit PCells) and build/gds/output_pair.gds |
 | `argyle-sizer cells` | the description, build/netlist/line_driver, build/line_driver/sizing.json (drain currents), layout/pcells.py | build/gds/units.gds and capacitors.gds (the kit's PCells), and build/gds/bias_network.gds, iq_control.gds, error_amp_p.gds and error_amp_n.gds |
 | `argyle-sizer check-layout` | build/gds/output_pair.gds | a report on standard output; exits with 1 on a finger off its net, an open dummy or a narrow output line |
@@ -28,6 +28,8 @@ The layout of every cell below the top level (the output pair, both error amplif
 | `argyle-sizer summary` | designs/tables.toml, build/tables | build/doc/tables.rst and build/doc/charts/*.svg |
 | `argyle-sizer size` | designs/line_driver.toml, build/tables | build/line_driver/sizing.json (every device, C_C, R_C, bias widths and the predicted figures at each corner and bias point), build/line_driver/sizing.rst, and a report on standard output |
 | `argyle-sizer agree` | build/signoff/line_driver/spec/values.csv, build/line_driver/sizing.json | a table on standard output |
+
+Every MOS is drawn as fingers of one width, and src/fingers.rs splits a device into them for the sizer, the netlist writer and the layout writer alike. The sizer sizes each device group (an input pair, a mirror, a tail with its second-stage source, a cascode) at every width of `[fingers]` in the description, and takes the widest finger whose group needs at most `tolerance` (0.1) more width than the best one and leaves the narrowest device at least `least` (4) fingers. The lead devices, M7 and M14 and the bias network are trimmed by whole fingers, so they keep at least `least_trimmed` (16). The kit's short NMOS carries up to 2.7 times more current per um in 2 um fingers than in 50 um ones near threshold (L = 0.5 um, ss, -40 C), so the input pair of EP stays at 2 um while the current sources take 50 um. The bias network keeps the narrowest finger, and each tail is rounded to a whole number of N of its fingers that splits into two halves. The lookup refuses a finger width that the tables do not hold, and the sizer refuses a description whose widths were not swept.
 
 `argyle-sizer size` exits with 0 when every target of the description is met, 2 when the sizing ran but left targets unmet (the report and sizing.json list them with the best figure reached), and 1 on an error. `make` accepts 2, because the unmet figures stand on the pending list. The circuit model is in src/model: the DC operating point from the tables, the loop and closed-loop responses by nodal analysis, the equations of the thesis, the worst-corner pick and the mismatch budget. `make test-model` runs its tests, and the faults worst_corner_swap and rc_drops_cap_term of sign-off run them on a patched copy.
 
@@ -72,7 +74,7 @@ The study finds the devices of each amplifier in its subcircuit instead of by na
 
 `make views` copies the built netlists, LEF, table summary and charts into netlist/, lef/ and doc/, where they are committed. Sign-off holds the committed copies equal to the ones just built.
 
-The tables are swept by one ngspice run a corner of cornerMOShv.lib, one mismatch run at mos_tt for A_VT and one run for each length and VSB of the length draw, each with one thread in its own folder under build/tables/run, with the kit's .spiceinit beside the deck and PDK=ihp-sg13g2 set. The tables themselves (about 240 MB) are not committed. The lookup in src/tables/lookup.rs reads them and refuses a value outside the swept grid. Its unit tests read the extract in tests/cases/tables, which tests/cases/tables/cut.sh cuts from built tables. The tests that need ngspice and the built tables are marked ignored and run by `make test-ngspice`, which `make check` calls. The testbenches in benches/ are plain ngspice decks that instantiate `line_driver` and take vdd, rload and cload from sign-off, which runs them at tt, ss and ff (`signoff sim signoff/line_driver.toml loop_n --corner ff` runs one while designing). tests/benches.rs runs each deck on behavioural stand-ins for line_driver (tests/cases/standin_*.spice), whose figures follow by hand. They need ngspice and the kit but no tables, so a plain `cargo test` runs them. Every finger is an instance of its own, so iq, rails and spread sum the currents and gm of MN and MP over their fingers. Each of these decks states the finger counts of the description once, which a test holds to designs/line_driver.toml, and quits when a finger is missing.
+The tables are swept in the form of the netlist, each point an instance of one finger (`ng=1`) at every finger width that the description allows (2, 5, 10, 25 and 50 um), because the kit's model gives one instance of many fingers other small-signal values than the same fingers as instances of their own, and Magic extracts the latter. They are swept by one ngspice run a corner of cornerMOShv.lib, one mismatch run at mos_tt for A_VT and one run for each length and VSB of the length draw, each with one thread in its own folder under build/tables/run, with the kit's .spiceinit beside the deck and PDK=ihp-sg13g2 set. The tables themselves (about 1.4 GB with their run folders) are not committed. The lookup in src/tables/lookup.rs reads them and refuses a value outside the swept grid. Its unit tests read the extract in tests/cases/tables, which tests/cases/tables/cut.sh cuts from built tables. The tests that need ngspice and the built tables are marked ignored and run by `make test-ngspice`, which `make check` calls. The testbenches in benches/ are plain ngspice decks that instantiate `line_driver` and take vdd, rload and cload from sign-off, which runs them at tt, ss and ff (`signoff sim signoff/line_driver.toml loop_n --corner ff` runs one while designing). tests/benches.rs runs each deck on behavioural stand-ins for line_driver (tests/cases/standin_*.spice), whose figures follow by hand. They need ngspice and the kit but no tables, so a plain `cargo test` runs them. Every finger is an instance of its own, so iq, rails and spread sum the currents and gm of MN and MP over their fingers. Each of these decks states the finger counts of the description once, which a test holds to designs/line_driver.toml, and quits when a finger is missing.
 
 | Testbench | Analysis | Figures |
 |---|---|---|
