@@ -25,7 +25,8 @@ netlist are listed under "Changes after the first netlist", which comes from
 the benches of that step and has not had an independent review. The next
 table holds the faults that a review of the landed testbenches, studies and
 sizer found, and the runs that cover them, the next the review of the
-quiescent-current control, and the last one the review of the lead pair.
+quiescent-current control, the next the review of the lead pair, and the
+last one the review of the plan for the whole layout and its extraction.
 
 First review
 ------------
@@ -752,3 +753,95 @@ sizer. Its findings are L1 to L4.
      - The overdrive of MC1 and MC1P is a sizer figure (lead_overdrive_v,
        the larger of the two at every point). No testbench prints it.
 
+Whole layout and its extraction
+-------------------------------
+
+One reviewer read the requirements and the plan, with its section on the
+whole layout and its extraction under review, and worked cases on the
+schematic of 690b107 as signoff writes it, in ngspice with the kit's models.
+Its findings are W1 to W5. The runs named in the coverage were made on the
+netlist of one instance a finger of the sizing committed with this table
+(793 MOS instances), with ``signoff sim`` and ``--samples 0`` unless a row
+says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - W1
+     - Magic extracts every finger as a device of its own, and the kit's
+       model gives one instance with ``ng`` fingers other small-signal
+       values than the same fingers as instances (820 fF of gate-to-drain
+       transcapacitance against 350 fF on an M8-sized device at ff and
+       -40 C). Written per finger, the sizing of 690b107 lost its margins at
+       ff, 5.6 uA and the loaded peak.
+     - Critical
+     - The netlist writer emits one instance per finger, the tables are
+       swept one instance a finger at every width that the description
+       allows (2, 5, 10, 25 and 50 um), and the sizer chooses each group's
+       finger width from them. The margin allowance is refitted to
+       4.0 degrees on the netlist of one instance a finger. Its refit on an
+       extracted run waits for the extracted block.
+     - On the schematic. loop_n, loop_p and thd at ff and ss in three
+       forms (pm_loop_n and pm_loop_p at ff, THD at ss): the committed
+       netlist of 690b107 reads 62.28 and 60.62 degrees and -35.67 dB, its
+       split into instances of at most 10 um (953 instances,
+       studies/split_fingers.py) 58.65 and 58.90 degrees and -34.49 dB, and
+       the re-sized netlist 61.78 and 61.27 degrees and -33.31 dB. The
+       split does not reproduce the review's 59.99 and 58.58 degrees and
+       -33.96 dB exactly (the review's split rule is not known), but both
+       fall below 60 degrees. The extracted block is not yet drawn, so the
+       comparison with it is not made.
+   * - W2
+     - The kit draws the channel length once per instance, so per-finger
+       instances average it (sigma(VGS) of an M1-sized diode 0.84 mV as one
+       instance, 0.27 mV per finger), and a budget in the one-instance form
+       would not match a Monte Carlo of the extracted block.
+     - Major
+     - The budget gives the sigma of the quiescent current in both forms
+       (0.270 mA with every device one instance, which sets the window, and
+       0.200 mA with every finger an instance, tt and 9.4 uA), and the
+       Monte Carlo studies run on the netlist of one instance a finger.
+     - MC_PLACEHOLDER
+   * - W3
+     - On the netlist of one instance a finger the testbenches take 20 to
+       50 times the CPU time, and the spec stage would take at least
+       20 minutes on 8 cores.
+     - Major
+     - Wider fingers where the kit's model allows them: the current sources
+       and the PMOS input pair take 50 um fingers, and the count falls from
+       953 instances at 10 um to 793. The NMOS input pair of EP stays at
+       2 um (384 instances), because in 50 um fingers it needs 2.9 times
+       the width for the headroom. Each Monte Carlo sample at its worst
+       ibias alone is not done, because the locked rows run the whole
+       deck.
+     - TIME_PLACEHOLDER
+   * - W4
+     - A flat 50 fF a signal net neither protects the margin nor can be met:
+       50 fF on n1 and n2 of both amplifiers took pm_loop_p to
+       59.74 degrees, while capacitance on the tails, the cascode or the
+       lead node raised the margins.
+     - Major
+     - The model gives every amplifier net its change of the least margin
+       per 10 fF, and the nets that cost margin share 1 degree, so each gets
+       a limit of its own in sizing.json and the sizing document (4.7 fF on
+       n1 of EN, 7.4 fF on n1 of EP, 98 fF on out of EP, 227 fF on
+       ``vout``). A matched group may span several rows.
+     - ``studies/node_margin.py`` with 50 fF on n1 of each amplifier at ff,
+       5.6 uA and the loaded peak: -0.180 degrees per 10 fF measured
+       against -0.169 in the model for EP, -0.276 against -0.266 for EN. The limits of n1 lie far below what a drawn net
+       carries (fb of EN alone extracted at 293 fF in the cells of
+       690b107), so the layout cannot meet them as they stand, and the
+       sizer must carry the extracted wiring instead (a later issue).
+   * - W5
+     - The rails testbench reads the supply current from vdd only and misses
+       the 32.4 mA that MN sinks with ``vin`` at vss (ff_wcs, 9.4 uA).
+     - Major
+     - Not yet. The output line and the rails study are the work of a later
+       issue.
+     - None yet. project:bench:dc stands on the pending list.

@@ -603,6 +603,110 @@ under M1 and M8, both halves of each pair see one drain voltage. The model
 gives both halves that same voltage, and the loop model stamps the added
 diodes. MN then carries 1.25 mA at tt and 7.5 uA against 1.20 mA predicted.
 
+Fingers and the form of the netlist
+-----------------------------------
+
+The margins of the sizing of 690b107, which was sized on tables of two 2 um
+fingers in one instance and written with ``ng``, were measured again in the
+form that Magic extracts. Each run is ``signoff sim`` on the schematic with
+``--samples 0``. The split is the committed netlist of 690b107 with every
+device cut into instances of at most 10 um on the 10 nm grid
+(``python3 studies/split_fingers.py``, 953 instances). The re-sized netlist
+is the one committed here, sized on tables of one instance a finger (793
+instances).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure (worst of ibias and input point)
+     - Committed at 690b107
+     - Split at 10 um
+     - Re-sized
+   * - pm_loop_n at ff, degrees
+     - 62.28
+     - 58.65
+     - 61.78
+   * - pm_loop_p at ff, degrees
+     - 60.62
+     - 58.90
+     - 61.27
+   * - pm_loop_n at ss, degrees
+     - 76.35
+     - 73.71
+     - 75.54
+   * - pm_loop_p at ss, degrees
+     - 74.88
+     - 72.24
+     - 82.15
+   * - thd at ff, dB
+     - -42.55
+     - -40.72
+     - -39.09
+   * - thd at ss, dB
+     - -35.67
+     - -34.49
+     - -33.31
+
+Every margin of the split lies below the committed one by 1.7 to 3.6
+degrees, and both loops miss 60 degrees at ff, so a sizing on the ``ng``
+form promises margins that the drawn block does not keep. The re-sized
+driver meets both margins on the schematic with the allowance of 4.0 degrees.
+It pays in crossover, so THD at ss is 2.4 dB worse and the predicted
+bandwidth at ss falls from 48.8 to 38.8 MHz.
+
+The kit's model also makes the finger width matter on its own. At gm/ID =
+10 /V the short NMOS (L = 0.5 um) carries 4.73 uA/um in 2 um fingers and
+3.72 uA/um in 50 um fingers at tt and 27 C, and near threshold at ss and
+-40 C the ratio reaches 2.7. PMOS and NMOS of 2 um length change by less
+than 5 %. The summary of the tables gives the figure at every length and
+width. The sizer therefore sizes each group at every width before it takes
+one, and the NMOS input pair of EP stays at 2 um (192 fingers each of M8 and
+M9), while the current sources, the PMOS input pair of EN and the cascodes
+take 25 or 50 um.
+
+Wiring limits
+~~~~~~~~~~~~~
+
+The sizer gives each amplifier net the change of the least phase margin of
+loop_n and loop_p for 10 fF to ground on that net alone, over every point
+that it judges the margins at. The nets that lower either loop share the
+1 degree that all wiring together may cost, an equal share each, with no
+limit above 1 pF, and a model run with every net at its limit checks the
+sum. The table is in the sizing below, and the limits are written to
+sizing.json under ``node_margins`` for the layout. The mirror nodes are the
+tight ones: n1 of EN costs loop_n 0.27 degrees and n1 of EP costs loop_p
+0.17 degrees per 10 fF, so their limits are 4.7 fF and 7.4 fF. Capacitance
+on the tails and on the lead node of the other amplifier raises the
+margins. Limits of a few femtofarads cannot be met by a drawn net (``fb`` of
+EN alone extracted at 293 fF in the cells of 690b107), so the extracted
+wiring must enter the sizing itself.
+
+Two nets were checked against the bench. ``python3 studies/node_margin.py
+--amp ep --node n1`` adds 50 fF from n1 of EP to ground and runs loop_p at
+ff, 5.6 uA and ``vmid`` + 0.5 V with and without it, and ``--amp en`` does
+the same for n1 of EN with loop_n at ``vmid`` - 0.5 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Net
+     - pm bare, degrees
+     - pm with 50 fF, degrees
+     - Measured, degrees per 10 fF
+     - Model, degrees per 10 fF
+   * - n1 of EP (loop_p)
+     - 61.27
+     - 60.38
+     - -0.180
+     - -0.169
+   * - n1 of EN (loop_n)
+     - 61.78
+     - 60.40
+     - -0.276
+     - -0.266
+
 Testbenches
 -----------
 

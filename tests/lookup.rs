@@ -45,7 +45,7 @@ fn grid_point_returns_its_own_row() {
     assert!(close(point.gm_id_per_v, 9.70048));
     assert!(close(point.gm_us_per_um, 48.0757));
     assert!(close(point.gds_us_per_um, 1.18268));
-    assert!(close(point.cgg_ff_per_um, 1.71573));
+    assert!(close(point.cgg_ff_per_um, 1.83609));
     assert!(close(point.vdsat_v, 0.191309));
 }
 

@@ -90,7 +90,7 @@ The tables are swept in the form of the netlist, each point an instance of one f
 
 The layout writer keeps every GDS that it can assemble. While it assembles the pair, it sizes the output line and the finger straps for the peak output current with its margin at the current densities of the "SG13G2 Process Specification" (section 2.15), and refuses a layout that would not carry it. `argyle-sizer check-layout` reads the pair back from its GDS and checks that every finger lies on its net, every dummy finger is shorted to its rail, and the output line is as wide as the current needs. Guard rings, latch-up spacing and wide-metal spacing are judged by the own layout checks below, on the GDS alone.
 
-`argyle-sizer cells` draws the cells below line_driver from their built subcircuits, as rows of one-finger units of the kit's PCells in guard rings, with mirrored interleaving of mirrors and pairs, a dummy at each end of each row, Metal2 tracks and Metal3 spines, rppd resistors in rows of their own and C_C as a kit MIM with both plates brought down to Metal3. It refuses a model that it does not know, an NMOS whose bulk is not vss, a row that cannot be mirrored (two devices with an odd finger count in one row) and a port that reaches no device. The document "Line driver" (section "Cells below the top level") gives the floorplan and the figures of each cell.
+`argyle-sizer cells` draws the cells below line_driver from their built subcircuits, reading the consecutive instances XNAME_1 to XNAME_k of one device back as one device of k fingers (it refuses a gap, a repeat, or fingers that differ in nets, model, w or l), as rows of one-finger units of the kit's PCells in guard rings, with mirrored interleaving of mirrors and pairs, a dummy at each end of each row, Metal2 tracks and Metal3 spines, rppd resistors in rows of their own and C_C as a kit MIM with both plates brought down to Metal3. Where a row's fingers are tall enough to put diffusion more than 20 um from its ring (LU.a and LU.b), full-height tap columns joined to the ring are placed mirror-symmetrically in the row. A group whose devices have odd finger counts takes a row for each such device. It refuses a model that it does not know, an NMOS whose bulk is not vss, a row whose diffusion would still lie more than 20 um from a tie, and a port that reaches no device. The document "Line driver" (section "Cells below the top level") gives the floorplan and the figures of each cell.
 
 ## Own layout checks
 
