@@ -460,6 +460,21 @@ mod tests {
     }
 
     #[test]
+    fn finger_choice_is_checked() {
+        let from = "widths_um = [2.0, 5.0, 10.0, 25.0, 50.0]";
+        assert!(with_targets(from, "widths_um = [10.0]").is_ok());
+        for refused in ["[]", "[5.0, 2.0]", "[2.0, 2.0]", "[0.99, 2.0]", "[2.005, 5.0]", "[2.0, nan]"] {
+            let to = format!("widths_um = {refused}");
+            let error = with_targets(from, &to).unwrap_err().to_string();
+            assert!(error.contains("fingers.widths_um"), "{to}: {error}");
+        }
+        assert!(with_targets("tolerance = 0.1", "tolerance = 0.0").is_ok());
+        assert!(with_targets("tolerance = 0.1", "tolerance = -0.01").is_err());
+        assert!(with_targets("least = 4", "least = 0").is_err());
+        assert!(with_targets("least_trimmed = 16", "least_trimmed = 0").is_err());
+    }
+
+    #[test]
     fn crossing_role_loads() {
         let design = with_targets("role = \"headroom\"", "role = \"crossing\"").unwrap();
         let ss_cold = design.corners.iter().find(|c| c.name == "ss_cold").unwrap();

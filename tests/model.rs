@@ -126,3 +126,34 @@ fn lead_pair_against_ngspice() {
         assert!((ohms / measured - 1.0).abs() < 0.1, "{} at {out_rel} V: {ohms} ohm", amplifier.name);
     }
 }
+
+// the fixture sweeps 10 um fingers alone, so a description that allows 2 um is refused before any
+// lookup, and one that allows 10 um alone is taken
+#[test]
+fn finger_widths_that_were_not_swept_are_refused() {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let folder = tempfile::tempdir().unwrap();
+    let copy = |from: &Path, to: &Path| {
+        std::fs::create_dir_all(to.parent().unwrap()).unwrap();
+        std::fs::copy(from, to).unwrap();
+    };
+    for name in ["sg13_hv_nmos.tsv", "sg13_hv_nmos_triode.tsv", "sg13_hv_pmos.tsv", "sg13_hv_pmos_triode.tsv"] {
+        copy(&root.join("tests/cases/tables/mos_tt").join(name), &folder.path().join("mos_tt").join(name));
+    }
+    for name in ["mismatch.tsv", "mismatch_length.tsv"] {
+        copy(&root.join("tests/cases/mismatch").join(name), &folder.path().join(name));
+    }
+    let tables = Tables::open(folder.path()).unwrap();
+
+    let text = std::fs::read_to_string(root.join("tests/cases/design_base.toml")).unwrap();
+    let start = text.find("[[corner]]\nname = \"ss\"").unwrap();
+    let end = text.find("[bias]").unwrap();
+    let tt_only = format!("{}{}", &text[..start], &text[end..]);
+    let design = Design::parse(&tt_only, "tt only").unwrap();
+    let error = Sizer::new(&design, &tables).err().unwrap().to_string();
+    assert!(error.contains("not the description's [2.0, 5.0, 25.0, 50.0] um"), "{error}");
+
+    let ten_alone = tt_only.replace("widths_um = [2.0, 5.0, 10.0, 25.0, 50.0]", "widths_um = [10.0]");
+    let design = Design::parse(&ten_alone, "10 um alone").unwrap();
+    assert!(Sizer::new(&design, &tables).is_ok());
+}
