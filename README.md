@@ -13,7 +13,7 @@
 
 argyle-sizer sizes a class-AB unity-gain line driver on IHP SG13G2 (50 ohm in parallel with 15 pF, 3.3 V) and writes its SPICE netlists, GDS and LEF from one typed description. The driver follows the buffer of the thesis "Design and Analysis of a 3.3V, Unity-Gain, CMOS Buffer Amplifier" (chapters 2 and 3), moved to the kit's 3.3 V devices. A self-biased rppd current reference, the bias neighbour, will be the second block built with the same tool.
 
-The layout of every cell below the top level (the output pair, both error amplifiers, the quiescent-current control and the bias network) with the own layout checks, the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, the circuit model with its sizer, the netlist of the whole driver, its iq, dc, loop, ac, thd and step testbenches and the agreement table are built so far. The driver is simulated on its schematic until its layout exists. The open parts and unmet figures stand in `signoff/pending`, which `make check` prints at the end of every run. The block, its tables and its design review are described in the documents "Line driver", "gm/ID tables" and "Design review" under doc/.
+The layout of every cell below the top level (the output pair, both error amplifiers, the quiescent-current control and the bias network) with the own layout checks, the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, the circuit model with its sizer, the netlist of the whole driver, its iq, dc, loop, ac, thd and step testbenches and the agreement table are built so far. The driver is simulated on its schematic until its layout exists, and the schematic is written one instance per drawn finger, the form that Magic extracts, so that it carries the same device models as the extracted block will. The open parts and unmet figures stand in `signoff/pending`, which `make check` prints at the end of every run. The block, its tables and its design review are described in the documents "Line driver", "gm/ID tables" and "Design review" under doc/.
 
 ## Commands
 
@@ -65,6 +65,10 @@ Every MOS is drawn as fingers of one width, and src/fingers.rs splits a device i
 | share % | C ac times d(1/p2)/dC, in percent of 1/p2 |
 
 The nodes are ranked by share. A capacitor that raises p2 gives a negative share, which is marked "raises p2" and ranked below the positive ones. The shares do not add up to 100 %, because a capacitance between two moving nodes (C_C, the gate-drain overlaps) is counted at both of its ends. Each table goes to standard output and to summary.txt in its run folder under build/studies/p2_nodes (`--out`), and build/studies/p2_nodes/summary.txt collects the tables of every case in that folder. The study also fails when a run prints a point other than the one it was given.
+
+`python3 studies/split_fingers.py` copies a netlist folder in the `w=... ng=...` form of revisions before the netlist went per finger (`--netlist`, netlist/line_driver unless told) into `--out`, with every MOS cut into the least number of one-finger instances XNAME_1 to XNAME_k whose width is at most `--max-finger-um` (10) and lies on the 10 nm grid, and prints the count of instances of each file and in total. It fails on a line it cannot read, a missing folder or a folder without .spice files. It made the split column of the three-form table in the line driver document.
+
+`python3 studies/node_margin.py` checks the model's change of margin for one amplifier net against the bench. It copies a netlist folder (`--netlist`, build/netlist/line_driver), adds `--delta-ff` (50 fF) from one net (`--node`) of one amplifier (`--amp en` or `ep`) to ground, runs that amplifier's loop testbench through `signoff sim` cut to one point (`--corner`, `--ibias`, `--point`; ff, 5.6 uA and the loaded peak unless told) on the copy and on the bare netlist, and prints the measured change of pm per 10 fF beside the model's from sizing.json (`--sizing`) with their ratio. A wrong sign or a ratio outside 0.5 to 2 is marked a miss without changing the exit code; a failed run, an unparsed value or a missing net fails the study.
 
 `python3 studies/loop_spread.py` runs the spread testbench on a netlist (`--netlist`, the committed netlist/line_driver unless told) at tt, ss and ff (`--corners`), each in its own run folder under build/studies/loop_spread, and writes its tables to summary.txt there. The driver is held at the DC of the loop benches, as a follower with fb_n and fb_p on vout and 50 ohm to vmid, with vin at vmid (rest), vmid - 0.5 V (peak_n) and vmid + 0.5 V (peak_p) and at each ibias. For each loop the first table gives the gate voltage and gm of the output device that the loop drives and its output factor gm R_L / (1 + gm R_L), the gm of the fed input device (M2 in EN, M9 in EP) and the degenerated gm_in = gm / (1 + gm RD / 2), R_C and C_C. The second table gives the ratios that split the spread of the loop-alone crossover: peak over rest of the output factor and of R_C at every corner and ibias, ff over ss of gm_in, the output factor and C_C at rest, and 9.4 over 5.6 uA of gm_in and the output factor at tt and rest. A ratio whose corners were not run is reported as not made.
 
