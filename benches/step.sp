@@ -19,7 +19,8 @@ set worst = -1
 foreach ib 5.6 7.5 9.4
   alterparam ibias_ua = $ib
   reset
-  tran 0.05n 700n 0 0.05n
+  * steps of up to 0.2 ns moved settle_ns by 0.01 ns at ff against 0.05 ns, at a third of the CPU time
+  tran 0.05n 700n 0 0.2n
   meas tran vin_low find v(vin) at = 95n
   meas tran vin_high find v(vin) at = 395n
   let band_v = 0.05 * abs(vin_high - vin_low)

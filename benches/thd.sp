@@ -21,8 +21,11 @@ foreach ib 5.6 7.5 9.4
   alterparam ibias_ua = $ib
   reset
 
-  * 200 ns to settle, then 1024 steps of 0.78125 ns, which end one step short of 1 us
-  tran 0.78125n 999.21875n 200n 0.78125n
+  * 200 ns to settle, then 1024 points of 0.78125 ns, which end one point short of 1 us. The
+  * solver may step up to 1.5625 ns and linearize interpolates the points, which moved thd_db by
+  * 0.0002 dB at ff and 0.0024 dB at ss against steps held at 0.78125 ns, at two thirds of the CPU
+  * time.
+  tran 0.78125n 999.21875n 200n 1.5625n
   linearize v(vout)
   fft v(vout)
   let spectrum = mag(v(vout))

@@ -807,7 +807,11 @@ says otherwise.
        (0.270 mA with every device one instance, which sets the window, and
        0.200 mA with every finger an instance, tt and 9.4 uA), and the
        Monte Carlo studies run on the netlist of one instance a finger.
-     - MC_PLACEHOLDER
+     - On the schematic at tt. 300 samples of ``signoff sim iq`` on the
+       netlist of one instance a finger read 0.212 mA and 30 seeds of
+       studies/mc_iq.py 0.222 mA, so the per-finger budget is 0.94 and
+       0.90 of them. ``make mc`` has not been run on this netlist, so ff
+       and ss are not compared.
    * - W3
      - On the netlist of one instance a finger the testbenches take 20 to
        50 times the CPU time, and the spec stage would take at least

@@ -201,35 +201,43 @@ of the output pair.
      - +0.260 um (Metal2)
      - MB4, 48.60 um x 2.00 um, 24.3
    * - iq_control
-     - 169.04 um x 127.30 um (21519 um2)
-     - 5.050 um
-     - 16
+     - 146.08 um x 85.90 um (12548 um2)
+     - 9.050 um
+     - 8
      - +0.260 um (Metal2)
-     - M7, 150.28 um x 45.80 um, 3.28
+     - M7, 127.32 um x 10.00 um, 12.7
    * - error_amp_p
-     - 184.23 um x 686.20 um (126418 um2)
-     - 7.400 um
-     - 74
+     - 109.23 um x 458.44 um (50075 um2)
+     - 17.120 um
+     - 28
      - +0.260 um (Metal2)
-     - M13, 156.84 um x 350.81 um, 2.24
+     - M13, 73.52 um x 126.83 um, 1.73
    * - error_amp_n
-     - 188.48 um x 945.03 um (178120 um2)
-     - 5.650 um
-     - 102
+     - 142.72 um x 508.40 um (72560 um2)
+     - 7.150 um
+     - 18
      - +0.260 um (Metal2)
-     - M6, 160.12 um x 544.06 um, 3.40
+     - M6, 114.36 um x 130.20 um, 1.14
 
-Every cell passes the kit's DRC and LVS (bias_network and iq_control 4
-devices each, error_amp_p 13 and error_amp_n 14, the parallel units
-merged), and the guard-ring check finds every unit inside a closed ring on
-its rail. The figures are from ``argyle-sizer cells``, ``make
-check-layout`` and ``signoff run --only drc,lvs,pex`` at revision 129b42d.
-The aspect is that of the Activ that the largest device's units span. The
-one-finger units make the amplifiers large: error_amp_n holds 2272 units and
-102 dummies in 53 rows.
+The cells are drawn from the netlist of one instance a finger. The row
+writer reads the consecutive instances XM1_1 to XM1_k of a device back as
+one device of k fingers, so its groups and rows are those of the device,
+and each unit is a one-finger PCell of the device's finger width. A row of
+tall fingers (25 and 50 um) would put diffusion more than 20 um from its
+ring, so such a row gets full-height tap columns joined to the ring at top
+and bottom, placed mirror-symmetrically (the M12 and M13 row of error_amp_p
+reaches 17.12 um from a tie with them). A group whose devices have odd
+finger counts takes a row for each such device. Every cell passes the kit's
+DRC and LVS (bias_network and iq_control 4 devices each, error_amp_p 13 and
+error_amp_n 14, the parallel units merged), and the guard-ring check finds
+every unit inside a closed ring on its rail. The figures are from
+``argyle-sizer cells``, ``make check-layout`` and ``signoff run`` in a CI
+run of revision 7c9b479 on a clean clone. The aspect is that of the
+Activ that the largest device's units span. The units are still one-finger
+PCells, so the amplifiers are larger than they need to be.
 
 Two figures that the layout decides were estimated by hand and set beside
-the extraction of the same revision. The wiring capacitance of ``fb`` in
+the extraction of the same revision, the one-finger cells of 129b42d. The wiring capacitance of ``fb`` in
 error_amp_n (the gates of M2) was estimated from the area and perimeter of
 the net, measured on the GDS by a short KLayout script, on GatPoly outside Activ (122 um2, 682 um), Metal1
 (239 um2, 1988 um), Metal2 (566 um2, 1625 um) and Metal3 (93 um2, 266 um)
@@ -664,6 +672,67 @@ width. The sizer therefore sizes each group at every width before it takes
 one, and the NMOS input pair of EP stays at 2 um (192 fingers each of M8 and
 M9), while the current sources, the PMOS input pair of EN and the cascodes
 take 25 or 50 um.
+
+Simulation time
+~~~~~~~~~~~~~~~
+
+Every device of the kit is evaluated once a finger, so the testbenches take
+far longer on this netlist. Each bench below was run once at ff with
+``signoff sim ... --schematic --samples 0 -j 1`` on the netlist committed at
+7c9b479 (793 MOS instances), with the machine shared by other runs (load 1 to
+13 on 8 cores), against the one-instance netlist of 690b107 where it was
+timed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Testbench
+     - CPU s, 690b107
+     - CPU s, 793 instances
+     - Figures at ff
+   * - iq
+     -
+     - 20
+     - iq_ma 3.13 mA
+   * - dc
+     - 3.8
+     - 245
+     - swing_vpp 1.716 V
+   * - loop_n
+     - 3.0
+     - 52
+     - pm 61.78 degrees at worst
+   * - loop_p
+     - 2.7
+     - 119
+     - pm 61.27 degrees at worst
+   * - loop_both
+     -
+     - 127
+     - pm 60.37 degrees at worst
+   * - ac
+     -
+     - 44
+     - f3db 100.8 MHz at worst (15 pF)
+   * - thd
+     - 5.6
+     - 86
+     - thd_db -39.09 dB
+   * - step
+     - 16.8
+     - 661
+     - settle_ns 13.98 ns
+
+thd and step were then allowed longer solver steps. The largest step of the
+thd transient went from 0.78125 ns to 1.5625 ns (``linearize`` still
+resamples 1024 points), which moved thd_db by 0.0002 dB at ff and
+0.0024 dB at ss and took about two thirds of the CPU time (58 CPU-s instead of
+88 at ff). The largest step of the step transient went from
+0.05 ns to 0.2 ns, which moved settle_ns at ff by 0.01 ns and took 221 CPU-s
+instead of 661. Each pair was run on the same deck in ngspice outside
+sign-off. Wider fingers cut the count further, but the input pair of EP must
+stay at 2 um, where it holds 384 of the 793 instances.
 
 Wiring limits
 ~~~~~~~~~~~~~
@@ -1829,6 +1898,58 @@ made at tt only, where the sizer carries mismatch, so the ff and ss reports
 set no budget beside their samples. The sigma of the 30 independent seeds
 lies at 0.87 (tt), 0.85 (ff) and 0.89 (ss) of that of the 300 samples,
 inside the 0.6 to 1.65 that two estimates of one spread allow.
+
+The reports above and the figures of the last paragraph are of the
+netlist of 6d6f598, written with ``ng``. ``make mc`` has not been run on the
+netlist of one instance a finger: its 900 thd samples would take about 25
+CPU-hours at some 100 s a sample. The iq part at tt was run on it, and is
+below.
+
+The kit draws the channel length once for each instance, whatever its area,
+so the budget gives the length share of every pair in two forms of the
+netlist. With one instance per device (the tail as its two halves), each
+device carries the draw of one instance. With one instance per finger, the
+form that the netlist writer and Magic produce, a device of k fingers
+averages k draws, so its length share falls by the square root of k while
+its VT share is unchanged. The sizing report and sizing.json carry both
+forms. The current window is still taken at 2.5 sigma of the per-device
+form, because it is the wider bound, and because the averaging rests on the
+model drawing each finger independently, which the lengths of neighbouring
+fingers on silicon need not do. Studies/mc_iq.py and studies/mc_report.py
+name the form of the netlist that they sample.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Quiescent current at tt (per finger)
+     - Mean, mA
+     - Sigma, mA
+     - Greatest, mA
+   * - 300 samples of ``signoff sim iq --samples 300``
+     - 3.057
+     - 0.212
+     - 3.693
+   * - 30 seeds of studies/mc_iq.py from 2001
+     - 3.025
+     - 0.222
+     - 3.619
+   * - Budget, every finger an instance (9.4 uA)
+     -
+     - 0.200
+     -
+   * - Budget, every device one instance (9.4 uA), the window
+     -
+     - 0.270
+     -
+
+Both runs are on the netlist committed at 7c9b479 (793 instances). The 300
+samples took 32 minutes with four runs at once, 7151 CPU-s in all. The 30
+independent seeds read 1.05 of the 300 samples, inside the 0.6 to 1.65 that
+two estimates of one spread allow. The per-finger budget is 0.94 of the 300
+samples and 0.90 of the 30 seeds, and the per-device budget lies above both.
+Note that sign-off also draws the mismatch of the resistors and capacitors,
+and studies/mc_iq.py only that of the transistors.
 
 Mismatch shares
 ~~~~~~~~~~~~~~~
