@@ -1528,15 +1528,7 @@ mod tests {
             fingers("M7", "a b vdd vdd sg13_hv_pmos", "w=50u l=0.5u", 30),
         );
         let cell = parse(&text).unwrap();
-        let requests = unit_requests(std::slice::from_ref(&cell));
-        let path =
-            super::super::devices::draw_requests(&requests, &root().join("layout/pcells.py"), folder.path(), "units")
-                .unwrap();
-        let library = gds21::GdsLibrary::open(&path).unwrap();
-        let units: BTreeMap<String, DeviceGeometry> = requests
-            .iter()
-            .map(|r| (r.cell.clone(), super::super::devices::read(&library, &r.cell, 1).unwrap()))
-            .collect();
+        let (library, units) = drawn_units(&cell, folder.path());
         let currents = cell.transistors.iter().map(|t| (t.name.clone(), 100.0)).collect();
         let drawn = assemble(&cell, &units, &BTreeMap::new(), &currents, &design.current_density, 1.5).unwrap();
         for row in 0..2 {
@@ -1560,6 +1552,19 @@ mod tests {
         assert_eq!(own_check("latchup_lub", &open_path, "tall").code(), Some(1));
     }
 
+    // the kit's one-finger units of a cell, drawn by the PCells into a folder
+    fn drawn_units(cell: &Subcircuit, folder: &Path) -> (gds21::GdsLibrary, BTreeMap<String, DeviceGeometry>) {
+        let requests = unit_requests(std::slice::from_ref(cell));
+        let path =
+            super::super::devices::draw_requests(&requests, &root().join("layout/pcells.py"), folder, "units").unwrap();
+        let library = gds21::GdsLibrary::open(&path).unwrap();
+        let units = requests
+            .iter()
+            .map(|r| (r.cell.clone(), super::super::devices::read(&library, &r.cell, 1).unwrap()))
+            .collect();
+        (library, units)
+    }
+
     // the mirror MB1 and MB2 of the bias network, read back from the written GDS by the drains
     // of its units
     #[test]
@@ -1568,15 +1573,7 @@ mod tests {
         let design = crate::design::Design::load(&root().join("designs/line_driver.toml")).unwrap();
         let text = std::fs::read_to_string(root().join("netlist/line_driver/bias_network.spice")).unwrap();
         let cell = parse(&text).unwrap();
-        let requests = unit_requests(std::slice::from_ref(&cell));
-        let path =
-            super::super::devices::draw_requests(&requests, &root().join("layout/pcells.py"), folder.path(), "units")
-                .unwrap();
-        let library = gds21::GdsLibrary::open(&path).unwrap();
-        let units: BTreeMap<String, DeviceGeometry> = requests
-            .iter()
-            .map(|r| (r.cell.clone(), super::super::devices::read(&library, &r.cell, 1).unwrap()))
-            .collect();
+        let (library, units) = drawn_units(&cell, folder.path());
         let currents = cell.transistors.iter().map(|t| (t.name.clone(), 10.0)).collect();
         let drawn = assemble(&cell, &units, &BTreeMap::new(), &currents, &design.current_density, 1.5).unwrap();
         let gds_path = folder.path().join("bias_network.gds");
