@@ -46,11 +46,15 @@ $(CELL_GDS) &: $(SIZER) $(DESIGN) $(NETLIST) $(SIZING) layout/pcells.py
 $(LEF): $(SIZER) $(GDS)
 	$(SIZER) lef $(DESIGN) --gds $(dir $(GDS)) --out $(dir $@)
 
-# one ngspice run a corner, one for A_VT and one for each length and VSB, JOBS at once
+# one ngspice run a corner, one for A_VT and one for each length and VSB, JOBS at once; the run
+# folders (about 2.4 GB) are removed once the tables are written, because sign-off copies the
+# project whole for each fault only while it stays under 3 GB, and otherwise runs the clean spec
+# rows again on one core
 tables: $(TABLES)
 
 $(TABLES): $(GRID) $(TABLE_SOURCES) | $(SIZER)
 	$(SIZER) tables --grid $(GRID) --out $(dir $@) --jobs $(JOBS)
+	rm -rf $(dir $@)run
 	touch $@
 
 # exit 2 is a sizing that ran and left targets unmet: its report lists them with the

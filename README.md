@@ -78,7 +78,7 @@ The study finds the devices of each amplifier in its subcircuit instead of by na
 
 `make views` copies the built netlists, LEF, table summary and charts into netlist/, lef/ and doc/, where they are committed. Sign-off holds the committed copies equal to the ones just built.
 
-The tables are swept in the form of the netlist, each point an instance of one finger (`ng=1`) at every finger width that the description allows (2, 5, 10, 25 and 50 um), because the kit's model gives one instance of many fingers other small-signal values than the same fingers as instances of their own, and Magic extracts the latter. They are swept by one ngspice run a corner of cornerMOShv.lib, one mismatch run at mos_tt for A_VT and one run for each length and VSB of the length draw, each with one thread in its own folder under build/tables/run, with the kit's .spiceinit beside the deck and PDK=ihp-sg13g2 set. The tables themselves (about 1.4 GB with their run folders) are not committed. The lookup in src/tables/lookup.rs reads them and refuses a value outside the swept grid. Its unit tests read the extract in tests/cases/tables, which tests/cases/tables/cut.sh cuts from built tables. The tests that need ngspice and the built tables are marked ignored and run by `make test-ngspice`, which `make check` calls. The testbenches in benches/ are plain ngspice decks that instantiate `line_driver` and take vdd, rload and cload from sign-off, which runs them at tt, ss and ff (`signoff sim signoff/line_driver.toml loop_n --corner ff` runs one while designing). tests/benches.rs runs each deck on behavioural stand-ins for line_driver (tests/cases/standin_*.spice), whose figures follow by hand. They need ngspice and the kit but no tables, so a plain `cargo test` runs them. Every finger is an instance of its own, so iq, rails and spread sum the currents and gm of MN and MP over their fingers. Each of these decks states the finger counts of the description once, which a test holds to designs/line_driver.toml, and quits when a finger is missing.
+The tables are swept in the form of the netlist, each point an instance of one finger (`ng=1`) at every finger width that the description allows (2, 5, 10, 25 and 50 um), because the kit's model gives one instance of many fingers other small-signal values than the same fingers as instances of their own, and Magic extracts the latter. They are swept by one ngspice run a corner of cornerMOShv.lib, one mismatch run at mos_tt for A_VT and one run for each length and VSB of the length draw, each with one thread in its own folder under build/tables/run, with the kit's .spiceinit beside the deck and PDK=ihp-sg13g2 set. `make tables` removes the run folders (about 2.4 GB) once the tables are written, because sign-off copies the project whole for each fault only while it stays under 3 GB. The tables themselves (about 1.4 GB with their run folders) are not committed. The lookup in src/tables/lookup.rs reads them and refuses a value outside the swept grid. Its unit tests read the extract in tests/cases/tables, which tests/cases/tables/cut.sh cuts from built tables. The tests that need ngspice and the built tables are marked ignored and run by `make test-ngspice`, which `make check` calls. The testbenches in benches/ are plain ngspice decks that instantiate `line_driver` and take vdd, rload and cload from sign-off, which runs them at tt, ss and ff (`signoff sim signoff/line_driver.toml loop_n --corner ff` runs one while designing). tests/benches.rs runs each deck on behavioural stand-ins for line_driver (tests/cases/standin_*.spice), whose figures follow by hand. They need ngspice and the kit but no tables, so a plain `cargo test` runs them. Every finger is an instance of its own, so iq, rails and spread sum the currents and gm of MN and MP over their fingers. Each of these decks states the finger counts of the description once, which a test holds to designs/line_driver.toml, and quits when a finger is missing.
 
 | Testbench | Analysis | Figures |
 |---|---|---|
