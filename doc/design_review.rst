@@ -824,7 +824,11 @@ says otherwise.
        the width for the headroom. Each Monte Carlo sample at its worst
        ibias alone is not done, because the locked rows run the whole
        deck.
-     - TIME_PLACEHOLDER
+     - A clean-clone CI run at d944c5f on 8 cores took 2615 s in all:
+       the tables 527 s, sign-off's spec stage 1154 s and its faults 318 s.
+       Every bench was timed once at ff (dc 245, loop_p 119, thd 86 and
+       step 661 CPU-s before the longer solver steps). The 2-core run was
+       not made.
    * - W4
      - A flat 50 fF a signal net neither protects the margin nor can be met:
        50 fF on n1 and n2 of both amplifiers took pm_loop_p to

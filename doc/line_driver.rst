@@ -900,9 +900,9 @@ Measured on the schematic
 -------------------------
 
 The figures below come from ``signoff run signoff/line_driver.toml`` on the
-netlist and testbenches of revision 6d6f598, in the CI run on a clean clone.
-Each is the worst over ibias of 5.6, 7.5 and 9.4 uA and, for the loops, over
-both levels of vin.
+netlist of one instance a finger and the testbenches of revision d944c5f, in
+the CI run on a clean clone. Each is the worst over ibias of 5.6, 7.5 and
+9.4 uA and, for the loops, over both levels of vin.
 
 .. list-table::
    :header-rows: 1
@@ -915,84 +915,87 @@ both levels of vin.
      - Limit
      - Result
    * - iq (mA)
-     - 3.074
-     - 2.940
-     - 3.236
+     - 3.043
+     - 2.962
+     - 3.133
      - below 5
      - met
    * - swing (V p-p)
-     - 1.372
-     - 1.116
-     - 1.790
+     - 1.338
+     - 1.102
+     - 1.716
      - at least 1.0
      - met
    * - pm_loop_n (degrees)
-     - 70.3
-     - 76.4
-     - 62.3
+     - 69.7
+     - 75.5
+     - 61.8
      - at least 60
      - met
    * - pm_loop_p (degrees)
-     - 71.5
-     - 74.9
-     - 60.6
+     - 72.6
+     - 82.1
+     - 61.3
      - at least 60
      - met
    * - thd (dB)
-     - -38.83
-     - -35.67
-     - -42.55
+     - -36.00
+     - -33.31
+     - -39.09
      - below -30
      - met
    * - bw_3db (MHz)
-     - 81.9
-     - 53.2
-     - 132.9
+     - 63.3
+     - 42.3
+     - 100.8
      - at least 100
      - missed
    * - pm_loop_both (degrees)
-     - 69.2
-     - 75.0
-     - 59.9
+     - 68.5
+     - 74.5
+     - 60.4
      - at least 60 (stretch)
-     - missed
+     - met
    * - bw_10p (MHz)
-     - 75.9
-     - 50.4
-     - 124.0
+     - 59.7
+     - 40.5
+     - 94.3
      - at least 100 (stretch)
      - missed
    * - peaking (dB)
-     - 0.016
-     - 0.012
-     - 0.037
+     - 0.018
+     - 0.015
+     - 0.022
      - at most 1 (stretch)
      - met
    * - settle_5pct (ns)
-     - 12.49
-     - 11.44
-     - 10.58
+     - 16.05
+     - 14.88
+     - 13.99
      - within 29.8 (stretch)
      - met
    * - swing_wide (V p-p)
-     - 1.372
-     - 1.116
-     - 1.790
+     - 1.338
+     - 1.102
+     - 1.716
      - at least 1.5 (stretch)
      - missed
 
-iq_mc is met: the greatest of 30 samples at tt is 3.68 mA and sigma is
-0.274 mA. thd_mc is met with -35.54 dB. At ff, iq_mc_ff reads 4.01 mA at
-most, and at ss thd_mc_ss reads -33.16 dB at worst. The lead pair adds an
-instance to the netlist, so the draws of the samples differ from those of
-the netlist before it, and the same 300-sample runs of ``make mc`` at the
-three corners are in the Monte Carlo section.
+iq_mc is met: the greatest of 30 samples at tt is 3.46 mA and sigma is
+0.165 mA. thd_mc is met with -34.49 dB. At ff, iq_mc_ff reads 3.65 mA at
+most, and at ss thd_mc_ss reads -32.10 dB at worst, 2.10 dB inside the
+limit. The netlist of one instance a finger draws the channel length once a
+finger, so its samples spread less than those of the netlist written with
+``ng`` (see the Monte Carlo section).
 
 The swing is set by the gain of the amplifiers, 22 dB, at which the error of
 the output reaches 50 mV when the gate of the conducting device has moved
 by about 50 mV times that gain. The stretch row swing_wide is missed with
-it. The phase margins are met by 2.28 degrees (loop_n, ff, 5.6 uA,
-vmid - 0.5 V) and 0.62 degrees (loop_p, ff, 5.6 uA, vmid + 0.5 V).
+it. The phase margins are met by 1.78 degrees (loop_n, ff, 5.6 uA,
+vmid - 0.5 V) and 1.27 degrees (loop_p, ff, 5.6 uA, vmid + 0.5 V). The
+figures of the netlist of 6d6f598, written with ``ng``, are in the
+three-form table of the section on fingers, and the bandwidth analysis
+below was made on that netlist.
 
 The closed-loop bandwidth at each ibias with 15 pF is below. Peaking stays
 below 0.04 dB everywhere.
@@ -1006,27 +1009,31 @@ below 0.04 dB everywhere.
      - 7.5 uA
      - 9.4 uA
    * - tt
-     - 81.9 MHz
-     - 109.2 MHz
-     - 141.5 MHz
+     - 63.3 MHz
+     - 80.4 MHz
+     - 96.4 MHz
    * - ss
-     - 53.2 MHz
-     - 69.7 MHz
-     - 88.1 MHz
+     - 42.3 MHz
+     - 53.4 MHz
+     - 63.7 MHz
    * - ff
-     - 132.9 MHz
-     - 172.8 MHz
-     - 212.8 MHz
+     - 100.8 MHz
+     - 127.3 MHz
+     - 152.2 MHz
 
-bw_3db misses at tt at 5.6 uA and at ss at every ibias. The next section
-gives the cause and what was tried.
+bw_3db misses at tt and ss at every ibias. On the netlist of 6d6f598,
+written with ``ng``, it read 53.2 MHz at ss and 5.6 uA, and the next
+section, whose figures all come from that netlist, gives the cause and what
+was tried. Its bound has not been worked again for the netlist of one
+instance a finger.
 
 Bandwidth
 ---------
 
-bw_3db is the one binding row that the schematic misses. The least is
-53.2 MHz at ss and 5.6 uA (signoff run at 6d6f598), and the row stays on the
-pending list with that figure. This section gives what spreads the loops,
+bw_3db is the one binding row that the schematic misses. On the netlist of
+6d6f598, written with ``ng``, the least was 53.2 MHz at ss and 5.6 uA
+(signoff run at 6d6f598), and on the netlist of one instance a finger it is
+42.3 MHz (CI run at d944c5f), the figure that the pending list carries. This section gives what spreads the loops,
 the three attempts to close the row and the bound that they leave.
 
 Above its first pole the loop gain of one amplifier is close to
