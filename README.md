@@ -124,4 +124,4 @@ The kit is read from `$PDK_ROOT/ihp-sg13g2` (PDK_ROOT defaults to /opt/pdk). The
 
 ## Continuous integration
 
-`.ci/run` installs the system packages it needs, checks that ngspice, klayout, magic, netgen and signoff are on PATH, builds with the machine's Rust toolchain (RUSTUP_HOME=/root/.rustup) and a cargo home of its own, and runs `make check`, which rebuilds the tables from nothing on a clean clone. It fails when sign-off fails, and prints the agreement table and the pending list after it.
+`.ci/run` installs the system packages it needs, checks that ngspice, klayout, magic, netgen and signoff are on PATH, builds with the machine's Rust toolchain (RUSTUP_HOME=/root/.rustup) and a cargo home of its own, and runs `make check`, which rebuilds the tables from nothing on a clean clone. It fails when sign-off fails, and prints the agreement table and the pending list after it. On the netlist of one instance a finger a clean-clone run at d944c5f took 2615 s on 8 cores, of which the tables took 527 s, sign-off's spec stage 1154 s and its faults 318 s.
