@@ -251,8 +251,8 @@ impl<'a> Sizer<'a> {
         }
     }
 
-    // first sizes from the description's inversion levels at tt, each group then split into the
-    // widest fingers that keep its narrowest device at the description's least count
+    // first sizes from the description's inversion levels at tt, each group in the finger that
+    // fingers::choose gives it from its widths at every allowed finger
     pub fn initial(&self) -> Result<Driver, ModelError> {
         let (corner, tables) = self.nominal();
         let (design, amp, choice) = (self.design, &self.design.amplifier, &self.design.fingers);
