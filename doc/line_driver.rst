@@ -1330,6 +1330,13 @@ ss_bcs and 9.4 uA before. The closed-loop bandwidth misses at three points,
 the least being 73.8 MHz at ss_bcs and 5.6 uA. ss_bcs and ff_wcs are in the
 sizer's corners for the margins and the overdrive of the lead devices.
 
+On the netlist of one instance a finger (``python3 studies/crossings.py
+--netlist netlist/line_driver`` at 6fc3aa2, 3 minutes 38 seconds with three
+runs at once) the least margins are 68.9 degrees for loop_n (ss_bcs,
+vmid - 0.5 V, 5.6 uA) and 69.6 degrees for loop_p (ff_wcs, vmid + 0.5 V,
+5.6 uA), and the bandwidth misses at 8 of 9 points, the least being
+57.6 MHz at ss_bcs and 5.6 uA.
+
 Agreement with the model
 ------------------------
 
