@@ -22,6 +22,13 @@ const LOOP_R_OHM: f64 = 1e3;
 const LOOP_C1_F: f64 = 100e-12;
 const LOOP_C2_F: f64 = 1e-12;
 
+// output and gates of the loaded stand-in
+const LOADED_OUTPUT_OHM: f64 = 20.0;
+const LOADED_GATE_F: f64 = 20e-12;
+
+// the decks interpolate vin between 10 mV steps of a line
+const SHIFT_TOLERANCE_V: f64 = 1e-4;
+
 // loops of the low-pole and three-pole stand-ins
 const HIGH_GAIN_N: f64 = 1000.0;
 const HIGH_GAIN_P: f64 = 400.0;
@@ -180,11 +187,15 @@ fn single(printed: &str, name: &str) -> f64 {
 
 // one line for each figure that is missing, unparsable or off its hand value
 fn compare(printed: &str, name: &str, hand: &[f64], tolerance: f64) -> Vec<String> {
+    compare_each(printed, name, hand, &vec![tolerance; hand.len()])
+}
+
+fn compare_each(printed: &str, name: &str, hand: &[f64], tolerances: &[f64]) -> Vec<String> {
     let measured = match figures(printed, name) {
         Ok(values) => values,
         Err(problem) => return vec![problem],
     };
-    println!("{name}: measured {measured:?}, hand {hand:?}, tolerance {tolerance:.3e}");
+    println!("{name}: measured {measured:?}, hand {hand:?}, tolerances {tolerances:?}");
     if measured.len() != hand.len() {
         return vec![format!(
             "{name}: {} values printed, {} expected",
@@ -195,9 +206,10 @@ fn compare(printed: &str, name: &str, hand: &[f64], tolerance: f64) -> Vec<Strin
     measured
         .iter()
         .zip(hand)
+        .zip(tolerances)
         .enumerate()
-        .filter(|(_, (value, expected))| (*value - *expected).abs() > tolerance)
-        .map(|(index, (value, expected))| format!("{name}[{index}] = {value}, hand {expected}"))
+        .filter(|(_, ((value, expected), tolerance))| (*value - *expected).abs() > **tolerance)
+        .map(|(index, ((value, expected), _))| format!("{name}[{index}] = {value}, hand {expected}"))
         .collect()
 }
 
@@ -219,6 +231,7 @@ fn greatest(values: &[f64]) -> f64 {
 
 // loop benches
 
+#[derive(Clone)]
 struct Loop {
     ugf_mhz: f64,
     pm_deg: f64,
@@ -274,6 +287,20 @@ fn three_pole_loop(gain: f64, f1: f64, f2: f64) -> Loop {
     }
 }
 
+// distinct real poles
+fn poles_loop(gain: f64, poles: &[f64]) -> Loop {
+    let magnitude = |f: f64| gain / poles.iter().map(|p| (1.0 + (f / p).powi(2)).sqrt()).product::<f64>();
+    let lag_deg = |f: f64| poles.iter().map(|p| (f / p).atan()).sum::<f64>().to_degrees();
+    let (first, last) = (poles[0], poles[poles.len() - 1]);
+    let ugf = falling_zero(|f| magnitude(f) - 1.0, first, 1e3 * last);
+    let p2 = falling_zero(|f| 135.0 - lag_deg(f), first, 1e3 * last);
+    Loop {
+        ugf_mhz: ugf / 1e6,
+        pm_deg: 180.0 - lag_deg(ugf),
+        p2_mhz: p2 / 1e6,
+    }
+}
+
 fn standin_loop(gain: f64) -> Loop {
     two_pole_loop(
         gain,
@@ -283,24 +310,31 @@ fn standin_loop(gain: f64) -> Loop {
 }
 
 fn loop_problems(printed: &str, hand: &Loop, points: usize, with_p2: bool) -> Vec<String> {
-    let mut problems = compare(
-        printed,
-        "pm_deg",
-        &vec![hand.pm_deg; points],
-        PHASE_TOLERANCE_DEG,
-    );
-    problems.extend(compare(
+    loop_problems_at(printed, &vec![hand.clone(); points], with_p2)
+}
+
+// one hand loop for each printed point, in the deck's order
+fn loop_problems_at(printed: &str, hands: &[Loop], with_p2: bool) -> Vec<String> {
+    let values = |figure: fn(&Loop) -> f64| hands.iter().map(figure).collect::<Vec<f64>>();
+    let relative = |figure: fn(&Loop) -> f64| {
+        hands
+            .iter()
+            .map(|hand| figure(hand) * FREQUENCY_TOLERANCE)
+            .collect::<Vec<f64>>()
+    };
+    let mut problems = compare(printed, "pm_deg", &values(|l| l.pm_deg), PHASE_TOLERANCE_DEG);
+    problems.extend(compare_each(
         printed,
         "ugf_mhz",
-        &vec![hand.ugf_mhz; points],
-        hand.ugf_mhz * FREQUENCY_TOLERANCE,
+        &values(|l| l.ugf_mhz),
+        &relative(|l| l.ugf_mhz),
     ));
     if with_p2 {
-        problems.extend(compare(
+        problems.extend(compare_each(
             printed,
             "p2_mhz",
-            &vec![hand.p2_mhz; points],
-            hand.p2_mhz * FREQUENCY_TOLERANCE,
+            &values(|l| l.p2_mhz),
+            &relative(|l| l.p2_mhz),
         ));
     }
     problems
@@ -312,7 +346,9 @@ fn loop_n_reads_the_loop_through_mn() {
         "loop_n",
         &wrap(&bench("loop_n.sp"), "standin_loops.spice", &[]),
     );
-    assert_clean(loop_problems(&printed, &standin_loop(GAIN_N), 6, true));
+    let mut problems = loop_problems(&printed, &standin_loop(GAIN_N), 6, true);
+    problems.extend(shift_problems(&printed, GAIN_N, -1.0));
+    assert_clean(problems);
 }
 
 #[test]
@@ -321,7 +357,9 @@ fn loop_p_reads_the_loop_through_mp() {
         "loop_p",
         &wrap(&bench("loop_p.sp"), "standin_loops.spice", &[]),
     );
-    assert_clean(loop_problems(&printed, &standin_loop(GAIN_P), 6, true));
+    let mut problems = loop_problems(&printed, &standin_loop(GAIN_P), 6, true);
+    problems.extend(shift_problems(&printed, GAIN_P, 1.0));
+    assert_clean(problems);
 }
 
 #[test]
@@ -330,30 +368,48 @@ fn loop_both_reads_the_sum_of_the_loops() {
         "loop_both",
         &wrap(&bench("loop_both.sp"), "standin_loops.spice", &[]),
     );
-    assert_clean(loop_problems(
+    assert_clean(loop_problems_at(
         &printed,
-        &standin_loop(GAIN_N + GAIN_P),
-        9,
+        &both_points(&standin_loop, GAIN_N, GAIN_P),
         false,
     ));
+}
+
+// loop_both at vmid and at each loaded peak, three ibias each: the stand-in's loops add at vmid,
+// and at a peak the other loop is off
+fn both_points(hand: &dyn Fn(f64) -> Loop, gain_n: f64, gain_p: f64) -> Vec<Loop> {
+    [gain_n + gain_p, gain_n, gain_p]
+        .into_iter()
+        .flat_map(|gain| vec![hand(gain); IBIAS_UA.len()])
+        .collect()
+}
+
+// The decks find the vin that puts vout 0.5 V from vmid. On a stand-in with loop gain A at DC and
+// an ideal output, that vin lies 0.5 (1 + 1 / A) from vmid.
+fn shift_problems(printed: &str, gain: f64, sign: f64) -> Vec<String> {
+    let hand = sign * 0.5 * (1.0 + 1.0 / gain);
+    compare(printed, "shift_out", &[hand; 3], SHIFT_TOLERANCE_V)
 }
 
 // each deck on one stand-in whose loops share their poles, so that loop_both
 // sees the same shape with the gains added
 fn check_loop_decks(standin: &str, extra: &[&str], hand: impl Fn(f64) -> Loop, with_p2: bool) {
     let mut problems = Vec::new();
-    for (deck, gain, points, deck_p2) in [
-        ("loop_n.sp", HIGH_GAIN_N, 6, with_p2),
-        ("loop_p.sp", HIGH_GAIN_P, 6, with_p2),
-        ("loop_both.sp", HIGH_GAIN_N + HIGH_GAIN_P, 9, false),
-    ] {
+    for (deck, gain, sign) in [("loop_n.sp", HIGH_GAIN_N, -1.0), ("loop_p.sp", HIGH_GAIN_P, 1.0)] {
         let printed = simulate(deck, &wrap(&bench(deck), standin, extra));
         problems.extend(
-            loop_problems(&printed, &hand(gain), points, deck_p2)
+            loop_problems(&printed, &hand(gain), 6, with_p2)
                 .into_iter()
+                .chain(shift_problems(&printed, gain, sign))
                 .map(|problem| format!("{deck}: {problem}")),
         );
     }
+    let printed = simulate("loop_both.sp", &wrap(&bench("loop_both.sp"), standin, extra));
+    problems.extend(
+        loop_problems_at(&printed, &both_points(&hand, HIGH_GAIN_N, HIGH_GAIN_P), false)
+            .into_iter()
+            .map(|problem| format!("loop_both.sp: {problem}")),
+    );
     assert_clean(problems);
 }
 
@@ -450,14 +506,51 @@ fn patched_bench(deck: &str, patch: &str) -> String {
     text
 }
 
+// The loaded stand-in has loop P alone: gain 24, poles at 1.59 MHz and 159 MHz, and 20 ohm into
+// 50 ohm with 15 pF and both 20 pF gates on vout. That divides the gain by 1.4 and adds a pole at
+// 1.4 / (2 pi 20 ohm 55 pF) = 202.6 MHz. The loop crosses at 26.63 MHz with 76.43 degrees. Read
+// from the voltage injection alone it shows 79.55 degrees, and with fb_n held 79.05 degrees.
+fn loaded_loop() -> Loop {
+    let divider = 1.0 + LOADED_OUTPUT_OHM / RLOAD_OHM;
+    poles_loop(
+        GAIN_P / divider,
+        &[
+            pole_hz(LOOP_R_OHM, LOOP_C1_F),
+            pole_hz(LOOP_R_OHM, LOOP_C2_F),
+            divider * pole_hz(LOADED_OUTPUT_OHM, CLOAD_F + 2.0 * LOADED_GATE_F),
+        ],
+    )
+}
+
+fn loaded_problems(name: &str, deck: &str) -> Vec<String> {
+    let printed = simulate(name, &wrap(deck, "standin_loops_loaded.spice", &[]));
+    let divider = 1.0 + LOADED_OUTPUT_OHM / RLOAD_OHM;
+    let mut problems = loop_problems(&printed, &loaded_loop(), 6, true);
+    problems.extend(shift_problems(&printed, GAIN_P / divider, 1.0));
+    problems
+}
+
 #[test]
-fn probe_with_the_other_loop_closed_is_caught() {
-    let deck = patched_bench("loop_n.sp", "probe_closes_other_loop.patch");
-    let printed = simulate("loop_n_patched", &wrap(&deck, "standin_loops.spice", &[]));
-    let problems = loop_problems(&printed, &standin_loop(GAIN_N), 6, true);
+fn loop_p_reads_a_loaded_break() {
+    assert!((loaded_loop().pm_deg - 76.43).abs() < 0.01);
+    assert_clean(loaded_problems("loop_p_loaded", &bench("loop_p.sp")));
+}
+
+#[test]
+fn voltage_injection_alone_is_caught() {
+    let deck = patched_bench("loop_p.sp", "voltage_probe_alone.patch");
     assert!(
-        !problems.is_empty(),
-        "loop_n with fb_p on vout still matches the loop through MN"
+        !loaded_problems("loop_p_voltage", &deck).is_empty(),
+        "loop_p from the voltage injection alone still matches the loaded break"
+    );
+}
+
+#[test]
+fn held_other_gate_is_caught() {
+    let deck = patched_bench("loop_p.sp", "probe_holds_other_gate.patch");
+    assert!(
+        !loaded_problems("loop_p_held", &deck).is_empty(),
+        "loop_p with fb_n held still matches the loaded break"
     );
 }
 
