@@ -4,7 +4,7 @@ use std::path::Path;
 use anyhow::{bail, Context, Result};
 use serde::Deserialize;
 
-use crate::model::loops::Loop;
+use crate::model::loops::{Loop, Reading};
 use crate::model::sizer::Point;
 
 pub const TOLERANCE: f64 = 0.30;
@@ -46,18 +46,21 @@ fn response_name(which: Option<Loop>) -> String {
     }
 }
 
-// one row of the limits and the points its deck steps through, outer loop first
+// One row of the limits and the points its deck steps through, outer loop first. None is a point
+// that the deck prints and the sizer does not predict: loop_n and loop_p read first at vin 0.5 V
+// from vmid and then where vout is there, which is the sizer's loaded peak, and loop_both reads at
+// vmid and at those two inputs, while the sizer gives both loops together at rest only.
 struct Row {
     name: &'static str,
     which: Option<Loop>,
     figure: Figure,
-    points: &'static [Point],
+    points: &'static [Option<Point>],
 }
 
-const N_POINTS: &[Point] = &[Point::Rest, Point::PeakN];
-const P_POINTS: &[Point] = &[Point::Rest, Point::PeakP];
-const BOTH_POINTS: &[Point] = &[Point::Rest, Point::PeakN, Point::PeakP];
-const REST_POINT: &[Point] = &[Point::Rest];
+const N_POINTS: &[Option<Point>] = &[None, Some(Point::PeakN)];
+const P_POINTS: &[Option<Point>] = &[None, Some(Point::PeakP)];
+const BOTH_POINTS: &[Option<Point>] = &[Some(Point::Rest), None, None];
+const REST_POINT: &[Option<Point>] = &[Some(Point::Rest)];
 
 // loop_both has no p2 row in the limits, so values.csv never carries its p2. bw_3db is the
 // 15 pF row of the ac deck, and bw_10p is left out because the sizer models 15 pF only
@@ -203,6 +206,7 @@ struct PredictedPoint {
 struct PredictedLoop {
     #[serde(rename = "loop")]
     which: Loop,
+    reading: Reading,
     ugf_mhz: f64,
     p2_mhz: f64,
 }
@@ -278,7 +282,8 @@ fn read_predictions(path: &Path) -> Result<Vec<Prediction>> {
             );
         }
         let mut responses = Vec::new();
-        for found in point.loops {
+        // a loop alone is the compensation's design figure, which no deck reads
+        for found in point.loops.into_iter().filter(|l| l.reading == Reading::Connected) {
             let what = response_name(Some(found.which));
             positive_mhz(path, &what, &at, "ugf_mhz", found.ugf_mhz)?;
             positive_mhz(path, &what, &at, "p2_mhz", found.p2_mhz)?;
@@ -473,8 +478,8 @@ fn first_seen<'a>(items: impl Iterator<Item = &'a str>) -> Vec<String> {
 // the outer foreach line of each deck, in the order that the pairing assumes (the ac deck
 // steps ibias alone)
 const DECK_ORDER: [(&str, Option<&str>); 4] = [
-    ("loop_n.sp", Some("foreach shift 0 -0.5")),
-    ("loop_p.sp", Some("foreach shift 0 0.5")),
+    ("loop_n.sp", Some("foreach point input output")),
+    ("loop_p.sp", Some("foreach point input output")),
     ("loop_both.sp", Some("foreach shift 0 -0.5 0.5")),
     ("ac.sp", None),
 ];
@@ -581,7 +586,9 @@ pub fn compare(values: &Path, sizing: &Path, benches: &Path) -> Result<Table> {
                 // the deck steps the point in its outer loop and ibias in its inner loop
                 for (index, entry) in group.iter().enumerate() {
                     let measured_mhz = frequency_mhz(values, entry)?;
-                    let point = row.points[index / IBIAS_UA.len()];
+                    let Some(point) = row.points[index / IBIAS_UA.len()] else {
+                        continue;
+                    };
                     let ibias_ua = IBIAS_UA[index % IBIAS_UA.len()];
                     let found = predictions.iter_mut().find(|p| {
                         &p.corner == corner

@@ -437,13 +437,15 @@ mod tests {
 
     #[test]
     fn allowance_just_past_zero() {
-        let from = "phase_margin_allowance_deg = 0.0";
-        assert!(with_targets(from, from).is_ok());
-        let error = with_targets(from, "phase_margin_allowance_deg = -0.01").unwrap_err().to_string();
-        assert!(error.contains("phase_margin_allowance_deg is -0.01"), "{error}");
-        for garbled in ["inf", "nan", "\"none\""] {
-            let to = format!("phase_margin_allowance_deg = {garbled}");
-            assert!(with_targets(from, &to).is_err(), "{to} was accepted");
+        for key in ["loop_n_allowance_deg", "loop_p_allowance_deg"] {
+            let from = format!("{key} = 0.0");
+            assert!(with_targets(&from, &from).is_ok());
+            let error = with_targets(&from, &format!("{key} = -0.01")).unwrap_err().to_string();
+            assert!(error.contains(&format!("{key} is -0.01")), "{error}");
+            for garbled in ["inf", "nan", "\"none\""] {
+                let to = format!("{key} = {garbled}");
+                assert!(with_targets(&from, &to).is_err(), "{to} was accepted");
+            }
         }
     }
 

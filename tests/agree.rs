@@ -58,9 +58,9 @@ fn thirty_percent_either_way() {
     let run = agree(VALUES);
     assert_eq!(run.code, Some(2), "{}", run.stderr);
     for (fields, ends) in [
-        ("schematic tt 5.6 peak_p both ugf", "129.00 100.00 1.290"),
+        ("schematic tt 5.6 rest both ugf", "129.00 100.00 1.290"),
         ("schematic tt 7.5 peak_n n ugf", "131.00 100.00 1.310 miss"),
-        ("schematic tt 9.4 rest n p2", "71.00 100.00 0.710"),
+        ("schematic tt 9.4 peak_n n p2", "71.00 100.00 0.710"),
         ("schematic tt 9.4 peak_p p p2", "69.00 100.00 0.690 miss"),
         ("schematic tt 5.6 rest closed f3db", "131.00 100.00 1.310 miss"),
         ("schematic tt 7.5 rest closed f3db", "69.00 100.00 0.690 miss"),
@@ -69,7 +69,10 @@ fn thirty_percent_either_way() {
         let found = line(&run.stdout, fields);
         assert!(found.ends_with(ends), "{found}");
     }
-    assert!(run.stdout.contains("36 pairs, 4 misses"), "{}", run.stdout);
+    assert!(run.stdout.contains("18 pairs, 4 misses"), "{}", run.stdout);
+    // loops alone and the decks' points at vin 0.5 V from vmid are not paired
+    assert!(!run.stdout.contains("rest n "), "{}", run.stdout);
+    assert!(!run.stdout.contains("peak_n both"), "{}", run.stdout);
     assert!(!run.stdout.contains("ss_cold"), "{}", run.stdout);
     assert!(!run.stdout.contains("ff_wcs"), "{}", run.stdout);
     // the 10 pF row of the ac deck measures 10 MHz in the fixture
@@ -87,7 +90,7 @@ fn each_netlist_is_paired_on_its_own() {
         format!("{text}{extracted}")
     });
     assert_eq!(run.code, Some(2), "{}", run.stderr);
-    assert!(run.stdout.contains("72 pairs, 8 misses"), "{}", run.stdout);
+    assert!(run.stdout.contains("36 pairs, 8 misses"), "{}", run.stdout);
     line(&run.stdout, "extracted tt 9.4 peak_p p p2");
     line(&run.stdout, "extracted tt 7.5 rest closed f3db");
 }
@@ -169,10 +172,18 @@ fn tables_that_cannot_be_made_are_refused() {
     }
 }
 
-// the predicted bandwidth of a measured rest point, missing or garbled
+// the predicted bandwidth of a measured rest point, or the reading of a loop, missing or garbled
 #[test]
 fn predicted_bandwidths_that_cannot_be_paired_are_refused() {
-    let cases: [(Edit, &str); 4] = [
+    let cases: [(Edit, &str); 6] = [
+        (
+            |t| t.replacen("\"reading\": \"connected\", ", "", 1),
+            "sizing.evaluation.points cannot be read",
+        ),
+        (
+            |t| t.replacen("\"reading\": \"alone\", ", "\"reading\": \"connected\", ", 1),
+            "loop n at tt, 5.6 uA, rest is measured by no deck",
+        ),
         (
             |t| t.replacen("\"bw_3db_mhz\": 69.0, ", "", 1),
             "the closed loop at tt 7.5 uA rest has no bw_3db_mhz",
@@ -228,7 +239,7 @@ fn agree_with_decks(deck: &str, from: &str, to: &str) -> (Option<i32>, String, S
 #[test]
 fn a_reordered_deck_is_refused() {
     for (deck, from, to) in [
-        ("loop_p.sp", "foreach shift 0 0.5", "foreach shift 0.5 0"),
+        ("loop_p.sp", "foreach point input output", "foreach point output input"),
         ("ac.sp", "foreach ib 5.6 7.5 9.4", "foreach ib 9.4 7.5 5.6"),
     ] {
         let (code, stdout, stderr) = agree_with_decks(deck, from, to);
@@ -242,6 +253,6 @@ fn a_reordered_deck_is_refused() {
 fn the_decks_as_committed_are_accepted() {
     let (code, stdout, stderr) = agree_with_decks("ac.sp", "ac dec", "ac dec");
     assert_eq!(code, Some(2), "{stderr}");
-    assert!(stdout.contains("36 pairs"), "{stdout}");
+    assert!(stdout.contains("18 pairs"), "{stdout}");
 }
 

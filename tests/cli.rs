@@ -66,7 +66,7 @@ fn reversed_band_is_refused() {
 fn negative_allowance_is_refused() {
     refused_and_nothing_written(
         "design_negative_allowance.toml",
-        "targets.phase_margin_allowance_deg is -0.5, it must be a finite number of at least 0",
+        "targets.loop_n_allowance_deg is -0.5, it must be a finite number of at least 0",
     );
 }
 
@@ -74,7 +74,7 @@ fn negative_allowance_is_refused() {
 fn allowance_that_is_not_a_number_is_refused() {
     refused_and_nothing_written(
         "design_nan_allowance.toml",
-        "targets.phase_margin_allowance_deg is NaN",
+        "targets.loop_p_allowance_deg is NaN",
     );
 }
 

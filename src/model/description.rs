@@ -1,5 +1,7 @@
 use serde::{Deserialize, Serialize};
 
+use crate::model::loops::Loop;
+
 #[derive(Debug, Clone, Deserialize, Serialize)]
 #[serde(deny_unknown_fields)]
 pub struct Load {
@@ -71,7 +73,8 @@ pub struct Targets {
     pub alone_crossover_mhz: [f64; 2],
     pub both_crossover_mhz: [f64; 2],
     pub phase_margin_deg: f64,
-    pub phase_margin_allowance_deg: f64,
+    pub loop_n_allowance_deg: f64,
+    pub loop_p_allowance_deg: f64,
     pub bandwidth_mhz: f64,
     pub loaded_peak_v: f64,
     pub output_current_ma: f64,
@@ -84,9 +87,15 @@ pub struct Targets {
 }
 
 impl Targets {
-    // the model's phase margin must clear the target by the allowance for its own error
-    pub fn phase_margin_limit_deg(&self) -> f64 {
-        self.phase_margin_deg + self.phase_margin_allowance_deg
+    // the model's phase margin of each loop must clear the target by the allowance for its own
+    // error; both loops together at rest go without one
+    pub fn phase_margin_limit_deg(&self, which: Loop) -> f64 {
+        self.phase_margin_deg
+            + match which {
+                Loop::N => self.loop_n_allowance_deg,
+                Loop::P => self.loop_p_allowance_deg,
+                Loop::Both => 0.0,
+            }
     }
 }
 
@@ -219,11 +228,15 @@ pub fn validate(
     band("targets.alone_crossover_mhz", targets.alone_crossover_mhz)?;
     band("targets.both_crossover_mhz", targets.both_crossover_mhz)?;
     positive("targets.phase_margin_deg", targets.phase_margin_deg)?;
-    let allowance = targets.phase_margin_allowance_deg;
-    if !(allowance.is_finite() && allowance >= 0.0) {
-        return Err(format!(
-            "targets.phase_margin_allowance_deg is {allowance}, it must be a finite number of at least 0"
-        ));
+    for (name, allowance) in [
+        ("loop_n_allowance_deg", targets.loop_n_allowance_deg),
+        ("loop_p_allowance_deg", targets.loop_p_allowance_deg),
+    ] {
+        if !(allowance.is_finite() && allowance >= 0.0) {
+            return Err(format!(
+                "targets.{name} is {allowance}, it must be a finite number of at least 0"
+            ));
+        }
     }
     positive("targets.bandwidth_mhz", targets.bandwidth_mhz)?;
     positive("targets.loaded_peak_v", targets.loaded_peak_v)?;

@@ -457,23 +457,38 @@ impl Load {
     }
 }
 
-// a unit series source from vout to the feedback line, as in the loop benches,
-// so the loop gain is -v(vout) / v(fb), with vin at AC ground
+// How a loop is broken. Connected is the block as in use, with the other feedback gate on vout, as
+// the loop benches read it. Alone holds the other gate at AC ground, which is how each loop's
+// compensation is designed at rest, where both loops share the output.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Serialize, Deserialize)]
+#[serde(rename_all = "lowercase")]
+pub enum Reading {
+    Connected,
+    Alone,
+}
+
+// Double injection between vout and the feedback line, as in the loop benches: the series source,
+// then a unit current into vout with the source at 0 V, combined into the return ratio
 pub fn response(
     driver: &Driver,
     en: &AmplifierSignals,
     ep: &AmplifierSignals,
     load: &Load,
     which: Loop,
+    reading: Reading,
     freqs: &[f64],
 ) -> Result<Vec<Complex>, ModelError> {
     let mut net = Network::new();
     let out = net.node("vout");
     let feedback = net.node("fb");
     net.inject(out, feedback);
+    let other = match reading {
+        Reading::Connected => out,
+        Reading::Alone => GROUND,
+    };
     let (fb_n, fb_p) = match which {
-        Loop::N => (feedback, GROUND),
-        Loop::P => (GROUND, feedback),
+        Loop::N => (feedback, other),
+        Loop::P => (other, feedback),
         Loop::Both => (feedback, feedback),
     };
     stamp(
@@ -500,10 +515,26 @@ pub fn response(
     freqs
         .iter()
         .map(|&f| {
-            let solution = net.solve(f)?;
-            Ok(-(solution.at(out) / solution.at(feedback)))
+            let voltage = net.solve(f)?;
+            let current = net.solve_current(f, out)?;
+            Ok(double_injection(
+                voltage.at(out),
+                voltage.at(feedback),
+                net.current_out(&current, feedback, f),
+            ))
         })
         .collect()
+}
+
+// Middlebrook's return ratio from the voltage run (vout and fb) and the share of the injected unit
+// current that enters the feedback side; a gate that draws nothing leaves the voltage reading
+pub fn double_injection(vout: Complex, fb: Complex, into_feedback: Complex) -> Complex {
+    let voltage = -(vout / fb);
+    if into_feedback == Complex::ZERO {
+        return voltage;
+    }
+    let current = (Complex::ONE - into_feedback) / into_feedback;
+    (voltage * current - Complex::ONE) / (voltage + current + Complex::from_real(2.0))
 }
 
 // the unity-gain buffer of the ac bench: both feedback gates on vout, vin driven
@@ -584,9 +615,10 @@ pub fn figures(
     ep: &AmplifierSignals,
     load: &Load,
     which: Loop,
+    reading: Reading,
 ) -> Result<LoopFigures, ModelError> {
     let freqs = sweep();
-    let gain = response(driver, en, ep, load, which, &freqs)?;
+    let gain = response(driver, en, ep, load, which, reading, &freqs)?;
     loop_figures(&freqs, &gain).map_err(|e| ModelError::Solve(format!("{}: {e}", which.label())))
 }
 
@@ -718,6 +750,10 @@ mod tests {
     }
 
     fn open_loop(which: Loop, wiring: Wiring) -> Vec<Complex> {
+        read_loop(which, Reading::Connected, wiring)
+    }
+
+    fn read_loop(which: Loop, reading: Reading, wiring: Wiring) -> Vec<Complex> {
         let s = uniform();
         response(
             &driver(),
@@ -725,6 +761,7 @@ mod tests {
             &s,
             &load(wiring),
             which,
+            reading,
             &[1e6, 1e7, 1e8, 1e9],
         )
         .unwrap()
@@ -746,23 +783,28 @@ mod tests {
             .fold(0.0, f64::max)
     }
 
-    // vin is on a source in every bench, and the feedback gate of the other amplifier is held
+    // vin is on a source in every bench; read alone, the other amplifier's feedback gate is held,
+    // and read as connected it is vout
     #[test]
     fn held_nets_take_no_wiring() {
-        for (which, held) in [(Loop::N, ErrorAmplifier::Ep), (Loop::P, ErrorAmplifier::En)] {
-            let bare = open_loop(which, Wiring::none());
+        for (which, other) in [(Loop::N, ErrorAmplifier::Ep), (Loop::P, ErrorAmplifier::En)] {
+            let bare = read_loop(which, Reading::Alone, Wiring::none());
             for wired in [
-                net(held, AmplifierNet::Fb),
+                net(other, AmplifierNet::Fb),
                 net(ErrorAmplifier::En, AmplifierNet::Vin),
                 net(ErrorAmplifier::Ep, AmplifierNet::Vin),
             ] {
                 assert_eq!(
-                    open_loop(which, Wiring::single(wired, 1e-12)),
+                    read_loop(which, Reading::Alone, Wiring::single(wired, 1e-12)),
                     bare,
                     "{}",
                     wired.label()
                 );
             }
+            let on_other = open_loop(which, Wiring::single(net(other, AmplifierNet::Fb), 1e-12));
+            let on_vout = open_loop(which, Wiring::single(WiredNet::Vout, 1e-12));
+            assert!(apart(&on_other, &on_vout) < 1e-9, "{}", which.label());
+            assert!(apart(&on_other, &open_loop(which, Wiring::none())) > 1e-6);
         }
         let bare = closed(Wiring::none());
         for side in [ErrorAmplifier::En, ErrorAmplifier::Ep] {
@@ -785,19 +827,50 @@ mod tests {
         }
     }
 
-    // the fed gate hangs on the loop source, so its wiring is not the same as wiring on vout
-    // in the loop, while in the follower the gate is vout itself
+    // In the block the fed gate is on vout, and double injection gives the return ratio wherever a
+    // shunt capacitance sits at the break. The voltage run alone reads them apart.
     #[test]
-    fn feedback_wiring_follows_the_source() {
+    fn feedback_wiring_is_wiring_on_vout() {
         let on_fb = Wiring::single(net(ErrorAmplifier::En, AmplifierNet::Fb), 1e-12);
         let on_vout = Wiring::single(WiredNet::Vout, 1e-12);
         assert!(
             apart(
                 &open_loop(Loop::N, on_fb.clone()),
                 &open_loop(Loop::N, on_vout.clone())
-            ) > 1e-3
+            ) < 1e-9
         );
         assert!(apart(&closed(on_fb), &closed(on_vout)) < 1e-12);
+    }
+
+    // A transconductor from fb into vout with go and C_L there, and the gate as C_G on fb. In the
+    // closed loop both capacitances sit on one node, so T = gm / (go + j w (C_L + C_G)), while the
+    // voltage run alone reads (gm + j w C_G) / (go + j w C_L).
+    #[test]
+    fn double_injection_reads_a_loaded_gate() {
+        let (gm, go, load_f, gate_f) = (1e-2, 1e-3, 2e-12, 1e-12);
+        let mut net = Network::new();
+        let out = net.node("vout");
+        let fb = net.node("fb");
+        net.inject(out, fb);
+        net.vccs(out, GROUND, fb, GROUND, gm);
+        net.conductance(out, GROUND, go);
+        net.capacitance(out, GROUND, load_f);
+        net.capacitance(fb, GROUND, gate_f);
+        for f in [1e6, 1e8, 1e9] {
+            let w = 2.0 * PI * f;
+            let voltage = net.solve(f).unwrap();
+            let current = net.solve_current(f, out).unwrap();
+            let found = double_injection(
+                voltage.at(out),
+                voltage.at(fb),
+                net.current_out(&current, fb, f),
+            );
+            let hand = Complex::from_real(gm) / Complex::new(go, w * (load_f + gate_f));
+            let alone = Complex::new(gm, w * gate_f) / Complex::new(go, w * load_f);
+            assert!((found - hand).norm() < 1e-9 * hand.norm(), "{f} Hz: {found:?} against {hand:?}");
+            assert!((-(voltage.at(out) / voltage.at(fb)) - alone).norm() < 1e-9 * alone.norm());
+            assert!((alone - hand).norm() > 1e-3 * hand.norm(), "{f} Hz");
+        }
     }
 
     #[test]
@@ -824,7 +897,8 @@ mod tests {
             (WiredNet::Vout, -1e-15),
         ] {
             let wiring = Wiring::single(wired, farads);
-            let error = response(&driver(), &s, &s, &load(wiring), Loop::P, &[1e6]).unwrap_err();
+            let error = response(&driver(), &s, &s, &load(wiring), Loop::P, Reading::Connected, &[1e6])
+                .unwrap_err();
             assert!(
                 error.to_string().contains("capacitance"),
                 "{}: {error}",

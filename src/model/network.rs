@@ -297,6 +297,57 @@ impl Network {
     }
 
     pub fn solve(&self, freq_hz: f64) -> Result<Solution, NetworkError> {
+        self.solve_with(freq_hz, 1.0, None)
+    }
+
+    /// The test source at 0 V, and a unit current into `node` from ground.
+    pub fn solve_current(&self, freq_hz: f64, node: Node) -> Result<Solution, NetworkError> {
+        self.solve_with(freq_hz, 0.0, Some(node))
+    }
+
+    /// Current that leaves `node` through its elements, which is the current fed into it from
+    /// outside (the test source or the injected current).
+    pub fn current_out(&self, solution: &Solution, node: Node, freq_hz: f64) -> Complex {
+        let omega = 2.0 * PI * freq_hz;
+        let mut total = Complex::ZERO;
+        for element in &self.elements {
+            let (a, b, admittance) = match *element {
+                Element::Conductance { a, b, siemens } => (a, b, Complex::from_real(siemens)),
+                Element::Capacitance { a, b, farads } => (a, b, Complex::new(0.0, omega * farads)),
+                Element::Transconductance {
+                    from,
+                    to,
+                    control_p,
+                    control_n,
+                    siemens,
+                } => {
+                    let current = (solution.at(control_p) - solution.at(control_n)) * siemens;
+                    if from == node {
+                        total += current;
+                    }
+                    if to == node {
+                        total -= current;
+                    }
+                    continue;
+                }
+            };
+            let across = solution.at(a) - solution.at(b);
+            if a == node {
+                total += admittance * across;
+            }
+            if b == node {
+                total -= admittance * across;
+            }
+        }
+        total
+    }
+
+    fn solve_with(
+        &self,
+        freq_hz: f64,
+        volts: f64,
+        injected: Option<Node>,
+    ) -> Result<Solution, NetworkError> {
         if !(freq_hz.is_finite() && freq_hz >= 0.0) {
             return Err(NetworkError::BadFrequency(freq_hz));
         }
@@ -351,7 +402,7 @@ impl Network {
             let row = if row == driven { base } else { row };
             let Some(row) = slot[row.0] else { return };
             let column = if column == driven {
-                rhs[row] -= admittance;
+                rhs[row] -= admittance * volts;
                 base
             } else {
                 column
@@ -393,6 +444,16 @@ impl Network {
             }
         }
 
+        if let Some(node) = injected {
+            if node.0 >= count {
+                return Err(NetworkError::UnknownNode(node.0));
+            }
+            let row = if node == driven { base } else { node };
+            if let Some(row) = slot[row.0] {
+                rhs[row] += Complex::ONE;
+            }
+        }
+
         let values = eliminate(matrix, rhs).map_err(|column| NetworkError::Singular {
             node: self.names[unknowns[column]].clone(),
         })?;
@@ -401,7 +462,7 @@ impl Network {
         for (position, &index) in unknowns.iter().enumerate() {
             voltages[index] = values[position];
         }
-        voltages[driven.0] = voltages[base.0] + Complex::ONE;
+        voltages[driven.0] = voltages[base.0] + Complex::from_real(volts);
         Ok(Solution { voltages })
     }
 

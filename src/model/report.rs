@@ -5,7 +5,7 @@ use serde::Serialize;
 use crate::model::budget::{self, Form};
 use crate::model::circuit::{Driver, Mos};
 use crate::model::dc::DcPoint;
-use crate::model::loops::Loop;
+use crate::model::loops::{Loop, Reading};
 use crate::model::sensitivity::{Effect, NodeMargins, NodeRow};
 use crate::model::sizer::{Point, Sizing};
 use crate::model::worst::Sense;
@@ -191,7 +191,10 @@ pub fn text(sizing: &Sizing, rows: &[DeviceRow], margins: &NodeMargins) -> Strin
                 p.corner,
                 p.ibias_ua,
                 p.point.label(),
-                l.which.label(),
+                match l.reading {
+                    Reading::Connected => l.which.label().to_string(),
+                    Reading::Alone => format!("{} alone", l.which.short()),
+                },
                 l.ugf_mhz,
                 l.pm_deg,
                 l.p2_mhz,
@@ -389,14 +392,14 @@ pub fn rst(
     out += &simple_table(&[5, 11, 28], &header, &body);
     writeln!(out).unwrap();
 
-    // figures at vin = vmid
+    // figures at vin = vmid, where each loop alone sets its compensation and both together the margin
     let header = vec![
         [
             "Corner",
             "ibias",
-            "loop_n",
+            "loop_n alone",
             "",
-            "loop_p",
+            "loop_p alone",
             "",
             "loop_both",
             "",
@@ -433,7 +436,7 @@ pub fn rst(
         row.push(format!("{:.3}", p.supply_ma));
         body.push(row);
     }
-    out += &simple_table(&[7, 5, 6, 5, 6, 5, 9, 5, 6, 8, 5, 5], &header, &body);
+    out += &simple_table(&[7, 5, 12, 5, 12, 5, 9, 5, 6, 8, 5, 5], &header, &body);
     writeln!(out).unwrap();
 
     // figures at the loaded peak of each loop
@@ -441,10 +444,10 @@ pub fn rst(
         [
             "Corner",
             "ibias",
-            "loop_n at vmid - peak",
+            "loop_n, vout at vmid - peak",
             "",
             "",
-            "loop_p at vmid + peak",
+            "loop_p, vout at vmid + peak",
             "",
             "",
         ]
@@ -482,7 +485,7 @@ pub fn rst(
         }
         body.push(row);
     }
-    out += &simple_table(&[7, 5, 21, 6, 6, 21, 6, 6], &header, &body);
+    out += &simple_table(&[7, 5, 27, 6, 6, 27, 6, 6], &header, &body);
     writeln!(out).unwrap();
     out += &spread_rst(evaluation);
 

@@ -3,7 +3,7 @@ use std::collections::BTreeMap;
 use serde::Serialize;
 
 use crate::model::circuit::Driver;
-use crate::model::loops::{self, AmplifierSignals, Load, Loop, WiredNet, Wiring};
+use crate::model::loops::{self, AmplifierSignals, Load, Loop, Reading, WiredNet, Wiring};
 use crate::model::sizer::{Evaluation, Sizer};
 use crate::model::worst::{worst, Sense};
 use crate::model::ModelError;
@@ -98,7 +98,7 @@ pub struct NodeMargins {
 }
 
 // pm of each judged loop, by its label
-type Reading = Vec<(String, Loop, f64)>;
+type Readings = Vec<(String, Loop, f64)>;
 
 // one point where the sizer judges loop_n or loop_p, with its small-signal values
 struct Judged {
@@ -118,7 +118,7 @@ fn judged_points(
         let loops: Vec<(Loop, f64)> = p
             .loops
             .iter()
-            .filter(|l| matches!(l.which, Loop::N | Loop::P))
+            .filter(|l| matches!(l.which, Loop::N | Loop::P) && l.reading == Reading::Connected)
             .map(|l| (l.which, l.pm_deg))
             .collect();
         if loops.is_empty() {
@@ -166,7 +166,7 @@ fn margins(
         .min(jobs.len())
         .max(1);
     let size = jobs.len().div_ceil(threads);
-    let mut results: Vec<Option<Result<Reading, ModelError>>> =
+    let mut results: Vec<Option<Result<Readings, ModelError>>> =
         (0..jobs.len()).map(|_| None).collect();
     std::thread::scope(|scope| {
         for (chunk_index, chunk) in results.chunks_mut(size).enumerate() {
@@ -184,7 +184,7 @@ fn margins(
                             .loops
                             .iter()
                             .map(|&(which, _)| {
-                                let f = loops::figures(driver, &point.en, &point.ep, &load, which)?;
+                                let f = loops::figures(driver, &point.en, &point.ep, &load, which, Reading::Connected)?;
                                 Ok((
                                     format!("{} {}", point.label, which.label()),
                                     which,
@@ -198,7 +198,7 @@ fn margins(
         }
     });
 
-    let mut per_wiring: Vec<Reading> = vec![Vec::new(); wirings.len()];
+    let mut per_wiring: Vec<Readings> = vec![Vec::new(); wirings.len()];
     for ((w, _), result) in jobs.iter().zip(results) {
         per_wiring[*w].extend(result.expect("every job ran")?);
     }

@@ -9,7 +9,7 @@ use crate::model::circuit::{
 };
 use crate::model::dc::{self, source_bulk_v, DcPoint, Setting, Side};
 use crate::model::description::{Corner, Role};
-use crate::model::loops::{self, AmplifierSignals, Load, Loop};
+use crate::model::loops::{self, AmplifierSignals, Load, Loop, Reading};
 use crate::model::network::LoopFigures;
 use crate::model::thesis::{self, AmplifierPoles};
 use crate::model::worst::{worst, Sense};
@@ -21,6 +21,9 @@ const LEAD_SCALES: [f64; 5] = [0.5, 0.7, 1.0, 1.3, 1.7];
 // halvings of each refinement of the crossover targets
 const REFINEMENTS: usize = 4;
 const NOMINAL_CORNER: &str = "tt";
+// the loaded peak's search for vout
+const PEAK_STEPS: usize = 8;
+const PEAK_TOLERANCE_V: f64 = 1e-4;
 const BANDWIDTH: &str = "bw_3db_mhz";
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Serialize, Deserialize)]
@@ -40,11 +43,18 @@ impl Point {
         }
     }
 
-    fn loops(self) -> &'static [Loop] {
+    // at rest both loops share the output, so its margin is that of both together, and each loop
+    // alone gives the crossover that its compensation is designed for; at a loaded peak the other
+    // loop is off and the loop of the driving device sets the margin
+    fn loops(self) -> &'static [(Loop, Reading)] {
         match self {
-            Point::Rest => &[Loop::N, Loop::P, Loop::Both],
-            Point::PeakN => &[Loop::N, Loop::Both],
-            Point::PeakP => &[Loop::P, Loop::Both],
+            Point::Rest => &[
+                (Loop::N, Reading::Alone),
+                (Loop::P, Reading::Alone),
+                (Loop::Both, Reading::Connected),
+            ],
+            Point::PeakN => &[(Loop::N, Reading::Connected)],
+            Point::PeakP => &[(Loop::P, Reading::Connected)],
         }
     }
 
@@ -64,6 +74,7 @@ impl Point {
 pub struct LoopResult {
     #[serde(rename = "loop")]
     pub which: Loop,
+    pub reading: Reading,
     pub ugf_mhz: f64,
     pub pm_deg: f64,
     pub p2_mhz: f64,
@@ -608,7 +619,7 @@ impl<'a> Sizer<'a> {
             let middle = (low * high).sqrt();
             self.place_capacitor(driver, side, middle, lead_scale, (&rest, &peak))?;
             let (en, ep) = self.signals(driver, corner, tables, &rest)?;
-            let ugf = loops::figures(driver, &en, &ep, &load, which)?.ugf_hz;
+            let ugf = loops::figures(driver, &en, &ep, &load, which, Reading::Alone)?.ugf_hz;
             if ugf > target_hz {
                 low = middle;
             } else {
@@ -618,12 +629,43 @@ impl<'a> Sizer<'a> {
         self.place_capacitor(driver, side, (low * high).sqrt(), lead_scale, (&rest, &peak))
     }
 
-    // tt, nominal ibias, vin at the loaded peak where this side's output device drives the load
+    // tt, nominal ibias, vout at the loaded peak where this side's output device drives the load
     fn nominal_peak(&self, driver: &Driver, side: Side) -> Result<DcPoint, ModelError> {
         let (corner, tables) = self.nominal();
         let peak = self.design.targets.loaded_peak_v;
-        let vin = corner.vdd_v / 2.0 + if side == Side::En { -peak } else { peak };
-        self.dc(driver, corner, tables, self.design.bias.nominal_ua, vin, 0.0)
+        let offset = if side == Side::En { -peak } else { peak };
+        self.peak(driver, corner, tables, self.design.bias.nominal_ua, offset)
+    }
+
+    // The point where vout sits `offset` from vmid, as the loop benches find it. The closed-loop
+    // gain is a little below 1, so the search starts at vin = vmid + offset and takes secant steps.
+    pub(crate) fn peak(
+        &self,
+        driver: &Driver,
+        corner: &Corner,
+        tables: &CornerTables,
+        ibias_ua: f64,
+        offset: f64,
+    ) -> Result<DcPoint, ModelError> {
+        let target = corner.vdd_v / 2.0 + offset;
+        let mut before = self.dc(driver, corner, tables, ibias_ua, target, 0.0)?;
+        let mut point = self.dc(driver, corner, tables, ibias_ua, target + (target - before.vout), 0.0)?;
+        for _ in 0..PEAK_STEPS {
+            if (point.vout - target).abs() <= PEAK_TOLERANCE_V {
+                return Ok(point);
+            }
+            let slope = (point.vout - before.vout) / (point.vin - before.vin);
+            if !(slope.is_finite() && slope > 0.0) {
+                break;
+            }
+            let vin = point.vin + (target - point.vout) / slope;
+            before = point;
+            point = self.dc(driver, corner, tables, ibias_ua, vin, 0.0)?;
+        }
+        Err(ModelError::Solve(format!(
+            "{} {ibias_ua} uA: vout does not reach {target:.3} V (last {:.4} V at vin {:.4} V)",
+            corner.name, point.vout, point.vin
+        )))
     }
 
     // C_C as a square cap_cmim, and R_C from the fingers of the lead device: eq 2.34 for the output
@@ -822,23 +864,20 @@ impl<'a> Sizer<'a> {
             Role::Headroom => &[Point::Rest],
         };
         for &which in chosen {
-            let vin = match which {
-                Point::Rest => vmid,
-                Point::PeakN => vmid - targets.loaded_peak_v,
-                Point::PeakP => vmid + targets.loaded_peak_v,
+            let dc = match which {
+                Point::Rest => rest,
+                Point::PeakN => self.peak(driver, corner, tables, ibias, -targets.loaded_peak_v)?,
+                Point::PeakP => self.peak(driver, corner, tables, ibias, targets.loaded_peak_v)?,
             };
-            let dc = if which == Point::Rest {
-                rest
-            } else {
-                self.dc(driver, corner, tables, ibias, vin, 0.0)?
-            };
+            let vin = dc.vin;
             let (en, ep) = self.signals(driver, corner, tables, &dc)?;
             let mut results = Vec::new();
             if corner.role != Role::Headroom {
-                for &loop_kind in which.loops() {
-                    let f: LoopFigures = loops::figures(driver, &en, &ep, &load, loop_kind)?;
+                for &(loop_kind, reading) in which.loops() {
+                    let f: LoopFigures = loops::figures(driver, &en, &ep, &load, loop_kind, reading)?;
                     results.push(LoopResult {
                         which: loop_kind,
+                        reading,
                         ugf_mhz: f.ugf_hz * 1e-6,
                         pm_deg: f.pm_deg,
                         p2_mhz: f.p2_hz * 1e-6,
@@ -935,7 +974,7 @@ impl<'a> Sizer<'a> {
                 .flat_map(|p| {
                     p.loops
                         .iter()
-                        .filter(|l| l.which == which)
+                        .filter(|l| l.which == which && l.reading == Reading::Connected)
                         .map(move |l| (label(p), value(l)))
                 })
                 .collect()
@@ -994,25 +1033,25 @@ impl<'a> Sizer<'a> {
             .map(|p| (label(p), p.bw_3db_mhz.unwrap_or(f64::NAN)))
             .collect();
         let margined = [Role::Spec, Role::Crossing];
-        let pm_limit = targets.phase_margin_limit_deg();
+
         let entries: Vec<(&str, Sense, f64, Vec<(String, f64)>)> = vec![
             (
                 "pm_loop_n",
                 Sense::Least,
-                pm_limit,
+                targets.phase_margin_limit_deg(Loop::N),
                 collect(Loop::N, &margined, false, &|l| l.pm_deg),
             ),
             (
                 "pm_loop_p",
                 Sense::Least,
-                pm_limit,
+                targets.phase_margin_limit_deg(Loop::P),
                 collect(Loop::P, &margined, false, &|l| l.pm_deg),
             ),
-            // a stretch row of the specification, held without the allowance
+            // a stretch row of the specification
             (
                 "pm_loop_both",
                 Sense::Least,
-                targets.phase_margin_deg,
+                targets.phase_margin_limit_deg(Loop::Both),
                 collect(Loop::Both, &margined, false, &|l| l.pm_deg),
             ),
             (BANDWIDTH, Sense::Least, targets.bandwidth_mhz, bandwidths),
@@ -1772,19 +1811,21 @@ mod tests {
         assert!(!better(&unread, &read));
     }
 
-    fn targets_with_allowance(allowance: &str) -> crate::model::description::Targets {
+    fn targets_with_allowance(n: &str, p: &str) -> crate::model::description::Targets {
         let path = format!("{}/tests/cases/design_base.toml", env!("CARGO_MANIFEST_DIR"));
-        let text = std::fs::read_to_string(&path).unwrap().replace(
-            "phase_margin_allowance_deg = 0.0",
-            &format!("phase_margin_allowance_deg = {allowance}"),
-        );
+        let text = std::fs::read_to_string(&path)
+            .unwrap()
+            .replace("loop_n_allowance_deg = 0.0", &format!("loop_n_allowance_deg = {n}"))
+            .replace("loop_p_allowance_deg = 0.0", &format!("loop_p_allowance_deg = {p}"));
         Design::parse(&text, "allowance").unwrap().targets
     }
 
     #[test]
     fn phase_margin_just_past_its_allowance() {
-        let targets = targets_with_allowance("2.5");
-        let limit = targets.phase_margin_limit_deg();
+        let targets = targets_with_allowance("1.5", "2.5");
+        assert_eq!(targets.phase_margin_limit_deg(Loop::N), 61.5);
+        assert_eq!(targets.phase_margin_limit_deg(Loop::Both), 60.0);
+        let limit = targets.phase_margin_limit_deg(Loop::P);
         assert_eq!(limit, 62.5);
         for (pair, met) in [
             ([("ff", 62.5), ("ss_bcs", 70.0)], true),
@@ -1795,7 +1836,7 @@ mod tests {
             let pm = figure("pm_loop_p", Sense::Least, limit, &entries(&pair)).unwrap();
             assert_eq!((pm.at.as_str(), pm.met), ("ff", met), "{pair:?}");
         }
-        assert_eq!(targets_with_allowance("0.0").phase_margin_limit_deg(), 60.0);
+        assert_eq!(targets_with_allowance("0.0", "0.0").phase_margin_limit_deg(Loop::P), 60.0);
     }
 
     #[test]

@@ -121,7 +121,8 @@ tolerance = 0.1
 alone_crossover_mhz = [40.0, 70.0]
 both_crossover_mhz = [80.0, 122.0]
 phase_margin_deg = 60.0
-phase_margin_allowance_deg = 0.0
+loop_n_allowance_deg = 0.0
+loop_p_allowance_deg = 0.0
 bandwidth_mhz = 0.0
 loaded_peak_v = 0.5
 output_current_ma = 1.2
