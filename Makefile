@@ -25,7 +25,7 @@ TABLES := build/tables/built
 SUMMARY := build/doc/tables.rst
 JOBS ?= $(shell nproc)
 
-.PHONY: all tables size views test test-model test-ngspice test-studies test-rules check-layout check signoff agree rails crossings loop-spread pending clean
+.PHONY: all tables size views test test-model test-ngspice test-studies test-rules check-layout check signoff agree rails crossings loop-spread drawn-loops pending clean
 
 all: $(TABLES) $(SUMMARY) $(SIZING) $(NETLIST) $(GDS) $(CELL_GDS) $(LEF)
 
@@ -131,6 +131,12 @@ crossings:
 # the spread of each loop's crossover over corner, ibias and swing, on the committed netlist
 loop-spread:
 	@python3 studies/loop_spread.py --netlist netlist/line_driver --out build/studies/loop_spread --jobs $(JOBS)
+
+# loop_p and loop_n through signoff sim at ff on the line driver with its five drawn cells
+# extracted, and the built schematic with --compare in DRAWN_LOOPS; make check leaves it out,
+# so CI does not run it
+drawn-loops: $(NETLIST) $(GDS) $(CELL_GDS)
+	python3 studies/drawn_loops.py $(DRAWN_LOOPS)
 
 # the pending list is printed even when sign-off fails
 # 300 mismatch samples of iq and thd at each spec corner through sign-off, and 30 seeds of iq outside it
