@@ -49,38 +49,51 @@ def extraction(cell, ports=None):
             f"XM1_1 a b c d sg13_hv_nmos w=1u l=1u ng=1\nC1 a 0 1.2f\n.ends\n")
 
 
-# what ngspice-45 printed in signoff's run of loop_p at ff, cut to two points
+# what ngspice-45 printed in signoff's run of loop_p at ff with the drawn cells, cut to 5.6 uA
 LOG = """
-Circuit: * loop_p: loop gain of the error amplifier EP through MP
-
+Circuit: * run at ff, 3.6 v, -40 c, res bcs, cap bcs
 Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
 No. of Data Rows : 1001
-ugf                 =  1.085e+08
-ugf_deg             =  -1.106e+02
-p2                  =  2.011e+08
-point: ibias 5.6 uA, vin at vmid + 0 V
-pm_deg = 6.9400000000e+01
-ugf_mhz = 1.0850000000e+02
-p2_mhz = 2.0110000000e+02
-Reset re-loads circuit * loop_p: loop gain of the error amplifier EP through MP
 Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
 No. of Data Rows : 1001
-ugf                 =  1.000029e+08
-ugf_deg             =  -1.193814e+02
-p2                  =  1.528206e+08
-point: ibias 5.6 uA, vin at vmid + 0.5 V
-pm_deg = 6.0618600000e+01
-ugf_mhz = 1.0002900000e+02
-p2_mhz = 1.5282060000e+02
+ugf                 =  8.181294e+07
+ugf_deg             =  -1.209788e+02
+p2                  =  1.246828e+08
+point: ibias 5.6 uA, vin at vmid + 0.5 V (input)
+pm_deg = 5.9021200000e+01
+ugf_mhz = 8.1812940000e+01
+p2_mhz = 1.2468280000e+02
+Reset re-loads circuit * run at ff, 3.6 v, -40 c, res bcs, cap bcs
+Circuit: * run at ff, 3.6 v, -40 c, res bcs, cap bcs
+Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
+No. of Data Rows : 36
+shift_out           =  5.348462e-01
+Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
+No. of Data Rows : 1001
+Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
+No. of Data Rows : 1001
+ugf                 =  8.260652e+07
+ugf_deg             =  -1.212337e+02
+p2                  =  1.251788e+08
+point: ibias 5.6 uA, vin at vmid + 0.534846 V (output)
+pm_deg = 5.8766300000e+01
+ugf_mhz = 8.2606520000e+01
+p2_mhz = 1.2517880000e+02
 Note: Simulation executed from .control section
 """
 
+INPUT = "ibias 5.6 uA, vin at vmid + 0.5 V (input)"
+OUTPUT = "ibias 5.6 uA, vin at vmid + 0.534846 V (output)"
+LEAST = "5.8766300000e+01"
+
 PRINTED = """\
-loop_p ff cload=15p rload=50: ugf=1.0000e+08..1.085e+08, pm_deg=60.619..69.4, ugf_mhz=100..108.5
-row pm_loop_p, met on the schematic: 60.6186 deg (at least 60) at ff cload=15p rload=50; 2 values from 60.619 to 69.4
-row ugf_loop_p, measured on the schematic: 100.029 MHz (no limit) at ff cload=15p rload=50
+loop_p ff cload=15p rload=50: ugf=8.1813e+07..8.2607e+07, ugf_deg=-121.23..-120.98, p2=1.2468e+08..1.2518e+08, pm_deg=58.766..59.021, ugf_mhz=81.813..82.607, p2_mhz=124.68..125.18, shift_out=0.53485
+row pm_loop_p, missed on the schematic: 58.7663 deg (at least 60) at ff cload=15p rload=50; 2 values from 58.766 to 59.021, 2 outside
+row ugf_loop_p, measured on the schematic: 81.81294 MHz (no limit) at ff cload=15p rload=50; 2 values from 81.813 to 82.607
 Not a sign-off. Schematic of line_driver; runs in build/drawn/runs/drawn/loop_p_ff/spec
 """
+
+MET = PRINTED.replace("missed on the schematic: 58.7663 deg", "met on the schematic: 60.1 deg").replace(", 2 outside", "")
 
 # a stand-in for signoff: extract writes nothing and says so through FAKE_EXTRACT; sim copies
 # the bench's printout where signoff leaves its run log and prints the bench's summary
@@ -199,47 +212,49 @@ class Printout(unittest.TestCase):
     def test_log(self):
         entries = read_log(LOG, "run")
         self.assertEqual([entry.point for entry in entries if entry.kind == "point"],
-                         ["ibias 5.6 uA, vin at vmid + 0 V", "ibias 5.6 uA, vin at vmid + 0.5 V"])
+                         [INPUT, OUTPUT])
         self.assertEqual([(entry.value, entry.point) for entry in entries if entry.name == "pm_deg"],
-                         [(69.4, "ibias 5.6 uA, vin at vmid + 0 V"), (60.6186, "ibias 5.6 uA, vin at vmid + 0.5 V")])
-        self.assertEqual(len([entry for entry in entries if entry.kind == "value"]), 12)
+                         [(59.0212, INPUT), (58.7663, OUTPUT)])
+        # the measures and the dc search print ahead of their point line
+        self.assertEqual([(entry.name, entry.point) for entry in entries if entry.kind == "value"][6:8],
+                         [("shift_out", INPUT), ("ugf", INPUT)])
+        self.assertEqual(len([entry for entry in entries if entry.kind == "value"]), 13)
         check_figures(entries, "run")
 
     def test_garbled_values(self):
         for text in ("6.06l86e+01", "nan", "", "-inf"):
             with self.subTest(text):
                 with self.assertRaisesRegex(RunFailed, "not a finite number"):
-                    read_log(LOG.replace("6.0618600000e+01", text), "run")
+                    read_log(LOG.replace(LEAST, text), "run")
 
     def test_error_line(self):
         with self.assertRaisesRegex(RunFailed, "Error: measure ugf"):
             read_log(LOG.replace("point:", "Error: measure ugf out of interval\npoint:", 1), "run")
 
     def test_missing_figure(self):
-        entries = read_log(LOG.replace("pm_deg = 6.0618600000e+01\n", ""), "run")
-        with self.assertRaisesRegex(RunFailed, r"printed no pm_deg at ibias 5.6 uA, vin at vmid \+ 0.5 V"):
+        entries = read_log(LOG.replace(f"pm_deg = {LEAST}\n", ""), "run")
+        with self.assertRaisesRegex(RunFailed, r"printed no pm_deg at ibias 5.6 uA, vin at vmid \+ 0.534846 V \(output\)$"):
             check_figures(entries, "run")
         entries = read_log(LOG.replace("pm_deg", "pm"), "run")
         with self.assertRaisesRegex(RunFailed, "printed no pm_deg$"):
             check_figures(entries, "run")
 
-    def test_signoff_summary(self):
-        rows = read_signoff(PRINTED, 0, "loop_p", "ff", "run")
-        self.assertEqual(len(rows), 2)
+    def test_met_rows(self):
+        rows = read_signoff(MET, 0, "loop_p", "ff", "run")
+        self.assertEqual([row.split(",")[0] for row in rows], ["row pm_loop_p", "row ugf_loop_p"])
 
     def test_missed_row_is_a_measurement(self):
-        printed = PRINTED.replace("met on the schematic: 60.6186", "missed on the schematic: 59.1")
-        self.assertEqual(len(read_signoff(printed, 1, "loop_p", "ff", "run")), 2)
+        self.assertEqual(len(read_signoff(PRINTED, 1, "loop_p", "ff", "run")), 2)
 
     def test_garbled_signoff(self):
         fault = "loop_p ff cload=15p rload=50: ngspice: Error: no such vector ugf; see build/x/run.log\n"
         cases = {
             "fault": (fault + "row pm_loop_p, missed on the schematic: ngspice\n", 1, "ngspice: Error: no such vector"),
-            "none": (PRINTED.replace("pm_deg=60.619..69.4", "pm_deg=none"), 0, "pm_deg=none"),
+            "none": (PRINTED.replace("pm_deg=58.766..59.021", "pm_deg=none"), 0, "pm_deg=none"),
             "cut": (PRINTED.splitlines()[0][:20], 0, "printed 0 summaries of loop_p at ff"),
             "other corner": (PRINTED.replace("loop_p ff", "loop_p tt"), 0, "printed 0 summaries"),
             "twice": (PRINTED.splitlines()[0] + "\n" + PRINTED, 0, "printed 2 summaries"),
-            "exit 1, no miss": (PRINTED, 1, "exited with 1 and missed no row"),
+            "exit 1, no miss": (MET, 1, "exited with 1 and missed no row"),
             "exit 2": ("SIGNOFF ERROR: bench loop_q\n", 2, r"exited with 2 \(SIGNOFF ERROR: bench loop_q\)"),
             "empty": ("", 2, r"exited with 2 \(no output\)"),
         }
@@ -295,7 +310,7 @@ class Study(unittest.TestCase):
             patch.start()
             self.addCleanup(patch.stop)
 
-    def bench(self, bench, log=LOG, printed=PRINTED, code=0):
+    def bench(self, bench, log=LOG, printed=PRINTED, code=1):
         (self.printouts / f"{bench}.log").write_text(log)
         (self.printouts / f"{bench}.out").write_text(printed.replace("loop_p", bench))
         (self.printouts / f"{bench}.code").write_text(str(code))
@@ -312,14 +327,16 @@ class Study(unittest.TestCase):
         self.assertRegex(str(caught.exception.code), said)
 
     def test_whole_run(self):
-        self.bench("loop_n", log=LOG.replace("6.0618600000e+01", "5.9900000000e+01"))
+        self.bench("loop_n", log=LOG.replace(LEAST, "5.9900000000e+01"))
         printed = self.study()
         least_lines = [line.split() for line in printed.splitlines() if "least pm_deg" in line]
         self.assertEqual([line[:6] for line in least_lines],
-                         [["drawn", "loop_p", "ff", "least", "pm_deg", "60.619"],
-                          ["drawn", "loop_n", "ff", "least", "pm_deg", "59.900"]])
-        self.assertIn("  point: ibias 5.6 uA, vin at vmid + 0.5 V\n  pm_deg = 60.6186\n", printed)
-        self.assertIn("  row pm_loop_p, met on the schematic", printed)
+                         [["drawn", "loop_p", "ff", "least", "pm_deg", "58.766"],
+                          ["drawn", "loop_n", "ff", "least", "pm_deg", "59.021"]])
+        self.assertIn(f"at {OUTPUT} (", printed.splitlines()[-2])
+        self.assertIn(f"at {INPUT} (", printed.splitlines()[-1])
+        self.assertIn(f"  point: {OUTPUT}\n  pm_deg = 58.7663\n", printed)
+        self.assertIn("  row pm_loop_p, missed on the schematic", printed)
 
         config = self.root / "build/drawn/line_driver.toml"
         self.assertIn('schematic = "build/drawn/line_driver/line_driver.spice"', config.read_text())
@@ -341,7 +358,7 @@ class Study(unittest.TestCase):
         self.fails("loop_n at ff on the drawn netlist: ngspice: Error: singular matrix")
 
     def test_garbled_log(self):
-        self.bench("loop_n", log=LOG.replace("6.0618600000e+01", "6.06l8"))
+        self.bench("loop_n", log=LOG.replace(LEAST, "6.06l8"))
         self.fails("printed pm_deg = 6.06l8, not a finite number")
 
     def test_missing_extraction_runs_nothing(self):

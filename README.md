@@ -9,6 +9,7 @@
     make rails       # supply and crowbar current with vin at each rail, at the corners and crossings, into build/studies/rails/summary.txt
     make crossings   # loop margins, crossovers and closed-loop bandwidth at ss_bcs, ff_wcs and ss_cold on the committed netlist, into build/studies/crossings/summary.txt (not part of make check)
     make loop-spread # what spreads each loop's crossover over corner, ibias and swing, into build/studies/loop_spread/summary.txt
+    make drawn-loops # loop_p and loop_n at ff through signoff sim with the five drawn cells extracted (not part of make check)
     make mc          # 300 mismatch samples of iq and thd through signoff sim, 30 independent seeds of iq, and doc/monte_carlo_tt.rst, monte_carlo_ff.rst and monte_carlo_ss.rst
 
 argyle-sizer sizes a class-AB unity-gain line driver on IHP SG13G2 (50 ohm in parallel with 15 pF, 3.3 V) and writes its SPICE netlists, GDS and LEF from one typed description. The driver follows the buffer of the thesis "Design and Analysis of a 3.3V, Unity-Gain, CMOS Buffer Amplifier" (chapters 2 and 3), moved to the kit's 3.3 V devices. A self-biased rppd current reference, the bias neighbour, will be the second block built with the same tool.
@@ -69,6 +70,8 @@ The nodes are ranked by share. A capacitor that raises p2 gives a negative share
 `python3 studies/split_fingers.py` copies a netlist folder in the `w=... ng=...` form of revisions before the netlist went per finger (`--netlist`, netlist/line_driver unless told) into `--out`, with every MOS cut into the least number of one-finger instances XNAME_1 to XNAME_k whose width is at most `--max-finger-um` (10) and lies on the 10 nm grid, and prints the count of instances of each file and in total. It fails on a line it cannot read, a missing folder or a folder without .spice files. It made the split column of the three-form table in the line driver document.
 
 `python3 studies/node_margin.py` checks the model's change of margin for one amplifier net against the bench. It copies a netlist folder (`--netlist`, build/netlist/line_driver), adds `--delta-ff` (50 fF) from one net (`--node`) of one amplifier (`--amp en` or `ep`) to ground, runs that amplifier's loop testbench through `signoff sim` cut to one point (`--corner`, `--ibias`, `--point`; ff, 5.6 uA and the loaded peak unless told) on the copy and on the bare netlist, and prints the measured change of pm per 10 fF beside the model's from sizing.json (`--sizing`) with their ratio. A wrong sign or a ratio outside 0.5 to 2 is marked a miss without changing the exit code; a failed run, an unparsed value or a missing net fails the study.
+
+`python3 studies/drawn_loops.py` runs the loop testbenches on the line driver with its five drawn cells (output_pair, bias_network, iq_control, error_amp_p and error_amp_n) replaced by their extracted netlists. It runs `signoff extract` on the five cells (`--no-extract` reuses build/extracted) and holds the ports of each extraction, in order, to its built schematic. It then writes build/drawn/line_driver/line_driver.spice, the built top level with its includes pointing at the extractions, and the configuration build/drawn/line_driver.toml, which lists line_driver alone with that netlist. The five cells need no entries of their own, because signoff takes the subcircuits of a cell from its own files first and the benches instantiate line_driver only. With the five cells listed as well, signoff writes the same netlist for the run. Each testbench (loop_p and loop_n unless others are named) runs through `signoff sim ... --schematic --samples 0` at each corner of `--corner` (ff), one ngspice thread a run and `--jobs` runs at once, in its own folder under build/drawn/runs. The study prints every figure of the run log with the deck's point lines and the rows that signoff judged, then the least pm_deg of each testbench with its point and the time of each run. signoff calls those rows met or missed "on the schematic" even with the extractions in, because line_driver itself has no layout. `--schematic-only` runs the built schematic instead, and `--compare` runs both. A missed row is reported as measured, and a failed run, an extraction that fails or does not match, a missing pm_deg at a point or a value that is not finite fails the study. `make drawn-loops` runs it, with options in DRAWN_LOOPS, and is not part of `make check`.
 
 `python3 studies/loop_spread.py` runs the spread testbench on a netlist (`--netlist`, the committed netlist/line_driver unless told) at tt, ss and ff (`--corners`), each in its own run folder under build/studies/loop_spread, and writes its tables to summary.txt there. The driver is held at the DC of the loop benches, as a follower with fb_n and fb_p on vout and 50 ohm to vmid, with vin at vmid (rest), vmid - 0.5 V (peak_n) and vmid + 0.5 V (peak_p) and at each ibias. For each loop the first table gives the gate voltage and gm of the output device that the loop drives and its output factor gm R_L / (1 + gm R_L), the gm of the fed input device (M2 in EN, M9 in EP) and the degenerated gm_in = gm / (1 + gm RD / 2), R_C and C_C. The second table gives the ratios that split the spread of the loop-alone crossover: peak over rest of the output factor and of R_C at every corner and ibias, ff over ss of gm_in, the output factor and C_C at rest, and 9.4 over 5.6 uA of gm_in and the output factor at tt and rest. A ratio whose corners were not run is reported as not made.
 
