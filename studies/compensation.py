@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from tt_iq import CORNERS, RunFailed, read_figures, run_each, run_ngspice
+from tt_iq import CORNERS, LOOP_PEAK_V, RunFailed, loop_points, read_figures, run_each, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -16,6 +16,10 @@ MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
 SPICEINIT = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 
 BENCHES = ("loop_n", "loop_p", "ac", "dc")
+
+# in the order of the decks' foreach, the loop benches' point outside and ibias inside
+IBIAS_UA = ("5.6", "7.5", "9.4")
+POINTS = ("input", "output")
 
 # rppd and cap_cmim at the typical corner, as the sizer's circuit model has them
 RPPD_SHEET_OHM = 260.0
@@ -204,17 +208,24 @@ def run(job):
     try:
         printed, code = run_ngspice(folder, timeout=900)
         figures = read_figures(printed, code, folder)
+        if bench in LOOP_PEAK_V:
+            points = [(ibias, point) for ibias, point, _ in loop_points(bench, printed, figures, folder)]
+            expected = [(ibias, point) for point in POINTS for ibias in IBIAS_UA]
+        else:
+            points = [(ibias, "") for ibias in re.findall(r"^point: ibias (\S+) uA$", printed, re.M)]
+            expected = [(ibias, "") for ibias in IBIAS_UA]
     except RunFailed as error:
         raise SystemExit(f"{label}: {error}") from None
-    points = re.findall(r"^point: ibias (\S+) uA(?:, vin at vmid \+ (\S+) V)?$", printed, re.M)
+    if points != expected:
+        ran = ", ".join(f"{ibias} uA {point}".strip() for ibias, point in points) or "no point"
+        raise SystemExit(f"{label} ran {ran}, not the {len(expected)} points of {bench}, see {folder}")
     wanted = {"ac": ("f3db_mhz", "peak_db"), "dc": ("swing_point_vpp", "swing_point_vpp")}.get(
         bench, ("pm_deg", "ugf_mhz"))
-    if not points or any(len(figures.get(n, [])) != len(points) for n in wanted):
+    if any(len(figures.get(n, [])) != len(points) for n in wanted):
         raise SystemExit(f"{label} did not run whole, see {folder}")
     rows = []
-    for index, (ibias, shift) in enumerate(points):
-        rows.append((bench, corner, float(ibias), float(shift or 0.0),
-                     *(figures[n][index] for n in wanted)))
+    for index, (ibias, point) in enumerate(points):
+        rows.append((bench, corner, float(ibias), point, *(figures[n][index] for n in wanted)))
     return variant, rows
 
 
@@ -242,21 +253,21 @@ def main():
         results[variant].extend(rows)
 
     print(f"{'variant':44s} {'pm_loop_n':>26s} {'pm_loop_p':>26s} {'f3db least':>22s} "
-          f"{'peak greatest':>14s} {'ugf rest':>14s} {'ugf peak':>14s} {'swing least':>12s}")
+          f"{'peak greatest':>14s} {'ugf input':>14s} {'ugf output':>14s} {'swing least':>12s}")
     for variant, rows in results.items():
         def worst(bench):
             bench_rows = [r for r in rows if r[0] == bench]
-            pm, corner, ibias, shift, ugf = min((r[4], r[1], r[2], r[3], r[5]) for r in bench_rows)
-            return f"{pm:6.1f} ({corner} {ibias:g} {shift:+g}, {ugf:4.0f})"
+            pm, corner, ibias, point, ugf = min((r[4], r[1], r[2], r[3], r[5]) for r in bench_rows)
+            return f"{pm:6.1f} ({corner} {ibias:g} {point}, {ugf:4.0f})"
         ac = [r for r in rows if r[0] == "ac"]
         f3db, corner, ibias = min((r[4], r[1], r[2]) for r in ac)
         peak = max(r[5] for r in ac)
-        rest = [r[5] for r in rows if r[0].startswith("loop") and r[3] == 0.0]
-        loaded = [r[5] for r in rows if r[0].startswith("loop") and r[3] != 0.0]
+        at_input = [r[5] for r in rows if r[0].startswith("loop") and r[3] == "input"]
+        at_output = [r[5] for r in rows if r[0].startswith("loop") and r[3] == "output"]
         swing = min((r[4], r[1]) for r in rows if r[0] == "dc")
         least = f"{f3db:.1f} ({corner} {ibias:g})"
-        print(f"{variant:44s} {worst('loop_n'):>26s} {worst('loop_p'):>26s} {least:>22s} "
-              f"{peak:14.1f} {min(rest):6.0f}-{max(rest):<7.0f} {min(loaded):6.0f}-{max(loaded):<7.0f} "
+        print(f"{variant:44s} {worst('loop_n'):>26s} {worst('loop_p'):>26s} {least:>22s} {peak:14.1f} "
+              f"{min(at_input):6.0f}-{max(at_input):<7.0f} {min(at_output):6.0f}-{max(at_output):<7.0f} "
               f"{swing[0]:6.3f} ({swing[1]})")
 
 

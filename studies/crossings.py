@@ -7,24 +7,23 @@ import sys
 import tomllib
 from pathlib import Path
 
-from tt_iq import CROSSINGS, ROOT, RunFailed, run_bench, run_each
+from tt_iq import CROSSINGS, LOOP_PEAK_V, ROOT, RunFailed, loop_points, run_bench, run_each
 
 CORNERS = {name: CROSSINGS[name] for name in ("ss_bcs", "ff_wcs", "ss_cold")}
 BENCHES = ("loop_n", "loop_p", "ac")
 
-# in the order of the decks' foreach, vin offset outside and ibias inside
+# in the order of the decks' foreach, the point outside and ibias inside
 IBIAS_UA = ("5.6", "7.5", "9.4")
-SHIFTS_V = {"loop_n": ("0", "-0.5"), "loop_p": ("0", "0.5")}
+LOOPS = ("loop_n", "loop_p")
+POINTS = ("input", "output")
 
 LOOP_FIGURES = ("pm_deg", "ugf_mhz", "p2_mhz")
 AC_FIGURES = ("f3db_mhz", "peak_db")
 COUNTS = {
-    "loop_n": {name: len(SHIFTS_V["loop_n"]) * len(IBIAS_UA) for name in LOOP_FIGURES},
-    "loop_p": {name: len(SHIFTS_V["loop_p"]) * len(IBIAS_UA) for name in LOOP_FIGURES},
+    **{bench: {name: len(POINTS) * len(IBIAS_UA) for name in LOOP_FIGURES} for bench in LOOPS},
     "ac": {name: len(IBIAS_UA) for name in AC_FIGURES},
 }
 
-LOOP_POINT = re.compile(r"^point: ibias (\S+) uA, vin at vmid \+ (\S+) V$", re.M)
 AC_POINT = re.compile(r"^point: ibias (\S+) uA$", re.M)
 
 LIMITS = ROOT / "signoff/line_driver.limits.toml"
@@ -53,22 +52,23 @@ def spec_limits(path):
     return pm, bw, None
 
 
-def vin_label(shift):
-    offset = float(shift)
-    if offset == 0:
-        return "vmid"
-    return f"vmid {'+' if offset > 0 else '-'} {abs(offset):g} V"
+# the input point holds vin at the loop's peak, the output point holds vout there
+def point_label(bench, point):
+    peak = LOOP_PEAK_V[bench]
+    node = "vin" if point == "input" else "vout"
+    return f"{node} = vmid {'+' if peak > 0 else '-'} {abs(peak):g} V"
 
 
-# one row a point: corner, bench, vin, ibias, pm, ugf, p2
+# one row a point: corner, bench, point, ibias, pm, ugf, p2, vin - vmid
 def loop_rows(corner, bench, printed, figures, folder):
-    points = LOOP_POINT.findall(printed)
-    expected = [(ibias, shift) for shift in SHIFTS_V[bench] for ibias in IBIAS_UA]
-    if points != expected:
-        ran = ", ".join(f"{ibias} uA at {vin_label(shift)}" for ibias, shift in points) or "none"
+    points = loop_points(bench, printed, figures, folder)
+    expected = [(ibias, point) for point in POINTS for ibias in IBIAS_UA]
+    if [(ibias, point) for ibias, point, _ in points] != expected:
+        ran = ", ".join(f"{ibias} uA at {point}" for ibias, point, _ in points) or "none"
         raise RunFailed(f"ngspice in {folder} ran {ran}, not the {len(expected)} points of {bench}")
-    return [(corner, bench, vin_label(shift), ibias, *(figures[name][index] for name in LOOP_FIGURES))
-            for index, (ibias, shift) in enumerate(points)]
+    return [(corner, bench, point_label(bench, point), ibias,
+             *(figures[name][index] for name in LOOP_FIGURES), shift)
+            for index, (ibias, point, shift) in enumerate(points)]
 
 
 # one row an ibias: corner, ibias, f3db, peak
@@ -102,21 +102,23 @@ def least(rows, column):
 def corner_table(corner, loops, closed, pm_limit, bw_limit):
     mos, res, cap, temp, vdd = CORNERS[corner]
     lines = [f"{corner}: {mos}, {res}, {cap}, {temp} C, {vdd:g} V",
-             f"{'bench':<8s} {'vin':<13s} {'ibias uA':>8s} {'pm deg':>9s} {'ugf MHz':>9s} {'p2 MHz':>9s}"]
-    for _, bench, vin, ibias, pm, ugf, p2 in loops:
+             f"{'bench':<8s} {'point':<19s} {'ibias uA':>8s} {'pm deg':>9s} {'ugf MHz':>9s} {'p2 MHz':>9s} "
+             f"{'vin-vmid V':>10s}"]
+    for _, bench, point, ibias, pm, ugf, p2, shift in loops:
         mark = f"  pm below {pm_limit:g} deg" if pm < pm_limit else ""
-        lines.append(f"{bench:<8s} {vin:<13s} {ibias:>8s} {pm:9.3f} {ugf:9.3f} {p2:9.3f}{mark}")
+        lines.append(f"{bench:<8s} {point:<19s} {ibias:>8s} {pm:9.3f} {ugf:9.3f} {p2:9.3f} "
+                     f"{shift:+10.4f}{mark}")
 
-    lines.append(f"{'bench':<8s} {'vin':<13s} {'ibias uA':>8s} {'f3db MHz':>9s} {'peak dB':>9s}")
+    lines.append(f"{'bench':<8s} {'point':<19s} {'ibias uA':>8s} {'f3db MHz':>9s} {'peak dB':>9s}")
     for _, ibias, f3db, peak in closed:
         mark = f"  f3db below {bw_limit:g} MHz" if f3db < bw_limit else ""
-        lines.append(f"{'ac':<8s} {'vmid':<13s} {ibias:>8s} {f3db:9.3f} {peak:9.3f}{mark}")
+        lines.append(f"{'ac':<8s} {'vin = vmid':<19s} {ibias:>8s} {f3db:9.3f} {peak:9.3f}{mark}")
     return lines
 
 
 def verdict(loops, closed, pm_limit, bw_limit):
     parts = []
-    for bench in SHIFTS_V:
+    for bench in LOOPS:
         row = least([row for row in loops if row[1] == bench], 4)
         parts.append(f"least {bench} pm {row[4]:.3f} deg at {row[0]}, {row[2]}, {row[3]} uA")
     row = least(closed, 2)
@@ -132,7 +134,7 @@ def verdict(loops, closed, pm_limit, bw_limit):
 def table(results, pm_limit, bw_limit):
     lines = []
     for corner in CORNERS:
-        loops = [row for bench in SHIFTS_V for row in results[corner, bench]]
+        loops = [row for bench in LOOPS for row in results[corner, bench]]
         lines += corner_table(corner, loops, results[corner, "ac"], pm_limit, bw_limit) + [""]
 
     loops = [row for (_, bench), rows in results.items() if bench != "ac" for row in rows]

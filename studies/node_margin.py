@@ -9,17 +9,15 @@ import subprocess
 import sys
 import tomllib
 from pathlib import Path
-from types import SimpleNamespace
 
-from p2_nodes import StudyError, perturbed_netlist, point_deck, point_shift, read_point, subcircuits
-from tt_iq import ROOT, RunFailed, read_figures, run_each
+from p2_nodes import StudyError, offset, perturbed_netlist, point_deck, read_point, subcircuits
+from tt_iq import LOOP_PEAK_V, ROOT, SHIFT_TOLERANCE_V, RunFailed, read_figures, run_each
 
 # loop of each amplifier's bench, its subcircuit and the sizer's name of its loaded peak
 AMPLIFIERS = {
     "en": ("n", "error_amp_n", "peak_n"),
     "ep": ("p", "error_amp_p", "peak_p"),
 }
-POINTS = ("rest", "peak")
 CONFIG = "signoff/line_driver.toml"
 KEY = "node_margins"
 RATIO = (0.5, 2.0)
@@ -30,17 +28,26 @@ STEP_FF = 10.0
 # a hung signoff fails the study
 TIMEOUT_S = 1800
 
-LABEL = re.compile(r"^(\S+) (\S+) uA (rest|peak_n|peak_p) (loop_n|loop_p)$")
+# the sizer finds vout at its loaded peak to 0.1 mV, and one that puts vin there instead misses
+# it by tens of mV
+PEAK_TOLERANCE_V = 1e-3
+
+# the sizer judges loop_n at peak_n and loop_p at peak_p, where the other output device is off
+LABEL = re.compile(r"^(\S+) (\S+) uA (peak_n|peak_p) (loop_n|loop_p)$")
 
 
 # model
 
-def model_node(sizing_path, amplifier, node):
+def read_sizing(sizing_path):
     try:
         sizing = json.loads(Path(sizing_path).read_text())
     except (OSError, ValueError) as error:
         raise StudyError(f"cannot read {sizing_path}: {error}") from None
-    margins = sizing.get(KEY) if isinstance(sizing, dict) else None
+    return sizing if isinstance(sizing, dict) else {}
+
+
+def model_node(sizing, sizing_path, amplifier, node):
+    margins = sizing.get(KEY)
     if not isinstance(margins, dict):
         raise StudyError(f"{sizing_path} has no {KEY}")
     rows = [row for row in margins.get("nodes", [])
@@ -56,44 +63,77 @@ def model_node(sizing_path, amplifier, node):
 
 # the judged point of the amplifier's loop with the least margin at a corner that signoff runs,
 # among those that match the options given
-def least_point(points, loop, corners, corner=None, ibias=None, point=None):
+def least_point(points, loop, corners, corner=None, ibias=None):
     candidates = []
     for label, pm in points.items():
         found = LABEL.match(label)
-        if not found or found.group(4) != f"loop_{loop}" or found.group(1) not in corners:
+        if not found or found.group(3, 4) != (f"peak_{loop}", f"loop_{loop}"):
             continue
-        at_corner, at_ibias, at_point = found.group(1), float(found.group(2)), found.group(3)
+        if found.group(1) not in corners:
+            continue
+        at_corner, at_ibias = found.group(1), float(found.group(2))
         if corner is not None and at_corner != corner:
             continue
         if ibias is not None and not math.isclose(at_ibias, ibias):
             continue
-        if point is not None and (at_point == "rest") != (point == "rest"):
-            continue
         if not (isinstance(pm, (int, float)) and math.isfinite(pm)):
             raise StudyError(f"the model's margin at {label} is {pm}")
-        candidates.append((pm, label, at_corner, at_ibias, "rest" if at_point == "rest" else "peak"))
+        candidates.append((pm, label, at_corner, at_ibias))
     if not candidates:
         raise StudyError(f"the model judges loop_{loop} at no point that matches, at the corners "
                          f"{', '.join(corners)}")
     return min(candidates)[2:]
 
 
-def model_change(changes, label):
-    value = changes.get(label)
-    if not (isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)):
-        raise StudyError(f"the model's change at {label} is {value}, not a number")
+# vin - vmid of the sizer's loaded peak, which must put vout where the bench's output point does
+def model_vin(sizing, sizing_path, case, vmid):
+    try:
+        points = sizing["sizing"]["evaluation"]["points"]
+    except (KeyError, TypeError):
+        points = None
+    if not isinstance(points, list):
+        raise StudyError(f"{sizing_path} has no points of the sizer's evaluation")
+    where = f"{case.peak} at {case.corner} and {case.ibias:g} uA"
+    found = [point for point in points if isinstance(point, dict)
+             and (point.get("corner"), point.get("point")) == (case.corner, case.peak)
+             and number(point.get("ibias_ua")) is not None and math.isclose(point["ibias_ua"], case.ibias)]
+    if len(found) != 1:
+        raise StudyError(f"{sizing_path} holds {len(found)} points {where}, not 1")
+
+    vin, vout = (number(found[0].get(name)) for name in ("vin_v", "vout_v"))
+    if vin is None or vout is None:
+        raise StudyError(f"{sizing_path} gives {where} vin_v {found[0].get('vin_v')} and "
+                         f"vout_v {found[0].get('vout_v')}")
+    target = LOOP_PEAK_V[f"loop_{case.loop}"]
+    if abs(vout - vmid - target) > PEAK_TOLERANCE_V:
+        raise StudyError(f"the model's {where} puts vout at {offset(vout - vmid)}, not at "
+                         f"{offset(target)} where loop_{case.loop} reads its output point")
+    return vin - vmid
+
+
+# a finite number of a JSON or TOML file, or None
+def number(value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        return None
     return float(value)
 
 
-# the corners of the sign-off configuration and the files it includes
+def model_change(changes, label):
+    value = number(changes.get(label))
+    if value is None:
+        raise StudyError(f"the model's change at {label} is {changes.get(label)}, not a number")
+    return value
+
+
+# the corners of the sign-off configuration with their vdd, and the files it includes
 def configuration():
     config = ROOT / CONFIG
     files = [config]
-    corners = []
+    corners = {}
     try:
         for path in files:
             data = tomllib.loads(path.read_text())
-            corners += [corner["name"] for corner in data.get("corner", [])]
+            corners |= {corner["name"]: corner.get("vdd") for corner in data.get("corner", [])}
             included = data.get("include", [])
             for name in [included] if isinstance(included, str) else included:
                 files.append(ROOT / name)
@@ -131,18 +171,17 @@ def judge(measured, model):
 # runs
 
 class Case:
-    def __init__(self, amplifier, node, corner, ibias, point, delta_ff, netlist, out):
+    def __init__(self, amplifier, node, corner, ibias, delta_ff, netlist, out):
         self.loop, self.subcircuit, self.peak = AMPLIFIERS[amplifier]
         self.amplifier, self.node = amplifier, node
-        self.corner, self.ibias, self.point = corner, ibias, point
+        self.corner, self.ibias = corner, ibias
         self.delta_ff, self.netlist = delta_ff, netlist
-        self.shift = point_shift(self.loop, point)
-        self.label = f"{corner} {ibias:g} uA {self.peak if point == 'peak' else 'rest'} loop_{self.loop}"
-        self.folder = out / f"{amplifier}_{node}_{corner}_{ibias:g}ua_{point}"
+        self.label = f"{corner} {ibias:g} uA {self.peak} loop_{self.loop}"
+        self.folder = out / f"{amplifier}_{node}_{corner}_{ibias:g}ua_{self.peak}"
 
 
-# a project root of its own: the sign-off configuration, the loop bench cut to the point and the
-# netlist, with the capacitor when one is given
+# a project root of its own: the sign-off configuration, the loop bench cut to its output point
+# and the ibias, and the netlist, with the capacitor when one is given
 def prepare(case, root, files, delta_ff):
     for path in files:
         target = root / path.relative_to(ROOT)
@@ -150,7 +189,7 @@ def prepare(case, root, files, delta_ff):
         shutil.copy(path, target)
     bench = root / "benches" / f"loop_{case.loop}.sp"
     bench.parent.mkdir(parents=True, exist_ok=True)
-    bench.write_text(point_deck(case.loop, case.ibias, case.shift))
+    bench.write_text(point_deck(case.loop, case.ibias, "output"))
     netlist = root / "build/netlist/line_driver"
     if delta_ff:
         perturbed_netlist(case.netlist, netlist, case.subcircuit, case.node, delta_ff)
@@ -187,7 +226,7 @@ def run_signoff(job):
         raise RunFailed(f"{what}: signoff left {len(logs)} run logs of loop_{case.loop} in {out}, not 1")
     log = logs[0].read_text()
     figures = read_figures(log, 0, logs[0].parent, counts={"pm_deg": 1})
-    read_point(SimpleNamespace(ibias=case.ibias, shift=case.shift), log, logs[0].parent)
+    shift = read_point(case.loop, case.ibias, "output", log, figures, logs[0].parent)
 
     # the deck that ngspice ran must hold the copy
     ran = "\n".join(path.read_text() for path in sorted(logs[0].parent.glob("*.sp*")))
@@ -197,18 +236,24 @@ def run_signoff(job):
         copied = ".subckt" in ran.lower() and "cdelta" not in ran
     if not copied:
         raise RunFailed(f"{what}: the deck that signoff ran in {logs[0].parent} is not the prepared copy")
-    return figures["pm_deg"][0]
+    return figures["pm_deg"][0], shift
 
 
+# pm of the bare and the perturbed run, the change per step and the vin of the output point
 def study(case, files, jobs):
-    bare, perturbed = run_each(run_signoff, [(case, files, 0.0), (case, files, case.delta_ff)], jobs)
-    return bare, perturbed, (perturbed - bare) * STEP_FF / case.delta_ff
+    (bare, shift), (perturbed, again) = run_each(
+        run_signoff, [(case, files, 0.0), (case, files, case.delta_ff)], jobs)
+    if not math.isclose(shift, again, abs_tol=SHIFT_TOLERANCE_V):
+        raise RunFailed(f"the run with {case.delta_ff:g} fF found vin at {offset(again)}, the bare run "
+                        f"at {offset(shift)}")
+    return bare, perturbed, (perturbed - bare) * STEP_FF / case.delta_ff, shift
 
 
-def table(case, sizing, bare, perturbed, measured, model):
+def table(case, sizing, bare, perturbed, measured, model, shift, model_shift):
     ratio, verdict = judge(measured, model)
-    where = "vmid" if case.shift == 0 else f"vmid {'-' if case.shift < 0 else '+'} {abs(case.shift):g} V"
-    lines = [f"loop_{case.loop} at {case.corner}, ibias {case.ibias:g} uA, vin at {where}, "
+    lines = [f"loop_{case.loop} at {case.corner}, ibias {case.ibias:g} uA, vout at "
+             f"{offset(LOOP_PEAK_V['loop_' + case.loop])} (vin at {offset(shift)} in the bench, "
+             f"{offset(model_shift)} in the model), "
              f"{case.delta_ff:g} fF from {case.node} of {case.subcircuit} to ground",
              f"netlist {case.netlist}, model {sizing} at {case.label}",
              f"{'net':<8s} {'pm bare':>9s} {'pm with C':>10s} {'measured':>9s} {'model':>9s} "
@@ -226,7 +271,6 @@ def main(argv=None):
     parser.add_argument("--delta-ff", type=float, default=50.0)
     parser.add_argument("--corner")
     parser.add_argument("--ibias", type=float)
-    parser.add_argument("--point", choices=POINTS)
     parser.add_argument("--netlist", default=str(ROOT / "build/netlist/line_driver"))
     parser.add_argument("--sizing", default=str(ROOT / "build/line_driver/sizing.json"))
     parser.add_argument("--out", default=str(ROOT / "build/studies/node_margin"))
@@ -245,14 +289,19 @@ def main(argv=None):
         if args.node not in nodes_of(netlist, subcircuit):
             raise StudyError(f"{subcircuit} in {netlist} has no node {args.node}")
         files, corners = configuration()
-        points, changes = model_node(args.sizing, args.amp, args.node)
-        corner, ibias, point = least_point(points, loop, corners, args.corner, args.ibias, args.point)
-        case = Case(args.amp, args.node, corner, ibias, point, args.delta_ff, netlist, Path(args.out))
-        model = model_change(changes, case.label)
+        sizing = read_sizing(args.sizing)
+        points, changes = model_node(sizing, args.sizing, args.amp, args.node)
+        corner, ibias = least_point(points, loop, corners, args.corner, args.ibias)
+        case = Case(args.amp, args.node, corner, ibias, args.delta_ff, netlist, Path(args.out))
         if case.folder.exists():
             shutil.rmtree(case.folder)
-        bare, perturbed, measured = study(case, files, args.jobs)
-        text = table(case, args.sizing, bare, perturbed, measured, model)
+        model = model_change(changes, case.label)
+        vdd = number(corners[corner])
+        if vdd is None or vdd <= 0:
+            raise StudyError(f"the sign-off configuration gives {corner} a vdd of {corners[corner]}")
+        model_shift = model_vin(sizing, args.sizing, case, vdd / 2)
+        bare, perturbed, measured, shift = study(case, files, args.jobs)
+        text = table(case, args.sizing, bare, perturbed, measured, model, shift, model_shift)
     except (RunFailed, StudyError) as error:
         sys.exit(f"node_margin: {error}")
     (case.folder / "summary.txt").write_text(text + "\n")

@@ -7,14 +7,15 @@ import shutil
 import sys
 from pathlib import Path
 
-from tt_iq import CORNERS, ROOT, RunFailed, run_bench, run_each
+from tt_iq import (CORNERS, LOOP_PEAK_V, ROOT, SHIFT_TOLERANCE_V, RunFailed, loop_points, run_bench,
+                   run_each)
 
-# bench, amplifier under test and the shift of vin at the loaded peak
+# bench and amplifier under test
 LOOPS = {
-    "n": ("loop_n.sp", "error_amp_n", -0.5),
-    "p": ("loop_p.sp", "error_amp_p", 0.5),
+    "n": ("loop_n.sp", "error_amp_n"),
+    "p": ("loop_p.sp", "error_amp_p"),
 }
-POINTS = ("rest", "peak")
+POINTS = ("input", "output")
 
 # the loop benches inject their signal through this source, from its first node
 PROBE = "vprobe"
@@ -147,10 +148,16 @@ def amplifier_nodes(amplifier, subckts, devices, blocks):
     ports, inner, _ = subckts[amplifier]
     order = list(dict.fromkeys(ports + [node for _, members, _, _ in inner for node in members]))
 
+    # a source stacked on a held node holds its other node as well
     held = {"0": "ground"}
-    for name, model, terminals, _ in devices:
-        if model == "v" and terminals["minus"] == "0":
-            held.setdefault(terminals["plus"], f"held by source {name}")
+    sources = [(name, terminals) for name, model, terminals, _ in devices if model == "v"]
+    while True:
+        more = [(name, terminals["plus"]) for name, terminals in sources
+                if terminals["minus"] in held and terminals["plus"] not in held]
+        if not more:
+            break
+        for name, net in more:
+            held.setdefault(net, f"held by source {name}")
     probe = [terminals for name, _, terminals, _ in devices if name == PROBE]
     if len(probe) != 1:
         raise StudyError(f"the bench has no source {PROBE} to inject the loop signal")
@@ -168,24 +175,20 @@ def amplifier_nodes(amplifier, subckts, devices, blocks):
 
 # decks
 
-def point_shift(loop, point):
-    return LOOPS[loop][2] if point == "peak" else 0.0
-
-
-# the loop bench cut to one ibias and one vin point, the measurement left as it is
-def point_deck(loop, ibias, shift):
+# the loop bench cut to one point and one ibias, the measurement left as it is
+def point_deck(loop, ibias, point):
     text = (ROOT / "benches" / LOOPS[loop][0]).read_text()
-    for name, value in (("shift", shift), ("ib", ibias)):
+    for name, value in (("point", point), ("ib", f"{ibias:g}")):
         pattern = re.compile(rf"^(\s*foreach {name}) .*$", re.M)
         if len(pattern.findall(text)) != 1:
             raise StudyError(f"{LOOPS[loop][0]} has no single foreach over {name}")
-        text = pattern.sub(lambda match: f"{match.group(1)} {value:g}", text)
+        text = pattern.sub(lambda match: f"{match.group(1)} {value}", text)
     return text
 
 
-# the loop bench's circuit with a control section of its own at the same point
+# the loop bench's circuit with a control section of its own, at vin = vmid + shift
 def circuit_deck(loop, ibias, shift, control):
-    text = point_deck(loop, ibias, shift).split("\n.control", 1)[0]
+    text = (ROOT / "benches" / LOOPS[loop][0]).read_text().split("\n.control", 1)[0]
     return "\n".join([text.rstrip(), "", ".control", f"alterparam shift = {shift:g}",
                       f"alterparam ibias_ua = {ibias:g}", "reset", *control, ".endc", ".end", ""])
 
@@ -277,7 +280,6 @@ class Case:
     def __init__(self, loop, corner, ibias, point, netlist, out, delta_ff):
         self.loop, self.corner, self.ibias, self.point = loop, corner, ibias, point
         self.netlist, self.delta_ff = netlist, delta_ff
-        self.shift = point_shift(loop, point)
         self.name = f"{loop}_{corner}_{ibias:g}ua_{point}"
         self.folder = out / self.name
         self.amplifier = LOOPS[loop][1]
@@ -286,17 +288,14 @@ class Case:
         return f"loop_{self.loop} {what} at {self.corner}, {self.ibias:g} uA, {self.point}"
 
 
-def read_point(case, printed, folder):
-    found = re.findall(r"^point: ibias (\S+) uA, vin at vmid \+ (\S+) V$", printed, re.M)
-    try:
-        values = [(float(ibias), float(shift)) for ibias, shift in found]
-    except ValueError:
-        values = []
-    if len(values) != 1 or not all(math.isclose(got, want, abs_tol=1e-9)
-                                   for got, want in zip(values[0], (case.ibias, case.shift))):
-        ran = ", ".join(f"ibias {ibias} uA at vmid + {shift} V" for ibias, shift in found)
+# the single point of a cut loop bench, which must be the one asked for; returns vin - vmid
+def read_point(loop, ibias, point, printed, figures, folder):
+    found = loop_points(f"loop_{loop}", printed, figures, folder)
+    if len(found) != 1 or not (math.isclose(float(found[0][0]), ibias) and found[0][1] == point):
+        ran = ", ".join(f"ibias {at} uA at the {which} point" for at, which, _ in found)
         raise RunFailed(f"ngspice in {folder} ran {ran or 'no point'}, "
-                        f"not ibias {case.ibias:g} uA at vmid + {case.shift:g} V")
+                        f"not ibias {ibias:g} uA at the {point} point")
+    return found[0][2]
 
 
 def run_loop(job):
@@ -308,26 +307,27 @@ def run_loop(job):
             netlist = perturbed_netlist(case.netlist, folder / "netlist", case.amplifier, node,
                                         case.delta_ff)
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / "bench.sp").write_text(point_deck(case.loop, case.ibias, case.shift))
+        (folder / "bench.sp").write_text(point_deck(case.loop, case.ibias, case.point))
         figures = run_bench(folder, (folder / "bench.sp").resolve(), netlist,
                             case.title(f"with {case.delta_ff:g} fF on {node}" if node else "unperturbed"),
                             CORNERS[case.corner], counts={"p2_mhz": 1, "pm_deg": 1, "ugf_mhz": 1})
-        read_point(case, (folder / "run.log").read_text(), folder)
+        shift = read_point(case.loop, case.ibias, case.point, (folder / "run.log").read_text(), figures,
+                           folder)
     except RunFailed as error:
         raise RunFailed(f"{case.name}, {node or 'unperturbed'}: {error}") from None
     p2 = figures["p2_mhz"][0]
     if p2 <= 0:
         raise RunFailed(f"{case.name}, {node or 'unperturbed'}: p2 reads {p2} MHz")
-    return p2, figures["ugf_mhz"][0], figures["pm_deg"][0]
+    return p2, figures["ugf_mhz"][0], figures["pm_deg"][0], shift
 
 
-def run_op(case, nets):
+def run_op(case, nets, shift):
     folder = case.folder / "op"
     names = {net: f"v_{index}" for index, net in enumerate(nets)}
     control = ["op", *(f"let {name} = v({net})" for net, name in names.items()),
                *(f"print {name}" for name in names.values())]
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "bench.sp").write_text(circuit_deck(case.loop, case.ibias, case.shift, control))
+    (folder / "bench.sp").write_text(circuit_deck(case.loop, case.ibias, shift, control))
     try:
         figures = run_bench(folder, (folder / "bench.sp").resolve(), case.netlist,
                             case.title("operating point"), CORNERS[case.corner],
@@ -384,11 +384,16 @@ def ranking(rows):
     return ranked + [row for row in rows if row["share"] is None]
 
 
+def offset(volts):
+    return f"vmid {'-' if volts < 0 else '+'} {abs(volts):g} V"
+
+
 def table(case, base, rows, skipped, unread):
     mos, res, cap, temp, vdd = CORNERS[case.corner]
-    where = {"rest": "vin = vmid (rest)",
-             "peak": f"vin = vmid {'-' if case.shift < 0 else '+'} {abs(case.shift):g} V (loaded peak)"}
-    p2, ugf, pm = base
+    p2, ugf, pm, vin_shift = base
+    peak = offset(LOOP_PEAK_V[f"loop_{case.loop}"])
+    where = {"input": f"vin = {peak} (input point)",
+             "output": f"vout = {peak} (output point, vin = {offset(vin_shift)})"}
     lines = [f"loop_{case.loop}, {case.corner} ({mos}, {res}, {cap}, {temp} C, {vdd:g} V), "
              f"ibias {case.ibias:g} uA, {where[case.point]}, {case.delta_ff:g} fF a node",
              f"netlist {case.netlist}",
@@ -421,7 +426,7 @@ def study(case, jobs):
     subckts = subcircuits(case.netlist)
     if case.amplifier not in subckts:
         raise StudyError(f"{case.netlist} holds no {case.amplifier}")
-    bench = point_deck(case.loop, case.ibias, case.shift)
+    bench = point_deck(case.loop, case.ibias, case.point)
     devices, blocks = expand(deck_elements(bench), subckts)
     perturbed, skipped = amplifier_nodes(case.amplifier, subckts, devices, blocks)
 
@@ -429,12 +434,18 @@ def study(case, jobs):
     results = run_each(run_loop, [(case, None)] + [(case, node) for node, _ in perturbed], jobs)
     base, p2s = results[0], [result[0] for result in results[1:]]
 
+    # a capacitor leaves the dc point alone, so every output point must sit at the same vin
+    for (node, _), result in zip(perturbed, results[1:]):
+        if not math.isclose(result[3], base[3], abs_tol=SHIFT_TOLERANCE_V):
+            raise RunFailed(f"{case.name}, {node}: vin at {offset(result[3])}, where the unperturbed "
+                            f"run had {offset(base[3])}")
+
     # capacitance of each node at the operating point
     groups = {net: touching(net, devices) for _, net in perturbed}
     probed = [(node, net) for node, net in perturbed if groups[net]]
     nets = sorted({other for group in groups.values() for _, _, terminals, _ in group
                    for other in terminals.values() if other != "0"})
-    voltages = run_op(case, nets)
+    voltages = run_op(case, nets, base[3])
     probes = dict(zip(probed, run_each(run_probe, [(case, node, net, groups[net], voltages)
                                                    for node, net in probed], jobs)))
 
@@ -471,7 +482,7 @@ def main(argv=None):
     parser.add_argument("--loop", choices=LOOPS, default="n")
     parser.add_argument("--corner", choices=CORNERS, default="ff")
     parser.add_argument("--ibias", type=float, default=5.6)
-    parser.add_argument("--point", choices=POINTS, nargs="+", default=["peak"])
+    parser.add_argument("--point", choices=POINTS, nargs="+", default=["output"])
     parser.add_argument("--delta-ff", type=float, default=20.0)
     parser.add_argument("--netlist", default=str(ROOT / "netlist/line_driver"))
     parser.add_argument("--out", default=str(ROOT / "build/studies/p2_nodes"))

@@ -13,26 +13,32 @@ import node_margin
 from node_margin import judge, least_point
 from p2_nodes import StudyError
 
-# what ngspice-45 printed in signoff's run of loop_p cut to ff, 5.6 uA and the loaded peak, trimmed
+# what ngspice-45 printed in signoff's run of loop_p cut to ff, 5.6 uA and the output point, on the
+# bare netlist, trimmed
 LOG = """
-Circuit: * loop_p: loop gain of the error amplifier EP through MP
+Circuit: * run at ff, 3.6 v, -40 c, res bcs, cap bcs
 
 Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
+No. of Data Rows : 36
+shift_out           =  5.348462e-01
+Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
 No. of Data Rows : 1001
-ugf                 =  1.000029e+08
-ugf_deg             =  -1.193814e+02
-p2                  =  1.528206e+08
-point: ibias 5.6 uA, vin at vmid + 0.5 V
-pm_deg = 6.0618600000e+01
-ugf_mhz = 1.0002900000e+02
-p2_mhz = 1.5282060000e+02
+Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
+No. of Data Rows : 1001
+ugf                 =  8.150833e+07
+ugf_deg             =  -1.194107e+02
+p2                  =  1.255995e+08
+point: ibias 5.6 uA, vin at vmid + 0.534846 V (output)
+pm_deg = 6.0589300000e+01
+ugf_mhz = 8.1508330000e+01
+p2_mhz = 1.2559950000e+02
 Note: Simulation executed from .control section
 """
 
 MET = """\
-loop_p ff cload=15p rload=50: ugf=1e+08, ugf_deg=-119.38, p2=1.5282e+08, pm_deg=60.619, ugf_mhz=100, p2_mhz=152.82
-row pm_loop_p, met on the schematic: 60.6186 deg (at least 60) at ff cload=15p rload=50
-Not a sign-off. Schematic of line_driver
+loop_p ff cload=15p rload=50: shift_out=0.53485, ugf=8.1508e+07, ugf_deg=-119.41, p2=1.256e+08, pm_deg=60.589, ugf_mhz=81.508, p2_mhz=125.6
+row pm_loop_p, met on the schematic: 60.5893 deg (at least 60) at ff cload=15p rload=50
+Not a sign-off. Schematic of line_driver; runs in run/spec
 """
 
 # a stand-in for signoff sim: it copies the netlist and the printout of its run folder (bare or
@@ -74,18 +80,28 @@ Xep vdd vss vin fb_p gate_p ref_p ibias vout error_amp_p
 LEAST = "ff 5.6 uA peak_p loop_p"
 
 
-def sizing(change=-0.1718, points=None):
-    points = points or {LEAST: 62.84, "ff 5.6 uA rest loop_p": 66.0, "tt 7.5 uA peak_p loop_p": 70.0,
-                        "ss_bcs 5.6 uA peak_p loop_p": 61.0, "ff 5.6 uA peak_n loop_n": 62.9}
+# the sizer's points at ff, where vmid is 1.8 V, with vout at the peak as it finds it
+def evaluation(vin_v=2.332383, vout_v=2.30004):
+    return {"points": [{"corner": "ff", "ibias_ua": 5.6, "point": "rest", "vin_v": 1.8, "vout_v": 1.80011},
+                       {"corner": "ff", "ibias_ua": 5.6, "point": "peak_n", "vin_v": 1.2686, "vout_v": 1.29997},
+                       {"corner": "ff", "ibias_ua": 5.6, "point": "peak_p", "vin_v": vin_v, "vout_v": vout_v},
+                       {"corner": "ff", "ibias_ua": 7.5, "point": "peak_p", "vin_v": 2.3301, "vout_v": 2.29998}]}
+
+
+def sizing(change=-0.1718, points=None, **peak):
+    points = points or {LEAST: 62.84, "tt 7.5 uA peak_p loop_p": 70.0, "ss_bcs 5.6 uA peak_p loop_p": 61.0,
+                        "ff 5.6 uA peak_n loop_n": 62.9}
     node = {"amplifier": "ep", "net": "n1", "change_deg_per_10ff": change,
             "point_changes_deg_per_10ff": {label: change for label in points}}
     other = dict(node, net="n2")
-    return {"sizing": {}, "node_margins": {"point_pm_deg": points, "nodes": [other, node]}}
+    return {"sizing": {"evaluation": evaluation(**peak)},
+            "node_margins": {"point_pm_deg": points, "nodes": [other, node]}}
 
 
-def printout(pm_deg, shift="0.5"):
-    return (LOG.replace("pm_deg = 6.0618600000e+01", f"pm_deg = {pm_deg:.10e}")
-               .replace("vmid + 0.5 V", f"vmid + {shift} V"))
+def printout(pm_deg, shift="0.534846"):
+    return (LOG.replace("pm_deg = 6.0589300000e+01", f"pm_deg = {pm_deg:.10e}")
+               .replace("vmid + 0.534846 V", f"vmid + {shift} V")
+               .replace("5.348462e-01", f"{float(shift):e}"))
 
 
 class Study(unittest.TestCase):
@@ -111,7 +127,7 @@ class Study(unittest.TestCase):
         self.sizing = self.root / "sizing.json"
         self.sizing.write_text(json.dumps(sizing()))
         self.out = self.root / "out"
-        self.case = self.out / "ep_n1_ff_5.6ua_peak"
+        self.case = self.out / "ep_n1_ff_5.6ua_peak_p"
 
     def runs(self, bare=60.6186, capacitor=59.7596, code=0, text=None):
         for run, pm in (("bare", bare), ("capacitor", capacitor)):
@@ -142,12 +158,15 @@ class Study(unittest.TestCase):
         self.assertEqual(self.row(printed).split(),
                          ["n1", "60.6186", "59.7596", "-0.1718", "-0.1718", "1.000", "agrees"])
         self.assertIn(f"model {self.sizing} at {LEAST}", printed)
+        self.assertEqual(printed.splitlines()[0],
+                         "loop_p at ff, ibias 5.6 uA, vout at vmid + 0.5 V (vin at vmid + 0.534846 V in the "
+                         "bench, vmid + 0.532383 V in the model), 50 fF from n1 of error_amp_p to ground")
         self.assertEqual((self.case / "summary.txt").read_text().strip(), printed.strip())
 
         # each run in a root of its own with the bench cut to the point
         for run in ("bare", "capacitor"):
             bench = (self.case / run / "benches/loop_p.sp").read_text()
-            self.assertIn("foreach shift 0.5\n", bench)
+            self.assertIn("foreach point output\n", bench)
             self.assertIn("foreach ib 5.6\n", bench)
             args = (self.printouts / f"{run}.args").read_text().split()
             self.assertEqual(args[:6], ["sim", "signoff/line_driver.toml", "loop_p", "--schematic",
@@ -157,10 +176,10 @@ class Study(unittest.TestCase):
         self.assertIn("cdelta n1 0 50f\n.ends error_amp_p", copy)
         self.assertNotIn("cdelta", (self.case / "bare/build/netlist/line_driver/error_amp_p.spice").read_text())
 
-    def test_delta_and_point_given(self):
+    def test_delta_corner_and_ibias_given(self):
         self.sizing.write_text(json.dumps(sizing(change=-0.2)))
         self.runs(capacitor=60.5186)
-        printed = self.study("--delta-ff", "5", "--corner", "ff", "--ibias", "5.6", "--point", "peak")
+        printed = self.study("--delta-ff", "5", "--corner", "ff", "--ibias", "5.6")
         self.assertEqual(self.row(printed).split()[3:], ["-0.2000", "-0.2000", "1.000", "agrees"])
         self.assertIn("cdelta n1 0 5f\n", (self.case / "capacitor/build/netlist/line_driver/error_amp_p.spice").read_text())
 
@@ -174,7 +193,7 @@ class Study(unittest.TestCase):
                 self.assertTrue(self.row(self.study()).endswith(verdict))
 
     def test_missed_row_is_a_measurement(self):
-        self.runs(code=1, text=MET.replace("met on the schematic: 60.6186", "missed on the schematic: 59.7"))
+        self.runs(code=1, text=MET.replace("met on the schematic: 60.5893", "missed on the schematic: 59.7"))
         self.assertTrue(self.row(self.study()).endswith("agrees"))
 
     def test_failed_runs(self):
@@ -192,18 +211,68 @@ class Study(unittest.TestCase):
 
     def test_garbled_or_missing_values(self):
         cases = {
-            "garbled": (LOG.replace("6.0618600000e+01", "6.06l86e+01"), "not a finite number"),
-            "nan": (LOG.replace("6.0618600000e+01", "nan"), "not a finite number"),
-            "missing": (LOG.replace("pm_deg = 6.0618600000e+01\n", ""), "0 values of pm_deg, not 1"),
+            "garbled": (LOG.replace("6.0589300000e+01", "6.06l86e+01"), "not a finite number"),
+            "nan": (LOG.replace("6.0589300000e+01", "nan"), "not a finite number"),
+            "missing": (LOG.replace("pm_deg = 6.0589300000e+01\n", ""), "0 values of pm_deg, not 1"),
             "twice": (LOG + "pm_deg = 6.0e+01\n", "2 values of pm_deg, not 1"),
             "error": (LOG.replace("point:", "Error: measure ugf out of interval\npoint:"), "Error: measure"),
-            "other point": (printout(60.6, shift="0"), "not ibias 5.6 uA at vmid \\+ 0.5 V"),
+            "other point": (LOG.replace("shift_out           =  5.348462e-01\n", "")
+                                .replace("0.534846 V (output)", "0.5 V (input)"),
+                            "ran ibias 5.6 uA at the input point, not ibias 5.6 uA at the output point"),
+            "garbled point": (LOG.replace("0.534846 V", "0.53484G V"), "not a point of loop_p"),
+            "point before": (LOG.replace(" (output)", ""), "not a point of loop_p"),
+            "no point": (LOG.replace("point:", "pointed:"), "ran output points at vin = vmid \\+ none V"),
         }
         for name, (log, said) in cases.items():
             with self.subTest(name):
                 self.runs()
                 (self.printouts / "capacitor.log").write_text(log)
                 self.fails(said)
+
+    # a capacitor leaves the dc point alone, so a run at another vin is no comparison
+    def test_runs_at_another_vin(self):
+        self.runs()
+        (self.printouts / "capacitor.log").write_text(printout(59.7596, shift="0.534946"))
+        self.fails("the run with 50 fF found vin at vmid \\+ 0.534946 V, the bare run at vmid \\+ 0.534846 V")
+
+    # the sizer must hold vout where the bench's output point does, to 1 mV
+    def test_peak_of_the_sizer(self):
+        for vout, said in ((2.3009, None), (2.2991, None), (2.3011, "puts vout at vmid \\+ 0.5011 V"),
+                           (2.2989, "puts vout at vmid \\+ 0.4989 V"), (2.2694, "puts vout at vmid \\+ 0.4694 V")):
+            with self.subTest(vout=vout):
+                self.sizing.write_text(json.dumps(sizing(vout_v=vout)))
+                self.runs()
+                if said is None:
+                    self.assertIn("agrees", self.row(self.study()))
+                else:
+                    self.fails(said + ", not at vmid \\+ 0.5 V where loop_p reads its output point")
+
+    def test_sizer_point_missing_or_garbled(self):
+        self.runs()
+        cases = {
+            "no evaluation": ({"node_margins": sizing()["node_margins"]},
+                              "has no points of the sizer's evaluation"),
+            "no vin": (sizing(vin_v=None), "gives peak_p at ff and 5.6 uA vin_v None and vout_v 2.30004"),
+            "a text": (sizing(vout_v="2.3"), "vout_v 2.3$"),
+        }
+        twice = sizing()
+        twice["sizing"]["evaluation"]["points"].append(dict(twice["sizing"]["evaluation"]["points"][2]))
+        cases["twice"] = (twice, "holds 2 points peak_p at ff and 5.6 uA, not 1")
+        gone = sizing()
+        del gone["sizing"]["evaluation"]["points"][2]
+        cases["gone"] = (gone, "holds 0 points peak_p at ff and 5.6 uA, not 1")
+        for case, (data, said) in cases.items():
+            with self.subTest(case):
+                self.sizing.write_text(json.dumps(data))
+                self.fails(said)
+
+    def test_corner_without_vdd(self):
+        self.runs()
+        files, corners = node_margin.configuration()
+        for vdd in (None, 0, "3.6"):
+            with self.subTest(vdd=vdd):
+                with mock.patch.object(node_margin, "configuration", return_value=(files, corners | {"ff": vdd})):
+                    self.fails(f"the sign-off configuration gives ff a vdd of {vdd}")
 
     def test_no_run_log(self):
         self.runs()
@@ -254,12 +323,18 @@ class Verdict(unittest.TestCase):
 class LeastPoint(unittest.TestCase):
     def test_least_at_the_corners_signoff_runs(self):
         points = {"ff 5.6 uA peak_p loop_p": 62.8, "ss_bcs 5.6 uA peak_p loop_p": 61.0,
-                  "tt 7.5 uA rest loop_p": 62.9, "ff 5.6 uA peak_n loop_n": 50.0}
-        self.assertEqual(least_point(points, "p", ["tt", "ss", "ff"]), ("ff", 5.6, "peak"))
+                  "tt 7.5 uA peak_p loop_p": 62.9, "ff 5.6 uA peak_n loop_n": 50.0}
+        self.assertEqual(least_point(points, "p", ["tt", "ss", "ff"]), ("ff", 5.6))
+        self.assertEqual(least_point(points, "n", ["tt", "ss", "ff"]), ("ff", 5.6))
+
+    # the benches read loop_n and loop_p at rest no more, so a sizer's rest label is passed over
+    def test_rest_is_not_a_point(self):
+        points = {"ff 5.6 uA rest loop_p": 50.0, "ff 9.4 uA peak_p loop_p": 62.8, "tt 5.6 uA peak_n loop_p": 40.0}
+        self.assertEqual(least_point(points, "p", ["tt", "ff"]), ("ff", 9.4))
 
     def test_unequal_points_in_both_orders(self):
-        for low, high in (("tt 7.5 uA rest loop_p", "ff 5.6 uA peak_p loop_p"),
-                          ("ff 5.6 uA peak_p loop_p", "tt 7.5 uA rest loop_p")):
+        for low, high in (("tt 7.5 uA peak_p loop_p", "ff 5.6 uA peak_p loop_p"),
+                          ("ff 5.6 uA peak_p loop_p", "tt 7.5 uA peak_p loop_p")):
             with self.subTest(least=low):
                 found = least_point({low: 61.0, high: 62.0}, "p", ["tt", "ff"])
                 self.assertEqual(found[0], low.split()[0])
@@ -267,9 +342,9 @@ class LeastPoint(unittest.TestCase):
                 self.assertEqual(found[0], low.split()[0])
 
     def test_options_narrow_the_choice(self):
-        points = {"ff 5.6 uA peak_p loop_p": 62.8, "ff 5.6 uA rest loop_p": 66.0, "ss 9.4 uA peak_p loop_p": 64.0}
-        self.assertEqual(least_point(points, "p", ["ss", "ff"], point="rest"), ("ff", 5.6, "rest"))
-        self.assertEqual(least_point(points, "p", ["ss", "ff"], corner="ss"), ("ss", 9.4, "peak"))
+        points = {"ff 5.6 uA peak_p loop_p": 62.8, "ff 7.5 uA peak_p loop_p": 66.0, "ss 9.4 uA peak_p loop_p": 64.0}
+        self.assertEqual(least_point(points, "p", ["ss", "ff"], ibias=7.5), ("ff", 7.5))
+        self.assertEqual(least_point(points, "p", ["ss", "ff"], corner="ss"), ("ss", 9.4))
         with self.assertRaises(StudyError):
             least_point({"ff 5.6 uA peak_p loop_p": math.nan}, "p", ["ff"])
 

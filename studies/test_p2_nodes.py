@@ -12,25 +12,30 @@ from p2_nodes import StudyError, node_figures, op_capacitance, ranking
 from test_tt_iq import FakeNgspice
 from tt_iq import ROOT
 
-# what ngspice-45 printed for the single-point loop_n deck at ff, 5.6 uA and the loaded peak,
-# trimmed
+# what ngspice-45 printed for the single-point loop_n deck at ff, 5.6 uA and the output point, on
+# the committed netlist of a12344b, trimmed
 LOOP = """
-Circuit: * loop_n unperturbed at ff, 5.6 ua, peak
+Circuit: * loop_n unperturbed at ff, 5.6 ua, output
 
 Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
-
-Using SPARSE 1.3 as Direct Linear Solver
- Reference value :  1.00000e+00
+No. of Data Rows : 36
+shift_out           =  -5.287077e-01
+Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
 No. of Data Rows : 1001
-ugf                 =  8.757201e+07
-ugf_deg             =  -1.118267e+02
-p2                  =  1.627564e+08
-point: ibias 5.6 uA, vin at vmid + -0.5 V
-pm_deg = 6.817330e+01
-ugf_mhz = 8.757201e+01
-p2_mhz = 1.627564e+02
+Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
+No. of Data Rows : 1001
+ugf                 =  7.309482e+07
+ugf_deg             =  -1.210926e+02
+p2                  =  1.028373e+08
+point: ibias 5.6 uA, vin at vmid + -0.528708 V (output)
+pm_deg = 5.890740e+01
+ugf_mhz = 7.309482e+01
+p2_mhz = 1.028373e+02
 Note: Simulation executed from .control section
 """
+
+# the same deck cut to the input point, where no dc search runs
+INPUT_LINE = "point: ibias 5.6 uA, vin at vmid + -0.5 V (input)"
 
 # a small amplifier in place of error_amp_n: n1 carries three devices, tail a MOS source and a
 # resistor end, ref and vbias nothing at all
@@ -58,9 +63,12 @@ PROBED = ("out", "vout", "n1", "tail")
 BASE_MHZ = 160.0
 
 
-def loop_printout(p2_mhz, shift="-0.5"):
-    return (LOOP.replace("p2_mhz = 1.627564e+02", f"p2_mhz = {p2_mhz:e}")
-                .replace("vmid + -0.5 V", f"vmid + {shift} V"))
+def loop_printout(p2_mhz, point="output"):
+    text = LOOP.replace("p2_mhz = 1.028373e+02", f"p2_mhz = {p2_mhz:e}")
+    if point == "input":
+        text = (text.replace("shift_out           =  -5.287077e-01\n", "")
+                    .replace("point: ibias 5.6 uA, vin at vmid + -0.528708 V (output)", INPUT_LINE))
+    return text
 
 
 def op_printout():
@@ -84,12 +92,12 @@ class Study(unittest.TestCase):
         (self.netlist / "line_driver.spice").write_text(DRIVER)
         self.out = self.fake.root / "out"
 
-    def prints(self, p2=None, farads=None, shift="-0.5"):
+    def prints(self, p2=None, farads=None, point="output"):
         p2 = {node: BASE_MHZ for node in NODES} | (p2 or {})
         farads = {"out": 400e-15, "vout": 17e-12, "n1": 500e-15, "tail": 1e-12} | (farads or {})
-        self.fake.prints("loop_none", loop_printout(BASE_MHZ, shift))
+        self.fake.prints("loop_none", loop_printout(BASE_MHZ, point))
         for node in NODES:
-            self.fake.prints(f"loop_{node}", loop_printout(p2[node], shift))
+            self.fake.prints(f"loop_{node}", loop_printout(p2[node], point))
         self.fake.prints("op", op_printout())
         for node in PROBED:
             self.fake.prints(f"cap_{node}", probe_printout(farads[node]))
@@ -97,15 +105,15 @@ class Study(unittest.TestCase):
     def study(self, *options):
         printed = io.StringIO()
         with contextlib.redirect_stdout(printed):
-            p2_nodes.main(["--loop", "n", "--corner", "ff", "--ibias", "5.6", "--point", "peak",
-                           "--netlist", str(self.netlist), "--out", str(self.out), *options])
+            p2_nodes.main(["--loop", "n", "--corner", "ff", "--ibias", "5.6", "--netlist", str(self.netlist),
+                           "--out", str(self.out), *options])
         return printed.getvalue()
 
     def fails(self, said):
         with self.assertRaises(SystemExit) as caught:
             self.study()
         self.assertRegex(str(caught.exception.code), said)
-        self.assertFalse((self.out / "n_ff_5.6ua_peak/summary.txt").exists())
+        self.assertFalse((self.out / "n_ff_5.6ua_output/summary.txt").exists())
         self.assertFalse((self.out / "summary.txt").exists())
 
     def ranked(self, printed):
@@ -124,22 +132,30 @@ class Study(unittest.TestCase):
         self.assertRegex(rows["tail"], r"-61\.7  raises p2$")
         for node in ("ref", "vbias"):
             self.assertRegex(rows[node], r"not ranked: no device with capacitance on it$")
+        self.assertTrue(printed.startswith(
+            "loop_n, ff (mos_ff, res_bcs, cap_bcs, -40 C, 3.6 V), ibias 5.6 uA, vout = vmid - 0.5 V "
+            "(output point, vin = vmid - 0.528708 V), 20 fF a node\n"))
         self.assertIn("not perturbed: vdd (vdd, held by source vdd), vss (0, ground), "
                       "vin (vin, held by source vin), fb (fb_n, the node where vprobe injects",
                       printed)
         self.assertIn("C op leaves out the rppd resistors, which print no capacitance at their "
                       "operating point: xdut.xen.xrd1 (tail)", printed)
         summary = (self.out / "summary.txt").read_text()
-        self.assertEqual(summary, (self.out / "n_ff_5.6ua_peak/summary.txt").read_text())
+        self.assertEqual(summary, (self.out / "n_ff_5.6ua_output/summary.txt").read_text())
+
+        # the operating point at the vin that the unperturbed run found
+        deck = (self.out / "n_ff_5.6ua_output/op/bench.sp").read_text()
+        self.assertIn(".control\nalterparam shift = -0.528708\nalterparam ibias_ua = 5.6\nreset\nop\n", deck)
+        self.assertIn("foreach point output\n", (self.out / "n_ff_5.6ua_output/loop_n1/bench.sp").read_text())
         self.assertEqual(summary.strip(), printed.strip())
 
     def test_capacitor_in_each_run(self):
         self.prints()
         self.study("--delta-ff", "35")
         for node in NODES:
-            text = (self.out / f"n_ff_5.6ua_peak/loop_{node}/netlist/error_amp_n.spice").read_text()
+            text = (self.out / f"n_ff_5.6ua_output/loop_{node}/netlist/error_amp_n.spice").read_text()
             self.assertIn(f"cdelta {node} 0 35f\n.ends error_amp_n", text)
-        self.assertNotIn("cdelta", (self.out / "n_ff_5.6ua_peak/op/run.sp").read_text())
+        self.assertNotIn("cdelta", (self.out / "n_ff_5.6ua_output/op/run.sp").read_text())
 
     def test_ranking_in_both_orders(self):
         for low, high in (("n1", "out"), ("out", "n1")):
@@ -158,12 +174,12 @@ class Study(unittest.TestCase):
         for value in ("1.58O0e+02", "nan", "inf", ""):
             with self.subTest(value=value):
                 self.prints()
-                self.fake.prints("loop_n1", LOOP.replace("p2_mhz = 1.627564e+02", f"p2_mhz = {value}"))
+                self.fake.prints("loop_n1", LOOP.replace("p2_mhz = 1.028373e+02", f"p2_mhz = {value}"))
                 self.fails(re.escape(f"p2_mhz = {value}, not a finite number"))
 
     def test_missing_values(self):
         cases = {
-            "loop_tail": (LOOP.replace("p2_mhz = 1.627564e+02\n", ""), "0 values of p2_mhz, not 1"),
+            "loop_tail": (LOOP.replace("p2_mhz = 1.028373e+02\n", ""), "0 values of p2_mhz, not 1"),
             "op": ("v_0 = 1.0\n", "0 values of v_1, not 1"),
             "cap_n1": (probe_printout(5e-13).replace("c_ac", "c_dc"), "0 values of c_ac, not 1"),
             "cap_vout": (probe_printout(1e-12).replace("op_2_c =", "op_2_x ="), "0 values of op_2_c"),
@@ -186,9 +202,41 @@ class Study(unittest.TestCase):
 
     def test_point_other_than_asked(self):
         self.prints()
-        self.fake.prints("loop_none", loop_printout(BASE_MHZ, shift="0"))
-        self.fails(r"unperturbed: ngspice in .*loop_none ran ibias 5.6 uA at vmid \+ 0 V, "
-                   r"not ibias 5.6 uA at vmid \+ -0.5 V")
+        self.fake.prints("loop_none", loop_printout(BASE_MHZ, "input"))
+        self.fails(r"unperturbed: ngspice in .*loop_none ran ibias 5.6 uA at the input point, "
+                   r"not ibias 5.6 uA at the output point")
+
+        self.prints()
+        self.fake.prints("loop_out", LOOP.replace("ibias 5.6 uA", "ibias 7.5 uA"))
+        self.fails(r"out: ngspice in .*loop_out ran ibias 7.5 uA at the output point, "
+                   r"not ibias 5.6 uA at the output point")
+
+    def test_point_missing_or_garbled(self):
+        line = "point: ibias 5.6 uA, vin at vmid + -0.528708 V (output)\n"
+        cases = {
+            "missing": ("", "ran output points at vin = vmid \\+ none V, where its dc search found -0.528708"),
+            "the form before": ("point: ibias 5.6 uA, vin at vmid + -0.528708 V\n", "not a point of loop_n"),
+            "garbled": (line.replace("-0.528708", "-0.52B708"), "not a point of loop_n"),
+            "twice": (line + line.replace("-0.528708", "-0.5"), "ran output points at vin"),
+        }
+        for case, (text, said) in cases.items():
+            with self.subTest(case=case):
+                self.prints()
+                self.fake.prints("loop_n1", LOOP.replace(line, text))
+                self.fails(said)
+
+    def test_input_point(self):
+        self.prints(point="input")
+        printed = self.study("--point", "input")
+        self.assertIn("ibias 5.6 uA, vin = vmid - 0.5 V (input point), 20 fF a node", printed)
+        self.assertIn("alterparam shift = -0.5\n", (self.out / "n_ff_5.6ua_input/op/bench.sp").read_text())
+
+    # a capacitor cannot move the dc point, so a run that found another vin is not compared
+    def test_perturbed_run_at_another_vin(self):
+        self.prints()
+        self.fake.prints("loop_tail", LOOP.replace("-0.528708 V", "-0.528808 V")
+                                          .replace("-5.287077e-01", "-5.288077e-01"))
+        self.fails("tail: vin at vmid - 0.528808 V, where the unperturbed run had vmid - 0.528708 V")
 
     def test_capacitance_that_is_not_one(self):
         self.prints(farads={"n1": -1e-15})
@@ -197,23 +245,24 @@ class Study(unittest.TestCase):
     def test_earlier_case_stays_in_summary(self):
         self.prints()
         self.study()
-        self.prints(shift="0")
-        self.study("--point", "rest")
+        self.prints(point="input")
+        self.study("--point", "input")
         summary = (self.out / "summary.txt").read_text()
         self.assertEqual(summary.count("unperturbed: p2"), 2)
-        self.assertLess(summary.index("vin = vmid - 0.5 V"), summary.index("vin = vmid (rest)"))
+        self.assertLess(summary.index("vin = vmid - 0.5 V (input point)"), summary.index("(output point"))
 
 
 class Decks(unittest.TestCase):
     def test_point_deck_keeps_the_measurement(self):
-        for loop, shift in (("n", -0.5), ("p", 0.5)):
-            with self.subTest(loop=loop):
-                bench = (ROOT / "benches" / f"loop_{loop}.sp").read_text().splitlines()
-                deck = p2_nodes.point_deck(loop, 9.4, shift).splitlines()
-                changed = [(old.strip(), new.strip()) for old, new in zip(bench, deck) if old != new]
-                self.assertEqual(len(bench), len(deck))
-                self.assertEqual(changed, [(f"foreach shift 0 {shift:g}", f"foreach shift {shift:g}"),
-                                           ("foreach ib 5.6 7.5 9.4", "foreach ib 9.4")])
+        for loop in ("n", "p"):
+            for point in ("input", "output"):
+                with self.subTest(loop=loop, point=point):
+                    bench = (ROOT / "benches" / f"loop_{loop}.sp").read_text().splitlines()
+                    deck = p2_nodes.point_deck(loop, 9.4, point).splitlines()
+                    changed = [(old.strip(), new.strip()) for old, new in zip(bench, deck) if old != new]
+                    self.assertEqual(len(bench), len(deck))
+                    self.assertEqual(changed, [("foreach point input output", f"foreach point {point}"),
+                                               ("foreach ib 5.6 7.5 9.4", "foreach ib 9.4")])
 
     def test_bench_with_two_sweeps_is_refused(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -223,7 +272,14 @@ class Decks(unittest.TestCase):
             (root / "benches/loop_n.sp").write_text(text.replace("foreach ib", "foreach ib 1\nforeach ib", 1))
             with mock.patch.object(p2_nodes, "ROOT", root):
                 with self.assertRaisesRegex(StudyError, "loop_n.sp has no single foreach over ib"):
-                    p2_nodes.point_deck("n", 5.6, -0.5)
+                    p2_nodes.point_deck("n", 5.6, "output")
+
+            # the decks before the output point stepped vin itself
+            (root / "benches/loop_n.sp").write_text(text.replace("foreach point input output",
+                                                                 "foreach shift 0 -0.5"))
+            with mock.patch.object(p2_nodes, "ROOT", root):
+                with self.assertRaisesRegex(StudyError, "loop_n.sp has no single foreach over point"):
+                    p2_nodes.point_deck("n", 5.6, "output")
 
     def test_nodes_of_the_committed_netlist(self):
         netlist = ROOT / "netlist/line_driver"
@@ -234,7 +290,7 @@ class Decks(unittest.TestCase):
         }
         for loop, (amplifier, block, vbias, fb) in cases.items():
             with self.subTest(loop=loop):
-                bench = p2_nodes.point_deck(loop, 5.6, 0)
+                bench = p2_nodes.point_deck(loop, 5.6, "input")
                 devices, blocks = p2_nodes.expand(p2_nodes.deck_elements(bench), subckts)
                 perturbed, skipped = p2_nodes.amplifier_nodes(amplifier, subckts, devices, blocks)
                 gate = "gate_" + loop
@@ -284,7 +340,7 @@ class Decks(unittest.TestCase):
             (netlist / "error_amp_n.spice").write_text(amplifier)
             (netlist / "line_driver.spice").write_text(DRIVER)
             subckts = p2_nodes.subcircuits(netlist)
-        devices, _ = p2_nodes.expand(p2_nodes.deck_elements(p2_nodes.point_deck("n", 5.6, -0.5)), subckts)
+        devices, _ = p2_nodes.expand(p2_nodes.deck_elements(p2_nodes.point_deck("n", 5.6, "output")), subckts)
         on_n1 = p2_nodes.touching("xdut.xen.n1", devices)
         self.assertEqual([name for name, *_ in on_n1],
                          ["xdut.xen.xm1", "xdut.xen.xm2", "xdut.xen.xm3_1", "xdut.xen.xm3_2",

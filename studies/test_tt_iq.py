@@ -8,7 +8,7 @@ from pathlib import Path
 from unittest import mock
 
 import tt_iq
-from tt_iq import RunFailed, read_figures, run_each, run_iq
+from tt_iq import LOOP_PEAK_V, ROOT, RunFailed, loop_points, read_figures, run_each, run_iq
 
 # what ngspice-45 printed for benches/iq.sp at tt, trimmed
 PRINTOUT = """
@@ -135,6 +135,78 @@ class ReadFigures(unittest.TestCase):
                 text = PRINTOUT.replace("iq_point_ma = 2.381942e+00", f"iq_point_ma = {value}")
                 with self.assertRaisesRegex(RunFailed, re.escape(f"iq_point_ma = {value}, not a finite")):
                     read_figures(text, 0, "seed_1", COUNTS)
+
+
+# loop_p cut to its output point at 5.6 uA, as ngspice-45 printed it at ss_bcs, trimmed
+OUTPUT_POINT = """
+No. of Data Rows : 36
+shift_out           =  5.543862e-01
+point: ibias 5.6 uA, vin at vmid + 0.554386 V (output)
+pm_deg = 7.391510e+01
+"""
+
+INPUT_POINT = "point: ibias 5.6 uA, vin at vmid + 0.5 V (input)\npm_deg = 7.422390e+01\n"
+
+
+class LoopPoints(unittest.TestCase):
+    def read(self, text, bench="loop_p"):
+        return loop_points(bench, text, read_figures(text, 0, "loop"), "loop")
+
+    def test_both_points(self):
+        self.assertEqual(self.read(INPUT_POINT + OUTPUT_POINT),
+                         [("5.6", "input", 0.5), ("5.6", "output", 0.554386)])
+        self.assertEqual(self.read(INPUT_POINT.replace("0.5 V", "-0.5 V"), "loop_n"), [("5.6", "input", -0.5)])
+
+    # the decks' input points and the targets of their dc searches
+    def test_peaks_of_the_committed_decks(self):
+        for bench, peak in LOOP_PEAK_V.items():
+            with self.subTest(bench=bench):
+                deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+                self.assertIn(f"let shift = {peak:g}\n", deck)
+                self.assertRegex(deck, rf"meas dc shift_out when out_rel = {peak:g} ")
+                self.assertIn('echo "point: ibias $ib uA, vin at vmid + $&shift V ($point)"', deck)
+
+    def test_garbled_lines(self):
+        for line in ("point: ibias 5.6 uA, vin at vmid + 0.5 V", "point: ibias 5.6 uA, vin at vmid + 0.5 V (rest)",
+                     "point: ibias 5.6 uA, vin at vmid + 0.5O V (input)",
+                     "point: ibias 5.6 uA, vin at vmid + inf V (input)",
+                     "point: ibias 5.6 uA, vin at vmid + V (input)", "point: ibias 5.6 uA",
+                     "point: ibias 5,6 uA, vin at vmid + 0.5 V (input)"):
+            with self.subTest(line=line):
+                with self.assertRaisesRegex(RunFailed, re.escape(f"printed '{line}', not a point of loop_p")):
+                    self.read(INPUT_POINT.replace(INPUT_POINT.splitlines()[0], line))
+
+    def test_input_point_off_the_peak(self):
+        for shift in ("0", "0.4999", "0.5001", "-0.5"):
+            with self.subTest(shift=shift):
+                with self.assertRaisesRegex(RunFailed, f"vin at vmid \\+ {shift} V, not vmid \\+ 0.5 V"):
+                    self.read(INPUT_POINT.replace("0.5 V", f"{shift} V"))
+
+    def test_output_point_on_the_other_side(self):
+        text = OUTPUT_POINT.replace("0.554386", "-0.554386").replace("5.543862e-01", "-5.543862e-01")
+        with self.assertRaisesRegex(RunFailed, "on the other side of vmid from its peak"):
+            self.read(text)
+        self.assertEqual(self.read(text, "loop_n")[0][2], -0.554386)
+
+    # the echo rounds to 6 digits, so 1e-6 V apart still agrees and 1e-5 V does not
+    def test_output_point_against_its_search(self):
+        cases = {
+            "rounded": ("5.543862e-01", "5.543870e-01", None),
+            "moved": ("5.543862e-01", "5.543962e-01", "where its dc search found 0.554396"),
+            "no search": ("shift_out           =  5.543862e-01\n", "", "where its dc search found none"),
+            "a search too many": ("shift_out", "shift_out = 5.6e-01\nshift_out", "found 0.56, 0.554386"),
+        }
+        for case, (old, new, said) in cases.items():
+            with self.subTest(case=case):
+                text = INPUT_POINT + OUTPUT_POINT.replace(old, new)
+                if said is None:
+                    self.assertEqual(self.read(text)[1][2], 0.554386)
+                else:
+                    with self.assertRaisesRegex(RunFailed, said):
+                        self.read(text)
+        said = "ran output points at vin = vmid \\+ none V, where its dc search found 0.554386"
+        with self.assertRaisesRegex(RunFailed, said):
+            self.read(OUTPUT_POINT.replace("point: ibias 5.6 uA, vin at vmid + 0.554386 V (output)\n", ""))
 
 
 class RunIq(unittest.TestCase):

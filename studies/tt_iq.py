@@ -55,6 +55,48 @@ def read_figures(printed, code, folder, counts=None):
     return figures
 
 
+# vin - vmid at the input point of loop_n and loop_p. The output point is the vin that puts vout
+# there, which the bench's dc search finds and prints as shift_out.
+LOOP_PEAK_V = {"loop_n": -0.5, "loop_p": 0.5}
+LOOP_POINT = re.compile(r"point: ibias (\S+) uA, vin at vmid \+ (\S+) V \((input|output)\)")
+
+# the echo rounds vin to 6 digits
+SHIFT_TOLERANCE_V = 5e-6
+
+
+# every point that loop_n or loop_p printed, in order, as (ibias, point, vin - vmid in V)
+def loop_points(bench, printed, figures, folder):
+    points = []
+    for line in printed.splitlines():
+        if not line.startswith("point:"):
+            continue
+        found = LOOP_POINT.fullmatch(line.strip())
+        shift = finite(found.group(2)) if found else None
+        if shift is None or finite(found.group(1)) is None:
+            raise RunFailed(f"ngspice in {folder} printed '{line.strip()}', not a point of {bench}")
+        points.append((found.group(1), found.group(3), shift))
+
+    peak = LOOP_PEAK_V[bench]
+    for ibias, point, shift in points:
+        if point == "input" and not math.isclose(shift, peak, abs_tol=1e-9):
+            raise RunFailed(f"ngspice in {folder} ran the input point at {ibias} uA with vin at "
+                            f"vmid + {shift:g} V, not vmid + {peak:g} V")
+        if point == "output" and not shift * peak > 0:
+            raise RunFailed(f"ngspice in {folder} ran the output point at {ibias} uA with vin at "
+                            f"vmid + {shift:g} V, on the other side of vmid from its peak")
+
+    # the vin of each output point must be the one its dc search found
+    printed_shifts = [shift for _, point, shift in points if point == "output"]
+    found_shifts = figures.get("shift_out", [])
+    if len(found_shifts) != len(printed_shifts) or not all(
+            math.isclose(a, b, abs_tol=SHIFT_TOLERANCE_V) for a, b in zip(found_shifts, printed_shifts)):
+        ran = ", ".join(f"{shift:g}" for shift in printed_shifts) or "none"
+        searched = ", ".join(f"{shift:g}" for shift in found_shifts) or "none"
+        raise RunFailed(f"ngspice in {folder} ran output points at vin = vmid + {ran} V, where its "
+                        f"dc search found {searched}")
+    return points
+
+
 # MOS, resistor and capacitor libraries, temperature in C and vdd in V of each corner
 CORNERS = {
     "tt": ("mos_tt", "res_typ", "cap_typ", 27, 3.3),

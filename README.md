@@ -42,7 +42,7 @@ Every MOS is drawn as fingers of one width, and src/fingers.rs splits a device i
 
 `python3 studies/rails.py` runs the rails testbench on the built netlist (`--netlist`) at tt, ss and ff and at the crossings below, each in its own run folder under build/studies/rails. It prints a table of the supply current at each rail and the greatest supply and crowbar current at each corner and ibias, and a last line with the greatest of each and where it was found. The crowbar current is judged against the rating of the output line, 15 mA (`--limit-ma`). A crowbar over the limit is reported in the last line and does not change the exit code, so `make check` fails only when a run fails.
 
-`python3 studies/crossings.py` runs loop_n, loop_p and ac on a netlist (`--netlist`, netlist/line_driver unless told) at ss_bcs, ff_wcs and ss_cold of the table below, each corner and testbench in its own run folder under build/studies/crossings, with one thread a run and `--jobs` runs at once. It prints a table for each corner with the phase margin, crossover and second pole of both loops at vmid and at the loaded peak and the closed-loop bandwidth, each at every ibias, and writes the same table to summary.txt. The last line gives the least margin of each loop and the least bandwidth with where they were found, and the count of figures below the limits. The limits are the minimums of the pm_loop_n, pm_loop_p and bw_3db rows of signoff/line_driver.limits.toml. When that file cannot be read, 60 degrees and 100 MHz are built in and named on standard error. `--pm-limit` and `--bw-limit` override either. A figure below its limit is marked on its row and counted in the last line without changing the exit code, so the study fails only when a run does. `make crossings` runs it on the committed netlist and is not part of `make check`.
+`python3 studies/crossings.py` runs loop_n, loop_p and ac on a netlist (`--netlist`, netlist/line_driver unless told) at ss_bcs, ff_wcs and ss_cold of the table below, each corner and testbench in its own run folder under build/studies/crossings, with one thread a run and `--jobs` runs at once. It prints a table for each corner with the phase margin, crossover and second pole of both loops at their input and output points and the closed-loop bandwidth at vmid, each at every ibias, and writes the same table to summary.txt. The input point holds vin at vmid - 0.5 V for loop_n and vmid + 0.5 V for loop_p, and the output point holds vout there, at the vin that the testbench's dc search finds. The rows name each point (for example vin = vmid + 0.5 V and vout = vmid + 0.5 V), and the last column gives vin - vmid. A run also fails when a point is missing, out of order or unreadable, or when the vin of an output point is not the one that its dc search found. The last line gives the least margin of each loop and the least bandwidth with where they were found, and the count of figures below the limits. The limits are the minimums of the pm_loop_n, pm_loop_p and bw_3db rows of signoff/line_driver.limits.toml. When that file cannot be read, 60 degrees and 100 MHz are built in and named on standard error. `--pm-limit` and `--bw-limit` override either. A figure below its limit is marked on its row and counted in the last line without changing the exit code, so the study fails only when a run does. `make crossings` runs it on the committed netlist and is not part of `make check`.
 
 | Corner | MOS | Resistors and capacitors | Temperature | vdd |
 |---|---|---|---|---|
@@ -54,7 +54,7 @@ Every MOS is drawn as fingers of one width, and src/fingers.rs splits a device i
 | ss_bcs | mos_ss | res_bcs, cap_bcs | 85 C | 3.0 V |
 | ff_wcs | mos_ff | res_wcs, cap_wcs | -40 C | 3.6 V |
 
-`python3 studies/p2_nodes.py` finds the nodes that set p2 of one loop (`--loop n` or `p`) at one spec corner (`--corner`, ff unless told), one ibias (`--ibias`, 5.6 uA) and one or both input points (`--point rest`, `peak`, or both; peak unless told), on the committed netlist unless `--netlist` names another. For every node of the amplifier under test (error_amp_n or error_amp_p, whose ports include the output gate and vout), the netlist is copied with a capacitor of `--delta-ff` (20 fF) from that node to ground, and the loop testbench is run cut to the one point, so that p2 is measured exactly as the testbench measures it. The rails and vin are held by sources of the testbench, and fb carries the injected signal, so these four are not perturbed. The capacitance of each node is read at the operating point of the same corner, ibias and vin. The devices on the node, each finger instance as a device, are copied into a deck of their own with every terminal held at its operating voltage, and the node is driven at 100 kHz. The kit's PSP devices print capacitances at the operating point that differ from the ones loaded into the AC analysis (the source of a 750 um / 2 um sg13_hv_pmos at ff reads 2.98 pF printed and 1.74 pF driven), so the share is taken from the driven value, and the printed value is shown beside it.
+`python3 studies/p2_nodes.py` finds the nodes that set p2 of one loop (`--loop n` or `p`) at one spec corner (`--corner`, ff unless told), one ibias (`--ibias`, 5.6 uA) and one or both points of the loop testbench (`--point input`, `output`, or both; output unless told), on the committed netlist unless `--netlist` names another. The input point holds vin at vmid - 0.5 V for loop n and vmid + 0.5 V for loop p, and the output point holds vout there, at the vin that the testbench's dc search finds. For every node of the amplifier under test (error_amp_n or error_amp_p, whose ports include the output gate and vout), the netlist is copied with a capacitor of `--delta-ff` (20 fF) from that node to ground, and the loop testbench is run cut to the one point, so that p2 is measured exactly as the testbench measures it. The rails and vin are held by sources of the testbench, and fb carries the injected signal, so these four are not perturbed. The capacitance of each node is read at the operating point of the same corner, ibias and vin, which at the output point is the vin that the unperturbed run found. The devices on the node, each finger instance as a device, are copied into a deck of their own with every terminal held at its operating voltage, and the node is driven at 100 kHz. The kit's PSP devices print capacitances at the operating point that differ from the ones loaded into the AC analysis (the source of a 750 um / 2 um sg13_hv_pmos at ff reads 2.98 pF printed and 1.74 pF driven), so the share is taken from the driven value, and the printed value is shown beside it.
 
 | Column | Meaning |
 |---|---|
@@ -65,11 +65,11 @@ Every MOS is drawn as fingers of one width, and src/fingers.rs splits a device i
 | C ac fF | the node's capacitance, driven at 100 kHz |
 | share % | C ac times d(1/p2)/dC, in percent of 1/p2 |
 
-The nodes are ranked by share. A capacitor that raises p2 gives a negative share, which is marked "raises p2" and ranked below the positive ones. The shares do not add up to 100 %, because a capacitance between two moving nodes (C_C, the gate-drain overlaps) is counted at both of its ends. Each table goes to standard output and to summary.txt in its run folder under build/studies/p2_nodes (`--out`), and build/studies/p2_nodes/summary.txt collects the tables of every case in that folder. The study also fails when a run prints a point other than the one it was given.
+The nodes are ranked by share. A capacitor that raises p2 gives a negative share, which is marked "raises p2" and ranked below the positive ones. The shares do not add up to 100 %, because a capacitance between two moving nodes (C_C, the gate-drain overlaps) is counted at both of its ends. Each table goes to standard output and to summary.txt in its run folder under build/studies/p2_nodes (`--out`), and build/studies/p2_nodes/summary.txt collects the tables of every case in that folder. The study also fails when a run prints a point other than the one it was given, or when a run with a capacitor finds its output point at another vin than the unperturbed run.
 
 `python3 studies/split_fingers.py` copies a netlist folder in the `w=... ng=...` form of revisions before the netlist went per finger (`--netlist`, netlist/line_driver unless told) into `--out`, with every MOS cut into the least number of one-finger instances XNAME_1 to XNAME_k whose width is at most `--max-finger-um` (10) and lies on the 10 nm grid, and prints the count of instances of each file and in total. It fails on a line it cannot read, a missing folder or a folder without .spice files. It made the split column of the three-form table in the line driver document.
 
-`python3 studies/node_margin.py` checks the model's change of margin for one amplifier net against the bench. It copies a netlist folder (`--netlist`, build/netlist/line_driver), adds `--delta-ff` (50 fF) from one net (`--node`) of one amplifier (`--amp en` or `ep`) to ground, runs that amplifier's loop testbench through `signoff sim` cut to one point (`--corner`, `--ibias`, `--point`; ff, 5.6 uA and the loaded peak unless told) on the copy and on the bare netlist, and prints the measured change of pm per 10 fF beside the model's from sizing.json (`--sizing`) with their ratio. A wrong sign or a ratio outside 0.5 to 2 is marked a miss without changing the exit code; a failed run, an unparsed value or a missing net fails the study.
+`python3 studies/node_margin.py` checks the model's change of margin for one amplifier net against the bench. It copies a netlist folder (`--netlist`, build/netlist/line_driver), adds `--delta-ff` (50 fF) from one net (`--node`) of one amplifier (`--amp en` or `ep`) to ground, runs that amplifier's loop testbench through `signoff sim` cut to its output point at one corner and ibias (`--corner`, `--ibias`, where the model's margin of that loop is least unless told) on the copy and on the bare netlist, and prints the measured change of pm per 10 fF beside the model's from sizing.json (`--sizing`) with their ratio. The output point puts vout at vmid - 0.5 V (en) or vmid + 0.5 V (ep), as the sizer's loaded peak peak_n or peak_p does, so the testbench finds its own vin for it. The study fails when the sizer's point in sizing.json has vout more than 1 mV from there, and it prints the vin of the testbench and of the model side by side. A wrong sign or a ratio outside 0.5 to 2 is marked a miss without changing the exit code; a failed run, an unparsed value or a missing net fails the study.
 
 `python3 studies/drawn_loops.py` runs the loop testbenches on the line driver with its five drawn cells (output_pair, bias_network, iq_control, error_amp_p and error_amp_n) replaced by their extracted netlists. It runs `signoff extract` on the five cells (`--no-extract` reuses build/extracted) and holds the ports of each extraction, in order, to its built schematic. It then writes build/drawn/line_driver/line_driver.spice, the built top level with its includes pointing at the extractions, and the configuration build/drawn/line_driver.toml, which lists line_driver alone with that netlist. The five cells need no entries of their own, because signoff takes the subcircuits of a cell from its own files first and the benches instantiate line_driver only. With the five cells listed as well, signoff writes the same netlist for the run. Each testbench (loop_p and loop_n unless others are named) runs through `signoff sim ... --schematic --samples 0` at each corner of `--corner` (ff), one ngspice thread a run and `--jobs` runs at once, in its own folder under build/drawn/runs. The study prints every figure of the run log with the deck's point lines and the rows that signoff judged, then the least pm_deg of each testbench with its point and the time of each run. signoff calls those rows met or missed "on the schematic" even with the extractions in, because line_driver itself has no layout. `--schematic-only` runs the built schematic instead, and `--compare` runs both. A missed row is reported as measured, and a failed run, an extraction that fails or does not match, a missing pm_deg at a point or a value that is not finite fails the study. `make drawn-loops` runs it, with options in DRAWN_LOOPS, and is not part of `make check`.
 
