@@ -853,3 +853,9 @@ says otherwise.
      - Not yet. The output line and the rails study are the work of a later
        issue.
      - None yet. project:bench:dc stands on the pending list.
+   * - W6
+     - The loop benches held the other feedback gate and injected voltage
+       alone. Read as connected, loop_p gave 59.52 degrees at ff.
+     - Major
+     - Double injection, mirrors of 0.7 um, allowances refitted.
+     - pm_loop_p 64.24 degrees, 62.88 drawn (5a5a547).

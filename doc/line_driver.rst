@@ -38,10 +38,13 @@ Ports
      - 0 V, also the substrate
    * - vin
      - input
-     - Signal input, centred on ``vmid``
+     - Signal input, centred on ``vmid``. The figures hold when it is driven
+       from an ideal, low-impedance source, as in the testbenches.
    * - vout
      - output
-     - Drives 50 ohm to ``vmid`` in parallel with 15 pF
+     - Drives 50 ohm to ``vmid`` in parallel with 15 pF. The 50 ohm must
+       stay connected, because with 15 pF alone the driver oscillates at ss
+       and -40 C.
    * - fb_n
      - input
      - Feedback gate of EN. Must be joined to ``vout`` outside the cell.
@@ -447,13 +450,13 @@ taken there.
      - Figures
    * - spec
      - tt, ss, ff
-     - Phase margins at ``vmid`` and at both loaded peaks, closed-loop
-       bandwidth at ``vmid``, crossover bands, quiescent-current window,
-       overdrive of the lead devices
+     - Phase margin of both loops at ``vmid`` and of each loop at its loaded
+       peak, closed-loop bandwidth at ``vmid``, crossover bands,
+       quiescent-current window, overdrive of the lead devices
    * - crossing
      - ss_bcs, ff_wcs
-     - Phase margins at ``vmid`` and at both loaded peaks, overdrive of MC1
-       and MC2
+     - Phase margin of both loops at ``vmid`` and of each loop at its loaded
+       peak, overdrive of MC1 and MC2
    * - headroom
      - ss_cold
      - Input headroom at ``vmid`` and the highest ibias
@@ -462,14 +465,11 @@ The crossover bands of each loop alone (20 to 70 MHz) and of both loops
 (40 to 250 MHz) are held at tt and the nominal ibias, and the combined
 crossover stays below the top of its band at every spec corner. They only
 bound the search, and the phase margins and the bandwidth decide within
-them. The mismatch budget is taken at tt. The margins of loop_n and loop_p
-must reach the target plus an allowance for the error of the model against
-the loop testbenches. The allowance is 2.5 degrees, because the model read
-pm_loop_p 2.1 degrees (first sizing with the lead pair, loop_p.sp run at
-2ef85e3) and 2.2 degrees (this sizing, signoff spec run at 6d6f598) above
-the testbench at its worst point, ff, 5.6 uA and vmid + 0.5 V. The margin of
-both loops together, a stretch row of the specification, is held at 60
-degrees without it. The bandwidth target is the specification's bw_3db
+them. The mismatch budget is taken at tt. The margin of each loop must reach
+the target plus an allowance for the error of the model against the loop
+testbenches, 3.0 degrees for loop_n and 6.5 degrees for loop_p. The margin of
+both loops together at ``vmid``, a stretch row of the specification, is held
+at 60 degrees without one. The bandwidth target is the specification's bw_3db
 limit of 100 MHz.
 
 The DC operating point is solved from the tables. Each amplifier's output
@@ -486,9 +486,16 @@ gmb and gds, with cgg less cgd between gate and source, cgd and cdb at its
 operating point. The lead devices enter as the resistance of their triode
 conductances in parallel, read from the triode tables at their gate drive
 and back bias, with half of their gate capacitance on each side. Each tail half carries half the small
-signal of the whole tail, and RD1 and RD2 join the two halves. A unit series source from ``vout`` to
-the feedback line injects the loop signal, as in the loop benches, and the
-loop gain is -v(vout) / v(fb). The held feedback gate and ``vin`` are at AC
+signal of the whole tail, and RD1 and RD2 join the two halves. The loop is
+broken between ``vout`` and the feedback line as in the loop benches. The
+network is solved once with a unit series source and once with that source
+at 0 V and a unit current into ``vout``, and the two give the return ratio
+by double injection. A loop is read with the other feedback gate on
+``vout``, as the block is connected, at its loaded peak, where ``vout`` sits
+0.5 V from ``vmid`` and the vin for it is found by secant steps. At ``vmid``
+both loops share the output, so the margin there is that of both loops on
+one line, and each loop alone, with the other feedback gate at AC ground,
+gives the crossover that its compensation is designed for. ``vin`` is at AC
 ground. The unity-gain frequency, the phase margin and p2, where the phase has fallen
 135 degrees, are read from that response. The poles of equations 2.23,
 2.24, 2.28 to 2.31 and the zero of 2.33 are printed beside it from the same
@@ -512,35 +519,49 @@ parasitics of the rppd resistors. The source junction of an NMOS whose source is
 rail is taken equal to its drain junction.
 
 The sizing meets every target of the description in the model except the
-bandwidth, whose least is 38.8 MHz (ss, 5.6 uA) against 100 MHz. At the same
-ibias it is 58.3 MHz at tt and 88.7 MHz at ff. The least phase margins are
-64.2 degrees for loop_n and 65.9 degrees for loop_p, both at ff, 5.6 uA and
-the loaded peak, against 64.0 degrees with the allowance, and 62.8 degrees
-for both loops (ff, 5.6 uA, ``vmid`` - 0.5 V). The input headroom is at most
-0.889 V (EN at ss, -40 C, 3.0 V and 9.4 uA), and the larger overdrive of the
-lead devices is at least 0.71 V (MC1 at ss, 9.4 uA and the loaded peak). Of
-the 37 trials, the one kept has a crossover target of 27.9 MHz for both
-loops and a lead scale of 1.7.
+bandwidth, whose least is 45.2 MHz (ss, 5.6 uA) against 100 MHz. At the same
+ibias it is 68.9 MHz at tt and 107.8 MHz at ff. The least phase margins are
+63.4 degrees for loop_n and 68.6 degrees for loop_p, both at ff, 5.6 uA and
+the loaded peak, against 63.0 and 66.5 degrees with the allowances, and
+74.4 degrees for both loops at ``vmid`` (ff, 9.4 uA). The input headroom is
+at most 0.889 V (EN at ss, -40 C, 3.0 V and 9.4 uA), and the larger overdrive
+of the lead devices is at least 0.72 V (MC1 at ss_bcs, 5.6 uA and the loaded
+peak). Of the 45 trials, the one kept has a crossover target of 32.6 MHz for
+each loop alone and a lead scale of 1.7.
 
-The allowance is 4.0 degrees because the model reads the margins high on the
-netlist of one instance a finger. With the allowance of 2.5 degrees the
-model promised 62.6 degrees for loop_n and 63.4 degrees for loop_p at ff,
-5.6 uA and the loaded peak, and ``signoff sim`` on that netlist read 60.04
-and 58.41 degrees. At that point the bench crosses at 86.8 MHz where the
-model crosses at 74.0 MHz, while p2 agrees within 2 % (123.9 against
-125.9 MHz). The cause of the lower crossover in the model is not found yet.
-With 4.0 degrees the same runs read 61.78 and 61.27 degrees against 64.21 and
-65.88 in the model.
+The mirrors of both amplifiers (M3, M3B and M4 in EN, M10, M10B and M11 in
+EP) are 0.7 um long. Their gate capacitance sits on n1, whose pole sets p2 of
+each loop. At 1.0 um no sizing reached the margins with the allowances: the
+best trial gave 62.4 degrees for loop_n and 65.6 degrees for loop_p in the
+model, at a bandwidth of 37.7 MHz. With 6.0 degrees for loop_p, 0.5 um met
+the margins at 45.6 MHz and 0.7 um at 46.7 MHz, and 6.5 degrees takes 0.7 um
+to 45.2 MHz. Each of these is ``argyle-sizer size`` with the description
+changed in those values alone. Mirrors of 0.7 um were tried once before, on
+the netlist written with ``ng``, and left out because iq_mc_ff reached
+5.01 mA (attempt 2 of the Bandwidth section). On the netlist of one instance
+a finger, which draws the channel length once a finger, iq_mc_ff reads
+3.71 mA (signoff run at 5a5a547).
+
+The allowances come from the loop testbenches on this sizing. At ff and the
+output points, ``signoff run`` at 5a5a547 reads loop_p 4.0 to 5.0 degrees and
+loop_n 2.7 to 2.9 degrees below the model over the three ibias. At 5.6 uA
+loop_p crosses at 107.3 MHz in the testbench where the model crosses at
+89.1 MHz, while p2 agrees within 4 % (171.8 against 166.0 MHz). The cause of
+the lower crossover in the model is not found. loop_p takes 6.5 degrees,
+which also covers the 1.4 degrees that the drawn cells cost it (see the
+section on the drawn cells), and loop_n, which the drawn cells raise, takes
+3.0 degrees.
 
 The current window is taken at 2.5 sigma of the mismatch budget, whose
 offset shares are in the offset table of the sizing below. Sigma of the offset difference
-is 3.60 mV at 9.4 uA, and the quiescent current moves by 0.075 mA/mV, so the
-lowest and highest of 30 samples at tt lie at 0.550 mA in MP (5.6 uA) and
-3.80 mA of supply (9.4 uA). Each pair carries two shares. VT is the Pelgrom
+is 5.14 mV at 9.4 uA, and the quiescent current moves by 0.072 mA/mV, so the
+lowest and highest of 30 samples at tt lie at 0.419 mA in MP (5.6 uA) and
+4.15 mA of supply (9.4 uA). The mirror of EN (M3:M4) carries 69 % of the
+offset at 7.5 uA. Each pair carries two shares. VT is the Pelgrom
 share of the fitted A_VT. L is the kit's draw of the channel length, which
 has a fixed sigma of 3 nm for each instance whatever its area, looked up in
 the length run of the tables at the pair's length, current density and VSB.
-On 0.5 um devices, L is the larger share. The NMOS input pair of EP runs
+On the 0.5 um input pairs, L is the larger share. The NMOS input pair of EP runs
 with 0.85 V of VSB (tt, 7.5 uA), which nearly doubles its L share. The
 degeneration raises the share of the mirrors, whose current error is
 referred to the input through the degenerated gm. The reference diodes and
@@ -658,10 +679,11 @@ instances).
 
 Every margin of the split lies below the committed one by 1.7 to 3.6
 degrees, and both loops miss 60 degrees at ff, so a sizing on the ``ng``
-form promises margins that the drawn block does not keep. The re-sized
-driver meets both margins on the schematic with the allowance of 4.0 degrees.
-It pays in crossover, so THD at ss is 2.4 dB worse and the predicted
-bandwidth at ss falls from 48.8 to 38.8 MHz.
+form promises margins that the drawn block does not keep. The figures of
+this table were read by the loop testbenches of that revision, which held
+the other feedback gate at AC ground and took the voltage injection alone at
+vin 0.5 V from ``vmid``, so they read both loops high (see the sizing
+section).
 
 The kit's model also makes the finger width matter on its own. At gm/ID =
 10 /V the short NMOS (L = 0.5 um) carries 4.73 uA/um in 2 um fingers and
@@ -731,7 +753,10 @@ resamples 1024 points), which moved thd_db by 0.0002 dB at ff and
 88 at ff). The largest step of the step transient went from
 0.05 ns to 0.2 ns, which moved settle_ns at ff by 0.01 ns and took 221 CPU-s
 instead of 661. Each pair was run on the same deck in ngspice outside
-sign-off. Wider fingers cut the count further, but the input pair of EP must
+sign-off. The loop testbenches then took double injection, which runs two AC
+sweeps a point, and loop_n and loop_p a DC search of vin for the output point.
+loop_p took 152 CPU-s at ff on the netlist of 25833bd (``signoff sim`` with
+the decks of a12344b), against 119 before. Wider fingers cut the count further, but the input pair of EP must
 stay at 2 um, where it holds 384 of the 793 instances.
 
 Wiring limits
@@ -744,17 +769,19 @@ that it judges the margins at. The nets that lower either loop share the
 limit above 1 pF, and a model run with every net at its limit checks the
 sum. The table is in the sizing below, and the limits are written to
 sizing.json under ``node_margins`` for the layout. The mirror nodes are the
-tight ones: n1 of EN costs loop_n 0.27 degrees and n1 of EP costs loop_p
-0.17 degrees per 10 fF, so their limits are 4.7 fF and 7.4 fF. Capacitance
-on the tails and on the lead node of the other amplifier raises the
-margins. Limits of a few femtofarads cannot be met by a drawn net (``fb`` of
+tight ones: n1 of EN costs loop_n 0.36 degrees and n1 of EP costs loop_p
+0.24 degrees per 10 fF, so their limits are 3.8 fF and 5.6 fF. Capacitance
+on the tails and on the lead node of each amplifier raises the margins. In
+the block every feedback gate is on ``vout``, and double injection reads
+wiring on ``fb`` exactly as wiring on ``vout``. Limits of a few femtofarads cannot be met by a drawn net (``fb`` of
 EN alone extracted at 293 fF in the cells of 690b107), so the extracted
 wiring must enter the sizing itself.
 
-Two nets were checked against the bench. ``python3 studies/node_margin.py
---amp ep --node n1`` adds 50 fF from n1 of EP to ground and runs loop_p at
-ff, 5.6 uA and ``vmid`` + 0.5 V with and without it, and ``--amp en`` does
-the same for n1 of EN with loop_n at ``vmid`` - 0.5 V.
+Two nets were checked against the bench on the sizing of 5a5a547.
+``python3 studies/node_margin.py --amp ep --node n1`` adds 50 fF from n1 of
+EP to ground and runs loop_p at ff, 5.6 uA and its output point, ``vout`` at
+``vmid`` + 0.5 V, with and without it, and ``--amp en`` does the same for n1
+of EN with loop_n at ``vout`` = ``vmid`` - 0.5 V.
 
 .. list-table::
    :header-rows: 1
@@ -766,15 +793,15 @@ the same for n1 of EN with loop_n at ``vmid`` - 0.5 V.
      - Measured, degrees per 10 fF
      - Model, degrees per 10 fF
    * - n1 of EP (loop_p)
-     - 61.27
-     - 60.38
-     - -0.180
-     - -0.169
+     - 64.24
+     - 63.00
+     - -0.249
+     - -0.239
    * - n1 of EN (loop_n)
-     - 61.78
-     - 60.40
-     - -0.276
-     - -0.266
+     - 60.65
+     - 58.81
+     - -0.368
+     - -0.359
 
 Testbenches
 -----------
@@ -807,12 +834,15 @@ the models, the corner and the temperature. Every deck steps ibias through
        the nearest point with 50 mV or more of error, less half a step for
        the rounding of the swept values.
    * - loop_n, loop_p
-     - AC source in series from ``vout`` to the feedback port of the loop
-       under test. The other feedback port is held at the DC output by
-       1 MH from ``vout`` and grounded for AC by 1 kF to ``vmid``. The loop
-       gain is T = -v(vout) / v(fb), swept from 1 Hz to 10 GHz at 100
-       points a decade. vin at ``vmid`` and at the loaded peak (vmid - 0.5 V
-       for loop_n, vmid + 0.5 V for loop_p).
+     - The block is connected as in use, with the other feedback port on
+       ``vout``. The loop is broken between ``vout`` and the feedback port
+       of the loop under test by double injection: a series voltage source
+       gives Tv = -v(vout) / v(fb), a shunt current source into ``vout``
+       gives Ti, the ratio of the currents into the two sides, and
+       T = (Tv Ti - 1) / (Tv + Ti + 2). Swept from 1 Hz to 10 GHz at 100
+       points a decade. vin at 0.5 V from ``vmid`` (below it for loop_n,
+       above it for loop_p), and at the vin that puts ``vout`` at 0.5 V from
+       ``vmid``, found by a DC sweep of vin in 10 mV steps.
      - pm_deg, ugf_mhz and p2_mhz at each of the six points. pm_deg is
        180 degrees plus the unwrapped phase of T at the crossover. p2 is
        where the phase has fallen 135 degrees from its value at 1 Hz, the
@@ -820,8 +850,9 @@ the models, the corner and the temperature. Every deck steps ibias through
        loop whose phase at 1 Hz lies more than 45 degrees from zero is
        positive feedback, and the deck prints -180 degrees for it.
    * - loop_both
-     - As loop_n, with one source in the line that feeds both ports, at
-       ``vmid`` and at both loaded peaks
+     - As loop_p, with both feedback ports on the broken line, at ``vmid``
+       and at vin 0.5 V either side of it. At ``vmid`` both loops share the
+       output, and this deck gives the margin there.
      - pm_deg and ugf_mhz at each of the nine points
    * - ac
      - AC sweep from 100 kHz to 10 GHz, 100 points a decade, with ``fb_n``
@@ -849,13 +880,21 @@ the models, the corner and the temperature. Every deck steps ibias through
 
 tests/benches.rs runs every deck on behavioural stand-ins whose figures
 follow by hand, and compares each printed figure. The loop stand-in has two
-loops of two poles each (1.59 MHz and 159 MHz) with DC gains of 60 and 24 and
-an ideal output. loop_n must read the first loop (84.36 MHz, 63.16 degrees,
-p2 at 162.3 MHz), loop_p the second (37.16 MHz, 79.31 degrees) and loop_both
-their sum (109.98 MHz, 56.19 degrees), within 0.5 % and 0.2 degrees. A copy
-of loop_n patched to join ``fb_p`` to ``vout`` reads T_n / (1 + T_p)
-(93.4 MHz, 81.0 degrees) and must fail the same comparison. The same stand-in
-with its output inverted must read -180 degrees in every loop deck. The dc
+loops of two poles each (1.59 MHz and 159 MHz) with DC gains of 60 and 24,
+1 mohm of output resistance and 1 pF on each feedback port. Each loop is on at
+``vmid`` and on its own side of it, and off 0.25 V past ``vmid`` on the other
+side, as a loaded peak turns the other output device off. loop_n must read
+the first loop (84.36 MHz, 63.16 degrees, p2 at 162.3 MHz), loop_p the second
+(37.16 MHz, 79.31 degrees), and loop_both their sum at ``vmid`` (109.98 MHz,
+56.19 degrees) and each loop alone at the peaks, within 0.5 % and 0.2
+degrees. The vin found for ``vout`` at 0.5 V from ``vmid`` must be
+0.5 (1 + 1 / A) within 0.1 mV. A loaded stand-in has loop P alone with 20 ohm
+of output resistance and 20 pF on each feedback port. Both gates load
+``vout``, which divides the gain by 1.4 and adds a pole at 202.6 MHz, so
+loop_p must read 26.63 MHz and 76.43 degrees. Two planted bugs must fail on
+it: the voltage injection alone (79.55 degrees) and ``fb_n`` held at AC
+ground (79.05 degrees). The loop stand-in with its output inverted must read
+-180 degrees in every loop deck. The dc
 stand-ins clip at a distance from ``vmid`` that grows or shrinks with ibias,
 and the iq stand-ins draw a current from vdd that grows or shrinks with
 ibias, so that the least and the greatest pick are checked in both orders.
@@ -900,9 +939,9 @@ Measured on the schematic
 -------------------------
 
 The figures below come from ``signoff run signoff/line_driver.toml`` on the
-netlist of one instance a finger and the testbenches of revision d944c5f, in
-the CI run on a clean clone. Each is the worst over ibias of 5.6, 7.5 and
-9.4 uA and, for the loops, over both levels of vin.
+sizing of 5a5a547 with the testbenches of a12344b. Each is the worst over
+ibias of 5.6, 7.5 and 9.4 uA and, for the loops, over both points of each
+deck.
 
 .. list-table::
    :header-rows: 1
@@ -915,90 +954,88 @@ the CI run on a clean clone. Each is the worst over ibias of 5.6, 7.5 and
      - Limit
      - Result
    * - iq (mA)
-     - 3.043
-     - 2.962
-     - 3.133
+     - 3.007
+     - 2.947
+     - 3.054
      - below 5
      - met
    * - swing (V p-p)
-     - 1.338
+     - 1.340
      - 1.102
-     - 1.716
+     - 1.722
      - at least 1.0
      - met
    * - pm_loop_n (degrees)
-     - 69.7
-     - 75.5
-     - 61.8
+     - 68.6
+     - 74.9
+     - 60.6
      - at least 60
      - met
    * - pm_loop_p (degrees)
-     - 72.6
-     - 82.1
-     - 61.3
+     - 73.2
+     - 72.0
+     - 64.2
      - at least 60
      - met
    * - thd (dB)
-     - -36.00
-     - -33.31
-     - -39.09
+     - -37.64
+     - -34.95
+     - -40.72
      - below -30
      - met
    * - bw_3db (MHz)
-     - 63.3
-     - 42.3
-     - 100.8
+     - 74.2
+     - 48.9
+     - 123.6
      - at least 100
      - missed
    * - pm_loop_both (degrees)
-     - 68.5
-     - 74.5
-     - 60.4
+     - 69.3
+     - 74.9
+     - 61.6
      - at least 60 (stretch)
      - met
    * - bw_10p (MHz)
-     - 59.7
-     - 40.5
-     - 94.3
+     - 68.7
+     - 46.5
+     - 111.9
      - at least 100 (stretch)
      - missed
    * - peaking (dB)
+     - 0.021
      - 0.018
-     - 0.015
-     - 0.022
+     - 0.024
      - at most 1 (stretch)
      - met
    * - settle_5pct (ns)
-     - 16.05
-     - 14.88
-     - 13.99
+     - 13.08
+     - 14.51
+     - 11.28
      - within 29.8 (stretch)
      - met
    * - swing_wide (V p-p)
-     - 1.338
+     - 1.340
      - 1.102
-     - 1.716
+     - 1.722
      - at least 1.5 (stretch)
      - missed
 
-iq_mc is met: the greatest of 30 samples at tt is 3.46 mA and sigma is
-0.165 mA. thd_mc is met with -34.49 dB. At ff, iq_mc_ff reads 3.65 mA at
-most, and at ss thd_mc_ss reads -32.10 dB at worst, 2.10 dB inside the
-limit. The netlist of one instance a finger draws the channel length once a
-finger, so its samples spread less than those of the netlist written with
-``ng`` (see the Monte Carlo section).
+iq_mc is met: the greatest of 30 samples at tt is 3.50 mA and sigma is
+0.235 mA. thd_mc is met with -34.77 dB. At ff, iq_mc_ff reads 3.71 mA at
+most, and at ss thd_mc_ss reads -32.72 dB at worst, 2.72 dB inside the
+limit.
 
-The swing is set by the gain of the amplifiers, 22 dB, at which the error of
-the output reaches 50 mV when the gate of the conducting device has moved
-by about 50 mV times that gain. The stretch row swing_wide is missed with
-it. The phase margins are met by 1.78 degrees (loop_n, ff, 5.6 uA,
-vmid - 0.5 V) and 1.27 degrees (loop_p, ff, 5.6 uA, vmid + 0.5 V). The
-figures of the netlist of 6d6f598, written with ``ng``, are in the
-three-form table of the section on fingers, and the bandwidth analysis
-below was made on that netlist.
+The least margins lie at ff, 5.6 uA and the output points, where ``vout``
+sits 0.5 V from ``vmid``: 60.6 degrees for loop_n and 64.2 degrees for
+loop_p. At the input points, vin 0.5 V from ``vmid``, they are 0.6 and 0.3
+degrees higher. pm_loop_both is least at vin = vmid - 0.5 V, where it reads
+loop_n, and is 72.1 degrees at ``vmid``. The swing is set by the gain of the
+amplifiers, 22 dB, at which the error of the output reaches 50 mV when the
+gate of the conducting device has moved by about 50 mV times that gain. The
+stretch row swing_wide is missed with it.
 
 The closed-loop bandwidth at each ibias with 15 pF is below. Peaking stays
-below 0.04 dB everywhere.
+below 0.03 dB everywhere.
 
 .. list-table::
    :header-rows: 1
@@ -1009,32 +1046,73 @@ below 0.04 dB everywhere.
      - 7.5 uA
      - 9.4 uA
    * - tt
-     - 63.3 MHz
-     - 80.4 MHz
-     - 96.4 MHz
+     - 74.2 MHz
+     - 98.4 MHz
+     - 126.8 MHz
    * - ss
-     - 42.3 MHz
-     - 53.4 MHz
+     - 48.9 MHz
      - 63.7 MHz
+     - 79.1 MHz
    * - ff
-     - 100.8 MHz
-     - 127.3 MHz
-     - 152.2 MHz
+     - 123.6 MHz
+     - 166.2 MHz
+     - 215.4 MHz
 
-bw_3db misses at tt and ss at every ibias. On the netlist of 6d6f598,
-written with ``ng``, it read 53.2 MHz at ss and 5.6 uA, and the next
-section, whose figures all come from that netlist, gives the cause and what
-was tried. Its bound has not been worked again for the netlist of one
-instance a finger.
+bw_3db misses at tt (5.6 and 7.5 uA) and at ss. The next section gives the
+cause and what was tried. Its figures come from the netlist of 6d6f598,
+written with ``ng``, and its bound has not been worked again since.
+
+Measured with the drawn cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make drawn-loops`` runs loop_n and loop_p at ff on the top level of the
+schematic with the extracted netlists of the five drawn cells in place of
+their subcircuits (wiring capacitance only). The top level itself is not
+drawn, so its wiring and the output line are not in these figures. The run
+below is on the sizing of 5a5a547.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Point at ff (5.6, 7.5, 9.4 uA)
+     - Schematic, degrees
+     - Drawn cells, degrees
+     - Change, degrees
+   * - loop_p, vin = vmid + 0.5 V
+     - 64.58, 64.99, 65.45
+     - 63.17, 64.64, 65.87
+     - -1.41, -0.35, +0.42
+   * - loop_p, vout = vmid + 0.5 V
+     - 64.24, 64.67, 65.03
+     - 62.88, 64.40, 65.54
+     - -1.36, -0.27, +0.51
+   * - loop_n, vin = vmid - 0.5 V
+     - 61.25, 62.65, 64.16
+     - 67.58, 69.28, 71.00
+     - +6.33, +6.63, +6.84
+   * - loop_n, vout = vmid - 0.5 V
+     - 60.65, 62.10, 63.59
+     - 67.03, 68.78, 70.47
+     - +6.38, +6.68, +6.88
+
+The drawn cells cost loop_p 1.4 degrees at its least point, 5.6 uA, and
+raise loop_n by 6.3 to 6.9 degrees. The rise of loop_n comes from the wiring
+of error_amp_n, which moves p2 of loop_n from 135 MHz to 159 MHz at 5.6 uA
+and the output point. With error_amp_n alone extracted, on the sizing of
+25833bd, loop_n read 65.06 degrees against 58.91 on the schematic, so the
+cause lies in that cell. It has not been narrowed to one net.
 
 Bandwidth
 ---------
 
 bw_3db is the one binding row that the schematic misses. On the netlist of
 6d6f598, written with ``ng``, the least was 53.2 MHz at ss and 5.6 uA
-(signoff run at 6d6f598), and on the netlist of one instance a finger it is
-42.3 MHz (CI run at d944c5f), the figure that the pending list carries. This section gives what spreads the loops,
-the three attempts to close the row and the bound that they leave.
+(signoff run at 6d6f598). On the netlist of one instance a finger it was
+42.3 MHz (CI run at d944c5f), and with the mirrors of 0.7 um it is 48.9 MHz
+(signoff run at 5a5a547), the figure that the pending list carries. This
+section gives what spreads the loops, the three attempts to close the row and
+the bound that they leave, all on the netlist of 6d6f598.
 
 Above its first pole the loop gain of one amplifier is close to
 gm_in / (s C_C) times the output factor A / (1 + A), where A = gm R_L of its
@@ -1348,12 +1426,13 @@ because the limits carry no p2 row for it. The closed-loop bandwidth at
 ``vmid`` (closed, f3db) is compared with bw_3db of the ac testbench at each
 spec corner and ibias. ``make check`` prints the table after sign-off.
 
-Made by ``make agree`` with the values of the CI run at revision c98ae33
-(the netlist of 6d6f598), on the schematic, the table holds 108 pairs with
-no miss, and predicted over measured lies between 0.819 and 1.033. The model
-reads the bandwidth 0.825 to 0.922 of the measured value, lowest at 9.4 uA,
-and the crossover at the loaded peak 7 % to 18 % low. The pairs at 7.5 uA are
-below.
+Made by ``argyle-sizer agree`` with the values of the signoff run at 5a5a547,
+on the schematic, the table holds 54 pairs with no miss, and predicted over
+measured lies between 0.780 and 1.014. The decks' points at vin 0.5 V from
+``vmid`` and each loop alone at ``vmid`` are not paired, because the sizer
+predicts the one and no deck reads the other. The model reads the bandwidth
+0.78 to 0.93 of the measured value and the crossover at the loaded peak 8 %
+to 21 % low, while p2 agrees within 4 %. The pairs at 7.5 uA are below.
 
 .. list-table::
    :header-rows: 1
@@ -1370,254 +1449,128 @@ below.
      - rest
      - closed
      - f3db
-     - 96.09
-     - 109.17
-     - 0.880
-   * - tt
-     - rest
-     - n
-     - ugf
-     - 31.10
-     - 31.59
-     - 0.984
-   * - tt
-     - rest
-     - n
-     - p2
-     - 181.97
-     - 180.06
-     - 1.011
-   * - tt
-     - rest
-     - p
-     - ugf
-     - 33.27
-     - 34.54
-     - 0.963
-   * - tt
-     - rest
-     - p
-     - p2
-     - 154.53
-     - 165.61
-     - 0.933
+     - 87.30
+     - 98.35
+     - 0.888
    * - tt
      - rest
      - both
      - ugf
-     - 66.16
-     - 68.85
-     - 0.961
+     - 67.48
+     - 68.98
+     - 0.978
    * - tt
      - peak_n
      - n
      - ugf
-     - 67.78
-     - 74.75
-     - 0.907
+     - 71.19
+     - 78.59
+     - 0.906
    * - tt
      - peak_n
      - n
      - p2
-     - 144.58
-     - 155.34
-     - 0.931
-   * - tt
-     - peak_n
-     - both
-     - ugf
-     - 67.45
-     - 74.02
-     - 0.911
+     - 149.25
+     - 149.73
+     - 0.997
    * - tt
      - peak_p
      - p
      - ugf
-     - 84.38
-     - 96.57
-     - 0.874
+     - 91.99
+     - 108.31
+     - 0.849
    * - tt
      - peak_p
      - p
      - p2
-     - 165.43
-     - 177.72
-     - 0.931
-   * - tt
-     - peak_p
-     - both
-     - ugf
-     - 84.04
-     - 95.50
-     - 0.880
+     - 190.49
+     - 192.78
+     - 0.988
    * - ss
      - rest
      - closed
      - f3db
-     - 62.28
-     - 69.74
-     - 0.893
-   * - ss
-     - rest
-     - n
-     - ugf
-     - 22.26
-     - 22.82
-     - 0.976
-   * - ss
-     - rest
-     - n
-     - p2
-     - 169.86
-     - 169.34
-     - 1.003
-   * - ss
-     - rest
-     - p
-     - ugf
-     - 23.69
-     - 25.56
-     - 0.927
-   * - ss
-     - rest
-     - p
-     - p2
-     - 152.11
-     - 162.91
-     - 0.934
+     - 57.39
+     - 63.68
+     - 0.901
    * - ss
      - rest
      - both
      - ugf
-     - 48.99
-     - 52.37
-     - 0.935
+     - 50.22
+     - 53.02
+     - 0.947
    * - ss
      - peak_n
      - n
      - ugf
-     - 49.61
-     - 55.70
+     - 51.46
+     - 57.76
      - 0.891
    * - ss
      - peak_n
      - n
      - p2
-     - 135.42
-     - 147.31
-     - 0.919
-   * - ss
-     - peak_n
-     - both
-     - ugf
-     - 50.00
-     - 55.37
-     - 0.903
+     - 137.50
+     - 138.92
+     - 0.990
    * - ss
      - peak_p
      - p
      - ugf
-     - 73.38
-     - 88.91
-     - 0.825
+     - 84.61
+     - 105.52
+     - 0.802
    * - ss
      - peak_p
      - p
      - p2
-     - 152.64
-     - 162.74
-     - 0.938
-   * - ss
-     - peak_p
-     - both
-     - ugf
-     - 72.87
-     - 87.53
-     - 0.833
+     - 171.01
+     - 173.06
+     - 0.988
    * - ff
      - rest
      - closed
      - f3db
-     - 148.20
-     - 172.75
-     - 0.858
-   * - ff
-     - rest
-     - n
-     - ugf
-     - 45.14
-     - 44.91
-     - 1.005
-   * - ff
-     - rest
-     - n
-     - p2
-     - 190.99
-     - 185.34
-     - 1.031
-   * - ff
-     - rest
-     - p
-     - ugf
-     - 45.82
-     - 48.19
-     - 0.951
-   * - ff
-     - rest
-     - p
-     - p2
-     - 151.70
-     - 161.12
-     - 0.942
+     - 138.41
+     - 166.19
+     - 0.833
    * - ff
      - rest
      - both
      - ugf
-     - 89.92
-     - 93.09
-     - 0.966
+     - 90.28
+     - 92.02
+     - 0.981
    * - ff
      - peak_n
      - n
      - ugf
-     - 93.41
-     - 101.38
-     - 0.921
+     - 98.26
+     - 107.21
+     - 0.917
    * - ff
      - peak_n
      - n
      - p2
-     - 153.24
-     - 161.57
-     - 0.948
-   * - ff
-     - peak_n
-     - both
-     - ugf
-     - 92.66
-     - 100.33
-     - 0.924
+     - 161.13
+     - 160.63
+     - 1.003
    * - ff
      - peak_p
      - p
      - ugf
-     - 102.24
-     - 117.79
-     - 0.868
+     - 109.00
+     - 127.59
+     - 0.854
    * - ff
      - peak_p
      - p
      - p2
-     - 163.94
-     - 179.10
-     - 0.915
-   * - ff
-     - peak_p
-     - both
-     - ugf
-     - 102.02
-     - 116.81
-     - 0.873
+     - 195.17
+     - 199.86
+     - 0.977
 
 The first netlist, with C_C across M4, gave 11 misses in the 99 loop pairs,
 all crossovers predicted too low at the loaded peak (0.565 at worst, ss,

@@ -166,9 +166,9 @@ With every finger an instance, it is widest at tt and 9.4 uA, with a sigma of 0.
 Wiring limits
 ~~~~~~~~~~~~~
 
-The wiring of each net below to ground must stay within its limit, so that the wiring of all nets together lowers the least phase margin of loop_n and that of loop_p by at most 1 degree. Each change is that of a least margin over every point at which the sizer judges the margins (each corner, each ibias, vin at vmid and at the loaded peak) for 10 fF added to one net alone, first of both loops together, then of each loop. The least margin of the bare schematic is 63.44 degrees at ff 5.6 uA peak_n loop_n. The least of both loops can sit on one loop while a net loads the other, so the limits follow the lower of the two loop columns. Each net whose capacitance lowers the least margin of either loop takes an equal share of the budget, and its limit is that share over its cost per fF. No limit is set above 1000 fF, and a net held there leaves the rest of its share to the others. A net whose capacitance raises both least margins or leaves them unchanged has no limit from the margin. With every limited net at its limit the least margin of loop_n is 67.62 degrees at ff 5.6 uA peak_n loop_n and that of loop_p 67.93 degrees at ff 7.5 uA peak_p loop_p, so the greater fall from the bare schematic is 0.711 degrees.
+The wiring of each net below to ground must stay within its limit, so that the wiring of all nets together lowers the least phase margin of loop_n and that of loop_p by at most 1 degree. Each change is that of a least margin over every point at which the sizer judges the margins (each corner and ibias, at the loaded peak of each loop) for 10 fF added to one net alone, first of both loops together, then of each loop. The least margin of the bare schematic is 63.44 degrees at ff 5.6 uA peak_n loop_n. The least of both loops can sit on one loop while a net loads the other, so the limits follow the lower of the two loop columns. Each net whose capacitance lowers the least margin of either loop takes an equal share of the budget, and its limit is that share over its cost per fF. No limit is set above 1000 fF, and a net held there leaves the rest of its share to the others. A net whose capacitance raises both least margins or leaves them unchanged has no limit from the margin. With every limited net at its limit the least margin of loop_n is 67.62 degrees at ff 5.6 uA peak_n loop_n and that of loop_p 67.93 degrees at ff 7.5 uA peak_p loop_p, so the greater fall from the bare schematic is 0.711 degrees.
 
-Each loop testbench holds vin on a source, so its wiring changes no margin. The fed gate (fb) hangs on the series source of the loop, so its wiring loads vout with the injected signal, as in the testbenches.
+Each loop testbench holds vin on a source, so its wiring changes no margin. In the block every feedback gate is on vout, and double injection reads wiring on fb exactly as wiring on vout.
 
 ========= ======= ======= ======= ======= ==== ================ ==========================
 Amplifier     Net    Both  loop_n  loop_p Rank            Limit           Least with 10 fF

@@ -725,7 +725,7 @@ fn margins_rst(margins: &NodeMargins) -> String {
     writeln!(
         out,
         "The wiring of each net below to ground must stay within its limit, so that the wiring of all nets together lowers the least phase margin of loop_n and that of loop_p by at most {:.0} degree. \
-Each change is that of a least margin over every point at which the sizer judges the margins (each corner, each ibias, vin at vmid and at the loaded peak) for {:.0} fF added to one net alone, first of both loops together, then of each loop. \
+Each change is that of a least margin over every point at which the sizer judges the margins (each corner and ibias, at the loaded peak of each loop) for {:.0} fF added to one net alone, first of both loops together, then of each loop. \
 The least margin of the bare schematic is {:.2} degrees at {}. \
 The least of both loops can sit on one loop while a net loads the other, so the limits follow the lower of the two loop columns. \
 Each net whose capacitance lowers the least margin of either loop takes an equal share of the budget, and its limit is that share over its cost per fF. \
@@ -743,7 +743,7 @@ A net whose capacitance raises both least margins or leaves them unchanged has n
     writeln!(out).unwrap();
     writeln!(
         out,
-        "Each loop testbench holds vin on a source, so its wiring changes no margin. The fed gate (fb) hangs on the series source of the loop, so its wiring loads vout with the injected signal, as in the testbenches."
+        "Each loop testbench holds vin on a source, so its wiring changes no margin. In the block every feedback gate is on vout, and double injection reads wiring on fb exactly as wiring on vout."
     )
     .unwrap();
     writeln!(out).unwrap();

@@ -34,7 +34,7 @@ Every MOS is drawn as fingers of one width, and src/fingers.rs splits a device i
 
 `argyle-sizer size` exits with 0 when every target of the description is met, 2 when the sizing ran but left targets unmet (the report and sizing.json list them with the best figure reached), and 1 on an error. `make` accepts 2, because the unmet figures stand on the pending list. The circuit model is in src/model: the DC operating point from the tables, the loop and closed-loop responses by nodal analysis, the equations of the thesis, the worst-corner pick and the mismatch budget. `make test-model` runs its tests, and the faults worst_corner_swap and rc_drops_cap_term of sign-off run them on a patched copy.
 
-`argyle-sizer agree` pairs the predicted crossover (ugf) and second pole (p2, where the loop phase has fallen 135 degrees from its low-frequency value) of each loop with the figures that sign-off measured at the same corner, ibias and input point, and the predicted closed-loop bandwidth at vmid (bw_3db_mhz) with the bw_3db row of the ac testbench (15 pF). values.csv labels a value only by its row, corner and netlist, so the values are taken in the order that the decks print them, with the input point in the outer loop (vmid, then the loaded peak) and ibias of 5.6, 7.5 and 9.4 uA in the inner loop. agree reads the `foreach` lines of the three loop decks and the ac deck in benches/ (`--benches`) and refuses to pair when they differ from that order. A pair is a miss when the ratio of predicted to measured differs from 1 by more than 0.30. The schematic and extracted netlists are paired each on their own. loop_both is compared on its ugf only, because the limits carry no p2 row for it, and the sizer's corners ss_cold, ss_bcs and ff_wcs have no measurement. The command exits with 0 when every pair agrees, 2 when the table holds misses, and 1 when the table cannot be made (a missing file, row or column, a value that is not a positive number, a count that does not fit the deck, a deck whose loops run in another order, a rest point without its predicted bandwidth, or a corner or point that only one file has). `make agree` accepts 2, because the agreement row stays on the pending list while misses stand.
+`argyle-sizer agree` pairs the predicted crossover (ugf) and second pole (p2, where the loop phase has fallen 135 degrees from its low-frequency value) of each loop with the figures that sign-off measured at the same corner, ibias and input point, and the predicted closed-loop bandwidth at vmid (bw_3db_mhz) with the bw_3db row of the ac testbench (15 pF). values.csv labels a value only by its row, corner and netlist, so the values are taken in the order that the decks print them, with the point in the outer loop and ibias of 5.6, 7.5 and 9.4 uA in the inner loop. loop_n and loop_p print vin at 0.5 V from vmid first and then the point where vout sits there, the sizer's loaded peak, and loop_both prints vmid and then vin at 0.5 V either side. Only the loaded peaks of loop_n and loop_p and vmid of loop_both are paired, because the sizer predicts no other point and keeps each loop alone at vmid as a design figure that no deck reads. agree reads the `foreach` lines of the three loop decks and the ac deck in benches/ (`--benches`) and refuses to pair when they differ from that order. A pair is a miss when the ratio of predicted to measured differs from 1 by more than 0.30. The schematic and extracted netlists are paired each on their own. loop_both is compared on its ugf only, because the limits carry no p2 row for it, and the sizer's corners ss_cold, ss_bcs and ff_wcs have no measurement. The command exits with 0 when every pair agrees, 2 when the table holds misses, and 1 when the table cannot be made (a missing file, row or column, a value that is not a positive number, a count that does not fit the deck, a deck whose loops run in another order, a rest point without its predicted bandwidth, or a corner or point that only one file has). `make agree` accepts 2, because the agreement row stays on the pending list while misses stand.
 
 `python3 studies/compensation.py` edits the netlist of revision 971ec45, the last with C_C across M4, into the variants of the compensation study in doc/line_driver.rst and runs loop_n, loop_p, ac and dc on each at tt, ss and ff, one thread an ngspice run, in build/studies/compensation. It reads the base netlist with `git show`, so it runs from a clone with that revision.
 
@@ -88,8 +88,8 @@ The tables are swept in the form of the netlist, each point an instance of one f
 | iq | operating point at ibias of 5.6, 7.5 and 9.4 uA | iq_ma (the greatest of the three), iq_point_ma, mc1_overdrive_v, mc2_overdrive_v, mn_ma, mp_ma |
 | dc | DC sweep of vin from vmid to each rail into 50 ohm, at each ibias | swing_vpp (the least), swing_point_vpp |
 | rails | DC sweep of vin from vmid to each rail in 5 mV steps into 50 ohm, at each ibias | supply_vss_ma, supply_vdd_ma, supply_falling_ma, supply_rising_ma, crowbar_falling_ma (MP while vin falls), crowbar_rising_ma (MN while vin rises), and rail_supply_ma and rail_crowbar_ma (the greatest of every point) |
-| loop_n, loop_p | AC loop gain of one amplifier with the other held, at vmid and at the loaded peak, at each ibias | pm_deg, ugf_mhz, p2_mhz at every point |
-| loop_both | AC loop gain through the shared feedback line, at vmid and both loaded peaks, at each ibias | pm_deg, ugf_mhz at every point |
+| loop_n, loop_p | AC loop gain of one amplifier by double injection, with the other feedback port on vout, at vin 0.5 V from vmid and where vout is 0.5 V from vmid, at each ibias | pm_deg, ugf_mhz, p2_mhz at every point |
+| loop_both | AC loop gain by double injection through the shared feedback line, at vmid and at vin 0.5 V either side, at each ibias | pm_deg, ugf_mhz at every point |
 | spread | operating point of the follower at vmid and both loaded peaks, at each ibias | gate_n_v, gate_p_v, mn_gm_ms, mp_gm_ms, and en_ and ep_ input_gm_ms, rd_ohm, rc_ohm and cc_pf at every point |
 | ac | AC gain of the closed loop with fb_n and fb_p on vout, at each ibias | f3db_mhz, peak_db at every point |
 | thd | transient of a vpp sine at fin, four periods after one to settle, 1024 linearized points and an FFT with a rectangular window, at each ibias | thd_db (the worst of the three), thd_point_db |
