@@ -276,18 +276,10 @@ fn falling_zero(function: impl Fn(f64) -> f64, mut low: f64, mut high: f64) -> f
 
 // a pole at f1 and a double pole at f2
 fn three_pole_loop(gain: f64, f1: f64, f2: f64) -> Loop {
-    let magnitude = |f: f64| gain / ((1.0 + (f / f1).powi(2)).sqrt() * (1.0 + (f / f2).powi(2)));
-    let lag_deg = |f: f64| ((f / f1).atan() + 2.0 * (f / f2).atan()).to_degrees();
-    let ugf = falling_zero(|f| magnitude(f) - 1.0, f1, 1e3 * f2);
-    let p2 = falling_zero(|f| 135.0 - lag_deg(f), f1, 1e3 * f2);
-    Loop {
-        ugf_mhz: ugf / 1e6,
-        pm_deg: 180.0 - lag_deg(ugf),
-        p2_mhz: p2 / 1e6,
-    }
+    poles_loop(gain, &[f1, f2, f2])
 }
 
-// distinct real poles
+// real poles, the last the highest
 fn poles_loop(gain: f64, poles: &[f64]) -> Loop {
     let magnitude = |f: f64| gain / poles.iter().map(|p| (1.0 + (f / p).powi(2)).sqrt()).product::<f64>();
     let lag_deg = |f: f64| poles.iter().map(|p| (f / p).atan()).sum::<f64>().to_degrees();

@@ -192,6 +192,15 @@ impl Element {
         }
     }
 
+    // the two nodes and the admittance of a conductance or capacitance
+    fn branch(&self, omega: f64) -> Option<(Node, Node, Complex)> {
+        match *self {
+            Element::Conductance { a, b, siemens } => Some((a, b, Complex::from_real(siemens))),
+            Element::Capacitance { a, b, farads } => Some((a, b, Complex::new(0.0, omega * farads))),
+            Element::Transconductance { .. } => None,
+        }
+    }
+
     fn nodes(&self) -> [Node; 4] {
         match *self {
             Element::Conductance { a, b, .. } | Element::Capacitance { a, b, .. } => [a, b, a, b],
@@ -311,16 +320,8 @@ impl Network {
         let omega = 2.0 * PI * freq_hz;
         let mut total = Complex::ZERO;
         for element in &self.elements {
-            let (a, b, admittance) = match *element {
-                Element::Conductance { a, b, siemens } => (a, b, Complex::from_real(siemens)),
-                Element::Capacitance { a, b, farads } => (a, b, Complex::new(0.0, omega * farads)),
-                Element::Transconductance {
-                    from,
-                    to,
-                    control_p,
-                    control_n,
-                    siemens,
-                } => {
+            let Some((a, b, admittance)) = element.branch(omega) else {
+                if let Element::Transconductance { from, to, control_p, control_n, siemens } = *element {
                     let current = (solution.at(control_p) - solution.at(control_n)) * siemens;
                     if from == node {
                         total += current;
@@ -328,8 +329,8 @@ impl Network {
                     if to == node {
                         total -= current;
                     }
-                    continue;
                 }
+                continue;
             };
             let across = solution.at(a) - solution.at(b);
             if a == node {
@@ -414,15 +415,8 @@ impl Network {
         let omega = 2.0 * PI * freq_hz;
         for element in &self.elements {
             match *element {
-                Element::Conductance { a, b, siemens } => {
-                    let admittance = Complex::from_real(siemens);
-                    stamp(a, a, admittance);
-                    stamp(a, b, -admittance);
-                    stamp(b, b, admittance);
-                    stamp(b, a, -admittance);
-                }
-                Element::Capacitance { a, b, farads } => {
-                    let admittance = Complex::new(0.0, omega * farads);
+                Element::Conductance { .. } | Element::Capacitance { .. } => {
+                    let (a, b, admittance) = element.branch(omega).expect("a two-terminal element");
                     stamp(a, a, admittance);
                     stamp(a, b, -admittance);
                     stamp(b, b, admittance);
