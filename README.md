@@ -73,7 +73,7 @@ The nodes are ranked by share. A capacitor that raises p2 gives a negative share
 
 `python3 studies/drawn_loops.py` runs the loop testbenches on the line driver with its five drawn cells (output_pair, bias_network, iq_control, error_amp_p and error_amp_n) replaced by their extracted netlists. It runs `signoff extract` on the five cells (`--no-extract` reuses build/extracted) and holds the ports of each extraction, in order, to its built schematic. It then writes build/drawn/line_driver/line_driver.spice, the built top level with its includes pointing at the extractions, and the configuration build/drawn/line_driver.toml, which lists line_driver alone with that netlist. The five cells need no entries of their own, because signoff takes the subcircuits of a cell from its own files first and the benches instantiate line_driver only. With the five cells listed as well, signoff writes the same netlist for the run. Each testbench (loop_p and loop_n unless others are named) runs through `signoff sim ... --schematic --samples 0` at each corner of `--corner` (ff), one ngspice thread a run and `--jobs` runs at once, in its own folder under build/drawn/runs. The study prints every figure of the run log with the deck's point lines and the rows that signoff judged, then the least pm_deg of each testbench with its point and the time of each run. signoff calls those rows met or missed "on the schematic" even with the extractions in, because line_driver itself has no layout. `--schematic-only` runs the built schematic instead, and `--compare` runs both. A missed row is reported as measured, and a failed run, an extraction that fails or does not match, a missing pm_deg at a point or a value that is not finite fails the study. `make drawn-loops` runs it, with options in DRAWN_LOOPS, and is not part of `make check`.
 
-`python3 studies/loop_spread.py` runs the spread testbench on a netlist (`--netlist`, the committed netlist/line_driver unless told) at tt, ss and ff (`--corners`), each in its own run folder under build/studies/loop_spread, and writes its tables to summary.txt there. The driver is held at the DC of the loop benches, as a follower with fb_n and fb_p on vout and 50 ohm to vmid, with vin at vmid (rest), vmid - 0.5 V (peak_n) and vmid + 0.5 V (peak_p) and at each ibias. For each loop the first table gives the gate voltage and gm of the output device that the loop drives and its output factor gm R_L / (1 + gm R_L), the gm of the fed input device (M2 in EN, M9 in EP) and the degenerated gm_in = gm / (1 + gm RD / 2), R_C and C_C. The second table gives the ratios that split the spread of the loop-alone crossover: peak over rest of the output factor and of R_C at every corner and ibias, ff over ss of gm_in, the output factor and C_C at rest, and 9.4 over 5.6 uA of gm_in and the output factor at tt and rest. A ratio whose corners were not run is reported as not made.
+`python3 studies/loop_spread.py` runs the spread testbench on a netlist (`--netlist`, the committed netlist/line_driver unless told) at tt, ss and ff (`--corners`), each in its own run folder under build/studies/loop_spread, and writes its tables to summary.txt there. The driver is held as a follower with fb_n and fb_p on vout and 50 ohm to vmid, with vin at vmid (rest), vmid - 0.5 V (peak_n) and vmid + 0.5 V (peak_p), the input points of the loop benches, and at each ibias. For each loop the first table gives the gate voltage and gm of the output device that the loop drives and its output factor gm R_L / (1 + gm R_L), the gm of the fed input device (M2 in EN, M9 in EP) and the degenerated gm_in = gm / (1 + gm RD / 2), R_C and C_C. The second table gives the ratios that split the spread of the loop-alone crossover: peak over rest of the output factor and of R_C at every corner and ibias, ff over ss of gm_in, the output factor and C_C at rest, and 9.4 over 5.6 uA of gm_in and the output factor at tt and rest. A ratio whose corners were not run is reported as not made.
 
 The study finds the devices of each amplifier in its subcircuit instead of by name. The input device is the one gated by fb, RD is the resistor on its source, C_C is the capacitor on vout, and the lead devices are every MOS from out to the other plate of C_C, so a single lead device (MC1, MC2) and a complementary pair (MC1 with MC1P, MC2 with MC2N) are read alike. R_C is one over the sum of their gds. A device is every finger instance of its name (XM2_1 and on), and each of its figures is summed over them. The study fails when no device joins out to the lead node or when any other element sits on it. The device names reach the deck as ngspice variables set in a control block ahead of its own, so benches/spread.sp does not run alone. RD is r_dc of the kit's r3_cmc instance, its voltage over its current with both heads included (r_ac leaves the heads out, 70 ohm less at 1 um width). C_C is the capacitance of the kit's MIM instance in the operating point, so it follows the capacitor corner. gm_in takes gm alone, and M9 has its bulk on vss, so its gm_in leaves gmb out (0.17 gm at tt, 7.5 uA and rest) and reads about 8 % high. Every figure but the gate voltages must be positive. `make loop-spread` runs the study on the committed netlist and is not part of `make check`.
 
