@@ -540,7 +540,10 @@ changed in those values alone. Mirrors of 0.7 um were tried once before, on
 the netlist written with ``ng``, and left out because iq_mc_ff reached
 5.01 mA (attempt 2 of the Bandwidth section). On the netlist of one instance
 a finger, which draws the channel length once a finger, iq_mc_ff reads
-3.71 mA (signoff run at 5a5a547).
+3.71 mA in its 30 samples (signoff run at 5a5a547), and 300 samples at ff
+read 4.58 mA at most with a sigma of 0.417 mA (``signoff sim
+signoff/line_driver.toml iq --corner ff --schematic --samples 300`` at
+36703d5).
 
 The allowances come from the loop testbenches on this sizing. At ff and the
 output points, ``signoff run`` at 5a5a547 reads loop_p 4.0 to 5.0 degrees and
