@@ -4,7 +4,9 @@
 * one after the other, so Tv = -v(vout)/v(fb_p) and Ti = i(into vout side)/i(into fb_p), and the loop
 * gain is T = (Tv Ti - 1)/(Tv + Ti + 2), which holds while the gate on fb_p draws current.
 * At each ibias T is read with vin at vmid + 0.5 V and at the vin that puts vout at vmid + 0.5 V,
-* found by a dc sweep of vin. At vmid both loops share the output and loop_both gives the margin.
+* found by a dc sweep of vin from vmid + 0.45 V to vmid + 0.8 V; the run stops with an error
+* when vout does not cross its target in that sweep. At vmid both loops share the output and
+* loop_both gives the margin.
 * pm_deg is 180 degrees plus the unwrapped phase of T at the crossover, and p2 is where that phase has
 * fallen 135 degrees from its low-frequency value, read at the first point of the sweep.
 .param ibias_ua=7.5 shift=0.5
@@ -31,6 +33,15 @@ foreach point input output
       * linear between 10 mV steps, which leaves vout within 1 mV of its target
       dc vin 0.45 0.8 0.01
       let out_rel = v(vout) - v(vmid)
+      let last = length(out_rel) - 1
+      if out_rel[0] gt 0.5
+        echo "Error: vout is already above vmid + 0.5 V with vin at vmid + 0.45 V"
+        quit 1
+      end
+      if out_rel[last] lt 0.5
+        echo "Error: vout stays below vmid + 0.5 V with vin up to vmid + 0.8 V"
+        quit 1
+      end
       meas dc shift_out when out_rel = 0.5 rise = 1
       let shift = shift_out
     end

@@ -845,7 +845,9 @@ the models, the corner and the temperature. Every deck steps ibias through
        T = (Tv Ti - 1) / (Tv + Ti + 2). Swept from 1 Hz to 10 GHz at 100
        points a decade. vin at 0.5 V from ``vmid`` (below it for loop_n,
        above it for loop_p), and at the vin that puts ``vout`` at 0.5 V from
-       ``vmid``, found by a DC sweep of vin in 10 mV steps.
+       ``vmid``, found by a DC sweep of vin in 10 mV steps from 0.45 V to
+       0.8 V past ``vmid``. The run stops with an error when ``vout`` does
+       not cross its target in that sweep.
      - pm_deg, ugf_mhz and p2_mhz at each of the six points. pm_deg is
        180 degrees plus the unwrapped phase of T at the crossover. p2 is
        where the phase has fallen 135 degrees from its value at 1 Hz, the

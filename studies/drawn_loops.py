@@ -157,14 +157,20 @@ def config_text(netlist, benches):
     return "\n".join(lines) + "\n"
 
 
+# one signoff command from the project's root; a time-out or a command that does not start raises
+# `failure` with `what` in front
+def call(command, what, failure):
+    try:
+        return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise failure(f"{what} did not finish within {TIMEOUT_S} s") from None
+    except OSError as error:
+        raise failure(f"{what} did not start: {error}") from None
+
+
 def extract(cells=CELLS):
     command = ["signoff", "extract", "signoff/line_driver.toml", "-j", "3", *cells]
-    try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise StudyError(f"signoff extract did not finish within {TIMEOUT_S} s") from None
-    except OSError as error:
-        raise StudyError(f"signoff extract did not start: {error}") from None
+    result = call(command, "signoff extract", StudyError)
     printed = (result.stdout + result.stderr).strip()
     if result.returncode != 0:
         failed = [line for line in printed.splitlines() if line.startswith("FAIL")]
@@ -243,12 +249,7 @@ def run_signoff(job):
                "--samples", "0", "-j", "1", "--out", str(folder.resolve())]
     where = f"{bench} at {corner} on the {form} netlist"
     start = time.monotonic()
-    try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise RunFailed(f"{where}: signoff did not finish within {TIMEOUT_S} s") from None
-    except OSError as error:
-        raise RunFailed(f"{where}: signoff did not start: {error}") from None
+    result = call(command, f"{where}: signoff", RunFailed)
     seconds = time.monotonic() - start
     printed = result.stdout + result.stderr
     (folder.parent / f"{bench}_{corner}.signoff.txt").write_text(printed)

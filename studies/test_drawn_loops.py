@@ -379,5 +379,18 @@ class Study(unittest.TestCase):
             self.fails("2", "loop_q")
 
 
+
+# a signoff that hangs or is missing fails the extraction and the run, each with its own error
+class Call(unittest.TestCase):
+    def test_time_out_and_missing_command(self):
+        for raised, said in ((drawn_loops.subprocess.TimeoutExpired("signoff", 1), "did not finish"),
+                             (FileNotFoundError(2, "No such file or directory"), "did not start")):
+            with self.subTest(said=said), mock.patch.object(drawn_loops.subprocess, "run", side_effect=raised):
+                with self.assertRaisesRegex(StudyError, f"^signoff extract {said}"):
+                    drawn_loops.extract()
+                with self.assertRaisesRegex(RunFailed, f"^loop_p: signoff {said}"):
+                    drawn_loops.call(["signoff"], "loop_p: signoff", RunFailed)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -546,6 +546,40 @@ fn held_other_gate_is_caught() {
     );
 }
 
+// The dc search of the output point sweeps vin from 0.45 V to 0.8 V past vmid. On a stand-in of
+// loop gain A and input offset d, vout sits A (u + d) / (1 + A) from vmid at vin = vmid + u. With
+// d = 0 it crosses 0.5 V at u = 0.5 (1 + 1 / A): 0.794 V for A = 1.7, and 0.8125 V, past the
+// sweep, for A = 1.6. With A = 24 it starts at 0.96 (0.45 V + d): 0.494 V for d = 65 mV, which
+// crosses at u = 0.4558 V, and 0.504 V, already past the target, for d = 75 mV.
+#[test]
+fn loop_decks_stop_where_the_search_misses_the_output() {
+    for (deck, sign, beyond, already) in [
+        ("loop_p.sp", 1.0, "below vmid + 0.5 V", "above vmid + 0.5 V"),
+        ("loop_n.sp", -1.0, "above vmid - 0.5 V", "below vmid - 0.5 V"),
+    ] {
+        let short = |gain: f64, offset: f64| {
+            let params = format!(".param loop_gain={gain} loop_offset={offset}");
+            wrap(&bench(deck), "standin_loops_short.spice", &[params.as_str()])
+        };
+        let printed = simulate("loop_short_far", &short(1.7, 0.0));
+        let mut problems = shift_problems(&printed, 1.7, sign);
+        let printed = simulate("loop_short_near", &short(24.0, 0.065));
+        let near = sign * (0.5 * (1.0 + 1.0 / 24.0) - 0.065);
+        problems.extend(compare(&printed, "shift_out", &[near; 3], SHIFT_TOLERANCE_V));
+        assert_clean(problems.into_iter().map(|p| format!("{deck}: {p}")).collect());
+        assert_fails_on(
+            "loop_short_past_far",
+            &short(1.6, 0.0),
+            &format!("Error: vout stays {beyond}"),
+        );
+        assert_fails_on(
+            "loop_short_past_near",
+            &short(24.0, 0.075),
+            &format!("Error: vout is already {already}"),
+        );
+    }
+}
+
 #[test]
 fn phase_wrapped_at_180_degrees_is_caught() {
     let deck = patched_bench("loop_n.sp", "phase_wraps_at_180.patch");

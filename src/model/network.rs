@@ -320,24 +320,21 @@ impl Network {
         let omega = 2.0 * PI * freq_hz;
         let mut total = Complex::ZERO;
         for element in &self.elements {
-            let Some((a, b, admittance)) = element.branch(omega) else {
-                if let Element::Transconductance { from, to, control_p, control_n, siemens } = *element {
-                    let current = (solution.at(control_p) - solution.at(control_n)) * siemens;
-                    if from == node {
-                        total += current;
-                    }
-                    if to == node {
-                        total -= current;
-                    }
+            // each element's current from its first node to its second
+            let (a, b, current) = match *element {
+                Element::Transconductance { from, to, control_p, control_n, siemens } => {
+                    (from, to, (solution.at(control_p) - solution.at(control_n)) * siemens)
                 }
-                continue;
+                Element::Conductance { .. } | Element::Capacitance { .. } => {
+                    let (a, b, admittance) = element.branch(omega).expect("a two-terminal element");
+                    (a, b, admittance * (solution.at(a) - solution.at(b)))
+                }
             };
-            let across = solution.at(a) - solution.at(b);
             if a == node {
-                total += admittance * across;
+                total += current;
             }
             if b == node {
-                total -= admittance * across;
+                total -= current;
             }
         }
         total
@@ -1106,6 +1103,33 @@ mod tests {
             (ratio - Complex::new(10.0, 10.0)).norm() < 1e-9,
             "{ratio:?}"
         );
+    }
+
+    // Kirchhoff: with a unit current into out and the source at 0 V, the currents that leave out
+    // and fb through their elements add up to the unit, and none leaves inner, where both
+    // transconductances start or end; a transconductance of the wrong sense would unbalance it
+    #[test]
+    fn current_out_keeps_each_node_in_balance() {
+        let mut net = Network::new();
+        let out = net.node("out");
+        let fb = net.node("fb");
+        let inner = net.node("inner");
+        net.inject(out, fb);
+        net.vccs(inner, GROUND, fb, GROUND, 2e-3);
+        net.conductance(inner, GROUND, 1e-4);
+        net.capacitance(inner, out, 0.5e-12);
+        net.vccs(out, inner, inner, GROUND, 1e-3);
+        net.conductance(out, GROUND, 2e-2);
+        net.capacitance(fb, GROUND, 1e-12);
+        net.capacitance(fb, inner, 0.2e-12);
+        for f in [1e6, 1e8] {
+            let solution = net.solve_current(f, out).unwrap();
+            let (at_out, at_fb) = (net.current_out(&solution, out, f), net.current_out(&solution, fb, f));
+            assert!((at_out + at_fb - Complex::ONE).norm() < 1e-9, "{f} Hz: {at_out:?} + {at_fb:?}");
+            assert!(at_fb.norm() > 1e-6 && (at_out - Complex::ONE).norm() > 1e-6, "{f} Hz");
+            let at_inner = net.current_out(&solution, inner, f);
+            assert!(at_inner.norm() < 1e-12, "{f} Hz: {at_inner:?}");
+        }
     }
 
     #[test]

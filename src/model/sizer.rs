@@ -637,9 +637,8 @@ impl<'a> Sizer<'a> {
         self.peak(driver, corner, tables, self.design.bias.nominal_ua, offset)
     }
 
-    // The point where vout sits `offset` from vmid, as the loop benches find it. The closed-loop
-    // gain is a little below 1, so the search starts at vin = vmid + offset and takes secant steps.
-    pub(crate) fn peak(
+    // The point where vout sits `offset` from vmid, as the loop benches find it
+    fn peak(
         &self,
         driver: &Driver,
         corner: &Corner,
@@ -647,25 +646,12 @@ impl<'a> Sizer<'a> {
         ibias_ua: f64,
         offset: f64,
     ) -> Result<DcPoint, ModelError> {
-        let target = corner.vdd_v / 2.0 + offset;
-        let mut before = self.dc(driver, corner, tables, ibias_ua, target, 0.0)?;
-        let mut point = self.dc(driver, corner, tables, ibias_ua, target + (target - before.vout), 0.0)?;
-        for _ in 0..PEAK_STEPS {
-            if (point.vout - target).abs() <= PEAK_TOLERANCE_V {
-                return Ok(point);
-            }
-            let slope = (point.vout - before.vout) / (point.vin - before.vin);
-            if !(slope.is_finite() && slope > 0.0) {
-                break;
-            }
-            let vin = point.vin + (target - point.vout) / slope;
-            before = point;
-            point = self.dc(driver, corner, tables, ibias_ua, vin, 0.0)?;
-        }
-        Err(ModelError::Solve(format!(
-            "{} {ibias_ua} uA: vout does not reach {target:.3} V (last {:.4} V at vin {:.4} V)",
-            corner.name, point.vout, point.vin
-        )))
+        seek_input(
+            &format!("{} {ibias_ua} uA", corner.name),
+            corner.vdd_v / 2.0 + offset,
+            |vin| self.dc(driver, corner, tables, ibias_ua, vin, 0.0),
+            |point| point.vout,
+        )
     }
 
     // C_C as a square cap_cmim, and R_C from the fingers of the lead device: eq 2.34 for the output
@@ -1564,6 +1550,39 @@ fn lengthen_largest_share(driver: &mut Driver, budget: &Budget, n: u32) -> bool 
     false
 }
 
+// The input at which `output` of what `solve` gives is `target`, within PEAK_TOLERANCE_V. The
+// closed-loop gain is a little below 1, so the search starts at the input `target`, steps by the
+// error once, and then takes secant steps while the output rises with the input.
+fn seek_input<T>(
+    label: &str,
+    target: f64,
+    mut solve: impl FnMut(f64) -> Result<T, ModelError>,
+    output: impl Fn(&T) -> f64,
+) -> Result<T, ModelError> {
+    let mut before_input = target;
+    let mut before = solve(target)?;
+    let mut input = target + (target - output(&before));
+    let mut point = solve(input)?;
+    for step in 0..=PEAK_STEPS {
+        let reached = output(&point);
+        if (reached - target).abs() <= PEAK_TOLERANCE_V {
+            return Ok(point);
+        }
+        let slope = (reached - output(&before)) / (input - before_input);
+        if step == PEAK_STEPS || !(slope.is_finite() && slope > 0.0) {
+            break;
+        }
+        let next = input + (target - reached) / slope;
+        (before_input, before) = (input, point);
+        input = next;
+        point = solve(input)?;
+    }
+    Err(ModelError::Solve(format!(
+        "{label}: vout does not reach {target:.3} V (last {:.4} V at vin {input:.4} V)",
+        output(&point)
+    )))
+}
+
 #[derive(Debug, Clone, Serialize)]
 pub struct Sizing {
     pub driver: Driver,
@@ -1611,6 +1630,57 @@ mod tests {
             at: "tt".into(),
             met: sense.meets(value, limit),
         }
+    }
+
+    // each input that the search asks for, and the output at it
+    fn seek(target: f64, output: impl Fn(f64) -> f64) -> (Result<f64, ModelError>, Vec<f64>) {
+        let mut asked = Vec::new();
+        let found = seek_input(
+            "test",
+            target,
+            |input| {
+                asked.push(input);
+                Ok(output(input))
+            },
+            |&reached| reached,
+        );
+        (found, asked)
+    }
+
+    #[test]
+    fn search_of_the_peak_on_a_follower() {
+        // 0.93 vin + 0.1: the second step lands on 2.15 / 0.93 = 2.3118 V
+        let (found, asked) = seek(2.25, |vin| 0.93 * vin + 0.1);
+        assert!((found.unwrap() - 2.25).abs() <= PEAK_TOLERANCE_V);
+        assert!((asked.last().unwrap() - 2.15 / 0.93).abs() < 1e-9, "{asked:?}");
+        assert!(asked.len() <= 3, "{asked:?}");
+        // a follower that bends toward 0.6 V reaches 0.55 V, and never 0.61 V
+        let bent = |vin: f64| 0.6 * (vin / 0.6).tanh();
+        let (found, _) = seek(0.55, bent);
+        assert!((found.unwrap() - 0.55).abs() <= PEAK_TOLERANCE_V);
+        let (missed, asked) = seek(0.61, bent);
+        assert!(missed.unwrap_err().to_string().contains("does not reach 0.610 V"));
+        assert!(asked.len() <= PEAK_STEPS + 2, "{asked:?}");
+    }
+
+    #[test]
+    fn search_of_the_peak_just_past_its_tolerance() {
+        // an output that does not move is accepted only within the tolerance of the target
+        let (found, _) = seek(1.0, |_| 1.0 - 0.9 * PEAK_TOLERANCE_V);
+        assert!(found.is_ok());
+        let (found, asked) = seek(1.0, |_| 1.0 - 1.1 * PEAK_TOLERANCE_V);
+        assert!(found.unwrap_err().to_string().contains("does not reach"));
+        assert_eq!(asked.len(), 2, "{asked:?}");
+    }
+
+    #[test]
+    fn search_of_the_peak_refuses_a_falling_output_and_a_failed_point() {
+        let (found, _) = seek(0.4, |vin| 1.0 - vin);
+        assert!(found.unwrap_err().to_string().contains("does not reach"));
+        let (found, _) = seek(0.5, |vin| if vin > 0.5 { f64::NAN } else { 0.9 * vin });
+        assert!(found.is_err());
+        let failed = seek_input("test", 0.5, |_| Err::<f64, _>(ModelError::Solve("no point".into())), |&v| v);
+        assert!(failed.unwrap_err().to_string().contains("no point"));
     }
 
     #[test]
